@@ -4,7 +4,7 @@ CONFIG := signoff/planq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test unit signoff corners frac bottom fast ring-ends mux-powerup
+.PHONY: all test unit signoff whole corners frac bottom fast ring-ends tuning mux-powerup crossings plots
 
 # run the closed loop at the typical corner
 all:
@@ -19,10 +19,12 @@ unit:
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# closed loop at the slow and fast corners
+# whole transistor loop at tt, then at the slow and fast corners
+whole:
+	$(SIM) loop_whole --corner tt
+
 corners:
-	$(SIM) loop --corner ss
-	$(SIM) loop --corner ff
+	$(SIM) loop_whole --corner ss,ff
 
 # fractional word 16.25 at tt
 frac:
@@ -39,6 +41,18 @@ fast:
 ring-ends:
 	$(SIM) ring_ends --corner ss,ff
 
+# every band at five control voltages, at tt
+tuning:
+	$(SIM) ring_tuning --corner tt
+
 # mux from power-up with the ring stopped
 mux-powerup:
 	$(SIM) mux_powerup --corner tt
+
+# a block bench at the crossings of the ranges, e.g. make crossings DECK=benches/bias_tb.sp
+crossings:
+	python3 benches/crossing.py $(DECK)
+
+# redraw doc/plots from the runs above
+plots:
+	python3 doc/plots/make_plots.py

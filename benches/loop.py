@@ -22,6 +22,9 @@ PERIOD = 1 / FREF
 VCO_START_NODE = "xvco.n1"
 BANDS = range(8)
 CONTROL_POINTS = (-0.5, -0.25, 0.0, 0.25, 0.5)
+SETTLE_START = 20e-9
+CHECK_ERROR_DEG = 15.0
+CHECK_CYCLES = 10
 
 
 class Run:
@@ -77,6 +80,11 @@ class Run:
             # A relative tolerance of 3e-3 halves the Newton iterations of the loop. The loop filter's
             # unit bench gave the same charge steps to five digits at 1e-3 and 3e-3.
             ".option method=trap reltol=3e-3",
+            # KLU takes the loop's 5,000 equations about 1.45 times faster with identical edges.
+            ".option klu",
+            # A 1 Tohm shunt on every node gives the band capacitors' open bottom plates and the
+            # filter's switched nodes a DC path, so the operating point converges at ff and -40 C.
+            ".option rshunt=1e12",
             "",
         ])
 
@@ -118,7 +126,10 @@ def ring_deck(run, points):
              f".ic v({VCO_START_NODE})=0",
              ".control",
              "set num_threads=1",
-             "set wr_singlescale"]
+             "set wr_singlescale",
+             # Fall back on a 5 ns transient operating point, not the default 10 us one, which stalls
+             # on a running ring. A bias that has not started in that time leaves the ring still.
+             "optran 1 1 1 0.1n 5n 0"]
     for index, (band, vd) in enumerate(points):
         lines += [f"alter vband{bit}s dc={run.vdd if band >> bit & 1 else 0}" for bit in range(3)]
         lines += [f"alter vcp dc={run.vdd / 2 + vd / 2:.4f}",
@@ -171,30 +182,85 @@ def start_point(run, target_hz):
     return band, vd, middle, curve
 
 
+def supplies_and_reference(run, start):
+    """Supplies, the reference through 100 ohm from its first edge at start, and the filter's controls."""
+    return [f".param vdd={run.vdd}",
+            "vcore vdd 0 {vdd}",
+            "vbench vb 0 {vdd}",
+
+            "* reference through 100 ohm, low until the start",
+            f"vref refs 0 pulse(0 {{vdd}} {start:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
+            "rref refs ref 100",
+
+            "* static controls",
+            "ven ens 0 {vdd}",
+            "xen vb 0 ens en drive",
+            "vhold holds 0 0",
+            "xhold vb 0 holds hold drive",
+            *levels(0, 2, "preset"),
+            *levels(4, 3, "icp")]
+
+
+def filter_start(run, vd, prefix):
+    """Initial conditions that put the filter's outputs at vd with its inner nodes at the common mode."""
+    vcm = run.vdd / 2
+    return [f".ic v({prefix}vcp)={vcm + vd / 2:.4f} v({prefix}vcn)={vcm - vd / 2:.4f}",
+            f".ic v({prefix}xlf.xp)={vcm:.4f} v({prefix}xlf.xn)={vcm:.4f}"
+            f" v({prefix}xlf.vgp)={vcm:.4f} v({prefix}xlf.vgn)={vcm:.4f}"]
+
+
+def settle_deck(run, vd, fit, word, phase, stop):
+    """Deck of the settling run: bias, detector and filter on transistors, oscillator and divider behavioural.
+
+    The oscillator is the quadratic fit of the band's frequency against vd from the ring runs at this
+    corner, integrated into a phase in divided cycles. The divided clock rises as the phase passes
+    each whole number, and reaches the detector through a transistor driver.
+    """
+    frequency = "0"
+    for coefficient in fit:
+        frequency = f"({coefficient:.8e})+(v(vcp)-v(vcn))*({frequency})"
+    lines = [run.preamble("Planq loop settling, behavioural oscillator and divider"),
+             *supplies_and_reference(run, SETTLE_START),
+
+             "* transistor blocks",
+             "xbias vdd 0 en ib_pump ib_amp ib_vco bias",
+             "xring_bias ib_vco 0 bias_load",
+             "xdet vdd 0 ref div up dn detector",
+             "xlf vdd 0 ref up dn icp2 icp1 icp0 preset1 preset0 hold ib_pump ib_amp vcp vcn loopfilter",
+
+             "* gate load of the ring's control pair, 34 fF a side in the ring's own bench",
+             "xloadp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
+             "xloadn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
+
+             "* oscillator and divider as one phase, in divided cycles",
+             f"bphase 0 phase i=({frequency})/{word}",
+             "cphase phase 0 1",
+             "bdivided divided 0 v={vdd}*(0.5+0.5*tanh(60*sin(2*pi*v(phase))))",
+             "xdiv vb 0 divided div drive",
+
+             f".ic v(phase)={phase:.6f}",
+             *filter_start(run, vd, ""),
+             ".control",
+             "set num_threads=1",
+             # A step over 50 ps moves the divided edges enough to change the lag by degrees.
+             f"tran 10p {stop:.6e} 0 50p",
+             "set wr_singlescale",
+             "wrdata settle.txt v(ref) v(div) v(vcp) v(vcn)",
+             ".endc",
+             ".end", ""]
+    return "\n".join(lines)
+
+
 def loop_deck(run, band, vd, start, stop, word_int, word_frac):
     """Deck of the whole transistor loop with the MASH in co-simulation."""
     vdd, vcm = run.vdd, run.vdd / 2
     lines = [run.preamble("Planq closed loop"),
              f'.include "{ROOT}/cells/planq_core.sp"',
-             f".param vdd={vdd}",
-             "vcore vdd 0 {vdd}",
-             "vbench vb 0 {vdd}",
-
-             "* reference through 100 ohm, low until the start",
-             f"vref refs 0 pulse(0 {{vdd}} {start:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
-             "rref refs ref 100",
-
-             "* static controls",
-             "ven ens 0 {vdd}",
-             "xen vb 0 ens en drive",
+             *supplies_and_reference(run, start),
              "vsel sels 0 {vdd}",
              "xsel vb 0 sels sel drive",
              "vrst rsts 0 pwl(0 0 3n 0 3.1n {vdd})",
              "xrst vb 0 rsts rst_n drive",
-             "vhold holds 0 0",
-             "xhold vb 0 holds hold drive",
-             *levels(0, 2, "preset"),
-             *levels(4, 3, "icp"),
              *levels(band, 3, "band"),
 
              "* MASH in co-simulation",
@@ -213,11 +279,14 @@ def loop_deck(run, band, vd, start, stop, word_int, word_frac):
              "cload clkout 0 200f",
 
              "* start from the control voltage found for the band",
-             f".ic v(xcore.vcp)={vcm + vd / 2:.4f} v(xcore.vcn)={vcm - vd / 2:.4f}",
-             f".ic v(xcore.xlf.xp)={vcm:.4f} v(xcore.xlf.xn)={vcm:.4f} v(xcore.xlf.vgp)={vcm:.4f} v(xcore.xlf.vgn)={vcm:.4f}",
+             *filter_start(run, vd, "xcore."),
              f".ic v(xcore.{VCO_START_NODE})=0",
              ".control",
              "set num_threads=1",
+             # A truncation tolerance of 3 halves the run again, for about 1 ps of edge drift a cycle,
+             # which the loop itself corrects.
+             "set xtrtol=3",
+             "optran 1 1 1 0.1n 5n 0",
              f"tran 10p {stop:.6e} 0 25p",
              "set wr_singlescale",
              "wrdata loop.txt v(ref) v(div) v(xcore.ck) v(xcore.vcp) v(xcore.vcn) i(vcore)",
@@ -243,18 +312,156 @@ def first_divided_edges(run, band, vd, word_int, word_frac):
     return measure.crossings(table["t"], table["div"], run.vdd / 2)
 
 
+def report(name, compute, digits=3):
+    """Print one figure, or nan with the reason when the waveform cannot give it."""
+    try:
+        value = compute()
+    except measure.MeasureError as error:
+        print(f"loop: {name} not measured: {error}", file=sys.stderr)
+        value = float("nan")
+    print(f"{name} = {value:.{digits}f}")
+    return value
+
+
+def transistor_run(run, name, band, vd, error_deg, cycles, word_int, word_frac):
+    """Run the whole transistor loop from vd with the first divided edge error_deg late; return its waveforms."""
+    compile_mash(run)
+    edges = first_divided_edges(run, band, vd, word_int, word_frac)
+    usable = edges[edges > 25e-9]
+    if usable.size == 0:
+        raise SystemExit("loop: the divider gave no edge in the open-loop run")
+    start = usable[0] - PERIOD * (0.25 + error_deg / 360.0)
+    stop = start + cycles * PERIOD
+    # allow 60 minutes a microsecond, about twice what ff takes on a loaded machine
+    run.simulate(name, loop_deck(run, band, vd, start, stop, word_int, word_frac), minutes=10 + 60 * stop / 1e-6)
+    table = measure.read_table(run.folder / "loop.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
+    (run.folder / "loop.txt").unlink()
+    (run.folder / "open.txt").unlink(missing_ok=True)
+    return table, start, stop
+
+
+def edges_of(run, table):
+    half = run.vdd / 2
+    ref_rise = measure.crossings(table["t"], table["ref"], half)
+    div_rise = measure.crossings(table["t"], table["div"], half)
+    return ref_rise, div_rise, measure.detector_lag_deg(ref_rise, div_rise, PERIOD)
+
+
+def report_counts(run, table, div_rise, window_start, window_stop, word_int, word_frac):
+    """Compare the ring cycles counted in each divided period with the MASH's sequence."""
+    ck_rise = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+    window_div = div_rise[(div_rise >= window_start) & (div_rise <= window_stop)]
+    moduli = measure.cycle_counts(window_div, ck_rise)
+    expected = mash.mash_p(word_int, word_frac, frac_en=True, length=4 * div_rise.size + 64)
+    shift, misses = measure.best_alignment(moduli, expected)
+    print(f"mash_cycles = {moduli.size}")
+    print(f"mash_mismatches = {misses}")
+    return ck_rise, misses
+
+
+def split_run(run, options, band, vd, curve, word_int, target):
+    """Settling run with the behavioural oscillator and divider, then ten cycles on transistors in lock."""
+    # fit the band and settle
+    points = [(v, hz) for v, hz in sorted(curve.items()) if hz]
+    if len(points) < 3:
+        raise SystemExit(f"loop: the ring gave {len(points)} of 3 points on band {band}")
+    fit = np.polyfit([v for v, _ in points], [hz for _, hz in points], 2)
+    print(f"fit_kvco_mhz_per_v = {np.polyval(np.polyder(fit), vd) / 1e6:.2f}")
+    first_edge = SETTLE_START + PERIOD * (0.25 + options.error_deg / 360.0)
+    phase = -first_edge * np.polyval(fit, vd) / word_int
+    stop = SETTLE_START + options.settle_us * 1e-6 + options.window_cycles * PERIOD
+    # allow 5 minutes a microsecond, about twice what tt takes on a loaded machine
+    run.simulate("settle", settle_deck(run, vd, fit, word_int, phase, stop), minutes=5 + 5 * stop / 1e-6)
+    table = measure.read_table(run.folder / "settle.txt", ["ref", "div", "vcp", "vcn"])
+    (run.folder / "settle.txt").unlink()
+    ref_rise, div_rise, lags = edges_of(run, table)
+    window = (ref_rise > stop - options.window_cycles * PERIOD) & (ref_rise < stop - PERIOD)
+    div_window = div_rise[(div_rise >= ref_rise[window][0]) & (div_rise <= ref_rise[window][-1])]
+    vd_all = table["vcp"] - table["vcn"]
+    inside = (table["t"] >= ref_rise[window][0]) & (table["t"] <= ref_rise[window][-1])
+    vd_lock = float(np.mean(vd_all[inside]))
+
+    print("loop: lock figures from the settling run", file=sys.stderr)
+    report("lock_error_deg", lambda: measure.lock_error_deg(lags[window]))
+    report("freq_error_ppm", lambda: abs(measure.frequency_error_ppm(div_window, target / word_int)), 2)
+    report("freq_offset_ppm", lambda: measure.frequency_error_ppm(div_window, target / word_int), 2)
+    report("lag_mean_deg", lambda: float(np.mean(lags[window])))
+    report("lag_spread_deg", lambda: float(np.std(lags[window])))
+    print(f"slipped_cycles = {int(np.isnan(lags[window]).sum())}")
+    print(f"settled = {int(measure.settled(lags[window]))}")
+    print(f"end_vd = {vd_lock:.4f}")
+    np.savetxt(run.folder / "cycles.txt", np.column_stack([ref_rise, lags, np.interp(ref_rise, table["t"], vd_all)]),
+               header="ref_edge_s lag_deg vd_v")
+
+    # ten cycles on transistors from the lock point, the divided edge late
+    table, start, stop = transistor_run(run, "check", band, vd_lock, CHECK_ERROR_DEG, CHECK_CYCLES, word_int, 0)
+    ref_rise, div_rise, lags = edges_of(run, table)
+    ref_rise, lags = ref_rise[:CHECK_CYCLES], lags[:CHECK_CYCLES]
+    print("loop: count, correction and power from the ten transistor cycles", file=sys.stderr)
+    _, misses = report_counts(run, table, div_rise, ref_rise[0], ref_rise[-1], word_int, 0)
+    lag_change = report("check_lag_change_deg", lambda: measure.correction_deg(lags))
+    # The first transfer steps vd up in proportion to the late edge.
+    vd_edges = np.interp(ref_rise, table["t"], table["vcp"] - table["vcn"])
+    kick = (vd_edges[1] - vd_edges[0]) * 1e3
+    print(f"check_kick_mv = {kick:.2f}")
+    power = report("power_mw", lambda: measure.mean_power_mw(table["t"], table["supply"], run.vdd,
+                                                            ref_rise[1], ref_rise[-1]))
+    # A wrong count or a correction of the wrong sign voids the lock figures printed above.
+    if misses or not lag_change < 0 or not kick > 0 or not np.isfinite(power):
+        raise SystemExit("loop: the transistor cycles show a wrong count or a correction of the wrong sign")
+
+
+def whole_run(run, options, band, vd, word_int, word_frac, target):
+    """The whole transistor loop from the start point until settled, then a window of cycles."""
+    print(f"start_error_deg = {options.error_deg:.1f}")
+    cycles = round(options.settle_us * 1e-6 / PERIOD) + options.window_cycles
+    table, start, stop = transistor_run(run, "loop", band, vd, options.error_deg, cycles, word_int, word_frac)
+    ref_rise, div_rise, lags = edges_of(run, table)
+    window = (ref_rise > stop - options.window_cycles * PERIOD) & (ref_rise < stop - PERIOD)
+    window_start, window_stop = ref_rise[window][0], ref_rise[window][-1]
+    ck_rise, _ = report_counts(run, table, div_rise, window_start, window_stop, word_int, word_frac)
+    ck_window = ck_rise[(ck_rise >= window_start) & (ck_rise <= window_stop)]
+
+    report("lock_error_deg", lambda: measure.lock_error_deg(lags[window]))
+    report("freq_error_ppm", lambda: abs(measure.frequency_error_ppm(ck_window, target)), 2)
+    report("freq_offset_ppm", lambda: measure.frequency_error_ppm(ck_window, target), 2)
+    report("power_mw", lambda: measure.mean_power_mw(table["t"], table["supply"], run.vdd, window_start, window_stop))
+    report("end_freq_mhz", lambda: measure.mean_frequency(ck_window) / 1e6)
+    report("lag_mean_deg", lambda: float(np.mean(lags[window])))
+    report("lag_spread_deg", lambda: float(np.std(lags[window])))
+    print(f"slipped_cycles = {int(np.isnan(lags[window]).sum())}")
+    print(f"settled = {int(measure.settled(lags[window]))}")
+    vd_all = table["vcp"] - table["vcn"]
+    inside = (table["t"] >= window_start) & (table["t"] <= window_stop)
+    print(f"end_vd = {float(np.mean(vd_all[inside])):.4f}")
+    np.savetxt(run.folder / "cycles.txt", np.column_stack([ref_rise, lags, np.interp(ref_rise, table["t"], vd_all)]),
+               header="ref_edge_s lag_deg vd_v")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--word", type=float, default=16.0, help="division word, integer part 12 to 20")
+    parser.add_argument("--whole", action="store_true",
+                        help="settle the whole transistor loop, in place of the settling run and ten transistor cycles")
     parser.add_argument("--start", choices=("band", "bottom", "fast"), default="band",
                         help="control voltage at the start: found for the target, the bottom of the range, or 8 %% fast")
     parser.add_argument("--error-deg", type=float, default=40.0, help="phase error at the start, in degrees")
-    parser.add_argument("--settle-us", type=float, default=1.0, help="time allowed to settle after the start")
+    parser.add_argument("--settle-us", type=float,
+                        help="time allowed to settle after the start; 3 us in the settling run, 1 us in the whole loop")
     parser.add_argument("--window-cycles", type=int, default=32, help="reference cycles measured after settling")
     parser.add_argument("--ring-ends", action="store_true", help="only measure the ends of the lowest and highest bands")
+    parser.add_argument("--tuning", action="store_true", help="only measure every band at five control voltages")
     options = parser.parse_args()
+    if options.settle_us is None:
+        options.settle_us = 1.0 if options.whole else 3.0
 
     run = Run()
+    if options.tuning:
+        curves = ring_frequencies(run, "ring_tuning", [(band, vd) for band in BANDS for vd in CONTROL_POINTS])
+        for (band, vd), hz in sorted(curves.items()):
+            side = "m" if vd < 0 else "p"
+            print(f"tuning_band{band}_{side}{abs(round(vd * 100)):02d}_mhz = {hz / 1e6:.2f}")
+        return
     if options.ring_ends:
         ends = ring_frequencies(run, "ring_ends", [(0, -0.5), (0, 0.5), (7, -0.5), (7, 0.5)])
         for (band, vd), hz in sorted(ends.items()):
@@ -263,6 +470,8 @@ def main():
         return
     word_int = int(options.word)
     word_frac = round((options.word - word_int) * 65536)
+    if word_frac and not options.whole:
+        raise SystemExit("loop: the settling run's behavioural divider is integer; use --whole for a fractional word")
     target = (word_int + word_frac / 65536) * FREF
     print(f"loop: corner {run.corner}, word {word_int} + {word_frac}/65536, target {target / 1e6:.3f} MHz", file=sys.stderr)
 
@@ -278,63 +487,13 @@ def main():
         vd = measure.interpolate_root([(v, hz) for v, hz in curve.items()], target * 1.08)
     print(f"start_vd = {vd:.4f}")
 
-    # place the first reference edge for the chosen phase error
-    compile_mash(run)
-    edges = first_divided_edges(run, band, vd, word_int, word_frac)
-    usable = edges[edges > 25e-9]
-    if usable.size == 0:
-        raise SystemExit("loop: the divider gave no edge in the open-loop run")
-    start = usable[0] - PERIOD * (0.25 + options.error_deg / 360.0)
-    stop = start + options.settle_us * 1e-6 + options.window_cycles * PERIOD
-    print(f"start_error_deg = {options.error_deg:.1f}")
-
-    # run the closed loop
-    run.simulate("loop", loop_deck(run, band, vd, start, stop, word_int, word_frac), minutes=40)
-    table = measure.read_table(run.folder / "loop.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
-    half = run.vdd / 2
-    ref_rise = measure.crossings(table["t"], table["ref"], half)
-    div_rise = measure.crossings(table["t"], table["div"], half)
-    lags = measure.detector_lag_deg(ref_rise, div_rise, PERIOD)
-    window = ref_rise > stop - options.window_cycles * PERIOD
-    window &= ref_rise < stop - PERIOD
-    window_start, window_stop = ref_rise[window][0], ref_rise[window][-1]
-    ck_rise = measure.crossings(table["t"], table["ck"], half)
-    ck_window = ck_rise[(ck_rise >= window_start) & (ck_rise <= window_stop)]
-
-    # report
-    def figure(name, compute, digits=3):
-        try:
-            value = compute()
-        except measure.MeasureError as error:
-            print(f"loop: {name} not measured: {error}", file=sys.stderr)
-            value = float("nan")
-        print(f"{name} = {value:.{digits}f}")
-
-    figure("lock_error_deg", lambda: measure.lock_error_deg(lags[window]))
-    figure("freq_error_ppm", lambda: measure.frequency_error_ppm(ck_window, target), 2)
-    figure("power_mw", lambda: measure.mean_power_mw(table["t"], table["supply"], run.vdd, window_start, window_stop))
-    figure("end_freq_mhz", lambda: measure.mean_frequency(ck_window) / 1e6)
-    figure("lag_mean_deg", lambda: float(np.mean(lags[window])))
-    figure("lag_spread_deg", lambda: float(np.std(lags[window])))
-    print(f"slipped_cycles = {int(np.isnan(lags[window]).sum())}")
-    print(f"settled = {int(measure.settled(lags[window]))}")
-    vd_end = table["vcp"] - table["vcn"]
-    inside = (table["t"] >= window_start) & (table["t"] <= window_stop)
-    print(f"end_vd = {float(np.mean(vd_end[inside])):.4f}")
-    window_div = div_rise[(div_rise >= window_start) & (div_rise <= window_stop)]
-    if window_div.size >= 2:
-        moduli = measure.cycle_counts(window_div, ck_rise)
-        expected = mash.mash_p(word_int, word_frac, frac_en=True, length=4 * div_rise.size + 64)
-        shift, misses = measure.best_alignment(moduli, expected)
-        print(f"mash_cycles = {moduli.size}")
-        print(f"mash_mismatches = {misses}")
+    if options.whole:
+        whole_run(run, options, band, vd, word_int, word_frac, target)
+    else:
+        split_run(run, options, band, vd, curve, word_int, target)
     print(f"cosim_time_reversals = {sum(run.reversals.values())}")
     for name, seconds in run.seconds.items():
         print(f"cpu_{name}_s = {seconds:.0f}")
-    vd_at_edges = np.interp(ref_rise, table["t"], vd_end)
-    np.savetxt(run.folder / "cycles.txt", np.column_stack([ref_rise, lags, vd_at_edges]), header="ref_edge_s lag_deg vd_v")
-    for name in ("loop.txt", "open.txt"):
-        (run.folder / name).unlink(missing_ok=True)
 
 
 if __name__ == "__main__":

@@ -81,6 +81,16 @@ def settled(lags, blocks=4, tolerance_deg=2.0):
     return max(means) - min(means) <= tolerance_deg
 
 
+def correction_deg(lags, tail=3):
+    """Change of the lag from the first cycle to the mean of the last few. Every cycle must have a lag."""
+    lags = np.asarray(lags, dtype=float)
+    if lags.size < tail + 1:
+        raise MeasureError(f"a correction needs {tail + 1} cycles or more, got {lags.size}")
+    if np.any(np.isnan(lags)):
+        raise MeasureError(f"{int(np.isnan(lags).sum())} of {lags.size} cycles have no divided edge")
+    return float(np.mean(lags[-tail:]) - lags[0])
+
+
 def mean_frequency(edges):
     """Mean frequency of a train of edges, from the least-squares slope of edge time against count."""
     edges = np.asarray(edges, dtype=float)

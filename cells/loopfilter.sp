@@ -162,6 +162,12 @@ xt5 a vcm s1 s1b vdd vss lf_tg wn=0.5 wp=1
 * short cs in hold
 xt6 p vcm hl hlb vdd vss lf_tg wn=1 wp=2
 
+* tie the virtual ground weakly to vcm
+* About 1 Mohm gives the operating point a DC level at vg, which the switched network leaves
+* floating in either phase. It carries common-mode current only, since vg holds no differential voltage.
+xk1 vg vdd vk vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; W 0.5, since W 0.42 at L 20 has a negative Pclm at ss
+xk2 vk vdd vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * preset the integrator
 xt7 vg vcm ps psb vdd vss lf_tg wn=1 wp=2
 xt8 x vcm ps psb vdd vss lf_tg wn=2 wp=4

@@ -6,93 +6,133 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} p
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends
 
-* Two-input NAND, input a next to the output
-.subckt mux_nand2 a b y vdd vss wn=0.84 wp=1
+* Two-input NAND
+.subckt mux_nand2 a b y vdd vss wn=0.42 wp=0.42
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends
 
-* Two-input NOR, input a next to the output
-.subckt mux_nor2 a b y vdd vss wn=0.42 wp=2
-xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpa y a mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* Flip-flop on the rising edge of c, q = not d, q held low while clr is high
+* The clear holds only the output stage, so it is exact only while d is held high.
+* In the multiplexer the flip-flop ahead holds d high for as long as both are cleared.
+.subckt mux_dffr d q c clr vdd vss
+
+* Sample while c is low
+* minimum devices, d is a slow level
+xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 x c a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Precharge y while c is low, evaluate while high
+* A high q dips while y falls after each rising edge. The strong evaluate stack here
+* and the weak pull-down below keep that dip near 0.1 V.
+xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2 y x b vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn3 b c vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* Drive q while c is high
+* wide pull-up, q feeds the clock gate and the other side's clear
+xp4 e y vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xp5 q clr e vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* y next to q, so no charge is shared onto q at the clock edge
+xn4 q y f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn5 f c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Clear q
+* minimum, the clear also cuts the pull-up
+xn6 q clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-* Transmission gate, conducts while on is high
-.subckt mux_pass a y on onb vdd vss wn=0.42 wp=0.84
-xp y onb a vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn y on a vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* Flip-flop on the rising edge of c, q = not d, q held high while clr is high
+* The clear holds y low, which holds q high whatever the clock does, and y waits for
+* the next rising edge after the clear ends.
+.subckt mux_dffs d q c clr vdd vss
+
+* Sample while c is low
+* minimum devices, d is a slow level
+xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 x c a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Precharge y while c is low, evaluate while high
+* small stacks, q drives only the next flip-flop
+xp3 g c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp4 y clr g vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2 y x b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn3 b c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Clear y
+* minimum, the clear also cuts the precharge
+xn6 y clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Drive q while c is high
+xp5 q y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn4 q c f vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn5 f y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
-* Clocked inverter, drives while en is high
-.subckt mux_clkinv a y en enb vdd vss wn=0.42 wp=0.84
-xpa mp a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpe y enb mp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xne y en mn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xna mn a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends
+* Clock gate, clk = (ck and ck_on) or (ref and ref_on)
+.subckt mux_gate ck ck_on ref ref_on clk vdd vss
 
-* Flip-flop on the falling edge of cp, cleared while clr is high
-* cn is the complement of cp, clrb the complement of clr.
-.subckt mux_dff d q cp cn clr clrb vdd vss
+* Ring path to the inner node
+* ck and ref_on carry the ring's rising inner edge, ck and ck_on its falling one
+xpck pm ck pc vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xprefe pc ref_on vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xnck pm ck nc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xncke nc ck_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Master latch, open while cp is high
-* minimum devices, the data settle well inside a cycle
-xmpass d m1 cp cn vdd vss mux_pass wn=0.42 wp=0.84
-xmnand m1 clrb m2 vdd vss mux_nand2 wn=0.84 wp=1
-xmhold m2 m1 cn cp vdd vss mux_clkinv wn=0.42 wp=0.84
+* Reference path to the inner node
+* 50 MHz, minimum width keeps the reference from modulating the ring edges
+xpcke pm ck_on pc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpref pc ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnref pm ref nr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnrefe nr ref_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Slave latch, open while cp is low
-* wider, since clock to q sets the margin to the next rising edge
-xspass m2 s1 cn cp vdd vss mux_pass wn=0.84 wp=1.2
-xsnor s1 clr q vdd vss mux_nor2 wn=0.84 wp=3
-xshold q s1 cp cn vdd vss mux_clkinv wn=0.42 wp=0.84
+* Restore the polarity
+* drives the output buffer's first stage
+xpout clk pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnout clk pm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 .subckt mux vdd vss rst_n ref ck sel clk
 
-* Reset and select
-* Force the reference while rst_n is low, because the ring may be stopped and cannot clock its own enable away.
-* slow static nets, minimum devices
-xclr rst_n clr vdd vss mux_inv wn=0.42 wp=1
-xclrb clr clrb vdd vss mux_inv wn=0.42 wp=1
-xselb sel rst_n selb vdd vss mux_nand2 wn=0.42 wp=0.6
-xselr selb selr vdd vss mux_inv wn=0.42 wp=1
+* Requests
+* slow static net, minimum devices
+xuseref sel rst_n use_ref vdd vss mux_nand2 wn=0.42 wp=0.42
 
-* Reference clock buffer
-* small first stage, the reference arrives through 100 ohm
+* Clear each side while the other side is on
+* rst_n also clears the ring side, because a stopped ring cannot clock its own enable away.
+* minimum devices, both nets move only at a switch or a reset
+xrefoff ref_on ref_off vdd vss mux_inv wn=0.42 wp=0.84
+xckclear rst_n ref_off ck_clear vdd vss mux_nand2 wn=0.42 wp=0.84
+
+* Reference clock phase
+* the reference arrives through 100 ohm, two flip-flops at 50 MHz
 xrefn ref refn vdd vss mux_inv wn=0.42 wp=1
-* two flip-flops and the gate at 50 MHz
-xrefp refn refp vdd vss mux_inv wn=0.84 wp=2
 
 * Reference enable chain
-* Each side waits for the other side's final enable to drop, so the two gated clocks never overlap.
-xrefd selr en_ck ref_d vdd vss mux_nor2 wn=0.42 wp=1
-xref1 ref_d ref_sync refp refn vss vdd vdd vss mux_dff
-xref2 ref_sync en_ref refp refn vss vdd vdd vss mux_dff
+xref1 use_ref ref_sync refn ck_on vdd vss mux_dffs
+xref2 ref_sync ref_on refn ck_on vdd vss mux_dffr
 
-* Ring clock buffer
-* light first stage on the ring output
+* Ring clock phase
+* sharp edges for the two single-phase flip-flops, with the gate's ck pair about 7.5 fF on the ring
 xckn ck ckn vdd vss mux_inv wn=0.84 wp=2
-* two flip-flops and the gate at 1000 MHz
-xckp ckn ckp vdd vss mux_inv wn=1.5 wp=3.6
+* ckn runs to both flip-flops
+cw_ckn ckn vss 2f
 
 * Ring enable chain
-* Clear both flip-flops with rst_n, which needs no ring edge.
-xckd selb en_ref ck_d vdd vss mux_nor2 wn=0.42 wp=1
-xck1 ck_d ck_sync ckp ckn clr clrb vdd vss mux_dff
-xck2 ck_sync en_ck ckp ckn clr clrb vdd vss mux_dff
+* Both flip-flops fire on the rising edge of ckn, the falling edge of ck.
+xck1 sel ck_sync ckn ck_clear vdd vss mux_dffs
+xck2 ck_sync ck_on ckn ck_clear vdd vss mux_dffr
 
-* Clock gates
-* The enables change only while their own clock is low, one flip-flop delay after the falling edge.
-* reference gate at 50 MHz
-xrefg refp en_ref refg vdd vss mux_nand2 wn=0.84 wp=1
-* ring path balanced for rise and fall, it sets the shortest pulse
-xckg ckp en_ck ckg vdd vss mux_nand2 wn=1.5 wp=2
-xout ckg refg clk vdd vss mux_nand2 wn=1.5 wp=2
+* Enables across the cell
+cw_ck_on ck_on vss 2f
+cw_ref_on ref_on vss 2f
+
+* Gate and output
+* Each enable changes only while its own clock is low, one flip-flop delay after the falling edge.
+xgate ck ck_on ref ref_on clk vdd vss mux_gate
 
 .ends

@@ -25,7 +25,12 @@ covers it now. A finding with no run or test yet says so.
        target, presets vd to -0.5 V for one window and releases from there.
        A wait over four windows starts a new search, and a second miss sets
        cal_fail.
-     - RUN_R1
+     - Runs loop_bottom and loop_fast at tt (make bottom, make fast, whole
+       transistor loop). Released from vd = -0.5 V, the loop slipped 8
+       cycles, the last at 1.5 µs, and settled at 800.01 MHz with a lock
+       error of 1.65°. Started 8 % fast at vd = +0.20 V, it ran away to
+       vd = +0.60 V and 983 MHz. The logic's search and release are not
+       built yet.
    * - R2
      - serious
      - ref_monitor sampling ref on div reads 1 at every div edge in lock, so
@@ -41,7 +46,11 @@ covers it now. A finding with no run or test yet says so.
        appears.
      - rst_n clears the ck side asynchronously, so clkout carries ref from
        reset whatever ck does.
-     - RUN_R3
+     - Run mux_powerup at tt (make mux-powerup, schematic). With the ring
+       held low and held high, clkout gave 3 reference edges during reset
+       and 15 in the 300 ns after it. With the ring selected and a reset
+       entered in the middle of a ring high phase, the shortest high pulse
+       was 476 ps.
    * - R4
      - serious
      - A beta-multiplier ring current spreads 0.53 to 1.93 times at the
@@ -49,7 +58,10 @@ covers it now. A finding with no run or test yet says so.
      - ib_vco comes from a temperature-compensated sum of PTAT and CTAT
        currents on res_high_po. The bands at tt are widened to 430 to
        1450 MHz, and the divider counts up to the ring's highest frequency.
-     - RUN_R4
+     - Run ring_ends at ss and ff (make ring-ends, schematic, compensated
+       bias). Band 0 spans 356 to 521 MHz at ss and 502 to 799 MHz at ff,
+       band 7 spans 980 to 1319 MHz at ss and 1261 to 1858 MHz at ff, for
+       vd from -0.5 to +0.5 V. The divider at 1858 MHz is not checked yet.
    * - R5
      - serious
      - A ring at -90 dBc/Hz at 1 MHz gives about 10 ps through this loop, and
@@ -79,7 +91,9 @@ covers it now. A finding with no run or test yet says so.
      - Settling to 0.1 % in the transfer phase needs about 3 mS in the op amp,
        more than a 1.5 mW loop filter allows.
      - The loop filter is budgeted at 2 mW.
-     - RUN_R8
+     - Power row at tt from the loop bench: 4.66 mW for the whole analog
+       core in lock. The loop filter's own share is not measured alone
+       yet.
    * - R9
      - moderate
      - With ref stopped high, dn rails Cs during the eight div cycles before
@@ -93,7 +107,12 @@ covers it now. A finding with no run or test yet says so.
        about 200 CPU minutes.
      - The drift bench holds the filter alone for 10 µs. The loop bench has
        45 minutes.
-     - RUN_R10
+     - Runs loop_bottom and loop_fast at tt (make bottom, make fast, whole
+       transistor loop). Released from vd = -0.5 V, the loop slipped 8
+       cycles, the last at 1.5 µs, and settled at 800.01 MHz with a lock
+       error of 1.65°. Started 8 % fast at vd = +0.20 V, it ran away to
+       vd = +0.60 V and 983 MHz. The logic's search and release are not
+       built yet.0
    * - S1
      - serious
      - With resistor degeneration on a compensated ring current, kv is nearly
@@ -102,7 +121,11 @@ covers it now. A finding with no run or test yet says so.
        the sign-off corners, which pair hot with high R, hide it.
      - ib_pump comes from the same compensated current as ib_vco, so the
        gain follows 1/(R·Cs) again.
-     - RUN_S1
+     - bias_tb.sp at the crossings (make crossings, schematic). ib_pump is
+       0.250 of ib_vco at slow and cold, at fast and hot with 1.71 V, and at
+       tt with high and with low resistors, and ib_vco spans 17.5 to
+       23.6 µA against 20.0 µA at tt. The model's bandwidth and margin rows
+       at those crossings wait for the model.
    * - S2
      - serious
      - When the reference returns after a stop, a loop released from its

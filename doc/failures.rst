@@ -95,3 +95,39 @@ MASH: reset held from power-up never acted
 ivlng sets the input ports before any Verilog process runs, so a reset low
 from time zero raised no event and p stayed X, which ngspice showed as 0 V. The
 wrapper copies the input levels once just after time zero.
+
+Loop filter: virtual-ground tie in an invalid model bin
+-------------------------------------------------------
+The weak tie from each virtual ground to vcm first used nfet_01v8 at W 0.42 µm
+and L 20 µm. That bin has a negative Pclm at ss. signoff's start-up file turns
+the model check off, so ngspice ran on and returned NaN at every node, and the
+loop's operating point failed at ss. The tie devices are W 0.5 µm, which passes
+the model check at tt, ss and ff.
+
+Loop bench: operating point at ff
+---------------------------------
+At ff and -40 °C the operating point of the ring and loop decks failed every
+stepping method, and ngspice fell back on a 10 µs transient operating point
+with the ring running, which ran past the bench's time limit. A 5 ns transient
+fallback alone ended the stall but left the bias unstarted, so no band
+oscillated. The band capacitors' open bottom plates and the filter's switched
+nodes have no DC path but junction leakage. The bench decks now set a 1 TΩ
+shunt on every node (rshunt), which lets gmin stepping converge, and keep the
+5 ns fallback so that a failed operating point ends quickly.
+
+Loop bench: behavioural oscillator ran the wrong way below vd = 0
+-----------------------------------------------------------------
+The settling run's first oscillator wrote its fitted polynomial with pow().
+ngspice's pow() takes the absolute value of a negative base, so pow(vd, 1) was
+|vd| and the ring sped up for either sign of vd. The loop slipped cycles with vd
+falling. The polynomial is now written in Horner form.
+
+Loop bench: whole transistor loop over 30 minutes a corner
+----------------------------------------------------------
+The whole transistor loop, settling for 1 µs after a 40° start and measured
+over 32 cycles, took 34 to 37 minutes of simulation a corner on a loaded
+machine, even with KLU and a truncation tolerance of 3. Its slow tail from the
+filter's zero also left 68 ppm (tt) and 278 ppm (ss) of drift in the window.
+The loop bench now uses the split of the specification: a 3 µs settling run with
+a behavioural oscillator and divider fitted at the corner, and ten transistor
+cycles started in lock.

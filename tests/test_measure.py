@@ -148,3 +148,17 @@ def test_alignment_finds_the_shift_and_counts_misses():
     assert measure.best_alignment(wrong, expected)[1] == 1
     with pytest.raises(measure.MeasureError):
         measure.best_alignment(expected, expected[:3])
+
+
+def test_correction_follows_the_lag_in_both_directions():
+    print("a lag pulled from 105 deg to 95 deg, and the same record reversed")
+    lags = np.linspace(105.0, 95.0, 10)
+    assert measure.correction_deg(lags) == pytest.approx(-(10.0 - 10.0 / 9.0))
+    assert measure.correction_deg(lags[::-1]) == pytest.approx(10.0 - 10.0 / 9.0)
+
+
+def test_correction_refuses_a_slipped_or_short_record():
+    with pytest.raises(measure.MeasureError):
+        measure.correction_deg([100.0, np.nan, 96.0, 95.0, 94.0])
+    with pytest.raises(measure.MeasureError):
+        measure.correction_deg([100.0, 96.0, 95.0])
