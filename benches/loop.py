@@ -143,7 +143,8 @@ def ring_deck(run, points):
 
 def ring_frequencies(run, name, points):
     """{(band, control voltage): frequency} after the first 12 ns of each run; a point with no oscillation is left out."""
-    run.simulate(name, ring_deck(run, points), minutes=15)
+    # allow a minute a point, about twice what ff takes on a loaded machine
+    run.simulate(name, ring_deck(run, points), minutes=5 + len(points))
     found = {}
     for index, point in enumerate(points):
         table = measure.read_table(run.folder / f"ring{index}.txt", ["ck"])
