@@ -106,13 +106,11 @@ covers it now. A finding with no run or test yet says so.
      - Block measurements, the loop, a 10 µs drift run and the faults come to
        about 200 CPU minutes.
      - The drift bench holds the filter alone for 10 µs. The loop bench has
-       45 minutes.
-     - Runs loop_bottom and loop_fast at tt (make bottom, make fast, whole
-       transistor loop). Released from vd = -0.5 V, the loop slipped 8
-       cycles, the last at 1.5 µs, and settled at 800.01 MHz with a lock
-       error of 1.65°. Started 8 % fast at vd = +0.20 V, it ran away to
-       vd = +0.60 V and 983 MHz. The logic's search and release are not
-       built yet.0
+       90 minutes.
+     - CI time recorded in the README: 27 minutes of wall time and 66
+       CPU-minutes on 8 cores. The whole transistor loop takes over 30
+       minutes a corner, so the loop bench uses the split of a settling run
+       with a fitted ring and ten transistor cycles.
    * - S1
      - serious
      - With resistor degeneration on a compensated ring current, kv is nearly

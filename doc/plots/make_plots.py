@@ -45,7 +45,7 @@ def lock(cycles, target):
     upper.plot(time, data[:, 1], marker=".", markersize=3)
     upper.axhline(90, color="0.6", linewidth=0.8)
     upper.set_ylabel("divided edge lag (deg)")
-    upper.set_title("Loop settling at tt, word 16, schematic with behavioural ring and divider\n(run loop, settling run)", fontsize=9)
+    upper.set_title("Loop settling at tt, word 16 (run loop, settling run)\nschematic blocks, behavioural ring and divider", fontsize=9)
     lower.plot(time, data[:, 2] * 1e3, marker=".", markersize=3)
     lower.set_ylabel("vd (mV)")
     lower.set_xlabel("time from the first reference edge (us)")

@@ -44,8 +44,8 @@ machine carrying up to eight such runs at once.
 | lock_typical, lock: error from 90° after settling | ≤ 15° | 1.71° | 2.73° | 1.18° | loop, settling run | met |
 | lock_frequency: frequency error after settling | ≤ 100 ppm | 22 ppm | 0.4 ppm | 0.05 ppm | loop, settling run | met |
 | power, in lock at 800 MHz into 200 fF | ≤ 14 mW | 4.66 mW | 4.47 mW | 5.15 mW | loop, ten transistor cycles | met (held at tt) |
-| range_low, range_high: band ends | ≤ 600, ≥ 1000 MHz | 412, 1535 | 356, 1319 | 502, 1858 | vco_tuning.sp (tt); ring_ends (ss, ff) | pending, no vco row yet |
-| band_overlap | ≥ 20 % | 51 % | | | vco_tuning.sp | pending |
+| range_low, range_high: band ends | ≤ 600, ≥ 1000 MHz | 414, 1531 | 356, 1319 | 502, 1858 | ring_tuning (tt), ring_ends (ss, ff) | pending, no vco row yet |
+| band_overlap | ≥ 20 % | 51 % | | | ring_tuning | pending, no vco row yet |
 | mux_min_pulse: shortest clkout pulse while switching | ≥ 400 ps | 493 ps | | | mux_tb.sp | pending, no mux row yet |
 | jitter_integer, bandwidth_min, bandwidth_max, phase_margin, frac_spur, band_select, model_agreement | | | | | | pending, the loop model is not built |
 | ref_spur, ref_spur_mismatch | ≤ −32 dBc | | | | | pending, no spur bench and no drawn filter |
@@ -53,8 +53,14 @@ machine carrying up to eight such runs at once.
 | logic_bench, logic_reset, slack_slow, slack_fast, route_drc, route_antenna | | | | | | pending, the logic beyond the MASH is not built |
 
 The ss corner is 1.71 V and 125 °C with high resistors and capacitors, and ff is
-1.89 V and −40 °C with low ones. The ring_ends figures use the compensated bias
-of the loop. The vco_tuning.sp and mux_tb.sp figures are at tt only.
+1.89 V and −40 °C with low ones. The ring_tuning and ring_ends runs use the
+compensated bias of the loop and load the ring with the divider and the
+multiplexer. The mux_tb.sp figure is at tt only.
+
+![Ring tuning at tt](doc/plots/tuning_tt.png) ![Loop settling at tt](doc/plots/lock_tt.png)
+
+The plots are drawn by doc/plots/make_plots.py from the ring_tuning run and the
+loop bench's settling run at tt.
 
 ### Closed-loop runs
 
@@ -75,8 +81,8 @@ that falls, or the bench fails. Power is read from those ten cycles.
 | loop, settling run and ten cycles | ss | 16 | 2.73° | 0.4 ppm | 4.47 mW | yes | 21 min |
 | loop, settling run and ten cycles | ff | 16 | 1.18° | 0.05 ppm | 5.15 mW | yes | 28 min |
 | loop_whole, 1 µs (`make whole`) | tt | 16 | 2.14° | 68 ppm | 4.70 mW | yes | 41 min |
-| loop_whole, 1 µs (`make corners`) | ss | 16 | 4.48° | 278 ppm | 4.50 mW | no | 39 min |
-| loop_whole, 1 µs (`make corners`) | ff | 16 | WHOLE_FF | | | | |
+| whole loop, 1 µs (`make corners`) | ss | 16 | 4.48° | 278 ppm | 4.50 mW | no | 39 min |
+| whole loop, 1 µs (`make corners`) | ff | 16 | 0.34° | 74 ppm | 5.18 mW | yes | 66 min |
 | loop_frac, 1 µs (`make frac`) | tt | 16.25 | 2.36° | 61 ppm | 4.74 mW | no | 41 min |
 
 In the ten transistor cycles the first transfer raised vd by 32 mV (tt), 23 mV
@@ -95,7 +101,9 @@ The whole-loop runs settle for only 1 µs, which leaves the slow tail of the
 filter's zero in the window, so their frequency error is a drift of the lag
 rather than an offset. In the fractional run the lag spreads by 10.5° rms from
 cycle to cycle with the MASH sequence, and all 29 divided periods of the window
-counted the modulus that the MASH's reference model gives. The ss and
+counted the modulus that the MASH's reference model gives. A first whole-loop
+run at ff was stopped by a 60-minute limit, and the one in the table had 120.
+The ss and
 fractional whole-loop runs were made before the bench added its 1 TΩ node
 shunt. A settling run of 1 µs at tt, in the window of the whole loop's run,
 gave a lag of 87.30° and 86 ppm against the whole loop's 87.86° and 68 ppm.
@@ -125,7 +133,11 @@ committed.
 ## Continuous integration
 
 `bash .ci/run` installs the Python packages, runs `make test` and prints
-signoff/pending. CI_TIME
+signoff/pending. On a clean clone with an empty HOME, on 8 cores with two other
+simulations running beside it, CI took 27 minutes of wall time and 66
+CPU-minutes, and `signoff run` ended SIGNOFF OPEN. The loop bench took 21 (tt),
+21 (ss) and 26 (ff) minutes of its 90. A machine with 2 cores would run the
+three corners in about 35 minutes, by that CPU time.
 
 ## Files
 
