@@ -360,6 +360,27 @@ def report_counts(run, table, div_rise, window_start, window_stop, word_int, wor
     return ck_rise, misses
 
 
+def report_window(run, table, ref_rise, lags, window, edges, target):
+    """Print the lock figures of a window of reference cycles and keep every cycle's lag and vd.
+
+    edges are the window's edges of a clock whose target frequency is target. Returns the mean vd.
+    """
+    report("lock_error_deg", lambda: measure.lock_error_deg(lags[window]))
+    report("freq_error_ppm", lambda: abs(measure.frequency_error_ppm(edges, target)), 2)
+    report("freq_offset_ppm", lambda: measure.frequency_error_ppm(edges, target), 2)
+    report("lag_mean_deg", lambda: float(np.mean(lags[window])))
+    report("lag_spread_deg", lambda: float(np.std(lags[window])))
+    print(f"slipped_cycles = {int(np.isnan(lags[window]).sum())}")
+    print(f"settled = {int(measure.settled(lags[window]))}")
+    vd_all = table["vcp"] - table["vcn"]
+    inside = (table["t"] >= ref_rise[window][0]) & (table["t"] <= ref_rise[window][-1])
+    vd_mean = float(np.mean(vd_all[inside]))
+    print(f"end_vd = {vd_mean:.4f}")
+    np.savetxt(run.folder / "cycles.txt", np.column_stack([ref_rise, lags, np.interp(ref_rise, table["t"], vd_all)]),
+               header="ref_edge_s lag_deg vd_v")
+    return vd_mean
+
+
 def split_run(run, options, band, vd, curve, word_int, target):
     """Settling run with the behavioural oscillator and divider, then ten cycles on transistors in lock."""
     # fit the band and settle
@@ -378,21 +399,8 @@ def split_run(run, options, band, vd, curve, word_int, target):
     ref_rise, div_rise, lags = edges_of(run, table)
     window = (ref_rise > stop - options.window_cycles * PERIOD) & (ref_rise < stop - PERIOD)
     div_window = div_rise[(div_rise >= ref_rise[window][0]) & (div_rise <= ref_rise[window][-1])]
-    vd_all = table["vcp"] - table["vcn"]
-    inside = (table["t"] >= ref_rise[window][0]) & (table["t"] <= ref_rise[window][-1])
-    vd_lock = float(np.mean(vd_all[inside]))
-
     print("loop: lock figures from the settling run", file=sys.stderr)
-    report("lock_error_deg", lambda: measure.lock_error_deg(lags[window]))
-    report("freq_error_ppm", lambda: abs(measure.frequency_error_ppm(div_window, target / word_int)), 2)
-    report("freq_offset_ppm", lambda: measure.frequency_error_ppm(div_window, target / word_int), 2)
-    report("lag_mean_deg", lambda: float(np.mean(lags[window])))
-    report("lag_spread_deg", lambda: float(np.std(lags[window])))
-    print(f"slipped_cycles = {int(np.isnan(lags[window]).sum())}")
-    print(f"settled = {int(measure.settled(lags[window]))}")
-    print(f"end_vd = {vd_lock:.4f}")
-    np.savetxt(run.folder / "cycles.txt", np.column_stack([ref_rise, lags, np.interp(ref_rise, table["t"], vd_all)]),
-               header="ref_edge_s lag_deg vd_v")
+    vd_lock = report_window(run, table, ref_rise, lags, window, div_window, target / word_int)
 
     # ten cycles on transistors from the lock point, the divided edge late
     table, start, stop = transistor_run(run, "check", band, vd_lock, CHECK_ERROR_DEG, CHECK_CYCLES, word_int, 0)
@@ -423,20 +431,9 @@ def whole_run(run, options, band, vd, word_int, word_frac, target):
     ck_rise, _ = report_counts(run, table, div_rise, window_start, window_stop, word_int, word_frac)
     ck_window = ck_rise[(ck_rise >= window_start) & (ck_rise <= window_stop)]
 
-    report("lock_error_deg", lambda: measure.lock_error_deg(lags[window]))
-    report("freq_error_ppm", lambda: abs(measure.frequency_error_ppm(ck_window, target)), 2)
-    report("freq_offset_ppm", lambda: measure.frequency_error_ppm(ck_window, target), 2)
+    report_window(run, table, ref_rise, lags, window, ck_window, target)
     report("power_mw", lambda: measure.mean_power_mw(table["t"], table["supply"], run.vdd, window_start, window_stop))
     report("end_freq_mhz", lambda: measure.mean_frequency(ck_window) / 1e6)
-    report("lag_mean_deg", lambda: float(np.mean(lags[window])))
-    report("lag_spread_deg", lambda: float(np.std(lags[window])))
-    print(f"slipped_cycles = {int(np.isnan(lags[window]).sum())}")
-    print(f"settled = {int(measure.settled(lags[window]))}")
-    vd_all = table["vcp"] - table["vcn"]
-    inside = (table["t"] >= window_start) & (table["t"] <= window_stop)
-    print(f"end_vd = {float(np.mean(vd_all[inside])):.4f}")
-    np.savetxt(run.folder / "cycles.txt", np.column_stack([ref_rise, lags, np.interp(ref_rise, table["t"], vd_all)]),
-               header="ref_edge_s lag_deg vd_v")
 
 
 def main():

@@ -26,7 +26,7 @@ covers it now. A finding with no run or test yet says so.
        A wait over four windows starts a new search, and a second miss sets
        cal_fail.
      - Runs loop_bottom and loop_fast at tt (make bottom, make fast, whole
-       transistor loop). Released from vd = -0.5 V, the loop slipped 8
+       transistor loop, schematic). Released from vd = -0.5 V, the loop slipped 8
        cycles, the last at 1.5 µs, and settled at 800.01 MHz with a lock
        error of 1.65°. Started 8 % fast at vd = +0.20 V, it ran away to
        vd = +0.60 V and 983 MHz. The logic's search and release are not
@@ -91,8 +91,8 @@ covers it now. A finding with no run or test yet says so.
      - Settling to 0.1 % in the transfer phase needs about 3 mS in the op amp,
        more than a 1.5 mW loop filter allows.
      - The loop filter is budgeted at 2 mW.
-     - Power row at tt from the loop bench: 4.66 mW for the whole analog
-       core in lock. The loop filter's own share is not measured alone
+     - Power row at tt from the loop bench (schematic): 4.66 mW for the
+       whole analog core in lock. The loop filter's own share is not measured alone
        yet.
    * - R9
      - moderate

@@ -125,7 +125,7 @@ falling. The polynomial is now written in Horner form.
 Loop bench: whole transistor loop over 30 minutes a corner
 ----------------------------------------------------------
 The whole transistor loop, settling for 1 µs after a 40° start and measured
-over 32 cycles, took 34 to 37 minutes of simulation a corner on a loaded
+over 32 cycles, took 34 to 59 minutes of simulation a corner on a loaded
 machine, even with KLU and a truncation tolerance of 3. Its slow tail from the
 filter's zero also left 68 ppm (tt) and 278 ppm (ss) of drift in the window.
 The loop bench now uses the split of the specification: a 3 µs settling run with
