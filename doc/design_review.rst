@@ -107,7 +107,7 @@ covers it now. A finding with no run or test yet says so.
        about 200 CPU minutes.
      - The drift bench holds the filter alone for 10 µs. The loop bench has
        90 minutes.
-     - CI time recorded in the README: 27 minutes of wall time and 66
+     - CI time recorded in the README: 24 minutes of wall time and 56
        CPU-minutes on 8 cores. The whole transistor loop takes over 30
        minutes a corner, so the loop bench uses the split of a settling run
        with a fitted ring and ten transistor cycles.

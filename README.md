@@ -133,11 +133,12 @@ committed.
 ## Continuous integration
 
 `bash .ci/run` installs the Python packages, runs `make test` and prints
-signoff/pending. On a clean clone with an empty HOME, on 8 cores with two other
-simulations running beside it, CI took 27 minutes of wall time and 66
-CPU-minutes, and `signoff run` ended SIGNOFF OPEN. The loop bench took 21 (tt),
-21 (ss) and 26 (ff) minutes of its 90. A machine with 2 cores would run the
-three corners in about 35 minutes, by that CPU time.
+signoff/pending. On a clean clone with an empty HOME, on 8 cores, CI took 24
+minutes of wall time and 56 CPU-minutes, and `signoff run` ended SIGNOFF OPEN.
+The loop bench took 16 (tt), 16 (ss) and 23 (ff) minutes of its 90. An earlier
+clean-clone run of the same benches, with two other simulations beside it, took
+27 minutes and 66 CPU-minutes. A machine with 2 cores would need about 30 to 35
+minutes, by that CPU time.
 
 ## Files
 
