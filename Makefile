@@ -4,7 +4,8 @@ CONFIG := signoff/planq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test unit signoff whole corners frac bottom fast ring-ends tuning mux-powerup crossings plots
+.PHONY: all test unit signoff whole corners frac bottom fast ring-ends tuning mux-powerup crossings \
+	model plant model-crossings logic vco vco-check mux drift ring-noise opcheck plots phase-noise-plot
 
 # run the closed loop at the typical corner
 all:
@@ -30,7 +31,7 @@ corners:
 frac:
 	$(SIM) loop_frac --corner tt
 
-# release from the bottom of the control range, and a start 8 % fast
+# release from preset 10, and a start 8 % fast
 bottom:
 	$(SIM) loop_bottom --corner tt
 
@@ -53,6 +54,49 @@ mux-powerup:
 crossings:
 	python3 benches/crossing.py $(DECK)
 
+# loop model at the three corners, and the logic bench's plant table at tt
+model:
+	$(SIM) model --corner tt,ss,ff
+
+plant:
+	$(SIM) model_plant --corner tt
+
+# loop model at hot with low R and at cold with high R
+model-crossings:
+	$(SIM) model --corner ff --at temp=125 --at vdd=1.71 --out build/crossings/model_ff_hot
+	$(SIM) model --corner ss --at temp=-40 --out build/crossings/model_ss_cold
+
+# logic bench around the plant, with the reset test
+logic:
+	$(SIM) logic --corner tt
+
+# tuning range, band overlap and the divider at the top band, at every corner
+vco:
+	$(SIM) vco --corner tt,ss,ff
+
+# the sweep against the loop bench's ring deck at three points, at tt
+vco-check:
+	$(SIM) vco_check --corner tt
+
+# shortest clkout pulse while the multiplexer switches and resets, at every corner
+mux:
+	$(SIM) mux --corner tt,ss,ff
+
+# holdover drift at 125 C, at every corner
+drift:
+	$(SIM) drift --corner tt,ss,ff
+
+# ring phase noise by source at every corner
+ring-noise:
+	$(SIM) ring_noise --corner tt,ss,ff
+
+# each block's operating point with the model check on, at every corner
+opcheck:
+	$(SIM) opcheck --corner tt,ss,ff
+
 # redraw doc/plots from the runs above
 plots:
 	python3 doc/plots/make_plots.py
+
+phase-noise-plot:
+	python3 doc/plots/plot_phase_noise.py

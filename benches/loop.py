@@ -14,7 +14,7 @@ import numpy as np
 import measure
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model import mash  # noqa: E402
+from model import mash, pll  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FREF = 50e6
@@ -23,8 +23,15 @@ VCO_START_NODE = "xvco.n1"
 BANDS = range(8)
 CONTROL_POINTS = (-0.5, -0.25, 0.0, 0.25, 0.5)
 SETTLE_START = 20e-9
+PRESET_CYCLES = 49
+# The preset taps follow the supply and the op amp's outputs load them, so the bottom lies
+# 0.45 to 0.53 V below zero over the corners. A swapped or dead tap lands far outside.
+PRESET_BOTTOM = -0.5
+PRESET_TOLERANCE = 0.08
 CHECK_ERROR_DEG = 15.0
 CHECK_CYCLES = 10
+# the loop filter's output common mode, as a share of the supply
+COMMON_MODE = 0.56
 
 
 class Run:
@@ -99,6 +106,17 @@ def levels(code, bits, prefix):
     return lines
 
 
+# bias and ring, loaded by the divider, the mux and the output buffer with its clock root
+RING_CIRCUIT = ["xbias vdd 0 en ib_pump ib_amp ib_vco bias",
+                "xpump ib_pump 0 bias_load",
+                "xamp ib_amp 0 bias_load",
+                "xvco vdd 0 vcp vcn band2 band1 band0 ib_vco ck ckout vco",
+                "xdiv vdd 0 ck p4 p3 p2 p1 p0 div divider",
+                "xmux vdd 0 vdd 0 ckout sel clk mux",
+                "xout vdd 0 clk clkout outbuf",
+                "cload clkout 0 200f"]
+
+
 def ring_deck(run, points):
     """Deck that runs bias and ring, loaded by divider and mux, at each (band, control voltage) point."""
     lines = [run.preamble("Planq ring frequency"),
@@ -111,18 +129,11 @@ def ring_deck(run, points):
              "xsel vb 0 sels sel drive",
              *levels(0, 3, "band"),
              *levels(16, 5, "p"),
-             "vcp vcps 0 {vdd/2}",
-             "vcn vcns 0 {vdd/2}",
+             f"vcp vcps 0 {{vdd*{COMMON_MODE}}}",
+             f"vcn vcns 0 {{vdd*{COMMON_MODE}}}",
              "rcp vcps vcp 1k",
              "rcn vcns vcn 1k",
-             "xbias vdd 0 en ib_pump ib_amp ib_vco bias",
-             "xpump ib_pump 0 bias_load",
-             "xamp ib_amp 0 bias_load",
-             "xvco vdd 0 vcp vcn band2 band1 band0 ib_vco ck ckout vco",
-             "xdiv vdd 0 ck p4 p3 p2 p1 p0 div divider",
-             "xmux vdd 0 vdd 0 ckout sel clk mux",
-             "xout vdd 0 clk clkout outbuf",
-             "cload clkout 0 200f",
+             *RING_CIRCUIT,
              f".ic v({VCO_START_NODE})=0",
              ".control",
              "set num_threads=1",
@@ -132,8 +143,8 @@ def ring_deck(run, points):
              "optran 1 1 1 0.1n 5n 0"]
     for index, (band, vd) in enumerate(points):
         lines += [f"alter vband{bit}s dc={run.vdd if band >> bit & 1 else 0}" for bit in range(3)]
-        lines += [f"alter vcp dc={run.vdd / 2 + vd / 2:.4f}",
-                  f"alter vcn dc={run.vdd / 2 - vd / 2:.4f}",
+        lines += [f"alter vcp dc={run.vdd * COMMON_MODE + vd / 2:.4f}",
+                  f"alter vcn dc={run.vdd * COMMON_MODE - vd / 2:.4f}",
                   "tran 10p 36n 0 20p",
                   f"wrdata ring{index}.txt v(ck)",
                   "destroy all"]
@@ -183,8 +194,18 @@ def start_point(run, target_hz):
     return band, vd, middle, curve
 
 
-def supplies_and_reference(run, start):
-    """Supplies, the reference through 100 ohm from its first edge at start, and the filter's controls."""
+def supplies_and_reference(run, start, release=None):
+    """Supplies, the reference through 100 ohm from its first edge at start, and the filter's controls.
+
+    With a release time, preset 10 holds vd at the bottom of the range until then, as the sequencer does.
+    """
+    if release is None:
+        preset = levels(0, 2, "preset")
+    else:
+        preset = [f"vpreset1s preset1s 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
+                  "xpreset1 vb 0 preset1s preset1 drive",
+                  "vpreset0s preset0s 0 0",
+                  "xpreset0 vb 0 preset0s preset0 drive"]
     return [f".param vdd={run.vdd}",
             "vcore vdd 0 {vdd}",
             "vbench vb 0 {vdd}",
@@ -198,30 +219,49 @@ def supplies_and_reference(run, start):
             "xen vb 0 ens en drive",
             "vhold holds 0 0",
             "xhold vb 0 holds hold drive",
-            *levels(0, 2, "preset"),
+            *preset,
             *levels(4, 3, "icp")]
+
+
+# the loop filter's storage nodes, whose values end the settling run and start the transistor cycles
+FILTER_STATE = ["vcp", "vcn", "xlf.pp", "xlf.pn", "xlf.vgp", "xlf.vgn", "xlf.xp", "xlf.xn",
+                "xlf.xsp.r", "xlf.xsp.a", "xlf.xsp.middle", "xlf.xsn.r", "xlf.xsn.a", "xlf.xsn.middle",
+                "xlf.vcm", "xlf.cmc", "xlf.vbn",
+                "xlf.xcm.ptop", "xlf.xcm.pbot", "xlf.xcm.ntop", "xlf.xcm.nbot"]
+
+
+def filter_state(log):
+    """{node: volts} of the filter's storage nodes at the end of a run, from its printed last values."""
+    state = {}
+    for node in FILTER_STATE:
+        match = re.search(rf"^v\({re.escape(node)}\)\[last\] = (\S+)\s*$", log, re.M)
+        if not match:
+            raise SystemExit(f"loop: the settling run printed no end value of {node}")
+        state[node] = float(match[1])
+    return state
 
 
 def filter_start(run, vd, prefix):
     """Initial conditions that put the filter's outputs at vd with its inner nodes at the common mode."""
-    vcm = run.vdd / 2
+    vcm = run.vdd * COMMON_MODE
     return [f".ic v({prefix}vcp)={vcm + vd / 2:.4f} v({prefix}vcn)={vcm - vd / 2:.4f}",
             f".ic v({prefix}xlf.xp)={vcm:.4f} v({prefix}xlf.xn)={vcm:.4f}"
             f" v({prefix}xlf.vgp)={vcm:.4f} v({prefix}xlf.vgn)={vcm:.4f}"]
 
 
-def settle_deck(run, vd, fit, word, phase, stop):
+def settle_deck(run, fit, word, phase, stop, release):
     """Deck of the settling run: bias, detector and filter on transistors, oscillator and divider behavioural.
 
-    The oscillator is the quadratic fit of the band's frequency against vd from the ring runs at this
-    corner, integrated into a phase in divided cycles. The divided clock rises as the phase passes
-    each whole number, and reaches the detector through a transistor driver.
+    The filter starts at vd = 0, where the band search leaves it, and preset 10 takes it to the bottom
+    of the range until the release. The oscillator is the quadratic fit of the band's frequency against
+    vd from the ring runs at this corner, integrated into a phase in divided cycles. The divided clock
+    rises as the phase passes each whole number, and reaches the detector through a transistor driver.
     """
     frequency = "0"
     for coefficient in fit:
         frequency = f"({coefficient:.8e})+(v(vcp)-v(vcn))*({frequency})"
     lines = [run.preamble("Planq loop settling, behavioural oscillator and divider"),
-             *supplies_and_reference(run, SETTLE_START),
+             *supplies_and_reference(run, SETTLE_START, release),
 
              "* transistor blocks",
              "xbias vdd 0 en ib_pump ib_amp ib_vco bias",
@@ -229,9 +269,9 @@ def settle_deck(run, vd, fit, word, phase, stop):
              "xdet vdd 0 ref div up dn detector",
              "xlf vdd 0 ref up dn icp2 icp1 icp0 preset1 preset0 hold ib_pump ib_amp vcp vcn loopfilter",
 
-             "* gate load of the ring's control pair, 34 fF a side in the ring's own bench",
-             "xloadp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
-             "xloadn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
+             "* gate load of the ring's control pair, 66 fF a side in the ring's own bench",
+             "xloadp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6",
+             "xloadn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6",
 
              "* oscillator and divider as one phase, in divided cycles",
              f"bphase 0 phase i=({frequency})/{word}",
@@ -240,24 +280,33 @@ def settle_deck(run, vd, fit, word, phase, stop):
              "xdiv vb 0 divided div drive",
 
              f".ic v(phase)={phase:.6f}",
-             *filter_start(run, vd, ""),
+             *filter_start(run, 0.0, ""),
              ".control",
              "set num_threads=1",
-             # A step over 50 ps moves the divided edges enough to change the lag by degrees.
-             f"tran 10p {stop:.6e} 0 50p",
+             # Against a 25 ps step, a 100 ps step moved the lag by 1.1 degrees at most and 200 ps by 6.
+             f"tran 10p {stop:.6e} 0 100p",
              "set wr_singlescale",
              "wrdata settle.txt v(ref) v(div) v(vcp) v(vcn)",
+             "let last = length(time) - 1",
+             *[f"print v({node})[last]" for node in FILTER_STATE],
              ".endc",
              ".end", ""]
     return "\n".join(lines)
 
 
-def loop_deck(run, band, vd, start, stop, word_int, word_frac):
-    """Deck of the whole transistor loop with the MASH in co-simulation."""
+def loop_deck(run, band, vd, start, stop, word_int, word_frac, release=None, state=None):
+    """Deck of the whole transistor loop with the MASH in co-simulation, preset 10 until any release.
+
+    The filter starts at vd with its inner nodes at the common mode, or from a state of its nodes.
+    """
+    if state:
+        start_lines = [f".ic v(xcore.{node})={volts:.5f}" for node, volts in state.items()]
+    else:
+        start_lines = filter_start(run, vd, "xcore.")
     vdd, vcm = run.vdd, run.vdd / 2
     lines = [run.preamble("Planq closed loop"),
              f'.include "{ROOT}/cells/planq_core.sp"',
-             *supplies_and_reference(run, start),
+             *supplies_and_reference(run, start, release),
              "vsel sels 0 {vdd}",
              "xsel vb 0 sels sel drive",
              "vrst rsts 0 pwl(0 0 3n 0 3.1n {vdd})",
@@ -279,8 +328,8 @@ def loop_deck(run, band, vd, start, stop, word_int, word_frac):
              "xcore vdd 0 en ref rst_n sel hold preset1 preset0 icp2 icp1 icp0 band2 band1 band0 p4 p3 p2 p1 p0 div clkout planq_core",
              "cload clkout 0 200f",
 
-             "* start from the control voltage found for the band",
-             *filter_start(run, vd, "xcore."),
+             "* start the filter",
+             *start_lines,
              f".ic v(xcore.{VCO_START_NODE})=0",
              ".control",
              "set num_threads=1",
@@ -305,9 +354,10 @@ def compile_mash(run):
         raise SystemExit(f"loop: iverilog failed: {done.stderr.strip()}")
 
 
-def first_divided_edges(run, band, vd, word_int, word_frac):
+def first_divided_edges(run, band, vd, word_int, word_frac, state=None):
     """Divided edges of the loop held open by a reference that has not started yet."""
-    run.simulate("loop_open", loop_deck(run, band, vd, 1.0, 50e-9, word_int, word_frac).replace("loop.txt", "open.txt"),
+    deck = loop_deck(run, band, vd, 1.0, 50e-9, word_int, word_frac, state=state)
+    run.simulate("loop_open", deck.replace("loop.txt", "open.txt"),
                  minutes=20)
     table = measure.read_table(run.folder / "open.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
     return measure.crossings(table["t"], table["div"], run.vdd / 2)
@@ -324,21 +374,26 @@ def report(name, compute, digits=3):
     return value
 
 
-def transistor_run(run, name, band, vd, error_deg, cycles, word_int, word_frac):
-    """Run the whole transistor loop from vd with the first divided edge error_deg late; return its waveforms."""
+def transistor_run(run, name, band, vd, error_deg, cycles, word_int, word_frac, preset=False, state=None):
+    """Run the whole transistor loop from vd with the first divided edge error_deg late; return its waveforms.
+
+    With preset, preset 10 holds the filter for the first cycles and the run goes on for cycles after the release.
+    """
     compile_mash(run)
-    edges = first_divided_edges(run, band, vd, word_int, word_frac)
+    edges = first_divided_edges(run, band, vd, word_int, word_frac, state)
     usable = edges[edges > 25e-9]
     if usable.size == 0:
         raise SystemExit("loop: the divider gave no edge in the open-loop run")
     start = usable[0] - PERIOD * (0.25 + error_deg / 360.0)
-    stop = start + cycles * PERIOD
+    release = start + PRESET_CYCLES * PERIOD + 1e-9 if preset else None
+    stop = (release or start) + cycles * PERIOD
     # allow 60 minutes a microsecond, about twice what ff takes on a loaded machine
-    run.simulate(name, loop_deck(run, band, vd, start, stop, word_int, word_frac), minutes=10 + 60 * stop / 1e-6)
+    run.simulate(name, loop_deck(run, band, vd, start, stop, word_int, word_frac, release, state),
+                 minutes=10 + 60 * stop / 1e-6)
     table = measure.read_table(run.folder / "loop.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
     (run.folder / "loop.txt").unlink()
     (run.folder / "open.txt").unlink(missing_ok=True)
-    return table, start, stop
+    return table, release or start, stop
 
 
 def edges_of(run, table):
@@ -365,45 +420,79 @@ def report_window(run, table, ref_rise, lags, window, edges, target):
 
     edges are the window's edges of a clock whose target frequency is target. Returns the mean vd.
     """
-    report("lock_error_deg", lambda: measure.lock_error_deg(lags[window]))
-    report("freq_error_ppm", lambda: abs(measure.frequency_error_ppm(edges, target)), 2)
+    # Give no lock figure from a window that still slips or drifts.
+    report("lag_drift_deg", lambda: measure.lag_drift_deg(lags[window]))
+    settled = measure.settled(lags[window])
+    print(f"slipped_cycles = {int(np.isnan(lags[window]).sum())}")
+    print(f"settled = {int(settled)}")
+    if settled:
+        report("lock_error_deg", lambda: measure.lock_error_deg(lags[window]))
+        report("freq_error_ppm", lambda: abs(measure.frequency_error_ppm(edges, target)), 2)
+    else:
+        print("lock_error_deg = nan")
+        print("freq_error_ppm = nan")
     report("freq_offset_ppm", lambda: measure.frequency_error_ppm(edges, target), 2)
     report("lag_mean_deg", lambda: float(np.mean(lags[window])))
     report("lag_spread_deg", lambda: float(np.std(lags[window])))
-    print(f"slipped_cycles = {int(np.isnan(lags[window]).sum())}")
-    print(f"settled = {int(measure.settled(lags[window]))}")
     vd_all = table["vcp"] - table["vcn"]
     inside = (table["t"] >= ref_rise[window][0]) & (table["t"] <= ref_rise[window][-1])
     vd_mean = float(np.mean(vd_all[inside]))
     print(f"end_vd = {vd_mean:.4f}")
     np.savetxt(run.folder / "cycles.txt", np.column_stack([ref_rise, lags, np.interp(ref_rise, table["t"], vd_all)]),
                header="ref_edge_s lag_deg vd_v")
+    if not settled:
+        raise SystemExit("loop: the window has not settled, so it gives no lock figure")
     return vd_mean
 
 
-def split_run(run, options, band, vd, curve, word_int, target):
+def check_preset(vd):
+    """Print vd at the release and stop the bench unless preset 10 took it to the bottom of the range."""
+    print(f"preset_vd = {vd:.4f}")
+    if not abs(vd - PRESET_BOTTOM) <= PRESET_TOLERANCE:
+        raise SystemExit(f"loop: preset 10 left vd at {vd:.3f} V, not {PRESET_BOTTOM} V")
+
+
+def report_pull_in(ref_rise, lags, release, end):
+    """Print the slips between the release and end, and the time of the last from the release."""
+    after = (ref_rise > release) & (ref_rise < end)
+    slips = ref_rise[after][np.isnan(lags[after])]
+    print(f"pull_in_slips = {slips.size}")
+    print(f"pull_in_us = {(slips[-1] - release) * 1e6 if slips.size else 0.0:.3f}")
+
+
+def split_run(run, options, band, curve, word_int, target):
     """Settling run with the behavioural oscillator and divider, then ten cycles on transistors in lock."""
-    # fit the band and settle
+    # fit the band
     points = [(v, hz) for v, hz in sorted(curve.items()) if hz]
     if len(points) < 3:
         raise SystemExit(f"loop: the ring gave {len(points)} of 3 points on band {band}")
-    fit = np.polyfit([v for v, _ in points], [hz for _, hz in points], 2)
-    print(f"fit_kvco_mhz_per_v = {np.polyval(np.polyder(fit), vd) / 1e6:.2f}")
+    fit = np.polyfit([v for v, _ in points], [hz for _, hz in points], min(3, len(points) - 1))
+    print(f"fit_kvco_mhz_per_v = {np.polyval(np.polyder(fit), 0.0) / 1e6:.2f}")
+
+    # preset to the bottom, release on a reference edge and settle
+    release = SETTLE_START + PRESET_CYCLES * PERIOD + 1e-9
     first_edge = SETTLE_START + PERIOD * (0.25 + options.error_deg / 360.0)
-    phase = -first_edge * np.polyval(fit, vd) / word_int
-    stop = SETTLE_START + options.settle_us * 1e-6 + options.window_cycles * PERIOD
+    phase = -first_edge * np.polyval(fit, 0.0) / word_int
+    # End in the reference's low phase after the transfer, where the transistor cycles start.
+    stop = SETTLE_START + (PRESET_CYCLES + round(options.settle_us * 1e-6 / PERIOD) + options.window_cycles) * PERIOD - 0.5e-9
     # allow 5 minutes a microsecond, about twice what tt takes on a loaded machine
-    run.simulate("settle", settle_deck(run, vd, fit, word_int, phase, stop), minutes=5 + 5 * stop / 1e-6)
+    log = run.simulate("settle", settle_deck(run, fit, word_int, phase, stop, release), minutes=5 + 5 * stop / 1e-6)
+    state = filter_state(log)
     table = measure.read_table(run.folder / "settle.txt", ["ref", "div", "vcp", "vcn"])
     (run.folder / "settle.txt").unlink()
     ref_rise, div_rise, lags = edges_of(run, table)
+    vd_all = table["vcp"] - table["vcn"]
+    check_preset(np.interp(release, table["t"], vd_all))
+    report_pull_in(ref_rise, lags, release, stop - PERIOD)
     window = (ref_rise > stop - options.window_cycles * PERIOD) & (ref_rise < stop - PERIOD)
     div_window = div_rise[(div_rise >= ref_rise[window][0]) & (div_rise <= ref_rise[window][-1])]
     print("loop: lock figures from the settling run", file=sys.stderr)
     vd_lock = report_window(run, table, ref_rise, lags, window, div_window, target / word_int)
+    lags_lock = lags[window]
 
     # ten cycles on transistors from the lock point, the divided edge late
-    table, start, stop = transistor_run(run, "check", band, vd_lock, CHECK_ERROR_DEG, CHECK_CYCLES, word_int, 0)
+    table, start, stop = transistor_run(run, "check", band, vd_lock, CHECK_ERROR_DEG, CHECK_CYCLES, word_int, 0,
+                                        state=state)
     ref_rise, div_rise, lags = edges_of(run, table)
     ref_rise, lags = ref_rise[:CHECK_CYCLES], lags[:CHECK_CYCLES]
     print("loop: count, correction and power from the ten transistor cycles", file=sys.stderr)
@@ -418,14 +507,35 @@ def split_run(run, options, band, vd, curve, word_int, target):
     # A wrong count or a correction of the wrong sign voids the lock figures printed above.
     if misses or not lag_change < 0 or not kick > 0 or not np.isfinite(power):
         raise SystemExit("loop: the transistor cycles show a wrong count or a correction of the wrong sign")
+    return lags, float(np.mean(lags_lock)), vd_lock
+
+
+def report_step(loop_model, band, word, lags, lag_lock):
+    """Print the largest gap between the model's and the transistors' lag after the same step, as a share of it.
+
+    Each lag is taken from its own settled value, and the model starts with the transistors' first error.
+    """
+    vd = band.lock_point(word * FREF)
+    settled_lags, _ = pll.simulate(loop_model, band, word, vd, 90.0, 400)
+    lag_model = float(np.mean(settled_lags[-100:]))
+    errors = np.asarray(lags, dtype=float) - lag_lock
+    model = pll.step_response(loop_model, band, word, vd, lag_model - 90.0 + errors[0], errors.size) - lag_model
+    for cycle, (measured, predicted) in enumerate(zip(errors, model)):
+        print(f"loop: step cycle {cycle}, transistors {measured:+.2f} deg, model {predicted:+.2f} deg", file=sys.stderr)
+    report("step_deg", lambda: errors[0])
+    report("step_error_pct", lambda: measure.step_error_pct(errors, model), 2)
 
 
 def whole_run(run, options, band, vd, word_int, word_frac, target):
     """The whole transistor loop from the start point until settled, then a window of cycles."""
     print(f"start_error_deg = {options.error_deg:.1f}")
     cycles = round(options.settle_us * 1e-6 / PERIOD) + options.window_cycles
-    table, start, stop = transistor_run(run, "loop", band, vd, options.error_deg, cycles, word_int, word_frac)
+    preset = options.start == "preset"
+    table, start, stop = transistor_run(run, "loop", band, vd, options.error_deg, cycles, word_int, word_frac, preset)
     ref_rise, div_rise, lags = edges_of(run, table)
+    if preset:
+        check_preset(np.interp(start, table["t"], table["vcp"] - table["vcn"]))
+        report_pull_in(ref_rise, lags, start, stop - PERIOD)
     window = (ref_rise > stop - options.window_cycles * PERIOD) & (ref_rise < stop - PERIOD)
     window_start, window_stop = ref_rise[window][0], ref_rise[window][-1]
     ck_rise, _ = report_counts(run, table, div_rise, window_start, window_stop, word_int, word_frac)
@@ -436,24 +546,48 @@ def whole_run(run, options, band, vd, word_int, word_frac, target):
     report("end_freq_mhz", lambda: measure.mean_frequency(ck_window) / 1e6)
 
 
+def split_main(run, options, word, target):
+    """The loop model's blocks at this corner, the settling run, ten transistor cycles and the step comparison."""
+    import blocks
+
+    if options.start != "preset":
+        raise SystemExit("loop: the settling run starts from preset 10; use --whole for another start")
+    loop_model, bands = blocks.measured_loop(run, target)
+    for number, model_band in sorted(bands.items()):
+        print(f"ring_band{number}_mhz = {float(model_band.frequency(0.0)) / 1e6:.2f}")
+    band = pll.select_band(bands, target)
+    print(f"start_band = {band}")
+    report("found_vd", lambda: bands[band].lock_point(target), 4)
+    curve = dict(zip(bands[band].control_v, bands[band].hz))
+    lags, lag_lock, _ = split_run(run, options, band, curve, word, target)
+    report_step(loop_model, bands[band], word, lags, lag_lock)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--word", type=float, default=16.0, help="division word, integer part 12 to 20")
     parser.add_argument("--whole", action="store_true",
                         help="settle the whole transistor loop, in place of the settling run and ten transistor cycles")
-    parser.add_argument("--start", choices=("band", "bottom", "fast"), default="band",
-                        help="control voltage at the start: found for the target, the bottom of the range, or 8 %% fast")
+    parser.add_argument("--start", choices=("preset", "band", "bottom", "fast"), default="preset",
+                        help="start: preset 10 from vd = 0 and released, or held by .ic at the control voltage found for"
+                             " the target, at the bottom of the range, or 8 %% fast")
     parser.add_argument("--error-deg", type=float, default=40.0, help="phase error at the start, in degrees")
     parser.add_argument("--settle-us", type=float,
-                        help="time allowed to settle after the start; 3 us in the settling run, 1 us in the whole loop")
+                        help="time allowed to settle after the release or start; 5 us, or 1 us in a whole loop held by .ic")
     parser.add_argument("--window-cycles", type=int, default=32, help="reference cycles measured after settling")
     parser.add_argument("--ring-ends", action="store_true", help="only measure the ends of the lowest and highest bands")
     parser.add_argument("--tuning", action="store_true", help="only measure every band at five control voltages")
+    parser.add_argument("--model", action="store_true", help="only measure the blocks and run the loop model")
+    parser.add_argument("--plant", type=pathlib.Path, help="with --model, also write the logic bench's plant table here")
     options = parser.parse_args()
     if options.settle_us is None:
-        options.settle_us = 1.0 if options.whole else 3.0
+        options.settle_us = 1.0 if options.whole and options.start != "preset" else 5.0
 
     run = Run()
+    if options.model:
+        import blocks
+        blocks.model_bench(run, options.plant, " ".join(["python3", "benches/loop.py", *sys.argv[1:]]))
+        return
     if options.tuning:
         curves = ring_frequencies(run, "ring_tuning", [(band, vd) for band in BANDS for vd in CONTROL_POINTS])
         for (band, vd), hz in sorted(curves.items()):
@@ -473,22 +607,25 @@ def main():
     target = (word_int + word_frac / 65536) * FREF
     print(f"loop: corner {run.corner}, word {word_int} + {word_frac}/65536, target {target / 1e6:.3f} MHz", file=sys.stderr)
 
+    if not options.whole:
+        split_main(run, options, word_int, target)
+        return
+
     # find the band and control voltage on the ring
     band, vd, middle, curve = start_point(run, target)
     for number, hz in middle.items():
         print(f"ring_band{number}_mhz = {hz / 1e6:.2f}" if hz else f"ring_band{number}_mhz = nan")
     print(f"start_band = {band}")
     print(f"found_vd = {vd:.4f}")
-    if options.start == "bottom":
+    if options.start == "preset":
+        vd = 0.0
+    elif options.start == "bottom":
         vd = -0.5
     elif options.start == "fast":
         vd = measure.interpolate_root([(v, hz) for v, hz in curve.items()], target * 1.08)
     print(f"start_vd = {vd:.4f}")
 
-    if options.whole:
-        whole_run(run, options, band, vd, word_int, word_frac, target)
-    else:
-        split_run(run, options, band, vd, curve, word_int, target)
+    whole_run(run, options, band, vd, word_int, word_frac, target)
     print(f"cosim_time_reversals = {sum(run.reversals.values())}")
     for name, seconds in run.seconds.items():
         print(f"cpu_{name}_s = {seconds:.0f}")

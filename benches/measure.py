@@ -72,13 +72,26 @@ def lock_error_deg(lags, target=90.0):
     return abs(float(np.mean(lags)) - target)
 
 
-def settled(lags, blocks=4, tolerance_deg=2.0):
-    """Whether the block means of the last blocks of a lag record agree within the tolerance."""
+def lag_drift_deg(lags):
+    """Change of the lag across a window from its least-squares line. Every cycle must have a lag."""
     lags = np.asarray(lags, dtype=float)
-    if lags.size < blocks or np.any(np.isnan(lags)):
+    if lags.size < 3:
+        raise MeasureError(f"a drift needs three cycles or more, got {lags.size}")
+    if np.any(np.isnan(lags)):
+        raise MeasureError(f"{int(np.isnan(lags).sum())} of {lags.size} cycles have no divided edge")
+    slope = np.polyfit(np.arange(lags.size), lags, 1)[0]
+    return float(slope * (lags.size - 1))
+
+
+def settled(lags, tolerance_deg=1.0):
+    """Whether a window of lags has no slip and drifts by no more than the tolerance across it.
+
+    A drift of 1 degree across 32 reference cycles is a frequency error of 87 ppm.
+    """
+    try:
+        return abs(lag_drift_deg(lags)) <= tolerance_deg
+    except MeasureError:
         return False
-    means = [float(np.mean(part)) for part in np.array_split(lags, blocks)]
-    return max(means) - min(means) <= tolerance_deg
 
 
 def correction_deg(lags, tail=3):
@@ -161,3 +174,16 @@ def best_alignment(measured, expected):
               for shift in range(expected.size - measured.size + 1)]
     shift = int(np.argmin(misses))
     return shift, misses[shift]
+
+
+def step_error_pct(measured, predicted):
+    """Largest gap between two step responses after the first cycle, as a share of the measured step."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.size < 2 or measured.shape != predicted.shape:
+        raise MeasureError("a step comparison needs two equal records of two cycles or more")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise MeasureError("a step record has a cycle with no divided edge")
+    if measured[0] == 0:
+        raise MeasureError("the measured step is zero")
+    return float(np.max(np.abs(predicted[1:] - measured[1:])) / abs(measured[0]) * 100)

@@ -46,8 +46,8 @@ xout_amp ib_amp amp_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=
 * Kick start high through the capacitor. The pull-up alone takes about 0.3 us to
 * charge its own gate capacitance.
 xkick start en_buf sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; lifts start to about 1.6 V
-xpull_1 pull_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two in series hold it under 0.4 uA
-xpull_2 start en_b pull_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two in series hold it under 0.4 uA
+xpull_1 pull_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; W 0.5, since W 0.42 and W 1 at L 20 fail the model check at ss
+xpull_2 start en_b pull_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; two in series hold it under 0.5 uA
 
 * Release the injectors only when all three loops run, so the sense devices sit in series.
 xsense_amp start amp_n sense_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; amp_n above 0.8 V

@@ -71,12 +71,12 @@ cw_s2b s2b vss 15f
 .ends lf_phases
 
 * steered charge pump
-* Each side is a source and a sink of (4 + icp) units of about 1 uA. The current is steered to the
+* Each side is a source and a sink of (4 + icp) units of about 1.25 uA. The current is steered to the
 * sampling capacitors by up and dn, and to the dump node otherwise, so the sources never switch off.
 .subckt lf_pump vdd vss ib upg upgb dng dngb dmp dmpb icp2 icp1 icp0 pp pn vdump
 
-* mirror the pump bias, five units
-xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 m=5 ad=0.3 as=0.3 pd=2.64 ps=2.64 ; L = 2 um for matching and 1/f noise
+* mirror the pump bias, four units of 1.25 uA
+xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 m=4 ad=0.3 as=0.3 pd=2.64 ps=2.64 ; L = 2 um for matching and 1/f noise
 
 * sink legs, four fixed units and the binary code
 xmn0 ns ib vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 m=4 ad=0.3 as=0.3 pd=2.64 ps=2.64
@@ -110,30 +110,31 @@ xsxn ns dmp vdump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 .ends lf_pump
 
 * common-mode reference
-* vcm sits at half the supply, about 15 kohm from each rail, 30 uA.
+* vcm sits at 0.56 of the supply, about 15 kohm from each rail, 30 uA. The ring's V-to-I
+* tails leave saturation below about 0.7 V on a gate at slow and cold, so vcm - 0.25 V must stay above it.
 .subckt lf_ladder vdd vss vcm
-xr1 vss t1 vss sky130_fd_pr__res_high_po w=1.41 l=60
-xr2 t1 vcm vss sky130_fd_pr__res_high_po w=1.41 l=60
-xr3 vcm t2 vss sky130_fd_pr__res_high_po w=1.41 l=60
-xr4 t2 vdd vss sky130_fd_pr__res_high_po w=1.41 l=60
+xr1 vss t1 vss sky130_fd_pr__res_high_po w=1.41 l=67.2
+xr2 t1 vcm vss sky130_fd_pr__res_high_po w=1.41 l=67.2
+xr3 vcm t2 vss sky130_fd_pr__res_high_po w=1.41 l=52.8
+xr4 t2 vdd vss sky130_fd_pr__res_high_po w=1.41 l=52.8
 
 * decouple against switched-capacitor kicks
 xc1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=3 ; 2.4 pF
 .ends lf_ladder
 
 * preset ladder
-* Taps at 0.36, 0.5 and 0.64 of the supply, so preset 10 holds vd = -0.5 V at 1.8 V. The op amp's
-* outputs keep some conductance with their inputs tied, so the taps need under 2 kohm. The ladder
-* is on only while preset is asserted, 0.45 mW.
+* Taps at 0.42, 0.56 and 0.70 of the supply, centred on vcm, so preset 10 holds vd = -0.5 V
+* at 1.8 V. The op amp's outputs keep some conductance with their inputs tied, so the taps need
+* under 2 kohm. The ladder is on only while preset is asserted, 0.45 mW.
 .subckt lf_preset_ladder vdd vss on onb vlo vmid vhi
 xst top onb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; 2.5 times the nfet, equal drops
 xsb bot on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 15 mV at 0.25 mA
-xr1 bot t1 vss sky130_fd_pr__res_high_po w=5.73 l=30 ; 0.65 V segment
+xr1 bot t1 vss sky130_fd_pr__res_high_po w=5.73 l=36.7 ; 0.75 V segment
 xr2 t1 vlo vss sky130_fd_pr__res_high_po w=5.73 l=10
 xr3 vlo vmid vss sky130_fd_pr__res_high_po w=5.73 l=15.8 ; 0.25 V segment
 xr4 vmid vhi vss sky130_fd_pr__res_high_po w=5.73 l=15.8
 xr5 vhi t2 vss sky130_fd_pr__res_high_po w=5.73 l=10
-xr6 t2 top vss sky130_fd_pr__res_high_po w=5.73 l=30
+xr6 t2 top vss sky130_fd_pr__res_high_po w=5.73 l=23.3 ; 0.54 V segment
 .ends lf_preset_ladder
 
 * one side of the switched-capacitor network
@@ -150,8 +151,12 @@ xcp vg out sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05 ; Cp 0.9 pF
 xcz x out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 ; Cz 27 pF
 
 * transfer while ref is low
-; 20/40 um gates, about 300 ohm, keep the op amp's settling within the phase at ss
-xt1 p vg s2 s2b vdd vss lf_tg wn=20 wp=40
+* Cs's gate is split in two, with the middle held at vcm while it is open, because a Cs railed
+* before hold otherwise leaks through the open gate into the virtual ground at ff and 125 C.
+; 20/40 um gates, about 300 ohm each, keep the op amp's settling within the phase at ss
+xt1 p middle s2 s2b vdd vss lf_tg wn=20 wp=40
+xt1b middle vg s2 s2b vdd vss lf_tg wn=20 wp=40
+xt1c middle vcm s2b s2 vdd vss lf_tg wn=1 wp=2
 xt2 r vg s2 s2b vdd vss lf_tg wn=20 wp=40
 xt3 a vg s2 s2b vdd vss lf_tg wn=0.5 wp=1
 

@@ -102,11 +102,22 @@ xnout clk pm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * slow static net, minimum devices
 xuseref sel rst_n use_ref vdd vss mux_nand2 wn=0.42 wp=0.42
 
+* Delay the reset for a stopped ring
+* rst_n turns the ring side off at the ring's next falling edge, so a high phase is never cut.
+* The delayed copy clears the ring side asynchronously about 5 ns later, after the slowest
+* ring has fallen, because a stopped ring cannot clock its own enable away.
+xrd1 rst_n rst_b vdd vss mux_inv wn=0.42 wp=0.84
+; 40 kohm and 0.2 pF, about 5 ns to half the supply at tt
+xrdr rst_b rst_rc vss sky130_fd_pr__res_high_po w=0.69 l=80
+xrdc rst_rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrd2 rst_rc rst_late_b vdd vss mux_inv wn=0.42 wp=0.84
+xrd3 rst_late_b rst_late vdd vss mux_inv wn=0.42 wp=0.84
+xrd4 rst_late rst_late_n vdd vss mux_inv wn=0.42 wp=0.84
+
 * Clear each side while the other side is on
-* rst_n also clears the ring side, because a stopped ring cannot clock its own enable away.
 * minimum devices, both nets move only at a switch or a reset
 xrefoff ref_on ref_off vdd vss mux_inv wn=0.42 wp=0.84
-xckclear rst_n ref_off ck_clear vdd vss mux_nand2 wn=0.42 wp=0.84
+xckclear rst_late_n ref_off ck_clear vdd vss mux_nand2 wn=0.42 wp=0.84
 
 * Reference clock phase
 * the reference arrives through 100 ohm, two flip-flops at 50 MHz
@@ -123,9 +134,12 @@ xckn ck ckn vdd vss mux_inv wn=0.84 wp=2
 cw_ckn ckn vss 2f
 
 * Ring enable chain
-* Both flip-flops fire on the rising edge of ckn, the falling edge of ck.
+* Both flip-flops fire on the rising edge of ckn, the falling edge of ck. A low rst_n holds
+* the second one's input high, so ck_on falls at the next falling edge of ck.
 xck1 sel ck_sync ckn ck_clear vdd vss mux_dffs
-xck2 ck_sync ck_on ckn ck_clear vdd vss mux_dffr
+xcksyncb ck_sync ck_sync_b vdd vss mux_inv wn=0.42 wp=0.84
+xckhold ck_sync_b rst_n ck_off vdd vss mux_nand2 wn=0.42 wp=0.84
+xck2 ck_off ck_on ckn ck_clear vdd vss mux_dffr
 
 * Enables across the cell
 cw_ck_on ck_on vss 2f

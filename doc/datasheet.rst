@@ -12,7 +12,8 @@ closes the loop.
 Every figure in this document names the run that made it and says whether it
 comes from the model, the schematic or an extracted layout. No block is drawn
 yet, so every figure below is from schematics with junction areas and estimated
-wire loads.
+wire loads, or from the loop model with its parameters measured on them. The
+README's table gives each row of the specification at tt, ss and ff.
 
 Operation
 ---------
@@ -58,17 +59,19 @@ quarters of a reference period of sampling delay.
    * - Quantity
      - Value
    * - Icp, steered, sum of source and sink (code 4 of icp[2:0])
-     - 16.5 µA
-   * - Cs, Cr, Cp, Cz per side
+     - 19.2 µA at DC, 18.5 µA from the charge against phase (model bench)
+   * - Cs, Cr, Cp, Cz per side, drawn values
      - 1.2 pF, 1.2 pF, 0.9 pF, 27 pF
+   * - Cs, Cp, Cz per side, fitted to the filter's response (model bench)
+     - 1.29 pF, 0.96 pF, 32.5 pF
    * - Ca per side
      - 0.2 pF
    * - Zero, pole
      - 0.35 MHz, 11 MHz
-   * - Kvco/f
-     - 0.40 per volt of vd in band 4 (benches/vco_tuning.sp at tt)
-   * - Crossover, phase margin (equations above, 0.75 T of delay)
-     - 1.7 MHz, 60°
+   * - Kvco at the lock point, band 4 (model bench)
+     - 235 MHz/V at 800 MHz, 300 MHz/V at vd = -0.5 V
+   * - Crossover, phase margin over every word (model bench)
+     - 1.27 to 1.72 MHz, 58° or more
 
 Pins
 ----
@@ -120,7 +123,7 @@ number appended, msb first, so band[2:0] is band2 band1 band0.
    * - preset1, preset0
      - 01 holds vd at 0, 10 holds vd at -0.5 V, 00 runs the loop
    * - icp2, icp1, icp0
-     - Pump current (4 + code) units of 1.03 µA on each of source and sink
+     - Pump current (4 + code) units of 1.25 µA on each of source and sink
    * - band2, band1, band0
      - Ring band, 7 is the fastest
    * - p4 to p0
@@ -134,8 +137,8 @@ Blocks
 ------
 
 Each block is one file in cells/. The power column is from each block's own
-bench in benches/ at tt, on the schematic. The whole analog core draws 4.66 mW
-in lock at 800 MHz in the loop bench's ten transistor cycles at tt.
+bench at tt, on the schematic. The whole analog core draws @POWER_TT@ mW in lock at
+800 MHz in the loop bench's ten transistor cycles at tt.
 
 .. list-table::
    :header-rows: 1
@@ -162,16 +165,20 @@ in lock at 800 MHz in the loop bench's ten transistor cycles at tt.
        the preset ladder.
      - not measured alone yet
    * - vco
-     - Degenerated NMOS V-to-I, three current-starved stages with a 3-bit MIM
-       band switched on the bottom plate, full-swing output stage.
-     - 2.08 mW at 800 MHz (vco_tuning.sp)
+     - Degenerated NMOS V-to-I on a filtered tail bias, three current-starved
+       stages whose starving devices are split between lines filtered at
+       16 kHz and the control lines, a 3-bit MIM band switched on the bottom
+       plate, full-swing output stage. The ring's phase noise is -91.4 dBc/Hz
+       at 1 MHz from 800 MHz (ring_noise bench, estimate).
+     - 2.76 mW at 800 MHz (ring operating point at tt)
    * - divider
      - Four 2/3 cells with range extension, the first in TSPC, and a word
        register loaded once a cycle.
      - 0.28 mW at 800 MHz (divider_tb.sp)
    * - mux
-     - Glitch-free multiplexer of falling-edge flip-flops, two per clock, with
-       the ring side cleared by rst_n.
+     - Glitch-free multiplexer of falling-edge flip-flops, two per clock. A
+       low rst_n drops the ring side's enable at the ring's next falling edge,
+       and a copy of rst_n delayed by about 5 ns clears it for a stopped ring.
      - 0.077 mW at 800 MHz (mux_tb.sp)
    * - outbuf
      - Inverter chain into the 200 fF clock root.
@@ -180,8 +187,11 @@ in lock at 800 MHz in the loop bench's ten transistor cycles at tt.
 Logic
 -----
 
-The logic is not built yet. This section states what it must do, so that the
-analog blocks are designed against it.
+The logic is synthesisable SystemVerilog in rtl/, with planq_logic as its top.
+It runs in two clock domains, ref and div. Resets assert asynchronously and
+release synchronously in each domain, and the word and the monitor's count
+cross between the domains by handshake. The reference pin is named ref_clk in
+the RTL, because ref is a SystemVerilog keyword.
 
 .. list-table::
    :header-rows: 1
@@ -192,33 +202,105 @@ analog blocks are designed against it.
    * - mash2
      - div
      - Second-order MASH 1-1 with a 16-bit fraction and a seeded dither of a
-       quarter of full scale in the second accumulator. Built, in
-       rtl/mash2.sv.
+       quarter of full scale in the second accumulator. p spans 11 to 21.
    * - monitor
      - div, read in ref
-     - Counts div edges over 256 ref cycles; the count crosses to ref by
+     - Counts div edges over 256 ref cycles. The count crosses to ref by
        handshake.
    * - sequencer
      - ref
-     - Reset, preset vd to 0, pick the band whose count is nearest the
-       target, preset vd to -0.5 V for one window, release, wait for lock,
-       select the ring. A wait over four windows starts a new search, and a
-       second miss sets cal_fail and keeps the bypass, as does a target no band
-       holds.
+     - Waits 4096 reference cycles after reset or enable for the ring's
+       filtered bias lines, presets vd to 0, searches the bands, presets vd to
+       -0.5 V for one window, releases, waits for lock and selects the ring.
    * - lock_detect
      - ref
      - Locked after two windows within ±2 counts, lost after one window
        outside ±8 counts.
    * - ref_monitor
      - div
-     - A flip-flop toggled by each ref edge is synchronised into div. Eight div
-       cycles with no change set ref_lost, assert hold and clear trusted.
+     - Counts reference edges in three-bit Gray code, synchronised into div.
+       Five div samples with no change set ref_lost, which asserts hold and
+       clears locked and trusted.
    * - regs
      - ref
-     - CTRL, WORD_INT, WORD_FRAC, ICP, STATUS.
+     - The register block below.
 
-ref_lost latches. When the reference returns, the ring has drifted and a loop
-released from that control voltage could be above its target and run to the
-top of its range. The output therefore stays on ref and trusted stays low. The
-filter is preset before hold drops, the band search and the release from
--0.5 V run again, and trusted returns only after relock.
+The search counts bands 4, then 2 or 6, then an odd band, and keeps the band
+whose count is nearest the target of 256. A nearest count more than 32 from
+256 means that no band holds the target, and sets cal_fail with the output on
+ref. A wait of more than four windows after the release starts a new search,
+and a second miss sets cal_fail. Fractional words count their mean modulus,
+because the MASH runs during the search.
+
+Registers
+~~~~~~~~~
+
+Registers are written in the ref domain. Reads are combinational. Writes in the
+first two reference cycles after rst_n rises are dropped by the reset
+synchroniser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields (reset value)
+   * - 0
+     - CTRL
+     - [0] enable (1), drives en. [1] fractional mode (0). [2] start, write 1
+       to restart, reads 0. [3] band override (0). [6:4] override band (0).
+   * - 1
+     - WORD_INT
+     - [4:0] integer word (16). A write outside 12 to 20, or with bits [15:5]
+       set, is refused, the running word stays and STATUS[7] is set.
+   * - 2
+     - WORD_FRAC
+     - [15:0] fraction (0)
+   * - 3
+     - ICP
+     - [2:0] pump code (4), drives icp
+   * - 4
+     - STATUS
+     - [0] locked, [1] ref_lost, [2] cal_fail, [3] trusted, [6:4] band, [7]
+       word refused (cleared by the next accepted write), [11:8] sequencer
+       state (0 idle, 1 preset, 2 search, 3 bottom, 4 release, 5 locked, 6
+       fail, 7 reference return). Read only.
+   * - 5
+     - COUNT
+     - [11:0] the last window's count, 256 in lock. Read only.
+
+A word change (WORD_INT, WORD_FRAC in fractional mode, CTRL[1]), a write of
+CTRL[2] or a rising CTRL[0] restarts the sequencer.
+
+Sequences
+~~~~~~~~~
+
+The times below are from the logic bench at word 16, with the plant built from
+the model bench's table at tt (model). A window lasts 256 reference cycles,
+5.12 µs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - What happens
+   * - Start-up
+     - The output carries ref with preset 01 while the bias lines settle for
+       82 µs. The search takes three or four windows, the bottom preset one,
+       and the loop is locked and trusted about 37 µs after the search starts.
+   * - Loss of lock
+     - A window more than 8 counts off clears locked and trusted. The output
+       returns to ref on the next cycle, vd is preset and a new search runs.
+   * - Loss of reference
+     - ref_lost, hold, and locked and trusted low come 7 div cycles after the
+       first missing edge, whether ref stops high or low. The output stays on
+       the held ring.
+   * - Reference return
+     - At the third reference edge the output goes back to ref and preset 01
+       is set while hold is still high. hold drops a cycle later, and the
+       search, the bottom preset and the release run again. trusted returns
+       only after relock, 37.5 µs after the return in the bench.
+   * - Calibration failure
+     - A target that no band holds sets cal_fail after the search windows,
+       and a lock that never comes sets it after two releases. The output
+       stays on ref.

@@ -22,23 +22,32 @@ covers it now. A finding with no run or test yet says so.
        ref is low is cleared, so a slipping loop averages +Icp·T/4 a cycle and
        a loop released above its target runs to the top of its band.
      - The band search picks the band whose count at vd = 0 is nearest the
-       target, presets vd to -0.5 V for one window and releases from there.
-       A wait over four windows starts a new search, and a second miss sets
+       target, presets vd to -0.5 V for one window and releases from there. A
+       wait over four windows starts a new search, and a second miss sets
        cal_fail.
-     - Runs loop_bottom and loop_fast at tt (make bottom, make fast, whole
-       transistor loop, schematic). Released from vd = -0.5 V, the loop slipped 8
-       cycles, the last at 1.5 µs, and settled at 800.01 MHz with a lock
-       error of 1.65°. Started 8 % fast at vd = +0.20 V, it ran away to
-       vd = +0.60 V and 983 MHz. The logic's search and release are not
-       built yet.
+     - Logic bench (make logic, plant from the model bench's table at tt):
+       cold starts at words 12 to 20 and three fractional words each check the
+       band nearest the target, preset 01, 10 and then 00 before the output
+       leaves ref, and the locked frequency. lock_never_comes shows two
+       releases with a search between, then cal_fail with the output on ref,
+       and no_band_holds shows cal_fail without a release. fault_logic
+       reverses the search's comparison and fails nine checks. Model cold
+       start at every word (model bench, tt, ss, ff): released from -0.5 V
+       every word locks, and started 8 % fast none does. The loop bench at
+       every corner starts at vd = 0, drives preset 10 through the filter and
+       pulls in from the bottom after the release (V3).
    * - R2
      - serious
      - ref_monitor sampling ref on div reads 1 at every div edge in lock, so
        ref_lost would rise after every lock and hold would freeze the loop.
      - A flip-flop toggled by ref is synchronised into div, and each change
        counts as a ref edge.
-     - Not covered yet. The logic is not built, and its bench stands on the
-       pending list.
+     - Logic bench cases ref_stopped_high and ref_stopped_low: ref_lost 7 div
+       cycles after the first missing reference edge, with hold high and
+       locked and trusted low. No ref_lost over two locked windows in every
+       integer and fractional cold start. The reference edges are counted in
+       three-bit Gray code, because a single toggle aliased with div near 25
+       MHz during the search.
    * - R3
      - serious
      - The mux without a reset powers up at random. With the ck side set and
@@ -46,84 +55,98 @@ covers it now. A finding with no run or test yet says so.
        appears.
      - rst_n clears the ck side asynchronously, so clkout carries ref from
        reset whatever ck does.
-     - Run mux_powerup at tt (make mux-powerup, schematic). With the ring
-       held low and held high, clkout gave 3 reference edges during reset
-       and 15 in the 300 ns after it. With the ring selected and a reset
-       entered in the middle of a ring high phase, the shortest high pulse
-       was 476 ps.
+     - Row mux_min_pulse at tt, ss and ff (mux bench, schematic). From
+       power-up with the ring held high clkout follows ref, and five select
+       changes at different ring phases, six resets while the ring is selected
+       and a last reset as the ring stops high give a shortest pulse of 493 ps
+       (tt), 474 ps (ss) and 486 ps (ff), with no runt and no stop (row
+       mux_checks). fault_mux clocks the ring-side enable flip-flops on the
+       rising edge and gives 229 ps at tt.
    * - R4
      - serious
      - A beta-multiplier ring current spreads 0.53 to 1.93 times at the
        crossings, which moves the bands off 600 to 1000 MHz.
      - ib_vco comes from a temperature-compensated sum of PTAT and CTAT
-       currents on res_high_po. The bands at tt are widened to 430 to
-       1450 MHz, and the divider counts up to the ring's highest frequency.
-     - Run ring_ends at ss and ff (make ring-ends, schematic, compensated
-       bias). Band 0 spans 356 to 521 MHz at ss and 502 to 799 MHz at ff,
-       band 7 spans 980 to 1319 MHz at ss and 1261 to 1858 MHz at ff, for
-       vd from -0.5 to +0.5 V. The divider at 1858 MHz is not checked yet.
+       currents on res_high_po. The bands at tt are widened to 430 to 1450
+       MHz, and the divider counts up to the ring's highest frequency.
+     - Rows range_low, range_high and band_overlap at -40 and 125 °C on tt, ss
+       and ff (vco bench, schematic, compensated bias), and row
+       divider_top_band: the divider counts 11 and then 22 with band 7 at vd =
+       +0.5 V at every corner and temperature, up to 2085 MHz. The crossings
+       of bias_tb.sp, detector_tb.sp and divider_tb.sp pass (make crossings).
    * - R5
      - serious
      - A ring at -90 dBc/Hz at 1 MHz gives about 10 ps through this loop, and
        13.3 ps in all at ss against the 12 ps limit.
      - The ring targets -96 dBc/Hz at 1 MHz at tt and -94 dBc/Hz at ss.
-     - Not covered yet. The loop model and its jitter row are pending.
+     - Row jitter_integer at every corner (model bench), with each source's
+       part printed, and the ring's phase noise by source from the ring_noise
+       bench (V1). The ring now gives -91.4 dBc/Hz at 1 MHz at tt.
    * - R6
      - serious
-     - Without dither the MASH repeats every 8 cycles at word 16.25 and puts
-       a -10 dBc tone at 6.25 MHz.
+     - Without dither the MASH repeats every 8 cycles at word 16.25 and puts a
+       -10 dBc tone at 6.25 MHz.
      - A seeded pseudo-random dither of a quarter of full scale enters the
-       second accumulator, added only while the first residue lies between
-       1/8 and 7/8 of full scale, so the second carry stays 0 or 1.
+       second accumulator, added only while the first residue lies between 1/8
+       and 7/8 of full scale, so the second carry stays 0 or 1.
      - tests/test_mash.py: the RTL against the Python reference over 2^16
-       cycles at eight words, the mean and the range, and the fs/8
-       component at 16.25, 36 dB lower with dither than without. The model's
-       fractional-spur sweep is pending.
+       cycles at eight words, its mean and range, and the fs/8 component at
+       16.25, 36 dB lower with dither than without. Row frac_spur (model
+       bench) over 800 to 850 MHz at fractions 64/65536 from each integer and
+       1/64, 1/8, 1/4, 1/3, 3/8, 1/2, 5/8, 3/4 and 7/8.
    * - R7
      - serious
      - Icp·kv/Cs spreads -25 to +37 % over the corners, and a lock point 8 %
        below band centre at ff gives 3.05 MHz with 45.4°.
      - Mid-code Icp of 16.5 µA, and the band search keeps the lock point near
        the band centre.
-     - Not covered yet. The model's bandwidth and margin rows are pending.
+     - Rows bandwidth_min, bandwidth_max and phase_margin over every word at
+       every corner (model bench), with the band that the search picks and the
+       local Kvco at its lock point.
    * - R8
      - moderate
      - Settling to 0.1 % in the transfer phase needs about 3 mS in the op amp,
        more than a 1.5 mW loop filter allows.
      - The loop filter is budgeted at 2 mW.
-     - Power row at tt from the loop bench (schematic): 4.66 mW for the
-       whole analog core in lock. The loop filter's own share is not measured alone
+     - Power row at tt from the loop bench (schematic): 4.66 mW for the whole
+       analog core in lock. The loop filter's own share is not measured alone
        yet.
    * - R9
      - moderate
      - With ref stopped high, dn rails Cs during the eight div cycles before
        hold, and the open switches then leak the railed Cs into Cz at 125 °C.
-     - hold also shorts Cs to the common mode. The loop filter does so
-       through a transmission gate on each sampling capacitor.
-     - Not covered yet. The drift bench is pending.
+     - hold also shorts Cs to the common mode. The loop filter does so through
+       a transmission gate on each sampling capacitor.
+     - Row holdover_drift at 125 °C on tt, ss and ff (drift bench, schematic),
+       in both stopped states: 0.0076 % (tt), 0.0052 % (ss) and 0.033 % (ff).
+       Cs's transfer gate is split with its middle held at vcm while open,
+       because the railed Cs leaked through it before hold and moved the
+       output 0.96 % at ff.
    * - R10
      - moderate
      - Block measurements, the loop, a 10 µs drift run and the faults come to
        about 200 CPU minutes.
-     - The drift bench holds the filter alone for 10 µs. The loop bench has
-       90 minutes.
+     - The drift bench holds the filter alone for 10 µs. The loop bench has 90
+       minutes.
      - CI time recorded in the README: 24 minutes of wall time and 56
-       CPU-minutes on 8 cores. The whole transistor loop takes over 30
-       minutes a corner, so the loop bench uses the split of a settling run
-       with a fitted ring and ten transistor cycles.
+       CPU-minutes on 8 cores. The whole transistor loop takes over 30 minutes
+       a corner, so the loop bench uses the split of a settling run with a
+       fitted ring and ten transistor cycles.
    * - S1
      - serious
      - With resistor degeneration on a compensated ring current, kv is nearly
        constant, so a pump on the beta multiplier makes the loop gain follow
-       1/(µ·R²). That spreads 0.5 to 1.9 times, about 0.9 to 3.4 MHz, and
-       the sign-off corners, which pair hot with high R, hide it.
-     - ib_pump comes from the same compensated current as ib_vco, so the
-       gain follows 1/(R·Cs) again.
-     - bias_tb.sp at the crossings (make crossings, schematic). ib_pump is
-       0.250 of ib_vco at slow and cold, at fast and hot with 1.71 V, and at
-       tt with high and with low resistors, and ib_vco spans 17.5 to
-       23.6 µA against 20.0 µA at tt. The model's bandwidth and margin rows
-       at those crossings wait for the model.
+       1/(µ·R²). That spreads 0.5 to 1.9 times, about 0.9 to 3.4 MHz, and the
+       sign-off corners, which pair hot with high R, hide it.
+     - ib_pump comes from the same compensated current as ib_vco, so the gain
+       follows 1/(R·Cs) again.
+     - bias_tb.sp at the crossings: ib_pump is 0.250 of ib_vco at slow and
+       cold, at fast and hot with 1.71 V and at tt with high and low
+       resistors. Rows bandwidth_min, bandwidth_max and phase_margin at hot
+       with low R (ff, 125 °C, 1.71 V) and at cold with high R (ss, -40 °C) in
+       the model bench. Hot with low R meets them. Cold with high R fails its
+       margin, because the loop filter's transfer leaves 37 % of Cs's charge
+       there (see the pending list).
    * - S2
      - serious
      - When the reference returns after a stop, a loop released from its
@@ -133,6 +156,8 @@ covers it now. A finding with no run or test yet says so.
        stays on ref, the filter is preset before hold drops, and the band
        search and release from -0.5 V run again. trusted returns only after
        relock.
-     - Not covered yet. The logic is not built. The rule stands in the
-       logic's description in the datasheet, and the case is on the pending
-       list.
+     - Logic bench case ref_returns_drifted: the reference stops for 200 µs
+       with the ring 10 % high. The output is back on ref at the third
+       reference edge, the filter is preset a cycle before hold drops, and the
+       loop searches, is released from the bottom and relocks at 800 MHz 37.5
+       µs after the return. No cycle has trusted high off target.

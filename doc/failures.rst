@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first loop was brought up, with its cause
-and its fix.
+Each entry is a failure met while the design was brought up, with its cause
+and its fix. An entry marked not fixed stands on the pending list.
 
 Behavioural loop locked 19° early
 ---------------------------------
@@ -131,3 +131,187 @@ filter's zero also left 68 ppm (tt) and 278 ppm (ss) of drift in the window.
 The loop bench now uses the split of the specification: a 3 µs settling run with
 a behavioural oscillator and divider fitted at the corner, and ten transistor
 cycles started in lock.
+
+Loop bench: start held by .ic skipped the preset ladder
+-------------------------------------------------------
+The settling run started from the band's control voltage held by .ic, with
+preset at 00 throughout, so no run went through the preset ladder, its
+switches, the release or the pull-in from the bottom. A swapped preset tap
+would have passed. The settling run now starts at vd = 0, drives preset 10
+through the filter's own decode, releases it on a reference edge and pulls in
+from the bottom. It fails when vd at the release is more than 0.08 V from
+-0.5 V. A first limit of 0.05 V stopped the bench at ss, where the op amp's
+outputs load the ladder's taps and the bottom is -0.445 V. A swapped or dead
+tap still lands far outside.
+
+Loop bench: preset released before the ladder had settled
+---------------------------------------------------------
+The first preset of 19 reference cycles left vd at -0.41 V at the release,
+because the ladder charges the integrating capacitors with a time constant of
+about 0.15 µs. The preset now lasts 49 cycles, about 1 µs. The sequencer
+itself holds it for a whole count window.
+
+Loop bench: lock figures printed from a window still drifting
+-------------------------------------------------------------
+The bench printed the lock error and frequency error whether or not the window
+had settled, and a drift of 1° a microsecond reads as 56 ppm. The window must
+now drift by no more than 1° across its 32 cycles, from the lag's fitted line,
+with no slipped cycle. Otherwise both figures print as nan and the bench exits
+with an error.
+
+Loop bench: 50 ps steps in the settling run
+-------------------------------------------
+The settling run spent 0.1 s of simulation for each reference cycle, nearly all
+in device evaluation at 3.3 Newton iterations a step. Against a 25 ps step the
+lag moved by 0.55° at most with 50 ps, 1.1° with 100 ps and 6.3° with 200 ps,
+over 0.62 µs at tt. The run now takes 100 ps steps, about 1.4 times faster.
+
+Loop bench: transistor cycles started with the common-mode feedback unsettled
+-----------------------------------------------------------------------------
+With the filter's common mode at 0.56 of the supply, the ten transistor cycles
+started with only the outputs and virtual grounds set by .ic. The operating
+point left the common-mode feedback's capacitors at other values, so the
+outputs' common mode fell to 0.59 V and took 200 ns to return, and the lag
+rose by 4.9° over the ten cycles instead of falling. The settling run now
+ends in the transfer phase and prints the last value of every storage node of
+the filter, and the transistor cycles start from those values.
+
+Ring: phase noise of -71.6 dBc/Hz
+---------------------------------
+Every mirror from the compensated bias to the ring passed its noise into the
+whole ring current, and the starve-line diodes were small devices at L 0.3 µm,
+strong in flicker noise. Each starving device is now split into a static half
+on a line filtered at 16 kHz after its last diode, and a control half. The
+V-to-I tails hang on a filtered copy of ib_vco, and the NMOS control diode and
+control devices run at L 1 µm. The ring_noise bench gives -91.4 dBc/Hz at
+1 MHz at tt, against -96 dBc/Hz in the plan.
+
+Ring: starving devices too large
+--------------------------------
+With PMOS starving devices at L 0.5 µm and W 134 µm, band 3 ran at 1.85 GHz
+with 6 % tuning. The large gate couples the switched top node to a stiff line,
+and its charge moves the output at each edge. The static starving devices are
+back at twice the minimum length and narrow.
+
+Ring: source degeneration on the starving devices
+-------------------------------------------------
+0.2 V of degeneration on the NMOS starving devices and diodes cut their flicker
+noise by 6 to 8 dB. At ff and 125 °C band 7 then ran at 2.67 to 2.84 GHz with
+7 % tuning, and at ss and -40 °C band 7 topped out at 870 to 980 MHz. It was
+dropped.
+
+Ring: fast and compressed at ff and 125 °C
+------------------------------------------
+The split ring ran 31 % faster at ff and 125 °C than at ff and -40 °C for 5 %
+more bias current. Band 0 started at 763 MHz, and bands 6 and 7 did not
+overlap. The band capacitors are now 1.45 times larger, with a 30 fF fixed load
+on each ring node and a 3.4 kΩ degeneration resistor.
+
+Ring: V-to-I tails out of saturation at half the supply
+-------------------------------------------------------
+An NMOS control pair at a common mode of half the supply cannot keep its tails
+saturated at ss, -40 °C and 1.71 V, because it needs a gate-source voltage of
+0.59 V at 10 µA even at W 200 µm. The filter's output common mode moved to 0.56
+of the supply. The tails are then saturated at every sign-off corner and at
+-40 and 125 °C on tt and ff, but are still 20 mV short at ss and -40 °C.
+
+Ring: control pair's drain in triode, and its gate load
+-------------------------------------------------------
+The PMOS control diode left the pair's drain in triode at the top of the range
+at slow and cold, so it and the ring's PMOS control devices were doubled in
+width. A pair of W 200 µm at L 0.3 µm then loaded each control line with
+170 fF. The pair is now W 100 µm at L 0.15 µm, 66 fF a side.
+
+Bias: start-up pull-ups in an invalid model bin
+-----------------------------------------------
+pfet_01v8 at L 20 µm and W 0.42 µm or W 1 µm has a negative Pclm at ss, so a
+plain ngspice run aborts there. The pull-ups now use W 0.5 µm, which passes at
+every corner, and the opcheck bench runs every block's operating point with
+the model check on.
+
+Ring tuning compressed over the control range
+---------------------------------------------
+The redesigned V-to-I's tuning slope on band 4 at tt falls from 429 to
+192 MHz/V over the control range in its first version and from 300 to
+210 MHz/V in the landed one. A word that locks above vd = 0 gets less
+bandwidth than one below, so the model's least bandwidth fell under 1 MHz at
+tt and ss. The pump's unit current was then raised from 1 µA to 1.25 µA. A
+V-to-I that stays linear over the control range is not designed yet.
+
+Loop filter: transfer at slow and cold
+--------------------------------------
+At ss, -40 °C and 1.71 V the transfer gates pass Cs's charge so slowly at a
+common mode of 0.56 of the supply that 37 % of it is left at the end of the
+transfer phase (5 % at half the supply), and the model's margin falls to
+-67°. Both devices of a mid-rail transmission gate are near threshold there.
+Not fixed. It needs a stronger gate drive or a common mode that one device
+type passes well.
+
+Loop filter: holdover drift from a railed Cs before hold
+--------------------------------------------------------
+With ref stopped high, dn rails Cs during the 8 divided cycles before hold.
+At ff and 125 °C vd then fell 18.6 mV once Cs was within about 50 mV of the
+rails, which moved the output 0.53 % against the 0.5 % limit (0.96 % once the
+pump current rose). The open transfer gate leaked the railed Cs into the
+virtual ground. The gate is now split in two, with the middle held at vcm
+while it is open, and the drift bench gives 0.033 % at ff.
+
+Model: pump noise in lock
+-------------------------
+A first model run took the pump's .noise as it stands and gave 8.6 ps from the
+pump alone. Slow pump and bias noise enters Cs with opposite signs in the up
+and down windows, so it cancels in lock and only the white part folds in. The
+model now takes half the white floor.
+
+Logic: lock wait of three windows instead of four
+-------------------------------------------------
+The release state counted the bottom window's count pulse, which reached it
+one cycle late, so a new search began after three windows. Word 20, whose
+pull-in takes about 1.6 windows, missed its first lock. Windows are now counted
+on the monitor's pulse and judged one cycle later.
+
+Logic: trusted high one cycle after locked fell
+-----------------------------------------------
+At a loss of lock trusted stayed high for one reference cycle, because it was
+registered from the lock detector. It is now gated with locked at the output.
+
+Logic: false loss of reference during the band search
+-----------------------------------------------------
+A single toggle flip-flop synchronised into div aliased when div ran near the
+toggle's 25 MHz, and ref_lost rose falsely during the search. A two-bit Gray
+count still aliased at 12.9 MHz. The reference edges are now counted in
+three-bit Gray code, which changes at every div edge down to 6.25 MHz.
+
+Logic: search before the ring's bias lines settled
+--------------------------------------------------
+The ring's static lines settle about 50 µs after the bias starts, while the
+search began 0.7 µs after reset. A search on a slow ring picks a band that is
+too fast, and the loop released there runs away. The sequencer now waits
+4096 reference cycles after reset or enable before its first search.
+
+Logic bench: band override case on a band that misses the target
+----------------------------------------------------------------
+The band override case forced band 3 at 800 MHz. With the landed ring band 3
+tops out at 792 MHz at tt, so the case failed for its own premise. It now
+takes a band from the plant table that holds the target and is not the
+search's choice.
+
+Mux: reset cut a ring high phase
+--------------------------------
+The mux bench, with resets 0.05 to 0.7 ns after a ring rising edge, gave a
+282 ps pulse at tt on the first reworked mux. A low rst_n now holds the second
+ring-side flip-flop's input high, so the enable falls at the ring's next
+falling edge, and a copy of rst_n delayed by about 5 ns clears the ring side
+for a stopped ring. The shortest pulse is 474 ps at ss.
+
+VCO bench: sweep read high after band and control steps
+-------------------------------------------------------
+Stepping the band or the control voltage inside one transient read up to
+3.5 % high, because the ring's starving lines take tens of nanoseconds to
+settle. Each point now runs from its own operating point.
+
+VCO bench: divider word changed inside its sampling time
+--------------------------------------------------------
+Changing the word from 11 to 22 at a fixed time gave counts of 8 and 32 at ss
+and -40 °C, because the change fell inside the divider's sampling time. The
+word now changes 2 ns after a divided edge.

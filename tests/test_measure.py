@@ -57,11 +57,23 @@ def test_lock_error_is_a_distance_either_side():
         measure.lock_error_deg([])
 
 
-def test_settled_compares_block_means():
-    steady = 90 + 3 * np.sin(np.arange(128))
+def test_lag_drift_has_the_ramp_sign_and_size():
+    print("drift of a 2 degree ramp over 32 cycles, rising and falling")
+    ramp = np.linspace(89.0, 91.0, 32)
+    assert measure.lag_drift_deg(ramp) == pytest.approx(2.0, abs=1e-9)
+    assert measure.lag_drift_deg(ramp[::-1]) == pytest.approx(-2.0, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.lag_drift_deg([90.0, np.nan, 90.0, 90.0])
+    with pytest.raises(measure.MeasureError):
+        measure.lag_drift_deg([90.0, 90.0])
+
+
+def test_settled_window_against_a_drifting_one():
+    print("settled: a steady window passes, a drift of 1.5 degrees or a slip fails")
+    steady = 90 + 0.3 * (-1.0) ** np.arange(32)
     assert measure.settled(steady)
-    drifting = np.linspace(80, 100, 128)
-    assert not measure.settled(drifting)
+    assert not measure.settled(np.linspace(90.0, 91.5, 32))
+    assert not measure.settled(np.linspace(91.5, 90.0, 32))
     assert not measure.settled(np.append(steady, np.nan))
 
 
@@ -162,3 +174,18 @@ def test_correction_refuses_a_slipped_or_short_record():
         measure.correction_deg([100.0, np.nan, 96.0, 95.0, 94.0])
     with pytest.raises(measure.MeasureError):
         measure.correction_deg([100.0, 96.0, 95.0])
+
+
+def test_step_error_is_the_worst_gap_as_a_share_of_the_step():
+    print("step of 15 degrees, model 3 degrees off in the third cycle")
+    measured = np.array([15.0, 10.0, 6.0, 3.0])
+    predicted = np.array([15.0, 9.0, 9.0, 3.0])
+    assert measure.step_error_pct(measured, predicted) == pytest.approx(20.0)
+    assert measure.step_error_pct(-measured, -predicted) == pytest.approx(20.0)
+    assert measure.step_error_pct(measured, measured) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(measured, predicted[:3])
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct([15.0, np.nan, 3.0], [15.0, 9.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct([0.0, 1.0], [0.0, 1.0])

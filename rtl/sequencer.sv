@@ -1,0 +1,257 @@
+// Start-up sequencer
+
+// A band spans about 0.8 to 1.2 times its frequency at the mid preset, so a
+// nearest count more than HOLD_SPAN (12.5 %) from the target means that no
+// band can reach it.
+module sequencer #(
+  parameter logic [11:0] TARGET       = 12'd256,
+  parameter logic [11:0] HOLD_SPAN    = 12'd32,
+  parameter int          SETTLE       = 32,
+  parameter int          WARMUP       = 4096,
+  parameter int          LOCK_WINDOWS = 4
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        start,
+  input  logic        word_changed,
+  input  logic        word_busy,
+  input  logic        band_override,
+  input  logic [2:0]  override_band,
+  input  logic        ref_lost,
+  input  logic        count_valid,
+  input  logic [11:0] count,
+  input  logic        locked,
+  input  logic        lost,
+
+  output logic [2:0]  band,
+  output logic [1:0]  preset,
+  output logic        sel,
+  output logic        cal_fail,
+  output logic        trusted,
+  output logic        monitor_restart,
+  output logic        lock_clear,
+  output logic        ref_clear,
+  output logic [3:0]  state
+);
+
+  localparam logic [3:0] IDLE       = 4'd0;
+  localparam logic [3:0] PRESET     = 4'd1;
+  localparam logic [3:0] SEARCH     = 4'd2;
+  localparam logic [3:0] BOTTOM     = 4'd3;
+  localparam logic [3:0] RELEASE    = 4'd4;
+  localparam logic [3:0] LOCKED     = 4'd5;
+  localparam logic [3:0] FAIL       = 4'd6;
+  localparam logic [3:0] REF_RETURN = 4'd7;
+
+  localparam logic [1:0] PRESET_MID    = 2'b01;
+  localparam logic [1:0] PRESET_BOTTOM = 2'b10;
+  localparam logic [1:0] PRESET_OFF    = 2'b00;
+
+  logic        enable_seen;
+  logic        restart;
+  logic        valid_late;
+  logic [5:0]  settle;
+  logic [12:0] warm;
+  logic        warm_done;
+  logic [1:0]  bit_index;
+  logic [2:0]  result;
+  logic        zero_window;
+  logic [2:0]  best_band;
+  logic [11:0] best_error;
+  logic [2:0]  windows;
+  logic        missed;
+
+  // Search arithmetic
+  logic [11:0] error;
+  logic        slow;
+  logic [2:0]  next_result;
+  logic        nearer;
+
+  assign error       = (count > TARGET) ? count - TARGET : TARGET - count;
+  assign slow        = (count <= TARGET);
+  assign next_result = slow ? band : result;
+  assign nearer      = (error < best_error);
+  assign restart     = start || word_changed || (enable && !enable_seen);
+  assign warm_done   = (warm == 13'(WARMUP - 1));
+
+  // Hold the first search until the ring's filtered bias lines have settled, about 80 us
+  // after the bias starts, because a search on a slow ring picks a band that runs away.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      warm <= '0;
+    end else if (!enable) begin
+      warm <= '0;
+    end else if (!warm_done) begin
+      warm <= warm + 13'd1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= PRESET;
+      band            <= 3'd4;
+      preset          <= PRESET_MID;
+      sel             <= 1'b0;
+      cal_fail        <= 1'b0;
+      trusted         <= 1'b0;
+      monitor_restart <= 1'b0;
+      lock_clear      <= 1'b1;
+      ref_clear       <= 1'b0;
+      enable_seen     <= 1'b1;
+      valid_late      <= 1'b0;
+      settle          <= '0;
+      bit_index       <= 2'd2;
+      result          <= 3'd0;
+      zero_window     <= 1'b0;
+      best_band       <= 3'd4;
+      best_error      <= 12'hFFF;
+      windows         <= '0;
+      missed          <= 1'b0;
+    end else begin
+      enable_seen     <= enable;
+      valid_late      <= count_valid;
+      monitor_restart <= 1'b0;
+      trusted         <= (state == LOCKED) && locked && !ref_lost;
+
+      if (ref_lost) begin
+        // Preset the filter while hold is still high, then clear ref_lost
+        state      <= REF_RETURN;
+        preset     <= PRESET_MID;
+        sel        <= 1'b0;
+        cal_fail   <= 1'b0;
+        trusted    <= 1'b0;
+        lock_clear <= 1'b1;
+        ref_clear  <= 1'b1;
+        missed     <= 1'b0;
+        settle     <= '0;
+      end else if (!enable) begin
+        state      <= IDLE;
+        preset     <= PRESET_MID;
+        sel        <= 1'b0;
+        cal_fail   <= 1'b0;
+        lock_clear <= 1'b1;
+      end else if (restart || state == REF_RETURN || state == IDLE) begin
+        state      <= PRESET;
+        preset     <= PRESET_MID;
+        sel        <= 1'b0;
+        cal_fail   <= 1'b0;
+        trusted    <= 1'b0;
+        lock_clear <= 1'b1;
+        ref_clear  <= 1'b0;
+        missed     <= 1'b0;
+        settle     <= '0;
+      end else begin
+        case (state)
+          PRESET: begin
+            // Let vd settle at 0 and the new word reach div
+            if (settle != 6'(SETTLE - 1)) begin
+              settle <= settle + 6'd1;
+            end else if (!word_busy && warm_done) begin
+              monitor_restart <= 1'b1;
+              best_error      <= 12'hFFF;
+              zero_window     <= 1'b0;
+              if (band_override) begin
+                band   <= override_band;
+                preset <= PRESET_BOTTOM;
+                state  <= BOTTOM;
+              end else begin
+                band      <= 3'd4;
+                bit_index <= 2'd2;
+                result    <= 3'd0;
+                state     <= SEARCH;
+              end
+            end
+          end
+
+          SEARCH: begin
+            // Find the highest band not above the target, then take the nearer
+            // of it and the band above, both of which the search has counted
+            if (count_valid) begin
+              if (nearer) begin
+                best_band  <= band;
+                best_error <= error;
+              end
+              result          <= next_result;
+              monitor_restart <= 1'b1;
+              if (bit_index != 2'd0) begin
+                bit_index <= bit_index - 2'd1;
+                band      <= next_result | (3'd1 << (bit_index - 2'd1));
+              end else if (next_result == 3'd0 && !zero_window) begin
+                zero_window <= 1'b1;
+                band        <= 3'd0;
+              end else if ((nearer ? error : best_error) > HOLD_SPAN) begin
+                state           <= FAIL;
+                cal_fail        <= 1'b1;
+                monitor_restart <= 1'b0;
+              end else begin
+                band   <= nearer ? band : best_band;
+                preset <= PRESET_BOTTOM;
+                state  <= BOTTOM;
+              end
+            end
+          end
+
+          BOTTOM: begin
+            // Hold vd at the bottom for one window, then release
+            if (count_valid) begin
+              preset          <= PRESET_OFF;
+              lock_clear      <= 1'b0;
+              monitor_restart <= 1'b1;
+              windows         <= '0;
+              state           <= RELEASE;
+            end
+          end
+
+          RELEASE: begin
+            // Search again after four windows without lock, and fail on a second miss.
+            // Count windows on the monitor's pulse and judge them a cycle later, once
+            // the lock detector has seen the same count. The bottom window's late
+            // pulse also lands here and must not count.
+            if (count_valid) begin
+              windows <= windows + 3'd1;
+            end
+            if (locked) begin
+              sel    <= 1'b1;
+              missed <= 1'b0;
+              state  <= LOCKED;
+            end else if (valid_late) begin
+              if (windows == 3'(LOCK_WINDOWS)) begin
+                lock_clear <= 1'b1;
+                preset     <= PRESET_MID;
+                if (missed) begin
+                  cal_fail <= 1'b1;
+                  state    <= FAIL;
+                end else begin
+                  missed <= 1'b1;
+                  settle <= '0;
+                  state  <= PRESET;
+                end
+              end
+            end
+          end
+
+          LOCKED: begin
+            // Return the output to ref and search again on loss of lock
+            if (lost) begin
+              sel        <= 1'b0;
+              trusted    <= 1'b0;
+              lock_clear <= 1'b1;
+              preset     <= PRESET_MID;
+              settle     <= '0;
+              state      <= PRESET;
+            end
+          end
+
+          FAIL: begin
+            sel    <= 1'b0;
+            preset <= PRESET_MID;
+          end
+
+          default: state <= PRESET;
+        endcase
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,169 @@
+"""Block measurement arithmetic."""
+
+import json
+
+import numpy as np
+import pytest
+
+import blocks
+from model import pll
+
+SIDE = """* loopfilter
+.subckt lf_side vdd vss p vg out x
+xcs p vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+xcr r vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+xca a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcp vg out sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05
+xcz x out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
+xt1 p vg s2 s2b vdd vss lf_tg wn=20 wp=40
+.ends lf_side
+.subckt other a b
+xcs a b sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+.ends other
+"""
+
+
+def test_filter_fit_recovers_known_capacitors():
+    print("switched network of Cp 0.9 pF, Cz 27 pF, Cr 1.2 pF driven by alternating charges")
+    charges = 1e-13 * np.array([0, 0, 0.5, 0, -1, 1, -0.8, 0.8, -0.6, 0.6, 0.2, -0.2, 0, 0, 0.3])
+    levels = blocks.switched_response(charges, 0.9e-12, 27e-12, 1.2e-12)
+    cp, cz, cr, residual = blocks.fit_filter(charges, levels)
+    assert cp == pytest.approx(0.9e-12, rel=1e-6)
+    assert cz == pytest.approx(27e-12, rel=1e-6)
+    assert cr == pytest.approx(1.2e-12, rel=1e-6)
+    assert residual < 1e-9
+
+
+def test_switched_network_steps_and_settles():
+    print("one charge of 100 fC: a step of Q/Cp, then Q/(Cz + Cp)")
+    levels = blocks.switched_response([1e-13] + [0.0] * 60, 0.9e-12, 27e-12, 1.2e-12)
+    assert levels[0] == pytest.approx(1e-13 / 0.9e-12)
+    assert levels[-1] == pytest.approx(1e-13 / 27.9e-12, rel=1e-3)
+    falling = blocks.switched_response([-1e-13] + [0.0] * 60, 0.9e-12, 27e-12, 1.2e-12)
+    assert falling[-1] == pytest.approx(-levels[-1])
+
+
+def test_filter_fit_refuses_short_or_garbled_records():
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter([1e-13, 0, 0], [0.1, 0.1, 0.1])
+    charges = 1e-13 * np.array([0, 0.5, 0, -1, 1, -0.8, 0.8, -0.6])
+    levels = blocks.switched_response(charges, 0.9e-12, 27e-12, 1.2e-12)
+    levels[3] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter(charges, levels)
+    print("a vd that falls for positive charge must fail")
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter(charges, -blocks.switched_response(charges, 0.9e-12, 27e-12, 1.2e-12))
+
+
+def test_scaled_curves_follow_the_measured_band():
+    reference = {-0.5: 640e6, 0.0: 800e6, 0.5: 960e6}
+    curves = blocks.scaled_curves({3: 700e6, 4: 800e6, 5: 920e6}, 4, reference)
+    assert curves[4] == reference
+    assert curves[3][-0.5] == pytest.approx(560e6)
+    assert curves[5][0.5] == pytest.approx(1104e6)
+
+
+def test_capacitors_are_read_from_their_own_subcircuit():
+    sizes = blocks.mim_lines(SIDE, "lf_side", blocks.SIDE_CAPACITORS)
+    assert sizes["xcs"] == (24.3, 24.3, 1.0)
+    assert sizes["xcz"] == (30.0, 30.0, 15.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.mim_lines(SIDE.replace("xca a vss", "xcq a vss"), "lf_side", blocks.SIDE_CAPACITORS)
+    with pytest.raises(blocks.BlockError):
+        blocks.mim_lines(SIDE, "lf_missing", blocks.SIDE_CAPACITORS)
+
+
+def test_echoed_values_are_parsed_and_garbage_fails():
+    log = "pump up4 = 1.65e-05\nother line\npump down4 = 1.64e-05\n"
+    assert blocks.parse_values(log, "pump") == {"up4": 1.65e-05, "down4": 1.64e-05}
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_values("pump up4 = nope\n", "pump")
+    with pytest.raises(blocks.BlockError):
+        blocks.need({"up4": 1.0}, ["up4", "up5"], "pump current")
+
+
+def test_charge_curve_and_effective_pump_current():
+    print("linear detector of 16.5 uA with a 2 fC offset")
+    lags = np.array([90, 90, 135, 10, 170, 45, np.nan])
+    charges = 16.5e-6 * 20e-9 * (np.nan_to_num(lags) - 90) / 180 + 2e-15
+    phases, curve = blocks.charge_curve(lags, charges)
+    assert list(phases) == [10, 45, 90, 135, 170]
+    assert curve[2] == pytest.approx(2e-15)
+    assert blocks.effective_icp(phases, curve) == pytest.approx(16.5e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.effective_icp(phases, -curve)
+
+
+def test_pump_noise_and_ktc_bookkeeping():
+    print("pump noise with a flicker part and a white floor of 3e-24 and 1e-24 A²/Hz")
+    assert blocks.pump_input_psd([4e-22, 3e-24], [2e-22, 1e-24]) == pytest.approx(1e-24)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_input_psd([4e-22, 3e-24], [2e-22])
+    capacitors, events = blocks.ktc_events({"xcs": 1.2e-12, "xcr": 1.2e-12, "xca": 0.2e-12})
+    assert capacitors == [1.2e-12, 1.2e-12, 0.2e-12]
+    assert events == [2, 4, 4]
+
+
+def test_divided_source_places_each_edge():
+    source = blocks.divided_source([90, 180], 20e-9, 1.8)
+    times = [float(value) for value in source.split("(")[1].rstrip(")").split()[0::2]]
+    assert times[1] == pytest.approx(25e-9 - 50e-12)
+    assert times[5] == pytest.approx(50e-9 - 50e-12)
+
+
+def test_plant_table_has_every_key():
+    curves = {band: {vd: (500e6 + 60e6 * band) * (1 + 0.4 * vd) for vd in (-0.5, 0.0, 0.5)} for band in range(8)}
+    loop = pll.Loop(icp=16.5e-6, cs=1.2e-12, cz=27e-12, cp=0.9e-12)
+    table = blocks.plant_table("python3 benches/loop.py --model --plant x.json", "tt", curves,
+                               [1e-6 * (4 + code) * 2 for code in range(8)], loop,
+                               {"mid": 0.0, "bottom": -0.5}, {"lowest": -0.9, "highest": 0.9, "hold_drift": 1.0})
+    text = json.loads(json.dumps(table))
+    assert text["control_v"] == [-0.5, 0.0, 0.5]
+    assert len(text["band_hz"]) == 8 and text["band_hz"][7][1] == pytest.approx(920e6)
+    assert text["cz_f"] == pytest.approx(27e-12)
+    assert text["vd_limits"] == [-0.9, 0.9]
+
+
+def test_ring_deck_runs_the_slow_bands_longer():
+    class Corner:
+        vdd = 1.8
+        header = "header.spice"
+        netlist = "cells.spice"
+
+        def preamble(self, title):
+            return f"* {title}\n"
+
+    text = blocks.ring_deck(Corner(), [(0, 0.0), (7, 0.0)])
+    assert text.count("tran 10p 1.400e-08 0 20p") == 1
+    assert text.count("tran 10p 1.000e-08 0 20p") == 1
+    assert text.index("1.400e-08") < text.index("1.000e-08")
+
+
+def test_cycle_samples_of_a_synthetic_record():
+    print("ten cycles of known lag and Cs voltage, 10 % left after each transfer")
+    period = 20e-9
+    lags = [100.0, 80.0, 120.0, 90.0, 60.0, 150.0, 90.0, 30.0, 170.0, 90.0, 90.0]
+    volts = [0.01, -0.02, 0.03, 0.0, -0.03, 0.06, 0.0, -0.06, 0.08, 0.0, 0.0]
+    time = np.arange(-period / 4, len(lags) * period, 5e-12)
+    phase = np.mod(time, period)
+    cycle = np.clip(np.floor(time / period).astype(int), 0, len(lags) - 1)
+    ref = np.where(phase < period / 2, 1.8, 0.0)
+    ref[time < 0] = 0.0
+    s2 = np.where((phase > period / 2 + 0.3e-9) & (phase < period - 0.3e-9) & (time > 0), 1.8, 0.0)
+    div = np.zeros_like(time)
+    for number, lag in enumerate(lags):
+        edge = number * period + lag / 360 * period
+        div[(time >= edge) & (time < edge + period / 2)] = 1.8
+    peak = np.array(volts)[cycle]
+    transfer = (phase > period / 2 + 0.3e-9) & (time > 0)
+    cs_volts = np.where(transfer, 0.1 * peak, peak * np.minimum(phase / (period / 2), 1.0))
+    starts = np.diff(np.concatenate(([0], transfer.astype(int)))) == 1
+    vd = np.cumsum(np.where(starts, peak, 0.0))
+    table = {"t": time, "ref": ref, "div": div, "s2": s2, "pp": cs_volts / 2, "pn": -cs_volts / 2,
+             "vcp": vd / 2, "vcn": -vd / 2}
+    found_lags, charges, levels, left = blocks.cycle_samples(table, 1.8, 1e-12)
+    assert np.allclose(found_lags[:9], lags[:9], atol=0.1)
+    assert np.allclose(charges[:9], 0.9e-12 * np.array(volts[:9]), atol=1e-17)
+    assert np.nanmedian(left) == pytest.approx(0.1, abs=0.01)
+    assert levels[1] < levels[0] < levels[2]

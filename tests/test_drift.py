@@ -1,0 +1,36 @@
+"""Holdover drift figures."""
+
+import pytest
+
+import drift
+import measure
+
+
+def test_drift_is_signed_in_percent():
+    print("800 MHz to 804 MHz and to 796 MHz")
+    assert drift.drift_pct(800e6, 804e6) == pytest.approx(0.5)
+    assert drift.drift_pct(800e6, 796e6) == pytest.approx(-0.5)
+
+
+def test_drift_needs_two_frequencies():
+    with pytest.raises(measure.MeasureError):
+        drift.drift_pct(0.0, 800e6)
+    with pytest.raises(measure.MeasureError):
+        drift.drift_pct(800e6, float("nan"))
+
+
+def test_worst_offset_in_either_order():
+    assert drift.worst({"high": 0.1, "low": -0.3}) == ("low", -0.3)
+    assert drift.worst({"low": -0.3, "high": 0.1}) == ("low", -0.3)
+    assert drift.worst({"high": 0.4, "low": -0.3}) == ("high", 0.4)
+    with pytest.raises(measure.MeasureError):
+        drift.worst({})
+
+
+def test_lock_point_of_the_nearest_band():
+    print("bands at 700, 760 and 900 MHz at mid control")
+    band, vd = drift.lock_point({0: 700e6, 1: 760e6, 2: 900e6})
+    assert band == 1
+    assert vd == pytest.approx((800 / 760 - 1) / 0.4)
+    with pytest.raises(measure.MeasureError):
+        drift.lock_point({0: None})

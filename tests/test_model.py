@@ -1,0 +1,240 @@
+"""Loop model."""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import pll, spectra
+
+# 800 MHz at word 16, Kvco/f = 0.4 per volt
+KVCO = 0.4 * 800e6
+TUNING_V = [-0.5, -0.25, 0.0, 0.25, 0.5]
+TUNING_HZ = [646e6, 720.3e6, 799.9e6, 879e6, 965.6e6]
+
+
+def design_loop(**changes):
+    values = dict(icp=16.5e-6, cs=1.2e-12, cz=27e-12, cp=0.9e-12)
+    values.update(changes)
+    return pll.Loop(**values)
+
+
+def test_crossover_and_margin_of_the_design_values():
+    print("crossover of Icp 16.5 uA, Cs 1.2 pF, Cz 27 pF, Cp 0.9 pF, N 16")
+    # |L| = Icp/π · Cz/(Ct·Cs·fref) · Kvco/(N·f) between zero and pole gives 1.69 MHz, and the
+    # margin is 180 − 90 − 90 + atan(fc/fz) − atan(fc/fp) − 360·fc/fref = 78.2 − 9.1 − 12.2 degrees.
+    bandwidth, margin = design_loop().crossover(16, KVCO)
+    assert bandwidth == pytest.approx(1.70e6, rel=0.03)
+    assert margin == pytest.approx(56.9, abs=1.0)
+
+
+def test_crossover_follows_the_pump_current_and_the_delay():
+    print("twice the pump current, then no delay")
+    base, margin = design_loop().crossover(16, KVCO)
+    doubled, _ = design_loop(icp=33e-6).crossover(16, KVCO)
+    assert doubled / base == pytest.approx(2.0, rel=0.12)
+    _, undelayed = design_loop(delay=0.0).crossover(16, KVCO)
+    assert undelayed - margin == pytest.approx(360 * base / 50e6, abs=0.5)
+
+
+def test_bilinear_map_and_filter_coefficients():
+    print("bilinear map at a quarter of the reference, and the filter's difference equation")
+    loop = design_loop()
+    assert loop.s_bilinear(12.5e6) == pytest.approx(2j * 50e6)
+    b, a = loop.filter_coefficients()
+    for frequency in (1e4, 3e5, 2e6, 2e7):
+        z = np.exp(2j * np.pi * frequency / 50e6)
+        response = np.polyval(b[::-1], 1 / z) / np.polyval(a[::-1], 1 / z)
+        assert response == pytest.approx(complex(loop.filter_z(frequency)), rel=1e-9)
+    # between zero and pole |Z| is Cz/(Ct·Cs·fref)
+    assert abs(loop.filter_z(2e6)) == pytest.approx(27 / 27.9 / (1.2e-12 * 50e6), rel=0.1)
+
+
+def test_detector_charge_is_linear_and_pulls_up_when_cleared():
+    loop = design_loop()
+    full = 16.5e-6 * 20e-9 / 2
+    assert loop.charge(90.0) == pytest.approx(0.0, abs=1e-21)
+    assert loop.charge(135.0) == pytest.approx(full / 2)
+    assert loop.charge(45.0) == pytest.approx(-full / 2)
+    assert loop.charge(270.0) == pytest.approx(full)
+    print("detector gain Icp/pi")
+    assert loop.kd == pytest.approx(16.5e-6 / math.pi)
+
+
+def test_band_selection_picks_the_nearest_centre_in_both_orders():
+    lower = pll.Band(TUNING_V, TUNING_HZ)
+    upper = pll.Band(TUNING_V, [f * 1.25 for f in TUNING_HZ])
+    assert pll.select_band({0: lower, 1: upper}, 820e6) == 0
+    assert pll.select_band({0: upper, 1: lower}, 820e6) == 1
+    assert pll.select_band({0: lower, 1: upper}, 950e6) == 1
+
+
+def test_lock_point_and_local_gain():
+    band = pll.Band(TUNING_V, TUNING_HZ)
+    vd = band.lock_point(800e6)
+    assert vd == pytest.approx(0.0, abs=0.01)
+    assert band.slope(vd) == pytest.approx(319e6, rel=0.03)
+    with pytest.raises(pll.ModelError):
+        band.lock_point(5e9)
+
+
+def test_cal_misses_count_targets_outside_every_reach():
+    print("one band of 646 to 966 MHz against targets inside and outside it")
+    bands = {0: pll.Band(TUNING_V, TUNING_HZ)}
+    assert pll.cal_misses(bands, [700e6, 800e6, 950e6]) == []
+    assert pll.cal_misses(bands, [600e6, 800e6, 1000e6]) == [600e6, 1000e6]
+
+
+def test_cold_start_from_the_bottom_locks_and_a_fast_start_runs_away():
+    print("release from -0.5 V and from 8 % fast at word 16")
+    loop = design_loop()
+    band = pll.Band(TUNING_V, TUNING_HZ)
+    locked, lags, levels = pll.locks(loop, band, 16, -0.5)
+    assert locked
+    assert levels[-1] == pytest.approx(band.lock_point(800e6), abs=0.01)
+    locked, _, levels = pll.locks(loop, band, 16, band.lock_point(1.08 * 800e6))
+    assert not locked
+    assert levels[-1] == pytest.approx(loop.vd_limits[1])
+
+
+def test_step_response_corrects_a_late_edge():
+    print("first divided edge 15 degrees late")
+    loop = design_loop()
+    band = pll.Band(TUNING_V, TUNING_HZ)
+    lags = pll.step_response(loop, band, 16, band.lock_point(800e6), 15.0, 40)
+    assert lags[0] == pytest.approx(105.0, abs=0.01)
+    assert lags[1] < lags[0]
+    assert abs(lags[-1] - 90.0) < 3.0
+    early = pll.step_response(loop, band, 16, band.lock_point(800e6), -15.0, 3)
+    assert early[1] > early[0]
+
+
+def test_jitter_of_a_flat_spectrum():
+    print("-100 dBc/Hz from 10 kHz to 25 MHz at 800 MHz")
+    offsets = np.geomspace(1e4, 2.5e7, 35)
+    psd = spectra.ssb_to_phase_psd(np.full(offsets.size, -100.0))
+    # sqrt(2e-10 · (2.5e7 − 1e4)) / (2π · 800 MHz)
+    assert spectra.jitter_s(offsets, psd, 800e6) == pytest.approx(14.07e-12, rel=0.005)
+
+
+def test_jitter_of_a_falling_spectrum():
+    print("20 dB a decade from -60 dBc/Hz at 10 kHz")
+    offsets = np.geomspace(1e4, 2.5e7, 35)
+    psd = spectra.ssb_to_phase_psd(-60.0 - 20 * np.log10(offsets / 1e4))
+    # 2e-6 · 1e8 · (1/1e4 − 1/2.5e7) rad²
+    expected = math.sqrt(2e-6 * 1e8 * (1e-4 - 1 / 2.5e7)) / (2 * math.pi * 800e6)
+    assert spectra.jitter_s(offsets, psd, 800e6) == pytest.approx(expected, rel=0.005)
+
+
+def test_ring_noise_is_suppressed_inside_the_loop():
+    loop = design_loop()
+    offsets = np.array([1e4, 1e5, 2.5e7])
+    gains = spectra.transfers(loop, offsets, 16, KVCO)
+    assert gains["oscillator"][0] < 1e-3
+    assert gains["oscillator"][-1] == pytest.approx(1.0, abs=0.15)
+    print("pump noise at low offsets is multiplied by (N/Kd)^2")
+    assert gains["current"][0] == pytest.approx((16 * math.pi / 16.5e-6) ** 2, rel=0.01)
+
+
+def test_ktc_current_of_one_capacitor():
+    # kT·C at 300 K and 1 pF is 4.14e-33 C², so 2·kT·C·fref is 4.14e-25 A²/Hz
+    psd = spectra.sampled_ktc_current_psd([1e-12], [1], 300 - 273.15, 50e6)
+    assert psd == pytest.approx(2 * 1.380649e-23 * 300 * 1e-12 * 50e6)
+
+
+def test_spur_of_a_known_tone():
+    print("phase tone of 0.02 rad peak at 6.25 MHz, each sideband -40 dBc")
+    samples = np.arange(1 << 14)
+    phase = 0.02 * np.sin(2 * np.pi * 6.25e6 * samples / 50e6) + 1e-7 * np.cos(2 * np.pi * 1e6 * samples / 50e6)
+    offsets, _, tones = spectra.spectrum(phase, 50e6)
+    offset, level = spectra.worst_tone(offsets, tones, 1e4)
+    assert offset == pytest.approx(6.25e6)
+    assert level == pytest.approx(-40.0, abs=0.2)
+
+
+def test_worst_tone_in_both_orders():
+    samples = np.arange(1 << 14)
+    first = 0.02 * np.sin(2 * np.pi * 1e6 * samples / 50e6)
+    second = 0.002 * np.sin(2 * np.pi * 5e6 * samples / 50e6)
+    for phase, where in ((first + second, 1e6), (first / 10 + second * 10, 5e6)):
+        offsets, _, tones = spectra.spectrum(phase, 50e6)
+        assert spectra.worst_tone(offsets, tones, 1e4)[0] == pytest.approx(where, rel=1e-3)
+
+
+def test_phase_loop_matches_the_closed_loop():
+    print("500 kHz phase wobble at the detector through the sampled loop")
+    loop = design_loop()
+    count = 8192
+    tone = 50e6 * 80 / count
+    wobble = 1e-3 * np.sin(2 * np.pi * tone * np.arange(count) / 50e6)
+    output = spectra.phase_loop(loop, 16, KVCO, wobble)[count // 2:]
+
+    def amplitude(values):
+        return abs(np.sum(values * np.exp(-2j * np.pi * tone * np.arange(values.size) / 50e6))) * 2 / values.size
+
+    gain = loop.open_loop(tone, 16, KVCO)
+    assert amplitude(output) / amplitude(wobble[count // 2:]) == pytest.approx(abs(16 * gain / (1 + gain)), rel=0.01)
+
+
+def test_divider_phase_of_a_known_sequence():
+    phase = spectra.divider_phase([16, 17, 15, 16], 16)
+    assert np.allclose(phase, 2 * np.pi / 16 * np.array([0, 0, 1, 0]))
+
+
+def test_missing_and_garbled_inputs_fail():
+    with pytest.raises(pll.ModelError):
+        design_loop(cs=-1e-12)
+    with pytest.raises(pll.ModelError):
+        design_loop(icp=float("nan"))
+    with pytest.raises(pll.ModelError):
+        pll.Band(TUNING_V, [646e6, float("nan"), 799.9e6, 879e6, 965.6e6])
+    with pytest.raises(pll.ModelError):
+        pll.Band(TUNING_V, TUNING_HZ[::-1])
+    with pytest.raises(pll.ModelError):
+        pll.Band([0.0], [800e6])
+    with pytest.raises(pll.ModelError):
+        spectra.integrate([1e5, 1e6], [1e-10, 1e-10])
+    with pytest.raises(pll.ModelError):
+        spectra.integrate([1e4, 2.5e7], [1e-10, -1e-10])
+    with pytest.raises(pll.ModelError):
+        pll.select_band({}, 800e6)
+    with pytest.raises(pll.ModelError):
+        spectra.output_phase_noise(design_loop(), np.array([1e4, 2.5e7]), 16, KVCO)
+
+
+def test_fractional_spur_of_the_dithered_mash():
+    print("word 16.25 through the design loop")
+    loop = design_loop()
+    offset, level, _, _ = spectra.fractional(loop, 16, 1 << 14, KVCO, length=1 << 13, settle=1024)
+    assert -90.0 < level < -30.0
+    assert 0 < offset <= 25e6
+
+
+def test_jitter_of_a_record_spectrum():
+    print("white record spectrum of 1e-10 rad²/Hz on a 1 kHz grid")
+    offsets = np.arange(0, 25.001e6, 1e3)
+    # 1e-10 · (2.5e7 − 1e4) rad² at 800 MHz
+    expected = math.sqrt(1e-10 * 2.499e7) / (2 * math.pi * 800e6)
+    assert spectra.record_jitter_s(offsets, np.full(offsets.size, 1e-10), 800e6) == pytest.approx(expected, rel=0.002)
+    with pytest.raises(pll.ModelError):
+        spectra.record_jitter_s(offsets[:1000], np.full(1000, 1e-10), 800e6)
+
+
+def test_a_loop_too_fast_for_its_reference_shows_a_negative_margin():
+    print("ten times the oscillator gain")
+    bandwidth, margin = design_loop().crossover(16, 10 * KVCO)
+    assert bandwidth > 8e6
+    assert margin < 0
+
+
+def test_an_unstable_loop_refuses_a_spur_figure():
+    print("ten times the oscillator gain, so the sampled loop diverges")
+    with pytest.raises(pll.ModelError):
+        spectra.fractional(design_loop(), 16, 1 << 14, 10 * KVCO, length=1 << 12, settle=512)
+
+
+def test_cold_start_of_a_band_that_cannot_reach_8_percent_fast():
+    print("a band that cannot reach 8 % fast within 2 V, started at the top of the filter")
+    narrow = pll.Band(TUNING_V, [790e6, 795e6, 800e6, 805e6, 810e6])
+    missed, ran_in = pll.cold_start(design_loop(vd_limits=(-0.65, 0.65)), {4: narrow}, words=[16], cycles=600)
+    assert ran_in == []

@@ -30,87 +30,94 @@ nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The logic is SystemVerilog.
 
 ## Results
 
-Every figure below comes from ngspice on the schematics, with junction areas and
-estimated wire loads. No block is drawn yet and the loop model is not built, so
-no figure is extracted or from the model. Each names the run that made it: a
-bench of `signoff/planq.toml` run by `signoff sim` (the make target in brackets),
-or a plain deck in `benches/`. The runs were made on 2026-12-20 on an 8-core
-machine carrying up to eight such runs at once.
+The figures below come from ngspice on the schematics, with junction areas and
+estimated wire loads, or from the loop model in z with its parameters measured
+by ngspice on the same schematics at the same corner. No block is drawn yet, so
+no figure is extracted. Each names the bench of `signoff/planq.toml` that made
+it, run by `signoff sim` at each corner. The runs were made on 2026-12-20 on an
+8-core machine carrying up to eight such runs at once. Random jitter and phase
+noise are estimates from simulated sensitivities and device noise.
 
 ### Rows of the specification
 
-| Row | Limit | tt | ss | ff | Run | Status |
+| Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical, lock: error from 90° after settling | ≤ 15° | 1.71° | 2.73° | 1.18° | loop, settling run | met |
-| lock_frequency: frequency error after settling | ≤ 100 ppm | 22 ppm | 0.4 ppm | 0.05 ppm | loop, settling run | met |
-| power, in lock at 800 MHz into 200 fF | ≤ 14 mW | 4.66 mW | 4.47 mW | 5.15 mW | loop, ten transistor cycles | met (held at tt) |
-| range_low, range_high: band ends | ≤ 600, ≥ 1000 MHz | 414, 1531 | 356, 1319 | 502, 1858 | ring_tuning (tt), ring_ends (ss, ff) | pending, no vco row yet |
-| band_overlap | ≥ 20 % | 51 % | | | ring_tuning | pending, no vco row yet |
-| mux_min_pulse: shortest clkout pulse while switching | ≥ 400 ps | 493 ps | | | mux_tb.sp | pending, no mux row yet |
-| jitter_integer, bandwidth_min, bandwidth_max, phase_margin, frac_spur, band_select, model_agreement | | | | | | pending, the loop model is not built |
+| range_low: lowest band's bottom, −40 and 125 °C | ≤ 600 MHz | 424.6 | 324.9 | 557.9 | vco, schematic | met |
+| range_high: highest band's top, −40 and 125 °C | ≥ 1000 MHz | 1387 | 1043 | 1922 | vco, schematic | met |
+| band_overlap, −40 and 125 °C | ≥ 20 % | 18.95 | 21.36 | 23.55 | vco, schematic | pending |
+| jitter_integer, 800 MHz | ≤ 12 ps | 10.96 | 12.29 | 10.25 | model (estimate) | pending |
+| power, locked at 800 MHz | ≤ 14 mW | @POWER_TT@ | | | loop, ten transistor cycles | met (held at tt) |
+| bandwidth_min over every word | ≥ 1 MHz | 1.27 | 0.81 | 1.96 | model | pending |
+| bandwidth_max over every word | ≤ 3 MHz | 1.72 | 1.32 | 2.37 | model | met |
+| phase_margin over every word | ≥ 45° | 58.0 | 60.6 | 50.7 | model | met |
 | ref_spur, ref_spur_mismatch | ≤ −32 dBc | | | | | pending, no spur bench and no drawn filter |
-| holdover_drift | ≤ 0.5 % | | | | | pending, no drift bench |
-| logic_bench, logic_reset, slack_slow, slack_fast, route_drc, route_antenna | | | | | | pending, the logic beyond the MASH is not built |
+| frac_spur, 800 to 850 MHz | ≤ −30 dBc | −35.3 | −37.7 | −31.2 | model | met |
+| holdover_drift, 125 °C | ≤ 0.5 % | 0.0076 | 0.0052 | 0.033 | drift, schematic | met |
+| mux_min_pulse | ≥ 400 ps | 493 | 474 | 486 | mux, schematic | met |
+| band_select: words missed | 0 | 0 | 0 | 0 | model | met |
+| model_agreement: phase step | ≤ 20 % | @STEP_TT@ | @STEP_SS@ | @STEP_FF@ | loop, model against ten transistor cycles | @STEP_STATUS@ |
+| lock_typical, lock: error from 90° | ≤ 15° | @LOCK_TT@ | @LOCK_SS@ | @LOCK_FF@ | loop, settling run | met |
+| lock_frequency | ≤ 100 ppm | @PPM_TT@ | @PPM_SS@ | @PPM_FF@ | loop, settling run | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL around the model | met |
+| jitter_fractional (stretch) | ≤ 45 ps | 60.0 | 47.6 | 92.7 | model (estimate) | unmet, gates nothing |
+| slack_slow, slack_fast, route_drc, route_antenna | | | | | | pending, no flow script yet |
 
-The ss corner is 1.71 V and 125 °C with high resistors and capacitors, and ff is
-1.89 V and −40 °C with low ones. The ring_tuning and ring_ends runs use the
-compensated bias of the loop and load the ring with the divider and the
-multiplexer. The mux_tb.sp figure is at tt only.
+The vco figures are the worst of −40 and 125 °C at each corner. The ss corner is
+1.71 V and 125 °C with high resistors and capacitors, and ff is 1.89 V and
+−40 °C with low ones. The project's own rows hold the loop gain at the
+crossings: at ff with 125 °C and 1.71 V (hot with low R) the model gives 1.69 to
+2.37 MHz and 50.2°, and at ss with −40 °C (cold with high R) it gives a margin
+of −67°, because the loop filter's transfer leaves 37 % of Cs's charge there.
+That row stands on the pending list. The divider counts 11 and 22 with the ring
+at the top of band 7 at every corner and temperature, up to 2085 MHz (row
+divider_top_band), and every block's operating point passes the model check at
+every corner (row model_bins).
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png) ![Loop settling at tt](doc/plots/lock_tt.png)
+![Ring phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The plots are drawn by doc/plots/make_plots.py from the ring_tuning run and the
-loop bench's settling run at tt.
+The tuning and settling plots are drawn by doc/plots/make_plots.py from the
+ring_tuning run and the loop bench's settling run at tt on the first ring, and
+the phase-noise plot by doc/plots/plot_phase_noise.py from the ring_noise run
+at tt on the current ring.
 
-### Closed-loop runs
+### Loop bench
 
-The settling run is the loop bench of CI. The whole transistor loop takes over
-30 minutes a corner here, so CI uses the split that the specification allows.
-The settling run keeps the bias, the detector and the loop filter on transistors
-and replaces the ring and divider by a phase integrator fitted to the ring's own
-runs at that corner (band centre and vd = ±0.25 V). It starts 40° late and
-settles for 3 µs, and the lock figures come from its last 32 cycles. Ten
-reference cycles of the whole transistor loop follow, started from the settled
-control voltage with the divided edge 15° late. They must show every divided
-period counting the MASH's modulus, a first transfer that raises vd and a lag
-that falls, or the bench fails. Power is read from those ten cycles.
+The whole transistor loop takes over 30 minutes a corner here, so the loop bench
+uses the split that the specification allows. It first measures the blocks as
+the model bench does: every band at vd = 0, the band nearest the target over the
+control range, the pump, and the charge and filter response. The settling run
+keeps the bias, the detector and the loop filter on transistors and replaces
+the ring and divider by a phase integrator fitted to that band. It starts at
+vd = 0, drives preset 10 through the filter for 49 reference cycles, releases
+it on a reference edge and pulls in from the bottom. It then settles for 5 µs,
+and the lock figures come from its last 32 cycles. Those figures are nan and the
+bench fails unless the window's lag drifts by no more than 1° with no slip, or
+when vd at the release is more than 0.08 V from −0.5 V.
 
-| Run | Corner | Word | Lock error | Frequency error | Power | Settled | Run time |
-|---|---|---|---|---|---|---|---|
-| loop, settling run and ten cycles | tt | 16 | 1.71° | 22 ppm | 4.66 mW | yes | 21 min |
-| loop, settling run and ten cycles | ss | 16 | 2.73° | 0.4 ppm | 4.47 mW | yes | 21 min |
-| loop, settling run and ten cycles | ff | 16 | 1.18° | 0.05 ppm | 5.15 mW | yes | 28 min |
-| loop_whole, 1 µs (`make whole`) | tt | 16 | 2.14° | 68 ppm | 4.70 mW | yes | 41 min |
-| whole loop, 1 µs (`make corners`) | ss | 16 | 4.48° | 278 ppm | 4.50 mW | no | 39 min |
-| whole loop, 1 µs (`make corners`) | ff | 16 | 0.34° | 74 ppm | 5.18 mW | yes | 66 min |
-| loop_frac, 1 µs (`make frac`) | tt | 16.25 | 2.36° | 61 ppm | 4.74 mW | no | 41 min |
+Ten reference cycles of the whole transistor loop follow, started from the
+filter's node voltages at the end of the settling run with the divided edge
+15° late. They must show every divided period counting the MASH's modulus, a
+first transfer that raises vd and a lag that falls, or the bench fails. Power
+comes from those ten cycles, and the model runs the same step from its own
+lock point for the comparison.
 
-In the ten transistor cycles the first transfer raised vd by 32 mV (tt), 23 mV
-(ss) and 62 mV (ff), the lag fell by 18°, 8° and 31°, and every divided period
-counted 16 ring cycles. The run times include the ring runs that find the band
-(about 4 minutes), and the settling run takes 11 to 14 minutes of each.
+| Corner | Preset vd | Slips, last after release | Lock error | Frequency error | Kick, lag change | Step error | Power | Run time |
+|---|---|---|---|---|---|---|---|---|
+@LOOP_ROWS@
 
-Two more whole-loop runs at tt show why the loop must be released from the
-bottom of the control range. Released from vd = −0.5 V (`make bottom`), the
-loop slipped 8 cycles, the last at 1.5 µs, and settled to a lock error of
-1.65° and 7 ppm after 4.6 µs, in 106 minutes. Started 8 % fast at vd = +0.20 V
-(`make fast`), it ran away to vd = +0.60 V and 983 MHz, the top of the band,
-as the detector's pull-in from below predicts.
-
-The whole-loop runs settle for only 1 µs, which leaves the slow tail of the
-filter's zero in the window, so their frequency error is a drift of the lag
-rather than an offset. In the fractional run the lag spreads by 10.5° rms from
-cycle to cycle with the MASH sequence, and all 29 divided periods of the window
-counted the modulus that the MASH's reference model gives. A first whole-loop
-run at ff was stopped by a 60-minute limit, and the one in the table had 120.
-The ss and
-fractional whole-loop runs were made before the bench added its 1 TΩ node
-shunt. A settling run of 1 µs at tt, in the window of the whole loop's run,
-gave a lag of 87.30° and 86 ppm against the whole loop's 87.86° and 68 ppm.
+The whole transistor loop stays as make targets (make whole, corners, frac,
+bottom, fast). Those runs were made on the first ring and filter and are not
+repeated on the current ones. Then, at tt, the whole loop released from
+vd = −0.5 V slipped 8 cycles and settled at 800.01 MHz with a lock error of
+1.65°, and started 8 % fast it ran away to 983 MHz, the top of its band, as the
+detector's pull-in from below predicts. Settling for 1 µs, it gave 2.14° and
+68 ppm at tt, 4.48° and 278 ppm at ss, 0.34° and 74 ppm at ff, and 2.36° at word
+16.25 with every divided period counting the MASH's modulus.
 
 ## Using it
 
-You need the `signoff` command, ngspice 45, Icarus Verilog 13 and Python 3.11
+You need the `signoff` command, ngspice 45, Icarus Verilog 13, yosys and Python 3.11
 with the packages in requirements.txt. `signoff` is the project's sign-off. Only
 a run that ends SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending.
@@ -119,13 +126,20 @@ that failed stands in signoff/pending.
 |---|---|
 | `make` | runs the loop bench at tt and prints its figures |
 | `make test` | exactly what CI runs: the unit tests, then `signoff run` on every configuration in signoff/ |
-| `make whole` | the whole transistor loop at tt, about 40 minutes |
-| `make corners` | the whole transistor loop at ss and ff |
-| `make frac` | the whole transistor loop at word 16.25 |
-| `make bottom`, `make fast` | the whole loop released from vd = −0.5 V, and started 8 % fast |
-| `make ring-ends`, `make tuning` | band ends at ss and ff, and every band at five control voltages at tt |
+| `make model`, `make model-crossings` | the loop model at tt, ss and ff, and at hot with low R and cold with high R |
+| `make plant` | the logic bench's plant table at tt, written to tests/cases/plant_tt.json |
+| `make logic` | the logic bench around the plant, and the reset test |
+| `make vco`, `make mux`, `make drift` | range and overlap, the mux's shortest pulse, and holdover drift, at every corner |
+| `make ring-noise`, `make phase-noise-plot` | the ring's phase noise by source at every corner, and its plot from the tt run |
+| `make opcheck` | every block's operating point with the model check on |
+| `make whole`, `make corners`, `make frac` | the whole transistor loop at tt, at ss and ff, and at word 16.25 |
+| `make bottom`, `make fast` | the whole loop released from preset 10, and started 8 % fast |
+| `make ring-ends`, `make tuning`, `make vco-check` | band ends at ss and ff, every band at five control voltages at tt, and the vco bench against the loop bench's ring deck |
 | `make mux-powerup` | the multiplexer from power-up with the ring stopped |
 | `make crossings DECK=benches/bias_tb.sp` | a block bench at slow and cold, fast and hot at 1.71 V, and tt with high and low passives |
+
+The plant table must be made again with `make plant` whenever the ring or the
+filter changes, and committed.
 
 Runs leave their decks, logs and figures in build/signoff/. Nothing in build/ is
 committed.
@@ -145,9 +159,10 @@ minutes, by that CPU time.
 | Folder | Contents |
 |---|---|
 | cells/ | one analog block a file, and planq_core, which joins them |
-| benches/ | ngspice decks, the loop bench and its measurements |
-| rtl/, tb/ | the MASH and its co-simulation wrapper |
-| model/ | the MASH's Python reference model |
+| benches/ | ngspice decks, the loop, model, vco, drift, phase-noise and operating-point benches and their measurements |
+| rtl/ | the logic: planq_logic and its modules |
+| tb/ | the logic bench (cocotb on Icarus), the reset test and the MASH's co-simulation wrapper |
+| model/ | the loop model in z, its noise and spur sums, the plant of the logic bench and the MASH's reference model |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | unit tests of the measurements and the MASH |
-| doc/ | datasheet, design review, design failures |
+| tests/ | unit tests, the plant table (tests/cases/) and the planted faults (tests/faults/) |
+| doc/ | datasheet, design review, design failures and the plots with their scripts |
