@@ -137,7 +137,7 @@ Blocks
 ------
 
 Each block is one file in cells/. The power column is from each block's own
-bench at tt, on the schematic. The whole analog core draws @POWER_TT@ mW in lock at
+bench at tt, on the schematic. The whole analog core draws 5.42 mW in lock at
 800 MHz in the loop bench's ten transistor cycles at tt.
 
 .. list-table::

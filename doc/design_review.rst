@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by passes that had only the
 requirements and the plan. Each pass worked concrete cases by reading and by
 arithmetic and reported only faults it could show. A second reading of the plan
-later added the cases S1 and S2. The table gives each finding, its fix and what
-covers it now. A finding with no run or test yet says so.
+later added the cases S1 and S2. The cases V1 to V7 came from a review of the
+first closed loop, made by reading its netlists and by runs outside the
+project. The table gives each finding, its fix and what covers it now. A
+finding with no run or test yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -128,10 +130,9 @@ covers it now. A finding with no run or test yet says so.
        about 200 CPU minutes.
      - The drift bench holds the filter alone for 10 µs. The loop bench has 90
        minutes.
-     - CI time recorded in the README: 24 minutes of wall time and 56
-       CPU-minutes on 8 cores. The whole transistor loop takes over 30 minutes
-       a corner, so the loop bench uses the split of a settling run with a
-       fitted ring and ten transistor cycles.
+     - CI time recorded in the README: 56 minutes of wall time and 180
+       CPU-minutes on 8 cores (V5). The drift bench holds the filter alone for
+       10 µs after the 8 divided cycles, 2 to 3 minutes a corner.
    * - S1
      - serious
      - With resistor degeneration on a compensated ring current, kv is nearly
@@ -161,3 +162,81 @@ covers it now. A finding with no run or test yet says so.
        reference edge, the filter is preset a cycle before hold drops, and the
        loop searches, is released from the bottom and relocks at 800 MHz 37.5
        µs after the return. No cycle has trusted high off target.
+   * - V1
+     - serious
+     - The ring's phase noise was about -71.6 dBc/Hz at 1 MHz from 800 MHz at
+       tt, against -96 dBc/Hz in the plan, which alone gives about 69 ps
+       through this loop. The bias and the starve-line diodes set it.
+     - Each starving device is split into a static half on a line filtered at
+       16 kHz after its last diode and a control half, the V-to-I tails hang
+       on a filtered copy of ib_vco, and the NMOS control devices run at L 1
+       µm.
+     - ring_noise bench (make ring-noise, schematic, estimate from the impulse
+       sensitivity function and .noise at the cycle's bias points): -91.4,
+       -92.5 and -90.0 dBc/Hz at 1 MHz at tt, ss and ff, by source in
+       doc/plots/phase_noise_tt.png. Short of -96 dBc/Hz. The model's jitter
+       row carries it.
+   * - V2
+     - serious
+     - The V-to-I tails left saturation in the lower part of the control
+       range, at tt with vd = -0.5 V and at ss, -40 °C and 1.71 V from -0.25
+       V, so Kvco at the release point was 0.57 times its mid-range value.
+     - The filter's output common mode moves to 0.56 of the supply, and the
+       pair is wide and short.
+     - Operating points of the ring at each corner and temperature
+       (schematic): the tails are saturated over the whole range at every
+       sign-off corner and at -40 and 125 °C on tt and ff, and 20 mV short at
+       ss and -40 °C (pending). The model uses the measured local Kvco at each
+       word's lock point.
+   * - V3
+     - serious
+     - The loop bench set its start by .ic with preset held at 00, so no CI
+       run went through the preset ladder, the release or the pull-in from
+       -0.5 V.
+     - The settling run starts at vd = 0, drives preset 10 through the filter
+       for 49 reference cycles, releases it on a reference edge and pulls in
+       from the bottom. It fails when vd at the release is more than 0.08 V
+       from -0.5 V, which a swapped or dead tap cannot meet.
+     - Rows lock, lock_frequency and model_agreement at every corner (loop
+       bench, schematic): vd at the release was -0.481 V (tt), -0.445 V (ss)
+       and -0.522 V (ff), the loop slipped 9, 12 and 8 cycles after the
+       release, the last 1.5, 2.5 and 1.1 µs after it, and settled to 1.48°,
+       2.86° and 1.30°. tests/test_loop.py holds the preset check.
+   * - V4
+     - serious
+     - loop.lock_error_deg was printed whether or not the window had settled.
+     - The lock figures print as nan and the bench exits with an error unless
+       the window's lag drifts by no more than 1° across its 32 cycles with no
+       slip.
+     - tests/test_loop.py and tests/test_measure.py: a steady window gives its
+       lock error, and a drifting window or one with a slip gives nan and
+       stops the bench.
+   * - V5
+     - serious
+     - CI was too close to its limits, and the ff open-loop run stalled on the
+       10 µs transient operating point.
+     - A 5 ns transient operating point, 100 ps steps in the settling run, the
+       split of the specification at every corner, and the whole transistor
+       loop as make targets.
+     - The ff operating point ends in about 200 s with the 5 ns fallback. CI
+       on a clean clone took 56 minutes of wall time and 180 CPU-minutes on 8
+       cores, over the aim of 30 minutes and 100 CPU-minutes, and the loop
+       bench took 35 minutes at ff, over a third of its 90. It stands on the
+       pending list.
+   * - V6
+     - moderate
+     - rst_n cleared the mux's ring-side enable in the middle of a ring high
+       phase, which left a 345.6 ps pulse at tt while no row read the figure.
+     - A low rst_n holds the second ring-side flip-flop's input high, so the
+       enable falls at the ring's next falling edge, and a copy of rst_n
+       delayed by about 5 ns clears the ring side for a stopped ring.
+     - Row mux_min_pulse at every corner, with six resets while the ring is
+       selected: 474 ps at the worst corner (as R3).
+   * - V7
+     - moderate
+     - bias.sp's start-up pull-ups, pfet_01v8 at W 0.42 µm and L 20 µm, sit in
+       a model bin with a negative Pclm at ss.
+     - The pull-ups use W 0.5 µm.
+     - Row model_bins (opcheck bench): every block's operating point with the
+       model check on, 0 failures at tt, ss and ff. On the old bias.sp at ss
+       it reports one.

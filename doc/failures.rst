@@ -254,7 +254,10 @@ At ff and 125 °C vd then fell 18.6 mV once Cs was within about 50 mV of the
 rails, which moved the output 0.53 % against the 0.5 % limit (0.96 % once the
 pump current rose). The open transfer gate leaked the railed Cs into the
 virtual ground. The gate is now split in two, with the middle held at vcm
-while it is open, and the drift bench gives 0.033 % at ff.
+while it is open, and the drift bench gives 0.033 % at ff. The two halves in
+series double the transfer's resistance. At tt and -40 °C, outside the
+sign-off corners, the transfer then leaves 13.5 % of Cs's charge instead of
+2.9 %, and the model's margin there is -10°. That case is not fixed.
 
 Model: pump noise in lock
 -------------------------

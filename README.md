@@ -34,7 +34,7 @@ The figures below come from ngspice on the schematics, with junction areas and
 estimated wire loads, or from the loop model in z with its parameters measured
 by ngspice on the same schematics at the same corner. No block is drawn yet, so
 no figure is extracted. Each names the bench of `signoff/planq.toml` that made
-it, run by `signoff sim` at each corner. The runs were made on 2026-12-20 on an
+it, run by `signoff sim` at each corner. The runs were made on 2026-12-20 and 21 on an
 8-core machine carrying up to eight such runs at once. Random jitter and phase
 noise are estimates from simulated sensitivities and device noise.
 
@@ -45,33 +45,37 @@ noise are estimates from simulated sensitivities and device noise.
 | range_low: lowest band's bottom, −40 and 125 °C | ≤ 600 MHz | 424.6 | 324.9 | 557.9 | vco, schematic | met |
 | range_high: highest band's top, −40 and 125 °C | ≥ 1000 MHz | 1387 | 1043 | 1922 | vco, schematic | met |
 | band_overlap, −40 and 125 °C | ≥ 20 % | 18.95 | 21.36 | 23.55 | vco, schematic | pending |
-| jitter_integer, 800 MHz | ≤ 12 ps | 10.96 | 12.29 | 10.25 | model (estimate) | pending |
-| power, locked at 800 MHz | ≤ 14 mW | @POWER_TT@ | | | loop, ten transistor cycles | met (held at tt) |
-| bandwidth_min over every word | ≥ 1 MHz | 1.27 | 0.81 | 1.96 | model | pending |
-| bandwidth_max over every word | ≤ 3 MHz | 1.72 | 1.32 | 2.37 | model | met |
-| phase_margin over every word | ≥ 45° | 58.0 | 60.6 | 50.7 | model | met |
+| jitter_integer, 800 MHz | ≤ 12 ps | 11.03 | 12.36 | 10.25 | model (estimate) | pending |
+| power, locked at 800 MHz | ≤ 14 mW | 5.42 | | | loop, ten transistor cycles | met (held at tt) |
+| bandwidth_min over every word | ≥ 1 MHz | 1.26 | 0.81 | 1.96 | model | pending |
+| bandwidth_max over every word | ≤ 3 MHz | 1.72 | 1.31 | 2.38 | model | met |
+| phase_margin over every word | ≥ 45° | 58.5 | 60.5 | 50.5 | model | met |
 | ref_spur, ref_spur_mismatch | ≤ −32 dBc | | | | | pending, no spur bench and no drawn filter |
-| frac_spur, 800 to 850 MHz | ≤ −30 dBc | −35.3 | −37.7 | −31.2 | model | met |
+| frac_spur, 800 to 850 MHz | ≤ −30 dBc | −35.3 | −37.8 | −31.2 | model | met |
 | holdover_drift, 125 °C | ≤ 0.5 % | 0.0076 | 0.0052 | 0.033 | drift, schematic | met |
 | mux_min_pulse | ≥ 400 ps | 493 | 474 | 486 | mux, schematic | met |
 | band_select: words missed | 0 | 0 | 0 | 0 | model | met |
-| model_agreement: phase step | ≤ 20 % | @STEP_TT@ | @STEP_SS@ | @STEP_FF@ | loop, model against ten transistor cycles | @STEP_STATUS@ |
-| lock_typical, lock: error from 90° | ≤ 15° | @LOCK_TT@ | @LOCK_SS@ | @LOCK_FF@ | loop, settling run | met |
-| lock_frequency | ≤ 100 ppm | @PPM_TT@ | @PPM_SS@ | @PPM_FF@ | loop, settling run | met |
+| model_agreement: phase step | ≤ 20 % | 11.1 | 5.3 | 16.6 | loop, model against ten transistor cycles | met |
+| lock_typical, lock: error from 90° | ≤ 15° | 1.48 | 2.86 | 1.30 | loop, settling run | met |
+| lock_frequency | ≤ 100 ppm | 0.02 | 65.2 | 13.6 | loop, settling run | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL around the model | met |
-| jitter_fractional (stretch) | ≤ 45 ps | 60.0 | 47.6 | 92.7 | model (estimate) | unmet, gates nothing |
+| jitter_fractional (stretch) | ≤ 45 ps | 59.6 | 47.3 | 93.0 | model (estimate) | unmet, gates nothing |
 | slack_slow, slack_fast, route_drc, route_antenna | | | | | | pending, no flow script yet |
 
 The vco figures are the worst of −40 and 125 °C at each corner. The ss corner is
 1.71 V and 125 °C with high resistors and capacitors, and ff is 1.89 V and
 −40 °C with low ones. The project's own rows hold the loop gain at the
-crossings: at ff with 125 °C and 1.71 V (hot with low R) the model gives 1.69 to
-2.37 MHz and 50.2°, and at ss with −40 °C (cold with high R) it gives a margin
-of −67°, because the loop filter's transfer leaves 37 % of Cs's charge there.
+crossings: at ff with 125 °C and 1.71 V (hot with low R) the model gives 1.70 to
+2.37 MHz and 50.1°, and at ss with −40 °C (cold with high R) it gives 1.15 to
+1.47 MHz with a margin of −54°, because the loop filter's transfer leaves a
+third of Cs's charge there.
 That row stands on the pending list. The divider counts 11 and 22 with the ring
 at the top of band 7 at every corner and temperature, up to 2085 MHz (row
 divider_top_band), and every block's operating point passes the model check at
-every corner (row model_bins).
+every corner (row model_bins). Outside CI, bias_tb.sp, detector_tb.sp and
+divider_tb.sp pass at slow and cold, at fast and hot with 1.71 V, and at tt with
+high and with low passives (make crossings). The mux bench has not been run at
+the crossings.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png) ![Loop settling at tt](doc/plots/lock_tt.png)
 ![Ring phase noise by source at tt](doc/plots/phase_noise_tt.png)
@@ -104,7 +108,9 @@ lock point for the comparison.
 
 | Corner | Preset vd | Slips, last after release | Lock error | Frequency error | Kick, lag change | Step error | Power | Run time |
 |---|---|---|---|---|---|---|---|---|
-@LOOP_ROWS@
+| tt | −0.481 V | 9, 1.52 µs | 1.48° | 0.02 ppm | +36.4 mV, −13.0° | 11.1 % of 15.5° | 5.42 mW | 27 min |
+| ss | −0.445 V | 12, 2.54 µs | 2.86° | 65.2 ppm | +30.5 mV, −10.1° | 5.3 % of 16.9° | 5.14 mW | 24 min |
+| ff | −0.522 V | 8, 1.12 µs | 1.30° | 13.6 ppm | +47.5 mV, −15.4° | 16.6 % of 15.4° | 6.10 mW | 35 min |
 
 The whole transistor loop stays as make targets (make whole, corners, frac,
 bottom, fast). Those runs were made on the first ring and filter and are not
@@ -147,12 +153,17 @@ committed.
 ## Continuous integration
 
 `bash .ci/run` installs the Python packages, runs `make test` and prints
-signoff/pending. On a clean clone with an empty HOME, on 8 cores, CI took 24
-minutes of wall time and 56 CPU-minutes, and `signoff run` ended SIGNOFF OPEN.
-The loop bench took 16 (tt), 16 (ss) and 23 (ff) minutes of its 90. An earlier
-clean-clone run of the same benches, with two other simulations beside it, took
-27 minutes and 66 CPU-minutes. A machine with 2 cores would need about 30 to 35
-minutes, by that CPU time.
+signoff/pending. On a clean clone of the commit that added the logic, the model
+and the corner benches, with an empty HOME on 8 cores, CI took 56 minutes of
+wall time and 180 CPU-minutes, and `signoff run` ended SIGNOFF OPEN with every
+failed row on the pending list and the three planted faults caught. Two other
+simulations ran beside it for part of that time. This is over the aim of 30
+minutes and 100 CPU-minutes. The loop bench takes most of it, 27 (tt), 24 (ss)
+and 35 (ff) minutes of its 90, of which the settling run is 13 to 17 minutes and
+the ring runs at ff 6 minutes. The model bench runs five times (three corners
+and two crossings) and again at three corners under the planted fault, and the
+vco bench six times at 2 to 7 minutes each. A machine with 2 cores would need
+about 90 minutes.
 
 ## Files
 
