@@ -194,6 +194,11 @@ def start_point(run, target_hz):
     return band, vd, middle, curve
 
 
+def release_time(start):
+    """When preset 10 is released, after its cycles from the reference's first edge at start."""
+    return start + PRESET_CYCLES * PERIOD + 1e-9
+
+
 def supplies_and_reference(run, start, release=None):
     """Supplies, the reference through 100 ohm from its first edge at start, and the filter's controls.
 
@@ -253,7 +258,7 @@ def settle_deck(run, fit, word, phase, stop, release):
     """Deck of the settling run: bias, detector and filter on transistors, oscillator and divider behavioural.
 
     The filter starts at vd = 0, where the band search leaves it, and preset 10 takes it to the bottom
-    of the range until the release. The oscillator is the quadratic fit of the band's frequency against
+    of the range until the release. The oscillator is the polynomial fit of the band's frequency against
     vd from the ring runs at this corner, integrated into a phase in divided cycles. The divided clock
     rises as the phase passes each whole number, and reaches the detector through a transistor driver.
     """
@@ -385,7 +390,7 @@ def transistor_run(run, name, band, vd, error_deg, cycles, word_int, word_frac, 
     if usable.size == 0:
         raise SystemExit("loop: the divider gave no edge in the open-loop run")
     start = usable[0] - PERIOD * (0.25 + error_deg / 360.0)
-    release = start + PRESET_CYCLES * PERIOD + 1e-9 if preset else None
+    release = release_time(start) if preset else None
     stop = (release or start) + cycles * PERIOD
     # allow 60 minutes a microsecond, about twice what ff takes on a loaded machine
     run.simulate(name, loop_deck(run, band, vd, start, stop, word_int, word_frac, release, state),
@@ -470,7 +475,7 @@ def split_run(run, options, band, curve, word_int, target):
     print(f"fit_kvco_mhz_per_v = {np.polyval(np.polyder(fit), 0.0) / 1e6:.2f}")
 
     # preset to the bottom, release on a reference edge and settle
-    release = SETTLE_START + PRESET_CYCLES * PERIOD + 1e-9
+    release = release_time(SETTLE_START)
     first_edge = SETTLE_START + PERIOD * (0.25 + options.error_deg / 360.0)
     phase = -first_edge * np.polyval(fit, 0.0) / word_int
     # End in the reference's low phase after the transfer, where the transistor cycles start.
@@ -507,7 +512,7 @@ def split_run(run, options, band, curve, word_int, target):
     # A wrong count or a correction of the wrong sign voids the lock figures printed above.
     if misses or not lag_change < 0 or not kick > 0 or not np.isfinite(power):
         raise SystemExit("loop: the transistor cycles show a wrong count or a correction of the wrong sign")
-    return lags, float(np.mean(lags_lock)), vd_lock
+    return lags, float(np.mean(lags_lock))
 
 
 def report_step(loop_model, band, word, lags, lag_lock):
@@ -559,7 +564,7 @@ def split_main(run, options, word, target):
     print(f"start_band = {band}")
     report("found_vd", lambda: bands[band].lock_point(target), 4)
     curve = dict(zip(bands[band].control_v, bands[band].hz))
-    lags, lag_lock, _ = split_run(run, options, band, curve, word, target)
+    lags, lag_lock = split_run(run, options, band, curve, word, target)
     report_step(loop_model, bands[band], word, lags, lag_lock)
 
 
