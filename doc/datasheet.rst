@@ -170,7 +170,7 @@ bench at tt, on the schematic. The whole analog core draws 5.42 mW in lock at
        16 kHz and the control lines, a 3-bit MIM band switched on the bottom
        plate, full-swing output stage. The ring's phase noise is -91.4 dBc/Hz
        at 1 MHz from 800 MHz (ring_noise bench, estimate).
-     - 2.76 mW at 800 MHz (ring operating point at tt)
+     - 2.76 mW at 800 MHz (an operating point of the ring at tt, schematic, run outside the benches)
    * - divider
      - Four 2/3 cells with range extension, the first in TSPC, and a word
        register loaded once a cycle.

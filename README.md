@@ -160,10 +160,11 @@ failed row on the pending list and the three planted faults caught. Two other
 simulations ran beside it for part of that time. This is over the aim of 30
 minutes and 100 CPU-minutes. The loop bench takes most of it, 27 (tt), 24 (ss)
 and 35 (ff) minutes of its 90, of which the settling run is 13 to 17 minutes and
-the ring runs at ff 6 minutes. The model bench runs five times (three corners
-and two crossings) and again at three corners under the planted fault, and the
-vco bench six times at 2 to 7 minutes each. A machine with 2 cores would need
-about 90 minutes.
+the ring runs at ff 6 minutes. At ff the loop bench and the model bench (11 of
+its 30 minutes) both ran over a third of their limits. The model bench runs
+five times (three corners and two crossings) and again at three corners under
+the planted fault, and the vco bench six times at 3 to 8 minutes each. A
+machine with 2 cores would need about 90 minutes.
 
 ## Files
 
