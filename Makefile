@@ -20,8 +20,9 @@ layout:
 
 # the logic through the stock OpenROAD flow on sky130hd, into build/flow or FLOW_WORK
 FLOW_WORK ?= $(CURDIR)/build/flow
+FLOW_CORES ?= $(shell nproc)
 FLOW_MAKE = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk PLANQ_ROOT=$(CURDIR) \
-  WORK_HOME=$(FLOW_WORK) NUM_CORES=$$(nproc)
+  WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_CORES)
 
 flow:
 	@mkdir -p $(FLOW_WORK)

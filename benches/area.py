@@ -14,7 +14,6 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "planq.toml"
 DESIGN = pathlib.Path("sky130hd") / "planq_logic" / "base"
-FLOORPLAN_GUARD_SECONDS = 300
 TRANSISTORS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = "sky130_fd_pr__res_high_po"
@@ -352,12 +351,8 @@ def floorplan(work):
     # Keep TMPDIR short, because abc hangs under a long one
     environment = dict(os.environ, TMPDIR="/tmp")
     output = work / "floorplan.log"
-    try:
-        with output.open("w") as stream:
-            done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
-                                  env=environment, timeout=FLOORPLAN_GUARD_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise AreaError(f"the floorplan ran over {FLOORPLAN_GUARD_SECONDS} s") from None
+    with output.open("w") as stream:
+        done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     if done.returncode:
         tail = "\n".join(output.read_text(errors="replace").splitlines()[-20:])
         raise AreaError(f"the floorplan failed, exit {done.returncode}:\n{tail}")

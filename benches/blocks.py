@@ -1,42 +1,31 @@
 """Planq block measurements."""
 
-import json
-import math
-import os
 import re
-import sys
 
 import numpy as np
 
-import loop
 import measure
-from model import mash, pll, spectra
+from bench import (BANDS, CONTROL_POINTS, PERIOD, ROOT, BenchError, levels, need, parse_values,
+                   ring_frequencies)
+from model import pll
 
-FREF = loop.FREF
-PERIOD = loop.PERIOD
-BANDS = range(8)
-CONTROL_POINTS = (-0.5, -0.25, 0.0, 0.25, 0.5)
 NOISE_SWEEP = "dec 20 1e4 2.5e7"
-RING_STOP = 10e-9
-RING_STOP_SLOW = 14e-9
-SLOW_BANDS = (0, 1, 2)
-RING_SKIP = 3e-9
 CHARGE_START = 20e-9
 # lags in degrees, alternating about 90 so that vd stays near the middle
 CHARGE_LAGS = (90, 90, 135, 10, 170, 30, 150, 50, 130, 70, 110, 20, 160, 90)
 SIDE_CAPACITORS = ("xcs", "xcr", "xca", "xcp", "xcz")
 
 
-SCHEMATIC = loop.ROOT / "cells" / "loopfilter.sp"
+SCHEMATIC = ROOT / "cells" / "loopfilter.sp"
 
 
-class BlockError(RuntimeError):
+class BlockError(BenchError):
     """A block simulation that did not give the figure asked of it."""
 
 
 def noise_preamble(run, title):
     """The run's preamble with the sparse solver, because KLU breaks .noise."""
-    return run.preamble(title).replace(".option klu", ".options sparse")
+    return run.preamble(title, "noise")
 
 
 def noise_input(lines):
@@ -44,53 +33,7 @@ def noise_input(lines):
     return [line.replace("vcore vdd 0 {vdd}", "vcore vdd 0 dc {vdd} ac 1") for line in lines]
 
 
-def parse_values(log, tag):
-    """{name: value} of every 'tag name = value' line that a deck echoed."""
-    found = {}
-    for name, value in re.findall(rf"^{tag}\s+(\S+)\s*=\s*(\S+)\s*$", log, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise BlockError(f"{tag} {name}: '{value}' is not a number") from None
-    return found
-
-
-def need(values, names, what):
-    missing = [name for name in names if name not in values or not np.isfinite(values[name])]
-    if missing:
-        raise BlockError(f"{what}: no value for {', '.join(missing)}")
-    return [values[name] for name in names]
-
-
 # ring tuning
-
-def ring_deck(run, points):
-    """The loop bench's ring deck with a shorter run for each point, longer on the slow bands."""
-    pieces = loop.ring_deck(run, points).split("tran 10p 36n 0 20p")
-    if len(pieces) != len(points) + 1:
-        raise BlockError("the loop bench's ring deck no longer has one 36 ns run a point")
-    text = pieces[0]
-    for (band, _), piece in zip(points, pieces[1:]):
-        stop = RING_STOP_SLOW if band in SLOW_BANDS else RING_STOP
-        text += f"tran 10p {stop:.3e} 0 20p" + piece
-    return text
-
-
-def ring_points(run, name, points):
-    """{(band, vd): frequency} of each point. A point that does not oscillate stops the bench."""
-    run.simulate(name, ring_deck(run, points), minutes=5 + len(points))
-    found = {}
-    for index, point in enumerate(points):
-        path = run.folder / f"ring{index}.txt"
-        table = measure.read_table(path, ["ck"])
-        edges = measure.crossings(table["t"], table["ck"], run.vdd / 2)
-        edges = edges[edges > RING_SKIP]
-        if edges.size < 3:
-            raise BlockError(f"band {point[0]} at vd = {point[1]:+.2f} V gave {edges.size} edges")
-        found[point] = measure.mean_frequency(edges)
-        path.unlink()
-    return found
-
 
 def scaled_curves(centres, reference_band, reference_curve):
     """Every band's curve from its vd = 0 frequency and one measured band's shape.
@@ -109,18 +52,16 @@ def scaled_curves(centres, reference_band, reference_curve):
 def tuning(run, target_hz, every_point=False):
     """({band: {vd: Hz}}, measured band): every band at vd = 0 and the band nearest the target over the range."""
     if every_point:
-        measured = ring_points(run, "ring_all", [(band, vd) for band in BANDS for vd in CONTROL_POINTS])
+        measured = ring_frequencies(run, "ring_all", [(band, vd) for band in BANDS for vd in CONTROL_POINTS])
         curves = {band: {vd: measured[(band, vd)] for vd in CONTROL_POINTS} for band in BANDS}
         return curves, None
-    centres = {band: hz for (band, _), hz in ring_points(run, "ring_centres", [(band, 0.0) for band in BANDS]).items()}
+    centres = {band: hz for (band, _), hz in ring_frequencies(run, "ring_centres", [(band, 0.0) for band in BANDS]).items()}
     reference = measure.nearest_band(centres, target_hz)
     others = [(reference, vd) for vd in CONTROL_POINTS if vd != 0.0]
-    curve = {vd: hz for (_, vd), hz in ring_points(run, "ring_curve", others).items()}
+    curve = {vd: hz for (_, vd), hz in ring_frequencies(run, "ring_curve", others).items()}
     curve[0.0] = centres[reference]
     return scaled_curves(centres, reference, curve), reference
 
-
-# pump current, noise and capacitor values
 
 def subcircuit_text(netlist_text, subckt):
     """The lines of one subcircuit, or None when the netlist does not hold it."""
@@ -177,7 +118,7 @@ def pump_deck(run, sizes, vcm):
              "xbias vdd 0 en ib_pump ib_amp ib_vco bias",
              "xamp ib_amp 0 bias_load",
              "xring ib_vco 0 bias_load",
-             *loop.levels(4, 3, "icp")]
+             *levels(4, 3, "icp")]
 
     # steering levels, up first
     for name, level in (("upg", 1), ("upgb", 0), ("dng", 0), ("dngb", 1), ("dmp", 0), ("dmpb", 1)):
@@ -222,7 +163,7 @@ def pump(run, vcm):
     """Pump current by code, its noise at code 4 while steering, and the side capacitors at this corner."""
     side, _ = filter_subcircuit(run, "lf_side")
     sizes = mim_lines(side, "lf_side", SIDE_CAPACITORS)
-    log = run.simulate("pump", pump_deck(run, sizes, vcm), minutes=5)
+    log = run.simulate("pump", pump_deck(run, sizes, vcm))
     values = parse_values(log, "pump")
     icp = need(values, [f"up{code}" for code in range(8)], "pump current")
     down = need(values, ["down4"], "pump current")[0]
@@ -277,8 +218,8 @@ def filter_top(run, ref_line, div_line):
             "xen vb 0 ens en drive",
             "vholds holds 0 0",
             "xhold vb 0 holds hold drive",
-            *loop.levels(0, 2, "preset"),
-            *loop.levels(4, 3, "icp"),
+            *levels(0, 2, "preset"),
+            *levels(4, 3, "icp"),
             "xbias vdd 0 en ib_pump ib_amp ib_vco bias",
             "xring_bias ib_vco 0 bias_load",
             "xdet vdd 0 ref div up dn detector",
@@ -316,7 +257,7 @@ def filter_noise_deck(run):
 
 
 def filter_noise(run, balance_v=0.1):
-    log = run.simulate("filter_noise", filter_noise_deck(run), minutes=5)
+    log = run.simulate("filter_noise", filter_noise_deck(run))
     values = parse_values(log, "filter")
     high, low, mid, bottom, vcm = need(values, ["vd_high", "vd_low", "preset_mid", "preset_bottom", "vcm"],
                                        "filter operating points")
@@ -444,7 +385,7 @@ def charge_response(run, capacitances, vcm):
     three-parameter fit ill-conditioned, so the ratio Cz/(Cz + Cr) is taken from the two capacitors."""
     cs = capacitances["xcs"]
     ratio = capacitances["xcz"] / (capacitances["xcz"] + capacitances["xcr"])
-    run.simulate("charge", charge_deck(run, vcm), minutes=15)
+    run.simulate("charge", charge_deck(run, vcm))
     table = measure.read_table(run.folder / "charge.txt", ["ref", "div", "s2", "pp", "pn", "vcp", "vcn"])
     (run.folder / "charge.txt").unlink()
     lags, charges, levels, left = cycle_samples(table, run.vdd, cs)
@@ -494,7 +435,7 @@ def filter_limits(run, vcm):
     for name, vd_start, lag, hold in (("highest", 1.2, 170.0, False), ("lowest", -1.2, 10.0, False),
                                       ("hold", 0.0, 90.0, True)):
         text, stop = limit_deck(run, vcm, vd_start, lag, hold)
-        run.simulate(f"limit_{name}", text, minutes=10)
+        run.simulate(f"limit_{name}", text)
         table = measure.read_table(run.folder / "limit.txt", ["vcp", "vcn"])
         vd = table["vcp"] - table["vcn"]
         late = table["t"] > stop - 4 * PERIOD
@@ -509,14 +450,6 @@ def filter_limits(run, vcm):
 
 # model bench
 
-def report(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}", flush=True)
-
-
-def progress(text):
-    print(f"model: {text}", file=sys.stderr, flush=True)
-
-
 def effective_icp(phases_deg, charges_c, span_deg=45.0):
     """Pump current Icp that gives the charge curve's slope about 90 degrees, Q = Icp·T·(lag − 90°)/180°."""
     phases_deg = np.asarray(phases_deg, dtype=float)
@@ -528,30 +461,6 @@ def effective_icp(phases_deg, charges_c, span_deg=45.0):
     if not slope > 0:
         raise BlockError("a later divided edge did not give more charge")
     return slope * 180.0 / PERIOD
-
-
-def spur_fractions():
-    """Fractions of 2^16 swept for spurs: near each integer, eighths, quarters, half, and a few between."""
-    modulus = mash.MODULUS
-    return sorted({1 << 6, modulus - (1 << 6), modulus // 8, modulus // 4, 3 * modulus // 8, modulus // 2,
-                   5 * modulus // 8, 3 * modulus // 4, 7 * modulus // 8, 1 << 10, modulus // 3})
-
-
-def plant_table(command, corner, curves, icp, loop_model, presets, limits):
-    """The plant table of the logic bench, as a dict ready for JSON."""
-    control = sorted(next(iter(curves.values())))
-    return {"made_by": command,
-            "corner": corner,
-            "fref_hz": FREF,
-            "control_v": control,
-            "band_hz": [[float(curves[band][vd]) for vd in control] for band in BANDS],
-            "icp_a": [float(value) for value in icp],
-            "cs_f": loop_model.cs,
-            "cz_f": loop_model.cz,
-            "cp_f": loop_model.cp,
-            "preset_v": {"mid": presets["mid"], "bottom": presets["bottom"]},
-            "hold_drift_v_per_s": limits["hold_drift"],
-            "vd_limits": [limits["lowest"], limits["highest"]]}
 
 
 def build_bands(curves):
@@ -577,196 +486,3 @@ def measured_loop(run, target_hz=800e6):
     return build_loop(response), build_bands(curves)
 
 
-def integer_jitter(run, loop_model, row, pumped, filtered, ring_source):
-    """Jitter in s at the row's word with every source through its own transfer, printing each part."""
-    ring = ring_source.phase_noise(run, row["band"], row["vd"])
-    offsets = np.asarray(ring_source.OFFSETS_HZ, dtype=float)
-    pump_psd = pump_input_psd(pumped["noise_up"], pumped["noise_down"])
-    capacitors, events = ktc_events(pumped["capacitances"])
-    ktc = spectra.sampled_ktc_current_psd(capacitors, events, run_temperature(), FREF)
-    control_psd = np.interp(offsets, filtered["noise_hz"], filtered["noise"])
-    groups = {name: values for name, values in ring.items() if name != "total"}
-    noise = spectra.output_phase_noise(loop_model, offsets, row["word"], row["kvco"], ring_dbc=groups,
-                                       current_psd={"pump": pump_psd, "ktc": ktc},
-                                       control_psd={"filter": control_psd})
-    carrier = row["word"] * FREF
-    for name, psd in noise.items():
-        if name != "total":
-            report(f"jitter_{name.replace(' ', '_')}_ps", spectra.jitter_s(offsets, psd, carrier) * 1e12)
-    at_1m = int(np.argmin(abs(offsets - 1e6)))
-    report("ring_pn_1m_dbc", float(ring["total"][at_1m]))
-    report("ktc_pa_per_rthz", math.sqrt(ktc) * 1e12)
-    report("pump_pa_per_rthz", math.sqrt(pump_psd) * 1e12)
-    total = spectra.jitter_s(offsets, noise["total"], carrier)
-    report("jitter_ps", total * 1e12)
-    np.savetxt(run.folder / "phase_noise_out.txt", np.column_stack([offsets] + [noise[name] for name in noise]),
-               header="offset_hz " + " ".join(name.replace(" ", "_") for name in noise))
-    return total
-
-
-def fractional_sweep(loop_model, bands, word_int=16):
-    """((fraction, dBc, offset) of the worst tone, worst quantization jitter in s) over the spur fractions."""
-    worst = (None, -math.inf, None)
-    worst_jitter = 0.0
-    for fraction in spur_fractions():
-        target = (word_int + fraction / mash.MODULUS) * FREF
-        band = bands[pll.select_band(bands, target)]
-        kvco = float(band.slope(band.lock_point(target)))
-        # A loop that diverges holds no lock, so its tone is taken at the carrier's level.
-        try:
-            offset, level, offsets, psd = spectra.fractional(loop_model, word_int, fraction, kvco)
-        except pll.ModelError as error:
-            print(f"model: fraction {fraction}/65536: {error}, tone taken as 0 dBc", file=sys.stderr)
-            return (fraction, 0.0, 0.0), math.inf
-        quantization = spectra.record_jitter_s(offsets, psd, target)
-        print(f"model: fraction {fraction}/65536 worst tone {level:.1f} dBc at {offset / 1e6:.3f} MHz, "
-              f"quantization jitter {quantization * 1e12:.1f} ps", file=sys.stderr)
-        worst_jitter = max(worst_jitter, quantization)
-        if level > worst[1]:
-            worst = (fraction, level, offset)
-    return worst, worst_jitter
-
-
-def model_bench(run, plant_path=None, command="", target_hz=800e6):
-    """Measure every block at the run's corner, run the loop model on the results and print its figures."""
-    import ring_noise
-
-    failures = []
-
-    def attempt(what, action):
-        try:
-            return action()
-        except (BlockError, measure.MeasureError, pll.ModelError, SystemExit, OSError, ValueError) as error:
-            failures.append(f"{what}: {error}")
-            print(f"model: {what} failed: {error}", file=sys.stderr, flush=True)
-            return None
-
-    # measure the blocks
-    progress(f"corner {run.corner}, tuning curves")
-    tuned = attempt("tuning", lambda: tuning(run, target_hz, every_point=plant_path is not None))
-    progress("filter noise, presets and common mode")
-    filtered = attempt("filter noise", lambda: filter_noise(run))
-    pumped = None
-    if filtered:
-        progress("pump current, pump noise and capacitors")
-        pumped = attempt("pump", lambda: pump(run, filtered["vcm"]))
-    response = None
-    if pumped and filtered:
-        progress("detector and pump charge against lag, filter response")
-        response = attempt("charge response",
-                           lambda: charge_response(run, pumped["capacitances"], filtered["vcm"]))
-    limits = None
-    if plant_path is not None and filtered:
-        progress("filter limits and hold drift")
-        limits = attempt("filter limits", lambda: filter_limits(run, filtered["vcm"]))
-    if not (tuned and pumped and filtered and response) or (plant_path is not None and not limits):
-        raise SystemExit("model: " + "; ".join(failures))
-
-    # print the measured parameters
-    curves, reference = tuned
-    bands = build_bands(curves)
-    for band in BANDS:
-        report(f"band{band}_mhz", curves[band][0.0] / 1e6, 5)
-    if reference is not None:
-        print(f"curve_band = {reference}")
-        for vd, hz in sorted(curves[reference].items()):
-            report(f"curve_{'m' if vd < 0 else 'p'}{abs(round(vd * 100)):02d}_mhz", hz / 1e6, 5)
-    for code, value in enumerate(pumped["icp"]):
-        report(f"icp{code}_ua", value * 1e6)
-    report("icp_down_ua", pumped["icp_down"] * 1e6)
-    for name, value in pumped["capacitances"].items():
-        report(f"{name[1:]}_netlist_pf", value * 1e12)
-    phases, charges = charge_curve(response["lags"], response["charges"])
-    icp = effective_icp(phases, charges)
-    report("icp_charge_ua", icp * 1e6)
-    report("charge_lock_fc", float(np.interp(90.0, phases, charges)) * 1e15)
-    report("cs_pf", response["cr"] * 1e12)
-    report("cz_pf", response["cz"] * 1e12)
-    report("cp_pf", response["cp"] * 1e12)
-    report("filter_fit_residual_mv", response["residual"] * 1e3)
-    report("transfer_left_pct", response["left"] * 100)
-    if limits:
-        report("vd_lowest_v", limits["lowest"])
-        report("vd_highest_v", limits["highest"])
-        report("hold_drift_v_per_s", limits["hold_drift"])
-    report("preset_mid_v", filtered["preset_mid"])
-    report("preset_bottom_v", filtered["preset_bottom"])
-    report("filter_vcm_v", filtered["vcm"])
-
-    loop_model = build_loop(response, limits)
-
-    # bandwidth and margin at every word
-    progress("bandwidth and margin at every word")
-    rows = attempt("words", lambda: pll.sweep_words(loop_model, bands))
-    if rows:
-        for row in rows:
-            print(f"model: word {row['word']} band {row['band']} vd {row['vd']:+.3f} V Kvco {row['kvco'] / 1e6:.0f} MHz/V "
-                  f"bandwidth {row['bandwidth'] / 1e6:.3f} MHz margin {row['margin']:.1f} deg", file=sys.stderr)
-        report("bw_min_mhz", min(row["bandwidth"] for row in rows) / 1e6)
-        report("bw_max_mhz", max(row["bandwidth"] for row in rows) / 1e6)
-        report("pm_min_deg", min(row["margin"] for row in rows))
-        word16 = next(row for row in rows if row["word"] == 16)
-        report("kvco_mhz_per_v", word16["kvco"] / 1e6)
-        report("lock_vd_v", word16["vd"])
-        print(f"lock_band = {word16['band']}")
-
-    # band selection and cold start
-    targets = FREF * (12 + np.arange(8 * 8 + 1) / 8)
-    misses = attempt("band selection", lambda: pll.cal_misses(bands, targets))
-    if misses is not None:
-        print(f"cal_misses = {len(misses)}")
-    progress("cold start at every word")
-    started = attempt("cold start", lambda: pll.cold_start(loop_model, bands))
-    if started is not None:
-        print(f"cold_start_misses = {len(started[0])}")
-        print(f"fast_start_locks = {len(started[1])}")
-
-    # step response at word 16
-    if rows:
-        lags = pll.step_response(loop_model, bands[word16["band"]], 16, word16["vd"], 15.0, 10)
-        report("step_lag_first_deg", lags[0])
-        report("step_lag_tenth_deg", lags[-1])
-
-    # integer-mode jitter at 800 MHz
-    jitter_int = None
-    if rows and word16["margin"] <= 0:
-        # Noise transfers of a loop without margin mean nothing, so the row is left without a figure.
-        progress("no jitter figure, the loop at word 16 has no phase margin")
-    elif rows:
-        progress("ring phase noise at the lock point")
-        jitter_int = attempt("integer-mode jitter",
-                             lambda: integer_jitter(run, loop_model, word16, pumped, filtered, ring_noise))
-
-    # fractional spurs and fractional-mode jitter
-    if rows:
-        progress("fractional spurs over 800 to 850 MHz")
-        swept = attempt("fractional spurs", lambda: fractional_sweep(loop_model, bands))
-        if swept:
-            (fraction, level, offset), worst_jitter = swept
-            report("frac_spur_dbc", level)
-            print(f"frac_spur_fraction = {fraction}")
-            report("frac_spur_offset_mhz", offset / 1e6)
-            print(f"frac_diverged = {int(math.isinf(worst_jitter))}")
-            if math.isfinite(worst_jitter):
-                report("jitter_quantization_ps", worst_jitter * 1e12)
-            if jitter_int is not None and math.isfinite(worst_jitter):
-                report("jitter_frac_ps", math.sqrt(jitter_int ** 2 + worst_jitter ** 2) * 1e12)
-
-    # plant table
-    if plant_path is not None:
-        table = plant_table(command, run.corner, curves, pumped["icp"], loop_model,
-                            {"mid": filtered["preset_mid"], "bottom": filtered["preset_bottom"]}, limits)
-        plant_path.write_text(json.dumps(table, indent=1) + "\n")
-        progress(f"plant table written to {plant_path}")
-
-    for name, seconds in run.seconds.items():
-        print(f"cpu_{name}_s = {seconds:.0f}")
-    if failures:
-        raise SystemExit("model: " + "; ".join(failures))
-
-
-def run_temperature():
-    value = os.environ.get("SIGNOFF_TEMP")
-    if value is None:
-        raise BlockError("SIGNOFF_TEMP is not set")
-    return float(value)

@@ -4,9 +4,8 @@ import sys
 
 import numpy as np
 
-import loop
 import measure
-import vco
+from bench import COMMON_MODE, PERIOD, BenchError, Run, levels, nearest_band, ring_frequencies
 
 TARGET = 800e6
 WORD = 16
@@ -16,29 +15,6 @@ RUNNING_CYCLES = 2
 DIVIDED_CYCLES = 8
 HOLD_TIME = 10e-6
 STOPS = ("high", "low")
-WINDOW = 3.5e-9
-BAND_WINDOW = 3e-9
-
-
-def ring_run(run, name, points, tolerant=False):
-    """Ring frequencies at each (band, vd) point with the word held at 16, each from its own operating point.
-
-    With tolerant set, a point that gives no whole period in its window reads None.
-    """
-    window = BAND_WINDOW if tolerant else WINDOW
-    stop = vco.SETTLE + window
-    tables = vco.sweep_tables(run, name, [(band, vd, stop) for band, vd in points], stop, (WORD, WORD))
-    found = []
-    for (band, _), table in zip(points, tables):
-        try:
-            found.append(vco.window_frequency(table["t"], table["ck"], run.vdd / 2, vco.SETTLE, stop))
-        except measure.MeasureError:
-            if not tolerant:
-                raise
-            # A slow band far below the target gives no whole period in the short window.
-            print(f"drift: band {band} gave no whole period at vd = 0", file=sys.stderr)
-            found.append(None)
-    return found
 
 
 def lock_point(middle):
@@ -73,8 +49,8 @@ def divided_source(period, cycles, vdd):
 
 def filter_deck(run, vd, hold_time, end_time):
     """Bias, detector and filter for each stopped state of the reference, held at hold_time."""
-    vdd, vcm = run.vdd, vco.COMMON_SHARE * run.vdd
-    period = loop.PERIOD
+    vdd, vcm = run.vdd, COMMON_MODE * run.vdd
+    period = PERIOD
     cycles = RUNNING_CYCLES + DIVIDED_CYCLES
     lines = [run.preamble("Planq holdover drift, filter held alone"),
              f".param vdd={vdd}",
@@ -82,8 +58,8 @@ def filter_deck(run, vd, hold_time, end_time):
              "vbench vb 0 {vdd}",
              "ven ens 0 {vdd}",
              "xen vb 0 ens en drive",
-             *loop.levels(0, 2, "preset"),
-             *loop.levels(4, 3, "icp"),
+             *levels(0, 2, "preset"),
+             *levels(4, 3, "icp"),
 
              "* hold after the eighth divided cycle with no reference edge",
              f"vhold holds 0 pwl(0 0 {hold_time:.6e} 0 {hold_time + 100e-12:.6e} {{vdd}})",
@@ -135,23 +111,22 @@ def worst(offsets):
 
 
 def main():
-    run = loop.Run()
+    run = Run("drift")
     print(f"drift: corner {run.corner}, {run.vdd} V", file=sys.stderr)
     try:
         # find the band and the lock point of word 16
-        middles = ring_run(run, "drift_bands", [(number, 0.0) for number in vco.BANDS], tolerant=True)
-        middle = dict(zip(vco.BANDS, middles))
-        for number, hz in middle.items():
-            print(f"band{number}_mhz = {hz / 1e6:.2f}" if hz else f"band{number}_mhz = nan")
+        _, middle = nearest_band(run, "drift_band", TARGET)
+        for number, hz in sorted(middle.items()):
+            print(f"band{number}_mhz = {hz / 1e6:.2f}")
         band, vd_lock = lock_point(middle)
         print(f"band = {band}")
         print(f"start_vd = {vd_lock:.4f}")
 
         # hold the filter alone after each stop
-        stop_time = START + RUNNING_CYCLES * loop.PERIOD
-        hold_time = START + (RUNNING_CYCLES + DIVIDED_CYCLES) * loop.PERIOD
+        stop_time = START + RUNNING_CYCLES * PERIOD
+        hold_time = START + (RUNNING_CYCLES + DIVIDED_CYCLES) * PERIOD
         end_time = hold_time + HOLD_TIME
-        run.simulate("drift_filter", filter_deck(run, vd_lock, hold_time, end_time), minutes=10)
+        run.simulate("drift_filter", filter_deck(run, vd_lock, hold_time, end_time))
         table = measure.read_table(run.folder / "held.txt", [f"{node}_{stop}" for stop in STOPS for node in ("vcp", "vcn")])
         (run.folder / "held.txt").unlink()
         moments = {"stop": stop_time, "hold": hold_time, "end": end_time}
@@ -165,7 +140,8 @@ def main():
         # measure the ring at the control voltages of the start and the end
         # The drift runs from the reference stop, so it holds the eight divided cycles before hold as well.
         keys = [(stop, moment) for stop in STOPS for moment in moments]
-        found = dict(zip(keys, ring_run(run, "drift_ring", [(band, vd[key]) for key in keys])))
+        measured = ring_frequencies(run, "drift_ring", [(band, vd[key]) for key in keys])
+        found = {key: measured[(band, vd[key])] for key in keys}
         offsets = {}
         for stop in STOPS:
             print(f"f_{stop}_start_mhz = {found[stop, 'stop'] / 1e6:.3f}")
@@ -178,10 +154,9 @@ def main():
         _, offset = worst(offsets)
         print(f"drift_offset_pct = {offset:.4f}")
         print(f"drift_pct = {abs(offset):.4f}")
-    except measure.MeasureError as error:
+    except (measure.MeasureError, BenchError) as error:
         raise SystemExit(f"drift: {error}") from None
-    for name, seconds in run.seconds.items():
-        print(f"cpu_{name}_s = {seconds:.0f}")
+    run.print_seconds()
 
 
 if __name__ == "__main__":

@@ -12,8 +12,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("slow", "fast")
 DESIGN = Path("sky130hd") / "planq_logic" / "base"
-FLOW_GUARD_SECONDS = 3600
-SLACK_GUARD_SECONDS = 900
 
 # Time one corner's Liberty at a time, as sign-off does
 SLACK_SCRIPT = """\
@@ -99,9 +97,9 @@ def parse_antenna(route_log):
     return int(nets[-1]), int(pins[-1])
 
 
-def run_make(arguments, guard, output=None):
+def run_make(arguments, output=None):
     """Run make in the project's root and return its output, failing on a non-zero exit."""
-    result = subprocess.run(["make", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=guard)
+    result = subprocess.run(["make", *arguments], cwd=ROOT, capture_output=True, text=True)
     if output is not None:
         Path(output).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -114,7 +112,7 @@ def run_flow(flow_work):
     """Run the stock flow into flow_work."""
     log(f"running make flow into {flow_work}")
     start = time.monotonic()
-    run_make(["flow", f"FLOW_WORK={flow_work}"], FLOW_GUARD_SECONDS)
+    run_make(["flow", f"FLOW_WORK={flow_work}"])
     log(f"flow finished in {(time.monotonic() - start) / 60:.1f} min")
 
 
@@ -125,7 +123,7 @@ def corner_slack(flow_work, work, corner):
     log(f"timing the final database at the {corner} corner")
     stdout = run_make(["flow-run", f"FLOW_WORK={flow_work}", f"FLOW_SCRIPT={script}", f"CORNERS={corner}",
                        f"RUN_LOG_NAME_STEM=planq_slack_{corner}"],
-                      SLACK_GUARD_SECONDS, work / f"slack_{corner}.log")
+                      work / f"slack_{corner}.log")
     return parse_slack(stdout, corner)
 
 

@@ -1,209 +1,25 @@
 """Planq closed-loop bench."""
 
 import argparse
-import os
-import pathlib
 import re
-import shutil
 import subprocess
 import sys
-import time
 
 import numpy as np
 
 import measure
-import netlist
+import blocks
+from bench import COMMON_MODE, FREF, PERIOD, ROOT, VCO_START_NODE, Run, levels, start_point
+from model import mash, pll
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model import mash, pll  # noqa: E402
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-FREF = 50e6
-PERIOD = 1 / FREF
-VCO_START_NODE = "xvco.n1"
-BANDS = range(8)
-CONTROL_POINTS = (-0.5, -0.25, 0.0, 0.25, 0.5)
+CHECK_ERROR_DEG = 15.0
+CHECK_CYCLES = 10
 SETTLE_START = 20e-9
 PRESET_CYCLES = 49
 # The preset taps follow the supply and the op amp's outputs load them, so the bottom lies
 # 0.45 to 0.53 V below zero over the corners. A swapped or dead tap lands far outside.
 PRESET_BOTTOM = -0.5
 PRESET_TOLERANCE = 0.08
-CHECK_ERROR_DEG = 15.0
-CHECK_CYCLES = 10
-# the loop filter's output common mode, as a share of the supply
-COMMON_MODE = 0.56
-
-
-class Run:
-    """One corner's working folder, netlists and conditions, as the sign-off command hands them over."""
-
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-                   if not os.environ.get(name)]
-        if missing:
-            raise SystemExit(f"loop: {', '.join(missing)} not set; run this through `signoff sim`")
-        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.corner = os.environ["SIGNOFF_CORNER"]
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SystemExit(f"loop: {path} is missing")
-        text = self.netlist.read_text()
-        self.flat_filter = not re.search(r"^\.subckt\s+lf_side\b", text, re.M | re.I)
-        # Simulate the extracted filter with its parallel fingers joined, as the schematic writes them.
-        try:
-            joined, fingers, devices = netlist.join_fingers(text)
-        except netlist.NetlistError as error:
-            raise SystemExit(f"loop: {error}") from None
-        if fingers > devices:
-            self.netlist = self.folder / "cells_joined.spice"
-            self.netlist.write_text(joined)
-            print(f"loop: {fingers} transistor fingers joined into {devices} devices", file=sys.stderr)
-        self.seconds = {}
-        self.reversals = {}
-
-    def simulate(self, name, text, minutes):
-        """Run one deck in the working folder and return its log. Any ngspice error stops the bench."""
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        started = time.monotonic()
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SystemExit(f"loop: {name} ran over {minutes} minutes") from None
-        self.seconds[name] = time.monotonic() - started
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        # The Icarus shim reports a time reversal when ngspice rejects a step after the logic has
-        # advanced. It waits for ngspice to catch up, so the message is counted and not taken as a failure.
-        reversals = len(re.findall(r"^Error: time reversal .* in Icarus Shim VPI!$", log, re.M))
-        self.reversals[name] = reversals
-        trouble = [line for line in log.splitlines()
-                   if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", line, re.I)
-                   and "in Icarus Shim VPI" not in line]
-        if done.returncode or trouble:
-            raise SystemExit(f"loop: ngspice failed in {name}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
-        print(f"loop: {name} took {self.seconds[name]:.0f} s", file=sys.stderr)
-        return log
-
-    def preamble(self, title):
-        return "\n".join([
-            f"* {title}",
-            f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
-            f'.include "{ROOT}/benches/drivers.sp"',
-            # A relative tolerance of 3e-3 halves the Newton iterations of the loop. The loop filter's
-            # unit bench gave the same charge steps to five digits at 1e-3 and 3e-3.
-            ".option method=trap reltol=3e-3",
-            # KLU takes the loop's 5,000 equations about 1.45 times faster with identical edges.
-            ".option klu",
-            # A 1 Tohm shunt on every node gives the band capacitors' open bottom plates and the
-            # filter's switched nodes a DC path, so the operating point converges at ff and -40 C.
-            ".option rshunt=1e12",
-            "",
-        ])
-
-
-def levels(code, bits, prefix):
-    """Bench sources for a control word, msb first, each through a driver."""
-    lines = []
-    for bit in reversed(range(bits)):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"v{prefix}{bit}s {prefix}{bit}s 0 {level}")
-        lines.append(f"x{prefix}{bit} vb 0 {prefix}{bit}s {prefix}{bit} drive")
-    return lines
-
-
-# bias and ring, loaded by the divider, the mux and the output buffer with its clock root
-RING_CIRCUIT = ["xbias vdd 0 en ib_pump ib_amp ib_vco bias",
-                "xpump ib_pump 0 bias_load",
-                "xamp ib_amp 0 bias_load",
-                "xvco vdd 0 vcp vcn band2 band1 band0 ib_vco ck ckout vco",
-                "xdiv vdd 0 ck p4 p3 p2 p1 p0 div divider",
-                "xmux vdd 0 vdd 0 ckout sel clk mux",
-                "xout vdd 0 clk clkout outbuf",
-                "cload clkout 0 200f"]
-
-
-def ring_deck(run, points):
-    """Deck that runs bias and ring, loaded by divider and mux, at each (band, control voltage) point."""
-    lines = [run.preamble("Planq ring frequency"),
-             f".param vdd={run.vdd}",
-             "vcore vdd 0 {vdd}",
-             "vbench vb 0 {vdd}",
-             "ven ens 0 {vdd}",
-             "xen vb 0 ens en drive",
-             "vsel sels 0 {vdd}",
-             "xsel vb 0 sels sel drive",
-             *levels(0, 3, "band"),
-             *levels(16, 5, "p"),
-             f"vcp vcps 0 {{vdd*{COMMON_MODE}}}",
-             f"vcn vcns 0 {{vdd*{COMMON_MODE}}}",
-             "rcp vcps vcp 1k",
-             "rcn vcns vcn 1k",
-             *RING_CIRCUIT,
-             f".ic v({VCO_START_NODE})=0",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             # Fall back on a 5 ns transient operating point, not the default 10 us one, which stalls
-             # on a running ring. A bias that has not started in that time leaves the ring still.
-             "optran 1 1 1 0.1n 5n 0"]
-    for index, (band, vd) in enumerate(points):
-        lines += [f"alter vband{bit}s dc={run.vdd if band >> bit & 1 else 0}" for bit in range(3)]
-        lines += [f"alter vcp dc={run.vdd * COMMON_MODE + vd / 2:.4f}",
-                  f"alter vcn dc={run.vdd * COMMON_MODE - vd / 2:.4f}",
-                  "tran 10p 36n 0 20p",
-                  f"wrdata ring{index}.txt v(ck)",
-                  "destroy all"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def ring_frequencies(run, name, points):
-    """{(band, control voltage): frequency} after the first 12 ns of each run; a point with no oscillation is left out."""
-    # allow a minute a point, about twice what ff takes on a loaded machine
-    run.simulate(name, ring_deck(run, points), minutes=5 + len(points))
-    found = {}
-    for index, point in enumerate(points):
-        table = measure.read_table(run.folder / f"ring{index}.txt", ["ck"])
-        edges = measure.crossings(table["t"], table["ck"], run.vdd / 2)
-        edges = edges[edges > 12e-9]
-        if edges.size >= 3:
-            found[point] = measure.mean_frequency(edges)
-        (run.folder / f"ring{index}.txt").unlink()
-    return found
-
-
-def start_point(run, target_hz):
-    """Band and control voltage for the target, as the band search would pick them: nearest at mid control.
-
-    The bands rise with their code, so the two that bracket the target are found by bisection.
-    """
-    middle = {}
-
-    def centre(band):
-        if band not in middle:
-            middle[band] = ring_frequencies(run, f"ring_band{band}", [(band, 0.0)]).get((band, 0.0))
-        return middle[band]
-
-    low, high = min(BANDS), max(BANDS)
-    while high - low > 1:
-        probe = (low + high) // 2
-        if (centre(probe) or 0.0) < target_hz:
-            low = probe
-        else:
-            high = probe
-    band = measure.nearest_band({low: centre(low), high: centre(high)}, target_hz)
-    points = [(band, vd) for vd in (-0.25, 0.25)]
-    curve = {vd: hz for (_, vd), hz in ring_frequencies(run, "ring_curve", points).items()}
-    curve[0.0] = middle[band]
-    vd = measure.interpolate_root([(vd, hz) for vd, hz in curve.items() if hz], target_hz)
-    return band, vd, middle, curve
 
 
 def release_time(start):
@@ -381,8 +197,7 @@ def compile_mash(run):
 def first_divided_edges(run, band, vd, word_int, word_frac, state=None):
     """Divided edges of the loop held open by a reference that has not started yet."""
     deck = loop_deck(run, band, vd, 1.0, 50e-9, word_int, word_frac, state=state)
-    run.simulate("loop_open", deck.replace("loop.txt", "open.txt"),
-                 minutes=20)
+    run.simulate("loop_open", deck.replace("loop.txt", "open.txt"))
     table = measure.read_table(run.folder / "open.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
     return measure.crossings(table["t"], table["div"], run.vdd / 2)
 
@@ -414,9 +229,7 @@ def transistor_run(run, name, band, vd, error_deg, cycles, word_int, word_frac, 
     start = usable[0] - PERIOD * (0.25 + error_deg / 360.0)
     release = release_time(start) if preset else None
     stop = (release or start) + cycles * PERIOD
-    # allow 60 minutes a microsecond, about twice what ff takes on a loaded machine
-    run.simulate(name, loop_deck(run, band, vd, start, stop, word_int, word_frac, release, state),
-                 minutes=10 + 60 * stop / 1e-6)
+    run.simulate(name, loop_deck(run, band, vd, start, stop, word_int, word_frac, release, state))
     table = measure.read_table(run.folder / "loop.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
     (run.folder / "loop.txt").unlink()
     (run.folder / "open.txt").unlink(missing_ok=True)
@@ -506,8 +319,7 @@ def split_run(run, options, band, curve, word_int, target):
     phase = -first_edge * np.polyval(fit, 0.0) / word_int
     # End in the reference's low phase after the transfer, where the transistor cycles start.
     stop = SETTLE_START + (PRESET_CYCLES + round(options.settle_us * 1e-6 / PERIOD) + options.window_cycles) * PERIOD - 0.5e-9
-    # allow 5 minutes a microsecond, about twice what tt takes on a loaded machine
-    log = run.simulate("settle", settle_deck(run, fit, word_int, phase, stop, release), minutes=5 + 5 * stop / 1e-6)
+    log = run.simulate("settle", settle_deck(run, fit, word_int, phase, stop, release))
     state = filter_state(run, log)
     table = measure.read_table(run.folder / "settle.txt", ["ref", "div", "vcp", "vcn"])
     (run.folder / "settle.txt").unlink()
@@ -596,7 +408,6 @@ def whole_run(run, options, band, vd, word_int, word_frac, target):
 
 def split_main(run, options, word, target):
     """The loop model's blocks at this corner, the settling run, ten transistor cycles and the step comparison."""
-    import blocks
 
     if options.start != "preset":
         raise SystemExit("loop: the settling run starts from preset 10; use --whole for another start")
@@ -623,33 +434,13 @@ def main():
     parser.add_argument("--settle-us", type=float,
                         help="time allowed to settle after the release or start; 6 us, or 1 us in a whole loop held by .ic")
     parser.add_argument("--window-cycles", type=int, default=32, help="reference cycles measured after settling")
-    parser.add_argument("--ring-ends", action="store_true", help="only measure the ends of the lowest and highest bands")
-    parser.add_argument("--tuning", action="store_true", help="only measure every band at five control voltages")
-    parser.add_argument("--model", action="store_true", help="only measure the blocks and run the loop model")
-    parser.add_argument("--plant", type=pathlib.Path, help="with --model, also write the logic bench's plant table here")
     options = parser.parse_args()
     if options.settle_us is None:
         # At ss the extracted loop's last slip comes 2.8 us after the release and its lag then settles
         # with a time constant of about 0.35 us, so 5 us left it still drifting by 3.4 deg in the window.
         options.settle_us = 1.0 if options.whole and options.start != "preset" else 6.0
 
-    run = Run()
-    if options.model:
-        import blocks
-        blocks.model_bench(run, options.plant, " ".join(["python3", "benches/loop.py", *sys.argv[1:]]))
-        return
-    if options.tuning:
-        curves = ring_frequencies(run, "ring_tuning", [(band, vd) for band in BANDS for vd in CONTROL_POINTS])
-        for (band, vd), hz in sorted(curves.items()):
-            side = "m" if vd < 0 else "p"
-            print(f"tuning_band{band}_{side}{abs(round(vd * 100)):02d}_mhz = {hz / 1e6:.2f}")
-        return
-    if options.ring_ends:
-        ends = ring_frequencies(run, "ring_ends", [(0, -0.5), (0, 0.5), (7, -0.5), (7, 0.5)])
-        for (band, vd), hz in sorted(ends.items()):
-            side = "low" if vd < 0 else "high"
-            print(f"band{band}_{side}_mhz = {hz / 1e6:.2f}")
-        return
+    run = Run("loop")
     word_int = int(options.word)
     word_frac = round((options.word - word_int) * 65536)
     if word_frac and not options.whole:
@@ -659,6 +450,7 @@ def main():
 
     if not options.whole:
         split_main(run, options, word_int, target)
+        run.print_seconds()
         return
 
     # find the band and control voltage on the ring
@@ -677,8 +469,7 @@ def main():
 
     whole_run(run, options, band, vd, word_int, word_frac, target)
     print(f"cosim_time_reversals = {sum(run.reversals.values())}")
-    for name, seconds in run.seconds.items():
-        print(f"cpu_{name}_s = {seconds:.0f}")
+    run.print_seconds()
 
 
 if __name__ == "__main__":

@@ -197,3 +197,42 @@ def step_error_pct(measured, predicted):
     if measured[0] == 0:
         raise MeasureError("the measured step is zero")
     return float(np.max(np.abs(predicted[1:] - measured[1:])) / abs(measured[0]) * 100)
+
+
+def phase_tones(edges, tone_hz, harmonics=2):
+    """Peak phase modulation in radians at each harmonic of tone_hz, from a clock's edge times.
+
+    The edges' phase, 2π per edge, is fitted by least squares with a straight line (the clock's own
+    frequency and phase) and a sine and cosine at each harmonic of the tone, over a whole number of
+    the tone's periods. Returns an array of the amplitudes.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("a phase tone needs eight or more increasing, finite edge times")
+    if not tone_hz > 0:
+        raise MeasureError("the tone frequency must be positive")
+    periods = math.floor((edges[-1] - edges[0]) * tone_hz + 1e-9)
+    if periods < 2:
+        raise MeasureError(f"the edges span {periods} periods of the tone, fewer than two")
+    edges = edges[edges <= edges[0] + periods / tone_hz + 1e-15]
+    count = np.arange(edges.size, dtype=float)
+    period = np.polyfit(count, edges, 1)[0]
+    if edges.size < 4 * harmonics + 4:
+        raise MeasureError(f"{edges.size} edges cannot resolve {harmonics} harmonics of the tone")
+    phase = 2 * np.pi * count
+    time = edges - edges[0]
+    columns = [np.ones_like(time), time]
+    for harmonic in range(1, harmonics + 1):
+        angle = 2 * np.pi * harmonic * tone_hz * time
+        columns += [np.cos(angle), np.sin(angle)]
+    # the phase at each edge time is 2π·count, so its deviation from the line gives the modulation
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), phase - 2 * np.pi * time / period, rcond=None)
+    return np.hypot(solution[2::2], solution[3::2])
+
+
+def spur_dbc(amplitude_rad):
+    """Level of each sideband of a small sinusoidal phase modulation, in dBc."""
+    amplitude_rad = float(amplitude_rad)
+    if not amplitude_rad > 0 or not math.isfinite(amplitude_rad):
+        raise MeasureError(f"a sideband needs a positive finite modulation, got {amplitude_rad} rad")
+    return 20.0 * math.log10(amplitude_rad / 2.0)

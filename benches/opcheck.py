@@ -67,11 +67,7 @@ def check(folder, block, text, init):
     path = folder / f"opcheck_{block}.sp"
     path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=600, env=environment)
-    except subprocess.TimeoutExpired:
-        return "ran over 10 minutes"
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
     log = done.stdout + done.stderr
     (folder / f"opcheck_{block}.log").write_text(log)
     trouble = TROUBLE.search(log)

@@ -1,299 +1,33 @@
-"""Planq ring phase noise."""
+"""Planq ring phase noise bench."""
 
-import pathlib
-import re
 import sys
 
 import numpy as np
 
-import measure
-from loop import COMMON_MODE, ROOT, Run, levels, start_point
+import phase_noise
+from bench import Run, start_point
 
-OFFSETS_HZ = 10.0 ** np.round(4.0 + 0.1 * np.arange(35), 1)
-KICKS = 30
-KICK_SPACING = 3
-KICK_CHARGE = 3e-15
-KICK_WIDTH = 15e-12
-BIAS_POINTS = 36
-SETTLE = 8e-9
-SCALE = 1e-9
 TARGET_HZ = 800e6
-
-# Source groups by instance path, first match wins. A ring device sees the cycle's bias,
-# every other device is a slow modulation of the ring current.
-GROUPS = (
-    ("ring", re.compile(r"\.xvco\.x(s|stage)\d\.")),
-    ("bias", re.compile(r"\.xbias\.")),
-    ("control", re.compile(r"\.xvco\.x(ctl_\w+|tp|tn|mp|mn|rs|nf|pf|pi|pc|pcb|nc|rt|ct|rf|cf)\.")),
-    ("lines", re.compile(r"\.xvco\.x(static_\w+|dn|copy|dp|nb|cb)\.")),
-    ("vco_other", re.compile(r"\.xvco\.")),
-)
-
-
-def group_of(name):
-    """Source group of one noise vector's instance path, or None for bench devices."""
-    for group, pattern in GROUPS:
-        if pattern.search(name):
-            return group
-    return None
-
-
-def circuit(run, vd, band):
-    """Bias and ring at one band and control voltage, with the bench's supplies."""
-    vcm = run.vdd * COMMON_MODE
-    return [f".param vdd={run.vdd}",
-            "vcore vdd 0 {vdd}",
-            "vbench vb 0 {vdd}",
-            "ven ens 0 {vdd}",
-            "xen vb 0 ens en drive",
-            *levels(band, 3, "band"),
-            f"vcp vcp 0 dc {vcm + vd / 2:.4f} ac 1",
-            f"vcn vcn 0 dc {vcm - vd / 2:.4f}",
-            "xbias vdd 0 en ib_pump ib_amp ib_vco bias",
-            "xpump ib_pump 0 bias_load",
-            "xamp ib_amp 0 bias_load",
-            "xvco vdd 0 vcp vcn band2 band1 band0 ib_vco ck ckout vco"]
-
-
-def includes(run, title, options):
-    return [f"* {title}",
-            f'.include "{run.header}"',
-            f'.include "{run.netlist}"',
-            f'.include "{ROOT}/benches/drivers.sp"',
-            options, ""]
-
-
-def transient_deck(run, band, vd, stop, step, kicks):
-    """Free-running ring, kicked on n1 at the given times."""
-    lines = includes(run, "Planq ring kicks", ".option method=trap klu rshunt=1e12")
-    lines += circuit(run, vd, band)
-    # Load ck and ckout with the divider's and the mux's input capacitance. The ring nodes see
-    # them only through two inverters, and the divider alone takes most of the run's time.
-    lines += ["cck ck 0 20f", "cckout ckout 0 10f"]
-    if kicks:
-        amplitude = KICK_CHARGE / (KICK_WIDTH - 5e-12)
-        points = ["0 0"]
-        for time in kicks:
-            points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time - KICK_WIDTH / 2 + 5e-12:.6e} {amplitude:.6e}",
-                       f"{time + KICK_WIDTH / 2 - 5e-12:.6e} {amplitude:.6e}", f"{time + KICK_WIDTH / 2:.6e} 0"]
-        lines.append(f"ikick 0 xvco.n1 pwl({' '.join(points)})")
-    lines += [".ic v(xvco.n1)=0",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "optran 1 1 1 0.1n 5n 0",
-              f"tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}",
-              "wrdata ring_nodes.txt v(xvco.n1) v(xvco.n2) v(xvco.n3)",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def noise_deck(run, band, vd, points, gains):
-    """Ring nodes held at each bias point of the cycle, with the noise of the ISF-weighted node currents."""
-    lines = includes(run, "Planq ring noise at the cycle's bias points", ".options sparse rshunt=1e12")
-    lines += circuit(run, vd, band)
-    lines += ["cck ck 0 20f", "cckout ckout 0 10f"]
-    for node in range(3):
-        lines.append(f"vforce{node + 1} xvco.n{node + 1} 0 dc {points[0][node]:.5f}")
-    # Sum the node currents weighted by the ISF, so that each device's correlated currents add.
-    lines += [f"hsum1 sum1 0 vforce1 {gains[0][0]:.6e}",
-              f"hsum2 sum2 sum1 vforce2 {gains[0][1]:.6e}",
-              f"hsum3 phase_rate sum2 vforce3 {gains[0][2]:.6e}",
-              ".control",
-              "set num_threads=1",
-              "set filetype=ascii"]
-    for index, (voltages, weights) in enumerate(zip(points, gains)):
-        lines += [f"alter vforce{node + 1} dc={voltages[node]:.5f}" for node in range(3)]
-        lines += [f"alter hsum{node + 1} gain={weights[node]:.6e}" for node in range(3)]
-        lines += ["noise v(phase_rate) vcp dec 10 5e3 5e7 1",
-                  "setplot noise1",
-                  f"write noise{index}.raw",
-                  "destroy all"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def read_raw(path):
-    """{vector name: array} of an ngspice ascii raw file."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from None
-    head, _, body = text.partition("Values:")
-    variables = head.split("Variables:")[-1].strip().splitlines()
-    names = [line.split()[1] for line in variables]
-    count = int(re.search(r"No\. Points:\s+(\d+)", head).group(1))
-    numbers = np.array(body.split())
-    if not names or numbers.size != count * (len(names) + 1):
-        raise measure.MeasureError(f"{path}: {numbers.size} values for {count} points of {len(names)} vectors")
-    table = numbers.reshape(count, len(names) + 1)[:, 1:].astype(float)
-    return {name: table[:, column] for column, name in enumerate(names)}
-
-
-def device_spectra(raw):
-    """(frequency, {device: (thermal, flicker)}) in output V^2/Hz from one noise1 plot."""
-    frequency = raw["frequency"]
-    devices = {}
-    for name, value in raw.items():
-        match = re.fullmatch(r"onoise\.(\w\..+?)(\.1overf)?", name)
-        if not match or name.count(".") < 2 or re.search(r"\.(id|rd|rs|rg|ig[bds]|rb\w\w)$", name):
-            continue
-        device = match.group(1)
-        total, flicker = devices.get(device, (np.zeros_like(frequency), np.zeros_like(frequency)))
-        if match.group(2):
-            flicker = value ** 2
-        else:
-            total = value ** 2
-        devices[device] = (total, flicker)
-    return frequency, {device: (np.maximum(total - flicker, 0.0), flicker) for device, (total, flicker) in devices.items()}
-
-
-def periodic_interpolate(phases, values, at):
-    """Linear interpolation of a sampled periodic function of phase in [0, 1)."""
-    order = np.argsort(phases)
-    phases, values = np.asarray(phases)[order], np.asarray(values)[order]
-    phases = np.concatenate([phases - 1.0, phases, phases + 1.0])
-    values = np.concatenate([values, values, values])
-    return np.interp(np.mod(at, 1.0), phases, values)
-
-
-def kick_shifts(trains, kick_times, period, settle_cycles=1.2):
-    """Edge shift caused by each kick, from a least-squares fit of steps and a slow drift.
-
-    trains are the kicked run's crossing trains (one node, one direction each). Each train's
-    crossings before the first kick set its unkicked line, so every later crossing's deviation is
-    known. Crossings within settle_cycles after a kick are left out of the fit.
-    """
-    kick_times = np.asarray(kick_times, dtype=float)
-    rows, deviations = [], []
-    for number, edges in enumerate(trains):
-        edges = np.sort(np.asarray(edges, dtype=float))
-        before = edges[edges < kick_times[0] - 0.1 * period]
-        if before.size < 4:
-            raise measure.MeasureError(f"a crossing train has {before.size} crossings before the first kick")
-        count = np.round((edges - before[0]) / period)
-        slope, offset = np.polyfit(count[:before.size], before, 1)
-        deviation = edges - (offset + slope * count)
-        keep = edges > kick_times[0] - 4 * period
-        for time in kick_times:
-            keep &= ~((edges > time - 0.1 * period) & (edges < time + settle_cycles * period))
-        columns = [np.full(edges.size, float(index == number)) for index in range(len(trains))]
-        columns += [(edges - kick_times[0]) / period]
-        columns += [(edges > time).astype(float) for time in kick_times]
-        rows.append(np.column_stack(columns)[keep])
-        deviations.append(deviation[keep])
-    solution, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(deviations), rcond=None)
-    return solution[len(trains) + 1:]
-
-
-def isf_from_shifts(shifts, period, charge):
-    """ISF in radians per coulomb at each kick phase; an earlier edge is a phase advance."""
-    return -2 * np.pi * np.asarray(shifts) / period / charge
-
-
-def phase_noise_from_spectra(frequency, spectra_by_point, offsets=OFFSETS_HZ):
-    """{group: L(f) in dBc/Hz} from per-point device spectra of the ISF-weighted phase rate.
-
-    spectra_by_point is a list over the cycle's bias points of {device: (thermal, flicker)} in
-    (rad/s)^2/Hz. A ring device's thermal noise is white and cyclostationary, so its density is
-    averaged over the points. Its flicker noise and every other device's noise are slow beside the
-    cycle and modulate the ring current coherently, so their amplitudes are averaged before squaring.
-    """
-    names = sorted(set().union(*[set(spectra) for spectra in spectra_by_point]))
-    rate = {}
-    for device in names:
-        group = group_of(device)
-        if group is None:
-            continue
-        thermal = np.array([point[device][0] for point in spectra_by_point if device in point])
-        flicker = np.array([point[device][1] for point in spectra_by_point if device in point])
-        if group == "ring":
-            density = thermal.mean(axis=0) + np.sqrt(flicker).mean(axis=0) ** 2
-        else:
-            density = np.sqrt(thermal + flicker).mean(axis=0) ** 2
-        rate[group] = rate.get(group, 0.0) + density
-    result = {}
-    for group, density in rate.items():
-        density = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(density, 1e-300))))
-        result[group] = 10 * np.log10(density / (2 * (2 * np.pi * offsets) ** 2))
-    if not result:
-        raise measure.MeasureError("no device noise found at the bias points")
-    result["total"] = 10 * np.log10(sum(10 ** (value / 10) for value in result.values()))
-    return result
-
-
-def phase_noise(run, band, vd):
-    """{source group: L(f) in dBc/Hz at OFFSETS_HZ}, with the total, of the ring at one band and vd (estimate)."""
-    folder = run.folder
-    # run the free ring to find its period and its waveform
-    step = 10e-12
-    lead_stop = SETTLE + 16e-9
-    run.simulate(f"ring_wave_b{band}", transient_deck(run, band, vd, lead_stop, step, []), minutes=10)
-    wave = measure.read_table(folder / "ring_nodes.txt", ["n1", "n2", "n3"])
-    half = run.vdd / 2
-    rising = measure.crossings(wave["t"], wave["n1"], half)
-    rising = rising[rising > SETTLE]
-    if rising.size < 4:
-        raise measure.MeasureError(f"the ring gave {rising.size} rising edges after {SETTLE * 1e9:.0f} ns")
-    period = 1 / measure.mean_frequency(rising)
-    print(f"ring_noise: band {band}, vd {vd:+.3f} V, {1e-6 / period:.1f} MHz", file=sys.stderr)
-
-    # take the bias points from the last whole cycle
-    first = rising[-2]
-    phases = (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS
-    points = np.column_stack([np.interp(first + phases * period, wave["t"], wave[node]) for node in ("n1", "n2", "n3")])
-    delays = [np.mod((measure.crossings(wave["t"], wave[node], half)[-2] - first) / period, 1.0) for node in ("n2", "n3")]
-
-    # kick n1 at phases spread over the cycle, then measure each edge shift
-    kick_phases = (np.arange(KICKS) * 0.382 + 0.05) % 1.0
-    start = rising[-1] + 2 * period
-    kicks = start + (np.arange(KICKS) * KICK_SPACING + kick_phases) * period
-    stop = kicks[-1] + (KICK_SPACING + 1) * period
-    run.simulate(f"ring_kicks_b{band}", transient_deck(run, band, vd, stop, step, list(kicks)), minutes=15)
-    kicked = measure.read_table(folder / "ring_nodes.txt", ["n1", "n2", "n3"])
-    trains = [measure.crossings(kicked["t"], kicked[node], half, rising=direction)
-              for node in ("n1", "n2", "n3") for direction in (True, False)]
-    shifts = kick_shifts([train[train > SETTLE] for train in trains], kicks, period)
-    isf = isf_from_shifts(shifts, period, KICK_CHARGE)
-    print(f"ring_noise: ISF {isf.min():.3e} to {isf.max():.3e} rad/C over {KICKS} kicks", file=sys.stderr)
-    np.savetxt(folder / f"isf_b{band}.txt", np.column_stack([kick_phases, isf]), header="phase isf_rad_per_c")
-
-    # weight each node's current by its ISF at each bias point
-    gains = np.column_stack([periodic_interpolate(kick_phases, isf, phases),
-                             periodic_interpolate(kick_phases, isf, phases - delays[0]),
-                             periodic_interpolate(kick_phases, isf, phases - delays[1])]) * SCALE
-    for path in folder.glob("noise*.raw"):
-        path.unlink()
-    run.simulate(f"ring_noise_b{band}", noise_deck(run, band, vd, points, gains), minutes=10)
-    spectra = []
-    frequency = None
-    for index in range(BIAS_POINTS):
-        frequency, devices = device_spectra(read_raw(folder / f"noise{index}.raw"))
-        spectra.append({name: (thermal / SCALE ** 2, flicker / SCALE ** 2) for name, (thermal, flicker) in devices.items()})
-        (folder / f"noise{index}.raw").unlink()
-    (folder / "ring_nodes.txt").unlink()
-    return phase_noise_from_spectra(frequency, spectra)
 
 
 def main():
-    run = Run()
+    run = Run("ring_noise")
     print(f"ring_noise: corner {run.corner}, ring near {TARGET_HZ / 1e6:.0f} MHz", file=sys.stderr)
     band, vd, _, _ = start_point(run, TARGET_HZ)
     print(f"band = {band}")
     print(f"vd = {vd:.4f}")
-    result = phase_noise(run, band, vd)
-    np.savetxt(run.folder / "phase_noise.txt", np.column_stack([OFFSETS_HZ] + [result[g] for g in sorted(result)]),
+    result = phase_noise.phase_noise(run, band, vd)
+    np.savetxt(run.folder / "phase_noise.txt", np.column_stack([phase_noise.OFFSETS_HZ] + [result[g] for g in sorted(result)]),
                header="offset_hz " + " ".join(f"{g}_dbc" for g in sorted(result)))
-    at_100k = int(np.argmin(abs(OFFSETS_HZ - 1e5)))
-    at_1m = int(np.argmin(abs(OFFSETS_HZ - 1e6)))
+    at_100k = int(np.argmin(abs(phase_noise.OFFSETS_HZ - 1e5)))
+    at_1m = int(np.argmin(abs(phase_noise.OFFSETS_HZ - 1e6)))
     print(f"pn_100k_dbc = {result['total'][at_100k]:.2f}")
     print(f"pn_1m_dbc = {result['total'][at_1m]:.2f}")
     for group in sorted(result):
         if group != "total":
             print(f"pn_100k_{group}_dbc = {result[group][at_100k]:.2f}")
             print(f"pn_1m_{group}_dbc = {result[group][at_1m]:.2f}")
-    for name, seconds in run.seconds.items():
-        print(f"ring_noise: {name} took {seconds:.0f} s", file=sys.stderr)
+    run.print_seconds()
 
 
 if __name__ == "__main__":

@@ -9,23 +9,22 @@ deck's echoed figures.
 import pathlib
 import re
 
-import loop
+from bench import ROOT, Run
 
-DECK = loop.ROOT / "benches" / "loopfilter_tb.sp"
+DECK = ROOT / "benches" / "loopfilter_tb.sp"
 DRIVERS = ".include benches/drivers.sp"
 FIGURES = ("step_mv", "start_vd_mv", "settle_signed_pct", "late_signed_pct", "final_drift_pct", "settle_error_pct")
-MINUTES = 30
 
 
 def main():
-    run = loop.Run()
+    run = Run("settling")
     lines = DECK.read_text().split("\n")
     if DRIVERS not in lines:
         raise SystemExit(f"settling: the deck no longer has the line '{DRIVERS}'")
     # the title line stays first; models, cells and drivers take the drivers' line
     lines[lines.index(DRIVERS)] = "\n".join([f'.include "{run.header}"', f'.include "{run.netlist}"',
-                                             f'.include "{pathlib.Path(loop.ROOT, "benches", "drivers.sp")}"'])
-    log = run.simulate("settling", "\n".join(lines), minutes=MINUTES)
+                                             f'.include "{pathlib.Path(ROOT, "benches", "drivers.sp")}"'])
+    log = run.simulate("settling", "\n".join(lines))
     printed = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
     absent = [name for name in FIGURES if name not in printed]
     if absent:

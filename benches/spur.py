@@ -6,13 +6,11 @@ import sys
 import numpy as np
 
 import blocks
-import loop
 import measure
+from bench import BANDS, COMMON_MODE, CONTROL_POINTS, FREF, PERIOD, BenchError, Run, ring_frequencies
 from model import pll
 
 TARGET = 800e6
-FREF = loop.FREF
-PERIOD = loop.PERIOD
 START = 5e-9
 RELEASE = START + 1e-9
 RUN_CYCLES = 14
@@ -157,11 +155,11 @@ def oscillator_gain(run):
     The band search probes three or four bands, and the chosen band is measured over the control range.
     """
     def centre(band):
-        return blocks.ring_points(run, f"ring_band{band}", [(band, 0.0)])[(band, 0.0)]
+        return ring_frequencies(run, f"ring_band{band}", [(band, 0.0)])[(band, 0.0)]
 
-    band, centres = bracket_band(centre, blocks.BANDS, TARGET)
-    others = [(band, vd) for vd in blocks.CONTROL_POINTS if vd != 0.0]
-    curve = {vd: hz for (_, vd), hz in blocks.ring_points(run, "ring_curve", others).items()}
+    band, centres = bracket_band(centre, BANDS, TARGET)
+    others = [(band, vd) for vd in CONTROL_POINTS if vd != 0.0]
+    curve = {vd: hz for (_, vd), hz in ring_frequencies(run, "ring_curve", others).items()}
     curve[0.0] = centres[band]
     tuned = pll.Band(sorted(curve), [curve[vd] for vd in sorted(curve)])
     vd = tuned.lock_point(TARGET)
@@ -174,7 +172,7 @@ def oscillator_gain(run):
 
 def filter_deck(run, lag_deg, vd, stop):
     """Bias, detector and filter from vd, with the divided edge lag_deg after each reference edge."""
-    vcm = loop.COMMON_MODE * run.vdd
+    vcm = COMMON_MODE * run.vdd
     reference = f"vref refs 0 pulse(0 {{vdd}} {START:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})"
     divided = (f"vdivs divs 0 pulse(0 {{vdd}} {START + lag_deg / 360.0 * PERIOD:.6e} 100p 100p "
                f"{PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})")
@@ -209,7 +207,7 @@ def filter_deck(run, lag_deg, vd, stop):
 def filter_run(run, number, lag_deg, vd):
     """Waveforms of one run at a lag from vd, with the reference edges."""
     stop = START + RUN_CYCLES * PERIOD + 0.5 * PERIOD
-    run.simulate(f"filter{number}", filter_deck(run, lag_deg, vd, stop), minutes=10)
+    run.simulate(f"filter{number}", filter_deck(run, lag_deg, vd, stop))
     path = run.folder / "spur.txt"
     try:
         table = measure.read_table(path, ["ref", "div", "vcp", "vcn"])
@@ -239,7 +237,7 @@ def ripple(table, name="vd"):
 
 
 def main():
-    run = loop.Run()
+    run = Run("spur")
     progress(f"corner {run.corner}, {run.vdd} V")
     try:
         # oscillator gain at the target
@@ -270,7 +268,7 @@ def main():
             raise SpurError("the ripple is not periodic by the end of the run")
         common, _, _ = ripple(locked, "cm")
         levels = [spur_dbc(kvco, amplitude, (number + 1) * FREF) for number, amplitude in enumerate(amplitudes)]
-    except (SpurError, blocks.BlockError, measure.MeasureError, pll.ModelError) as error:
+    except (SpurError, BenchError, measure.MeasureError, pll.ModelError) as error:
         raise SystemExit(f"spur: {error}") from None
 
     # figures
@@ -290,8 +288,7 @@ def main():
     report("lock_lag_deg", locked["pin_lag"], 5)
     report("lock_source_lag_deg", lag, 5)
     print(f"search_runs = {count}")
-    for name, seconds in run.seconds.items():
-        print(f"cpu_{name}_s = {seconds:.0f}")
+    run.print_seconds()
 
 
 if __name__ == "__main__":

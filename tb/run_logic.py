@@ -20,7 +20,6 @@ RTL = ["sync.sv", "mash2.sv", "monitor.sv", "lock_detect.sv", "ref_monitor.sv", 
        "sequencer.sv", "planq_logic.sv"]
 RESET_BENCH = ROOT / "tb" / "planq_logic_reset_tb.sv"
 DEFAULT_TABLE = ROOT / "tests" / "cases" / "plant_tt.json"
-HANG_GUARD_SECONDS = 1800
 
 
 def log(message):
@@ -36,11 +35,11 @@ def run_reset_test(rtl_dir, work):
     vvp = work / "planq_logic_reset_tb.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(RESET_BENCH),
                             *map(str, rtl_sources(rtl_dir))],
-                           capture_output=True, text=True, timeout=HANG_GUARD_SECONDS)
+                           capture_output=True, text=True)
     if build.returncode != 0:
         raise RuntimeError("reset test build failed\n" + build.stdout + build.stderr)
     result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True,
-                            cwd=work, timeout=HANG_GUARD_SECONDS)
+                            cwd=work)
     return parse_reset_output(result.returncode, result.stdout)
 
 

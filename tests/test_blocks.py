@@ -1,12 +1,9 @@
 """Block measurement arithmetic."""
 
-import json
-
 import numpy as np
 import pytest
 
 import blocks
-from model import pll
 
 SIDE = """* loopfilter
 .subckt lf_side vdd vss p vg out x
@@ -88,15 +85,6 @@ def test_capacitors_are_read_from_their_own_subcircuit():
         blocks.mim_lines(SIDE, "lf_missing", blocks.SIDE_CAPACITORS)
 
 
-def test_echoed_values_are_parsed_and_garbage_fails():
-    log = "pump up4 = 1.65e-05\nother line\npump down4 = 1.64e-05\n"
-    assert blocks.parse_values(log, "pump") == {"up4": 1.65e-05, "down4": 1.64e-05}
-    with pytest.raises(blocks.BlockError):
-        blocks.parse_values("pump up4 = nope\n", "pump")
-    with pytest.raises(blocks.BlockError):
-        blocks.need({"up4": 1.0}, ["up4", "up5"], "pump current")
-
-
 def test_charge_curve_and_effective_pump_current():
     print("linear detector of 16.5 uA with a 2 fC offset")
     lags = np.array([90, 90, 135, 10, 170, 45, np.nan])
@@ -124,34 +112,6 @@ def test_divided_source_places_each_edge():
     times = [float(value) for value in source.split("(")[1].rstrip(")").split()[0::2]]
     assert times[1] == pytest.approx(25e-9 - 50e-12)
     assert times[5] == pytest.approx(50e-9 - 50e-12)
-
-
-def test_plant_table_has_every_key():
-    curves = {band: {vd: (500e6 + 60e6 * band) * (1 + 0.4 * vd) for vd in (-0.5, 0.0, 0.5)} for band in range(8)}
-    loop = pll.Loop(icp=16.5e-6, cs=1.2e-12, cz=27e-12, cp=0.9e-12)
-    table = blocks.plant_table("python3 benches/loop.py --model --plant x.json", "tt", curves,
-                               [1e-6 * (4 + code) * 2 for code in range(8)], loop,
-                               {"mid": 0.0, "bottom": -0.5}, {"lowest": -0.9, "highest": 0.9, "hold_drift": 1.0})
-    text = json.loads(json.dumps(table))
-    assert text["control_v"] == [-0.5, 0.0, 0.5]
-    assert len(text["band_hz"]) == 8 and text["band_hz"][7][1] == pytest.approx(920e6)
-    assert text["cz_f"] == pytest.approx(27e-12, abs=0)
-    assert text["vd_limits"] == [-0.9, 0.9]
-
-
-def test_ring_deck_runs_the_slow_bands_longer():
-    class Corner:
-        vdd = 1.8
-        header = "header.spice"
-        netlist = "cells.spice"
-
-        def preamble(self, title):
-            return f"* {title}\n"
-
-    text = blocks.ring_deck(Corner(), [(0, 0.0), (7, 0.0)])
-    assert text.count("tran 10p 1.400e-08 0 20p") == 1
-    assert text.count("tran 10p 1.000e-08 0 20p") == 1
-    assert text.index("1.400e-08") < text.index("1.000e-08")
 
 
 def test_cycle_samples_of_a_synthetic_record():

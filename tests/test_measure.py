@@ -189,3 +189,42 @@ def test_step_error_is_the_worst_gap_as_a_share_of_the_step():
         measure.step_error_pct([15.0, np.nan, 3.0], [15.0, 9.0, 3.0])
     with pytest.raises(measure.MeasureError):
         measure.step_error_pct([0.0, 1.0], [0.0, 1.0])
+
+
+def test_phase_tones_of_a_known_modulation():
+    print("an 800 MHz clock with 30 ps of timing modulation at 50 MHz and 5 ps at 100 MHz, drifting 1 ppm")
+    period = 1.25e-9 * (1 + 1e-6)
+    nominal = 3e-9 + period * np.arange(161)
+    shift = 30e-12 * np.sin(2 * np.pi * 50e6 * nominal + 0.4) + 5e-12 * np.cos(2 * np.pi * 100e6 * nominal)
+    tones = measure.phase_tones(nominal + shift, 50e6)
+    assert tones[0] == pytest.approx(2 * np.pi * 30e-12 / 1.25e-9, rel=0.01)
+    # The edges shift by the 50 MHz tone itself, which moves the second harmonic by about 3 %.
+    assert tones[1] == pytest.approx(2 * np.pi * 5e-12 / 1.25e-9, rel=0.05)
+    print("30 ps at 800 MHz is 0.151 rad, each sideband -22.5 dBc")
+    assert measure.spur_dbc(tones[0]) == pytest.approx(-22.45, abs=0.05)
+
+
+def test_phase_tones_order_and_a_clean_clock():
+    print("the larger tone is found at its own harmonic, in either order")
+    nominal = 1.25e-9 * np.arange(161)
+    low = nominal + 5e-12 * np.sin(2 * np.pi * 50e6 * nominal) + 20e-12 * np.sin(2 * np.pi * 100e6 * nominal)
+    tones = measure.phase_tones(low, 50e6)
+    assert tones[1] > 3.9 * tones[0]
+    high = nominal + 20e-12 * np.sin(2 * np.pi * 50e6 * nominal) + 5e-12 * np.sin(2 * np.pi * 100e6 * nominal)
+    tones = measure.phase_tones(high, 50e6)
+    assert tones[0] > 3.9 * tones[1]
+    assert np.all(measure.phase_tones(nominal, 50e6) < 1e-9)
+
+
+def test_phase_tones_refuse_short_or_garbled_edges():
+    nominal = 1.25e-9 * np.arange(161)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_tones(nominal[:20], 50e6)
+    garbled = nominal.copy()
+    garbled[30] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.phase_tones(garbled, 50e6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_tones(nominal[::-1], 50e6)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(0.0)

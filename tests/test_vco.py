@@ -23,22 +23,6 @@ def edges(moduli, period=1e-9, first=5e-9):
     return div, ck
 
 
-def test_window_frequency_of_known_clocks():
-    print("800 MHz and 400 MHz clocks in a 6 ns window")
-    time = np.linspace(0, 10e-9, 20001)
-    assert vco.window_frequency(time, square(time, 800e6), 0.9, 2e-9, 8e-9) == pytest.approx(800e6, rel=1e-3)
-    assert vco.window_frequency(time, square(time, 400e6, duty=0.3), 0.9, 2e-9, 8e-9) == pytest.approx(400e6, rel=1e-3)
-
-
-def test_window_frequency_needs_a_whole_period():
-    time = np.linspace(0, 10e-9, 20001)
-    assert vco.window_frequency(time, square(time, 300e6), 0.9, 2e-9, 7e-9) == pytest.approx(300e6, rel=1e-3)
-    with pytest.raises(measure.MeasureError):
-        vco.window_frequency(time, square(time, 180e6), 0.9, 2e-9, 7e-9)
-    with pytest.raises(measure.MeasureError):
-        vco.window_frequency(time, np.full(time.size, 1.8), 0.9, 2e-9, 8e-9)
-
-
 def test_overlap_is_the_least_share_in_any_order():
     print("overlaps of 50 % and 20 % of the lower band")
     curves = {0: (400e6, 600e6), 1: (500e6, 750e6), 2: (700e6, 1000e6)}
@@ -90,20 +74,10 @@ def test_divider_count_needs_cycles_on_both_sides():
 
 
 def test_schedule_covers_both_ends_of_every_band():
-    print("sixteen points, each ending after its window")
-    points = vco.schedule()
-    assert [(band, vd) for band, vd, _ in points] == [(band, vd) for vd in (-0.5, 0.5) for band in range(8)]
-    assert all(stop == pytest.approx(vco.SETTLE + vco.windows(band, vd)) for band, vd, stop in points)
+    print("sixteen points, the low ends first")
+    assert vco.schedule() == [(band, vd) for vd in (-0.5, 0.5) for band in range(8)]
 
 
 def test_word_source_steps_between_moduli():
     assert vco.word_source(0, (11, 22), 5e-9, 1.8) == "vp0s p0s 0 pwl(0 1.8000 5.000000e-09 1.8000 5.100000e-09 0.0000)"
     assert vco.word_source(2, (11, 22), 5e-9, 1.8).endswith("5.100000e-09 1.8000)")
-
-
-def test_windows_hold_whole_periods_of_the_slow_corner():
-    print("1.5 periods of 356 MHz at the bottom, 980 MHz at the top of band 7's low end")
-    assert vco.windows(0, -0.5) > 1.5 / 356e6
-    assert vco.windows(7, -0.5) > 1.5 / 980e6
-    assert vco.windows(7, 0.5) < vco.windows(7, -0.5)
-

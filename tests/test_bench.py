@@ -1,0 +1,73 @@
+"""Bench ground floor."""
+
+import numpy as np
+import pytest
+
+import bench
+
+
+class Corner:
+    vdd = 1.8
+    header = "header.spice"
+    netlist = "cells.spice"
+
+    def preamble(self, title):
+        return f"* {title}\n"
+
+
+def square(times, frequency, vdd=1.8, edge=50e-12, duty=0.5):
+    """A clock with finite edges, sampled at the given times."""
+    phase = np.mod(times, 1 / frequency)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - duty / frequency) / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+def test_echoed_values_are_parsed_and_garbage_fails():
+    log = "pump up4 = 1.65e-05\nother line\npump down4 = 1.64e-05\n"
+    assert bench.parse_values(log, "pump") == {"up4": 1.65e-05, "down4": 1.64e-05}
+    with pytest.raises(bench.BenchError):
+        bench.parse_values("pump up4 = nope\n", "pump")
+    with pytest.raises(bench.BenchError):
+        bench.need({"up4": 1.0}, ["up4", "up5"], "pump current")
+
+
+def test_settled_frequency_skips_the_start_and_needs_ten_periods():
+    print("a clock that runs 2 % fast for 8 ns, then 800 MHz")
+    time = np.linspace(0, 30e-9, 60001)
+    fast = square(time, 816e6)
+    clock = np.where(time < 8e-9, fast, square(time, 800e6))
+    assert bench.settled_frequency(time, clock, 0.9) == pytest.approx(800e6, rel=2e-4)
+    print("300 MHz rises at 10 to 43.3 ns: ten periods after 8 ns, nine after 10.5 ns")
+    slow = np.linspace(0, 45e-9, 90001)
+    assert bench.settled_frequency(slow, square(slow, 300e6), 0.9) == pytest.approx(300e6, rel=1e-4)
+    assert bench.settled_frequency(slow, square(slow, 300e6), 0.9, settle=10.5e-9) is None
+    assert bench.settled_frequency(slow, np.full(slow.size, 1.8), 0.9) is None
+
+
+def test_windows_hold_ten_periods_of_the_floor_after_settling():
+    for band in range(8):
+        for vd in (-0.5, 0.0, 0.5):
+            stop, step = bench.ring_window(band, vd)
+            assert stop == pytest.approx(bench.RING_SETTLE + 10 / bench.ring_floor_hz(band, vd))
+            assert step * bench.ring_ceiling_hz(band, vd) == pytest.approx(1 / 64)
+    print("the floor lies under the slowest measured end and the ceiling over the fastest")
+    assert bench.ring_floor_hz(0, -0.5) < 324.9e6
+    assert bench.ring_ceiling_hz(7, 0.5) > 1922e6
+    assert bench.ring_ceiling_hz(7, 0.8) > 1.03 * bench.ring_ceiling_hz(7, 0.5)
+
+
+def test_ring_deck_runs_each_point_from_its_own_operating_point():
+    text = bench.ring_deck(Corner(), "ring", [(0, -0.5), (7, 0.5)], common=1.0)
+    stop, step = bench.ring_window(0, -0.5)
+    assert f"tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}" in text
+    assert text.count("\ntran ") == 2 and text.count("destroy all") == 2
+    assert "alter vcp dc=0.750000" in text and "alter vcn dc=1.250000" in text
+    assert "alter vcp dc=1.250000" in text and "alter vcn dc=0.750000" in text
+    assert "wrdata ring_1.txt v(ck)" in text
+    assert "xdiv " not in text and "cck ck 0 20f" in text
+    full = bench.ring_deck(Corner(), "ring", [(3, 0.0)], loads=bench.RING_FULL)
+    assert "xdiv vdd 0 ck p4 p3 p2 p1 p0 div divider" in full
+    print("band 5 sets band2 and band0 high")
+    five = bench.ring_deck(Corner(), "ring", [(5, 0.0)])
+    assert "alter vband2s dc=1.8" in five and "alter vband1s dc=0" in five and "alter vband0s dc=1.8" in five
