@@ -9,12 +9,46 @@ import numpy as np
 
 import measure
 import blocks
-from bench import COMMON_MODE, FREF, PERIOD, ROOT, VCO_START_NODE, Run, levels, start_point
+from bench import (COMMON_MODE, CONTROL_POINTS, FREF, PERIOD, RING_PERIODS, RING_SETTLE, ROOT, VCO_START_NODE, Run,
+                   levels, nearest_band, ring_frequencies, start_point)
 from model import mash, pll
 
 CHECK_ERROR_DEG = 15.0
 CHECK_CYCLES = 10
-SETTLE_START = 20e-9
+# The transistor cycles at the settled lag fail when their lag drifts by more than this across them.
+LOCK_DRIFT_DEG = 1.0
+HARMONICS = 2
+# largest time step of the whole transistor loop
+STEP = 25e-12
+
+# settling run from the lock point
+SETTLE_START = 2e-9
+SETTLE_ERROR_DEG = 15.0
+# preset 01 and hold are held from the operating point until this time after the first reference edge
+SETTLE_RELEASE = 1e-9
+# The settling run goes in chunks of reference cycles, each from the last one's end state, until the
+# lag over its last cycles drifts by no more than the tolerance. A run that has not settled after the
+# last chunk stops the bench.
+SETTLE_CHUNK_CYCLES = 10
+SETTLE_CHUNKS = 10
+SETTLE_WINDOW = 8
+SETTLE_DRIFT_DEG = 0.2
+# the reference's first rising edge in every chunk after the first, which starts 0.5 ns before it
+CHUNK_START = 0.5e-9
+
+# The open run of the whole loop reads the ring after it has settled from its operating point, and a
+# divided edge after LEAD that starts a regular divided period starts the reference of the transistor
+# cycles. A run that holds none is made once more over OPEN_STOP_LONG.
+OPEN_STOP = 56e-9
+OPEN_STOP_LONG = 100e-9
+LEAD = 12e-9
+PROBE_CYCLES = 2
+PROBES = 2
+# The probe runs on for a fifth of a cycle, so that the ring's edges span its whole cycles.
+PROBE_TAIL = 0.2
+VD_CORRECTION_LIMIT = 0.1
+
+# preset 10 of the filter
 PRESET_CYCLES = 49
 # The preset taps follow the supply and the op amp's outputs load them, so the bottom lies
 # 0.45 to 0.53 V below zero over the corners. A swapped or dead tap lands far outside.
@@ -27,12 +61,24 @@ def release_time(start):
     return start + PRESET_CYCLES * PERIOD + 1e-9
 
 
-def supplies_and_reference(run, start, release=None):
+def supplies_and_reference(run, start, release=None, initial=None):
     """Supplies, the reference through 100 ohm from its first edge at start, and the filter's controls.
 
     With a release time, preset 10 holds vd at the bottom of the range until then, as the sequencer does.
+    With an initial time, preset 01 and hold are held through the operating point until then.
     """
-    if release is None:
+    hold = "vhold holds 0 0"
+    if initial is not None:
+        # Preset ties the common-mode control to its replica bias and hold puts Cs at the common mode,
+        # so the operating point under .ic outputs starts the common-mode loop balanced. Released in the
+        # reference's high phase, Cr and Ca sample before the first transfer.
+        steps = f"pwl(0 {{vdd}} {initial:.6e} {{vdd}} {initial + 100e-12:.6e} 0)"
+        hold = f"vhold holds 0 {steps}"
+        preset = ["vpreset1s preset1s 0 0",
+                  "xpreset1 vb 0 preset1s preset1 drive",
+                  f"vpreset0s preset0s 0 {steps}",
+                  "xpreset0 vb 0 preset0s preset0 drive"]
+    elif release is None:
         preset = levels(0, 2, "preset")
     else:
         preset = [f"vpreset1s preset1s 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
@@ -50,7 +96,7 @@ def supplies_and_reference(run, start, release=None):
             "* static controls",
             "ven ens 0 {vdd}",
             "xen vb 0 ens en drive",
-            "vhold holds 0 0",
+            hold,
             "xhold vb 0 holds hold drive",
             *preset,
             *levels(4, 3, "icp")]
@@ -74,34 +120,64 @@ def filter_state(run, log):
     """{node: volts} of the filter's storage nodes at the end of a run, from its printed last values."""
     state = {}
     for node in filter_nodes(run):
-        match = re.search(rf"^v\({re.escape(node)}\)\[last\] = (\S+)\s*$", log, re.M)
-        if not match:
-            raise SystemExit(f"loop: the settling run printed no end value of {node}")
-        state[node] = float(match[1])
+        state[node] = last_value(log, node)
     return state
 
 
-def filter_start(run, vd, prefix):
-    """Initial conditions that put the filter's outputs at vd with its inner nodes at the common mode."""
-    vcm = run.vdd * COMMON_MODE
+def last_value(log, node):
+    """A node's value at the end of a run, from the line that its print of [last] left in the log."""
+    match = re.search(rf"^v\({re.escape(node)}\)\[last\] = (\S+)\s*$", log, re.M)
+    if not match:
+        raise SystemExit(f"loop: the settling run printed no end value of {node}")
+    try:
+        return float(match[1])
+    except ValueError:
+        raise SystemExit(f"loop: the end value of {node} is '{match[1]}', not a number") from None
+
+
+def filter_start(run, vd, prefix, common=None):
+    """Initial conditions that put the filter's outputs at vd with its inner nodes at the common mode.
+
+    common is the filter's own common mode in volts, or COMMON_MODE of the supply when not given.
+    """
+    vcm = run.vdd * COMMON_MODE if common is None else common
     return [f".ic v({prefix}vcp)={vcm + vd / 2:.4f} v({prefix}vcn)={vcm - vd / 2:.4f}",
             f".ic v({prefix}xlf.xp)={vcm:.4f} v({prefix}xlf.xn)={vcm:.4f}"
             f" v({prefix}xlf.vgp)={vcm:.4f} v({prefix}xlf.vgn)={vcm:.4f}"]
 
 
-def settle_deck(run, fit, word, phase, stop, release):
+def state_start(state, prefix=""):
+    """Initial conditions of the filter's storage nodes from a state."""
+    return [f".ic v({prefix}{node})={volts:.5f}" for node, volts in state.items()]
+
+
+def shift_vd(state, delta):
+    """The state with the filter's outputs moved apart by delta volts and every inner node kept.
+
+    In lock no charge moves through Cr, so its node and the virtual grounds keep their levels, and
+    Cz and Cp take up the change of the outputs.
+    """
+    if not np.isfinite(delta):
+        raise SystemExit(f"loop: a vd correction of {delta} V")
+    shifted = dict(state)
+    shifted["vcp"] = state["vcp"] + delta / 2
+    shifted["vcn"] = state["vcn"] - delta / 2
+    return shifted
+
+
+def settle_deck(run, fit, word, phase, stop, start_lines, reference_start=SETTLE_START, release=None, initial=None):
     """Deck of the settling run: bias, detector and filter on transistors, oscillator and divider behavioural.
 
-    The filter starts at vd = 0, where the band search leaves it, and preset 10 takes it to the bottom
-    of the range until the release. The oscillator is the polynomial fit of the band's frequency against
-    vd from the ring runs at this corner, integrated into a phase in divided cycles. The divided clock
-    rises as the phase passes each whole number, and reaches the detector through a transistor driver.
+    The oscillator is the polynomial fit of the band's frequency against vd from the ring runs at this
+    corner, integrated into a phase in divided cycles from its initial value. The divided clock rises as
+    the phase passes each whole number, and reaches the detector through a transistor driver. release
+    and initial are those of supplies_and_reference.
     """
     frequency = "0"
     for coefficient in fit:
         frequency = f"({coefficient:.8e})+(v(vcp)-v(vcn))*({frequency})"
     lines = [run.preamble("Planq loop settling, behavioural oscillator and divider"),
-             *supplies_and_reference(run, SETTLE_START, release),
+             *supplies_and_reference(run, reference_start, release, initial),
 
              "* transistor blocks",
              "xbias vdd 0 en ib_pump ib_amp ib_vco bias",
@@ -120,29 +196,83 @@ def settle_deck(run, fit, word, phase, stop, release):
              "xdiv vb 0 divided div drive",
 
              f".ic v(phase)={phase:.6f}",
-             *filter_start(run, 0.0, ""),
+             *start_lines,
              ".control",
              "set num_threads=1",
              # Against a 25 ps step, a 100 ps step moved the lag by 1.1 degrees at most and 200 ps by 6.
              f"tran 10p {stop:.6e} 0 100p",
              "set wr_singlescale",
-             "wrdata settle.txt v(ref) v(div) v(vcp) v(vcn)",
+             "wrdata settle.txt v(ref) v(div) v(vcp) v(vcn) i(vcore)",
              "let last = length(time) - 1",
+             "print v(phase)[last]",
              *[f"print v({node})[last]" for node in filter_nodes(run)],
              ".endc",
              ".end", ""]
     return "\n".join(lines)
 
 
-def loop_deck(run, band, vd, start, stop, word_int, word_frac, release=None, state=None):
+def settle_chunk(run, name, fit, word, phase, cycles, start_lines, reference_start, initial=None):
+    """One chunk of the settling run: (waveforms, filter state at its end, oscillator phase at its end, stop).
+
+    The chunk ends 0.5 ns before the reference edge after its last cycle, in the low phase after the
+    transfer, where the next chunk and the transistor cycles start.
+    """
+    stop = reference_start + cycles * PERIOD - CHUNK_START
+    log = run.simulate(name, settle_deck(run, fit, word, phase, stop, start_lines, reference_start, initial=initial))
+    state = filter_state(run, log)
+    phase_end = last_value(log, "phase")
+    table = measure.read_table(run.folder / "settle.txt", ["ref", "div", "vcp", "vcn", "supply"])
+    (run.folder / "settle.txt").unlink()
+    return table, state, phase_end, stop
+
+
+def settle_done(lags, window=SETTLE_WINDOW, tolerance_deg=SETTLE_DRIFT_DEG):
+    """Whether the last window of a settling run's lags has no slip and drifts within the tolerance."""
+    lags = np.asarray(lags, dtype=float)
+    return lags.size >= window and measure.settled(lags[-window:], tolerance_deg)
+
+
+def settle(run, fit, word, vd, common):
+    """The settling run from vd with the first divided edge SETTLE_ERROR_DEG late, in chunks until settled.
+
+    Returns the filter state at the end, the reference edges, lags and vd of every cycle on one time
+    axis, and the last chunk's waveforms with its reference edges.
+    """
+    first_edge = SETTLE_START + PERIOD * (0.25 + SETTLE_ERROR_DEG / 360.0)
+    phase = -first_edge * np.polyval(fit, vd) / word
+    start_lines = filter_start(run, vd, "", common)
+    reference_start = SETTLE_START
+    initial = SETTLE_START + SETTLE_RELEASE
+    offset = 0.0
+    edges, lags, levels = [], [], []
+    for chunk in range(SETTLE_CHUNKS):
+        table, state, phase, stop = settle_chunk(run, f"settle{chunk}", fit, word, phase, SETTLE_CHUNK_CYCLES,
+                                                 start_lines, reference_start, initial)
+        ref_rise, _, chunk_lags = edges_of(run, table)
+        edges.append(ref_rise + offset)
+        lags.append(chunk_lags)
+        levels.append(np.interp(ref_rise, table["t"], table["vcp"] - table["vcn"]))
+        if settle_done(np.concatenate(lags)):
+            return state, np.concatenate(edges), np.concatenate(lags), np.concatenate(levels), (table, ref_rise)
+        offset += stop
+        phase -= np.floor(phase)
+        start_lines = state_start(state)
+        reference_start = CHUNK_START
+        initial = None
+    raise SystemExit(f"loop: the settling run has not settled after {SETTLE_CHUNKS * SETTLE_CHUNK_CYCLES} cycles")
+
+
+def loop_deck(run, band, vd, start, stop, word_int, word_frac, release=None, state=None, step=STEP, divider=None):
     """Deck of the whole transistor loop with the MASH in co-simulation, preset 10 until any release.
 
-    The filter starts at vd with its inner nodes at the common mode, or from a state of its nodes.
+    The filter starts at vd with its inner nodes at the common mode, or from a state of its nodes, and
+    the divider from any {node: volts} of its own.
     """
     if state:
-        start_lines = [f".ic v(xcore.{node})={volts:.5f}" for node, volts in state.items()]
+        start_lines = state_start(state, "xcore.")
     else:
         start_lines = filter_start(run, vd, "xcore.")
+    start_lines += [f".ic v({node})={volts:.6f}" for node, volts in (divider or {}).items()]
     vdd, vcm = run.vdd, run.vdd / 2
     lines = [run.preamble("Planq closed loop"),
              f'.include "{ROOT}/cells/planq_core.sp"',
@@ -177,7 +307,7 @@ def loop_deck(run, band, vd, start, stop, word_int, word_frac, release=None, sta
              # which the loop itself corrects.
              "set xtrtol=3",
              "optran 1 1 1 0.1n 5n 0",
-             f"tran 10p {stop:.6e} 0 25p",
+             f"tran 10p {stop:.6e} 0 {step:.3e}",
              "set wr_singlescale",
              "wrdata loop.txt v(ref) v(div) v(xcore.ck) v(xcore.vcp) v(xcore.vcn) i(vcore)",
              ".endc",
@@ -202,34 +332,38 @@ def first_divided_edges(run, band, vd, word_int, word_frac, state=None):
     return measure.crossings(table["t"], table["div"], run.vdd / 2)
 
 
-def report(name, compute, digits=3):
-    """Print one figure, or nan with the reason when the waveform cannot give it."""
+def report(name, compute, digits=3, source=None):
+    """Print one figure, or nan with the reason when the waveform cannot give it, and any run that made it."""
     try:
         value = compute()
     except measure.MeasureError as error:
         print(f"loop: {name} not measured: {error}", file=sys.stderr)
         value = float("nan")
     print(f"{name} = {value:.{digits}f}")
+    if source:
+        print(f"loop: {name} from {source}", file=sys.stderr)
     return value
 
 
-def transistor_run(run, name, band, vd, error_deg, cycles, word_int, word_frac, preset=False, state=None, edges=None):
+def transistor_run(run, name, band, vd, error_deg, cycles, word_int, word_frac, preset=False, state=None, edges=None,
+                   lead=25e-9, step=STEP, divider=None):
     """Run the whole transistor loop from vd with the first divided edge error_deg late; return its waveforms.
 
     With preset, preset 10 holds the filter for the first cycles and the run goes on for cycles after the release.
     edges are the divided edges of the same loop held open, from a caller that has built the MASH's
-    co-simulation image, or None to build it and run the open loop here.
+    co-simulation image, or None to build it and run the open loop here. The reference starts before
+    the first of them after lead.
     """
     if edges is None:
         compile_mash(run)
         edges = first_divided_edges(run, band, vd, word_int, word_frac, state)
-    usable = edges[edges > 25e-9]
+    usable = edges[edges > lead]
     if usable.size == 0:
         raise SystemExit("loop: the divider gave no edge in the open-loop run")
     start = usable[0] - PERIOD * (0.25 + error_deg / 360.0)
     release = release_time(start) if preset else None
     stop = (release or start) + cycles * PERIOD
-    run.simulate(name, loop_deck(run, band, vd, start, stop, word_int, word_frac, release, state))
+    run.simulate(name, loop_deck(run, band, vd, start, stop, word_int, word_frac, release, state, step, divider))
     table = measure.read_table(run.folder / "loop.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
     (run.folder / "loop.txt").unlink()
     (run.folder / "open.txt").unlink(missing_ok=True)
@@ -290,7 +424,7 @@ def report_window(run, table, ref_rise, lags, window, edges, target):
 
 
 def check_preset(vd):
-    """Print vd at the release and stop the bench unless preset 10 took it to the bottom of the range."""
+    """Print vd under preset 10 and stop the bench unless it lies at the bottom of the range."""
     print(f"preset_vd = {vd:.4f}")
     if not abs(vd - PRESET_BOTTOM) <= PRESET_TOLERANCE:
         raise SystemExit(f"loop: preset 10 left vd at {vd:.3f} V, not {PRESET_BOTTOM} V")
@@ -304,67 +438,240 @@ def report_pull_in(ref_rise, lags, release, end):
     print(f"pull_in_us = {(slips[-1] - release) * 1e6 if slips.size else 0.0:.3f}")
 
 
-def split_run(run, options, band, curve, word_int, target):
-    """Settling run with the behavioural oscillator and divider, then ten cycles on transistors in lock."""
-    # fit the band
-    points = [(v, hz) for v, hz in sorted(curve.items()) if hz]
-    if len(points) < 3:
-        raise SystemExit(f"loop: the ring gave {len(points)} of 3 points on band {band}")
-    fit = np.polyfit([v for v, _ in points], [hz for _, hz in points], min(3, len(points) - 1))
-    print(f"fit_kvco_mhz_per_v = {np.polyval(np.polyder(fit), 0.0) / 1e6:.2f}")
+def figure(name, value, source, digits=3):
+    """Print one figure, and on the log the run that made it."""
+    print(f"{name} = {value:.{digits}f}")
+    print(f"loop: {name} from {source}", file=sys.stderr)
+    return value
 
-    # preset to the bottom, release on a reference edge and settle
-    release = release_time(SETTLE_START)
-    first_edge = SETTLE_START + PERIOD * (0.25 + options.error_deg / 360.0)
-    phase = -first_edge * np.polyval(fit, 0.0) / word_int
-    # End in the reference's low phase after the transfer, where the transistor cycles start.
-    stop = SETTLE_START + (PRESET_CYCLES + round(options.settle_us * 1e-6 / PERIOD) + options.window_cycles) * PERIOD - 0.5e-9
-    log = run.simulate("settle", settle_deck(run, fit, word_int, phase, stop, release))
-    state = filter_state(run, log)
-    table = measure.read_table(run.folder / "settle.txt", ["ref", "div", "vcp", "vcn"])
-    (run.folder / "settle.txt").unlink()
-    ref_rise, div_rise, lags = edges_of(run, table)
-    vd_all = table["vcp"] - table["vcn"]
-    check_preset(np.interp(release, table["t"], vd_all))
-    report_pull_in(ref_rise, lags, release, stop - PERIOD)
-    window = (ref_rise > stop - options.window_cycles * PERIOD) & (ref_rise < stop - PERIOD)
-    div_window = div_rise[(div_rise >= ref_rise[window][0]) & (div_rise <= ref_rise[window][-1])]
-    print("loop: lock figures from the settling run", file=sys.stderr)
-    vd_lock = report_window(run, table, ref_rise, lags, window, div_window, target / word_int)
 
-    # ten cycles on transistors from the lock point, once at the settled lag and once with the divided edge late
-    lag_lock = float(np.mean(lags[window]))
+def vd_correction(frequency_hz, target_hz, kvco_hz_per_v):
+    """Change of vd that brings a ring at frequency_hz to the target, with its gain in Hz/V."""
+    if not kvco_hz_per_v > 0 or not np.isfinite(kvco_hz_per_v):
+        raise SystemExit(f"loop: a vd correction needs a positive gain, got {kvco_hz_per_v} Hz/V")
+    if not frequency_hz > 0 or not target_hz > 0:
+        raise SystemExit(f"loop: a vd correction needs positive frequencies, got {frequency_hz} and {target_hz} Hz")
+    return (target_hz - frequency_hz) / kvco_hz_per_v
+
+
+def regular_edge(div_edges, ring_edges, word, lead):
+    """The first divided edge after lead whose next divided period holds word ring edges.
+
+    The divider starts from whatever state the operating point leaves in its flip-flops, so its first
+    periods can hold other counts. Returns None when no such edge lies in the record.
+    """
+    div_edges = np.asarray(div_edges, dtype=float)
+    for first, second in zip(div_edges, div_edges[1:]):
+        if first > lead and measure.cycle_counts([first, second], ring_edges)[0] == word:
+            return float(first)
+    return None
+
+
+def initial_nodes(log, prefix):
+    """{node: volts} of the nodes under prefix in the initial transient solution that ngspice printed."""
+    start = log.find("Initial Transient Solution")
+    if start < 0:
+        raise SystemExit("loop: the open run printed no initial transient solution")
+    found = {}
+    for node, value in re.findall(rf"^({re.escape(prefix)}\S+)\s+(\S+)\s*$", log[start:], re.M):
+        if "#" in node:
+            continue
+        try:
+            found[node] = float(value)
+        except ValueError:
+            raise SystemExit(f"loop: the initial value of {node} is '{value}', not a number") from None
+    if not found:
+        raise SystemExit(f"loop: the initial transient solution holds no node under {prefix}")
+    return found
+
+
+def open_run(run, name, band, vd, word_int, state, step):
+    """The whole loop from a state, held open by a reference that has not started.
+
+    Returns the ring's frequency after RING_SETTLE, the vd and common mode of the filter's outputs over
+    the same time, the first divided edge after LEAD that starts a regular divided period, and the
+    divider's node voltages at the start. A run that holds no such edge is made once more over a
+    longer time.
+    """
+    for label, stop in ((name, OPEN_STOP), (f"{name}_long", OPEN_STOP_LONG)):
+        deck = loop_deck(run, band, vd, 1.0, stop, word_int, 0, state=state, step=step)
+        log = run.simulate(label, deck.replace("loop.txt", "open.txt"))
+        table = measure.read_table(run.folder / "open.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
+        (run.folder / "open.txt").unlink()
+        ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+        edge = regular_edge(measure.crossings(table["t"], table["div"], run.vdd / 2), ring, word_int, LEAD)
+        if edge is not None:
+            break
+    else:
+        raise SystemExit(f"loop: the divider gave no regular period in {OPEN_STOP_LONG * 1e9:.0f} ns of {name}")
+    ring = ring[ring >= RING_SETTLE]
+    if ring.size < RING_PERIODS + 1:
+        raise SystemExit(f"loop: the ring gave {ring.size} edges in {name} after {RING_SETTLE * 1e9:.0f} ns")
+    settled = table["t"] >= RING_SETTLE
+    vd_open = float(np.mean(table["vcp"][settled] - table["vcn"][settled]))
+    common = float(np.mean(table["vcp"][settled] + table["vcn"][settled]) / 2)
+    return measure.mean_frequency(ring), vd_open, common, edge, initial_nodes(log, "xcore.xdiv.")
+
+
+def closed_frequency(run, table, cycles=PROBE_CYCLES):
+    """(ring frequency, mean vd) over the first whole reference cycles of a run of the whole loop.
+
+    The run must go on for part of a cycle after them, since the ring's edges between the first and
+    the last reference edge span a little less than the cycles.
+    """
+    ref_rise, _, _ = edges_of(run, table)
+    if ref_rise.size < cycles + 1:
+        raise SystemExit(f"loop: the probe gave {ref_rise.size} reference edges, not {cycles + 1}")
+    ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+    inside = (table["t"] >= ref_rise[0]) & (table["t"] <= ref_rise[cycles])
+    try:
+        frequency = measure.tone_free_frequency(ring[ring >= ref_rise[0]], FREF, HARMONICS)
+    except measure.MeasureError as error:
+        raise SystemExit(f"loop: the probe gives no frequency: {error}") from None
+    return frequency, float(np.mean(table["vcp"][inside] - table["vcn"][inside]))
+
+
+def lock_cycles(lags, limit_deg=LOCK_DRIFT_DEG):
+    """(mean lag, drift) of the transistor cycles at lock. A cycle without its divided edge, or a drift
+    over the limit, stops the bench."""
+    lags = np.asarray(lags, dtype=float)
+    missing = np.flatnonzero(~np.isfinite(lags))
+    if lags.size < 3 or missing.size:
+        raise SystemExit(f"loop: the lock cycles {missing.tolist()} of {lags.size} have no divided edge")
+    drift = measure.lag_drift_deg(lags)
+    return float(np.mean(lags)), drift
+
+
+def hold_lock(drift, limit_deg=LOCK_DRIFT_DEG):
+    """Stop the bench when the lag of the lock cycles drifts by more than the limit across them."""
+    if not abs(drift) <= limit_deg:
+        raise SystemExit(f"loop: the lag drifts by {drift:+.2f} deg across the lock cycles, more than {limit_deg}")
+
+
+def ring_window(run, table, ref_rise):
+    """The ring's rising edges from the first to the last reference edge of a run."""
+    ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+    return ring[(ring >= ref_rise[0]) & (ring <= ref_rise[-1])]
+
+
+def report_lock(run, table, ref_rise, lags, target):
+    """Print the lock, frequency, spur and power figures of the ten transistor cycles at the settled lag.
+
+    Returns the drift of their lag, which the caller holds to LOCK_DRIFT_DEG once every figure is out.
+    """
+    source = "run lock, ten transistor cycles at the settled lag"
+    mean, drift = lock_cycles(lags)
+    figure("lag_mean_deg", mean, source)
+    figure("lag_drift_deg", drift, source)
+    figure("lock_error_deg", abs(mean - 90.0), source)
+    ring = ring_window(run, table, ref_rise)
+    try:
+        offset = (measure.tone_free_frequency(ring, FREF, HARMONICS) / target - 1.0) * 1e6
+        tones = measure.phase_tones(ring, FREF, HARMONICS)
+        levels = [measure.spur_dbc(amplitude) for amplitude in tones]
+        power = measure.mean_power_mw(table["t"], table["supply"], run.vdd, ref_rise[1], ref_rise[-1])
+    except measure.MeasureError as error:
+        raise SystemExit(f"loop: the lock cycles give no figure: {error}") from None
+    figure("freq_error_ppm", abs(offset), source, 2)
+    figure("freq_offset_ppm", offset, source, 2)
+    figure("spur_dbc", levels[0], source, 2)
+    figure("spur_h2_dbc", levels[1], source, 2)
+    figure("power_mw", power, source)
+    return drift
+
+
+def split_run(run, options, band, fit, vd_fit, word_int, target, common):
+    """Settling run with the behavioural oscillator and divider from the lock point, then ten cycles on transistors."""
+
+    # settle from the lock point with the first divided edge late
+    state, edges, lags, levels, (table, ref_rise) = settle(run, fit, word_int, vd_fit, common)
+    np.savetxt(run.folder / "cycles.txt", np.column_stack([edges, lags, levels]), header="ref_edge_s lag_deg vd_v")
+    source = "run settle, the settling run with the behavioural oscillator"
+    window = lags[-SETTLE_WINDOW:]
+    figure("settle_cycles", lags.size, source, 0)
+    figure("settle_lag_mean_deg", float(np.mean(window)), source)
+    figure("settle_lag_drift_deg", measure.lag_drift_deg(window), source)
+    vd_settled = state["vcp"] - state["vcn"]
+    figure("settle_vd", vd_settled, source, 4)
+    figure("settle_common_mode_v", (state["vcp"] + state["vcn"]) / 2, source, 4)
+    try:
+        power = measure.mean_power_mw(table["t"], table["supply"], run.vdd, ref_rise[-SETTLE_WINDOW], ref_rise[-1])
+    except measure.MeasureError as error:
+        raise SystemExit(f"loop: the settling run gives no power: {error}") from None
+    figure("settle_power_mw", power, source)
+
+    # open loop from the settled state, for the divided edge that starts the reference
     compile_mash(run)
-    open_edges = first_divided_edges(run, band, vd_lock, word_int, 0, state)
+    source = "run open, the whole transistor loop from the settled state before the reference starts"
+    frequency, vd_open, common_open, edge, divider = open_run(run, "open", band, vd_settled, word_int, state,
+                                                              options.step)
+    figure("open_freq_mhz", frequency / 1e6, source, 4)
+    figure("open_vd", vd_open, source, 4)
+    figure("open_common_mode_v", common_open, source, 4)
+
+    # A few closed cycles give the transistor ring's frequency, which the open loop does not: the ring
+    # runs slower while the reference switches the loop. The cycles from a corrected state repeat the
+    # probe's with every level moved by the correction, so each correction is taken from the probe's
+    # frequency alone. The first probe's ring is far off, and with it alone the ten cycles at ff ran
+    # 210 ppm slow in a run of this bench, so a second probe from the corrected state takes up the rest.
+    kvco = float(np.polyval(np.polyder(fit), vd_settled))
+    settled_state, delta, start_edge = state, 0.0, edge
+    for number in range(PROBES):
+        name = "probe" if number == 0 else f"probe{number + 1}"
+        origin = "settled" if number == 0 else "corrected"
+        source = f"run {name}, the whole transistor loop closed for {PROBE_CYCLES} cycles from the {origin} state"
+        table, _, _ = transistor_run(run, name, band, vd_settled + delta, lags[-1] - 90.0, PROBE_CYCLES + PROBE_TAIL,
+                                     word_int, 0, state=state, edges=np.array([start_edge]), lead=0.0,
+                                     step=options.step, divider=divider)
+        closed, vd_closed = closed_frequency(run, table)
+        figure(f"{name}_freq_mhz", closed / 1e6, source, 4)
+        figure(f"{name}_offset_ppm", (closed / target - 1.0) * 1e6, source, 1)
+        figure(f"{name}_vd", vd_closed, source, 4)
+        delta += vd_correction(closed, target, kvco)
+        if not abs(delta) <= VD_CORRECTION_LIMIT:
+            raise SystemExit(f"loop: the transistor ring needs vd moved by {delta * 1e3:.0f} mV from the settling run's")
+        state = shift_vd(settled_state, delta)
+        # Left to its operating point, the divider's flip-flops start in other states from another filter
+        # state, and its first periods hold other counts. Started in the open run's states, it repeats the
+        # open run's divided edges, sooner by the ratio of the ring's frequencies: two open runs at ss from
+        # both states, made by hand, put them 6 ps from that.
+        start_edge = edge * frequency / (frequency + kvco * delta)
+    figure("vd_correction_mv", delta * 1e3, f"runs probe to probe{PROBES}", 2)
+    edge = start_edge
+
+    # ten cycles on transistors, once at the settled lag and once with the divided edge late
     runs = {}
-    for name, error_deg in (("check_lock", lag_lock - 90.0), ("check", CHECK_ERROR_DEG)):
-        table, start, stop = transistor_run(run, name, band, vd_lock, error_deg, CHECK_CYCLES, word_int, 0,
-                                            state=state, edges=open_edges)
+    for name, error_deg in (("lock", lags[-1] - 90.0), ("late", CHECK_ERROR_DEG)):
+        table, start, stop = transistor_run(run, name, band, vd_settled + delta, error_deg, CHECK_CYCLES, word_int, 0,
+                                            state=state, edges=np.array([edge]), lead=0.0, step=options.step,
+                                            divider=divider)
         ref_rise, div_rise, lags_run = edges_of(run, table)
         if ref_rise.size < CHECK_CYCLES:
             raise SystemExit(f"loop: {name} gave {ref_rise.size} reference edges, not {CHECK_CYCLES}")
         ref_rise, lags_run = ref_rise[:CHECK_CYCLES], lags_run[:CHECK_CYCLES]
         _, misses = report_counts(run, table, div_rise, ref_rise[0], ref_rise[-1], word_int, 0, name=name)
         vd_edges = np.interp(ref_rise, table["t"], table["vcp"] - table["vcn"])
-        runs[name] = {"table": table, "ref": ref_rise, "lags": lags_run, "vd": vd_edges, "misses": misses}
-    lock, step = runs["check_lock"], runs["check"]
-    print(f"mash_mismatches = {lock['misses'] + step['misses']}")
+        runs[name] = {"lags": lags_run, "vd": vd_edges, "misses": misses}
+        for cycle, (lag, vd) in enumerate(zip(lags_run, vd_edges)):
+            print(f"loop: {name} cycle {cycle}, lag {lag:.3f} deg, vd {vd:.5f} V", file=sys.stderr)
+        if name == "lock":
+            hold_lock(report_lock(run, table, ref_rise, lags_run, target))
+    lock, step = runs["lock"], runs["late"]
+    figure("mash_mismatches", lock["misses"] + step["misses"],
+           "runs lock and late, the ring's cycles counted in each divided period", 0)
 
-    # The transistor ring at the settled vd need not run exactly at the target, since the settling run
-    # used a fit of it made with ideal control sources, so the lag of the run at the settled lag drifts.
-    # The step's response is the late run's lag less that run's, cycle by cycle.
-    print("loop: correction from the late run less the run at the settled lag", file=sys.stderr)
-    report("check_lock_drift_deg", lambda: measure.lag_drift_deg(lock["lags"]))
+    # The step's response is the late run's lag less the lock run's, cycle by cycle.
+    source = "runs late less lock, the transistor cycles with the divided edge late less those at the settled lag"
     response = step["lags"] - lock["lags"]
-    lag_change = report("check_lag_change_deg", lambda: measure.correction_deg(response))
+    try:
+        lag_change = measure.correction_deg(response)
+    except measure.MeasureError as error:
+        raise SystemExit(f"loop: the step gives no correction: {error}") from None
+    figure("check_lag_change_deg", lag_change, source)
     # The first transfer steps vd up in proportion to the late edge.
     kick = ((step["vd"][1] - step["vd"][0]) - (lock["vd"][1] - lock["vd"][0])) * 1e3
-    print(f"check_kick_mv = {kick:.2f}")
-    # power in lock, over the run at the settled lag
-    power = report("power_mw", lambda: measure.mean_power_mw(lock["table"]["t"], lock["table"]["supply"], run.vdd,
-                                                            lock["ref"][1], lock["ref"][-1]))
-    # A wrong count or a correction of the wrong sign voids the lock figures printed above.
-    if lock["misses"] or step["misses"] or not lag_change < 0 or not kick > 0 or not np.isfinite(power):
+    figure("check_kick_mv", kick, source, 2)
+    if lock["misses"] or step["misses"] or not lag_change < 0 or not kick > 0:
         raise SystemExit("loop: the transistor cycles show a wrong count or a correction of the wrong sign")
     return response
 
@@ -382,8 +689,9 @@ def report_step(loop_model, band, word, response):
     model = pll.step_response(loop_model, band, word, vd, lag_model - 90.0 + errors[0], errors.size) - lag_model
     for cycle, (measured, predicted) in enumerate(zip(errors, model)):
         print(f"loop: step cycle {cycle}, transistors {measured:+.2f} deg, model {predicted:+.2f} deg", file=sys.stderr)
-    report("step_deg", lambda: errors[0])
-    report("step_error_pct", lambda: measure.step_error_pct(errors, model), 2)
+    source = "runs late less lock against the loop model from the block runs"
+    report("step_deg", lambda: errors[0], source=source)
+    report("step_error_pct", lambda: measure.step_error_pct(errors, model), 2, source)
 
 
 def whole_run(run, options, band, vd, word_int, word_frac, target):
@@ -406,20 +714,43 @@ def whole_run(run, options, band, vd, word_int, word_frac, target):
     report("end_freq_mhz", lambda: measure.mean_frequency(ck_window) / 1e6)
 
 
-def split_main(run, options, word, target):
-    """The loop model's blocks at this corner, the settling run, ten transistor cycles and the step comparison."""
+def lock_band(run, target, common):
+    """(band, {vd: Hz}) of the band nearest the target at vd = 0 and its curve, with the control lines about common."""
+    band, middle = nearest_band(run, "ring_band", target, common)
+    for number, hz in sorted(middle.items()):
+        figure(f"ring_band{number}_mhz", hz / 1e6, f"run ring_band{number}, the ring alone at vd = 0", 2)
+    points = [(band, vd) for vd in CONTROL_POINTS if vd != 0.0]
+    curve = {vd: hz for (_, vd), hz in ring_frequencies(run, "ring_curve", points, common=common).items()}
+    curve[0.0] = middle[band]
+    return band, curve
 
-    if options.start != "preset":
-        raise SystemExit("loop: the settling run starts from preset 10; use --whole for another start")
-    loop_model, bands = blocks.measured_loop(run, target)
-    for number, model_band in sorted(bands.items()):
-        print(f"ring_band{number}_mhz = {float(model_band.frequency(0.0)) / 1e6:.2f}")
-    band = pll.select_band(bands, target)
-    print(f"start_band = {band}")
-    report("found_vd", lambda: bands[band].lock_point(target), 4)
-    curve = dict(zip(bands[band].control_v, bands[band].hz))
-    response = split_run(run, options, band, curve, word, target)
-    report_step(loop_model, bands[band], word, response)
+
+def split_main(run, options, word, target):
+    """The blocks at this corner, the settling run, ten transistor cycles and the step comparison."""
+
+    # filter operating point, preset 10 and capacitors
+    filtered = blocks.filter_noise(run)
+    check_preset(filtered["preset_bottom"])
+    source = "run filter_noise, the filter's operating points"
+    print(f"loop: preset_vd from {source}", file=sys.stderr)
+    common = figure("filter_common_mode_v", filtered["vcm"], source, 4)
+    capacitances = blocks.pump(run, common)["capacitances"]
+
+    # charge response, the ring's band and its curve about the filter's common mode
+    loop_model = blocks.build_loop(blocks.charge_response(run, capacitances, common))
+    band, curve = lock_band(run, target, common)
+    source = "runs ring_band and ring_curve, the ring alone about the filter's common mode"
+    figure("start_band", band, source, 0)
+    try:
+        tuned = pll.Band(sorted(curve), [curve[vd] for vd in sorted(curve)])
+        vd_fit = tuned.lock_point(target)
+    except pll.ModelError as error:
+        raise SystemExit(f"loop: band {band}: {error}") from None
+    figure("found_vd", vd_fit, source, 4)
+    figure("fit_kvco_mhz_per_v", float(tuned.slope(vd_fit)) / 1e6, source, 2)
+
+    response = split_run(run, options, band, tuned.fit, vd_fit, word, target, common)
+    report_step(loop_model, tuned, word, response)
 
 
 def main():
@@ -427,31 +758,41 @@ def main():
     parser.add_argument("--word", type=float, default=16.0, help="division word, integer part 12 to 20")
     parser.add_argument("--whole", action="store_true",
                         help="settle the whole transistor loop, in place of the settling run and ten transistor cycles")
-    parser.add_argument("--start", choices=("preset", "band", "bottom", "fast"), default="preset",
-                        help="start: preset 10 from vd = 0 and released, or held by .ic at the control voltage found for"
-                             " the target, at the bottom of the range, or 8 %% fast")
-    parser.add_argument("--error-deg", type=float, default=40.0, help="phase error at the start, in degrees")
+    parser.add_argument("--start", choices=("preset", "band", "bottom", "fast"),
+                        help="start of the whole loop: preset 10 from vd = 0 and released, or held by .ic at the control"
+                             " voltage found for the target, at the bottom of the range, or 8 %% fast")
+    parser.add_argument("--error-deg", type=float, default=40.0, help="phase error at the whole loop's start, in degrees")
     parser.add_argument("--settle-us", type=float,
-                        help="time allowed to settle after the release or start; 6 us, or 1 us in a whole loop held by .ic")
-    parser.add_argument("--window-cycles", type=int, default=32, help="reference cycles measured after settling")
+                        help="time the whole loop is allowed to settle after the release or start; 6 us from preset 10,"
+                             " else 1 us")
+    parser.add_argument("--window-cycles", type=int, default=32, help="reference cycles measured after the whole loop settles")
+    parser.add_argument("--step-ps", type=float, default=STEP * 1e12,
+                        help="largest time step of the transistor cycles and their probe, in ps")
     options = parser.parse_args()
-    if options.settle_us is None:
-        # At ss the extracted loop's last slip comes 2.8 us after the release and its lag then settles
-        # with a time constant of about 0.35 us, so 5 us left it still drifting by 3.4 deg in the window.
-        options.settle_us = 1.0 if options.whole and options.start != "preset" else 6.0
+    options.step = options.step_ps * 1e-12
 
     run = Run("loop")
     word_int = int(options.word)
     word_frac = round((options.word - word_int) * 65536)
-    if word_frac and not options.whole:
-        raise SystemExit("loop: the settling run's behavioural divider is integer; use --whole for a fractional word")
     target = (word_int + word_frac / 65536) * FREF
     print(f"loop: corner {run.corner}, word {word_int} + {word_frac}/65536, target {target / 1e6:.3f} MHz", file=sys.stderr)
 
     if not options.whole:
+        if word_frac:
+            raise SystemExit("loop: the settling run's behavioural divider is integer; use --whole for a fractional word")
+        if options.start or options.settle_us is not None:
+            raise SystemExit("loop: the settling run starts at the lock point and runs until settled; use --whole for"
+                             " another start")
         split_main(run, options, word_int, target)
         run.print_seconds()
         return
+
+    if options.start is None:
+        options.start = "preset"
+    if options.settle_us is None:
+        # At ss the extracted loop's last slip comes 2.8 us after the release and its lag then settles
+        # with a time constant of about 0.35 us, so 5 us left it still drifting by 3.4 deg in the window.
+        options.settle_us = 6.0 if options.start == "preset" else 1.0
 
     # find the band and control voltage on the ring
     band, vd, middle, curve = start_point(run, target)

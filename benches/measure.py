@@ -236,3 +236,32 @@ def spur_dbc(amplitude_rad):
     if not amplitude_rad > 0 or not math.isfinite(amplitude_rad):
         raise MeasureError(f"a sideband needs a positive finite modulation, got {amplitude_rad} rad")
     return 20.0 * math.log10(amplitude_rad / 2.0)
+
+
+def tone_free_frequency(edges, tone_hz, harmonics=2):
+    """Mean frequency of a clock's edge times with its phase modulation at the harmonics of tone_hz fitted out.
+
+    Over a few periods of the tone, a straight line through a modulated clock's phase leans with the
+    modulation. The fit of phase_tones, the line beside the tone's sines and cosines over a whole
+    number of its periods, gives the frequency without that lean.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("a frequency needs eight or more increasing, finite edge times")
+    if not tone_hz > 0:
+        raise MeasureError("the tone frequency must be positive")
+    periods = math.floor((edges[-1] - edges[0]) * tone_hz + 1e-9)
+    if periods < 2:
+        raise MeasureError(f"the edges span {periods} periods of the tone, fewer than two")
+    edges = edges[edges <= edges[0] + periods / tone_hz + 1e-15]
+    if edges.size < 2 * harmonics + 4:
+        raise MeasureError(f"{edges.size} edges cannot resolve {harmonics} harmonics of the tone")
+    time = edges - edges[0]
+    columns = [np.ones_like(time), time]
+    for harmonic in range(1, harmonics + 1):
+        angle = 2 * np.pi * harmonic * tone_hz * time
+        columns += [np.cos(angle), np.sin(angle)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), np.arange(edges.size, dtype=float), rcond=None)
+    if not solution[1] > 0:
+        raise MeasureError("edge times do not advance the count")
+    return float(solution[1])

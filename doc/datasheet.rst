@@ -111,9 +111,8 @@ A row marked pending stands in signoff/pending with its reason.
 
 .. figure:: plots/lock_tt.png
 
-   Lock at tt from the preset to the bottom: the loop bench's settling run,
-   transistor bias, detector and extracted filter with the ring and divider
-   fitted to their transistor runs.
+   Lock at tt: the loop bench's settling run, transistor bias, detector and
+   extracted filter with the ring and divider fitted to their transistor runs.
 
 .. figure:: plots/phase_noise_out_tt.png
 

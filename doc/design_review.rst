@@ -220,7 +220,10 @@ finding with no run or test yet says so.
        bench, schematic): vd at the release was -0.481 V (tt), -0.445 V (ss)
        and -0.522 V (ff), the loop slipped 9, 12 and 8 cycles after the
        release, the last 1.5, 2.5 and 1.1 µs after it, and settled to 1.48°,
-       2.86° and 1.30°. tests/test_loop.py holds the preset check.
+       2.86° and 1.30°. tests/test_loop.py holds the preset check. The
+       settling run has since moved to the lock point: CI reads vd under
+       preset 10 at the filter's operating point through the same check, and
+       the pull-in from the bottom is make bottom's, outside CI.
    * - V4
      - serious
      - loop.lock_error_deg was printed whether or not the window had settled.

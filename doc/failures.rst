@@ -456,6 +456,22 @@ Rerunning a deck by hand needs the sign-off command's start-up file
 came out of the operating point in other states and the same deck gave other
 edges.
 
+Loop bench: ten transistor cycles out of lock
+---------------------------------------------
+The settling run's oscillator was fitted to the ring alone with both control
+lines at 0.56 of the supply and a 20 ps step, and the ten transistor cycles
+started from its settled state. In the CI run on dc3c1bc their lag at tt ran
+from 92.7 to 101.1° and the ring from 796.0 to 799.4 MHz, so the lock rows
+read the behavioural loop alone. Held open from the settled state, the whole
+loop's ring ran within 0.1 % of the fit, but closed for two cycles it ran
+0.63 % slow (800.11 and 794.95 MHz in the loop bench's open and probe runs at
+tt): the ring runs slower while the reference switches the loop, so no fit to
+an open ring and no open run of the whole loop can place the lock point. The
+bench now closes the whole loop for two cycles from the settled state, moves
+the filter's outputs apart by the frequency error over Kvco, and starts the
+ten cycles from there. At tt their lag then drifts by -0.04° and the ring runs
+18 ppm from 800 MHz.
+
 Logic flow: the MASH misses a 6 ns div period at the slow corner
 ----------------------------------------------------------------
 `make flow` takes planq_logic through the stock OpenROAD flow on sky130hd

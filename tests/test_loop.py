@@ -79,3 +79,224 @@ def test_filter_nodes_of_an_extracted_filter_are_flat():
     assert "xlf.vcm" in flat and "vcp" in flat
     assert not any(node.count(".") > 1 for node in flat)
     assert loop.filter_nodes(types.SimpleNamespace(flat_filter=False)) == loop.FILTER_STATE
+
+
+def test_lock_cycles_give_the_mean_lag_and_its_drift():
+    print("ten cycles on a ramp from 92.0 to 92.9 degrees: mean 92.45, drift +0.9")
+    lags = np.linspace(92.0, 92.9, 10)
+    mean, drift = loop.lock_cycles(lags)
+    assert mean == pytest.approx(92.45)
+    assert drift == pytest.approx(0.9)
+    mean, drift = loop.lock_cycles(lags[::-1])
+    assert drift == pytest.approx(-0.9)
+
+
+def test_lock_cycles_refuse_a_missing_divided_edge():
+    print("a cycle without its divided edge stops the bench")
+    lags = np.full(10, 93.0)
+    lags[6] = np.nan
+    with pytest.raises(SystemExit, match=r"\[6\]"):
+        loop.lock_cycles(lags)
+    with pytest.raises(SystemExit):
+        loop.lock_cycles([])
+
+
+def test_lock_fails_on_a_drift_over_one_degree(tmp_path, capsys):
+    print("lock cycles drifting by +1.5 and -1.5 degrees fail after printing their figures, +0.5 passes")
+    run, table, ref_rise = clock_record(tmp_path, offset_ppm=0.0, modulation_s=0.0)
+    for drift in (1.5, -1.5):
+        lags = 92.0 + np.linspace(0.0, drift, 10)
+        returned = loop.report_lock(run, table, ref_rise, lags, 800e6)
+        assert returned == pytest.approx(drift)
+        with pytest.raises(SystemExit, match="drifts"):
+            loop.hold_lock(returned)
+        assert f"lag_drift_deg = {drift:.3f}" in capsys.readouterr().out
+    loop.hold_lock(loop.report_lock(run, table, ref_rise, 92.0 + np.linspace(0.0, 0.5, 10), 800e6))
+    with pytest.raises(SystemExit):
+        loop.hold_lock(float("nan"))
+
+
+def clock_record(folder, offset_ppm, modulation_s, cycles=10, target=800e6, supply_a=-3e-3, step=2e-12):
+    """A run's record of ten reference cycles with the ring at target·(1 + offset) and a 50 MHz timing modulation."""
+    run = types.SimpleNamespace(vdd=1.8, folder=folder)
+    time = np.arange(0.0, cycles * loop.PERIOD + 5e-9, step)
+    frequency = target * (1 + offset_ppm * 1e-6)
+    # ring phase in cycles, advanced by a sinusoidal timing modulation
+    phase = frequency * (time + modulation_s * np.sin(2 * np.pi * loop.FREF * time + 0.7))
+    ring = np.where(np.mod(phase, 1.0) < 0.5, 1.8, 0.0)
+    ref_rise = 1e-9 + loop.PERIOD * np.arange(cycles)
+    table = {"t": time, "ck": ring, "supply": np.full(time.size, supply_a)}
+    return run, table, ref_rise
+
+
+def test_lock_figures_of_a_known_ring(tmp_path, capsys):
+    print("ring 40 ppm fast with 6 ps of timing modulation at 50 MHz: spur near -36.5 dBc, power 5.4 mW")
+    run, table, ref_rise = clock_record(tmp_path, offset_ppm=40.0, modulation_s=6e-12)
+    loop.report_lock(run, table, ref_rise, np.full(10, 91.0), 800e6)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # 6 ps at 800 MHz is 30.2 mrad of phase, a sideband of 20·log10(0.0151)
+    assert float(printed["spur_dbc"]) == pytest.approx(20 * np.log10(2 * np.pi * 800e6 * 6e-12 / 2), abs=0.3)
+    assert float(printed["spur_h2_dbc"]) < -60
+    assert float(printed["freq_offset_ppm"]) == pytest.approx(40.0, abs=3.0)
+    assert float(printed["freq_error_ppm"]) == pytest.approx(40.0, abs=3.0)
+    assert float(printed["lock_error_deg"]) == pytest.approx(1.0)
+    assert float(printed["power_mw"]) == pytest.approx(5.4)
+
+    print("and 40 ppm slow gives a negative offset with the same error")
+    run, table, ref_rise = clock_record(tmp_path, offset_ppm=-40.0, modulation_s=6e-12)
+    loop.report_lock(run, table, ref_rise, np.full(10, 89.0), 800e6)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["freq_offset_ppm"]) == pytest.approx(-40.0, abs=3.0)
+    assert float(printed["freq_error_ppm"]) == pytest.approx(40.0, abs=3.0)
+
+
+def test_lock_figures_refuse_a_stopped_ring(tmp_path):
+    print("a ring that gives no edge in the window stops the bench")
+    run, table, ref_rise = clock_record(tmp_path, offset_ppm=0.0, modulation_s=0.0)
+    table["ck"] = np.zeros_like(table["t"])
+    with pytest.raises(SystemExit):
+        loop.report_lock(run, table, ref_rise, np.full(10, 90.0), 800e6)
+
+
+def test_vd_correction_from_a_known_frequency_error():
+    print("a ring 2 MHz slow with 250 MHz/V needs +8 mV, 2 MHz fast -8 mV")
+    assert loop.vd_correction(798e6, 800e6, 250e6) == pytest.approx(0.008)
+    assert loop.vd_correction(802e6, 800e6, 250e6) == pytest.approx(-0.008)
+    assert loop.vd_correction(800e6, 800e6, 125e6) == pytest.approx(0.0)
+    for gain in (0.0, -250e6, float("nan")):
+        with pytest.raises(SystemExit):
+            loop.vd_correction(798e6, 800e6, gain)
+    with pytest.raises(SystemExit):
+        loop.vd_correction(float("nan"), 800e6, 250e6)
+
+
+def test_shift_vd_moves_the_outputs_apart_and_keeps_the_rest():
+    print("a correction of +20 mV raises vcp by 10 mV and lowers vcn by 10 mV")
+    state = {"vcp": 1.07, "vcn": 0.92, "xlf.xp": 1.04, "xlf.vgp": 0.95}
+    shifted = loop.shift_vd(state, 0.02)
+    assert shifted["vcp"] - shifted["vcn"] == pytest.approx(0.17)
+    assert shifted["vcp"] + shifted["vcn"] == pytest.approx(1.99)
+    assert shifted["xlf.xp"] == 1.04 and shifted["xlf.vgp"] == 0.95
+    assert state["vcp"] == 1.07
+    with pytest.raises(SystemExit):
+        loop.shift_vd(state, float("nan"))
+
+
+def test_settle_done_needs_a_whole_quiet_window():
+    print("a flat window is settled; a drifting, slipping or short one is not")
+    window = loop.SETTLE_WINDOW
+    assert loop.settle_done(np.concatenate([np.linspace(105, 93, 20), np.full(window, 93.0)]))
+    assert not loop.settle_done(np.linspace(100, 93, 3 * window))
+    slipped = np.full(2 * window, 93.0)
+    slipped[-2] = np.nan
+    assert not loop.settle_done(slipped)
+    assert not loop.settle_done(np.full(window - 1, 93.0))
+
+
+def fake_chunks(monkeypatch, lag_of_cycle):
+    """Stand in for the settling run's chunks with reference edges and lags from lag_of_cycle(cycle)."""
+    calls = []
+
+    def chunk(run, name, fit, word, phase, cycles, start_lines, reference_start, initial=None):
+        first = len(calls) * cycles
+        calls.append((name, phase, reference_start, start_lines))
+        period = loop.PERIOD
+        time = np.arange(0.0, reference_start + cycles * period, 10e-12)
+        ref = np.where(np.mod(time - reference_start, period) < period / 2, 1.8, 0.0)
+        ref[time < reference_start] = 0.0
+        div = np.zeros_like(time)
+        for cycle in range(cycles):
+            lag = lag_of_cycle(first + cycle)
+            if np.isfinite(lag):
+                edge = reference_start + cycle * period + lag / 360 * period
+                div[(time >= edge) & (time < edge + period / 2)] = 1.8
+        table = {"t": time, "ref": ref, "div": div, "vcp": np.full(time.size, 1.07), "vcn": np.full(time.size, 0.92),
+                 "supply": np.full(time.size, -1e-3)}
+        state = {"vcp": 1.07, "vcn": 0.92}
+        return table, state, phase + 12.25, reference_start + cycles * period - loop.CHUNK_START
+
+    monkeypatch.setattr(loop, "settle_chunk", chunk)
+    return calls
+
+
+def test_settling_runs_chunks_until_its_lag_is_quiet(monkeypatch):
+    print("a lag that settles in the second chunk ends the run there, each chunk from the last one's state")
+    calls = fake_chunks(monkeypatch, lambda cycle: 93.0 + 12.0 * np.exp(-cycle / 2.0))
+    run = types.SimpleNamespace(vdd=1.8, flat_filter=False)
+    state, edges, lags, levels, _ = loop.settle(run, np.array([230e6, 800e6]), 16, 0.0, 1.0)
+    assert len(calls) == 2
+    assert lags.size == 2 * loop.SETTLE_CHUNK_CYCLES
+    assert lags[0] == pytest.approx(90.0 + loop.SETTLE_ERROR_DEG, abs=0.2)
+    assert np.all(np.diff(edges) > 0)
+    assert calls[1][2] == loop.CHUNK_START
+    assert 0.0 <= calls[1][1] < 1.0
+    assert calls[1][3] == loop.state_start(state)
+
+
+def test_settling_run_fails_after_its_last_chunk(monkeypatch):
+    print("a lag that keeps drifting, or keeps slipping, stops the bench after the last chunk")
+    run = types.SimpleNamespace(vdd=1.8, flat_filter=False)
+    calls = fake_chunks(monkeypatch, lambda cycle: 100.0 - 0.1 * cycle)
+    with pytest.raises(SystemExit, match="not settled"):
+        loop.settle(run, np.array([230e6, 800e6]), 16, 0.0, 1.0)
+    assert len(calls) == loop.SETTLE_CHUNKS
+    calls = fake_chunks(monkeypatch, lambda cycle: np.nan if cycle % 5 == 4 else 93.0)
+    with pytest.raises(SystemExit, match="not settled"):
+        loop.settle(run, np.array([230e6, 800e6]), 16, 0.0, 1.0)
+
+
+def test_probe_frequency_over_its_whole_cycles(tmp_path):
+    print("a probe record of a ring 5 MHz slow with 30 ps at 50 MHz gives 795 MHz and the mean vd of its two cycles")
+    run, table, ref_rise = clock_record(tmp_path, offset_ppm=-6250.0, modulation_s=30e-12, cycles=3, step=0.25e-12)
+    table = {key: value[table["t"] <= ref_rise[0] + 2.2 * loop.PERIOD] for key, value in table.items()}
+    half = np.where(np.mod(table["t"] - ref_rise[0], loop.PERIOD) < loop.PERIOD / 2, 1.8, 0.0)
+    table["ref"] = np.where(table["t"] >= ref_rise[0], half, 0.0)
+    table["div"] = np.zeros_like(table["t"])
+    table["vcp"] = 1.0 + 0.08 + 0.01 * (table["t"] > ref_rise[0] + loop.PERIOD)
+    table["vcn"] = np.full(table["t"].size, 0.92)
+    frequency, vd = loop.closed_frequency(run, table)
+    assert frequency == pytest.approx(795e6, rel=5e-6)
+    assert vd == pytest.approx(0.165, abs=5e-4)
+
+    print("a record that stops with its second cycle gives no frequency")
+    short = {key: value[table["t"] <= ref_rise[0] + 1.9 * loop.PERIOD] for key, value in table.items()}
+    with pytest.raises(SystemExit):
+        loop.closed_frequency(run, short)
+
+
+def test_regular_edge_skips_the_dividers_start():
+    print("divided periods of 8, 24 and 16 ring cycles: the reference starts on the edge before the first 16")
+    ring = 1.25e-9 * np.arange(1, 80)
+    div = ring[[4, 12, 36, 52]]
+    assert list(measure_counts(div, ring)) == [8, 24, 16]
+    assert loop.regular_edge(div, ring, 16, 0.0) == pytest.approx(div[2])
+    assert loop.regular_edge(div, ring, 16, div[2] + 1e-12) is None
+    assert loop.regular_edge(div[:3], ring, 16, 0.0) is None
+    print("a divider counting 16 from the start gives its first edge after the lead")
+    div = ring[[3, 19, 35, 51]]
+    assert loop.regular_edge(div, ring, 16, 0.0) == pytest.approx(div[0])
+    assert loop.regular_edge(div, ring, 16, 12e-9) == pytest.approx(div[1])
+    assert loop.regular_edge([], ring, 16, 0.0) is None
+
+
+def measure_counts(div, ring):
+    return loop.measure.cycle_counts(div, ring)
+
+
+def test_initial_nodes_of_the_divider_from_a_log():
+    print("the divider's nodes from an initial transient solution, without device nodes, and a log without one")
+    log = "\n".join(["Initial Transient Solution", "--------------------------", "",
+                     "Node                                   Voltage", "----                                   -------",
+                     "xcore.ck                                   1.8",
+                     "xcore.xdiv.ckb                     1.10964e-05",
+                     "xcore.xdiv.xc0.y1                      0.85365",
+                     "xcore.xdiv.xm1#body                        0.2",
+                     "vcore#branch                       -0.00217435"])
+    nodes = loop.initial_nodes(log, "xcore.xdiv.")
+    assert nodes == {"xcore.xdiv.ckb": pytest.approx(1.10964e-05), "xcore.xdiv.xc0.y1": pytest.approx(0.85365)}
+    with pytest.raises(SystemExit):
+        loop.initial_nodes(log.replace("Initial Transient Solution", "Operating point"), "xcore.xdiv.")
+    with pytest.raises(SystemExit):
+        loop.initial_nodes(log, "xcore.xmux.")
+    with pytest.raises(SystemExit):
+        loop.initial_nodes(log.replace("0.85365", "nan?"), "xcore.xdiv.")

@@ -228,3 +228,31 @@ def test_phase_tones_refuse_short_or_garbled_edges():
         measure.phase_tones(nominal[::-1], 50e6)
     with pytest.raises(measure.MeasureError):
         measure.spur_dbc(0.0)
+
+
+def test_tone_free_frequency_ignores_the_modulation():
+    print("an 800 MHz clock 50 ppm fast with 30 ps at 50 MHz, at three phases: the plain fit leans, this one does not")
+    count = np.arange(1200)
+    nominal = count / 800e6
+    for phase in (0.0, 1.0, 2.0):
+        edges = nominal * (1 - 50e-6) + 30e-12 * np.sin(2 * np.pi * 50e6 * nominal + phase)
+        edges = edges[edges <= 180e-9]
+        assert (measure.tone_free_frequency(edges, 50e6) / 800e6 - 1) * 1e6 == pytest.approx(50.0, abs=0.1)
+    assert abs((measure.mean_frequency(edges) / 800e6 - 1) * 1e6 - 50.0) > 5.0
+    slow = nominal * (1 + 50e-6)
+    assert (measure.tone_free_frequency(slow[slow <= 180e-9], 50e6) / 800e6 - 1) * 1e6 == pytest.approx(-50.0, abs=0.1)
+
+
+def test_tone_free_frequency_refuses_short_or_garbled_edges():
+    print("too few edges, less than two tone periods, or edges out of order")
+    nominal = np.arange(400) / 800e6
+    with pytest.raises(measure.MeasureError):
+        measure.tone_free_frequency(nominal[:6], 50e6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_free_frequency(nominal[:30], 50e6)
+    garbled = nominal.copy()
+    garbled[[40, 41]] = garbled[[41, 40]]
+    with pytest.raises(measure.MeasureError):
+        measure.tone_free_frequency(garbled, 50e6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_free_frequency(nominal, 0.0)

@@ -51,15 +51,15 @@ def tuning(logs, label, target):
 def lock(cycles, label, target):
     """Detector lag and control voltage per reference cycle of the loop bench's settling run."""
     data = np.loadtxt(cycles, ndmin=2)
-    if data.shape[1] != 3 or data.shape[0] < 50:
+    if data.shape[1] != 3 or data.shape[0] < 8:
         raise SystemExit(f"plots: {cycles} does not hold the settling run's cycles")
     time = (data[:, 0] - data[0, 0]) * 1e6
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     upper.plot(time, data[:, 1], marker=".", markersize=2, linewidth=0.8)
     upper.axhline(90, color="0.6", linewidth=0.8)
-    upper.set_ylim(0, 200)
+    upper.set_ylim(80, 120)
     upper.set_ylabel("divided edge lag (deg)")
-    upper.set_title(f"Lock at tt, word 16, preset to the bottom and released\n({label})", fontsize=8)
+    upper.set_title(f"Lock at tt, word 16, from the lock point with the divided edge 15 deg late\n({label})", fontsize=8)
     lower.plot(time, data[:, 2] * 1e3, marker=".", markersize=2, linewidth=0.8)
     lower.set_ylabel("vd (mV)")
     lower.set_xlabel("time from the first reference edge (us)")
