@@ -1,5 +1,7 @@
 """Bench ground floor."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -71,3 +73,13 @@ def test_ring_deck_runs_each_point_from_its_own_operating_point():
     print("band 5 sets band2 and band0 high")
     five = bench.ring_deck(Corner(), "ring", [(5, 0.0)])
     assert "alter vband2s dc=1.8" in five and "alter vband1s dc=0" in five and "alter vband0s dc=1.8" in five
+
+
+def test_no_bench_script_imports_another():
+    print("every script under benches/ imports only library modules")
+    folder = bench.ROOT / "benches"
+    scripts = {path.stem for path in folder.glob("*.py") if "__main__" in path.read_text()}
+    assert {"loop", "loop_model", "spur", "vco", "drift", "ring_noise", "settling"} <= scripts
+    for path in folder.glob("*.py"):
+        imported = set(re.findall(r"^(?:import|from)\s+(\w+)", path.read_text(), re.M))
+        assert not (imported & scripts) - {path.stem}, f"{path.name} imports {sorted(imported & scripts)}"
