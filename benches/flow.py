@@ -112,7 +112,8 @@ def run_flow(flow_work):
     """Run the stock flow into flow_work."""
     log(f"running make flow into {flow_work}")
     start = time.monotonic()
-    run_make(["flow", f"FLOW_WORK={flow_work}"])
+    # One thread: the router's threads spin, and eight of them cost a third more CPU for the same result.
+    run_make(["flow", f"FLOW_WORK={flow_work}", "FLOW_CORES=1"])
     log(f"flow finished in {(time.monotonic() - start) / 60:.1f} min")
 
 
