@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all test unit layout signoff whole corners frac bottom fast ring-ends tuning mux-powerup crossings \
-	model plant model-crossings logic vco vco-check mux drift ring-noise opcheck plots phase-noise-plot flow flow-run
+	model plant model-crossings logic vco vco-check mux drift spur-fine ring-noise opcheck plots phase-noise-plot flow flow-run
 
 # run the closed loop at the typical corner
 all:
@@ -113,6 +113,10 @@ mux:
 # holdover drift at 125 C, at every corner
 drift:
 	$(SIM) drift --corner tt,ss,ff
+
+# the spur bench with finer filter, ring and sine steps, at tt
+spur-fine:
+	$(SIM) spur_fine --corner tt --samples 0
 
 # ring phase noise by source at every corner
 ring-noise:

@@ -1,34 +1,68 @@
 """Planq reference spur bench."""
 
 import math
+import os
+import re
 import sys
 
 import numpy as np
 
 import blocks
 import measure
-from bench import BANDS, COMMON_MODE, CONTROL_POINTS, FREF, PERIOD, BenchError, Run, ring_frequencies
+import phasors
+from bench import (COMMON_MODE, FREF, PERIOD, RING_ALONE, VCO_START_NODE, BenchError, Run, levels, ring_deck,
+                   start_point)
 from model import pll
 
 TARGET = 800e6
+HARMONICS = 2
 START = 5e-9
 RELEASE = START + 1e-9
-RUN_CYCLES = 14
-DRIFT_CYCLES = 4
-RIPPLE_CYCLES = 3
-HARMONICS = 3
-GRID = 2000
 # vd is sampled 0.4 of a period after each reference edge, late in the sampling phase, where no
 # switch of the filter moves
 QUIET_PHASE = 0.4
-CONTROL_RANGE = (-0.5, 0.5)
-FIRST_LAGS = (90.0, 86.0)
-LAG_RANGE = (20.0, 160.0)
-LAG_TOLERANCE = 0.2
-SEARCH_LIMIT = 6
-# A ripple whose fundamental still changes by more than this share from one cycle to the next is not periodic yet.
-PERIODIC_SHARE = 0.1
-PERIODIC_FLOOR = 2e-6
+
+# filter alone: the first lag from the start, then the second
+LAGS = (88.0, 94.0)
+FIRST_CYCLES = 10
+SECOND_CYCLES = 6
+# The start's own transient rings at about 7 mV three cycles in, so the first lag's fits leave out
+# five cycles.
+FIRST_SKIP = 5
+# The filter's state is taken late in the transfer phase, where the coupled run starts.
+STATE_PHASE = 0.9
+
+# filter and ring from the filter's state
+COUPLED_WARM = 1
+COUPLED_WINDOW = 3
+# A probe at a coarser ring step finds the drift of vd with the ring at the filter's lock lag, and
+# the measured runs follow at the lag that the drifts point to.
+COUPLED_RUNS = 3
+# The coupled run's drift of vd, read as lag through the filter's own slope, may stand this far from
+# lock. In a bench run at tt the ring's figure read -21.23 dBc at 89.99 deg and -21.20 at 91.42.
+COUPLED_LAG_TOLERANCE = 1.0
+
+# ring alone under control tones, each line through the ring bench's 1 kohm
+SINE_SETTLE = 8e-9
+SINE_PERIODS = 2
+DM_TONES_V = (0.01, 0.01)
+CM_TONES_V = (0.04, 0.04)
+# the static common-mode gain from two operating points this far apart
+CM_STEP_V = 0.04
+
+# largest time steps, and the finer ones that check them
+STEPS = {"filter": 100e-12, "ring": 25e-12, "sine": 15e-12, "probe": 50e-12}
+FINE_STEPS = {"filter": 50e-12, "ring": 10e-12, "sine": 5e-12, "probe": 25e-12}
+
+# the filter's storage nodes, as the schematic names them
+FILTER_STATE = ["vcp", "vcn", "xlf.pp", "xlf.pn", "xlf.vgp", "xlf.vgn", "xlf.xp", "xlf.xn",
+                "xlf.xsp.r", "xlf.xsp.a", "xlf.xsp.middle", "xlf.xsn.r", "xlf.xsn.a", "xlf.xsn.middle",
+                "xlf.vcm", "xlf.cmc", "xlf.vbn",
+                "xlf.xcm.ptop", "xlf.xcm.pbot", "xlf.xcm.ntop", "xlf.xcm.nbot"]
+# the ring's own V-to-I input, copied from the vco cell as the filter's load
+RING_INPUT = ("xref_diode", "xref_cap", "xctl_")
+RING_GATES = ("xps_control", "xns_control")
+RING_STAGES = 3
 
 
 class SpurError(RuntimeError):
@@ -40,254 +74,474 @@ def progress(text):
 
 
 def report(name, value, digits=4):
+    if not math.isfinite(value):
+        raise SystemExit(f"spur: {name} is not finite")
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def mismatch_sample(header_text):
+    """Whether the run's header switches the kit's mismatch on."""
+    match = re.search(r"^\.param\s+mc_mm_switch\s*=\s*(\S+)", header_text, re.M | re.I)
+    if not match:
+        raise SpurError("the header does not set MC_MM_SWITCH")
+    return float(match[1]) != 0.0
 
 
 # arithmetic
 
-def spur_dbc(kvco_hz_per_v, amplitude_v, offset_hz):
-    """Sideband of narrowband FM by a control ripple of amplitude_v at offset_hz, in dBc.
-
-    The ripple moves the frequency by Kvco·A, a modulation index of Kvco·A/offset, and each
-    sideband of a small index is half of it.
-    """
-    if not kvco_hz_per_v > 0 or not offset_hz > 0:
-        raise SpurError(f"a spur needs a positive Kvco and offset, got {kvco_hz_per_v} Hz/V and {offset_hz} Hz")
-    if not amplitude_v > 0 or not math.isfinite(amplitude_v):
-        raise SpurError(f"a spur needs a positive finite ripple, got {amplitude_v} V")
-    return 20.0 * math.log10(kvco_hz_per_v * amplitude_v / (2.0 * offset_hz))
-
-
-def check_waveform(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise SpurError("a waveform needs equal time and value arrays of two points or more")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise SpurError("a waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise SpurError("a waveform's time does not increase")
-    return time, value
-
-
-def fourier_amplitudes(time, value, start, cycles, period, harmonics=HARMONICS, grid=GRID):
-    """Amplitudes of the first harmonics of 1/period over whole cycles from start.
-
-    The line through the window's two ends is taken off first, so a drift from cycle to cycle does
-    not leak into the harmonics. The waveform is resampled on a uniform grid of grid points a cycle.
-    """
-    time, value = check_waveform(time, value)
-    stop = start + cycles * period
-    if cycles < 1 or start < time[0] or stop > time[-1]:
-        raise SpurError(f"the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns is not inside the waveform")
-    inside = np.count_nonzero((time >= start) & (time <= stop))
-    if inside < 20 * cycles:
-        raise SpurError(f"the window holds {inside} points, too few for {cycles} cycles")
-    points = cycles * grid
-    grid_time = start + np.arange(points) * (stop - start) / points
-    first, last = np.interp([start, stop], time, value)
-    resampled = np.interp(grid_time, time, value) - first - (last - first) * (grid_time - start) / (stop - start)
-    spectrum = np.fft.rfft(resampled) * 2.0 / points
-    return np.abs(spectrum[cycles * np.arange(1, harmonics + 1)])
-
-
-def drift_per_cycle(time, value, edges, period, phase=QUIET_PHASE):
-    """Change of value per cycle, the slope of its samples at one phase of each cycle."""
-    time, value = check_waveform(time, value)
+def lag_window(edges, first, cycles):
+    """Reference edges of cycles first to first + cycles, inclusive of the closing edge."""
     edges = np.asarray(edges, dtype=float)
-    if edges.size < 3:
-        raise SpurError(f"a drift needs three cycles or more, got {edges.size}")
-    samples = edges + phase * period
-    if samples[0] < time[0] or samples[-1] > time[-1]:
-        raise SpurError("a drift sample falls outside the waveform")
-    return float(np.polyfit(np.arange(edges.size), np.interp(samples, time, value), 1)[0])
+    if first < 0 or edges.size < first + cycles + 1:
+        raise SpurError(f"the run gave {edges.size} reference edges, not {first + cycles + 1}")
+    return edges[first:first + cycles + 1]
 
 
-def secant(evaluate, first, second, tolerance, limit, bounds=LAG_RANGE):
-    """Root of evaluate by the secant method, (root, evaluations).
+def ripple_phasors(table, window, names=("vd", "cm")):
+    """{name: phasors at 50 and 100 MHz} of each waveform over the window's whole cycles from the quiet phase."""
+    start = window[0] + QUIET_PHASE * PERIOD
+    cycles = window.size - 1
+    found = {}
+    for name in names:
+        try:
+            found[name] = phasors.waveform_phasors(table["t"], table[name], start, cycles, PERIOD, HARMONICS)
+        except phasors.PhasorError as error:
+            raise SpurError(f"{name}: {error}") from None
+    return found
 
-    The root is the last point evaluated, once the step it predicts is within tolerance. Fails after
-    limit evaluations, on a flat pair of points, or on a step out of bounds.
+
+def state_at(table, names, time):
+    """{node: volts} of the storage nodes at one time of a run."""
+    if not table["t"][0] <= time <= table["t"][-1]:
+        raise SpurError(f"the state time {time * 1e9:.2f} ns lies outside the run")
+    return {name: float(np.interp(time, table["t"], table[name])) for name in names}
+
+
+# decks
+
+def filter_nodes(flat):
+    """The storage nodes as the netlist names them. An extracted filter is flat, so xsp.r becomes xsp_r."""
+    if not flat:
+        return list(FILTER_STATE)
+    return [node.replace(".", "_").replace("_", ".", 1) if node.count(".") > 1 else node for node in FILTER_STATE]
+
+
+def ring_input(netlist_text):
+    """Subcircuit ring_input: the vco cell's bias reference, tails, control pair and control lines, with
+    the gates of every stage's control devices as their load."""
+    vco = blocks.subcircuit_text(netlist_text, "vco")
+    stage = blocks.subcircuit_text(netlist_text, "vco_stage")
+    if not vco or not stage:
+        raise SpurError("the netlist has no vco or vco_stage subcircuit")
+    lines = [line for line in vco.splitlines() if line.split() and line.split()[0].lower().startswith(RING_INPUT)]
+    gates = {}
+    for line in stage.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in RING_GATES:
+            gates[fields[0].lower()] = fields
+    names = {line.split()[0].lower() for line in lines}
+    needed = {"xref_diode", "xctl_rt", "xctl_ct", "xctl_tp", "xctl_tn", "xctl_mp", "xctl_mn", "xctl_rs", "xctl_pd",
+              "xctl_nd"}
+    if needed - names or set(RING_GATES) - set(gates):
+        raise SpurError(f"the vco cell lacks {', '.join(sorted((needed - names) | (set(RING_GATES) - set(gates))))}")
+
+    # Tie each stage device's drain to its source, so that its gate loads the line as in the ring.
+    for stage_number in range(1, RING_STAGES + 1):
+        for name, fields in gates.items():
+            source = fields[3]
+            lines.append(" ".join([f"{name}{stage_number}", source, *fields[2:]]))
+    return "\n".join([".subckt ring_input vdd vss vcp vcn ib_vco", *lines, ".ends ring_input"])
+
+
+def filter_lines(run, reference, divided):
+    """Bias, detector and filter from filter_top, without its stand-in loads, released 1 ns into the first ref high.
+
+    Preset 01 and hold are held through the operating point. Preset sets the integrator's inner nodes
+    from the ports while .ic holds the outputs, and hold puts Cs at the common mode. Cr and Ca, left
+    floating about 0.6 V low in preset, then sample before the first transfer, which would otherwise
+    pull the virtual grounds' common mode to about 0.5 V for a dozen cycles.
     """
-    points = [(first, evaluate(first)), (second, evaluate(second))]
-    while True:
-        (x0, f0), (x1, f1) = points[-2:]
-        if f1 == f0:
-            raise SpurError(f"the search gave equal drifts at {x0:.3f} and {x1:.3f}")
-        step = -f1 * (x1 - x0) / (f1 - f0)
-        if abs(step) <= tolerance:
-            return x1, len(points)
-        if len(points) >= limit:
-            raise SpurError(f"the search did not converge in {limit} runs, the last step was {step:+.3f}")
-        x2 = x1 + step
-        if not bounds[0] <= x2 <= bounds[1]:
-            raise SpurError(f"the search stepped to {x2:.2f}, outside {bounds[0]:g} to {bounds[1]:g}")
-        points.append((x2, evaluate(x2)))
+    lines = blocks.filter_top(run, reference, divided)
+    release = f"pwl(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + 100e-12:.6e} 0)"
+    replaced = {"vpreset0s preset0s 0 0": f"vpreset0s preset0s 0 {release}",
+                "vholds holds 0 0": f"vholds holds 0 {release}",
+                "xring_bias ib_vco 0 bias_load": None,
+                "xloadp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4": None,
+                "xloadn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4": None}
+    missing = [line for line in replaced if line not in lines]
+    if missing:
+        raise SpurError(f"the filter bench no longer has the line '{missing[0]}'")
+    return [replaced.get(line, line) for line in lines if replaced.get(line, line) is not None]
 
 
-# oscillator gain
-
-def bracket_band(centre, bands, target_hz):
-    """The band nearest the target at vd = 0, by bisection, since the bands rise with their code.
-
-    centre(band) gives a band's frequency at vd = 0 and is called once for each band probed.
-    """
-    known = {}
-
-    def probe(band):
-        if band not in known:
-            known[band] = centre(band)
-        return known[band]
-
-    low, high = min(bands), max(bands)
-    while high - low > 1:
-        middle = (low + high) // 2
-        if probe(middle) < target_hz:
-            low = middle
-        else:
-            high = middle
-    return measure.nearest_band({low: probe(low), high: probe(high)}, target_hz), known
+def reference_source(first_edge):
+    return (f"vref refs 0 pulse(0 {{vdd}} {first_edge:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} "
+            f"{PERIOD:.6e})")
 
 
-def oscillator_gain(run):
-    """(Kvco in Hz/V, vd, band, {band: Hz at vd = 0}) at the target, from the ring at the run's corner.
-
-    The band search probes three or four bands, and the chosen band is measured over the control range.
-    """
-    def centre(band):
-        return ring_frequencies(run, f"ring_band{band}", [(band, 0.0)])[(band, 0.0)]
-
-    band, centres = bracket_band(centre, BANDS, TARGET)
-    others = [(band, vd) for vd in CONTROL_POINTS if vd != 0.0]
-    curve = {vd: hz for (_, vd), hz in ring_frequencies(run, "ring_curve", others).items()}
-    curve[0.0] = centres[band]
-    tuned = pll.Band(sorted(curve), [curve[vd] for vd in sorted(curve)])
-    vd = tuned.lock_point(TARGET)
-    if not CONTROL_RANGE[0] <= vd <= CONTROL_RANGE[1]:
-        raise SpurError(f"band {band} reaches the target at vd = {vd:+.3f} V, outside the control range")
-    return float(tuned.slope(vd)), vd, band, centres
-
-
-# pump and filter at a fixed lag
-
-def filter_deck(run, lag_deg, vd, stop):
-    """Bias, detector and filter from vd, with the divided edge lag_deg after each reference edge."""
+def filter_deck(run, lags_deg, vd, stop, nodes, step):
+    """Bias, detector and filter from vd, loaded by the ring's input, the divided edge lags_deg[k] after ref edge k."""
     vcm = COMMON_MODE * run.vdd
-    reference = f"vref refs 0 pulse(0 {{vdd}} {START:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})"
-    divided = (f"vdivs divs 0 pulse(0 {{vdd}} {START + lag_deg / 360.0 * PERIOD:.6e} 100p 100p "
-               f"{PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})")
-    text = "\n".join([run.preamble("Planq reference spur, pump and filter at a fixed lag"),
-                      *blocks.filter_top(run, reference, divided),
+    return "\n".join([run.preamble("Planq reference spur, pump and filter at two lags"),
+                      *filter_lines(run, reference_source(START), blocks.divided_source(lags_deg, START, run.vdd)),
+                      "xinput vdd 0 vcp vcn ib_vco ring_input",
+                      ring_input(run.netlist.read_text()),
                       f".ic v(vcp)={vcm + vd / 2:.4f} v(vcn)={vcm - vd / 2:.4f}",
                       ".control",
                       "set num_threads=1",
-                      # A 50 ps step moved the 50 MHz ripple by 0.3 % against 25 ps and halves the run.
-                      f"tran 10p {stop:.6e} 0 50p",
+                      f"tran 10p {stop:.6e} 0 {step:.3e}",
                       "set wr_singlescale",
-                      "wrdata spur.txt v(ref) v(div) v(vcp) v(vcn)",
+                      "wrdata filter.txt v(ref) v(div) " + " ".join(f"v({node})" for node in nodes),
                       ".endc", ".end", ""])
 
-    # Hold preset 01 and hold through the operating point and release them 1 ns into the first
-    # reference high phase. Preset sets the integrator's inner nodes from the ports while .ic holds
-    # the outputs at vd, and hold puts Cs at the common mode. Cr and Ca, left floating about 0.6 V
-    # low in preset, then sample before the first transfer, which would otherwise pull the virtual
-    # grounds' common mode to about 0.5 V for a dozen cycles.
-    release = f"pwl(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + 100e-12:.6e} 0)"
-    # Load each output with 66 fF, the ring's control gate in its own bench.
-    for old, new in (("vpreset0s preset0s 0 0", f"vpreset0s preset0s 0 {release}"),
-                     ("vholds holds 0 0", f"vholds holds 0 {release}"),
-                     ("xloadp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4", "xloadp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6"),
-                     ("xloadn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4", "xloadn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6")):
-        if old not in text:
+
+def coupled_deck(run, band, lag_deg, state, stop, step):
+    """Bias, detector, filter and ring from the filter's state, the divided edge at lag_deg.
+
+    The run's time zero is STATE_PHASE into a reference cycle, so the first reference edge
+    comes (1 − STATE_PHASE) of a period later. The divided clock has the filter deck's edges, so
+    that one source lag is one lag at the detector's pins in both.
+    """
+    first = (1.0 - STATE_PHASE) * PERIOD
+    divided = blocks.divided_source([lag_deg] * (int(stop / PERIOD) + 2), first, run.vdd)
+    lines = blocks.filter_top(run, reference_source(first), divided)
+    for old in ("xring_bias ib_vco 0 bias_load", "xloadp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
+                "xloadn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4"):
+        if old not in lines:
             raise SpurError(f"the filter bench no longer has the line '{old}'")
-        text = text.replace(old, new)
-    return text
+        lines.remove(old)
+    ring = [line for line in RING_ALONE if not line.startswith(("xbias ", "xpump ", "xamp "))]
+    return "\n".join([run.preamble("Planq reference spur, filter and ring"),
+                      *lines,
+                      *levels(band, 3, "band"),
+                      *ring,
+                      *[f".ic v({node})={volts:.5f}" for node, volts in state.items()],
+                      f".ic v({VCO_START_NODE})=0",
+                      ".control",
+                      "set num_threads=1",
+                      f"tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}",
+                      "set wr_singlescale",
+                      "wrdata coupled.txt v(ref) v(div) v(ck) v(vcp) v(vcn)",
+                      ".endc", ".end", ""])
 
 
-def filter_run(run, number, lag_deg, vd):
-    """Waveforms of one run at a lag from vd, with the reference edges."""
-    stop = START + RUN_CYCLES * PERIOD + 0.5 * PERIOD
-    run.simulate(f"filter{number}", filter_deck(run, lag_deg, vd, stop))
-    path = run.folder / "spur.txt"
+def sine_source(name, node, level, tones):
+    """A DC level in series with one sine source for each (frequency, amplitude) tone, from node."""
+    lines, here = [], node
+    for number, (hz, volts) in enumerate(tones):
+        lines.append(f"v{name}{number} {here} {name}{number} sin(0 {volts:.6g} {hz:.6g})")
+        here = f"{name}{number}"
+    lines.append(f"v{name}dc {here} 0 {level:.6f}")
+    return lines
+
+
+def sine_deck(run, band, vd, common, runs, stop, step):
+    """The ring deck at (band, vd), its control lines through their 1 kohm, one run for each (name, offset, tones).
+
+    Each run is (name, common-mode offset, [(hz, differential volts, common-mode volts)]), every run
+    with the same tone frequencies. A differential tone of amplitude a puts a/2 on vcp and −a/2 on vcn.
+    The deck keeps the ring deck's devices in their order, so that a mismatch sample draws the same
+    ring and bias as the band search did.
+    """
+    def sides(offset, tones):
+        level = common + offset
+        return {"cp": (level + vd / 2, [(hz, 0.5 * dm + cm) for hz, dm, cm in tones]),
+                "cn": (level - vd / 2, [(hz, -0.5 * dm + cm) for hz, dm, cm in tones])}
+
+    lines = ring_deck(run, "sine", [], common=common).splitlines()
+    first = sides(*runs[0][1:])
+    for side in ("cp", "cn"):
+        old = f"v{side} v{side}s 0 {common:.6f}"
+        if old not in lines:
+            raise SpurError(f"the ring deck no longer has the line '{old}'")
+        place = lines.index(old)
+        lines[place:place + 1] = sine_source(side, f"v{side}s", *first[side])
+    control = [f"alter vband{bit}s dc={run.vdd if band >> bit & 1 else 0}" for bit in range(3)]
+    for number, (name, offset, tones) in enumerate(runs):
+        if number:
+            for side, (level, values) in sides(offset, tones).items():
+                control.append(f"alter v{side}dc dc={level:.6f}")
+                control += [f"alter @v{side}{index}[sin] = [ 0 {volts:.6g} {hz:.6g} ]"
+                            for index, (hz, volts) in enumerate(values)]
+        control += [f"tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}",
+                    f"wrdata {name}.txt v(ck) v(vcp) v(vcn)",
+                    "destroy all"]
+    place = lines.index(".endc")
+    return "\n".join(lines[:place] + control + lines[place:]) + "\n"
+
+
+# runs
+
+def read_run(run, name, columns):
+    path = run.folder / f"{name}.txt"
     try:
-        table = measure.read_table(path, ["ref", "div", "vcp", "vcn"])
+        table = measure.read_table(path, columns)
     except measure.MeasureError as error:
         raise SpurError(str(error)) from None
     path.unlink()
+    if "vcp" in table and "vcn" in table:
+        table["vd"] = table["vcp"] - table["vcn"]
+        table["cm"] = 0.5 * (table["vcp"] + table["vcn"])
+    return table
+
+
+def cycle_phasors(table, edges, cycles):
+    """{name: per-cycle phasors} of vd and cm, cycle n from edge n's quiet phase to edge n + 1's."""
+    found = {"vd": [], "cm": []}
+    for number in cycles:
+        window = ripple_phasors(table, edges[number:number + 2])
+        for name in found:
+            found[name].append(window[name])
+    return {name: np.array(values) for name, values in found.items()}
+
+
+def filter_alone(run, vd, steps):
+    """Filter alone at the two lags: each lag's drift and settled ripple, the lock lag, the ripple and
+    state there, and the output common mode."""
+    nodes = filter_nodes(run.flat_filter)
+    total = FIRST_CYCLES + SECOND_CYCLES
+    lags = [LAGS[0]] * FIRST_CYCLES + [LAGS[1]] * (SECOND_CYCLES + 1)
+    stop = START + (total + STATE_PHASE) * PERIOD
+    run.simulate("filter", filter_deck(run, lags, vd, stop, nodes, steps["filter"]))
+    table = read_run(run, "filter", ["ref", "div", *nodes])
     half = run.vdd / 2
     ref_rise = measure.crossings(table["t"], table["ref"], half)
     div_rise = measure.crossings(table["t"], table["div"], half)
-    if ref_rise.size < RUN_CYCLES:
-        raise SpurError(f"run {number} gave {ref_rise.size} reference edges, not {RUN_CYCLES}")
-    return {"t": table["t"], "vd": table["vcp"] - table["vcn"], "cm": 0.5 * (table["vcp"] + table["vcn"]),
-            "edges": ref_rise, "pin_lag": float(np.nanmean(measure.detector_lag_deg(ref_rise, div_rise, PERIOD)))}
+    edges = lag_window(ref_rise, 0, total)
+    pin_lags = measure.detector_lag_deg(edges, div_rise, PERIOD)
+    samples = np.interp(edges + QUIET_PHASE * PERIOD, table["t"], table["vd"])
+
+    # each lag's drift, ringing and settled ripple
+    segments = []
+    for lag, first, last in ((LAGS[0], FIRST_SKIP, FIRST_CYCLES - 1), (LAGS[1], FIRST_CYCLES + 1, total)):
+        # The sample at the second lag's first edge already feels its pump window, so neither lag takes it.
+        drift, ratio = phasors.settled_drift(samples[first:last + 1])
+        by_cycle = cycle_phasors(table, edges, range(first, last))
+        ripple, ratios = {}, {}
+        for name, values in by_cycle.items():
+            settled = [phasors.settled_phasor(values[:, number]) for number in range(HARMONICS)]
+            ripple[name] = np.array([value for value, _ in settled])
+            ratios[name] = settled[0][1]
+        offset = float(np.mean(pin_lags[first:last])) - lag
+        if not np.isfinite(offset):
+            raise SpurError(f"a cycle at {lag:g} deg has no divided edge")
+        state = state_at(table, nodes, START + (last + STATE_PHASE) * PERIOD)
+        segments.append({"drift": drift, "ratio": ratio, "ripple": ripple, "pin_offset": offset, "state": state})
+        progress(f"lag {lag:g} deg at the source, {lag + offset:.3f} at the pins: vd drifts {drift * 1e6:+.2f} uV "
+                 f"a cycle, ringing {ratio:+.2f}, 50 MHz ripple {abs(ripple['vd'][0]) * 1e6:.1f} uV differential and "
+                 f"{abs(ripple['cm'][0]) * 1e6:.0f} uV common-mode, settling {ratios['vd']:+.2f} and "
+                 f"{ratios['cm']:+.2f} a cycle")
+
+    # lock lag, and the ripple and state there
+    drifts = [segment["drift"] for segment in segments]
+    lock = phasors.lock_lag(LAGS, drifts)
+    ripple = {name: phasors.at_lag(LAGS, [segment["ripple"][name] for segment in segments], lock)
+              for name in ("vd", "cm")}
+    states = {node: [segment["state"][node] for segment in segments] for node in nodes}
+    late = table["t"] >= edges[FIRST_CYCLES + 1]
+    return {"lock": lock, "pin_lag": lock + float(np.mean([segment["pin_offset"] for segment in segments])),
+            "slope": (drifts[1] - drifts[0]) / (LAGS[1] - LAGS[0]), "drifts": drifts, "ripple": ripple,
+            "states": states, "common": float(np.mean(table["cm"][late])), "vd": float(np.mean(table["vd"][late]))}
 
 
-def ripple(table, name="vd"):
-    """Harmonic amplitudes of vd or cm over the last whole cycles, and the last two cycles' fundamentals."""
-    time, value, edges = table["t"], table[name], table["edges"]
-    starts = edges + QUIET_PHASE * PERIOD
-    starts = starts[starts + PERIOD <= time[-1]]
-    if starts.size < RIPPLE_CYCLES + 1:
-        raise SpurError("the run is too short for the ripple window")
-    window = fourier_amplitudes(time, value, starts[-RIPPLE_CYCLES], RIPPLE_CYCLES, PERIOD)
-    before = fourier_amplitudes(time, value, starts[-2], 1, PERIOD, harmonics=1)[0]
-    last = fourier_amplitudes(time, value, starts[-1], 1, PERIOD, harmonics=1)[0]
-    return window, before, last
+def ring_gains(run, band, vd, common, steps, static=True):
+    """The ring's differential and common-mode gains at 50 and 100 MHz from its edges under control tones,
+    and with static, its static common-mode gain from two operating points."""
+    tones = [FREF * (number + 1) for number in range(HARMONICS)]
+    runs = [("sine_dm", 0.0, [(hz, volts, 0.0) for hz, volts in zip(tones, DM_TONES_V)]),
+            ("sine_cm", 0.0, [(hz, 0.0, volts) for hz, volts in zip(tones, CM_TONES_V)])]
+    if static:
+        runs.append(("sine_static", CM_STEP_V, [(hz, 0.0, 0.0) for hz in tones]))
+    # the ring's first edge after the settling comes up to a period late
+    stop = SINE_SETTLE + SINE_PERIODS / FREF + 4e-9
+    run.simulate("sine", sine_deck(run, band, vd, common, runs, stop, steps["sine"]))
+    found = {}
+    for name, _, _ in runs:
+        table = read_run(run, name, ["ck", "vcp", "vcn"])
+        edges = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+        edges = edges[edges >= SINE_SETTLE]
+        window, periods = phasors.edge_window(edges, FREF)
+        if periods < SINE_PERIODS:
+            raise SpurError(f"{name}: the ring's edges span {periods} periods of the reference, not {SINE_PERIODS}")
+        phase, hz = phasors.edge_fit(edges, FREF, HARMONICS)
+        plus, minus = (phasors.waveform_phasors(table["t"], table[side], window[0], periods, PERIOD, HARMONICS)
+                       for side in ("vcp", "vcn"))
+        found[name] = {"phase": phase, "plus": plus, "minus": minus, "hz": hz}
+    gains = []
+    for number, hz in enumerate(tones):
+        gains.append(phasors.mode_gains([(found[name]["phase"][number], found[name]["plus"][number],
+                                          found[name]["minus"][number]) for name in ("sine_dm", "sine_cm")], hz))
+    static = (found["sine_static"]["hz"] - found["sine_dm"]["hz"]) / CM_STEP_V if static else None
+    return {"dm": [gain[0] for gain in gains], "cm": [gain[1] for gain in gains], "cm_static": static,
+            "hz": found["sine_dm"]["hz"]}
+
+
+def cycle_means(table, name, edges):
+    """Mean of a waveform over each reference cycle, by the trapezoid rule on its own time steps."""
+    means = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (table["t"] > begin) & (table["t"] < end)
+        time = np.concatenate([[begin], table["t"][inside], [end]])
+        value = np.interp(time, table["t"], table[name])
+        means.append(np.trapezoid(value, time) / (end - begin))
+    return np.array(means)
+
+
+def coupled_run(run, name, band, lag, state, step):
+    """Filter and ring from a filter state at a lag: the ring's phase tones, its frequency, the ripple at
+    its pins and the drift of vd's cycle means."""
+    total = COUPLED_WARM + COUPLED_WINDOW
+    first = (1.0 - STATE_PHASE) * PERIOD
+    stop = first + (total + 0.5) * PERIOD
+    run.simulate(name, coupled_deck(run, band, lag, state, stop, step))
+    table = read_run(run, "coupled", ["ref", "div", "ck", "vcp", "vcn"])
+    half = run.vdd / 2
+    edges = lag_window(measure.crossings(table["t"], table["ref"], half), 0, total)
+    ring = measure.crossings(table["t"], table["ck"], half)
+    ring = ring[ring >= edges[COUPLED_WARM]]
+
+    # the ring's own phase
+    tones = measure.phase_tones(ring, FREF, HARMONICS)
+    window, periods = phasors.edge_window(ring, FREF)
+    if periods < COUPLED_WINDOW:
+        raise SpurError(f"the ring's edges span {periods} reference periods, not {COUPLED_WINDOW}")
+    cycle_hz = [measure.mean_frequency(ring[(ring >= edges[number]) & (ring <= edges[number + 1])])
+                for number in range(COUPLED_WARM, total)]
+
+    # ripple at the ring's pins, and the drift of vd, whose cycle means average out the ring's own kicks
+    by_cycle = cycle_phasors(table, edges, range(COUPLED_WARM, total))
+    ripple = {key: np.mean(values, axis=0) for key, values in by_cycle.items()}
+    means = cycle_means(table, "vd", edges[COUPLED_WARM:])
+    drift = float(np.polyfit(np.arange(means.size), means, 1)[0])
+    instant = 1.0 / np.diff(window)
+    return {"tones": tones, "hz": measure.mean_frequency(window), "cycle_hz": cycle_hz, "ripple": ripple,
+            "drift": drift, "lag": lag, "instant": (float(instant.min()), float(instant.max()))}
+
+
+def locked_run(run, band, filtered, steps):
+    """The ring's coupled run at the lag where vd holds: a probe at the filter's lock lag, then runs at the
+    ring step from the lag that the drifts point to, the filter's own slope first and then the runs' own."""
+    lags, drifts = [], []
+    lag = filtered["lock"]
+    for number in range(COUPLED_RUNS):
+        state = {node: float(phasors.at_lag(LAGS, filtered["states"][node], lag).real) for node in filtered["states"]}
+        step = steps["probe"] if number == 0 else steps["ring"]
+        coupled = coupled_run(run, f"coupled{number}", band, lag, state, step)
+        coupled["error"] = coupled["drift"] / filtered["slope"]
+        progress(f"filter and ring at {lag:.3f} deg, {step * 1e12:.0f} ps: the ring's spur "
+                 f"{measure.spur_dbc(coupled['tones'][0]):.2f} dBc, vd drifts {coupled['drift'] * 1e6:+.1f} uV a "
+                 f"cycle, {coupled['error']:+.2f} deg of lag from lock")
+        if number and abs(coupled["error"]) <= COUPLED_LAG_TOLERANCE:
+            coupled["runs"] = number + 1
+            return coupled
+        lags.append(lag)
+        drifts.append(coupled["drift"])
+        if len(lags) >= 2 and drifts[-1] != drifts[-2] and lags[-1] != lags[-2]:
+            lag = lags[-1] - drifts[-1] * (lags[-1] - lags[-2]) / (drifts[-1] - drifts[-2])
+        else:
+            lag -= coupled["error"]
+        if not LAGS[0] - 10.0 <= lag <= LAGS[1] + 10.0:
+            raise SpurError(f"the coupled runs point to a lag of {lag:.2f} deg")
+    raise SpurError(f"with the ring the filter's vd still drifts {coupled['drift'] * 1e6:+.1f} uV a cycle after "
+                    f"{COUPLED_RUNS} runs, {coupled['error']:+.2f} deg of lag from lock")
 
 
 def main():
+    fine = "--fine" in sys.argv[1:]
+    if set(sys.argv[1:]) - {"--fine"}:
+        raise SystemExit(f"spur: unknown arguments {' '.join(sys.argv[1:])}")
+    steps = FINE_STEPS if fine else STEPS
     run = Run("spur")
-    progress(f"corner {run.corner}, {run.vdd} V")
     try:
-        # oscillator gain at the target
-        progress("ring tuning at the target")
-        kvco, vd_lock, band, centres = oscillator_gain(run)
-        progress(f"Kvco {kvco / 1e6:.1f} MHz/V in band {band} at vd = {vd_lock:+.4f} V")
+        sample = mismatch_sample(run.header.read_text())
+    except SpurError as error:
+        raise SystemExit(f"spur: {error}") from None
+    seed = os.environ.get("SIGNOFF_SEED", "unset")
+    progress(f"corner {run.corner}, {run.vdd} V, {'mismatch sample' if sample else 'no mismatch'} (seed {seed}), "
+             f"{'fine' if fine else 'bench'} steps")
+    try:
+        # band and vd for the target, as the band search picks them
+        band, vd, centres, curve = start_point(run, TARGET)
+        kvco = float(pll.Band(sorted(curve), [curve[key] for key in sorted(curve)]).slope(vd))
+        progress(f"band {band} reaches {TARGET / 1e6:.0f} MHz at vd = {vd:+.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
 
-        # find the lock phase
-        runs = {}
+        # filter alone at two lags
+        filtered = filter_alone(run, vd, steps)
+        progress(f"lock lag {filtered['lock']:.3f} deg at the source, "
+                 f"filter output common mode {filtered['common']:.4f} V")
 
-        def drift(lag):
-            number = len(runs)
-            table = filter_run(run, number, lag, vd_lock)
-            value = drift_per_cycle(table["t"], table["vd"], table["edges"][-DRIFT_CYCLES - 1:], PERIOD)
-            runs[lag] = table
-            progress(f"run {number}: lag {lag:.3f} deg at the source, {table['pin_lag']:.3f} at the pins, "
-                     f"vd drifts {value * 1e6:+.2f} uV a cycle")
-            return value
+        # ring alone under control tones
+        gains = ring_gains(run, band, vd, filtered["common"], steps, static=not sample)
+        estimate = [phasors.combined_phase(gains["dm"][number], gains["cm"][number], filtered["ripple"]["vd"][number],
+                                           filtered["ripple"]["cm"][number], FREF * (number + 1))
+                    for number in range(HARMONICS)]
+        parts = [[phasors.combined_phase(gains["dm"][number], gains["cm"][number], dm, cm, FREF * (number + 1))
+                  for dm, cm in ((filtered["ripple"]["vd"][number], 0.0), (0.0, filtered["ripple"]["cm"][number]))]
+                 for number in range(HARMONICS)]
+        estimate_dbc = phasors.spur_levels(estimate)
 
-        lag, count = secant(drift, *FIRST_LAGS, LAG_TOLERANCE, SEARCH_LIMIT)
-        locked = runs[lag]
-        progress(f"lock phase {lag:.3f} deg at the source, {locked['pin_lag']:.3f} deg at the pins, after {count} runs")
-
-        # ripple at the lock phase
-        amplitudes, before, last = ripple(locked)
-        progress(f"ripple at 50 MHz {amplitudes[0] * 1e6:.2f} uV, last two cycles {before * 1e6:.2f} and {last * 1e6:.2f} uV")
-        if abs(last - before) > PERIODIC_SHARE * last + PERIODIC_FLOOR:
-            raise SpurError("the ripple is not periodic by the end of the run")
-        common, _, _ = ripple(locked, "cm")
-        levels = [spur_dbc(kvco, amplitude, (number + 1) * FREF) for number, amplitude in enumerate(amplitudes)]
-    except (SpurError, BenchError, measure.MeasureError, pll.ModelError) as error:
+        # filter and ring together, at the corners
+        coupled = None if sample else locked_run(run, band, filtered, steps)
+        if coupled:
+            ring_dbc = [measure.spur_dbc(value) for value in coupled["tones"]]
+            progress(f"the ring's own spur {ring_dbc[0]:.2f} dBc, the estimate {estimate_dbc[0]:.2f} dBc")
+    except (SpurError, BenchError, measure.MeasureError, phasors.PhasorError, pll.ModelError) as error:
         raise SystemExit(f"spur: {error}") from None
 
-    # figures
-    report("ref_spur_dbc", levels[0])
-    for number, level in enumerate(levels[1:], start=2):
-        report(f"ref_spur_h{number}_dbc", level)
-    for number, amplitude in enumerate(amplitudes, start=1):
-        report(f"ripple_h{number}_uv", amplitude * 1e6)
-    # common-mode ripple, which the ring's control pair rejects
-    report("cm_ripple_h1_uv", common[0] * 1e6)
+    # the row's figure
+    figures = ring_dbc if coupled else estimate_dbc
+    report("ref_spur_dbc", figures[0])
+    report("ref_spur_h2_dbc", figures[1])
+    report("spur_estimate_dbc", estimate_dbc[0])
+    report("spur_estimate_h2_dbc", estimate_dbc[1])
+    if coupled:
+        report("spur_estimate_error_db", estimate_dbc[0] - ring_dbc[0])
+        report("spur_estimate_h2_error_db", estimate_dbc[1] - ring_dbc[1])
+    report("spur_estimate_dm_dbc", measure.spur_dbc(abs(parts[0][0])))
+    report("spur_estimate_cm_dbc", measure.spur_dbc(abs(parts[0][1])))
+
+    # gains of the ring
+    for number, label in enumerate(("50m", "100m")):
+        dm, cm = gains["dm"][number], gains["cm"][number]
+        report(f"ring_gain_dm_{label}_mhz_per_v", abs(dm) / 1e6)
+        report(f"ring_gain_dm_{label}_deg", math.degrees(np.angle(dm)))
+        report(f"ring_gain_cm_{label}_khz_per_mv", abs(cm) / 1e6)
+        report(f"ring_gain_cm_{label}_deg", math.degrees(np.angle(cm)))
+    report("ring_gain_dm_static_mhz_per_v", kvco / 1e6)
+    if gains["cm_static"] is not None:
+        report("ring_gain_cm_static_khz_per_mv", gains["cm_static"] / 1e6)
+
+    # ripple of the filter alone at the lock lag, and at the ring's pins
+    for number, label in enumerate(("50m", "100m")):
+        report(f"vd_ripple_{label}_uv", abs(filtered["ripple"]["vd"][number]) * 1e6)
+        report(f"cm_ripple_{label}_uv", abs(filtered["ripple"]["cm"][number]) * 1e6)
+    if coupled:
+        for number, label in enumerate(("50m", "100m")):
+            report(f"ring_vd_ripple_{label}_uv", abs(coupled["ripple"]["vd"][number]) * 1e6)
+            report(f"ring_cm_ripple_{label}_uv", abs(coupled["ripple"]["cm"][number]) * 1e6)
+        report("ring_spur_ps", coupled["tones"][0] / (2 * math.pi * coupled["hz"]) * 1e12)
+        report("ring_mhz", coupled["hz"] / 1e6, 6)
+        report("ring_cycle_min_mhz", min(coupled["cycle_hz"]) / 1e6, 6)
+        report("ring_cycle_max_mhz", max(coupled["cycle_hz"]) / 1e6, 6)
+        report("ring_edge_min_mhz", coupled["instant"][0] / 1e6, 5)
+        report("ring_edge_max_mhz", coupled["instant"][1] / 1e6, 5)
+        report("ring_vd_drift_uv", coupled["drift"] * 1e6)
+        report("ring_lag_error_deg", coupled["error"])
+        report("ring_lock_source_lag_deg", coupled["lag"], 5)
+        print(f"ring_runs = {coupled['runs']}")
+
+    # operating point
     for number, hz in sorted(centres.items()):
         report(f"band{number}_mhz", hz / 1e6, 5)
     print(f"lock_band = {band}")
-    report("kvco_mhz_per_v", kvco / 1e6)
-    report("lock_vd_v", vd_lock)
-    report("filter_vd_v", float(np.mean(locked["vd"][locked["t"] > locked["edges"][-RIPPLE_CYCLES]])))
-    report("lock_lag_deg", locked["pin_lag"], 5)
-    report("lock_source_lag_deg", lag, 5)
-    print(f"search_runs = {count}")
+    report("lock_vd_v", vd)
+    report("filter_vd_v", filtered["vd"])
+    report("filter_common_v", filtered["common"])
+    report("sine_ring_mhz", gains["hz"] / 1e6, 6)
+    report("lock_lag_deg", filtered["pin_lag"], 5)
+    report("lock_source_lag_deg", filtered["lock"], 5)
+    report("drift_first_uv", filtered["drifts"][0] * 1e6)
+    report("drift_second_uv", filtered["drifts"][1] * 1e6)
     run.print_seconds()
 
 

@@ -1,13 +1,22 @@
-"""Reference spur arithmetic."""
-
-import math
+"""Reference spur bench decks and measurements."""
 
 import numpy as np
 import pytest
 
 import spur
+import bench
+from bench import ROOT
 
 PERIOD = 20e-9
+
+
+class StubRun:
+    vdd = 1.8
+    flat_filter = True
+    netlist = ROOT / "cells" / "vco.sp"
+
+    def preamble(self, title):
+        return f"* {title}"
 
 
 def uneven_time(cycles, seed=3):
@@ -17,138 +26,121 @@ def uneven_time(cycles, seed=3):
     return time[time <= cycles * PERIOD]
 
 
-def test_fourier_amplitude_of_known_sine_under_drift():
-    print("1 mV at 50 MHz and 0.3 mV at 100 MHz on a 50 uV a cycle drift, uneven steps")
-    time = uneven_time(5)
-    value = (1e-3 * np.sin(2 * np.pi * time / PERIOD + 0.4) + 3e-4 * np.cos(4 * np.pi * time / PERIOD)
-             + 50e-6 * time / PERIOD)
-    amplitudes = spur.fourier_amplitudes(time, value, 1.3 * PERIOD, 3, PERIOD)
-    assert amplitudes[0] == pytest.approx(1e-3, rel=0.01)
-    assert amplitudes[1] == pytest.approx(3e-4, rel=0.01)
-    assert amplitudes[2] < 1e-5
+def test_mismatch_sample_from_the_header():
+    print("MC_MM_SWITCH=1 is a sample, 0 a corner, and a header without it fails")
+    assert spur.mismatch_sample("* tt sample 1\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not spur.mismatch_sample("* tt\n.param MC_MM_SWITCH=0\n")
+    with pytest.raises(spur.SpurError):
+        spur.mismatch_sample("* tt\n.param MC_PR_SWITCH=0\n")
 
 
-def test_fourier_amplitude_of_narrow_steps():
-    print("a 1 mV step held for a tenth of each cycle has a fundamental of 2 mV sin(pi/10)/pi")
+def test_cycle_means_on_uneven_steps():
+    print("a 3 mV sine on a staircase of 0.1, 0.2 and 0.3 V averages to each step over whole cycles")
     time = uneven_time(4)
-    value = np.where((time % PERIOD) < 0.1 * PERIOD, 1e-3, 0.0)
-    amplitudes = spur.fourier_amplitudes(time, value, 0.5 * PERIOD, 3, PERIOD)
-    assert amplitudes[0] == pytest.approx(2e-3 * math.sin(math.pi / 10) / math.pi, rel=0.01)
+    table = {"t": time, "vd": 0.1 * np.floor(time / PERIOD + 1) + 3e-3 * np.sin(2 * np.pi * time / PERIOD)}
+    means = spur.cycle_means(table, "vd", np.arange(4) * PERIOD)
+    assert means == pytest.approx([0.1, 0.2, 0.3], abs=1e-4)
 
 
-def test_spur_of_known_ripple():
-    print("320 MHz/V with 1 mV at 50 MHz: index 6.4e-3, sideband -49.90 dBc")
-    assert spur.spur_dbc(320e6, 1e-3, 50e6) == pytest.approx(20 * math.log10(3.2e-3), abs=1e-6)
-    assert spur.spur_dbc(320e6, 1e-3, 50e6) == pytest.approx(-49.897, abs=1e-3)
-    assert spur.spur_dbc(320e6, 2e-3, 50e6) - spur.spur_dbc(320e6, 1e-3, 50e6) == pytest.approx(6.0206, abs=1e-3)
-    assert spur.spur_dbc(320e6, 1e-3, 100e6) < spur.spur_dbc(320e6, 1e-3, 50e6)
-
-
-def test_spur_refuses_a_missing_ripple():
-    print("a zero, negative or nan ripple or gain gives no spur")
-    for kvco, amplitude in ((320e6, 0.0), (320e6, -1e-3), (320e6, float("nan")), (-320e6, 1e-3)):
-        with pytest.raises(spur.SpurError):
-            spur.spur_dbc(kvco, amplitude, 50e6)
-
-
-def test_drift_per_cycle_of_a_ramp():
-    print("a staircase rising 40 uV a cycle, with a ripple, reads +40 uV; falling reads -40 uV")
-    time = uneven_time(8)
-    edges = np.arange(8) * PERIOD
-    ripple = 1e-4 * np.sin(2 * np.pi * time / PERIOD)
-    for sign in (1, -1):
-        value = sign * 40e-6 * np.floor(time / PERIOD) + ripple
-        assert spur.drift_per_cycle(time, value, edges[2:7], PERIOD) == pytest.approx(sign * 40e-6, rel=1e-6)
-
-
-def test_secant_finds_the_root_of_a_linear_drift():
-    print("a drift of 76 uV a degree, zero at 88.17 degrees, from 90 and 86")
-    calls = []
-
-    def drift(lag):
-        calls.append(lag)
-        return 76e-6 * (lag - 88.17)
-
-    root, count = spur.secant(drift, 90.0, 86.0, 0.2, 6)
-    assert root == pytest.approx(88.17, abs=1e-6)
-    assert count == 3 == len(calls)
-
-
-def test_secant_on_a_falling_drift_and_a_mild_curve():
-    print("a falling, slightly curved drift still converges within the count")
-    root, count = spur.secant(lambda lag: -80e-6 * (lag - 70.0) - 1e-6 * (lag - 70.0) ** 2, 90.0, 86.0, 0.2, 6)
-    assert root == pytest.approx(70.0, abs=0.2)
-    assert count <= 6
-
-
-def test_secant_fails_when_it_does_not_converge():
-    print("a flat drift, a drift with no root and a step out of range each fail")
+def test_ripple_phasors_and_state_of_a_table():
+    print("a 2 mV differential ripple at 50 MHz over the cycles from the quiet phase, and a node's value at a time")
+    time = uneven_time(6)
+    table = {"t": time, "vd": 2e-3 * np.cos(2 * np.pi * time / PERIOD), "cm": 0.93 + 0.0 * time,
+             "xlf.vgp": 0.9 + time / 1e-6}
+    found = spur.ripple_phasors(table, np.arange(4) * PERIOD)
+    assert found["vd"] == pytest.approx([2e-3, 0.0], abs=1e-6)
+    assert found["cm"] == pytest.approx([0.0, 0.0], abs=1e-9)
+    assert spur.state_at(table, ["xlf.vgp"], 50e-9)["xlf.vgp"] == pytest.approx(0.95)
     with pytest.raises(spur.SpurError):
-        spur.secant(lambda lag: 5e-6, 90.0, 86.0, 0.2, 6)
+        spur.ripple_phasors(table, np.arange(7) * PERIOD)
     with pytest.raises(spur.SpurError):
-        spur.secant(lambda lag: 1e-6 * (lag - 88.0) ** 2 + 1e-5, 90.0, 86.0, 0.2, 6)
+        spur.state_at(table, ["xlf.vgp"], 200e-9)
+
+
+def test_filter_nodes_of_a_flat_netlist():
+    print("xlf.xsp.r is xlf.xsp_r in the extracted filter, and stays as written in the schematic")
+    assert "xlf.xsp_r" in spur.filter_nodes(True) and "xlf.xcm_nbot" in spur.filter_nodes(True)
+    assert "xlf.xsp.r" in spur.filter_nodes(False) and "vcp" in spur.filter_nodes(True)
+
+
+def test_ring_input_copies_the_vco_cells_control_pair():
+    print("the stand-in load holds the bias reference, tails, pair and line diodes, and three stages' gates")
+    text = spur.ring_input((ROOT / "cells" / "vco.sp").read_text())
+    lines = text.splitlines()
+    assert lines[0] == ".subckt ring_input vdd vss vcp vcn ib_vco" and lines[-1] == ".ends ring_input"
+    names = [line.split()[0] for line in lines[1:-1]]
+    for name in ("xref_diode", "xctl_rt", "xctl_ct", "xctl_tp", "xctl_tn", "xctl_mp", "xctl_mn", "xctl_rs", "xctl_pd"):
+        assert name in names
+    assert any(line.startswith("xctl_mp control_p vcp source_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10")
+               for line in lines)
+    assert "xps_control3 vdd control_p vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.3" in text
+    assert "xns_control1 vss control_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=1" in text
+    assert not any(name.startswith(("xstatic", "xstage", "xo")) for name in names)
     with pytest.raises(spur.SpurError):
-        spur.secant(lambda lag: 1e-6 * (lag - 300.0), 90.0, 86.0, 0.2, 6)
-
-
-def test_garbled_or_short_waveforms_fail():
-    print("nan, reversed time, unequal arrays and a window past the end each fail")
-    time = uneven_time(4)
-    value = np.sin(2 * np.pi * time / PERIOD)
-    broken = value.copy()
-    broken[100] = np.nan
+        spur.ring_input((ROOT / "cells" / "vco.sp").read_text().replace("xctl_rs", "xctl_gone"))
     with pytest.raises(spur.SpurError):
-        spur.fourier_amplitudes(time, broken, 0.5 * PERIOD, 3, PERIOD)
-    with pytest.raises(spur.SpurError):
-        spur.fourier_amplitudes(time[::-1], value, 0.5 * PERIOD, 3, PERIOD)
-    with pytest.raises(spur.SpurError):
-        spur.fourier_amplitudes(time, value[:-1], 0.5 * PERIOD, 3, PERIOD)
-    with pytest.raises(spur.SpurError):
-        spur.fourier_amplitudes(time, value, 1.5 * PERIOD, 3, PERIOD)
-    with pytest.raises(spur.SpurError):
-        spur.fourier_amplitudes(time[::200], value[::200], 0.5 * PERIOD, 3, PERIOD)
-    with pytest.raises(spur.SpurError):
-        spur.drift_per_cycle(time, value, [0.0, PERIOD], PERIOD)
-    with pytest.raises(spur.SpurError):
-        spur.drift_per_cycle(time, value, np.arange(5) * PERIOD, PERIOD)
+        spur.ring_input("* no vco here\n")
 
 
-def test_band_bisection_picks_the_nearest_band():
-    print("bands 520 to 1310 MHz: 800 MHz picks band 4 at 790 MHz, 820 MHz picks band 5 at 840 MHz")
-    centres = [520e6, 570e6, 630e6, 700e6, 790e6, 840e6, 1090e6, 1310e6]
-    for target, expected in ((800e6, 4), (820e6, 5), (500e6, 0), (1400e6, 7)):
-        probed = []
-
-        def centre(band):
-            probed.append(band)
-            return centres[band]
-
-        band, known = spur.bracket_band(centre, range(8), target)
-        assert band == expected
-        assert len(probed) == len(set(probed)) <= 4
-        assert known[band] == centres[band]
-
-
-class StubRun:
-    vdd = 1.8
-
-    def preamble(self, title):
-        return f"* {title}"
-
-
-def test_filter_deck_names_only_ports():
-    print("the deck starts the outputs at vcm +- vd/2, puts the divided edge 87 degrees late, and names no node inside the loop filter")
-    text = spur.filter_deck(StubRun(), 87.0, 0.2, 300e-9)
+def test_filter_deck_lags_load_and_release():
+    print("two lags from the start, the ring's input as the load, preset and hold released 1 ns into ref high")
+    lags = [88.0] * 2 + [92.0] * 2
+    text = spur.filter_deck(StubRun(), lags, 0.2, 300e-9, ["vcp", "vcn", "xlf.vgp"], 100e-12)
     assert ".ic v(vcp)=1.1080 v(vcn)=0.9080" in text
-    assert "xlf." not in text
-    assert "vdivs divs 0 pulse(0 {vdd} 9.833333e-09 " in text
+    assert "xinput vdd 0 vcp vcn ib_vco ring_input" in text and ".subckt ring_input" in text
+    assert "xring_bias" not in text and "xloadp" not in text
     assert "vpreset0s preset0s 0 pwl(0 {vdd} 6.000000e-09 " in text
     assert "vholds holds 0 pwl(0 {vdd} 6.000000e-09 " in text
-    assert text.count("w=5.6 l=5.6") == 2
+    first = 5e-9 + 88.0 / 360 * PERIOD
+    fourth = 5e-9 + 3 * PERIOD + 92.0 / 360 * PERIOD
+    assert f"{first + 50e-12:.5e}" in text and f"{fourth + 50e-12:.5e}" in text
+    assert "tran 10p 3.000000e-07 0 1.000e-10" in text
+    assert "wrdata filter.txt v(ref) v(div) v(vcp) v(vcn) v(xlf.vgp)" in text
 
 
 def test_filter_deck_fails_on_a_changed_top(monkeypatch):
-    print("a bench top without the preset source it edits stops the deck")
+    print("a bench top without the lines that the deck edits stops it")
     monkeypatch.setattr(spur.blocks, "filter_top", lambda run, ref, div: [ref, div])
     with pytest.raises(spur.SpurError):
-        spur.filter_deck(StubRun(), 87.0, 0.2, 300e-9)
+        spur.filter_deck(StubRun(), [90.0], 0.2, 300e-9, ["vcp"], 100e-12)
+    with pytest.raises(spur.SpurError):
+        spur.coupled_deck(StubRun(), 4, 92.0, {"vcp": 1.0}, 100e-9, 25e-12)
+
+
+def test_coupled_deck_starts_from_the_state():
+    print("the ring at band 4 on the filter's outputs, the reference 2 ns in, the divided edge 92 deg after it")
+    text = spur.coupled_deck(StubRun(), 4, 92.0, {"vcp": 1.0512, "xlf.xsp_r": 0.91}, 92e-9, 25e-12)
+    assert ".ic v(vcp)=1.05120" in text and ".ic v(xlf.xsp_r)=0.91000" in text
+    assert "vref refs 0 pulse(0 {vdd} 2.000000e-09 " in text
+    first = 2e-9 + 92.0 / 360 * PERIOD
+    assert "vdivs divs 0 pwl(" in text and f"{first - 50e-12:.5e} 0 {first + 50e-12:.5e} 1.8" in text
+    assert "xvco vdd 0 vcp vcn band2 band1 band0 ib_vco ck ckout vco" in text
+    assert text.count("xbias ") == 1 and "xring_bias" not in text and "xloadp" not in text
+    assert "vband2s band2s 0 {vdd}" in text and "vband0s band0s 0 0" in text
+    assert "tran 6.250e-12 9.200000e-08 0 2.500e-11" in text
+
+
+def test_sine_deck_puts_half_a_differential_tone_on_each_line():
+    print("10 mV differential at 50 and 100 MHz, then 40 mV common-mode 40 mV up")
+    runs = [("dm", 0.0, [(50e6, 0.01, 0.0), (100e6, 0.01, 0.0)]),
+            ("cm", 0.04, [(50e6, 0.0, 0.04), (100e6, 0.0, 0.04)])]
+    text = spur.sine_deck(StubRun(), 5, 0.2, 0.93, runs, 52e-9, 15e-12)
+    assert "vcp0 vcps cp0 sin(0 0.005 5e+07)" in text and "vcn0 vcns cn0 sin(0 -0.005 5e+07)" in text
+    assert "vcp1 cp0 cp1 sin(0 0.005 1e+08)" in text and "vcpdc cp1 0 1.030000" in text
+    assert "vcndc cn1 0 0.830000" in text
+    assert "alter vcpdc dc=1.070000" in text and "alter vcndc dc=0.870000" in text
+    assert "alter @vcn1[sin] = [ 0 0.04 1e+08 ]" in text
+    assert text.count("\ntran ") == 2 and "wrdata cm.txt v(ck) v(vcp) v(vcn)" in text
+    assert "alter vband2s dc=1.8" in text and "alter vband1s dc=0" in text and "alter vband0s dc=1.8" in text
+    print("the devices stand in the ring deck's order, so a mismatch sample draws the same ring")
+    devices = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+    ring = bench.ring_deck(StubRun(), "ring", [(5, 0.2)], common=0.93)
+    assert devices == [line.split()[0] for line in ring.splitlines() if line.startswith("x")]
+
+
+def test_lag_window_needs_every_edge():
+    print("cycles 2 to 5 need edges 2 to 5; a run one edge short fails")
+    edges = np.arange(6) * PERIOD
+    assert spur.lag_window(edges, 2, 3) == pytest.approx(edges[2:6])
+    with pytest.raises(spur.SpurError):
+        spur.lag_window(edges[:5], 2, 3)

@@ -229,6 +229,72 @@ detector's pull-in from below predicts. Settling for 1 µs, it gave 2.14° and
 68 ppm at tt, 4.48° and 278 ppm at ss, 0.34° and 74 ppm at ff, and 2.36° at word
 16.25 with every divided period counting the MASH's modulus.
 
+### Reference spur bench
+
+The spur bench reads the reference spur from the ring's own phase, so every path
+from the filter to the ring counts, the control lines' common mode included.
+At each corner it finds the band and control voltage for 800 MHz as the loop
+bench does, then runs the extracted pump and filter alone, loaded by a copy of
+the ring's V-to-I input taken from the vco cell (its bias reference, tail
+network with tail_bias, control pair, degeneration and control-line diodes, and
+the gates of every stage's control devices). The divided clock is a bench
+source through a driver, ten cycles at 88° and six at 94° from the source. Each
+lag's drift of vd and its settled 50 and 100 MHz ripple come from fits that
+take out the network's alternating ringing and the common-mode feedback's
+slower creep, and the lock lag is where the line through the two drifts
+crosses zero. The complex ripple and every storage node of the filter are
+carried to that lag by linear interpolation.
+
+A short sine bench runs the ring alone (the ring deck's devices in their own
+order, so that a mismatch sample draws the same ring as the band search) at the
+filter's output common mode. Its control lines carry 10 mV of differential or
+40 mV of common-mode tone at 50 and 100 MHz through 1 kΩ, and the ring's edges
+give its differential and common-mode gains as complex frequency deviations per
+volt at the pins. A 40 mV common-mode step gives the static gain beside them.
+
+The filter and the ring then run together from the interpolated state. A probe
+with a 50 ps ring step finds how far vd drifts with the real ring at that lag,
+and runs with a 25 ps step follow at the lag that the drifts point to, until vd
+drifts by less than 1° of lag through the filter's own slope (three runs at
+most). The last run's ring edges over three reference cycles after one warm-up
+cycle, detrended, give ref_spur_dbc and ref_spur_h2_dbc (measure.phase_tones).
+The filter's ripple through the ring's gains gives spur_estimate_dbc, printed
+beside it with their difference. A mismatch sample makes no coupled run, and its
+ref_spur_dbc is that estimate.
+
+The runs below were made with `signoff sim signoff/planq.toml spur` on the
+extracted filter, on a machine shared with other simulations (load average
+about 5 on 8 cores). CPU is the bench's own ngspice total.
+
+| Figure | tt | ss | ff | tt sample 1 | tt sample 2 |
+|---|---|---|---|---|---|
+| Ring's own spur at 50 MHz, 100 MHz | −21.14, −52.38 dBc | −20.07, −50.05 dBc | −21.24, −49.05 dBc | | |
+| Estimate at 50 MHz, 100 MHz | −21.47, −47.99 dBc | −20.30, −56.57 dBc | −21.45, −45.46 dBc | −16.45, −43.22 dBc | −20.09, −48.37 dBc |
+| Estimate less the ring's figure at 50 MHz | −0.33 dB | −0.22 dB | −0.21 dB | | |
+| Differential gain at 50 MHz, static | 224 MHz/V at −8°, 234 | 166 MHz/V at −2°, 192 | 258 MHz/V at −8°, 273 | 329 MHz/V at −12°, 313 | 236 MHz/V at −7°, 242 |
+| Common-mode gain at 50 MHz, static | 125 kHz/mV at +26°, 12.5 | 172 kHz/mV at +11°, 23.0 | 118 kHz/mV at +21°, 19.4 | 219 kHz/mV at +22° | 155 kHz/mV at +22° |
+| Filter's ripple at 50 MHz, differential and common-mode | 3.20, 62.1 mV | 2.99, 53.7 mV | 4.66, 61.4 mV | 1.50, 67.5 mV | 2.34, 60.6 mV |
+| Lock lag, filter alone and with the ring (source) | 93.6°, 91.1° | 92.8°, 89.4° | 94.3°, 92.2° | 94.3° | 93.0° |
+| Ring within a reference cycle, edge to edge | 783 to 801 MHz | 777 to 800 MHz | 781 to 799 MHz | | |
+| CPU | 182 s | 185 s | 311 s | 91 s | 76 s |
+
+The steps were checked at tt by `make spur-fine`, which halves the filter's step
+to 50 ps and takes the ring's to 10 ps (5 ps under the tones, 25 ps in the probe).
+It read −21.12 dBc from the ring (0.02 dB from the bench's figure, at a coupled
+lag of 91.7° against 91.1°), −53.97 dBc at 100 MHz (1.6 dB, under 1 ps of timing
+modulation), an estimate of −21.45 dBc (0.02 dB), gains within 0.6 % and a
+differential ripple 3.7 % higher, in 326 s of CPU.
+
+The common-mode ripple sets the spur at every corner: the estimate's
+differential part alone is −42.9, −46.1 and −38.4 dBc at tt, ss and ff. The
+ring's common-mode gain at 50 MHz is six to ten times its static gain, and the
+filter's outputs carry about 60 mV of common-mode ripple at 50 MHz, so
+ref_spur and ref_spur_mismatch are missed on this filter. The rows table above
+still holds the CI run on dc3c1bc, whose spur bench took the ring's gain from
+vd alone. The real ring moves the filter's lock lag 2.1 to 3.4° below the
+lag that the copy of its input gives, and the coupled runs follow it there. At 100 MHz the estimate misses the ring's own figure by up to 6.5 dB,
+because the gains are linear and the common-mode ripple is large.
+
 ## Using it
 
 You need the `signoff` command, ngspice 45, Icarus Verilog 13, yosys, Magic 8.3 with the sky130A PDK under PDK_ROOT, and Python 3.11
@@ -245,6 +311,7 @@ that failed stands in signoff/pending.
 | `make plant` | the logic bench's plant table at tt, written to tests/cases/plant_tt.json |
 | `make logic` | the logic bench around the plant, and the reset test |
 | `make vco`, `make mux`, `make drift` | range and overlap, the mux's shortest pulse, and holdover drift, at every corner |
+| `make spur-fine` | the spur bench at tt with finer filter, ring and sine steps, which checks the bench's own |
 | `make ring-noise`, `make phase-noise-plot` | the ring's phase noise by source at every corner, and its plot from the tt run |
 | `make opcheck` | every block's operating point with the model check on |
 | `make whole`, `make corners`, `make frac` | the whole transistor loop at tt, at ss and ff, and at word 16.25 |
