@@ -264,19 +264,20 @@ ref_spur_dbc is that estimate.
 
 The runs below were made with `signoff sim signoff/planq.toml spur` on the
 extracted filter, on a machine shared with other simulations (load average
-about 5 on 8 cores). CPU is the bench's own ngspice total.
+about 5 on 8 cores). CPU is the bench's own ngspice total, and tt and its two
+samples were run twice with the same figures.
 
 | Figure | tt | ss | ff | tt sample 1 | tt sample 2 |
 |---|---|---|---|---|---|
 | Ring's own spur at 50 MHz, 100 MHz | −21.14, −52.38 dBc | −20.07, −50.05 dBc | −21.24, −49.05 dBc | | |
 | Estimate at 50 MHz, 100 MHz | −21.47, −47.99 dBc | −20.30, −56.57 dBc | −21.45, −45.46 dBc | −16.45, −43.22 dBc | −20.09, −48.37 dBc |
 | Estimate less the ring's figure at 50 MHz | −0.33 dB | −0.22 dB | −0.21 dB | | |
-| Differential gain at 50 MHz, static | 224 MHz/V at −8°, 234 | 166 MHz/V at −2°, 192 | 258 MHz/V at −8°, 273 | 329 MHz/V at −12°, 313 | 236 MHz/V at −7°, 242 |
+| Differential gain at 50 MHz, static from the tuning curve | 224 MHz/V at −8°, 234 | 166 MHz/V at −2°, 192 | 258 MHz/V at −8°, 273 | 329 MHz/V at −12°, 313 | 236 MHz/V at −7°, 242 |
 | Common-mode gain at 50 MHz, static | 125 kHz/mV at +26°, 12.5 | 172 kHz/mV at +11°, 23.0 | 118 kHz/mV at +21°, 19.4 | 219 kHz/mV at +22° | 155 kHz/mV at +22° |
 | Filter's ripple at 50 MHz, differential and common-mode | 3.20, 62.1 mV | 2.99, 53.7 mV | 4.66, 61.4 mV | 1.50, 67.5 mV | 2.34, 60.6 mV |
-| Lock lag, filter alone and with the ring (source) | 93.6°, 91.1° | 92.8°, 89.4° | 94.3°, 92.2° | 94.3° | 93.0° |
+| Lock lag at the source, filter alone and the last coupled run's | 93.6°, 91.1° | 92.8°, 89.4° | 94.3°, 92.2° | 94.3° | 93.0° |
 | Ring within a reference cycle, edge to edge | 783 to 801 MHz | 777 to 800 MHz | 781 to 799 MHz | | |
-| CPU | 182 s | 185 s | 311 s | 91 s | 76 s |
+| CPU | 182 and 197 s | 185 s | 311 s | 91 and 93 s | 76 and 93 s |
 
 The steps were checked at tt by `make spur-fine`, which halves the filter's step
 to 50 ps and takes the ring's to 10 ps (5 ps under the tones, 25 ps in the probe).
@@ -285,15 +286,16 @@ lag of 91.7° against 91.1°), −53.97 dBc at 100 MHz (1.6 dB, under 1 ps of ti
 modulation), an estimate of −21.45 dBc (0.02 dB), gains within 0.6 % and a
 differential ripple 3.7 % higher, in 326 s of CPU.
 
-The common-mode ripple sets the spur at every corner: the estimate's
+The common-mode ripple sets the spur at every corner, since the estimate's
 differential part alone is −42.9, −46.1 and −38.4 dBc at tt, ss and ff. The
 ring's common-mode gain at 50 MHz is six to ten times its static gain, and the
 filter's outputs carry about 60 mV of common-mode ripple at 50 MHz, so
 ref_spur and ref_spur_mismatch are missed on this filter. The rows table above
 still holds the CI run on dc3c1bc, whose spur bench took the ring's gain from
 vd alone. The real ring moves the filter's lock lag 2.1 to 3.4° below the
-lag that the copy of its input gives, and the coupled runs follow it there. At 100 MHz the estimate misses the ring's own figure by up to 6.5 dB,
-because the gains are linear and the common-mode ripple is large.
+lag that the copy of its input gives, and the coupled runs follow it there. At
+100 MHz the estimate misses the ring's own figure by 3.6 to 6.5 dB, because the
+gains are linear and the common-mode ripple is large.
 
 ## Using it
 
