@@ -102,9 +102,10 @@ logic:
 vco:
 	$(SIM) vco --corner tt,ss,ff
 
-# the sweep against the loop bench's ring deck at three points, at tt
+# the ring stand-in against the ring with the real divider, mux and buffer at five band ends, and the
+# overlap's two band ends against a long run, at tt and at tt and 125 C
 vco-check:
-	$(SIM) vco_check --corner tt
+	$(SIM) vco_check --corner tt --at temp=27,125
 
 # shortest clkout pulse while the multiplexer switches and resets, at every corner
 mux:

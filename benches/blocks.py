@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 import measure
-from bench import (BANDS, CONTROL_POINTS, PERIOD, ROOT, BenchError, levels, need, parse_values,
+from bench import (BANDS, COMMON_MODE, CONTROL_POINTS, PERIOD, ROOT, BenchError, levels, need, parse_values,
                    ring_frequencies)
 from model import pll
 
@@ -446,6 +446,77 @@ def filter_limits(run, vcm):
     if not found["lowest"] < 0 < found["highest"]:
         raise BlockError(f"the filter's limits {found['lowest']:.3f} and {found['highest']:.3f} V do not span vd = 0")
     return found
+
+
+# filter top, for the divider at the ring's real top
+
+HIGHEST_LAG = 170.0
+HIGHEST_START = 3e-9
+# Six cycles at a 200 ps step read vd 4 to 7 mV under eight cycles at 50 ps at tt, in a third of the time.
+HIGHEST_CYCLES = 6
+HIGHEST_STEP = 200e-12
+HIGHEST_PERIODS = 2
+# Pumped up from the rails, vd still rose 1.5 to 6 mV in the sixth cycle at tt, ss and ff and both
+# temperatures. More than this means the filter has not reached its top.
+HIGHEST_CREEP_MAX = 0.01
+
+
+def highest_deck(run, cycles=HIGHEST_CYCLES, step=HIGHEST_STEP):
+    """Bias, detector and filter with the outputs started at the rails and the pump steering up every cycle."""
+    vcm = COMMON_MODE * run.vdd
+    stop = HIGHEST_START + cycles * PERIOD
+    reference = f"vref refs 0 pulse(0 {{vdd}} {HIGHEST_START:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})"
+    lines = [run.preamble("Planq filter top"),
+             *filter_top(run, reference, divided_source([HIGHEST_LAG] * cycles, HIGHEST_START, run.vdd)),
+             # start the outputs at the rails, beyond what the op amp can hold
+             f".ic v(vcp)={run.vdd:.4f} v(vcn)=0",
+             f".ic v(xlf.xp)={vcm:.4f} v(xlf.xn)={vcm:.4f} v(xlf.vgp)={vcm:.4f} v(xlf.vgn)={vcm:.4f}",
+             ".control",
+             "set num_threads=1",
+             f"tran 10p {stop:.6e} 0 {step:.3e}",
+             "set wr_singlescale",
+             "wrdata filter_top.txt v(vcp) v(vcn)",
+             ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of a sampled trace over start to stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or not time[0] <= start < stop <= time[-1]:
+        raise BlockError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    trace = np.interp(grid, time, value)
+    return float(np.sum(np.diff(grid) * (trace[1:] + trace[:-1]) / 2) / (stop - start))
+
+
+def highest_reading(time, vcp, vcn, stop, periods=HIGHEST_PERIODS):
+    """(vd, vcp, vcn, creep) where the pumped filter stays: means over the last periods before stop, and the
+    rise of vd's mean over the last period against the one before it."""
+    vd = np.asarray(vcp, dtype=float) - np.asarray(vcn, dtype=float)
+    if not np.all(np.isfinite(vd)):
+        raise BlockError("the filter top run has a value that is not finite")
+    start = stop - periods * PERIOD
+    reading = [window_mean(time, trace, start, stop) for trace in (vd, vcp, vcn)]
+    creep = window_mean(time, vd, stop - PERIOD, stop) - window_mean(time, vd, stop - 2 * PERIOD, stop - PERIOD)
+    if not reading[0] > 0:
+        raise BlockError(f"the filter pumped up stays at vd = {reading[0]:.3f} V")
+    if abs(creep) > HIGHEST_CREEP_MAX:
+        raise BlockError(f"vd still moves {creep * 1e3:+.1f} mV a cycle at the filter's top")
+    return (*reading, creep)
+
+
+def filter_highest(run):
+    """{vd, vcp, vcn, creep} of the highest control voltage that the filter holds, reached from beyond it."""
+    text, stop = highest_deck(run)
+    run.simulate("filter_top", text)
+    path = run.folder / "filter_top.txt"
+    table = measure.read_table(path, ["vcp", "vcn"])
+    path.unlink()
+    vd, vcp, vcn, creep = highest_reading(table["t"], table["vcp"], table["vcn"], stop)
+    return {"vd": vd, "vcp": vcp, "vcn": vcn, "creep": creep}
 
 
 # model bench

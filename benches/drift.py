@@ -14,7 +14,10 @@ START = 20e-9
 RUNNING_CYCLES = 2
 DIVIDED_CYCLES = 8
 HOLD_TIME = 10e-6
+HOLD_STEP = 20e-9
 STOPS = ("high", "low")
+# Control voltages closer than this are one ring point.
+SAME_VD = 1e-6
 
 
 def lock_point(middle):
@@ -88,12 +91,30 @@ def filter_deck(run, vd, hold_time, end_time):
               "set num_threads=1",
               "set wr_singlescale",
               # The sources mark every edge before hold as a breakpoint, which the step control
-              # resolves. The held filter has no switching, so a 5 ns step keeps the 10 us cheap.
-              f"tran 10p {end_time:.6e} 0 5n",
+              # resolves. The held filter has no switching, so a 20 ns step keeps the 10 us cheap: at tt
+              # and 125 C it moved vd at the end by 2 uV from a 5 ns step, and took 27 CPU-s against 42.
+              f"tran 10p {end_time:.6e} 0 {HOLD_STEP:.3g}",
               f"wrdata held.txt {probes}",
               ".endc",
               ".end", ""]
     return "\n".join(lines)
+
+
+def ring_points(band, vd, tolerance=SAME_VD):
+    """(points, {key: point}): one ring point for each control voltage of vd, {key: volts}, in the keys' order.
+
+    Both stops hold the same vd until the reference stops, so their first readings share a point.
+    """
+    points, chosen = [], {}
+    for key, volts in vd.items():
+        if not np.isfinite(volts):
+            raise measure.MeasureError(f"vd at {key} is not a number")
+        near = [point for point in points if abs(point[1] - volts) <= tolerance]
+        if not near:
+            near = [(band, float(volts))]
+            points.append(near[0])
+        chosen[key] = near[0]
+    return points, chosen
 
 
 def drift_pct(start_hz, end_hz):
@@ -139,9 +160,9 @@ def main():
 
         # measure the ring at the control voltages of the start and the end
         # The drift runs from the reference stop, so it holds the eight divided cycles before hold as well.
-        keys = [(stop, moment) for stop in STOPS for moment in moments]
-        measured = ring_frequencies(run, "drift_ring", [(band, vd[key]) for key in keys])
-        found = {key: measured[(band, vd[key])] for key in keys}
+        points, chosen = ring_points(band, vd)
+        measured = ring_frequencies(run, "drift_ring", points)
+        found = {key: measured[point] for key, point in chosen.items()}
         offsets = {}
         for stop in STOPS:
             print(f"f_{stop}_start_mhz = {found[stop, 'stop'] / 1e6:.3f}")

@@ -1,26 +1,32 @@
 """Planq ring tuning range bench."""
 
 import argparse
+import math
 import sys
 
 import numpy as np
 
+import blocks
 import measure
-from bench import (BANDS, COMMON_MODE, CONTROL_POINTS, RING_FULL, RING_SETTLE, VCO_START_NODE, BenchError, Run,
-                   levels, ring_frequencies)
+from bench import (BANDS, CONTROL_POINTS, RING_ALONE, RING_FULL, RING_PERIODS, RING_SETTLE, VCO_START_NODE, BenchError,
+                   Run, levels, ring_deck, ring_floor_hz, ring_frequencies, settled_frequency)
 
 CONTROL_ENDS = (-0.5, 0.5)
 MODULI = (11, 22)
-# Divided cycles of the first modulus at the top. The first edge from the operating point came within
-# two at every corner, and after the word changes the divider takes two cycles of 22.
-TOP_START = 2.5
-TOP_AFTER = 5.2
-# The word changes 2 ns after a divided rising edge, inside the 5 ns the divider allows its logic.
-WORD_DELAY = 2e-9
+WORD_BITS = 5
 # The divider's check starts after the ring has settled, as the band ends are read.
 TOP_SETTLE = RING_SETTLE
-# 30 ps agreed with finer steps within 0.1 % at the top band, well inside the divider's margin.
-TOP_STEP = 30e-12
+# Cycles of the first modulus, at the slower band end, after the settling time. The divided edge that takes
+# the word comes within one, or within two when the first meets the enable and the flop resolves low, and one
+# cycle of 11 and one of 22 follow it.
+TOP_CYCLES = 4.2
+# Steps a period of the slower band end. Against a step of 8 to 10 ps, the ring at the filter's top ran
+# 0.43 % slow at 24 steps and 1.07 % at 16 at tt and -40 C, and 0.33 % slow at 20 ps and 0.87 % at 30 ps
+# at tt and 125 C. The run's time falls less than its steps, since ngspice's own step control takes over.
+TOP_STEPS = 24
+# The stand-in's reading window against one five times as long, at the two band ends that set the overlap
+LONG_SETTLE = 40e-9
+LONG_PERIODS = 40
 
 
 def schedule():
@@ -28,19 +34,41 @@ def schedule():
     return [(band, vd) for vd in CONTROL_ENDS for band in BANDS]
 
 
-def word_source(bit, moduli, switch, vdd):
-    """Source of one word bit, stepping from the first modulus to the second at switch."""
-    first, second = (vdd * (word >> bit & 1) for word in moduli)
-    return f"vp{bit}s p{bit}s 0 pwl(0 {first:.4f} {switch:.6e} {first:.4f} {switch + 100e-12:.6e} {second:.4f})"
+def word_lines(moduli, bits=WORD_BITS):
+    """Word bits for a step from the first modulus to the second, each through a driver.
 
-
-def top_deck(run, name, point, stop, switch, moduli=MODULI):
-    """The ring at one (band, vd) point, loaded by the divider, the mux and the output buffer, from its operating point.
-
-    The word steps from one modulus to the other at switch. The run writes NAME.txt.
+    A bit that both moduli share is a bench level. One that differs follows the word flop's q where it
+    rises and its qb where it falls, so every bit changes on the same divided edge.
     """
-    vdd, vcm = run.vdd, COMMON_MODE * run.vdd
-    band, vd = point
+    first, second = moduli
+    if first == second or not all(0 < word < 2 ** bits for word in moduli):
+        raise measure.MeasureError(f"moduli {moduli} are not two different {bits}-bit words")
+    lines = []
+    for bit in reversed(range(bits)):
+        old, new = first >> bit & 1, second >> bit & 1
+        if old == new:
+            lines += [f"vp{bit}s p{bit}s 0 {'{vdd}' if old else '0'}", f"xp{bit} vb 0 p{bit}s p{bit} drive"]
+        else:
+            lines.append(f"xp{bit} vb 0 {'word' if new else 'wordb'} p{bit} drive")
+    return lines
+
+
+def top_window(slower_hz, settle=TOP_SETTLE, cycles=TOP_CYCLES, modulus=MODULI[0], steps=TOP_STEPS):
+    """(stop, largest step) of the divider's run, from a ring frequency no higher than the run's."""
+    if not slower_hz > 0:
+        raise measure.MeasureError("the divider's run needs a positive ring frequency")
+    return settle + cycles * modulus / slower_hz, 1 / (steps * slower_hz)
+
+
+def top_deck(run, name, band, control, window, moduli=MODULI):
+    """The ring in one band at control levels (vcp, vcn), loaded by the divider, the mux and the output buffer.
+
+    The word steps from one modulus to the other on the first divided edge after TOP_SETTLE, through a flop
+    clocked by div as the logic's word register is. The run writes NAME.txt.
+    """
+    vdd = run.vdd
+    vcp, vcn = control
+    stop, step = window
     lines = [run.preamble("Planq divider at the top of the range"),
              # Newton alone reaches each operating point from the .ic start. The default gmin stepping
              # reached the same one and took about 3 s a point.
@@ -55,35 +83,54 @@ def top_deck(run, name, point, stop, switch, moduli=MODULI):
              "vsel sels 0 {vdd}",
              "xsel vb 0 sels sel drive",
 
-             "* band and word, control voltages through 1 kohm",
+             "* band, control voltages through 1 kohm",
              *levels(band, 3, "band"),
-             *[line for bit in range(5) for line in (word_source(bit, moduli, switch, vdd), f"xp{bit} vb 0 p{bit}s p{bit} drive")],
-             f"vcp vcps 0 {vcm + vd / 2:.6f}",
-             f"vcn vcns 0 {vcm - vd / 2:.6f}",
+             f"vcp vcps 0 {vcp:.6f}",
+             f"vcn vcns 0 {vcn:.6f}",
              "rcp vcps vcp 1k",
              "rcn vcns vcn 1k",
 
+             "* word flop on div, enabled once the ring has settled",
+             f"vwen wens 0 pwl(0 0 {TOP_SETTLE:.6e} 0 {TOP_SETTLE + 100e-12:.6e} {vdd:.4f})",
+             "xwen vb 0 wens wen drive",
+             "xword wen div word wordb vb 0 div_dff",
+             *word_lines(moduli),
+
              "* bias on transistors, ring loaded by divider, mux and output buffer",
              *RING_FULL,
-             f".ic v({VCO_START_NODE})=0",
+             f".ic v({VCO_START_NODE})=0 v(word)=0",
              ".control",
              "set num_threads=1",
              "set wr_singlescale",
              # Fall back on a 5 ns transient operating point, as the ring bench of the loop does.
              "optran 1 1 1 0.1n 5n 0",
-             f"tran 10p {stop:.6e} 0 {TOP_STEP:.3g}",
-             f"wrdata {name}.txt v(ck) v(div)",
+             f"tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}",
+             f"wrdata {name}.txt v(ck) v(div) v(word)",
              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def top_table(run, name, point, stop, switch):
-    """Run the divider deck and return its table of ck and div."""
-    run.simulate(name, top_deck(run, name, point, stop, switch))
+def top_table(run, name, band, control, window):
+    """Run the divider deck and return its table of ck, div and the word flop's output."""
+    run.simulate(name, top_deck(run, name, band, control, window))
     path = run.folder / f"{name}.txt"
-    table = measure.read_table(path, ["ck", "div"])
+    table = measure.read_table(path, ["ck", "div", "word"])
     path.unlink()
     return table
+
+
+def word_switch(time, word, level, settle=TOP_SETTLE):
+    """Time at which the word flop's output rises. It must start low and rise once, after settle."""
+    word = np.asarray(word, dtype=float)
+    rises = measure.crossings(time, word, level)
+    falls = measure.crossings(time, word, level, rising=False)
+    if word[0] >= level:
+        raise measure.MeasureError("the word flop starts high")
+    if rises.size != 1 or falls.size:
+        raise measure.MeasureError(f"the word flop rose {rises.size} times and fell {falls.size} times, not once")
+    if rises[0] < settle:
+        raise measure.MeasureError(f"the word changed at {rises[0] * 1e9:.2f} ns, before {settle * 1e9:.1f} ns")
+    return float(rises[0])
 
 
 def overlap_pct(curves):
@@ -104,13 +151,13 @@ def overlap_pct(curves):
     return min(shares)
 
 
-def divider_miscounts(div_rise, ck_rise, start, switch, stop, moduli=MODULI):
+def divider_miscounts(div_rise, ck_rise, start, switch, stop, moduli=MODULI, either=1):
     """Divided cycles inside start to stop whose ring count breaks the sequence of the two moduli.
 
     The word changes at switch from the first modulus to the second. A cycle that starts before the switch
-    must count the first modulus. The first cycle that starts after it may count either, since the divider
-    samples its word once a cycle, and every later one must count the second. Returns (miscounts, cycles
-    before the switch, cycles after it). With no miscount, too few cycles on either side fail the count.
+    must count the first modulus. The first either cycles that start after it may count either, since the
+    divider samples its word once a cycle, and every later one must count the second. Returns (miscounts,
+    cycles before the switch, cycles after it). With no miscount, too few cycles on either side fail the count.
     """
     div_rise = np.asarray(div_rise, dtype=float)
     inside = div_rise[(div_rise >= start) & (div_rise <= stop)]
@@ -119,16 +166,16 @@ def divider_miscounts(div_rise, ck_rise, start, switch, stop, moduli=MODULI):
     before = [count for begin, count in zip(inside[:-1], counts) if begin < switch]
     after = [count for begin, count in zip(inside[:-1], counts) if begin >= switch]
     misses = sum(count != first for count in before)
-    misses += sum(count not in moduli for count in after[:1]) + sum(count != second for count in after[1:])
-    if not misses and (len(before) < 1 or len(after) < 2):
+    misses += sum(count not in moduli for count in after[:either]) + sum(count != second for count in after[either:])
+    if not misses and (len(before) < 1 or len(after) < either + 1):
         raise measure.MeasureError(f"{len(before)} cycles before the word change at {switch * 1e9:.2f} ns and "
-                                   f"{len(after)} after it, counts {counts.tolist()}; the check needs one and two")
+                                   f"{len(after)} after it, counts {counts.tolist()}; the check needs one and "
+                                   f"{either + 1}")
     return misses, len(before), len(after)
 
 
 def sweep(run):
-    """Run the sweep and print every band end, the range, the overlap and the divider count at the top."""
-    half = run.vdd / 2
+    """Run the sweep and print every band end, the range and the overlap. Returns {band: [low end, high end]}."""
     points = schedule()
     found = ring_frequencies(run, "vco_sweep", points)
     print("vco: frequency of each band end", file=sys.stderr)
@@ -139,32 +186,65 @@ def sweep(run):
     print(f"fmin_mhz = {curves[min(BANDS)][0] / 1e6:.2f}")
     print(f"fmax_mhz = {curves[max(BANDS)][1] / 1e6:.2f}")
     print(f"overlap_pct = {overlap_pct(curves):.2f}")
-
-    # find the first divided edge at the ring's top, then change the word from 11 to 22 after it
-    print("vco: divider count at the top of the highest band", file=sys.stderr)
-    cycle = MODULI[0] / curves[max(BANDS)][1]
-    top_point = (max(BANDS), CONTROL_ENDS[-1])
-    first = top_table(run, "vco_top_start", top_point, TOP_SETTLE + TOP_START * cycle, 1.0)
-    edges = measure.crossings(first["t"], first["div"], half)
-    edges = edges[edges >= TOP_SETTLE]
-    if edges.size == 0:
-        raise measure.MeasureError(f"no divided edge within {TOP_START} cycles of 11 at the top")
-    # The same start gives the same edges until the word changes, which it does as the logic would.
-    switch = edges[0] + WORD_DELAY
-    stop = switch + TOP_AFTER * cycle
-    top = top_table(run, "vco_top", top_point, stop, switch)
-    ck_rise = measure.crossings(top["t"], top["ck"], half)
-    div_rise = measure.crossings(top["t"], top["div"], half)
-    misses, firsts, seconds = divider_miscounts(div_rise, ck_rise, TOP_SETTLE, switch, stop)
-    print(f"divider_cycles_before = {firsts}")
-    print(f"divider_cycles_after = {seconds}")
-    print(f"divider_miscounts = {misses}")
     return curves
 
 
+def divider_top(run, curves):
+    """Print the loop filter's highest control voltage and the divider's count with the highest band there."""
+    half = run.vdd / 2
+
+    # find the highest control voltage that the loop filter holds
+    print("vco: the loop filter pumped to its top", file=sys.stderr)
+    top = blocks.filter_highest(run)
+    print(f"filter_top_vd = {top['vd']:.4f}")
+    print(f"filter_top_vcp_v = {top['vcp']:.4f}")
+    print(f"filter_top_vcn_v = {top['vcn']:.4f}")
+    print(f"filter_top_creep_mv = {top['creep'] * 1e3:.2f}")
+
+    # count 11 and then 22 there, the word changed by a flop on a divided edge
+    print("vco: divider count at the top of the highest band", file=sys.stderr)
+    slower = curves[max(BANDS)][1 if top["vd"] >= CONTROL_ENDS[-1] else 0]
+    stop, step = top_window(slower)
+    table = top_table(run, "vco_top", max(BANDS), (top["vcp"], top["vcn"]), (stop, step))
+    top_hz = settled_frequency(table["t"], table["ck"], half)
+    if top_hz is None:
+        raise measure.MeasureError(f"the ring ran fewer than {RING_PERIODS} periods in the divider's run")
+    print(f"divider_top_mhz = {top_hz / 1e6:.2f}")
+    switch = word_switch(table["t"], table["word"], half)
+    ck_rise = measure.crossings(table["t"], table["ck"], half)
+    div_rise = measure.crossings(table["t"], table["div"], half)
+    # The flop changes the word just after a divided edge, long before the divider loads it 8 ck later,
+    # so the next cycle must count 22.
+    misses, firsts, seconds = divider_miscounts(div_rise, ck_rise, TOP_SETTLE, switch, stop, either=0)
+    print(f"divider_switch_ns = {switch * 1e9:.3f}")
+    print(f"divider_cycles_before = {firsts}")
+    print(f"divider_cycles_after = {seconds}")
+    print(f"divider_miscounts = {misses}")
+
+
+def long_frequencies(run, name, points, loads=RING_ALONE):
+    """{(band, vd): Hz} of each point read after LONG_SETTLE over LONG_PERIODS periods or more, in one deck."""
+    points = list(points)
+    # ring_deck runs RING_SETTLE and then periods of each point's floor frequency
+    periods = math.ceil((LONG_SETTLE - RING_SETTLE) * max(ring_floor_hz(*point) for point in points)) + LONG_PERIODS
+    run.simulate(name, ring_deck(run, name, points, loads, periods=periods))
+    found = {}
+    for index, point in enumerate(points):
+        path = run.folder / f"{name}_{index}.txt"
+        table = measure.read_table(path, ["ck"])
+        path.unlink()
+        hz = settled_frequency(table["t"], table["ck"], run.vdd / 2, LONG_SETTLE, LONG_PERIODS)
+        if hz is None:
+            raise BenchError(f"band {point[0]} at {point[1]:+.2f} V: fewer than {LONG_PERIODS} periods after "
+                             f"{LONG_SETTLE * 1e9:.0f} ns")
+        found[point] = hz
+    return found
+
+
 def check(run, curves):
-    """Rerun a few points with the ring loaded by the divider, the mux and the buffer, and print the difference."""
-    points = [(0, -0.5), (2, -0.5), (7, 0.5)]
+    """Rerun five band ends with the ring loaded by the divider, the mux and the buffer, and the two that set the
+    overlap of bands 6 and 7 over a long window, and print how far the sweep's readings lie from each."""
+    points = [(0, -0.5), (2, -0.5), (7, 0.5), (6, 0.5), (7, -0.5)]
     reference = ring_frequencies(run, "vco_check", points, loads=RING_FULL)
     for band, vd in points:
         side = "low" if vd < 0 else "high"
@@ -172,11 +252,23 @@ def check(run, curves):
         print(f"check_band{band}_{side}_mhz = {reference[(band, vd)] / 1e6:.2f}")
         print(f"check_band{band}_{side}_diff_pct = {difference:.3f}")
 
+    # read the overlap's two ends after 40 ns
+    ends = [(6, 0.5), (7, -0.5)]
+    long = long_frequencies(run, "vco_long", ends)
+    for band, vd in ends:
+        side = "low" if vd < 0 else "high"
+        difference = (curves[band][vd > 0] / long[(band, vd)] - 1) * 100
+        print(f"long_band{band}_{side}_mhz = {long[(band, vd)] / 1e6:.2f}")
+        print(f"long_band{band}_{side}_diff_pct = {difference:.3f}")
+    overlap_ends = {6: (curves[6][0], long[(6, 0.5)]), 7: (long[(7, -0.5)], curves[7][1])}
+    print(f"long_overlap_band6_pct = {overlap_pct(overlap_ends):.2f}")
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true",
-                        help="compare three points with the ring loaded by the divider, the mux and the buffer")
+                        help="only sweep and compare five band ends with the ring loaded by the divider, the mux "
+                             "and the buffer, and two over a long window")
     parser.add_argument("--tuning", action="store_true", help="only measure every band at five control voltages")
     parser.add_argument("--ends", action="store_true", help="only measure the ends of the lowest and highest bands")
     options = parser.parse_args()
@@ -192,10 +284,10 @@ def main():
             ends = ring_frequencies(run, "ring_ends", [(0, -0.5), (0, 0.5), (7, -0.5), (7, 0.5)])
             for (band, vd), hz in sorted(ends.items()):
                 print(f"band{band}_{'low' if vd < 0 else 'high'}_mhz = {hz / 1e6:.2f}")
+        elif options.check:
+            check(run, sweep(run))
         else:
-            curves = sweep(run)
-            if options.check:
-                check(run, curves)
+            divider_top(run, sweep(run))
     except (measure.MeasureError, BenchError) as error:
         raise SystemExit(f"vco: {error}") from None
     run.print_seconds()

@@ -12,7 +12,7 @@ CORNERS = ("tt", "ss", "ff")
 
 # bench of each figure, and the netlists its figures stand on
 SOURCES = {
-    "vco": "vco bench, ring schematic",
+    "vco": "vco bench, ring schematic, extracted filter for its top",
     "mux": "mux bench, schematic",
     "model": "model, parameters from the schematics and the extracted filter",
     "loop": "loop bench, transistors with the extracted filter",

@@ -34,3 +34,22 @@ def test_lock_point_of_the_nearest_band():
     assert vd == pytest.approx((800 / 760 - 1) / 0.4)
     with pytest.raises(measure.MeasureError):
         drift.lock_point({0: None})
+
+
+def test_ring_points_share_equal_control_voltages():
+    print("both stops at -123.7395 mV within 1 nV, two ends 0.7 mV apart, and a pair 2 uV apart")
+    vd = {("high", "stop"): -0.1237395260, ("high", "end"): -0.12357, ("low", "stop"): -0.1237395270,
+          ("low", "end"): -0.12288}
+    points, chosen = drift.ring_points(4, vd)
+    assert points == [(4, -0.1237395260), (4, -0.12357), (4, -0.12288)]
+    assert chosen[("low", "stop")] == chosen[("high", "stop")] == (4, -0.1237395260)
+    assert chosen[("low", "end")] == (4, -0.12288)
+    points, _ = drift.ring_points(4, {"a": 0.100000, "b": 0.100002})
+    assert points == [(4, 0.1), (4, 0.100002)]
+    points, _ = drift.ring_points(4, {"b": 0.100002, "a": 0.1000015})
+    assert points == [(4, 0.100002)]
+
+
+def test_ring_points_refuse_a_missing_voltage():
+    with pytest.raises(measure.MeasureError):
+        drift.ring_points(4, {"stop": -0.12, "end": float("nan")})

@@ -1,10 +1,25 @@
 """Ring tuning range measurements."""
 
+import pathlib
+import subprocess
+import tomllib
+import types
+
 import numpy as np
 import pytest
 
 import measure
 import vco
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "planq.toml"
+
+
+def validate(folder, text):
+    """Exit code of signoff's own reading of a configuration, run from the project's root for its include."""
+    path = folder / "planq.toml"
+    path.write_text(text)
+    return subprocess.run(["signoff", "validate", str(path)], cwd=ROOT, capture_output=True, text=True).returncode
 
 
 def square(times, frequency, vdd=1.8, edge=50e-12, duty=0.5):
@@ -78,6 +93,95 @@ def test_schedule_covers_both_ends_of_every_band():
     assert vco.schedule() == [(band, vd) for vd in (-0.5, 0.5) for band in range(8)]
 
 
-def test_word_source_steps_between_moduli():
-    assert vco.word_source(0, (11, 22), 5e-9, 1.8) == "vp0s p0s 0 pwl(0 1.8000 5.000000e-09 1.8000 5.100000e-09 0.0000)"
-    assert vco.word_source(2, (11, 22), 5e-9, 1.8).endswith("5.100000e-09 1.8000)")
+def test_divider_count_after_a_word_changed_on_a_divided_edge():
+    print("the word taken just after a divided edge: the next cycle must count 22")
+    div, ck = edges([11, 11, 22, 22])
+    switch = div[1] + 0.2e-9
+    assert vco.divider_miscounts(div, ck, div[0], switch, div[3], either=0) == (0, 2, 1)
+    div, ck = edges([11, 11, 11, 22])
+    assert vco.divider_miscounts(div, ck, div[0], div[1] + 0.2e-9, div[3], either=0)[0] == 1
+    with pytest.raises(measure.MeasureError):
+        vco.divider_miscounts(div, ck, div[0], div[1] + 0.2e-9, div[3], either=1)
+    with pytest.raises(measure.MeasureError):
+        vco.divider_miscounts(div, ck, div[0], div[2] + 0.2e-9, div[2], either=0)
+
+
+def test_word_bits_follow_the_flop():
+    print("11 to 22: bits 4 and 2 follow q, bits 3 and 0 follow qb, bit 1 stays high")
+    assert vco.word_lines((11, 22)) == ["xp4 vb 0 word p4 drive", "xp3 vb 0 wordb p3 drive", "xp2 vb 0 word p2 drive",
+                                        "vp1s p1s 0 {vdd}", "xp1 vb 0 p1s p1 drive", "xp0 vb 0 wordb p0 drive"]
+    assert vco.word_lines((22, 11)) == ["xp4 vb 0 wordb p4 drive", "xp3 vb 0 word p3 drive", "xp2 vb 0 wordb p2 drive",
+                                        "vp1s p1s 0 {vdd}", "xp1 vb 0 p1s p1 drive", "xp0 vb 0 word p0 drive"]
+    assert "vp4s p4s 0 0" in vco.word_lines((11, 12))
+
+
+def test_word_bits_refuse_garbled_moduli():
+    for moduli in ((11, 11), (11, 32), (0, 22), (-1, 22)):
+        with pytest.raises(measure.MeasureError):
+            vco.word_lines(moduli)
+
+
+def test_top_window_from_the_slower_band_end():
+    print("1.6 GHz: 8 ns and 4.2 cycles of 11, 24 steps a period")
+    stop, step = vco.top_window(1.6e9)
+    assert stop == pytest.approx(8e-9 + 4.2 * 11 / 1.6e9)
+    assert step == pytest.approx(1 / (24 * 1.6e9))
+    assert vco.top_window(0.8e9)[0] - 8e-9 == pytest.approx(2 * (stop - 8e-9))
+    for bad in (0.0, -1e9, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            vco.top_window(bad)
+
+
+def test_top_deck_switches_the_word_on_div():
+    print("the deck holds the flop on div, its enable at 8 ns, the filter's levels and the window")
+    run = types.SimpleNamespace(vdd=1.8, preamble=lambda title: f"* {title}")
+    text = vco.top_deck(run, "vco_top", 7, (1.69, 0.013), (36e-9, 25e-12))
+    lines = text.splitlines()
+    assert "xword wen div word wordb vb 0 div_dff" in lines
+    assert "vwen wens 0 pwl(0 0 8.000000e-09 0 8.100000e-09 1.8000)" in lines
+    assert "vcp vcps 0 1.690000" in lines and "vcn vcns 0 0.013000" in lines
+    assert "tran 6.250e-12 3.600000e-08 0 2.500e-11" in lines
+    assert ".ic v(xvco.n1)=0 v(word)=0" in lines
+    assert "wrdata vco_top.txt v(ck) v(div) v(word)" in lines
+    assert [line for line in lines if line.startswith("vband")] == ["vband2s band2s 0 {vdd}", "vband1s band1s 0 {vdd}",
+                                                                     "vband0s band0s 0 {vdd}"]
+
+
+def test_word_switch_is_one_rise_after_settling():
+    print("a flop output rising at 9.7 ns, and a flop that starts high, glitches or rises early")
+    time = np.linspace(0, 40e-9, 4001)
+    word = 1.8 * np.clip((time - 9.7e-9) / 100e-12, 0, 1)
+    assert vco.word_switch(time, word, 0.9) == pytest.approx(9.75e-9, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        vco.word_switch(time, 1.8 - word, 0.9)
+    with pytest.raises(measure.MeasureError):
+        vco.word_switch(time, np.full_like(time, 1.8), 0.9)
+    glitch = word + 1.8 * ((time > 3e-9) & (time < 3.5e-9))
+    with pytest.raises(measure.MeasureError):
+        vco.word_switch(time, np.minimum(glitch, 1.8), 0.9)
+    with pytest.raises(measure.MeasureError):
+        vco.word_switch(time, np.zeros_like(time), 0.9)
+    early = 1.8 * np.clip((time - 5e-9) / 100e-12, 0, 1)
+    with pytest.raises(measure.MeasureError):
+        vco.word_switch(time, early, 0.9)
+
+
+def test_divider_row_at_fast_hot_low_supply_parses(tmp_path):
+    print("the crossing row in signoff/planq.toml, and signoff's own reading of it whole and garbled")
+    text = CONFIG.read_text()
+    config = tomllib.loads(text)
+    rows = {row["name"]: row for row in config["spec"]}
+    row = rows["divider_top_band_hot_low_supply"]
+    assert row["figure"] == "vco.divider_miscounts" and row["max"] == 0
+    assert row["corners"] == ["ff"] and row["at"] == {"temp": 125, "vdd": 1.71} and row["reason"]
+    bench = {bench["name"]: bench for bench in config["bench"]}["vco"]
+    assert {"detector", "loopfilter"} <= set(bench["cell"])
+    assert validate(tmp_path, text) == 0
+
+    # garble the row alone
+    start = text.index('name = "divider_top_band_hot_low_supply"')
+    head, block = text[:start], text[start:]
+    for old, new in (("temp = 125", 'temp = "hot"'), ("max = 0\n", 'max = "none"\n'), ('["ff"]', '["fast"]'),
+                     ('"vco.divider_miscounts"', '"divider_miscounts"')):
+        assert old in block
+        assert validate(tmp_path, head + block.replace(old, new, 1)) != 0
