@@ -16,15 +16,14 @@ MODULI = (11, 22)
 WORD_BITS = 5
 # The divider's check starts after the ring has settled, as the band ends are read.
 TOP_SETTLE = RING_SETTLE
-# Cycles of the first modulus, at the slower band end, after the settling time. The divided edge that takes
-# the word comes within one, or within two when the first meets the enable and the flop resolves low, and one
-# cycle of 11 and one of 22 follow it.
+# Cycles of 11 at the slower band end, after the settling time. The flop takes the word on the first divided
+# edge after its enable, or on the next when that edge meets the enable, and one cycle of 11 and one of 22 follow.
 TOP_CYCLES = 4.2
 # Steps a period of the slower band end. Against a step of 8 to 10 ps, the ring at the filter's top ran
 # 0.43 % slow at 24 steps and 1.07 % at 16 at tt and -40 C, and 0.33 % slow at 20 ps and 0.87 % at 30 ps
 # at tt and 125 C. The run's time falls less than its steps, since ngspice's own step control takes over.
 TOP_STEPS = 24
-# The stand-in's reading window against one five times as long, at the two band ends that set the overlap
+# the check's long run at the two band ends that set the overlap
 LONG_SETTLE = 40e-9
 LONG_PERIODS = 40
 

@@ -75,10 +75,12 @@ finding with no run or test yet says so.
        currents on res_high_po. The bands at tt are widened to 430 to 1450
        MHz, and the divider counts up to the ring's highest frequency.
      - Rows range_low, range_high and band_overlap at -40 and 125 °C on tt, ss
-       and ff (vco bench, schematic, compensated bias), and row
-       divider_top_band: the divider counts 11 and then 22 with band 7 at vd =
-       +0.5 V at every corner and temperature, up to 2085 MHz. The crossings
-       of bias_tb.sp, detector_tb.sp and divider_tb.sp pass (make crossings).
+       and ff (vco bench, schematic, compensated bias), and rows
+       divider_top_band and divider_top_band_hot_low_supply: the divider counts
+       11 and then 22 with band 7 at the highest vd that the loop filter holds,
+       at every corner and temperature and at ff with 125 °C and 1.71 V. The
+       crossings of bias_tb.sp, detector_tb.sp and divider_tb.sp pass (make
+       crossings).
    * - R5
      - serious
      - A ring at -90 dBc/Hz at 1 MHz gives about 10 ps through this loop, and

@@ -79,10 +79,17 @@ crossings: at ff with 125 °C and 1.71 V (hot with low R) the model gives 1.57
 to 2.24 MHz and 71.8° on the extracted filter, and at ss with −40 °C (cold
 with high R) it gives 1.30 to 2.31 MHz with a margin of 63.3°. With the
 bilinear map that the model used before, these were 1.51 to 2.13 MHz with 53.8°
-and 1.25 to 2.16 MHz with 44.6°. The divider counts 11 and 22 with the ring
-at the top of band 7 at every corner and temperature, up to 2085 MHz (row
-divider_top_band), and every block's operating point passes the model check at
-every corner (row model_bins). Outside CI, bias_tb.sp, detector_tb.sp and
+and 1.25 to 2.16 MHz with 44.6°. The divider counts 11 and then 22 with band 7
+at the highest control voltage that the loop filter holds, at every corner and
+temperature (row divider_top_band) and at ff with 125 °C and 1.71 V (row
+divider_top_band_hot_low_supply). In `signoff sim` runs outside CI on the
+commit that added that row, the filter held vd at 1.59 to 1.81 V, with its
+outputs within 14 mV of ground and 0.06 to 0.11 V under the supply, and band 7
+ran there 3.0 to 5.6 % above its end at +0.5 V, up to 2050 MHz at ff and
+−40 °C. The run at ff with 125 °C and 1.89 V stopped in the sweep, because
+band 7 ran faster than the frequency that sets the sweep's time step. Every
+block's operating point passes the model check at every corner (row
+model_bins). Outside CI, bias_tb.sp, detector_tb.sp and
 divider_tb.sp pass at slow and cold, at fast and hot with 1.71 V, and at tt with
 high and with low passives (make crossings). The mux bench has not been run at
 the crossings.
@@ -249,7 +256,7 @@ that failed stands in signoff/pending.
 | `make opcheck` | every block's operating point with the model check on |
 | `make whole`, `make corners`, `make frac` | the whole transistor loop at tt, at ss and ff, and at word 16.25 |
 | `make bottom`, `make fast` | the whole loop released from preset 10, and started 8 % fast |
-| `make ring-ends`, `make tuning`, `make vco-check` | band ends at ss and ff, every band at five control voltages at tt, ss and ff, and the vco bench against the loop bench's ring deck |
+| `make ring-ends`, `make tuning`, `make vco-check` | band ends at ss and ff, every band at five control voltages at tt, ss and ff, and the sweep's ring against the ring with the real divider, mux and buffer and against a long run, at tt and at tt and 125 °C |
 | `make mux-powerup` | the multiplexer from power-up with the ring stopped |
 | `make flow`, `make area` | the logic through the stock OpenROAD flow into build/flow, and the area bench |
 | `make plots` | the datasheet's plots and row table from `make tuning` and `make test` |
