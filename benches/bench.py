@@ -193,10 +193,11 @@ def ring_window(band, vd, periods=RING_PERIODS):
     return RING_SETTLE + periods / ring_floor_hz(band, vd), 1.0 / (RING_STEPS * ring_ceiling_hz(band, vd))
 
 
-def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PERIODS):
+def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PERIODS, windows=None):
     """Bias and ring at each (band, vd) point, each from its own operating point; run k writes NAME_k.txt.
 
     The control lines sit at vd about common (the filter's output common mode), each through 1 kohm.
+    windows, when given, holds each point's (stop time, largest step) in place of ring_window's.
     """
     vcm = run.vdd * COMMON_MODE if common is None else common
     lines = [run.preamble("Planq ring frequency"),
@@ -222,7 +223,7 @@ def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PER
              # on a running ring. A bias that has not started in that time leaves the ring still.
              "optran 1 1 1 0.1n 5n 0"]
     for index, (band, vd) in enumerate(points):
-        stop, step = ring_window(band, vd, periods)
+        stop, step = windows[index] if windows else ring_window(band, vd, periods)
         lines += [f"alter vband{bit}s dc={run.vdd if band >> bit & 1 else 0}" for bit in range(3)]
         lines += [f"alter vcp dc={vcm + vd / 2:.6f}",
                   f"alter vcn dc={vcm - vd / 2:.6f}",
@@ -242,39 +243,58 @@ def settled_frequency(time, value, level, settle=RING_SETTLE, periods=RING_PERIO
     return measure.mean_frequency(edges)
 
 
+def retry_window(band, vd, edges, periods=RING_PERIODS):
+    """(stop time, largest step) for a second run of a point, from the rising edges of its first.
+
+    A ring slower than its floor gets a window of periods at 0.8 times the frequency its edges show,
+    and one faster than its ceiling a step of RING_STEPS a period at 1.25 times it. With fewer than
+    three edges the window is three times as long.
+    """
+    stop, step = ring_window(band, vd, periods)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        return RING_SETTLE + 3 * (stop - RING_SETTLE), step
+    hz = measure.mean_frequency(edges)
+    return (max(stop, RING_SETTLE + (periods + 2) / (0.8 * hz)),
+            min(step, 1.0 / (RING_STEPS * 1.25 * hz)))
+
+
 def ring_frequencies(run, name, points, loads=RING_ALONE, common=None):
     """{(band, vd): Hz} of each point, read after RING_SETTLE over RING_PERIODS periods or more.
 
-    A point under its floor frequency is run once more with three times its window; one that still
-    gives too few periods stops the bench.
+    A point under its floor frequency, or over the ceiling that set its step, is run once more with a
+    window and a step taken from its own edges; one that still falls short stops the bench.
     """
     points = list(points)
     found = {}
-    pending = list(range(len(points)))
-    for attempt, periods in enumerate((RING_PERIODS, 3 * RING_PERIODS)):
+    pending = {index: ring_window(*points[index]) for index in range(len(points))}
+    for attempt in range(2):
         if not pending:
             break
-        label = name if attempt == 0 else f"{name}_long"
-        chosen = [points[index] for index in pending]
-        run.simulate(label, ring_deck(run, label, chosen, loads, common, periods))
-        still = []
-        for number, index in enumerate(pending):
+        label = name if attempt == 0 else f"{name}_again"
+        order = sorted(pending)
+        run.simulate(label, ring_deck(run, label, [points[index] for index in order], loads, common,
+                                      windows=[pending[index] for index in order]))
+        again = {}
+        for number, index in enumerate(order):
             path = run.folder / f"{label}_{number}.txt"
             table = measure.read_table(path, ["ck"])
             path.unlink()
-            hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
-            if hz is None:
-                still.append(index)
-                continue
             band, vd = points[index]
-            if hz > ring_ceiling_hz(band, vd):
+            hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
+            ceiling = 1.0 / (RING_STEPS * pending[index][1])
+            if hz is not None and hz <= ceiling:
+                found[points[index]] = hz
+            elif attempt == 0:
+                edges = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+                again[index] = retry_window(band, vd, edges[edges > 2e-9])
+            elif hz is None:
+                raise BenchError(f"band {band} at {vd:+.2f} V gave fewer than {RING_PERIODS} periods "
+                                 f"after {RING_SETTLE * 1e9:.0f} ns in two runs")
+            else:
                 raise BenchError(f"band {band} at {vd:+.2f} V ran at {hz / 1e6:.1f} MHz, over the "
-                                 f"{ring_ceiling_hz(band, vd) / 1e6:.0f} MHz that set its time step")
-            found[points[index]] = hz
-        pending = still
-    if pending:
-        missing = ", ".join(f"band {points[index][0]} at {points[index][1]:+.2f} V" for index in pending)
-        raise BenchError(f"{missing}: fewer than {RING_PERIODS} periods after {RING_SETTLE * 1e9:.0f} ns")
+                                 f"{ceiling / 1e6:.0f} MHz that set its time step, in two runs")
+        pending = again
     return found
 
 

@@ -83,3 +83,24 @@ def test_no_bench_script_imports_another():
     for path in folder.glob("*.py"):
         imported = set(re.findall(r"^(?:import|from)\s+(\w+)", path.read_text(), re.M))
         assert not (imported & scripts) - {path.stem}, f"{path.name} imports {sorted(imported & scripts)}"
+
+
+def test_retry_window_follows_the_first_run():
+    print("a ring at 250 MHz under band 0's floor, one at 1.7 GHz over band 7's ceiling, one that never ran")
+    slow = 2e-9 + np.arange(6) / 250e6
+    stop, step = bench.retry_window(0, -0.5, slow)
+    assert stop >= bench.RING_SETTLE + 12 / 200e6
+    assert step == pytest.approx(bench.ring_window(0, -0.5)[1])
+    fast = 2e-9 + np.arange(30) / 1.7e9
+    stop, step = bench.retry_window(7, -0.5, fast)
+    assert step == pytest.approx(1 / (64 * 1.25 * 1.7e9))
+    assert stop == pytest.approx(bench.ring_window(7, -0.5)[0])
+    stop, step = bench.retry_window(3, 0.0, np.array([3e-9]))
+    first = bench.ring_window(3, 0.0)[0]
+    assert stop == pytest.approx(bench.RING_SETTLE + 3 * (first - bench.RING_SETTLE))
+
+
+def test_ring_deck_takes_each_point_window_when_given():
+    text = bench.ring_deck(Corner(), "ring", [(0, -0.5), (7, 0.5)], windows=[(20e-9, 30e-12), (12e-9, 5e-12)])
+    assert "tran 7.500e-12 2.000000e-08 0 3.000e-11" in text
+    assert "tran 1.250e-12 1.200000e-08 0 5.000e-12" in text
