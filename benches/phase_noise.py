@@ -17,6 +17,9 @@ KICK_WIDTH = 15e-12
 BIAS_POINTS = 36
 SETTLE = 8e-9
 SCALE = 1e-9
+# the parts of each bias point must add up to onoise_spectrum within this
+SUM_TOLERANCE_DB = 0.5
+BENCH = "bench"
 
 # Source groups by instance path, first match wins. A ring device sees the cycle's bias,
 # every other device is a slow modulation of the ring current.
@@ -119,32 +122,76 @@ def read_raw(path):
     except OSError as error:
         raise measure.MeasureError(f"cannot read {path}: {error}") from None
     head, _, body = text.partition("Values:")
+    points = re.search(r"No\. Points:\s+(\d+)", head)
+    if "Variables:" not in head or not points:
+        raise measure.MeasureError(f"{path} is not an ngspice ascii raw file")
     variables = head.split("Variables:")[-1].strip().splitlines()
-    names = [line.split()[1] for line in variables]
-    count = int(re.search(r"No\. Points:\s+(\d+)", head).group(1))
+    names = [line.split()[1] for line in variables if len(line.split()) > 1]
+    count = int(points.group(1))
     numbers = np.array(body.split())
-    if not names or numbers.size != count * (len(names) + 1):
+    if not names or len(names) != len(variables) or numbers.size != count * (len(names) + 1):
         raise measure.MeasureError(f"{path}: {numbers.size} values for {count} points of {len(names)} vectors")
-    table = numbers.reshape(count, len(names) + 1)[:, 1:].astype(float)
+    try:
+        table = numbers.reshape(count, len(names) + 1)[:, 1:].astype(float)
+    except ValueError:
+        raise measure.MeasureError(f"{path}: a value is not a number") from None
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
 def device_spectra(raw):
-    """(frequency, {device: (thermal, flicker)}) in output V^2/Hz from one noise1 plot."""
+    """(frequency, {device: (thermal, flicker)}) in output V^2/Hz from one noise1 plot.
+
+    ngspice names a transistor's noise onoise.DEVICE, with its flicker part in onoise.DEVICE.1overf
+    and its other parts (.id, .rd, .igs, ...) in onoise.DEVICE.PART, all of them inside the total.
+    A resistor's is onoise_DEVICE with _thermal and _1overf parts, and res_high_po gives two
+    resistors, DEVICE.rbody and DEVICE.rhead. A noise vector of any other form fails.
+    """
+    if "frequency" not in raw:
+        raise measure.MeasureError("the noise plot has no frequency vector")
     frequency = raw["frequency"]
+    names = {name for name in raw if name.startswith("onoise") and name != "onoise_spectrum"}
+    transistors = {name for name in names if name.startswith("onoise.") and f"{name}.1overf" in raw}
+    resistors = {name for name in names if name.startswith("onoise_")
+                 and f"{name}_1overf" in raw and f"{name}_thermal" in raw}
     devices = {}
-    for name, value in raw.items():
-        match = re.fullmatch(r"onoise\.(\w\..+?)(\.1overf)?", name)
-        if not match or name.count(".") < 2 or re.search(r"\.(id|rd|rs|rg|ig[bds]|rb\w\w)$", name):
-            continue
-        device = match.group(1)
-        total, flicker = devices.get(device, (np.zeros_like(frequency), np.zeros_like(frequency)))
-        if match.group(2):
-            flicker = value ** 2
-        else:
-            total = value ** 2
-        devices[device] = (total, flicker)
-    return frequency, {device: (np.maximum(total - flicker, 0.0), flicker) for device, (total, flicker) in devices.items()}
+    for name in transistors | resistors:
+        flicker = raw[f"{name}.1overf" if name in transistors else f"{name}_1overf"] ** 2
+        device = name.removeprefix("onoise.").removeprefix("onoise_")
+        devices[device] = (np.maximum(raw[name] ** 2 - flicker, 0.0), flicker)
+
+    # fail on any noise vector that is neither a total nor one of its parts
+    parts = {name for name in names if name.rsplit(".", 1)[0] in transistors}
+    parts |= {name for name in names if re.sub(r"_(1overf|thermal)$", "", name) in resistors}
+    unknown = sorted(names - transistors - resistors - parts)
+    if unknown:
+        raise measure.MeasureError(f"{len(unknown)} noise vectors of no known form, the first {unknown[0]}")
+    if not devices:
+        raise measure.MeasureError("the noise plot holds no device noise")
+    return frequency, devices
+
+
+def group_spectra(devices):
+    """{group: thermal plus flicker} of one bias point, with the bench's own devices under BENCH."""
+    groups = {}
+    for device, (thermal, flicker) in devices.items():
+        group = group_of(device) or BENCH
+        groups[group] = groups.get(group, 0.0) + thermal + flicker
+    return groups
+
+
+def check_sum(raw, groups, tolerance_db=SUM_TOLERANCE_DB):
+    """Worst distance in dB of the groups' sum from onoise_spectrum; fails beyond tolerance_db."""
+    if "onoise_spectrum" not in raw:
+        raise measure.MeasureError("the noise plot has no onoise_spectrum")
+    spectrum = raw["onoise_spectrum"] ** 2
+    total = sum(groups.values())
+    if np.any(spectrum <= 0) or np.any(np.asarray(total) <= 0):
+        raise measure.MeasureError("onoise_spectrum or the sum of the groups is not positive")
+    distance = 10 * np.log10(total / spectrum)
+    worst = float(distance[np.argmax(np.abs(distance))])
+    if abs(worst) > tolerance_db:
+        raise measure.MeasureError(f"the groups add up to {worst:+.2f} dB from onoise_spectrum")
+    return worst
 
 
 def periodic_interpolate(phases, values, at):
@@ -190,8 +237,8 @@ def isf_from_shifts(shifts, period, charge):
     return -2 * np.pi * np.asarray(shifts) / period / charge
 
 
-def phase_noise_from_spectra(frequency, spectra_by_point, offsets=OFFSETS_HZ):
-    """{group: L(f) in dBc/Hz} from per-point device spectra of the ISF-weighted phase rate.
+def part_rates(spectra_by_point):
+    """{group: phase-rate density} over the bias points, with the bench's own devices under BENCH.
 
     spectra_by_point is a list over the cycle's bias points of {device: (thermal, flicker)} in
     (rad/s)^2/Hz. A ring device's thermal noise is white and cyclostationary, so its density is
@@ -201,9 +248,7 @@ def phase_noise_from_spectra(frequency, spectra_by_point, offsets=OFFSETS_HZ):
     names = sorted(set().union(*[set(spectra) for spectra in spectra_by_point]))
     rate = {}
     for device in names:
-        group = group_of(device)
-        if group is None:
-            continue
+        group = group_of(device) or BENCH
         thermal = np.array([point[device][0] for point in spectra_by_point if device in point])
         flicker = np.array([point[device][1] for point in spectra_by_point if device in point])
         if group == "ring":
@@ -211,18 +256,39 @@ def phase_noise_from_spectra(frequency, spectra_by_point, offsets=OFFSETS_HZ):
         else:
             density = np.sqrt(thermal + flicker).mean(axis=0) ** 2
         rate[group] = rate.get(group, 0.0) + density
-    result = {}
-    for group, density in rate.items():
-        density = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(density, 1e-300))))
-        result[group] = 10 * np.log10(density / (2 * (2 * np.pi * offsets) ** 2))
-    if not result:
-        raise measure.MeasureError("no device noise found at the bias points")
-    result["total"] = 10 * np.log10(sum(10 ** (value / 10) for value in result.values()))
+    return rate
+
+
+def rate_to_dbc(frequency, density, offsets):
+    """L(f) in dBc/Hz at offsets of a phase-rate density in (rad/s)^2/Hz."""
+    density = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    return 10 * np.log10(density / (2 * (2 * np.pi * offsets) ** 2))
+
+
+def phase_noise_from_spectra(frequency, spectra_by_point, offsets=OFFSETS_HZ):
+    """{group: L(f) in dBc/Hz} from per-point device spectra of the ISF-weighted phase rate.
+
+    The total holds the groups. The bench's own devices are left out of it and come back under
+    BENCH beside it.
+    """
+    rate = part_rates(spectra_by_point)
+    result = {group: rate_to_dbc(frequency, density, offsets) for group, density in rate.items()}
+    groups = [group for group in result if group != BENCH]
+    if not groups:
+        raise measure.MeasureError("no ring, bias or control device noise found at the bias points")
+    result["total"] = 10 * np.log10(sum(10 ** (result[group] / 10) for group in groups))
     return result
 
 
 def phase_noise(run, band, vd):
     """{source group: L(f) in dBc/Hz at OFFSETS_HZ}, with the total, of the ring at one band and vd (estimate)."""
+    result = phase_noise_parts(run, band, vd)
+    result.pop(BENCH, None)
+    return result
+
+
+def phase_noise_parts(run, band, vd):
+    """phase_noise's groups and total, with the bench's own devices under BENCH (estimate)."""
     folder = run.folder
     # run the free ring to find its period and its waveform
     step = 10e-12
@@ -266,9 +332,21 @@ def phase_noise(run, band, vd):
     run.simulate(f"ring_noise_b{band}", noise_deck(run, band, vd, points, gains))
     spectra = []
     frequency = None
+    worst = 0.0
     for index in range(BIAS_POINTS):
-        frequency, devices = device_spectra(read_raw(folder / f"noise{index}.raw"))
+        raw = read_raw(folder / f"noise{index}.raw")
+        frequency, devices = device_spectra(raw)
+        try:
+            distance = check_sum(raw, group_spectra(devices))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"bias point {index}: {error}") from None
+        worst = distance if abs(distance) > abs(worst) else worst
         spectra.append({name: (thermal / SCALE ** 2, flicker / SCALE ** 2) for name, (thermal, flicker) in devices.items()})
         (folder / f"noise{index}.raw").unlink()
+    print(f"ring_noise: {len(devices)} noise sources a point, "
+          f"their groups within {worst:+.3f} dB of onoise_spectrum", file=sys.stderr)
+    apart = sorted({device.split(".")[1] if "." in device else device
+                    for device in devices if group_of(device) is None})
+    print(f"ring_noise: bench devices kept apart from the groups: {', '.join(apart) or 'none'}", file=sys.stderr)
     (folder / "ring_nodes.txt").unlink()
     return phase_noise_from_spectra(frequency, spectra)

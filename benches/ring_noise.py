@@ -16,7 +16,7 @@ def main():
     band, vd, _, _ = start_point(run, TARGET_HZ)
     print(f"band = {band}")
     print(f"vd = {vd:.4f}")
-    result = phase_noise.phase_noise(run, band, vd)
+    result = phase_noise.phase_noise_parts(run, band, vd)
     np.savetxt(run.folder / "phase_noise.txt", np.column_stack([phase_noise.OFFSETS_HZ] + [result[g] for g in sorted(result)]),
                header="offset_hz " + " ".join(f"{g}_dbc" for g in sorted(result)))
     at_100k = int(np.argmin(abs(phase_noise.OFFSETS_HZ - 1e5)))

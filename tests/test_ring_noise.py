@@ -50,12 +50,14 @@ def test_groups_add_in_power():
 
 
 def test_bench_devices_have_no_group():
+    print("a pump, a ring stage and a control device by instance path")
     assert phase_noise.group_of("m.xpump.xn1.msky130_fd_pr__nfet_01v8") is None
     assert phase_noise.group_of("m.xvco.xs2.xnw.msky130_fd_pr__nfet_01v8") == "ring"
     assert phase_noise.group_of("m.xvco.xtp.msky130_fd_pr__nfet_01v8") == "control"
 
 
 def test_no_device_noise_fails():
+    print("bench devices alone give no phase noise")
     with pytest.raises(measure.MeasureError):
         phase_noise.phase_noise_from_spectra(FREQUENCY, [{"m.xpump.xn1.m": (np.ones(5), np.ones(5))}])
 
@@ -95,19 +97,88 @@ def test_periodic_interpolation_wraps():
     assert phase_noise.periodic_interpolate(phases, values, np.array([-0.15]))[0] == pytest.approx(2.0)
 
 
-def test_raw_file_splits_thermal_and_flicker():
-    print("an ascii raw file of one transistor and one resistor")
-    frequency, devices = phase_noise.device_spectra(phase_noise.read_raw(CASES / "noise_two_devices.raw"))
-    assert np.allclose(frequency, [1e5, 1e6])
-    thermal, flicker = devices["m.xvco.xs1.xns.msky130_fd_pr__nfet_01v8"]
-    assert np.allclose(flicker, [16e-18, 4e-18])
-    assert np.allclose(thermal, [9e-18, 9e-18])
-    assert np.allclose(devices["r.xvco.xrs.r1"][0], [4e-18, 4e-18])
+RAW = CASES / "noise_devices.raw"
+TRANSISTOR = "m.xvco.xs1.xns.msky130_fd_pr__nfet_01v8"
+RESISTOR = "r.xvco.xctl_rt"
+
+
+def test_raw_file_keeps_every_device_by_name():
+    print("the transistor, both halves of res_high_po and the bench resistor in a raw file from ngspice")
+    raw = phase_noise.read_raw(RAW)
+    frequency, devices = phase_noise.device_spectra(raw)
+    assert np.allclose(frequency, [1e4, 1e5, 1e6, 1e7, 1e8])
+    assert set(devices) == {TRANSISTOR, f"{RESISTOR}.rbody", f"{RESISTOR}.rhead", "rload"}
+    thermal, flicker = devices[TRANSISTOR]
+    assert np.allclose(flicker, raw[f"onoise.{TRANSISTOR}.1overf"] ** 2)
+    assert np.allclose(thermal + flicker, raw[f"onoise.{TRANSISTOR}"] ** 2)
+    for part in ("rbody", "rhead"):
+        thermal, flicker = devices[f"{RESISTOR}.{part}"]
+        assert np.allclose(thermal, raw[f"onoise_{RESISTOR}.{part}_thermal"] ** 2)
+        assert np.allclose(flicker, raw[f"onoise_{RESISTOR}.{part}_1overf"] ** 2)
+
+
+def test_raw_file_groups_add_up_to_onoise_spectrum():
+    print("ring, control and bench parts against onoise_spectrum")
+    raw = phase_noise.read_raw(RAW)
+    _, devices = phase_noise.device_spectra(raw)
+    groups = phase_noise.group_spectra(devices)
+    assert set(groups) == {"ring", "control", phase_noise.BENCH}
+    assert np.allclose(groups["control"], sum(devices[f"{RESISTOR}.{part}"][0] + devices[f"{RESISTOR}.{part}"][1]
+                                              for part in ("rbody", "rhead")))
+    assert abs(phase_noise.check_sum(raw, groups)) < 0.01
+
+
+def test_sum_check_catches_a_dropped_resistor_or_a_doubled_group():
+    print("the sum without the control resistor, with the ring part doubled, and without onoise_spectrum")
+    raw = phase_noise.read_raw(RAW)
+    _, devices = phase_noise.device_spectra(raw)
+    groups = phase_noise.group_spectra(devices)
+    with pytest.raises(measure.MeasureError):
+        phase_noise.check_sum(raw, {name: value for name, value in groups.items() if name != "control"})
+    with pytest.raises(measure.MeasureError):
+        phase_noise.check_sum(raw, {**groups, "ring": 2 * groups["ring"]})
+    with pytest.raises(measure.MeasureError):
+        phase_noise.check_sum({name: value for name, value in raw.items() if name != "onoise_spectrum"}, groups)
+
+
+def test_noise_vector_of_unknown_form_fails():
+    print("a resistor's flicker part without its thermal part")
+    raw = phase_noise.read_raw(RAW)
+    del raw[f"onoise_{RESISTOR}.rhead_thermal"]
+    with pytest.raises(measure.MeasureError):
+        phase_noise.device_spectra(raw)
+
+
+def test_ring_resistors_fall_in_their_groups():
+    print("the ring's and the bias cell's res_high_po by instance path")
+    assert phase_noise.group_of("r.xvco.xctl_rt.rbody") == "control"
+    assert phase_noise.group_of("r.xvco.xctl_rs.rhead") == "control"
+    assert phase_noise.group_of("r.xvco.xstatic_rn.rbody") == "lines"
+    assert phase_noise.group_of("r.xbias.xctat_r1.rhead") == "bias"
+    assert phase_noise.group_of("rload") is None
+
+
+def test_bench_devices_stay_out_of_the_total():
+    print("a bench device 10 dB above a bias device")
+    spectra = [{"m.xbias.xa.m": (np.full(5, 1.0), np.zeros(5)), "m.xpump.xn1.m": (np.full(5, 10.0), np.zeros(5))}]
+    result = phase_noise.phase_noise_from_spectra(FREQUENCY, spectra, np.array([1e5]))
+    assert result["total"][0] == pytest.approx(result["bias"][0], abs=1e-9)
+    assert result[phase_noise.BENCH][0] - result["bias"][0] == pytest.approx(10.0, abs=1e-9)
 
 
 def test_garbled_or_missing_raw_file_fails(tmp_path):
+    print("a raw file short of one value, one with a word for a value, and none at all")
+    text = RAW.read_text()
     garbled = tmp_path / "garbled.raw"
-    garbled.write_text((CASES / "noise_two_devices.raw").read_text().replace("\t2.0e-9\n", "\n", 1))
+    lines = text.splitlines(keepends=True)
+    last_value = max(index for index, line in enumerate(lines) if line.startswith("\t"))
+    garbled.write_text("".join(lines[:last_value] + lines[last_value + 1:]))
+    with pytest.raises(measure.MeasureError):
+        phase_noise.read_raw(garbled)
+    garbled.write_text(text.replace(lines[last_value], "\tnan-ish\n"))
+    with pytest.raises(measure.MeasureError):
+        phase_noise.read_raw(garbled)
+    garbled.write_text(text.split("Values:")[0])
     with pytest.raises(measure.MeasureError):
         phase_noise.read_raw(garbled)
     with pytest.raises(measure.MeasureError):
