@@ -2,9 +2,10 @@
 .include benches/drivers.sp
 
 * Solver settings
-* A relative tolerance of 1e-5 holds the figure to 0.001 % of the step. A 10 ps step and trtol=1
-* each moved it by under 0.0002 % at tt.
-.option method=trap reltol=1e-5 klu
+* A relative tolerance of 2e-4 with steps of at most 200 ps moved the figure by +0.002 % of the step
+* at tt against 1e-5 and 20 ps, with 32,000 Newton iterations against 128,000. At 1e-4, steps of
+* 400 ps or trtol=20 moved it by +0.02 % (runs of this deck at tt outside CI).
+.option method=trap reltol=2e-4 klu
 ; 1 Tohm on every node gives the switched nodes a DC path for the operating point
 .option rshunt=1e12
 
@@ -62,6 +63,8 @@ xtail_diode tail tail 0 0 sky130_fd_pr__nfet_01v8 w=22 l=2 m=15 ad=6.38 as=6.38 
 * Reference cycle k rises at 2 ns + k 20 ns. Cycles 0 to 14 run the locked pattern, up for the first
 * half of ref high and dn for the second, so the common-mode feedback settles from the operating point.
 * Cycle 15 is the pumped cycle, up 7.5 ns and dn 2.5 ns, 5 ns of net up. Both windows stop after it.
+* The figure still moves with the warm-up's length. At tt, 10 and 20 cycles gave -0.93 % and
+* +0.74 % (runs of this deck outside CI).
 .param tpump=302n
 vref refs 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
 vup_locked up_locked 0 pulse(0 {vdd} 2n 100p 100p 4.9n 20n)
@@ -71,41 +74,52 @@ vdn_pumped dn_pumped 0 pwl(0 0 {tpump+7.5n} 0 {tpump+7.6n} {vdd} {tpump+10n} {vd
 bups ups 0 v={time < tpump-2n ? v(up_locked) : v(up_pumped)}
 bdns dns 0 v={time < tpump-2n ? v(dn_locked) : v(dn_pumped)}
 
-* Filter on the 50 MHz reference
-xa vdd vb refs ups dns gate_pump gate_amp tail ref_a vcp_a vcn_a filter_bench
-
-* Filter whose pumped transfer runs on
-* Its reference stops low after the pumped cycle's falling edge, so the transfer runs to its final value.
-* Both filters see the same stimulus until the 50 MHz phase ends, so their vd agree up to there.
-brefs_long refs_long 0 v={time < tpump+13n ? v(refs) : 0}
-xb vdd vb refs_long ups dns gate_pump gate_amp tail ref_b vcp_b vcn_b filter_bench
+* Filter on the 50 MHz reference, or with its pumped transfer run on
+* With keep low the reference stops low after the pumped cycle's falling edge, so the transfer
+* runs to its final value.
+vkeep keep 0 dc 1
+brefs_run refs_run 0 v={time < tpump+13n || v(keep) > 0.5 ? v(refs) : 0}
+xf vdd vb refs_run ups dns gate_pump gate_amp tail ref vcp vcn filter_bench
 
 .control
 set noaskquit
 set num_threads=1
+save v(vcp) v(vcn) v(ref) v(vdd)
+
+* Run the filter twice from the same start
+* The runs agree until the phase's end. Two filters in one run took 360 CPU-s at tt against 195
+* for two runs of one. The first run ends with the phase after the pumped transfer.
+tran 100p 333n 0 200p
+
+* Take vd at the pumped transfer's ends and at the next phase's end
+* Read the phase's end at ref's rising crossing on the block's pin. The switches open one gate
+* chain later, so the figure errs slightly high. The edge itself moves vd by about -0.45 mV before
+* the crossing at tt, so the run whose reference stops cannot give this reading.
+let vd = v(vcp) - v(vcn)
+let half = 0.5*v(vdd)[0]
+meas tran transfer_start when v(ref)=$&half fall=1 td=305n
+meas tran transfer_end when v(ref)=$&half rise=1 td=315n
+meas tran sampling_end when v(ref)=$&half fall=1 td=325n
+meas tran start_a find vd at=$&transfer_start
+meas tran end_a find vd at=$&transfer_end
+meas tran late_a find vd at=$&sampling_end
 
 * Run to 30 ns into the long transfer
 * The op amp has settled 20 ns in, and once the switching stops the common mode drifts, so the
 * final value is taken 30 ns in and its drift over the last 10 ns is printed beside it.
-tran 10p 343n 0 20p
-
-* Take vd at the pumped transfer's ends
-* Read the phase's end at ref's rising crossing on the block's pin. The switches open one gate
-* chain later, so the figure errs slightly high.
-let vd_a = v(vcp_a) - v(vcn_a)
-let vd_b = v(vcp_b) - v(vcn_b)
+alter vkeep dc=0
+tran 100p 343n 0 200p
+let vd = v(vcp) - v(vcn)
 let half = 0.5*v(vdd)[0]
-meas tran transfer_start when v(ref_a)=$&half fall=1 td=305n
-meas tran transfer_end when v(ref_a)=$&half rise=1 td=315n
-meas tran sampling_end when v(ref_a)=$&half fall=1 td=325n
-meas tran start_a find vd_a at=$&transfer_start
-meas tran start_b find vd_b at=$&transfer_start
-meas tran end_a find vd_a at=$&transfer_end
-meas tran late_a find vd_a at=$&sampling_end
-meas tran middle_b find vd_b at=332n
-meas tran final_b find vd_b at=342n
+meas tran transfer_start when v(ref)=$&half fall=1 td=305n
+meas tran start_b find vd at=$&transfer_start
+meas tran middle_b find vd at=332n
+meas tran final_b find vd at=342n
 
 * Compare the step at the phase's end with the final step
+let start_a = tran1.start_a
+let end_a = tran1.end_a
+let late_a = tran1.late_a
 let step_final = final_b - start_b
 let step_mv = step_final*1e3
 let settle_signed_pct = ((end_a - start_a)/step_final - 1)*100
