@@ -221,8 +221,9 @@ filter (5.42 mW on the schematic). The loop filter is drawn in 437.9 × 467.4 µ
      - Degenerated NMOS V-to-I on a filtered tail bias, three current-starved
        stages whose starving devices are split between lines filtered at
        16 kHz and the control lines, a 3-bit MIM band switched on the bottom
-       plate, full-swing output stage. The ring's phase noise is -91.4 dBc/Hz
-       at 1 MHz from 800 MHz (ring_noise bench, estimate).
+       plate, full-swing output stage. The ring's phase noise is -91.2 dBc/Hz
+       at 1 MHz from 800 MHz (ring_noise bench at tt run outside CI, with
+       every device's noise, estimate).
      - 2.76 mW at 800 MHz (an operating point of the ring at tt, schematic, run outside the benches)
    * - divider
      - Four 2/3 cells with range extension, the first in TSPC, and a word

@@ -86,7 +86,7 @@ finding with no run or test yet says so.
      - The ring targets -96 dBc/Hz at 1 MHz at tt and -94 dBc/Hz at ss.
      - Row jitter_integer at every corner (model bench), with each source's
        part printed, and the ring's phase noise by source from the ring_noise
-       bench (V1). The ring now gives -91.4 dBc/Hz at 1 MHz at tt.
+       bench (V1). The ring now gives -91.2 dBc/Hz at 1 MHz at tt.
    * - R6
      - serious
      - Without dither the MASH repeats every 8 cycles at word 16.25 and puts a
@@ -191,8 +191,11 @@ finding with no run or test yet says so.
        on a filtered copy of ib_vco, and the NMOS control devices run at L 1
        µm.
      - ring_noise bench (make ring-noise, schematic, estimate from the impulse
-       sensitivity function and .noise at the cycle's bias points): -91.4,
-       -92.5 and -90.0 dBc/Hz at 1 MHz at tt, ss and ff, by source in
+       sensitivity function and .noise at the cycle's bias points, run
+       outside CI with every device's noise): -91.2, -92.3 and -89.8 dBc/Hz
+       at 1 MHz at tt, ss and ff, and -59.4, -61.1 and -57.6 dBc/Hz at
+       100 kHz. The resistors' noise, which the bench once left out, costs
+       0.2 dB at 1 MHz and 1.6 dB at 100 kHz at tt. By source in
        doc/plots/phase_noise_tt.png. Short of -96 dBc/Hz. The model's jitter
        row carries it.
    * - V2

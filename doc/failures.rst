@@ -183,7 +183,7 @@ whole ring current, and the starve-line diodes were small devices at L 0.3 µm,
 strong in flicker noise. Each starving device is now split into a static half
 on a line filtered at 16 kHz after its last diode, and a control half. The
 V-to-I tails hang on a filtered copy of ib_vco, and the NMOS control diode and
-control devices run at L 1 µm. The ring_noise bench gives -91.4 dBc/Hz at
+control devices run at L 1 µm. The ring_noise bench gives -91.2 dBc/Hz at
 1 MHz at tt, against -96 dBc/Hz in the plan.
 
 Ring: starving devices too large

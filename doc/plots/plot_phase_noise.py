@@ -36,7 +36,7 @@ def main():
     # draw each source group, then the total
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
     for name in sorted(columns):
-        if name != "total_dbc":
+        if name not in ("total_dbc", "bench_dbc"):
             axes.semilogx(offsets, columns[name], linewidth=1, label=name.removesuffix("_dbc"))
     axes.semilogx(offsets, columns["total_dbc"], color="black", linewidth=2, label="total")
     axes.axhline(-96, color="0.5", linestyle="--", linewidth=0.8)
