@@ -178,25 +178,42 @@ RING_ALONE = RING_FULL[:4] + ["cck ck 0 20f", "cckout ckout 0 10f"]
 def ring_floor_hz(band, vd):
     """A frequency under the ring's at this point on every corner and temperature, for its window.
 
-    300 MHz at the bottom of band 0, 15 % a band and 35 % above vd = 0.
+    300 MHz at the bottom of band 0, 15 % a band, and 35 % more at vd = +0.5 V, reached in a straight
+    line from vd = 0: at ss band 4 ran at +0.25 V 1.31 times its frequency at -0.5 V, under a floor
+    that stepped to 1.35 times above vd = 0 (model run at ss).
     """
-    return 300e6 * 1.15 ** band * (1.35 if vd > 0 else 1.0)
+    return 300e6 * 1.15 ** band * (1.0 + 0.7 * min(max(vd, 0.0), 0.5))
 
 
 def ring_ceiling_hz(band, vd):
-    """A frequency over the ring's at this point, for its time step. ff at -40 C runs 1.8 times the floor."""
-    return 2.0 * ring_floor_hz(band, vd) * (1.0 + max(vd - 0.5, 0.0))
+    """A frequency over the ring's at this point, for its time step. ff at -40 C runs 1.8 times the floor.
+
+    Below vd = 0 the ring speeds up by about a quarter from -0.5 V, and ff at 125 C and 1.71 V ran
+    band 0 at vd = 0 at 2.2 times the floor (model_gain run), so the ceiling there rises from twice
+    the floor at -0.5 V to 2.5 times at 0. Above vd = 0 it stays at 2.7 times the bottom's floor up
+    to +0.5 V.
+    """
+    bottom = 300e6 * 1.15 ** band
+    if vd <= 0:
+        return 2.0 * bottom * (1.0 + 0.5 * min(max(vd + 0.5, 0.0), 0.5))
+    return 2.7 * bottom * (1.0 + max(vd - 0.5, 0.0))
 
 
-def ring_window(band, vd, periods=RING_PERIODS):
-    """(stop time, largest step) of a point: the settling time, then periods of its floor frequency."""
-    return RING_SETTLE + periods / ring_floor_hz(band, vd), 1.0 / (RING_STEPS * ring_ceiling_hz(band, vd))
+def ring_window(band, vd, periods=RING_PERIODS, speed=1.0):
+    """(stop time, largest step) of a point: the settling time, then periods of its floor frequency.
+
+    speed scales the floor, and the ceiling where it is under 1, for a corner whose ring runs slower
+    or faster than the floors assume.
+    """
+    return (RING_SETTLE + periods / (speed * ring_floor_hz(band, vd)),
+            1.0 / (RING_STEPS * min(speed, 1.0) * ring_ceiling_hz(band, vd)))
 
 
-def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PERIODS):
+def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PERIODS, speed=1.0, windows=None):
     """Bias and ring at each (band, vd) point, each from its own operating point; run k writes NAME_k.txt.
 
     The control lines sit at vd about common (the filter's output common mode), each through 1 kohm.
+    windows, one (stop, step) a point, replaces ring_window()'s.
     """
     vcm = run.vdd * COMMON_MODE if common is None else common
     lines = [run.preamble("Planq ring frequency"),
@@ -222,7 +239,7 @@ def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PER
              # on a running ring. A bias that has not started in that time leaves the ring still.
              "optran 1 1 1 0.1n 5n 0"]
     for index, (band, vd) in enumerate(points):
-        stop, step = ring_window(band, vd, periods)
+        stop, step = ring_window(band, vd, periods, speed) if windows is None else windows[index]
         lines += [f"alter vband{bit}s dc={run.vdd if band >> bit & 1 else 0}" for bit in range(3)]
         lines += [f"alter vcp dc={vcm + vd / 2:.6f}",
                   f"alter vcn dc={vcm - vd / 2:.6f}",
@@ -242,38 +259,47 @@ def settled_frequency(time, value, level, settle=RING_SETTLE, periods=RING_PERIO
     return measure.mean_frequency(edges)
 
 
-def ring_frequencies(run, name, points, loads=RING_ALONE, common=None):
+def ring_frequencies(run, name, points, loads=RING_ALONE, common=None, speed=1.0):
     """{(band, vd): Hz} of each point, read after RING_SETTLE over RING_PERIODS periods or more.
 
-    A point under its floor frequency is run once more with three times its window; one that still
-    gives too few periods stops the bench.
+    A point under its floor frequency is run once more with three times its window, and one over
+    its ceiling once more with a step for 1.25 times its frequency; one that still gives too few
+    periods or runs over stops the bench. speed is as for ring_window().
     """
     points = list(points)
     found = {}
-    pending = list(range(len(points)))
-    for attempt, periods in enumerate((RING_PERIODS, 3 * RING_PERIODS)):
+    windows = {point: ring_window(*point, RING_PERIODS, speed) for point in points}
+    ceilings = {point: min(speed, 1.0) * ring_ceiling_hz(*point) for point in points}
+    pending = list(points)
+    for attempt in range(2):
         if not pending:
             break
         label = name if attempt == 0 else f"{name}_long"
-        chosen = [points[index] for index in pending]
-        run.simulate(label, ring_deck(run, label, chosen, loads, common, periods))
+        run.simulate(label, ring_deck(run, label, pending, loads, common, windows=[windows[point] for point in pending]))
         still = []
-        for number, index in enumerate(pending):
+        for number, point in enumerate(pending):
             path = run.folder / f"{label}_{number}.txt"
             table = measure.read_table(path, ["ck"])
             path.unlink()
             hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
             if hz is None:
-                still.append(index)
-                continue
-            band, vd = points[index]
-            if hz > ring_ceiling_hz(band, vd):
-                raise BenchError(f"band {band} at {vd:+.2f} V ran at {hz / 1e6:.1f} MHz, over the "
-                                 f"{ring_ceiling_hz(band, vd) / 1e6:.0f} MHz that set its time step")
-            found[points[index]] = hz
+                still.append(point)
+                windows[point] = ring_window(*point, 3 * RING_PERIODS, speed)
+            elif hz > ceilings[point]:
+                band, vd = point
+                if attempt:
+                    raise BenchError(f"band {band} at {vd:+.2f} V ran at {hz / 1e6:.1f} MHz, over the "
+                                     f"{ceilings[point] / 1e6:.0f} MHz that set its time step")
+                print(f"{run.name}: band {band} at {vd:+.2f} V ran at {hz / 1e6:.1f} MHz, over the "
+                      f"{ceilings[point] / 1e6:.0f} MHz of its time step, and runs again", file=sys.stderr)
+                still.append(point)
+                ceilings[point] = 1.25 * hz
+                windows[point] = (windows[point][0], 1.0 / (RING_STEPS * ceilings[point]))
+            else:
+                found[point] = hz
         pending = still
     if pending:
-        missing = ", ".join(f"band {points[index][0]} at {points[index][1]:+.2f} V" for index in pending)
+        missing = ", ".join(f"band {band} at {vd:+.2f} V" for band, vd in pending)
         raise BenchError(f"{missing}: fewer than {RING_PERIODS} periods after {RING_SETTLE * 1e9:.0f} ns")
     return found
 

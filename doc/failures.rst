@@ -534,3 +534,23 @@ crossover, and the margin at cold with high R 63.3° (44.6° before). The
 fractional spur at ff rose from −32.7 to −30.9 dBc and the quantization jitter
 from 69.7 to 102 ps, because the zero at half the reference no longer filters
 the MASH's noise there. Integer jitter at ss fell from 12.78 to 11.80 ps.
+
+Ring deck: windows and steps sized for too narrow a spread
+----------------------------------------------------------
+Once the model bench measured every band over the control range, the settled
+ring deck stopped it at ff: band 0 ran at 614.8 MHz at vd = 0, over the
+600 MHz ceiling from which the deck sizes its time step, and at ff, 125 °C and
+1.71 V it ran at 659.6 MHz. The ceiling stayed at twice the band's floor from
+vd = −0.5 V up to 0, while the ring speeds up by about a quarter over that span.
+At ss the floor, which stepped to 1.35 times above vd = 0, lay over the ring
+at vd = +0.25 V, and at ss and −40 °C nearly every point ran under its floor,
+so those points ran again with three times their window (80 of 159 ring
+CPU-seconds at ss, 120 of 202 at ss and −40 °C, in `signoff sim` runs of the
+model and model_gain benches).
+
+The ceiling now rises to 2.5 times the floor at vd = 0, and the floor rises in a
+straight line to 1.35 times at +0.5 V. A point over its ceiling runs once more
+with a step for 1.25 times its frequency, where it stopped the bench before.
+The model benches first run band 7 at vd = 0, which runs fastest against its
+floor, and size every other point's window to the speed that it shows
+(0.64 of the floors at ss and −40 °C, 1.2 times at ff and 125 °C).

@@ -54,6 +54,9 @@ def test_windows_hold_ten_periods_of_the_floor_after_settling():
     print("the floor lies under the slowest measured end and the ceiling over the fastest")
     assert bench.ring_floor_hz(0, -0.5) < 324.9e6
     assert bench.ring_ceiling_hz(7, 0.5) > 1922e6
+    print("band 0 at vd = 0 ran at 614.8 MHz at ff and 659.6 MHz at ff, 125 C and 1.71 V")
+    assert bench.ring_ceiling_hz(0, 0.0) > 1.1 * 659.6e6
+    assert bench.ring_ceiling_hz(0, -0.25) > bench.ring_ceiling_hz(0, -0.5)
     assert bench.ring_ceiling_hz(7, 0.8) > 1.03 * bench.ring_ceiling_hz(7, 0.5)
 
 
@@ -71,3 +74,64 @@ def test_ring_deck_runs_each_point_from_its_own_operating_point():
     print("band 5 sets band2 and band0 high")
     five = bench.ring_deck(Corner(), "ring", [(5, 0.0)])
     assert "alter vband2s dc=1.8" in five and "alter vband1s dc=0" in five and "alter vband0s dc=1.8" in five
+
+
+def test_speed_scales_the_window_and_a_slow_rings_step():
+    print("speed 0.68: the window's periods and the step grow by 1/0.68")
+    stop, step = bench.ring_window(4, 0.25)
+    slow_stop, slow_step = bench.ring_window(4, 0.25, speed=0.68)
+    assert slow_stop - bench.RING_SETTLE == pytest.approx((stop - bench.RING_SETTLE) / 0.68)
+    assert slow_step == pytest.approx(step / 0.68)
+    print("speed 1.2: the window shrinks by 1/1.2 and the step stays")
+    fast_stop, fast_step = bench.ring_window(4, 0.25, speed=1.2)
+    assert fast_stop - bench.RING_SETTLE == pytest.approx((stop - bench.RING_SETTLE) / 1.2)
+    assert fast_step == pytest.approx(step)
+
+
+class FakeRing:
+    """A run whose ring decks write clocks at given frequencies, one list a deck, in point order."""
+
+    vdd = 1.8
+    name = "ring"
+    header = "header.spice"
+    netlist = "cells.spice"
+
+    def __init__(self, folder, decks):
+        self.folder = folder
+        self.decks = list(decks)
+        self.texts = []
+
+    def preamble(self, title):
+        return f"* {title}\n"
+
+    def simulate(self, label, text):
+        self.texts.append(text)
+        stops = [float(line.split()[2]) for line in text.splitlines() if line.startswith("tran ")]
+        for index, (stop, hz) in enumerate(zip(stops, self.decks.pop(0))):
+            times = np.arange(0.0, stop, 1 / (200 * hz))
+            np.savetxt(self.folder / f"{label}_{index}.txt", np.column_stack([times, square(times, hz)]))
+
+
+def test_a_ring_over_its_ceiling_runs_again_with_a_finer_step(tmp_path):
+    print("band 0 at -0.5 V at 700 MHz, over its 600 MHz ceiling, beside band 3 at 0 V at 700 MHz")
+    run = FakeRing(tmp_path, [[700e6, 700e6], [700e6]])
+    found = bench.ring_frequencies(run, "ring", [(0, -0.5), (3, 0.0)])
+    assert found[(0, -0.5)] == pytest.approx(700e6, rel=1e-3) and found[(3, 0.0)] == pytest.approx(700e6, rel=1e-3)
+    again = [line for line in run.texts[1].splitlines() if line.startswith("tran ")]
+    assert len(again) == 1 and float(again[0].split()[4]) == pytest.approx(1 / (64 * 1.25 * 700e6), rel=1e-3)
+    print("one still over its new ceiling stops the bench")
+    run = FakeRing(tmp_path, [[700e6], [900e6]])
+    with pytest.raises(bench.BenchError):
+        bench.ring_frequencies(run, "ring", [(0, -0.5)])
+
+
+def test_a_ring_under_its_floor_runs_again_with_three_times_the_window(tmp_path):
+    print("band 4 at vd = 0 at 450 MHz, under its 525 MHz floor, then found over thirty periods")
+    run = FakeRing(tmp_path, [[450e6], [450e6]])
+    assert bench.ring_frequencies(run, "ring", [(4, 0.0)])[(4, 0.0)] == pytest.approx(450e6, rel=1e-3)
+    stop = float([line for line in run.texts[1].splitlines() if line.startswith("tran ")][0].split()[2])
+    assert stop == pytest.approx(bench.ring_window(4, 0.0, 30)[0])
+    print("a ring that stays still stops the bench")
+    run = FakeRing(tmp_path, [[450e6], [1e6]])
+    with pytest.raises(bench.BenchError):
+        bench.ring_frequencies(run, "ring", [(4, 0.0)])
