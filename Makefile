@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all test unit layout signoff whole corners frac bottom fast ring-ends tuning mux-powerup crossings \
-	model plant model-crossings logic vco vco-check mux drift ring-noise opcheck plots phase-noise-plot flow flow-run
+	model plant model-crossings model-check logic vco vco-check mux drift ring-noise opcheck plots phase-noise-plot flow flow-run
 
 # run the closed loop at the typical corner
 all:
@@ -89,10 +89,14 @@ model:
 plant:
 	$(SIM) model_plant --corner tt
 
-# loop model at hot with low R and at cold with high R
+# loop gain at hot with low R and at cold with high R
 model-crossings:
-	$(SIM) model --corner ff --at temp=125 --at vdd=1.71 --out build/crossings/model_ff_hot
-	$(SIM) model --corner ss --at temp=-40 --out build/crossings/model_ss_cold
+	$(SIM) model_gain --corner ff --at temp=125 --at vdd=1.71 --out build/crossings/model_ff_hot
+	$(SIM) model_gain --corner ss --at temp=-40 --at vdd=1.71 --out build/crossings/model_ss_cold
+
+# five points a band and the charge run's finer step against the model bench's own, at tt
+model-check:
+	$(SIM) model_check --corner tt
 
 # logic bench around the plant, with the reset test
 logic:

@@ -1,12 +1,13 @@
 """Planq block measurements."""
 
 import re
+import sys
 
 import numpy as np
 
 import measure
 from bench import (BANDS, CONTROL_POINTS, PERIOD, ROOT, BenchError, levels, need, parse_values,
-                   ring_frequencies)
+                   ring_floor_hz, ring_frequencies)
 from model import pll
 
 NOISE_SWEEP = "dec 20 1e4 2.5e7"
@@ -61,6 +62,65 @@ def tuning(run, target_hz, every_point=False):
     curve = {vd: hz for (_, vd), hz in ring_frequencies(run, "ring_curve", others).items()}
     curve[0.0] = centres[reference]
     return scaled_curves(centres, reference, curve), reference
+
+
+def band_curves(run, control_points=CONTROL_POINTS, name="ring_bands"):
+    """{band: {vd: Hz}} of every band, each point measured by the settled ring deck with windows sized by a probe."""
+    speed, measured = probe_speed(run)
+    points = [(band, vd) for band in BANDS for vd in control_points]
+    measured.update(ring_frequencies(run, name, [point for point in points if point not in measured], speed=speed))
+    return checked_curves({band: {vd: measured.get((band, vd)) for vd in control_points} for band in BANDS},
+                          control_points)
+
+
+def ring_speed(hz, probe=(7, 0.0)):
+    """The ring's speed against the deck's floors, from the probe's Hz, for windows sized to the corner.
+
+    Band 7 at vd = 0 runs fastest against its floor, 1.15 times it at ss and -40 C, where band 5 at
+    -0.5 V ran at 0.76 of its own. A speed that leaves the probe 1.8 times over its floor leaves every
+    point about 1.2 times over its own.
+    """
+    return hz / (1.8 * ring_floor_hz(*probe))
+
+
+def probe_speed(run, probe=(7, 0.0)):
+    """(speed, {probe: Hz}) from one point run with the deck's own windows."""
+    measured = ring_frequencies(run, "ring_probe", [probe])
+    speed = ring_speed(measured[probe], probe)
+    print(f"{run.name}: ring windows taken at {speed:.2f} times the floors", file=sys.stderr)
+    return speed, measured
+
+
+def searched_band_curves(run, control_points, targets_hz):
+    """({band: {vd: Hz}} of the bands that the search picks for some target, {band: Hz at vd = 0} of every band).
+
+    The search needs every band's count at vd = 0, and a band that it never picks bears on no word.
+    """
+    speed, measured = probe_speed(run)
+    centres = [(band, 0.0) for band in BANDS]
+    measured.update(ring_frequencies(run, "ring_centres", [point for point in centres if point not in measured],
+                                     speed=speed))
+    centres = {band: measured[(band, 0.0)] for band in BANDS}
+    picked = pll.picked_bands(centres, targets_hz)
+    others = [vd for vd in control_points if vd != 0.0]
+    measured.update(ring_frequencies(run, "ring_picked", [(band, vd) for band in picked for vd in others], speed=speed))
+    curves = {band: {vd: measured.get((band, vd)) for vd in control_points} for band in picked}
+    return checked_curves(curves, control_points, picked), centres
+
+
+def checked_curves(curves, control_points, bands=BANDS):
+    """The curves unchanged, once every band holds a finite, rising frequency at every control point."""
+    if sorted(curves) != list(bands):
+        raise BlockError(f"tuning curves for bands {sorted(curves)}, not {list(bands)}")
+    for band, curve in sorted(curves.items()):
+        if sorted(curve) != sorted(control_points):
+            raise BlockError(f"band {band} is measured at vd = {sorted(curve)}, not {sorted(control_points)}")
+        values = np.array([np.nan if curve[vd] is None else curve[vd] for vd in sorted(curve)], dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise BlockError(f"band {band} has a missing or non-positive frequency")
+        if np.any(np.diff(values) <= 0):
+            raise BlockError(f"band {band}'s frequency does not rise with vd")
+    return curves
 
 
 def subcircuit_text(netlist_text, subckt):
@@ -270,6 +330,25 @@ def filter_noise(run, balance_v=0.1):
             "vcm": vcm}
 
 
+def filter_common_mode(run, balance_v=0.1):
+    """The filter's output common mode with ref held high, from its operating point alone."""
+    lines = [run.preamble("Planq filter common mode"),
+             *filter_top(run, "vref refs 0 {vdd}", "vdivs divs 0 0"),
+             ".control",
+             "set num_threads=1",
+             "op",
+             "let held = v(vcp) - v(vcn)",
+             'echo "filter vd_high = $&held"',
+             "let common = v(xlf.vcm)",
+             'echo "filter vcm = $&common"',
+             ".endc", ".end", ""]
+    log = run.simulate("filter_common_mode", "\n".join(lines))
+    high, vcm = need(parse_values(log, "filter"), ["vd_high", "vcm"], "filter operating point")
+    if abs(high) > balance_v:
+        raise BlockError(f"the filter's operating point is unbalanced: vd = {high:.3f} V")
+    return vcm
+
+
 def filter_start(vcm, vd):
     """Initial conditions with the outputs at vd about the filter's own common mode, inner nodes at it."""
     return [f".ic v(vcp)={vcm + vd / 2:.4f} v(vcn)={vcm - vd / 2:.4f}",
@@ -285,7 +364,7 @@ def divided_source(lags_deg, start, vdd):
     return "vdivs divs 0 pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
 
 
-def charge_deck(run, vcm, lags_deg=CHARGE_LAGS):
+def charge_deck(run, vcm, lags_deg=CHARGE_LAGS, step=25e-12):
     stop = CHARGE_START + len(lags_deg) * PERIOD + 2e-9
     reference = (f"vref refs 0 pulse(0 {{vdd}} {CHARGE_START:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})")
     lines = [run.preamble("Planq detector and pump charge"),
@@ -293,7 +372,7 @@ def charge_deck(run, vcm, lags_deg=CHARGE_LAGS):
              *filter_start(vcm, 0.0),
              ".control",
              "set num_threads=1",
-             f"tran 10p {stop:.6e} 0 25p",
+             f"tran 10p {stop:.6e} 0 {step:.3e}",
              "set wr_singlescale",
              "wrdata charge.txt v(ref) v(div) v(xlf.s2) v(xlf.pp) v(xlf.pn) v(vcp) v(vcn)",
              ".endc", ".end", ""]
@@ -380,12 +459,12 @@ def switched_response(charges, cp, cz, cr, start=0.0):
     return np.array(levels)
 
 
-def charge_response(run, capacitances, vcm):
+def charge_response(run, capacitances, vcm, step=25e-12, name="charge"):
     """Detector and filter response to a sequence of lags. The drawn filter's extra charge left on Cs made a
     three-parameter fit ill-conditioned, so the ratio Cz/(Cz + Cr) is taken from the two capacitors."""
     cs = capacitances["xcs"]
     ratio = capacitances["xcz"] / (capacitances["xcz"] + capacitances["xcr"])
-    run.simulate("charge", charge_deck(run, vcm))
+    run.simulate(name, charge_deck(run, vcm, step=step))
     table = measure.read_table(run.folder / "charge.txt", ["ref", "div", "s2", "pp", "pn", "vcp", "vcn"])
     (run.folder / "charge.txt").unlink()
     lags, charges, levels, left = cycle_samples(table, run.vdd, cs)

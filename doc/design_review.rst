@@ -160,7 +160,7 @@ finding with no run or test yet says so.
        cold, at fast and hot with 1.71 V and at tt with high and low
        resistors. Rows bandwidth_min, bandwidth_max and phase_margin at hot
        with low R (ff, 125 °C, 1.71 V) and at cold with high R (ss, -40 °C) in
-       the model bench. Both meet them since the model runs the filter's own
+       the model_gain bench. Both meet them since the model runs the filter's own
        difference equation (Design failures, "Model against transistors"):
        63.3° at cold with high R, where the bilinear map of the prototype gave
        44.6°.

@@ -1,5 +1,7 @@
 """MASH reference model."""
 
+import functools
+
 import numpy as np
 
 FRACTION_BITS = 16
@@ -23,6 +25,17 @@ def lfsr_advance(state):
     return state
 
 
+@functools.lru_cache(maxsize=4)
+def lfsr_states(seed, length):
+    """The generator's state at each of length cycles from seed, kept because every fraction draws the same."""
+    states = []
+    state = seed
+    for _ in range(length):
+        states.append(state)
+        state = lfsr_advance(state)
+    return tuple(states)
+
+
 def in_dither_window(residue):
     """True where the residue lies between 1/8 and 7/8 of full scale."""
     top = residue >> (FRACTION_BITS - 3)
@@ -43,8 +56,9 @@ def mash_carries(word_frac, frac_en=True, seed=DEFAULT_SEED, length=1 << 16, dit
 
     acc1 = 0
     acc2 = 0
-    lfsr = seed
+    states = lfsr_states(seed, length)
     for n in range(length):
+        lfsr = states[n]
         # First accumulator
         sum1 = acc1 + word_frac
         c1[n] = sum1 >> FRACTION_BITS
@@ -63,7 +77,6 @@ def mash_carries(word_frac, frac_en=True, seed=DEFAULT_SEED, length=1 << 16, dit
 
         acc1 = residue1
         acc2 = sum2 % MODULUS
-        lfsr = lfsr_advance(lfsr)
 
     c2_last = np.concatenate(([0], c2[:-1]))
     y = c1 + c2 - c2_last

@@ -8,6 +8,12 @@ import numpy as np
 FREF = 50e6
 CONTROL_RANGE = (-0.5, 0.5)
 WORDS = range(12, 21)
+WORD_STEPS = 64
+# The sequencer counts divided edges over WINDOW reference cycles against COUNT_TARGET and gives
+# up where the nearest count is more than HOLD_SPAN from it (rtl/sequencer.sv, rtl/monitor.sv).
+WINDOW = 256
+COUNT_TARGET = 256
+HOLD_SPAN = 32
 # The detector locks its divided edge 90 degrees after the reference rising edge, and the filter's
 # transfer starts half a period after that edge; vd holds its old value over the share between.
 LOCK_DEG = 90.0
@@ -17,6 +23,16 @@ HOLD_BEFORE_TRANSFER = (TRANSFER_DEG - LOCK_DEG) / 360.0
 
 class ModelError(ValueError):
     """Parameters that cannot describe a working loop."""
+
+
+class CalibrationError(ModelError):
+    """A band search that ends in cal_fail because no band's count comes near the target."""
+
+
+def word_grid(steps=WORD_STEPS):
+    """Every word from 12 to 20 in steps of 1/steps, the fractional words included."""
+    low, high = WORDS[0], WORDS[-1]
+    return low + np.arange((high - low) * steps + 1) / steps
 
 
 @dataclass
@@ -39,32 +55,41 @@ class Band:
             raise ModelError("a band's frequency must rise with vd")
         degree = min(3, self.control_v.size - 1)
         self.fit = np.polyfit(self.control_v, self.hz, degree)
+        self.derivative = np.polyder(self.fit)
+        low, high = self.control_v[0], self.control_v[-1]
+        self.ends = (np.polyval(self.fit, low), self.slope(low), np.polyval(self.fit, high), self.slope(high))
 
     def frequency(self, vd):
         """Frequency at vd, from the fit inside the measured span and straight lines beyond it."""
         vd = np.asarray(vd, dtype=float)
         low, high = self.control_v[0], self.control_v[-1]
+        low_hz, low_slope, high_hz, high_slope = self.ends
         inside = np.polyval(self.fit, np.clip(vd, low, high))
-        below = np.polyval(self.fit, low) + self.slope(low) * (vd - low)
-        above = np.polyval(self.fit, high) + self.slope(high) * (vd - high)
+        below = low_hz + low_slope * (vd - low)
+        above = high_hz + high_slope * (vd - high)
         return np.where(vd < low, below, np.where(vd > high, above, inside))
 
     def slope(self, vd):
         """Local gain Kvco in Hz/V."""
         low, high = self.control_v[0], self.control_v[-1]
-        return np.polyval(np.polyder(self.fit), np.clip(vd, low, high))
+        return np.polyval(self.derivative, np.clip(vd, low, high))
 
     def lock_point(self, target_hz):
         """The vd at which the band reaches the target, by bisection over the extended curve."""
-        low, high = -2.0, 2.0
-        if not self.frequency(low) < target_hz < self.frequency(high):
-            raise ModelError(f"{target_hz / 1e6:.1f} MHz is out of this band's reach")
+        return float(self.lock_points([target_hz])[0])
+
+    def lock_points(self, targets_hz):
+        """lock_point() of each target at once."""
+        targets = np.asarray(targets_hz, dtype=float)
+        low, high = np.full(targets.shape, -2.0), np.full(targets.shape, 2.0)
+        reach = (self.frequency(low) < targets) & (targets < self.frequency(high))
+        if not np.all(reach):
+            raise ModelError(f"{targets[~reach][0] / 1e6:.1f} MHz is out of this band's reach")
         for _ in range(60):
             middle = 0.5 * (low + high)
-            if self.frequency(middle) < target_hz:
-                low = middle
-            else:
-                high = middle
+            slow = self.frequency(middle) < targets
+            low = np.where(slow, middle, low)
+            high = np.where(slow, high, middle)
         return 0.5 * (low + high)
 
 
@@ -104,6 +129,9 @@ class Loop:
                 raise ModelError("the charge curve needs three finite points or more")
             order = np.argsort(phase)
             self.charge_phase_deg, self.charge_c = phase[order], charge[order]
+            full = self.icp * self.period / 2
+            self.charge_ends = (np.concatenate(([0.0], self.charge_phase_deg, [180.0])),
+                                np.concatenate(([-full], self.charge_c, [full])))
 
     @property
     def period(self):
@@ -135,9 +163,7 @@ class Loop:
         if self.charge_phase_deg is None:
             inside = self.icp * self.period * (lag - LOCK_DEG) / 180.0
         else:
-            ends_phase = np.concatenate(([0.0], self.charge_phase_deg, [180.0]))
-            ends_charge = np.concatenate(([-full], self.charge_c, [full]))
-            inside = np.interp(lag, ends_phase, ends_charge)
+            inside = np.interp(lag, *self.charge_ends)
         return np.where((lag >= 0) & (lag < 180), inside, full)
 
     def filter_coefficients(self):
@@ -177,59 +203,247 @@ class Loop:
         there, L is real and negative and the loop has no margin: the bandwidth is given as half
         the reference and the margin as 180° plus the phase there, which is zero or less.
         """
-        if not kvco > 0 or not word > 0:
+        bandwidth, margin = self.crossovers([word], [kvco])
+        return float(bandwidth[0]), float(margin[0])
+
+    def crossovers(self, words, kvcos):
+        """Arrays of crossover and margin, as crossover() gives them, for each word and its Kvco."""
+        words = np.asarray(words, dtype=float)
+        kvcos = np.asarray(kvcos, dtype=float)
+        if words.shape != kvcos.shape or words.size == 0:
+            raise ModelError("every word needs one oscillator gain")
+        if not (np.all(kvcos > 0) and np.all(words > 0)):
             raise ModelError("the oscillator gain and the word must be positive")
-        low, high = 1e2, 0.5 * self.fref
-        if abs(self.open_loop(low, word, kvco)) <= 1:
+        low = np.full(words.shape, 1e2)
+        high = np.full(words.shape, 0.5 * self.fref)
+        if np.any(np.abs(self.open_loop(low, words, kvcos)) <= 1):
             raise ModelError("the loop gain is below one at 100 Hz")
-        if abs(self.open_loop(high, word, kvco)) >= 1:
-            bandwidth = high
-        else:
-            for _ in range(80):
-                middle = math.sqrt(low * high)
-                if abs(self.open_loop(middle, word, kvco)) > 1:
-                    low = middle
-                else:
-                    high = middle
-            bandwidth = math.sqrt(low * high)
+        beyond = np.abs(self.open_loop(high, words, kvcos)) >= 1
+        for _ in range(80):
+            middle = np.sqrt(low * high)
+            above = np.abs(self.open_loop(middle, words, kvcos)) > 1
+            low = np.where(above, middle, low)
+            high = np.where(above, high, middle)
+        bandwidth = np.where(beyond, 0.5 * self.fref, np.sqrt(low * high))
         grid = np.geomspace(1e2, bandwidth, 2000)
-        phase = np.unwrap(np.angle(self.open_loop(grid, word, kvco)))
-        return bandwidth, 180.0 + float(np.degrees(phase[-1]))
+        phase = np.unwrap(np.angle(self.open_loop(grid, words, kvcos)), axis=0)
+        return bandwidth, 180.0 + np.degrees(phase[-1])
+
+    def closed_loop_bandwidth(self, word, kvco):
+        """Frequency in Hz where |L/(1 + L)| falls 3 dB under its value at 100 Hz."""
+        return float(self.closed_loop_bandwidths([word], [kvco])[0])
+
+    def closed_loop_bandwidths(self, words, kvcos):
+        words = np.asarray(words, dtype=float)
+        kvcos = np.asarray(kvcos, dtype=float)
+        return closed_loop_bandwidth(lambda f: self.open_loop(f, words, kvcos), high=0.5 * self.fref)
 
 
-def select_band(bands, target_hz):
-    """The band whose frequency at vd = 0 is nearest the target; ties go to the lower band."""
-    if not bands:
+def closed_loop_bandwidth(gain, low=1e2, high=0.5 * FREF, points=4000):
+    """Where |L/(1 + L)| first falls 3 dB under its value at low, for each loop that gain describes.
+
+    gain(f) gives the open-loop gains L at frequencies f of shape (m, 1), one column a loop. The
+    first grid point under the mark is refined by bisection. A loop that never falls 3 dB by high
+    is given high.
+    """
+
+    def closed(f):
+        value = gain(f)
+        return np.abs(value / (1 + value))
+
+    start = closed(np.array([[low]]))[0]
+    if not np.all(np.isfinite(start)) or np.any(start <= 0):
+        raise ModelError("the closed loop has no finite gain at the lowest frequency")
+    mark = start / math.sqrt(2.0)
+    grid = np.geomspace(low, high, points)
+    under = closed(grid[:, None]) < mark
+    fallen = under.any(axis=0)
+    first = np.argmax(under, axis=0)
+    lower = grid[np.maximum(first - 1, 0)]
+    upper = grid[first]
+    for _ in range(60):
+        middle = np.sqrt(lower * upper)
+        below = closed(middle[None, :])[0] < mark
+        upper = np.where(below, middle, upper)
+        lower = np.where(below, lower, middle)
+    return np.where(fallen, np.sqrt(lower * upper), high)
+
+
+def band_search(counts, target=COUNT_TARGET, hold_span=HOLD_SPAN):
+    """The band that the sequencer's search picks from each band's window count, as rtl/sequencer.sv runs it.
+
+    The search finds the highest band whose count is not above the target, from band 4 down one bit at
+    a time, counting band 0 too when every band runs fast. It takes the nearest band counted, or, when
+    the last band counted and the nearest before it lie within one count, counts both again and keeps
+    the smaller sum of errors, the last band counted on a tie. The counts here are each window's mean,
+    so a recount repeats them. Raises CalibrationError where the nearest count is more than hold_span
+    from the target.
+    """
+    counts = [float(count) for count in counts]
+    if len(counts) != 8 or not all(math.isfinite(count) and count >= 0 for count in counts):
+        raise ModelError("the band search needs eight finite counts")
+    band, bit, result = 4, 2, 0
+    best_band, best_error = 4, math.inf
+    zero_window = False
+    while True:
+        error = abs(counts[band] - target)
+        next_result = band if counts[band] <= target else result
+        nearer = error < best_error
+        pick_error, other_error = (error, best_error) if nearer else (best_error, error)
+        close = other_error - pick_error <= 1 and band != best_band
+        last_best_band, last_best_error = best_band, best_error
+        if nearer:
+            best_band, best_error = band, error
+        result = next_result
+        if bit != 0:
+            bit -= 1
+            band = next_result | (1 << bit)
+        elif next_result == 0 and not zero_window:
+            zero_window = True
+            band = 0
+        elif pick_error > hold_span:
+            raise CalibrationError(f"no band comes within {hold_span} counts of {target}: nearest "
+                                   f"{pick_error:.1f} counts away")
+        elif close:
+            first_sum, second_sum = 2 * error, 2 * last_best_error
+            return last_best_band if second_sum < first_sum else band
+        else:
+            return band if nearer else last_best_band
+
+
+def band_centres(bands):
+    """{band: Hz at vd = 0}, the measured point where a curve holds one, as the sequencer counts it.
+
+    A least-squares fit through five points misses its own points by a little, enough to turn a word
+    that lies midway between two bands from one to the other.
+    """
+    centres = {}
+    for code, band in bands.items():
+        at_zero = np.flatnonzero(band.control_v == 0.0)
+        centres[code] = float(band.hz[at_zero[0]]) if at_zero.size else float(band.frequency(0.0))
+    return centres
+
+
+def select_band(bands, target_hz, centres=None):
+    """The band that the sequencer picks for the target from the mean counts at vd = 0.
+
+    centres ({band: Hz at vd = 0}) defaults to the bands' own curves. With fewer than eight of them
+    (a model of one band, say) the band nearest at vd = 0 is taken, ties to the lower band.
+    """
+    centres = band_centres(bands) if centres is None else centres
+    if not centres:
         raise ModelError("no band to choose from")
-    centres = {code: float(band.frequency(0.0)) for code, band in bands.items()}
-    return min(sorted(centres), key=lambda code: abs(centres[code] - target_hz))
+    if len(centres) < 8:
+        code = min(sorted(centres), key=lambda code: abs(centres[code] - target_hz))
+    elif sorted(centres) != list(range(8)):
+        raise ModelError("the band search needs the counts of bands 0 to 7")
+    else:
+        code = band_search([WINDOW * centres[code] / target_hz for code in range(8)])
+    if code not in bands:
+        raise ModelError(f"the search picks band {code} for {target_hz / 1e6:.2f} MHz, which has no curve")
+    return code
+
+
+def picked_bands(centres, targets_hz):
+    """The bands that the search picks for any of the targets, from every band's frequency at vd = 0."""
+    if sorted(centres) != list(range(8)):
+        raise ModelError("the band search needs the counts of bands 0 to 7")
+    return sorted({band_search([WINDOW * centres[code] / target for code in range(8)]) for target in targets_hz})
 
 
 def word_figures(loop, bands, word):
     """Band, lock point, Kvco, bandwidth and margin at one word."""
-    target = word * loop.fref
-    code = select_band(bands, target)
-    band = bands[code]
-    vd = band.lock_point(target)
-    kvco = float(band.slope(vd))
-    bandwidth, margin = loop.crossover(word, kvco)
-    held = CONTROL_RANGE[0] <= vd <= CONTROL_RANGE[1]
-    return {"word": word, "band": code, "vd": vd, "kvco": kvco, "bandwidth": bandwidth, "margin": margin, "held": held}
+    return sweep_words(loop, bands, [word])[0]
 
 
-def sweep_words(loop, bands, words=WORDS):
-    return [word_figures(loop, bands, word) for word in words]
+def sweep_words(loop, bands, words=WORDS, centres=None):
+    """Band, lock point, Kvco, crossover, margin and −3 dB bandwidth at each word, the lock point and
+    Kvco from the chosen band's own curve. centres as for select_band()."""
+    words = np.asarray(list(words), dtype=float)
+    if words.size == 0:
+        raise ModelError("no word to sweep")
+    centres = band_centres(bands) if centres is None else centres
+    codes = np.array([select_band(bands, word * loop.fref, centres) for word in words])
+    points = np.zeros(words.size)
+    kvcos = np.zeros(words.size)
+    for code in set(codes.tolist()):
+        chosen = codes == code
+        points[chosen] = bands[code].lock_points(words[chosen] * loop.fref)
+        kvcos[chosen] = bands[code].slope(points[chosen])
+    bandwidths, margins = loop.crossovers(words, kvcos)
+    closed = loop.closed_loop_bandwidths(words, kvcos)
+    return [{"word": float(word), "band": int(code), "vd": float(vd), "kvco": float(kvco),
+             "bandwidth": float(bandwidth), "margin": float(margin), "bw3db": float(bw3db),
+             "held": bool(CONTROL_RANGE[0] <= vd <= CONTROL_RANGE[1])}
+            for word, code, vd, kvco, bandwidth, margin, bw3db
+            in zip(words, codes, points, kvcos, bandwidths, margins, closed)]
 
 
 def cal_misses(bands, targets_hz):
-    """Targets whose selected band does not reach them inside the control range."""
+    """Targets for which the search fails, or whose selected band does not reach them inside the control range."""
     misses = []
+    centres = band_centres(bands)
     for target in targets_hz:
-        band = bands[select_band(bands, target)]
+        try:
+            band = bands[select_band(bands, target, centres)]
+        except CalibrationError:
+            misses.append(target)
+            continue
         low, high = band.frequency(CONTROL_RANGE[0]), band.frequency(CONTROL_RANGE[1])
         if not low <= target <= high:
             misses.append(target)
     return misses
+
+
+def simulate_runs(loop, bands, words, vd_starts, first_lags_deg, cycles):
+    """simulate() for several runs at once, one band, word, start and first lag each; arrays of (runs, cycles)."""
+    words = np.asarray(words, dtype=float)
+    runs = words.size
+    if not (len(bands) == runs and np.size(vd_starts) == runs and np.size(first_lags_deg) == runs):
+        raise ModelError("every run needs one band, word, start and first lag")
+    groups = {}
+    for index, band in enumerate(bands):
+        groups.setdefault(id(band), (band, []))[1].append(index)
+    groups = [(band, np.array(indices)) for band, indices in groups.values()]
+
+    def frequencies(vd):
+        values = np.empty(runs)
+        for band, indices in groups:
+            values[indices] = band.frequency(vd[indices])
+        return values
+
+    period = loop.period
+    before = period * TRANSFER_DEG / 360.0
+    integral_gain, pole_gain = loop.filter_parts()
+    low_limit, high_limit = loop.vd_limits
+    vd = np.clip(np.asarray(vd_starts, dtype=float), low_limit, high_limit)
+    integral, pole = vd.copy(), np.zeros(runs)
+
+    # divided phase in cycles, so that each first edge lands first_lag_deg after t = 0
+    rate = frequencies(vd) / words
+    phase = -rate * period * np.asarray(first_lags_deg, dtype=float) / 360.0
+    lags = np.full((runs, cycles), np.nan)
+    levels = np.zeros((runs, cycles))
+    for n in range(cycles):
+        # first divided edge in the high phase
+        next_edge = np.floor(phase) + 1
+        crossing = (next_edge - phase) / rate
+        inside = crossing < period / 2
+        lags[:, n] = np.where(inside, crossing / period * 360.0, np.nan)
+        charge = loop.charge(np.where(inside, lags[:, n], 180.0))
+        phase = phase + rate * before
+
+        # transfer and hold
+        integral = integral + integral_gain * charge
+        pole = loop.pole * pole + pole_gain * charge
+        # Clamp the integral alone at the filter's limits: the pole's part of a kick comes back
+        # over the next cycles, and dropping it at a limit would hold a slipping loop there.
+        integral = np.minimum(np.maximum(integral, low_limit - pole), high_limit - pole)
+        vd = integral + pole
+        levels[:, n] = vd
+        rate = frequencies(vd) / words
+        phase = phase + rate * (period - before)
+    return lags, levels
 
 
 def simulate(loop, band, word, vd_start, first_lag_deg, cycles):
@@ -239,38 +453,8 @@ def simulate(loop, band, word, vd_start, first_lag_deg, cycles):
     high phase) and vd after each transfer. The transfer starts TRANSFER_DEG after the reference
     rising edge, and the oscillator follows the new vd from then on.
     """
-    period = loop.period
-    before = period * TRANSFER_DEG / 360.0
-    integral_gain, pole_gain = loop.filter_parts()
-    low_limit, high_limit = loop.vd_limits
-    vd = float(np.clip(vd_start, low_limit, high_limit))
-    integral, pole = vd, 0.0
-
-    # divided phase in cycles, so that the first edge lands first_lag_deg after t = 0
-    rate = float(band.frequency(vd)) / word
-    phase = -rate * period * first_lag_deg / 360.0
-    lags = np.full(cycles, np.nan)
-    levels = np.zeros(cycles)
-    for n in range(cycles):
-        # first divided edge in the high phase
-        next_edge = math.floor(phase) + 1
-        crossing = (next_edge - phase) / rate
-        if crossing < period / 2:
-            lags[n] = crossing / period * 360.0
-        charge = float(loop.charge(lags[n] if crossing < period / 2 else 180.0))
-        phase += rate * before
-
-        # transfer and hold
-        integral += integral_gain * charge
-        pole = loop.pole * pole + pole_gain * charge
-        # Clamp the integral alone at the filter's limits: the pole's part of a kick comes back
-        # over the next cycles, and dropping it at a limit would hold a slipping loop there.
-        integral = min(max(integral, low_limit - pole), high_limit - pole)
-        vd = integral + pole
-        levels[n] = vd
-        rate = float(band.frequency(vd)) / word
-        phase += rate * (period - before)
-    return lags, levels
+    lags, levels = simulate_runs(loop, [band], [word], [vd_start], [first_lag_deg], cycles)
+    return lags[0], levels[0]
 
 
 def step_response(loop, band, word, vd_lock, error_deg, cycles=10):
@@ -279,26 +463,35 @@ def step_response(loop, band, word, vd_lock, error_deg, cycles=10):
     return lags
 
 
+def locked_at_end(lags, window=100, tolerance_deg=10.0):
+    """Whether every lag of the last window lies near 90°."""
+    tail = np.asarray(lags)[-window:]
+    return bool(np.all(np.isfinite(tail)) and np.all(np.abs(tail - 90.0) < tolerance_deg))
+
+
 def locks(loop, band, word, vd_start, cycles=2000, window=100, tolerance_deg=10.0):
     """Whether the loop released from vd_start ends locked: every lag of the last window near 90°."""
     lags, levels = simulate(loop, band, word, vd_start, 90.0, cycles)
-    tail = lags[-window:]
-    return bool(np.all(np.isfinite(tail)) and np.all(np.abs(tail - 90.0) < tolerance_deg)), lags, levels
+    return locked_at_end(lags, window, tolerance_deg), lags, levels
 
 
 def cold_start(loop, bands, words=WORDS, cycles=2000):
     """Words that fail to lock from vd = -0.5 V, and words that lock when started 8 % fast."""
-    missed, ran_in = [], []
+    words = list(words)
+    chosen, starts = [], []
     for word in words:
         target = word * loop.fref
         band = bands[select_band(bands, target)]
-        if not locks(loop, band, word, CONTROL_RANGE[0], cycles)[0]:
-            missed.append(word)
         # A band that cannot reach 8 % fast starts at the top of the filter's range.
         try:
             fast = min(band.lock_point(1.08 * target), loop.vd_limits[1])
         except ModelError:
             fast = loop.vd_limits[1]
-        if locks(loop, band, word, fast, cycles)[0]:
-            ran_in.append(word)
+        chosen.append(band)
+        starts.append(fast)
+    count = len(words)
+    lags, _ = simulate_runs(loop, chosen * 2, words * 2, [CONTROL_RANGE[0]] * count + starts, [90.0] * (2 * count),
+                            cycles)
+    missed = [word for word, run in zip(words, lags[:count]) if not locked_at_end(run)]
+    ran_in = [word for word, run in zip(words, lags[count:]) if locked_at_end(run)]
     return missed, ran_in

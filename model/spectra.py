@@ -106,22 +106,30 @@ def phase_loop(loop, word, kvco, input_phase):
     disturbance and the loop's own correction. Between two samples the ring runs at the old vd
     until the transfer and at the new one after it, as in the model's oscillator_z.
     """
+    return phase_loops(loop, [word], [kvco], [input_phase])[0]
+
+
+def phase_loops(loop, words, kvcos, input_phases):
+    """phase_loop() of several records at once, one word, Kvco and disturbance a row."""
     b, a = loop.filter_coefficients()
-    input_phase = np.asarray(input_phase, dtype=float)
-    step = 2 * np.pi * kvco * loop.period
+    words = np.asarray(words, dtype=float)
+    input_phases = np.asarray(input_phases, dtype=float)
+    if input_phases.ndim != 2 or input_phases.shape[0] != words.size or np.size(kvcos) != words.size:
+        raise ModelError("every record needs one word and one oscillator gain")
+    step = 2 * np.pi * np.asarray(kvcos, dtype=float) * loop.period
     held = pll.HOLD_BEFORE_TRANSFER
-    output = np.zeros(input_phase.size)
+    output = np.zeros(input_phases.shape)
     lock = float(loop.charge(90.0))
-    x1 = x2 = y1 = y2 = 0.0
-    phi = 0.0
-    level_last = 0.0
-    for n in range(input_phase.size):
-        output[n] = phi
-        lag = input_phase[n] - phi / word
-        current = (float(loop.charge(90.0 + math.degrees(lag))) - lock) * loop.fref
+    x1 = x2 = y1 = y2 = np.zeros(words.size)
+    phi = np.zeros(words.size)
+    level_last = np.zeros(words.size)
+    for n in range(input_phases.shape[1]):
+        output[:, n] = phi
+        lag = input_phases[:, n] - phi / words
+        current = (loop.charge(90.0 + np.degrees(lag)) - lock) * loop.fref
         level = b[0] * current + b[1] * x1 + b[2] * x2 - a[1] * y1 - a[2] * y2
         x2, x1, y2, y1 = x1, current, y1, level
-        phi += step * (held * level_last + (1 - held) * level)
+        phi = phi + step * (held * level_last + (1 - held) * level)
         level_last = level
     return output
 
@@ -156,15 +164,29 @@ def worst_tone(offsets, tones_dbc, lowest_hz):
 
 def fractional(loop, word_int, word_frac, kvco, length=1 << 15, settle=4096, seed=mash.DEFAULT_SEED):
     """Worst spur (offset, dBc) and output phase PSD of the MASH sequence through the loop."""
-    word = word_int + word_frac / mash.MODULUS
+    result = fractional_runs(loop, word_int, [word_frac], [kvco], length, settle, seed)[0]
+    if isinstance(result, ModelError):
+        raise result
+    return result
+
+
+def fractional_runs(loop, word_int, fractions, kvcos, length=1 << 15, settle=4096, seed=mash.DEFAULT_SEED):
+    """fractional() of several fractions at once: for each, its result or the ModelError that it raised."""
+    words = [word_int + fraction / mash.MODULUS for fraction in fractions]
     # Leave out the pipeline's fill, in which p holds word_int: the loop is released with the
     # modulator long running, and the fill's phase step would only make the record slip cycles
-    sequence = mash.mash_p(word_int, word_frac, length=length + settle + mash.PIPELINE_EDGES, seed=seed)
-    sequence = sequence[mash.PIPELINE_EDGES:]
-    phase = phase_loop(loop, word, kvco, divider_phase(sequence, word))[settle:]
-    # A wander of more than 100 cycles of the output means the loop has no stable lock to measure.
-    if not np.all(np.abs(phase) < 200 * np.pi):
-        raise ModelError(f"the loop diverged at word {word:.5f}")
-    offsets, psd, tones = spectrum(phase, loop.fref)
-    offset, level = worst_tone(offsets, tones, 2 * loop.fref / length)
-    return offset, level, offsets, psd
+    disturbances = []
+    for fraction, word in zip(fractions, words):
+        sequence = mash.mash_p(word_int, fraction, length=length + settle + mash.PIPELINE_EDGES, seed=seed)
+        disturbances.append(divider_phase(sequence[mash.PIPELINE_EDGES:], word))
+    phases = phase_loops(loop, words, kvcos, disturbances)[:, settle:]
+    results = []
+    for word, phase in zip(words, phases):
+        # A wander of more than 100 cycles of the output means the loop has no stable lock to measure.
+        if not np.all(np.abs(phase) < 200 * np.pi):
+            results.append(ModelError(f"the loop diverged at word {word:.5f}"))
+            continue
+        offsets, psd, tones = spectrum(phase, loop.fref)
+        offset, level = worst_tone(offsets, tones, 2 * loop.fref / length)
+        results.append((offset, level, offsets, psd))
+    return results

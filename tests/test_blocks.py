@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+import bench
 import blocks
 
 SIDE = """* loopfilter
@@ -141,3 +142,80 @@ def test_cycle_samples_of_a_synthetic_record():
     assert np.allclose(charges[:9], 0.9e-12 * np.array(volts[:9]), atol=1e-17)
     assert np.nanmedian(left) == pytest.approx(0.1, abs=0.01)
     assert levels[1] < levels[0] < levels[2]
+
+
+def test_band_curves_must_be_whole_and_rising():
+    print("eight bands at three points, then a missing band, point and value, and a falling curve")
+    points = (-0.5, 0.0, 0.5)
+    curves = {band: {vd: 500e6 * 1.15 ** band * (1 + 0.4 * vd) for vd in points} for band in range(8)}
+    assert blocks.checked_curves(curves, points) is curves
+    broken = []
+    broken.append({band: curve for band, curve in curves.items() if band != 3})
+    broken.append({**curves, 5: {vd: hz for vd, hz in curves[5].items() if vd != 0.5}})
+    broken.append({**curves, 2: {**curves[2], 0.0: float("nan")}})
+    broken.append({**curves, 6: {**curves[6], 0.0: None}})
+    broken.append({**curves, 7: {vd: -hz for vd, hz in curves[7].items()}})
+    broken.append({**curves, 1: {vd: 600e6 - 100e6 * vd for vd in points}})
+    for curves in broken:
+        with pytest.raises(blocks.BlockError):
+            blocks.checked_curves(curves, points)
+
+
+def test_ring_speed_sizes_the_windows_to_the_corner():
+    print("band 7 at vd = 0: 915 MHz (ss at -40 C), 1330 MHz (tt) and 1718 MHz (ff at 125 C)")
+    floor = 300e6 * 1.15 ** 7
+    for hz in (915e6, 1330e6, 1718e6):
+        assert blocks.ring_speed(hz) == pytest.approx(hz / (1.8 * floor))
+    assert 0.63 < blocks.ring_speed(915e6) < 0.65
+    assert 1.19 < blocks.ring_speed(1718e6) < 1.2
+    print("band 5 at -0.5 V at ss and -40 C, 457.6 MHz, then lies 1.19 times over its slowed floor")
+    assert 457.6e6 / (blocks.ring_speed(915e6) * 300e6 * 1.15 ** 5) == pytest.approx(1.19, abs=0.01)
+
+
+class RingRun:
+    """A run whose ring decks write clocks at each point's frequency, read from the deck's control lines."""
+
+    vdd = 1.8
+    name = "ring"
+    header = "header.spice"
+    netlist = "cells.spice"
+
+    def __init__(self, folder, frequency):
+        self.folder = folder
+        self.frequency = frequency
+        self.texts = []
+
+    def preamble(self, title):
+        return f"* {title}\n"
+
+    def simulate(self, label, text):
+        self.texts.append(text)
+        band, vd, index = 0, 0.0, 0
+        for line in text.splitlines():
+            if line.startswith("alter vband"):
+                bit, level = int(line[len("alter vband")]), float(line.split("dc=")[1])
+                band = band & ~(1 << bit) | (int(level > 0) << bit)
+            elif line.startswith("alter vcp"):
+                vd = round(2 * (float(line.split("dc=")[1]) - 0.56 * self.vdd), 3)
+            elif line.startswith("tran "):
+                stop, hz = float(line.split()[2]), self.frequency(band, vd)
+                times = np.arange(0.0, stop, 1 / (100 * hz))
+                phase = np.mod(times * hz, 1.0)
+                np.savetxt(self.folder / f"{label}_{index}.txt", np.column_stack([times, 1.8 * (phase < 0.5)]))
+                index += 1
+
+
+def test_band_curves_size_their_windows_from_the_band_7_probe(tmp_path):
+    print("a ring at 0.8 of tt's speed: the probe, then every other point with windows at its speed")
+
+    def slow(band, vd):
+        return 0.8 * 766e6 * 1.15 ** (band - 4) * (1 + 0.45 * vd)
+
+    run = RingRun(tmp_path, slow)
+    curves = blocks.band_curves(run, (-0.5, 0.0, 0.5))
+    assert len(run.texts) == 2 and run.texts[0].count("\ntran ") == 1 and run.texts[1].count("\ntran ") == 23
+    assert curves[4][0.0] == pytest.approx(slow(4, 0.0), rel=2e-3)
+    assert curves[7][0.0] == pytest.approx(slow(7, 0.0), rel=2e-3)
+    speed = blocks.ring_speed(curves[7][0.0])
+    stop, step = bench.ring_window(0, -0.5, speed=speed)
+    assert f"tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}" in run.texts[1]

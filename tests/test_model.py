@@ -277,11 +277,179 @@ def test_fractional_record_leaves_out_the_pipeline_fill(monkeypatch):
     from model import mash
     captured = {}
 
-    def record(loop, word, kvco, input_phase):
-        captured["phase"] = np.asarray(input_phase)
-        return np.zeros(len(input_phase))
+    def record(loop, words, kvcos, input_phases):
+        captured["phase"] = np.asarray(input_phases)[0]
+        return np.zeros(np.shape(input_phases))
 
-    monkeypatch.setattr(spectra, "phase_loop", record)
+    monkeypatch.setattr(spectra, "phase_loops", record)
     spectra.fractional(design_loop(), 16, 49152, KVCO, length=1 << 10, settle=64)
     unpipelined = 16 + mash.mash_carries(49152, length=(1 << 10) + 64)[2]
     assert np.allclose(captured["phase"], spectra.divider_phase(unpipelined, 16.75))
+
+
+def test_word_grid_holds_every_sixty_fourth_from_12_to_20():
+    print("words 12 to 20 in 1/64 steps")
+    words = pll.word_grid()
+    assert words.size == 513
+    assert words[0] == 12.0 and words[-1] == 20.0
+    assert np.all(np.diff(words) == 1 / 64)
+    assert 16.25 in words and 19.78125 in words and 16.0 in words
+
+
+def ladder(errors, target=256.0):
+    """Eight rising counts with the given signed distances from the target."""
+    return [target + error for error in errors]
+
+
+def test_band_search_takes_the_nearer_of_unequal_counts_in_both_orders():
+    print("bands 3 and 4 about the target, each nearer in turn")
+    assert pll.band_search(ladder([-120, -90, -60, -10, +5, +40, +80, +130])) == 4
+    assert pll.band_search(ladder([-120, -90, -60, -5, +10, +40, +80, +130])) == 3
+    print("bands 5 and 6, each nearer in turn")
+    assert pll.band_search(ladder([-200, -150, -120, -90, -40, -6, +20, +60])) == 5
+    assert pll.band_search(ladder([-200, -150, -120, -90, -40, -20, +6, +60])) == 6
+    print("the top and bottom bands")
+    assert pll.band_search(ladder([-200, -150, -120, -90, -70, -50, -30, -8])) == 7
+    assert pll.band_search(ladder([+2, +30, +60, +90, +120, +150, +180, +210])) == 0
+    assert pll.band_search(ladder([-9, +7, +60, +90, +120, +150, +180, +210])) == 1
+
+
+def test_band_search_recounts_two_bands_within_a_count():
+    print("bands 3 and 4 within one count: the recount keeps the nearer, in both orders")
+    assert pll.band_search(ladder([-120, -90, -60, -5.2, +5.8, +40, +80, +130])) == 3
+    assert pll.band_search(ladder([-120, -90, -60, -5.8, +5.2, +40, +80, +130])) == 4
+    print("an exact tie goes to the band counted last: 3 below band 4, 5 above it")
+    assert pll.band_search(ladder([-120, -90, -60, -7, +7, +40, +80, +130])) == 3
+    assert pll.band_search(ladder([-200, -150, -120, -90, -7, +7, +40, +80])) == 5
+
+
+def test_band_search_fails_where_no_count_comes_near():
+    print("every band more than 32 counts from the target")
+    with pytest.raises(pll.CalibrationError):
+        pll.band_search(ladder([-240, -200, -160, -120, -100, -60, -40, -33]))
+    with pytest.raises(pll.CalibrationError):
+        pll.band_search(ladder([+33, +60, +90, +120, +150, +180, +210, +240]))
+    assert pll.band_search(ladder([-240, -200, -160, -120, -100, -60, -40, -32])) == 7
+    with pytest.raises(pll.ModelError):
+        pll.band_search([250.0] * 7)
+    with pytest.raises(pll.ModelError):
+        pll.band_search(ladder([-120, -90, -60, float("nan"), +5, +40, +80, +130]))
+
+
+def test_band_search_agrees_with_the_nearest_count_on_random_ladders():
+    print("2000 random rising ladders: the search's pick against the nearest count")
+    generator = np.random.default_rng(7)
+    for _ in range(2000):
+        counts = np.sort(generator.uniform(150, 400, 8))
+        errors = np.abs(counts - 256)
+        if errors.min() > 32:
+            continue
+        assert pll.band_search(counts) == int(np.argmin(errors))
+
+
+def test_select_band_counts_each_curve_at_vd_0():
+    print("eight bands 15 % apart, counted over 256 reference cycles at word 16")
+    bands = {code: pll.Band(TUNING_V, [f * 1.15 ** (code - 4) for f in TUNING_HZ]) for code in range(8)}
+    assert pll.select_band(bands, 800e6) == 4
+    assert pll.select_band(bands, 1.15 * 800e6) == 5
+    assert pll.select_band(bands, 0.9 * 800e6) == 3
+    # band 4 at 799.9 MHz counts 255.97 at word 16, band 3 at 695.6 MHz counts 222.6
+    assert pll.WINDOW * 799.9e6 / 800e6 == pytest.approx(255.97, abs=0.01)
+
+
+def test_sweep_takes_each_words_own_band_and_slope():
+    print("every word on the grid: the searched band, its own lock point and slope")
+    bands = {code: pll.Band(TUNING_V, [f * (1 + 0.01 * code) * 1.15 ** (code - 4) for f in TUNING_HZ])
+             for code in range(8)}
+    for code in range(8):
+        # give each band a slope of its own, so that a borrowed curve shows
+        bands[code] = pll.Band(TUNING_V, [bands[code].hz[2] + (f - 799.9e6) * (1 + 0.1 * code) for f in TUNING_HZ])
+    rows = pll.sweep_words(design_loop(), bands, pll.word_grid()[::16])
+    assert len(rows) == 33
+    for row in rows:
+        target = row["word"] * 50e6
+        assert row["band"] == pll.select_band(bands, target)
+        assert bands[row["band"]].frequency(row["vd"]) == pytest.approx(target, rel=1e-9)
+        assert row["kvco"] == pytest.approx(float(bands[row["band"]].slope(row["vd"])))
+        bandwidth, margin = design_loop().crossover(row["word"], row["kvco"])
+        assert (row["bandwidth"], row["margin"]) == (pytest.approx(bandwidth), pytest.approx(margin))
+
+
+def test_closed_loop_bandwidth_of_a_first_order_loop():
+    print("L = fc/(j f): |L/(1 + L)| is 3 dB down at fc exactly, for fc of 1 and 2.5 MHz")
+    corners = np.array([1e6, 2.5e6])
+    found = pll.closed_loop_bandwidth(lambda f: corners / (1j * f))
+    assert found == pytest.approx(corners, rel=1e-6)
+
+
+def test_closed_loop_bandwidth_of_a_second_order_loop():
+    print("type-2 loop, fn 1 MHz, damping 0.707: 3 dB at fn·sqrt(1 + 2ζ² + sqrt((1 + 2ζ²)² + 1)) = 2.058 MHz")
+    natural, damping = 1e6, 0.707
+
+    def gain(f):
+        s = 2j * np.pi * f / (2 * np.pi * natural)
+        return (1 + 2 * damping * s) / s ** 2
+
+    expected = natural * math.sqrt(1 + 2 * damping ** 2 + math.sqrt((1 + 2 * damping ** 2) ** 2 + 1))
+    assert expected == pytest.approx(2.058e6, rel=1e-3)
+    assert pll.closed_loop_bandwidth(gain)[0] == pytest.approx(expected, rel=1e-6)
+    print("a loop that never falls 3 dB by half the reference is given half the reference")
+    assert pll.closed_loop_bandwidth(lambda f: 1e9 / (1j * f + 0 * f))[0] == pytest.approx(25e6)
+
+
+def test_closed_loop_bandwidth_of_the_design_loop_lies_above_its_crossover():
+    print("design loop at word 16: the peaking type-2 loop's 3 dB point lies above |L| = 1")
+    loop = design_loop()
+    bandwidth, _ = loop.crossover(16, KVCO)
+    closed = loop.closed_loop_bandwidth(16, KVCO)
+    assert 1.1 * bandwidth < closed < 2.5 * bandwidth
+    gain = loop.open_loop(closed, 16, KVCO)
+    low = loop.open_loop(1e2, 16, KVCO)
+    assert abs(gain / (1 + gain)) == pytest.approx(abs(low / (1 + low)) / math.sqrt(2), rel=1e-6)
+
+
+def test_runs_together_match_each_run_alone():
+    print("a bottom start and a late step at two words, run together and alone")
+    loop = design_loop()
+    lower = pll.Band(TUNING_V, TUNING_HZ)
+    upper = pll.Band(TUNING_V, [f * 1.2 for f in TUNING_HZ])
+    lags, levels = pll.simulate_runs(loop, [lower, upper], [16, 19], [-0.5, 0.1], [90.0, 110.0], 300)
+    for index, (band, word, start, lag) in enumerate(((lower, 16, -0.5, 90.0), (upper, 19, 0.1, 110.0))):
+        alone = pll.simulate(loop, band, word, start, lag, 300)
+        assert np.array_equal(lags[index], alone[0], equal_nan=True)
+        assert np.array_equal(levels[index], alone[1])
+
+
+def test_fractional_records_together_match_each_alone():
+    print("words 16.25 and 16.5 through the design loop, together and alone")
+    loop = design_loop()
+    together = spectra.fractional_runs(loop, 16, [1 << 14, 1 << 15], [KVCO, 1.1 * KVCO], length=1 << 12, settle=256)
+    for (fraction, kvco), result in zip(((1 << 14, KVCO), (1 << 15, 1.1 * KVCO)), together):
+        alone = spectra.fractional(loop, 16, fraction, kvco, length=1 << 12, settle=256)
+        assert alone[:2] == result[:2]
+        assert np.array_equal(alone[3], result[3])
+
+
+def test_picked_bands_are_those_the_search_takes_for_some_word():
+    print("bands at 476 to 1330 MHz at vd = 0 against words 12 to 20: bands 2 to 6")
+    centres = dict(enumerate([475.7e6, 524.8e6, 586.4e6, 662.6e6, 765.6e6, 897.9e6, 1082e6, 1330e6]))
+    assert pll.picked_bands(centres, 50e6 * pll.word_grid()) == [2, 3, 4, 5, 6]
+    assert pll.picked_bands(centres, [800e6]) == [4]
+    with pytest.raises(pll.ModelError):
+        pll.picked_bands({code: hz for code, hz in centres.items() if code != 7}, [800e6])
+    print("a band that the search picks but has no curve")
+    bands = {4: pll.Band(TUNING_V, TUNING_HZ)}
+    with pytest.raises(pll.ModelError):
+        pll.select_band(bands, 1000e6, centres)
+    assert pll.select_band(bands, 800e6, centres) == 4
+
+
+def test_band_centres_take_the_measured_point_at_vd_0():
+    print("five points whose cubic fit misses the one at vd = 0 by 0.5 MHz")
+    hz = [646e6, 720.3e6, 800.5e6, 879e6, 965.6e6]
+    band = pll.Band(TUNING_V, hz)
+    assert abs(float(band.frequency(0.0)) - 800.5e6) > 1e5
+    assert pll.band_centres({4: band})[4] == 800.5e6
+    print("a curve without vd = 0 takes its fit there")
+    shifted = pll.Band([-0.5, -0.1, 0.2, 0.5], [646e6, 770e6, 848e6, 965.6e6])
+    assert pll.band_centres({4: shifted})[4] == pytest.approx(float(shifted.frequency(0.0)))

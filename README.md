@@ -79,8 +79,11 @@ crossings: at ff with 125 °C and 1.71 V (hot with low R) the model gives 1.57
 to 2.24 MHz and 71.8° on the extracted filter, and at ss with −40 °C (cold
 with high R) it gives 1.30 to 2.31 MHz with a margin of 63.3°. With the
 bilinear map that the model used before, these were 1.51 to 2.13 MHz with 53.8°
-and 1.25 to 2.16 MHz with 44.6°. The divider counts 11 and 22 with the ring
-at the top of band 7 at every corner and temperature, up to 2085 MHz (row
+and 1.25 to 2.16 MHz with 44.6°. These figures, like the model rows of the
+table, scaled one measured band onto the others and swept the integer words
+alone. On every band's own curve and every word in 1/64 steps the model gives
+the figures of the Model bench section below. The divider counts 11 and 22
+with the ring at the top of band 7 at every corner and temperature, up to 2085 MHz (row
 divider_top_band), and every block's operating point passes the model check at
 every corner (row model_bins). Outside CI, bias_tb.sp, detector_tb.sp and
 divider_tb.sp pass at slow and cold, at fast and hot with 1.71 V, and at tt with
@@ -172,12 +175,66 @@ The plot is drawn by doc/plots/plot_layout.py from build/gds/loopfilter.gds,
 with the kit's KLayout layer colours (run it with $PYTHON_EXE after `make
 layout`).
 
+### Model bench
+
+The model bench (`make model`) measures every band at vd = −0.5, 0, +0.25
+and +0.5 V on the settled ring deck, the filter's noise and presets, the pump,
+and the detector's charge against lag with the filter's response, and runs the
+loop model in z on them. It first runs band 7 at vd = 0 and sizes the other
+points' windows to the speed that it shows. The words run from 12 to 20 in
+steps of 1/64, 513 in all, so the fractional words are included. For each word
+the model takes the band that the sequencer picks from each band's mean count
+at vd = 0 (with the recount of two bands that lie within a count), and the lock
+point and Kvco from that band's own curve. The bench prints the least and
+greatest crossover (bw_min_mhz, bw_max_mhz), the least phase margin
+(pm_min_deg) and the least and greatest closed-loop −3 dB bandwidth
+(bw3db_min_mhz, bw3db_max_mhz), where |L/(1 + L)| falls 3 dB below its value at
+100 Hz. Each comes with the word, band and vd that set it, and words.txt in the
+run folder holds every word. band_select counts the words of the same grid
+whose band misses its target inside ±0.5 V.
+
+The rows at the crossings need only bandwidth and margin, so they stand on the
+model_gain bench (`--gain`, `make model-crossings`). It runs every band at
+vd = 0 but only the bands that the search picks for some word at the other
+three points, takes the filter's common mode from its operating point in place
+of the noise run, and runs the charge at 100 ps. fault_model_row is aimed at
+its row bandwidth_max_hot_low_r.
+
+The model_check bench (`make model-check`) holds these coarsenings against finer
+runs at tt. Dropping vd = −0.25 V from five points moved the Kvco at any word's
+lock point by 0.64 % at most and the bandwidth extremes by 0.15 %, where
+dropping +0.25 V as well moved the Kvco by 2.24 %. Against a 25 ps step, 50 ps
+moved Icp, Cs, Cz and Cp by 0.13 % at most and the bandwidth extremes by 0.1 %,
+and 100 ps moved them by 0.69 % and 0.8 %.
+
+| Run | Least crossover: MHz, word, band, vd | Greatest crossover | Least margin | −3 dB, least to greatest | CPU-s (ngspice, Python) |
+|---|---|---|---|---|---|
+| model, tt | 1.008, 19.797, 5, +0.358 V | 1.572, 14.297, 4, −0.195 V | 67.61° at 19.797 | 1.358 to 2.077 MHz | 172, 7 |
+| model, ss | 0.731, 20, 6, +0.386 V | 1.305, 14.016, 5, −0.243 V | 61.88° at 20 | 1.020 to 1.755 MHz | 168, 7 |
+| model, ff | 1.460, 18.484, 3, +0.237 V | 1.967, 18.5, 4, −0.192 V | 71.79° at 18.484 | 1.920 to 2.592 MHz | 213, 7 |
+| model_gain, ff, 125 °C, 1.71 V | 1.453, 19.5, 3, +0.232 V | 2.252, 12, 0, −0.255 V | 71.33° at 19.5 | 1.928 to 3.036 MHz | 121, 1 |
+| model_gain, ss, −40 °C | 1.219, 20, 7, +0.321 V | 2.480, 16.5, 7, −0.252 V | 62.50° at 16.5 | 1.790 to 4.146 MHz | 134, 2 |
+| model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch | 3.920, 18.938, 3, +0.090 V | 4.902, 12, 0, −0.074 V | 67.58° at 12 | 6.056 to 8.673 MHz | 122, 1 |
+
+These were `signoff sim` runs outside CI, one at a time on the extracted filter,
+on a machine that ran five other simulations beside them. That load moved the
+CPU seconds of the same deck by up to 1.5 times between runs (the 50 ps charge
+run took 48 to 95 s, the ring deck 2.3 to 4.1 s a point). The run at tt in the
+table took 178 CPU-s in the bench and 188 with `signoff sim` around it, and an
+earlier run with the same figures 248. Taking the least figure of each deck from
+these runs, the model_gain bench comes to about 105 CPU-s at ff, 125 °C and
+1.71 V and 115 at ss and −40 °C. At ss the least bandwidth,
+0.73 MHz at word 20, misses the specification's 1 MHz, because the
+tuning slope falls by about 1.6 times over the control range and that word
+locks high in band 6. No loop-gain calibration is built, and the model runs
+without one.
+
 ### Loop bench
 
 The whole transistor loop takes over 30 minutes a corner here, so the loop bench
-uses the split that the specification allows. It first measures the blocks as
-the model bench does: every band at vd = 0, the band nearest the target over the
-control range, the pump, and the charge and filter response. The settling run
+uses the split that the specification allows. It first measures the blocks:
+every band at vd = 0, the band nearest the target over the control range, the
+pump, and the charge and filter response. The settling run
 keeps the bias, the detector and the loop filter on transistors and replaces
 the ring and divider by a phase integrator fitted to that band. It starts at
 vd = 0, drives preset 10 through the filter for 49 reference cycles, releases
@@ -241,7 +298,8 @@ that failed stands in signoff/pending.
 | `make` | runs the loop bench at tt and prints its figures |
 | `make test` | exactly what CI runs: the unit tests, the loop filter's layout, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the loop filter with Magic into build/gds/loopfilter.gds (layout/loopfilter.tcl) |
-| `make model`, `make model-crossings` | the loop model at tt, ss and ff, and at hot with low R and cold with high R |
+| `make model`, `make model-crossings` | the loop model at tt, ss and ff, and the loop gain bench at hot with low R and cold with high R |
+| `make model-check` | the model bench's four points a band and 50 ps charge step against five points and finer steps, at tt |
 | `make plant` | the logic bench's plant table at tt, written to tests/cases/plant_tt.json |
 | `make logic` | the logic bench around the plant, and the reset test |
 | `make vco`, `make mux`, `make drift` | range and overlap, the mux's shortest pulse, and holdover drift, at every corner |
