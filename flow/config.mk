@@ -23,3 +23,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
 export OR_SEED          = 1
+
+# The detailed router reuses the global router's pin access, which it would otherwise compute again
+# for about three minutes; the final DEF came out the same with and without it
+export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
