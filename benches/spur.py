@@ -24,20 +24,22 @@ QUIET_PHASE = 0.4
 
 # filter alone: the first lag from the start, then the second
 LAGS = (88.0, 94.0)
-FIRST_CYCLES = 10
-SECOND_CYCLES = 6
-# The start's own transient rings at about 7 mV three cycles in, so the first lag's fits leave out
-# five cycles.
-FIRST_SKIP = 5
+FIRST_CYCLES = 6
+SECOND_CYCLES = 5
+# The start moves the Cz voltage by 1.8 to 3 mV in its first cycle and by under 1 mV after it, so
+# the first lag's fits leave out one cycle.
+FIRST_SKIP = 1
 # The filter's state is taken late in the transfer phase, where the coupled run starts.
 STATE_PHASE = 0.9
 
 # filter and ring from the filter's state
 COUPLED_WARM = 1
 COUPLED_WINDOW = 3
-# A probe at a coarser ring step finds the drift of vd with the ring at the filter's lock lag, and
-# the measured runs follow at the lag that the drifts point to.
 COUPLED_RUNS = 3
+# The real ring's kicks on the control lines add 140 to 170 uV a cycle to the drift that the copy of
+# its input gives at tt, ss and ff, so the first coupled run starts this far below the filter's lock,
+# through the filter's own slope.
+RING_DRIFT = 150e-6
 # The coupled run's drift of vd, read as lag through the filter's own slope, may stand this far from
 # lock. In a bench run at tt the ring's figure read -21.23 dBc at 89.99 deg and -21.20 at 91.42.
 COUPLED_LAG_TOLERANCE = 1.0
@@ -51,14 +53,15 @@ CM_TONES_V = (0.04, 0.04)
 CM_STEP_V = 0.04
 
 # largest time steps, and the finer ones that check them
-STEPS = {"filter": 100e-12, "ring": 25e-12, "sine": 15e-12, "probe": 50e-12}
-FINE_STEPS = {"filter": 50e-12, "ring": 10e-12, "sine": 5e-12, "probe": 25e-12}
+STEPS = {"filter": 100e-12, "ring": 25e-12, "sine": 20e-12}
+FINE_STEPS = {"filter": 50e-12, "ring": 10e-12, "sine": 5e-12}
 
-# the filter's storage nodes, as the schematic names them
-FILTER_STATE = ["vcp", "vcn", "xlf.pp", "xlf.pn", "xlf.vgp", "xlf.vgn", "xlf.xp", "xlf.xn",
-                "xlf.xsp.r", "xlf.xsp.a", "xlf.xsp.middle", "xlf.xsn.r", "xlf.xsn.a", "xlf.xsn.middle",
-                "xlf.vcm", "xlf.cmc", "xlf.vbn",
-                "xlf.xcm.ptop", "xlf.xcm.pbot", "xlf.xcm.ntop", "xlf.xcm.nbot"]
+# the filter's storage nodes as the schematic names them, the two sides' in pairs
+FILTER_PAIRS = [("vcp", "vcn"), ("xlf.pp", "xlf.pn"), ("xlf.vgp", "xlf.vgn"), ("xlf.xp", "xlf.xn"),
+                ("xlf.xsp.r", "xlf.xsn.r"), ("xlf.xsp.a", "xlf.xsn.a"), ("xlf.xsp.middle", "xlf.xsn.middle"),
+                ("xlf.xcm.ptop", "xlf.xcm.ntop"), ("xlf.xcm.pbot", "xlf.xcm.nbot")]
+FILTER_COMMON = ["xlf.vcm", "xlf.cmc", "xlf.vbn"]
+FILTER_STATE = [node for pair in FILTER_PAIRS for node in pair] + FILTER_COMMON
 # the ring's own V-to-I input, copied from the vco cell as the filter's load
 RING_INPUT = ("xref_diode", "xref_cap", "xctl_")
 RING_GATES = ("xps_control", "xns_control")
@@ -110,6 +113,24 @@ def ripple_phasors(table, window, names=("vd", "cm")):
     return found
 
 
+def integrator_samples(table, edges):
+    """The differential voltage across the two Cz, vcp - xn less vcn - xp, at each edge's quiet phase.
+
+    It moves with vd wherever the filter ramps steadily, but it carries only the integrated charge,
+    without the network's alternating ringing and the slow settling of the x nodes that vd shows
+    for many cycles after the start.
+    """
+    times = np.asarray(edges, dtype=float) + QUIET_PHASE * PERIOD
+    nodes = {"vcp": "vcp", "vcn": "vcn", "xp": "xlf.xp", "xn": "xlf.xn"}
+    missing = [node for node in nodes.values() if node not in table]
+    if missing:
+        raise SpurError(f"the filter run lacks {', '.join(missing)}")
+    if times.size == 0 or times[0] < table["t"][0] or times[-1] > table["t"][-1]:
+        raise SpurError("a quiet-phase sample lies outside the filter run")
+    value = {key: np.interp(times, table["t"], table[node]) for key, node in nodes.items()}
+    return (value["vcp"] - value["xn"]) - (value["vcn"] - value["xp"])
+
+
 def state_at(table, names, time):
     """{node: volts} of the storage nodes at one time of a run."""
     if not table["t"][0] <= time <= table["t"][-1]:
@@ -119,11 +140,38 @@ def state_at(table, names, time):
 
 # decks
 
+def netlist_name(node, flat):
+    """A storage node as the netlist names it. An extracted filter is flat, so xsp.r becomes xsp_r."""
+    if not flat or node.count(".") < 2:
+        return node
+    return node.replace(".", "_").replace("_", ".", 1)
+
+
 def filter_nodes(flat):
-    """The storage nodes as the netlist names them. An extracted filter is flat, so xsp.r becomes xsp_r."""
-    if not flat:
-        return list(FILTER_STATE)
-    return [node.replace(".", "_").replace("_", ".", 1) if node.count(".") > 1 else node for node in FILTER_STATE]
+    return [netlist_name(node, flat) for node in FILTER_STATE]
+
+
+def coupled_state(states, lag, flat):
+    """{node: volts} at a lag from the two lags' states.
+
+    Each pair's difference is carried to the lag by linear interpolation. Its common mode, and the
+    nodes without a pair, come from the second lag alone, since the common-mode feedback still creeps
+    through the run and the first lag's state is the younger by several cycles.
+    """
+    found = {}
+    for pair in FILTER_PAIRS:
+        plus, minus = (netlist_name(node, flat) for node in pair)
+        if plus not in states or minus not in states:
+            raise SpurError(f"the filter's state lacks {plus} or {minus}")
+        difference = phasors.at_lag(LAGS, [states[plus][k] - states[minus][k] for k in range(2)], lag).real
+        common = 0.5 * (states[plus][1] + states[minus][1])
+        found[plus], found[minus] = common + 0.5 * difference, common - 0.5 * difference
+    for node in FILTER_COMMON:
+        name = netlist_name(node, flat)
+        if name not in states:
+            raise SpurError(f"the filter's state lacks {name}")
+        found[name] = states[name][1]
+    return {node: float(volts) for node, volts in found.items()}
 
 
 def ring_input(netlist_text):
@@ -285,6 +333,21 @@ def read_run(run, name, columns):
     return table
 
 
+def lag_fits(samples, by_cycle, ratios=None):
+    """One lag's drift of the integrator's samples, with its ringing ratio, and the settled ripple of each
+    waveform's per-cycle phasors. ratios, {name: [ratio at each harmonic]}, fixes the ripple's settling
+    ratios in place of a scan."""
+    drift, ringing = phasors.settled_drift(samples)
+    ripple, found = {}, {}
+    for name, values in by_cycle.items():
+        values = np.asarray(values, dtype=complex)
+        settled = [phasors.settled_phasor(values[:, number], *([[ratios[name][number]]] if ratios else []))
+                   for number in range(values.shape[1])]
+        ripple[name] = np.array([value for value, _ in settled])
+        found[name] = [ratio for _, ratio in settled]
+    return {"drift": drift, "ringing": ringing, "ripple": ripple, "ratios": found}
+
+
 def cycle_phasors(table, edges, cycles):
     """{name: per-cycle phasors} of vd and cm, cycle n from edge n's quiet phase to edge n + 1's."""
     found = {"vd": [], "cm": []}
@@ -301,7 +364,8 @@ def filter_alone(run, vd, steps):
     nodes = filter_nodes(run.flat_filter)
     total = FIRST_CYCLES + SECOND_CYCLES
     lags = [LAGS[0]] * FIRST_CYCLES + [LAGS[1]] * (SECOND_CYCLES + 1)
-    stop = START + (total + STATE_PHASE) * PERIOD
+    # Run a hundredth of a cycle past the last state, which rounding can otherwise put after the run's end.
+    stop = START + (total + STATE_PHASE + 0.01) * PERIOD
     run.simulate("filter", filter_deck(run, lags, vd, stop, nodes, steps["filter"]))
     table = read_run(run, "filter", ["ref", "div", *nodes])
     half = run.vdd / 2
@@ -309,28 +373,26 @@ def filter_alone(run, vd, steps):
     div_rise = measure.crossings(table["t"], table["div"], half)
     edges = lag_window(ref_rise, 0, total)
     pin_lags = measure.detector_lag_deg(edges, div_rise, PERIOD)
-    samples = np.interp(edges + QUIET_PHASE * PERIOD, table["t"], table["vd"])
+    samples = integrator_samples(table, edges)
 
-    # each lag's drift, ringing and settled ripple
-    segments = []
-    for lag, first, last in ((LAGS[0], FIRST_SKIP, FIRST_CYCLES - 1), (LAGS[1], FIRST_CYCLES + 1, total)):
+    # each lag's drift, ringing and settled ripple, the second lag first
+    # The first lag's few cycles after the start cannot tell a creep's ratio from its end value, so
+    # its ripple settles at the ratios that the second lag's cleaner record shows.
+    segments = [None, None]
+    ratios = None
+    for index, lag, first, last in ((1, LAGS[1], FIRST_CYCLES + 1, total), (0, LAGS[0], FIRST_SKIP, FIRST_CYCLES - 1)):
         # The sample at the second lag's first edge already feels its pump window, so neither lag takes it.
-        drift, ratio = phasors.settled_drift(samples[first:last + 1])
-        by_cycle = cycle_phasors(table, edges, range(first, last))
-        ripple, ratios = {}, {}
-        for name, values in by_cycle.items():
-            settled = [phasors.settled_phasor(values[:, number]) for number in range(HARMONICS)]
-            ripple[name] = np.array([value for value, _ in settled])
-            ratios[name] = settled[0][1]
+        fits = lag_fits(samples[first:last + 1], cycle_phasors(table, edges, range(first, last)), ratios)
+        ratios = fits["ratios"]
         offset = float(np.mean(pin_lags[first:last])) - lag
         if not np.isfinite(offset):
             raise SpurError(f"a cycle at {lag:g} deg has no divided edge")
-        state = state_at(table, nodes, START + (last + STATE_PHASE) * PERIOD)
-        segments.append({"drift": drift, "ratio": ratio, "ripple": ripple, "pin_offset": offset, "state": state})
-        progress(f"lag {lag:g} deg at the source, {lag + offset:.3f} at the pins: vd drifts {drift * 1e6:+.2f} uV "
-                 f"a cycle, ringing {ratio:+.2f}, 50 MHz ripple {abs(ripple['vd'][0]) * 1e6:.1f} uV differential and "
-                 f"{abs(ripple['cm'][0]) * 1e6:.0f} uV common-mode, settling {ratios['vd']:+.2f} and "
-                 f"{ratios['cm']:+.2f} a cycle")
+        fits.update(pin_offset=offset, state=state_at(table, nodes, START + (last + STATE_PHASE) * PERIOD))
+        segments[index] = fits
+        progress(f"lag {lag:g} deg at the source, {lag + offset:.3f} at the pins: Cz drifts {fits['drift'] * 1e6:+.2f} "
+                 f"uV a cycle, ringing {fits['ringing']:+.2f}, 50 MHz ripple {abs(fits['ripple']['vd'][0]) * 1e6:.1f} uV "
+                 f"differential and {abs(fits['ripple']['cm'][0]) * 1e6:.0f} uV common-mode, settling "
+                 f"{ratios['vd'][0]:+.2f} and {ratios['cm'][0]:+.2f} a cycle")
 
     # lock lag, and the ripple and state there
     drifts = [segment["drift"] for segment in segments]
@@ -419,19 +481,18 @@ def coupled_run(run, name, band, lag, state, step):
 
 
 def locked_run(run, band, filtered, steps):
-    """The ring's coupled run at the lag where vd holds: a probe at the filter's lock lag, then runs at the
-    ring step from the lag that the drifts point to, the filter's own slope first and then the runs' own."""
+    """The ring's coupled run at the lag where vd holds: the first below the filter's lock by the ring's
+    own drift, then runs at the lag that the drifts point to, the filter's own slope first and then the
+    runs' own."""
     lags, drifts = [], []
-    lag = filtered["lock"]
+    lag = filtered["lock"] - RING_DRIFT / filtered["slope"]
     for number in range(COUPLED_RUNS):
-        state = {node: float(phasors.at_lag(LAGS, filtered["states"][node], lag).real) for node in filtered["states"]}
-        step = steps["probe"] if number == 0 else steps["ring"]
-        coupled = coupled_run(run, f"coupled{number}", band, lag, state, step)
+        state = coupled_state(filtered["states"], lag, run.flat_filter)
+        coupled = coupled_run(run, f"coupled{number}", band, lag, state, steps["ring"])
         coupled["error"] = coupled["drift"] / filtered["slope"]
-        progress(f"filter and ring at {lag:.3f} deg, {step * 1e12:.0f} ps: the ring's spur "
-                 f"{measure.spur_dbc(coupled['tones'][0]):.2f} dBc, vd drifts {coupled['drift'] * 1e6:+.1f} uV a "
-                 f"cycle, {coupled['error']:+.2f} deg of lag from lock")
-        if number and abs(coupled["error"]) <= COUPLED_LAG_TOLERANCE:
+        progress(f"filter and ring at {lag:.3f} deg: the ring's spur {measure.spur_dbc(coupled['tones'][0]):.2f} dBc, "
+                 f"vd drifts {coupled['drift'] * 1e6:+.1f} uV a cycle, {coupled['error']:+.2f} deg of lag from lock")
+        if abs(coupled["error"]) <= COUPLED_LAG_TOLERANCE:
             coupled["runs"] = number + 1
             return coupled
         lags.append(lag)

@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-import spur
 import bench
+import phasors
+import spur
 from bench import ROOT
 
 PERIOD = 20e-9
@@ -144,3 +145,108 @@ def test_lag_window_needs_every_edge():
     assert spur.lag_window(edges, 2, 3) == pytest.approx(edges[2:6])
     with pytest.raises(spur.SpurError):
         spur.lag_window(edges[:5], 2, 3)
+
+
+def full_states(first, second):
+    """Two lags' states of every storage node, flat names, each pair's sides apart by first and second volts."""
+    states = {}
+    for plus, minus in spur.FILTER_PAIRS:
+        plus, minus = spur.netlist_name(plus, True), spur.netlist_name(minus, True)
+        states[plus] = [0.95 + first / 2, 0.97 + second / 2]
+        states[minus] = [0.95 - first / 2, 0.97 - second / 2]
+    for node in spur.FILTER_COMMON:
+        states[spur.netlist_name(node, True)] = [0.80, 0.84]
+    return states
+
+
+def test_integrator_samples_leave_out_the_ringing():
+    print("vd ramps 400 uV a cycle under a 5 mV ringing that the x nodes carry too: the Cz voltage keeps the ramp")
+    time = uneven_time(7)
+    ramp = 0.1 + 400e-6 * time / PERIOD
+    ringing = 5e-3 * np.cos(np.pi * time / PERIOD) * 0.5 ** (time / PERIOD)
+    vd = ramp + ringing
+    table = {"t": time, "vcp": 1.0 + vd / 2, "vcn": 1.0 - vd / 2,
+             "xlf.xp": 0.9 - ringing / 2, "xlf.xn": 0.9 + ringing / 2}
+    edges = np.arange(6) * PERIOD
+    samples = spur.integrator_samples(table, edges)
+    assert samples == pytest.approx(0.1 + 400e-6 * (np.arange(6) + spur.QUIET_PHASE), abs=1e-7)
+    print("the x nodes swapped read the ringing twice over")
+    swapped = dict(table, **{"xlf.xp": table["xlf.xn"], "xlf.xn": table["xlf.xp"]})
+    assert np.max(np.abs(np.diff(spur.integrator_samples(swapped, edges)) - 400e-6)) > 2e-3
+    with pytest.raises(spur.SpurError):
+        spur.integrator_samples({key: value for key, value in table.items() if key != "xlf.xn"}, edges)
+    with pytest.raises(spur.SpurError):
+        spur.integrator_samples(table, np.arange(8) * PERIOD)
+
+
+def test_coupled_state_carries_each_pairs_difference():
+    print("sides 120 mV apart at 88 deg and 160 mV at 94 deg give 140 mV at 91 deg about the second lag's 0.97 V")
+    states = full_states(0.12, 0.16)
+    state = spur.coupled_state(states, 91.0, True)
+    assert state["vcp"] == pytest.approx(0.97 + 0.07) and state["vcn"] == pytest.approx(0.97 - 0.07)
+    assert state["xlf.xsp_r"] - state["xlf.xsn_r"] == pytest.approx(0.14)
+    assert state["xlf.vcm"] == pytest.approx(0.84) and state["xlf.cmc"] == pytest.approx(0.84)
+    assert len(state) == len(spur.FILTER_STATE)
+    print("beyond the second lag the difference keeps its line")
+    assert spur.coupled_state(states, 97.0, True)["vcp"] == pytest.approx(0.97 + 0.09)
+    states.pop("xlf.xcm_nbot")
+    with pytest.raises(spur.SpurError):
+        spur.coupled_state(states, 91.0, True)
+    with pytest.raises(spur.SpurError):
+        spur.coupled_state(full_states(0.12, 0.16), 91.0, False)
+
+
+def test_lag_fits_take_the_given_creep():
+    print("62 mV creeping in at +0.7 a cycle over three cycles settles at 62 mV when the ratio is given")
+    count = np.arange(5)
+    samples = 0.12 - 300e-6 * count + 4e-3 * (-0.35) ** count
+    creep = 62e-3 * np.exp(-1.3j) + (-9e-3 + 3e-3j) * 0.7 ** np.arange(3)
+    ringing = 3e-3 + (2e-3 - 1e-3j) * (-0.35) ** np.arange(3)
+    by_cycle = {"cm": np.column_stack([creep, 0.5 * creep]), "vd": np.column_stack([ringing, 0.5 * ringing])}
+    fits = spur.lag_fits(samples, by_cycle, {"cm": [0.7, 0.7], "vd": [-0.35, -0.35]})
+    assert fits["drift"] == pytest.approx(-300e-6, abs=2e-6)
+    assert fits["ripple"]["cm"] == pytest.approx([62e-3 * np.exp(-1.3j), 31e-3 * np.exp(-1.3j)], abs=1e-7)
+    assert fits["ripple"]["vd"][0] == pytest.approx(3e-3, abs=1e-8)
+    assert fits["ratios"]["cm"] == [0.7, 0.7]
+    with pytest.raises(phasors.PhasorError):
+        spur.lag_fits(samples, {name: values[:2] for name, values in by_cycle.items()})
+
+
+class CoupledStub:
+    """coupled_run in place: vd drifts 60 uV a cycle for each degree above a lock, or by a fixed amount."""
+
+    def __init__(self, lock=None, drift=None):
+        self.lock, self.drift, self.lags = lock, drift, []
+
+    def __call__(self, run, name, band, lag, state, step):
+        assert len(state) == len(spur.FILTER_STATE) and step == spur.STEPS["ring"]
+        self.lags.append(lag)
+        drift = self.drift if self.drift is not None else 60e-6 * (lag - self.lock)
+        return {"tones": np.array([0.18, 0.005]), "drift": drift, "lag": lag}
+
+
+def test_locked_run_starts_below_the_filters_lock(monkeypatch):
+    filtered = {"lock": 93.6, "slope": 70e-6, "states": full_states(0.12, 0.16)}
+    first = 93.6 - spur.RING_DRIFT / 70e-6
+    print(f"a lock 2 deg below the filter's: the first run, {93.6 - first:.2f} deg below it, holds")
+    assert 91.0 < first < 92.5
+    stub = CoupledStub(lock=91.8)
+    monkeypatch.setattr(spur, "coupled_run", stub)
+    found = spur.locked_run(StubRun(), 4, filtered, spur.STEPS)
+    assert stub.lags == pytest.approx([first]) and found["runs"] == 1
+    print("a lock at 89 deg: the second run follows the first's drift through the filter's slope")
+    stub = CoupledStub(lock=89.0)
+    monkeypatch.setattr(spur, "coupled_run", stub)
+    found = spur.locked_run(StubRun(), 4, filtered, spur.STEPS)
+    assert stub.lags == pytest.approx([first, first - 60e-6 * (first - 89.0) / 70e-6]) and found["runs"] == 2
+    print("a lock above the filter's reads the other way")
+    stub = CoupledStub(lock=95.5)
+    monkeypatch.setattr(spur, "coupled_run", stub)
+    spur.locked_run(StubRun(), 4, filtered, spur.STEPS)
+    assert stub.lags[1] > stub.lags[0]
+    print("a drift that no lag moves fails after three runs")
+    stub = CoupledStub(drift=200e-6)
+    monkeypatch.setattr(spur, "coupled_run", stub)
+    with pytest.raises(spur.SpurError):
+        spur.locked_run(StubRun(), 4, filtered, spur.STEPS)
+    assert len(stub.lags) == spur.COUPLED_RUNS
