@@ -302,63 +302,94 @@ bench does, then runs the extracted pump and filter alone, loaded by a copy of
 the ring's V-to-I input taken from the vco cell (its bias reference, tail
 network with tail_bias, control pair, degeneration and control-line diodes, and
 the gates of every stage's control devices). The divided clock is a bench
-source through a driver, ten cycles at 88° and six at 94° from the source. Each
-lag's drift of vd and its settled 50 and 100 MHz ripple come from fits that
-take out the network's alternating ringing and the common-mode feedback's
-slower creep, and the lock lag is where the line through the two drifts
-crosses zero. The complex ripple and every storage node of the filter are
-carried to that lag by linear interpolation.
+source through a driver, six cycles at 88° and five at 94° from the source.
+
+Each lag's drift is read from the differential voltage across the two
+integrating capacitors Cz (vcp − xn less vcn − xp). Where the filter ramps
+steadily it moves with vd, but it carries only the integrated charge, without
+the network's alternating ringing or the slow settling of the x nodes that vd
+shows for ten cycles and more after the start. A line and a decaying ringing
+fitted to it need to leave out only the first cycle. Each lag's settled 50 and
+100 MHz ripple comes from fits that take out the ringing and the common-mode
+feedback's slower creep. The first lag's four cycles cannot tell the creep's
+ratio from its end value, so its fits take the second lag's ratios. The lock
+lag is where the line through the two drifts crosses zero, and the complex
+ripple is carried to it by linear interpolation. So is the difference between
+the two sides of every storage node of the filter, while each pair's common
+mode and the nodes without a pair come from the second lag, whose state is the
+later and more settled one.
 
 A short sine bench runs the ring alone (the ring deck's devices in their own
 order, so that a mismatch sample draws the same ring as the band search) at the
-filter's output common mode. Its control lines carry 10 mV of differential or
-40 mV of common-mode tone at 50 and 100 MHz through 1 kΩ, and the ring's edges
-give its differential and common-mode gains as complex frequency deviations per
-volt at the pins. A 40 mV common-mode step gives the static gain beside them.
+filter's output common mode, with a 20 ps step. Its control lines carry 10 mV
+of differential or 40 mV of common-mode tone at 50 and 100 MHz through 1 kΩ,
+and the ring's edges give its differential and common-mode gains as complex
+frequency deviations per volt at the pins. A 40 mV common-mode step gives the
+static gain beside them.
 
-The filter and the ring then run together from the interpolated state. A probe
-with a 50 ps ring step finds how far vd drifts with the real ring at that lag,
-and runs with a 25 ps step follow at the lag that the drifts point to, until vd
-drifts by less than 1° of lag through the filter's own slope (three runs at
-most). The last run's ring edges over three reference cycles after one warm-up
-cycle, detrended, give ref_spur_dbc and ref_spur_h2_dbc (measure.phase_tones).
-The filter's ripple through the ring's gains gives spur_estimate_dbc, printed
-beside it with their difference. A mismatch sample makes no coupled run, and its
-ref_spur_dbc is that estimate.
+The filter and the ring then run together from that state with a 25 ps ring
+step. The real ring's kicks on the control lines add 140 to 170 µV a cycle to
+the drift that the copy of its input gives, so the first run starts below the
+filter's lock lag by 150 µV a cycle through the filter's own slope. Further
+runs follow at the lag that the drifts point to only while vd drifts by more
+than 1° of lag through that slope (three runs at most). The last run's ring
+edges over three reference cycles after one warm-up cycle, detrended, give
+ref_spur_dbc and ref_spur_h2_dbc (measure.phase_tones). The filter's ripple
+through the ring's gains gives spur_estimate_dbc, printed beside it with their
+difference. A mismatch sample makes no coupled run, and its ref_spur_dbc is
+that estimate.
 
 The runs below were made with `signoff sim signoff/planq.toml spur` on the
-extracted filter, on a machine shared with other simulations (load average
-about 5 on 8 cores). CPU is the bench's own ngspice total, and tt and its two
-samples were run twice with the same figures.
+extracted filter and the bench of commit 083644d, on a machine shared with
+other simulations (load average 1 to 2 on 8 cores). Each was started beside a
+run of the bench as it stood on commit 05747d4 (ten and six filter cycles read
+from vd, a 50 ps probe before the coupled runs, a 15 ps sine step), and CPU
+gives both benches' ngspice totals from that pair.
 
 | Figure | tt | ss | ff | tt sample 1 | tt sample 2 |
 |---|---|---|---|---|---|
-| Ring's own spur at 50 MHz, 100 MHz | −21.14, −52.38 dBc | −20.07, −50.05 dBc | −21.24, −49.05 dBc | | |
-| Estimate at 50 MHz, 100 MHz | −21.47, −47.99 dBc | −20.30, −56.57 dBc | −21.45, −45.46 dBc | −16.45, −43.22 dBc | −20.09, −48.37 dBc |
-| Estimate less the ring's figure at 50 MHz | −0.33 dB | −0.22 dB | −0.21 dB | | |
-| Differential gain at 50 MHz, static from the tuning curve | 224 MHz/V at −8°, 234 | 166 MHz/V at −2°, 192 | 258 MHz/V at −8°, 273 | 329 MHz/V at −12°, 313 | 236 MHz/V at −7°, 242 |
-| Common-mode gain at 50 MHz, static | 125 kHz/mV at +26°, 12.5 | 172 kHz/mV at +11°, 23.0 | 118 kHz/mV at +21°, 19.4 | 219 kHz/mV at +22° | 155 kHz/mV at +22° |
-| Filter's ripple at 50 MHz, differential and common-mode | 3.20, 62.1 mV | 2.99, 53.7 mV | 4.66, 61.4 mV | 1.50, 67.5 mV | 2.34, 60.6 mV |
-| Lock lag at the source, filter alone and the last coupled run's | 93.6°, 91.1° | 92.8°, 89.4° | 94.3°, 92.2° | 94.3° | 93.0° |
-| Ring within a reference cycle, edge to edge | 783 to 801 MHz | 777 to 800 MHz | 781 to 799 MHz | | |
-| CPU | 182 and 197 s | 185 s | 311 s | 91 and 93 s | 76 and 93 s |
+| Ring's own spur at 50 MHz, 100 MHz | −21.09, −53.33 dBc | −19.94, −49.10 dBc | −21.26, −48.84 dBc | | |
+| Estimate at 50 MHz, 100 MHz | −21.56, −48.53 dBc | −20.93, −55.45 dBc | −21.33, −45.76 dBc | −16.28, −43.57 dBc | −20.21, −49.36 dBc |
+| Estimate less the ring's figure at 50 MHz | −0.47 dB | −0.99 dB | −0.07 dB | | |
+| Differential gain at 50 MHz, static from the tuning curve | 224 MHz/V at −8°, 233 | 167 MHz/V at −4°, 192 | 256 MHz/V at −8°, 272 | 326 MHz/V at −12°, 313 | 236 MHz/V at −8°, 242 |
+| Common-mode gain at 50 MHz, static | 124 kHz/mV at +26°, 12.4 | 164 kHz/mV at +13°, 21.8 | 119 kHz/mV at +21°, 19.9 | 221 kHz/mV at +22° | 154 kHz/mV at +22° |
+| Filter's ripple at 50 MHz, differential and common-mode | 3.19, 61.8 mV | 3.02, 52.0 mV | 4.81, 61.6 mV | 1.54, 68.0 mV | 2.31, 60.1 mV |
+| Lock lag at the source, filter alone and the coupled run's | 93.6°, 91.6° | 92.7°, 90.0° | 94.2°, 92.7° | 94.5° | 93.1° |
+| Coupled runs, and vd's drift as lag | 1, −0.08° | 1, +0.03° | 1, −0.29° | | |
+| Ring within a reference cycle, edge to edge | 784 to 801 MHz | 776 to 801 MHz | 782 to 801 MHz | | |
+| CPU, this bench and the one on 05747d4 | 115 and 135 s | 85 and 111 s | 135 and 294 s | 44 and 53 s | 43 and 52 s |
 
-The steps were checked at tt by `make spur-fine`, which halves the filter's step
-to 50 ps and takes the ring's to 10 ps (5 ps under the tones, 25 ps in the probe).
-It read −21.12 dBc from the ring (0.02 dB from the bench's figure, at a coupled
-lag of 91.7° against 91.1°), −53.97 dBc at 100 MHz (1.6 dB, under 1 ps of timing
-modulation), an estimate of −21.45 dBc (0.02 dB), gains within 0.6 % and a
-differential ripple 3.7 % higher, in 326 s of CPU.
+Beside the bench on 05747d4, the ring's own figure moved by +0.07, +0.13 and
++0.08 dB at tt, ss and ff (its runs read −21.16, −20.07 and −21.34 dBc), and
+the estimate by −0.08 dB at tt and by +0.17 and −0.11 dB in the two samples.
+At ss the estimate fell by 0.62 dB and now reads 0.99 dB under the ring's own
+figure, against 0.23 dB before. The filter's common mode there still creeps by
+about 1 mV a cycle at the end of the run, so the shorter run hands the sine
+bench a common mode 8 mV higher, where the common-mode gain is 4 % lower, and a
+common-mode ripple read earlier in its creep, 3 % lower. CPU follows the
+machine's load closely. With two spur benches side by side beside other
+simulations, a state of this bench that differed only in starting its coupled
+run 140 µV a cycle below the lock took 128 s at tt and 78 and 92 s in the
+samples, against 194, 94 and 96 s for the bench on 05747d4 started beside it,
+and 171 s at ff beside its own run at ss.
+
+The steps were checked at tt by `make spur-fine` on the same commit, which
+halves the filter's step to 50 ps and takes the ring's to 10 ps and the sine
+bench's to 5 ps. It read −21.09 dBc from the ring (0.00 dB from the bench's
+figure, at a coupled lag of 91.4° against 91.6°), −54.66 dBc at 100 MHz
+(1.3 dB, under 1 ps of timing modulation), an estimate of −21.50 dBc
+(0.06 dB), gains within 0.7 % and a differential ripple 3.2 % higher, in
+213 s of CPU.
 
 The common-mode ripple sets the spur at every corner, since the estimate's
-differential part alone is −42.9, −46.1 and −38.4 dBc at tt, ss and ff. The
+differential part alone is −42.9, −46.0 and −38.2 dBc at tt, ss and ff. The
 ring's common-mode gain at 50 MHz is six to ten times its static gain, and the
 filter's outputs carry about 60 mV of common-mode ripple at 50 MHz, so
 ref_spur and ref_spur_mismatch are missed on this filter. The rows table above
 still holds the CI run on dc3c1bc, whose spur bench took the ring's gain from
-vd alone. The real ring moves the filter's lock lag 2.1 to 3.4° below the
-lag that the copy of its input gives, and the coupled runs follow it there. At
-100 MHz the estimate misses the ring's own figure by 3.6 to 6.5 dB, because the
+vd alone. The real ring moves the filter's lock lag 1.5 to 2.7° below the
+lag that the copy of its input gives, and the coupled run follows it there. At
+100 MHz the estimate misses the ring's own figure by 3.1 to 6.4 dB, because the
 gains are linear and the common-mode ripple is large.
 
 ## Using it
