@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all test unit layout signoff whole corners frac bottom fast ring-ends tuning mux-powerup crossings \
-	model plant model-crossings logic vco vco-check mux drift ring-noise opcheck plots phase-noise-plot flow flow-run
+	model plant model-crossings model-check logic vco vco-check mux drift spur-fine ring-noise opcheck plots phase-noise-plot flow flow-run
 
 # run the closed loop at the typical corner
 all:
@@ -89,10 +89,14 @@ model:
 plant:
 	$(SIM) model_plant --corner tt
 
-# loop model at hot with low R and at cold with high R
+# loop gain at hot with low R and at cold with high R
 model-crossings:
-	$(SIM) model --corner ff --at temp=125 --at vdd=1.71 --out build/crossings/model_ff_hot
-	$(SIM) model --corner ss --at temp=-40 --out build/crossings/model_ss_cold
+	$(SIM) model_gain --corner ff --at temp=125 --at vdd=1.71 --out build/crossings/model_ff_hot
+	$(SIM) model_gain --corner ss --at temp=-40 --at vdd=1.71 --out build/crossings/model_ss_cold
+
+# five points a band and the charge run's finer step against the model bench's own, at tt
+model-check:
+	$(SIM) model_check --corner tt
 
 # logic bench around the plant, with the reset test
 logic:
@@ -102,9 +106,10 @@ logic:
 vco:
 	$(SIM) vco --corner tt,ss,ff
 
-# the sweep against the loop bench's ring deck at three points, at tt
+# the ring stand-in against the ring with the real divider, mux and buffer at five band ends, and the
+# overlap's two band ends against a long run, at tt and at tt and 125 C
 vco-check:
-	$(SIM) vco_check --corner tt
+	$(SIM) vco_check --corner tt --at temp=27,125
 
 # shortest clkout pulse while the multiplexer switches and resets, at every corner
 mux:
@@ -113,6 +118,10 @@ mux:
 # holdover drift at 125 C, at every corner
 drift:
 	$(SIM) drift --corner tt,ss,ff
+
+# the spur bench with finer filter, ring and sine steps, at tt
+spur-fine:
+	$(SIM) spur_fine --corner tt --samples 0
 
 # ring phase noise by source at every corner
 ring-noise:

@@ -178,25 +178,42 @@ RING_ALONE = RING_FULL[:4] + ["cck ck 0 20f", "cckout ckout 0 10f"]
 def ring_floor_hz(band, vd):
     """A frequency under the ring's at this point on every corner and temperature, for its window.
 
-    300 MHz at the bottom of band 0, 15 % a band and 35 % above vd = 0.
+    300 MHz at the bottom of band 0, 15 % a band, and 35 % more at vd = +0.5 V, reached in a straight
+    line from vd = 0: at ss band 4 ran at +0.25 V 1.31 times its frequency at -0.5 V, under a floor
+    that stepped to 1.35 times above vd = 0 (model run at ss).
     """
-    return 300e6 * 1.15 ** band * (1.35 if vd > 0 else 1.0)
+    return 300e6 * 1.15 ** band * (1.0 + 0.7 * min(max(vd, 0.0), 0.5))
 
 
 def ring_ceiling_hz(band, vd):
-    """A frequency over the ring's at this point, for its time step. ff at -40 C runs 1.8 times the floor."""
-    return 2.0 * ring_floor_hz(band, vd) * (1.0 + max(vd - 0.5, 0.0))
+    """A frequency over the ring's at this point, for its time step. ff at -40 C runs 1.8 times the floor.
+
+    Below vd = 0 the ring speeds up by about a quarter from -0.5 V, and ff at 125 C and 1.71 V ran
+    band 0 at vd = 0 at 2.2 times the floor (model_gain run), so the ceiling there rises from twice
+    the floor at -0.5 V to 2.5 times at 0. Above vd = 0 it stays at 2.7 times the bottom's floor up
+    to +0.5 V.
+    """
+    bottom = 300e6 * 1.15 ** band
+    if vd <= 0:
+        return 2.0 * bottom * (1.0 + 0.5 * min(max(vd + 0.5, 0.0), 0.5))
+    return 2.7 * bottom * (1.0 + max(vd - 0.5, 0.0))
 
 
-def ring_window(band, vd, periods=RING_PERIODS):
-    """(stop time, largest step) of a point: the settling time, then periods of its floor frequency."""
-    return RING_SETTLE + periods / ring_floor_hz(band, vd), 1.0 / (RING_STEPS * ring_ceiling_hz(band, vd))
+def ring_window(band, vd, periods=RING_PERIODS, speed=1.0):
+    """(stop time, largest step) of a point: the settling time, then periods of its floor frequency.
+
+    speed scales the floor, and the ceiling where it is under 1, for a corner whose ring runs slower
+    or faster than the floors assume.
+    """
+    return (RING_SETTLE + periods / (speed * ring_floor_hz(band, vd)),
+            1.0 / (RING_STEPS * min(speed, 1.0) * ring_ceiling_hz(band, vd)))
 
 
-def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PERIODS):
+def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PERIODS, speed=1.0, windows=None):
     """Bias and ring at each (band, vd) point, each from its own operating point; run k writes NAME_k.txt.
 
     The control lines sit at vd about common (the filter's output common mode), each through 1 kohm.
+    windows, one (stop, step) a point, replaces ring_window()'s.
     """
     vcm = run.vdd * COMMON_MODE if common is None else common
     lines = [run.preamble("Planq ring frequency"),
@@ -222,7 +239,7 @@ def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PER
              # on a running ring. A bias that has not started in that time leaves the ring still.
              "optran 1 1 1 0.1n 5n 0"]
     for index, (band, vd) in enumerate(points):
-        stop, step = ring_window(band, vd, periods)
+        stop, step = ring_window(band, vd, periods, speed) if windows is None else windows[index]
         lines += [f"alter vband{bit}s dc={run.vdd if band >> bit & 1 else 0}" for bit in range(3)]
         lines += [f"alter vcp dc={vcm + vd / 2:.6f}",
                   f"alter vcn dc={vcm - vd / 2:.6f}",
@@ -242,39 +259,61 @@ def settled_frequency(time, value, level, settle=RING_SETTLE, periods=RING_PERIO
     return measure.mean_frequency(edges)
 
 
-def ring_frequencies(run, name, points, loads=RING_ALONE, common=None):
+def retry_window(band, vd, edges, periods=RING_PERIODS, speed=1.0):
+    """(stop time, largest step) for a second run of a point, from the rising edges of its first.
+
+    A ring slower than its floor gets a window of periods at 0.8 times the frequency its edges show,
+    and one faster than its ceiling a step of RING_STEPS a period at 1.25 times it. With fewer than
+    three edges the window is three times as long.
+    """
+    stop, step = ring_window(band, vd, periods, speed)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        return RING_SETTLE + 3 * (stop - RING_SETTLE), step
+    hz = measure.mean_frequency(edges)
+    return (max(stop, RING_SETTLE + (periods + 2) / (0.8 * hz)),
+            min(step, 1.0 / (RING_STEPS * 1.25 * hz)))
+
+
+def ring_frequencies(run, name, points, loads=RING_ALONE, common=None, speed=1.0):
     """{(band, vd): Hz} of each point, read after RING_SETTLE over RING_PERIODS periods or more.
 
-    A point under its floor frequency is run once more with three times its window; one that still
-    gives too few periods stops the bench.
+    A point under its floor frequency, or over the ceiling that set its step, is run once more with a
+    window and a step taken from its own edges; one that still falls short stops the bench. speed is
+    as for ring_window().
     """
     points = list(points)
     found = {}
-    pending = list(range(len(points)))
-    for attempt, periods in enumerate((RING_PERIODS, 3 * RING_PERIODS)):
+    pending = {index: ring_window(*points[index], RING_PERIODS, speed) for index in range(len(points))}
+    for attempt in range(2):
         if not pending:
             break
-        label = name if attempt == 0 else f"{name}_long"
-        chosen = [points[index] for index in pending]
-        run.simulate(label, ring_deck(run, label, chosen, loads, common, periods))
-        still = []
-        for number, index in enumerate(pending):
+        label = name if attempt == 0 else f"{name}_again"
+        order = sorted(pending)
+        run.simulate(label, ring_deck(run, label, [points[index] for index in order], loads, common,
+                                      windows=[pending[index] for index in order]))
+        again = {}
+        for number, index in enumerate(order):
             path = run.folder / f"{label}_{number}.txt"
             table = measure.read_table(path, ["ck"])
             path.unlink()
-            hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
-            if hz is None:
-                still.append(index)
-                continue
             band, vd = points[index]
-            if hz > ring_ceiling_hz(band, vd):
+            hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
+            ceiling = 1.0 / (RING_STEPS * pending[index][1])
+            if hz is not None and hz <= ceiling:
+                found[points[index]] = hz
+            elif attempt == 0:
+                edges = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+                print(f"{run.name}: band {band} at {vd:+.2f} V runs again with a window and step from its edges",
+                      file=sys.stderr)
+                again[index] = retry_window(band, vd, edges[edges > 2e-9], RING_PERIODS, speed)
+            elif hz is None:
+                raise BenchError(f"band {band} at {vd:+.2f} V gave fewer than {RING_PERIODS} periods "
+                                 f"after {RING_SETTLE * 1e9:.0f} ns in two runs")
+            else:
                 raise BenchError(f"band {band} at {vd:+.2f} V ran at {hz / 1e6:.1f} MHz, over the "
-                                 f"{ring_ceiling_hz(band, vd) / 1e6:.0f} MHz that set its time step")
-            found[points[index]] = hz
-        pending = still
-    if pending:
-        missing = ", ".join(f"band {points[index][0]} at {points[index][1]:+.2f} V" for index in pending)
-        raise BenchError(f"{missing}: fewer than {RING_PERIODS} periods after {RING_SETTLE * 1e9:.0f} ns")
+                                 f"{ceiling / 1e6:.0f} MHz that set its time step, in two runs")
+        pending = again
     return found
 
 

@@ -75,10 +75,12 @@ finding with no run or test yet says so.
        currents on res_high_po. The bands at tt are widened to 430 to 1450
        MHz, and the divider counts up to the ring's highest frequency.
      - Rows range_low, range_high and band_overlap at -40 and 125 °C on tt, ss
-       and ff (vco bench, schematic, compensated bias), and row
-       divider_top_band: the divider counts 11 and then 22 with band 7 at vd =
-       +0.5 V at every corner and temperature, up to 2085 MHz. The crossings
-       of bias_tb.sp, detector_tb.sp and divider_tb.sp pass (make crossings).
+       and ff (vco bench, schematic, compensated bias), and rows
+       divider_top_band and divider_top_band_hot_low_supply: the divider counts
+       11 and then 22 with band 7 at the highest vd that the loop filter holds,
+       at every corner and temperature and at ff with 125 °C and 1.71 V. The
+       crossings of bias_tb.sp, detector_tb.sp and divider_tb.sp pass (make
+       crossings).
    * - R5
      - serious
      - A ring at -90 dBc/Hz at 1 MHz gives about 10 ps through this loop, and
@@ -86,7 +88,7 @@ finding with no run or test yet says so.
      - The ring targets -96 dBc/Hz at 1 MHz at tt and -94 dBc/Hz at ss.
      - Row jitter_integer at every corner (model bench), with each source's
        part printed, and the ring's phase noise by source from the ring_noise
-       bench (V1). The ring now gives -91.4 dBc/Hz at 1 MHz at tt.
+       bench (V1). The ring now gives -91.2 dBc/Hz at 1 MHz at tt.
    * - R6
      - serious
      - Without dither the MASH repeats every 8 cycles at word 16.25 and puts a
@@ -160,7 +162,7 @@ finding with no run or test yet says so.
        cold, at fast and hot with 1.71 V and at tt with high and low
        resistors. Rows bandwidth_min, bandwidth_max and phase_margin at hot
        with low R (ff, 125 °C, 1.71 V) and at cold with high R (ss, -40 °C) in
-       the model bench. Both meet them since the model runs the filter's own
+       the model_gain bench. Both meet them since the model runs the filter's own
        difference equation (Design failures, "Model against transistors"):
        63.3° at cold with high R, where the bilinear map of the prototype gave
        44.6°.
@@ -191,8 +193,11 @@ finding with no run or test yet says so.
        on a filtered copy of ib_vco, and the NMOS control devices run at L 1
        µm.
      - ring_noise bench (make ring-noise, schematic, estimate from the impulse
-       sensitivity function and .noise at the cycle's bias points): -91.4,
-       -92.5 and -90.0 dBc/Hz at 1 MHz at tt, ss and ff, by source in
+       sensitivity function and .noise at the cycle's bias points, run
+       outside CI with every device's noise): -91.2, -92.3 and -89.8 dBc/Hz
+       at 1 MHz at tt, ss and ff, and -59.4, -61.1 and -57.6 dBc/Hz at
+       100 kHz. The resistors' noise, which the bench once left out, costs
+       0.2 dB at 1 MHz and 1.6 dB at 100 kHz at tt. By source in
        doc/plots/phase_noise_tt.png. Short of -96 dBc/Hz. The model's jitter
        row carries it.
    * - V2

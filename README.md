@@ -79,10 +79,20 @@ crossings: at ff with 125 °C and 1.71 V (hot with low R) the model gives 1.57
 to 2.24 MHz and 71.8° on the extracted filter, and at ss with −40 °C (cold
 with high R) it gives 1.30 to 2.31 MHz with a margin of 63.3°. With the
 bilinear map that the model used before, these were 1.51 to 2.13 MHz with 53.8°
-and 1.25 to 2.16 MHz with 44.6°. The divider counts 11 and 22 with the ring
-at the top of band 7 at every corner and temperature, up to 2085 MHz (row
-divider_top_band), and every block's operating point passes the model check at
-every corner (row model_bins). Outside CI, bias_tb.sp, detector_tb.sp and
+and 1.25 to 2.16 MHz with 44.6°. These figures, like the model rows of the
+table, scaled one measured band onto the others and swept the integer words
+alone. On every band's own curve and every word in 1/64 steps the model gives
+the figures of the Model bench section below. The divider counts 11 and then 22 with band 7
+at the highest control voltage that the loop filter holds, at every corner and
+temperature (row divider_top_band) and at ff with 125 °C and 1.71 V (row
+divider_top_band_hot_low_supply). In `signoff sim` runs outside CI on the
+commit that added that row, the filter held vd at 1.59 to 1.81 V, with its
+outputs within 14 mV of ground and 0.06 to 0.11 V under the supply, and band 7
+ran there 3.0 to 5.6 % above its end at +0.5 V, up to 2050 MHz at ff and
+−40 °C. The run at ff with 125 °C and 1.89 V stopped in the sweep, because
+band 7 ran faster than the frequency that sets the sweep's time step. Every
+block's operating point passes the model check at every corner (row
+model_bins). Outside CI, bias_tb.sp, detector_tb.sp and
 divider_tb.sp pass at slow and cold, at fast and hot with 1.71 V, and at tt with
 high and with low passives (make crossings). The mux bench has not been run at
 the crossings.
@@ -171,6 +181,60 @@ as part of Cz and Cp.
 The plot is drawn by doc/plots/plot_layout.py from build/gds/loopfilter.gds,
 with the kit's KLayout layer colours (run it with $PYTHON_EXE after `make
 layout`).
+
+### Model bench
+
+The model bench (`make model`) measures every band at vd = −0.5, 0, +0.25
+and +0.5 V on the settled ring deck, the filter's noise and presets, the pump,
+and the detector's charge against lag with the filter's response, and runs the
+loop model in z on them. It first runs band 7 at vd = 0 and sizes the other
+points' windows to the speed that it shows. The words run from 12 to 20 in
+steps of 1/64, 513 in all, so the fractional words are included. For each word
+the model takes the band that the sequencer picks from each band's mean count
+at vd = 0 (with the recount of two bands that lie within a count), and the lock
+point and Kvco from that band's own curve. The bench prints the least and
+greatest crossover (bw_min_mhz, bw_max_mhz), the least phase margin
+(pm_min_deg) and the least and greatest closed-loop −3 dB bandwidth
+(bw3db_min_mhz, bw3db_max_mhz), where |L/(1 + L)| falls 3 dB below its value at
+100 Hz. Each comes with the word, band and vd that set it, and words.txt in the
+run folder holds every word. band_select counts the words of the same grid
+whose band misses its target inside ±0.5 V.
+
+The rows at the crossings need only bandwidth and margin, so they stand on the
+model_gain bench (`--gain`, `make model-crossings`). It runs every band at
+vd = 0 but only the bands that the search picks for some word at the other
+three points, takes the filter's common mode from its operating point in place
+of the noise run, and runs the charge at 100 ps. fault_model_row is aimed at
+its row bandwidth_max_hot_low_r.
+
+The model_check bench (`make model-check`) holds these coarsenings against finer
+runs at tt. Dropping vd = −0.25 V from five points moved the Kvco at any word's
+lock point by 0.64 % at most and the bandwidth extremes by 0.15 %, where
+dropping +0.25 V as well moved the Kvco by 2.24 %. Against a 25 ps step, 50 ps
+moved Icp, Cs, Cz and Cp by 0.13 % at most and the bandwidth extremes by 0.1 %,
+and 100 ps moved them by 0.69 % and 0.8 %.
+
+| Run | Least crossover: MHz, word, band, vd | Greatest crossover | Least margin | −3 dB, least to greatest | CPU-s (ngspice, Python) |
+|---|---|---|---|---|---|
+| model, tt | 1.008, 19.797, 5, +0.358 V | 1.572, 14.297, 4, −0.195 V | 67.61° at 19.797 | 1.358 to 2.077 MHz | 172, 7 |
+| model, ss | 0.731, 20, 6, +0.386 V | 1.305, 14.016, 5, −0.243 V | 61.88° at 20 | 1.020 to 1.755 MHz | 168, 7 |
+| model, ff | 1.460, 18.484, 3, +0.237 V | 1.967, 18.5, 4, −0.192 V | 71.79° at 18.484 | 1.920 to 2.592 MHz | 213, 7 |
+| model_gain, ff, 125 °C, 1.71 V | 1.453, 19.5, 3, +0.232 V | 2.252, 12, 0, −0.255 V | 71.33° at 19.5 | 1.928 to 3.036 MHz | 121, 1 |
+| model_gain, ss, −40 °C | 1.219, 20, 7, +0.321 V | 2.480, 16.5, 7, −0.252 V | 62.50° at 16.5 | 1.790 to 4.146 MHz | 134, 2 |
+| model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch | 3.920, 18.938, 3, +0.090 V | 4.902, 12, 0, −0.074 V | 67.58° at 12 | 6.056 to 8.673 MHz | 122, 1 |
+
+These were `signoff sim` runs outside CI, one at a time on the extracted filter,
+on a machine that ran five other simulations beside them. That load moved the
+CPU seconds of the same deck by up to 1.5 times between runs (the 50 ps charge
+run took 48 to 95 s, the ring deck 2.3 to 4.1 s a point). The run at tt in the
+table took 178 CPU-s in the bench and 188 with `signoff sim` around it, and an
+earlier run with the same figures 248. Taking the least figure of each deck from
+these runs, the model_gain bench comes to about 105 CPU-s at ff, 125 °C and
+1.71 V and 115 at ss and −40 °C. At ss the least bandwidth,
+0.73 MHz at word 20, misses the specification's 1 MHz, because the
+tuning slope falls by about 1.6 times over the control range and that word
+locks high in band 6. No loop-gain calibration is built, and the model runs
+without one.
 
 ### Loop bench
 
@@ -281,6 +345,105 @@ its band, as the detector's pull-in from below predicts. Settling for 1 µs, it
 gave 2.14° and 68 ppm at tt, 4.48° and 278 ppm at ss, 0.34° and 74 ppm at ff,
 and 2.36° at word 16.25 with every divided period counting the MASH's modulus.
 
+### Reference spur bench
+
+The spur bench reads the reference spur from the ring's own phase, so every path
+from the filter to the ring counts, the control lines' common mode included.
+At each corner it finds the band and control voltage for 800 MHz as the loop
+bench does, then runs the extracted pump and filter alone, loaded by a copy of
+the ring's V-to-I input taken from the vco cell (its bias reference, tail
+network with tail_bias, control pair, degeneration and control-line diodes, and
+the gates of every stage's control devices). The divided clock is a bench
+source through a driver, six cycles at 88° and five at 94° from the source.
+
+Each lag's drift is read from the differential voltage across the two
+integrating capacitors Cz (vcp − xn less vcn − xp). Where the filter ramps
+steadily it moves with vd, but it carries only the integrated charge, without
+the network's alternating ringing or the slow settling of the x nodes that vd
+shows for ten cycles and more after the start. A line and a decaying ringing
+fitted to it need to leave out only the first cycle. Each lag's settled 50 and
+100 MHz ripple comes from fits that take out the ringing and the common-mode
+feedback's slower creep. The first lag's four cycles cannot tell the creep's
+ratio from its end value, so its fits take the second lag's ratios. The lock
+lag is where the line through the two drifts crosses zero, and the complex
+ripple is carried to it by linear interpolation. So is the difference between
+the two sides of every storage node of the filter, while each pair's common
+mode and the nodes without a pair come from the second lag, whose state is the
+later and more settled one.
+
+A short sine bench runs the ring alone (the ring deck's devices in their own
+order, so that a mismatch sample draws the same ring as the band search) at the
+filter's output common mode, with a 20 ps step. Its control lines carry 10 mV
+of differential or 40 mV of common-mode tone at 50 and 100 MHz through 1 kΩ,
+and the ring's edges give its differential and common-mode gains as complex
+frequency deviations per volt at the pins. A 40 mV common-mode step gives the
+static gain beside them.
+
+The filter and the ring then run together from that state with a 25 ps ring
+step. The real ring's kicks on the control lines add 140 to 170 µV a cycle to
+the drift that the copy of its input gives, so the first run starts below the
+filter's lock lag by 150 µV a cycle through the filter's own slope. Further
+runs follow at the lag that the drifts point to only while vd drifts by more
+than 1° of lag through that slope (three runs at most). The last run's ring
+edges over three reference cycles after one warm-up cycle, detrended, give
+ref_spur_dbc and ref_spur_h2_dbc (measure.phase_tones). The filter's ripple
+through the ring's gains gives spur_estimate_dbc, printed beside it with their
+difference. A mismatch sample makes no coupled run, and its ref_spur_dbc is
+that estimate.
+
+The runs below were made with `signoff sim signoff/planq.toml spur` on the
+extracted filter and the bench of commit 083644d, on a machine shared with
+other simulations (load average 1 to 2 on 8 cores). Each was started beside a
+run of the bench as it stood on commit 05747d4 (ten and six filter cycles read
+from vd, a 50 ps probe before the coupled runs, a 15 ps sine step), and CPU
+gives both benches' ngspice totals from that pair.
+
+| Figure | tt | ss | ff | tt sample 1 | tt sample 2 |
+|---|---|---|---|---|---|
+| Ring's own spur at 50 MHz, 100 MHz | −21.09, −53.33 dBc | −19.94, −49.10 dBc | −21.26, −48.84 dBc | | |
+| Estimate at 50 MHz, 100 MHz | −21.56, −48.53 dBc | −20.93, −55.45 dBc | −21.33, −45.76 dBc | −16.28, −43.57 dBc | −20.21, −49.36 dBc |
+| Estimate less the ring's figure at 50 MHz | −0.47 dB | −0.99 dB | −0.07 dB | | |
+| Differential gain at 50 MHz, static from the tuning curve | 224 MHz/V at −8°, 233 | 167 MHz/V at −4°, 192 | 256 MHz/V at −8°, 272 | 326 MHz/V at −12°, 313 | 236 MHz/V at −8°, 242 |
+| Common-mode gain at 50 MHz, static | 124 kHz/mV at +26°, 12.4 | 164 kHz/mV at +13°, 21.8 | 119 kHz/mV at +21°, 19.9 | 221 kHz/mV at +22° | 154 kHz/mV at +22° |
+| Filter's ripple at 50 MHz, differential and common-mode | 3.19, 61.8 mV | 3.02, 52.0 mV | 4.81, 61.6 mV | 1.54, 68.0 mV | 2.31, 60.1 mV |
+| Lock lag at the source, filter alone and the coupled run's | 93.6°, 91.6° | 92.7°, 90.0° | 94.2°, 92.7° | 94.5° | 93.1° |
+| Coupled runs, and vd's drift as lag | 1, −0.08° | 1, +0.03° | 1, −0.29° | | |
+| Ring within a reference cycle, edge to edge | 784 to 801 MHz | 776 to 801 MHz | 782 to 801 MHz | | |
+| CPU, this bench and the one on 05747d4 | 115 and 135 s | 85 and 111 s | 135 and 294 s | 44 and 53 s | 43 and 52 s |
+
+Beside the bench on 05747d4, the ring's own figure moved by +0.07, +0.13 and
++0.08 dB at tt, ss and ff (its runs read −21.16, −20.07 and −21.34 dBc), and
+the estimate by −0.08 dB at tt and by +0.17 and −0.11 dB in the two samples.
+At ss the estimate fell by 0.62 dB and now reads 0.99 dB under the ring's own
+figure, against 0.23 dB before. The filter's common mode there still creeps by
+about 1 mV a cycle at the end of the run, so the shorter run hands the sine
+bench a common mode 8 mV higher, where the common-mode gain is 4 % lower, and a
+common-mode ripple read earlier in its creep, 3 % lower. CPU follows the
+machine's load closely. With two spur benches side by side beside other
+simulations, a state of this bench that differed only in starting its coupled
+run 140 µV a cycle below the lock took 128 s at tt and 78 and 92 s in the
+samples, against 194, 94 and 96 s for the bench on 05747d4 started beside it,
+and 171 s at ff beside its own run at ss.
+
+The steps were checked at tt by `make spur-fine` on the same commit, which
+halves the filter's step to 50 ps and takes the ring's to 10 ps and the sine
+bench's to 5 ps. It read −21.09 dBc from the ring (0.00 dB from the bench's
+figure, at a coupled lag of 91.4° against 91.6°), −54.66 dBc at 100 MHz
+(1.3 dB, under 1 ps of timing modulation), an estimate of −21.50 dBc
+(0.06 dB), gains within 0.7 % and a differential ripple 3.2 % higher, in
+213 s of CPU.
+
+The common-mode ripple sets the spur at every corner, since the estimate's
+differential part alone is −42.9, −46.0 and −38.2 dBc at tt, ss and ff. The
+ring's common-mode gain at 50 MHz is six to ten times its static gain, and the
+filter's outputs carry about 60 mV of common-mode ripple at 50 MHz, so
+ref_spur and ref_spur_mismatch are missed on this filter. The rows table above
+still holds the CI run on dc3c1bc, whose spur bench took the ring's gain from
+vd alone. The real ring moves the filter's lock lag 1.5 to 2.7° below the
+lag that the copy of its input gives, and the coupled run follows it there. At
+100 MHz the estimate misses the ring's own figure by 3.1 to 6.4 dB, because the
+gains are linear and the common-mode ripple is large.
+
 ## Using it
 
 You need the `signoff` command, ngspice 45, Icarus Verilog 13, yosys, Magic 8.3 with the sky130A PDK under PDK_ROOT, and Python 3.11
@@ -293,15 +456,17 @@ that failed stands in signoff/pending.
 | `make` | runs the loop bench at tt and prints its figures |
 | `make test` | exactly what CI runs: the unit tests, the loop filter's layout, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the loop filter with Magic into build/gds/loopfilter.gds (layout/loopfilter.tcl) |
-| `make model`, `make model-crossings` | the loop model at tt, ss and ff, and at hot with low R and cold with high R |
+| `make model`, `make model-crossings` | the loop model at tt, ss and ff, and the loop gain bench at hot with low R and cold with high R |
+| `make model-check` | the model bench's four points a band and 50 ps charge step against five points and finer steps, at tt |
 | `make plant` | the logic bench's plant table at tt, written to tests/cases/plant_tt.json |
 | `make logic` | the logic bench around the plant, and the reset test |
 | `make vco`, `make mux`, `make drift` | range and overlap, the mux's shortest pulse, and holdover drift, at every corner |
+| `make spur-fine` | the spur bench at tt with finer filter, ring and sine steps, which checks the bench's own |
 | `make ring-noise`, `make phase-noise-plot` | the ring's phase noise by source at every corner, and its plot from the tt run |
 | `make opcheck` | every block's operating point with the model check on |
 | `make whole`, `make corners`, `make frac` | the whole transistor loop at tt, at ss and ff, and at word 16.25 |
 | `make bottom`, `make fast` | the whole loop released from preset 10, and started 8 % fast |
-| `make ring-ends`, `make tuning`, `make vco-check` | band ends at ss and ff, every band at five control voltages at tt, ss and ff, and the vco bench against the loop bench's ring deck |
+| `make ring-ends`, `make tuning`, `make vco-check` | band ends at ss and ff, every band at five control voltages at tt, ss and ff, and the sweep's ring against the ring with the real divider, mux and buffer and against a long run, at tt and at tt and 125 °C |
 | `make mux-powerup` | the multiplexer from power-up with the ring stopped |
 | `make flow`, `make area` | the logic through the stock OpenROAD flow into build/flow, and the area bench |
 | `make plots` | the datasheet's plots and row table from `make tuning` and `make test` |
