@@ -11,6 +11,8 @@ import subprocess
 import sys
 import tomllib
 
+from bench import print_cpu
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "planq.toml"
 DESIGN = pathlib.Path("sky130hd") / "planq_logic" / "base"
@@ -447,6 +449,7 @@ def main():
     print(f"total_mm2 = {total:.6g}")
     print(f"device_factor = {device_factor:.4g}")
     print(f"capacitor_factor = {capacitor_factor:.4g}")
+    print_cpu()
 
 
 if __name__ == "__main__":

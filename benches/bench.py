@@ -124,6 +124,15 @@ class Run:
         for name, seconds in self.seconds.items():
             print(f"cpu_{name}_s = {seconds:.0f}")
         print(f"cpu_total_s = {sum(self.seconds.values()):.0f}")
+        print_cpu()
+
+
+def print_cpu():
+    """Print the CPU seconds of this bench's process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_bench_s = {seconds:.0f}")
 
 
 def levels(code, bits, prefix):

@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from bench import print_cpu
+
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("slow", "fast")
 DESIGN = Path("sky130hd") / "planq_logic" / "base"
@@ -165,13 +167,14 @@ def main():
             flow_work = work / "flow"
             run_flow(flow_work)
         figures = measure(flow_work, work)
-    except (FlowError, subprocess.TimeoutExpired) as error:
+    except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
     # Print every figure once all are known
     for name, value in figures.items():
         print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+    print_cpu()
     return 0
 
 

@@ -1,6 +1,7 @@
 """Planq closed-loop bench."""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -14,12 +15,18 @@ from bench import (COMMON_MODE, CONTROL_POINTS, FREF, PERIOD, RING_PERIODS, RING
 from model import mash, pll
 
 CHECK_ERROR_DEG = 15.0
+# ten cycles at lock, then the reference moves so that the divided edge comes CHECK_ERROR_DEG later
 CHECK_CYCLES = 10
+STEP_CYCLES = 5
+# the step's baseline, the mean lag of the last lock cycles
+BASELINE_CYCLES = 5
 # The transistor cycles at the settled lag fail when their lag drifts by more than this across them.
 LOCK_DRIFT_DEG = 1.0
 HARMONICS = 2
 # largest time step of the whole transistor loop
 STEP = 25e-12
+# The loop model's charge run at 100 ps moved its fitted Cp, Cz and Icp by 0.13 % at most against 25 ps.
+CHARGE_STEP = 100e-12
 
 # settling run from the lock point
 SETTLE_START = 2e-9
@@ -37,15 +44,15 @@ SETTLE_DRIFT_DEG = 0.2
 CHUNK_START = 0.5e-9
 
 # The open run of the whole loop reads the ring after it has settled from its operating point, and a
-# divided edge after LEAD that starts a regular divided period starts the reference of the transistor
+# divided edge after LEAD that ends a regular divided period starts the reference of the transistor
 # cycles. A run that holds none is made once more over OPEN_STOP_LONG.
-OPEN_STOP = 56e-9
-OPEN_STOP_LONG = 100e-9
-LEAD = 12e-9
-PROBE_CYCLES = 2
-PROBES = 2
-# The probe runs on for a fifth of a cycle, so that the ring's edges span its whole cycles.
-PROBE_TAIL = 0.2
+OPEN_STOP = 40e-9
+OPEN_STOP_LONG = 70e-9
+LEAD = RING_SETTLE
+# The probe's ring frequency comes from its first reference cycle, whose transfer is the lock's. The
+# run goes on for a quarter cycle so that ring edges stand on both sides of its second reference edge.
+PROBE_CYCLES = 1
+PROBE_TAIL = 0.25
 VD_CORRECTION_LIMIT = 0.1
 
 # preset 10 of the filter
@@ -61,11 +68,27 @@ def release_time(start):
     return start + PRESET_CYCLES * PERIOD + 1e-9
 
 
-def supplies_and_reference(run, start, release=None, initial=None):
+def reference_source(start, shift):
+    """The reference's source from its first edge at start, with its edges from a cycle on moved earlier.
+
+    shift is (first moved cycle, cycles in all, seconds), or None for a plain pulse train.
+    """
+    if shift is None:
+        return f"vref refs 0 pulse(0 {{vdd}} {start:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})"
+    moved, cycles, seconds = shift
+    points = [(0.0, "0")]
+    for cycle in range(cycles + 1):
+        edge = start + cycle * PERIOD - (seconds if cycle >= moved else 0.0)
+        points += [(edge, "0"), (edge + 100e-12, "{vdd}"), (edge + PERIOD / 2, "{vdd}"), (edge + PERIOD / 2 + 100e-12, "0")]
+    return "vref refs 0 pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
+
+
+def supplies_and_reference(run, start, release=None, initial=None, shift=None):
     """Supplies, the reference through 100 ohm from its first edge at start, and the filter's controls.
 
     With a release time, preset 10 holds vd at the bottom of the range until then, as the sequencer does.
-    With an initial time, preset 01 and hold are held through the operating point until then.
+    With an initial time, preset 01 and hold are held through the operating point until then. shift is
+    that of reference_source.
     """
     hold = "vhold holds 0 0"
     if initial is not None:
@@ -90,7 +113,7 @@ def supplies_and_reference(run, start, release=None, initial=None):
             "vbench vb 0 {vdd}",
 
             "* reference through 100 ohm, low until the start",
-            f"vref refs 0 pulse(0 {{vdd}} {start:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
+            reference_source(start, shift),
             "rref refs ref 100",
 
             "* static controls",
@@ -262,7 +285,8 @@ def settle(run, fit, word, vd, common):
     raise SystemExit(f"loop: the settling run has not settled after {SETTLE_CHUNKS * SETTLE_CHUNK_CYCLES} cycles")
 
 
-def loop_deck(run, band, vd, start, stop, word_int, word_frac, release=None, state=None, step=STEP, divider=None):
+def loop_deck(run, band, vd, start, stop, word_int, word_frac, release=None, state=None, step=STEP, divider=None,
+              shift=None):
     """Deck of the whole transistor loop with the MASH in co-simulation, preset 10 until any release.
 
     The filter starts at vd with its inner nodes at the common mode, or from a state of its nodes, and
@@ -276,7 +300,7 @@ def loop_deck(run, band, vd, start, stop, word_int, word_frac, release=None, sta
     vdd, vcm = run.vdd, run.vdd / 2
     lines = [run.preamble("Planq closed loop"),
              f'.include "{ROOT}/cells/planq_core.sp"',
-             *supplies_and_reference(run, start, release),
+             *supplies_and_reference(run, start, release, shift=shift),
              "vsel sels 0 {vdd}",
              "xsel vb 0 sels sel drive",
              "vrst rsts 0 pwl(0 0 3n 0 3.1n {vdd})",
@@ -346,10 +370,11 @@ def report(name, compute, digits=3, source=None):
 
 
 def transistor_run(run, name, band, vd, error_deg, cycles, word_int, word_frac, preset=False, state=None, edges=None,
-                   lead=25e-9, step=STEP, divider=None):
+                   lead=25e-9, step=STEP, divider=None, late_from=None):
     """Run the whole transistor loop from vd with the first divided edge error_deg late; return its waveforms.
 
     With preset, preset 10 holds the filter for the first cycles and the run goes on for cycles after the release.
+    With late_from, the reference's edges from that cycle on come CHECK_ERROR_DEG earlier.
     edges are the divided edges of the same loop held open, from a caller that has built the MASH's
     co-simulation image, or None to build it and run the open loop here. The reference starts before
     the first of them after lead.
@@ -363,7 +388,8 @@ def transistor_run(run, name, band, vd, error_deg, cycles, word_int, word_frac, 
     start = usable[0] - PERIOD * (0.25 + error_deg / 360.0)
     release = release_time(start) if preset else None
     stop = (release or start) + cycles * PERIOD
-    run.simulate(name, loop_deck(run, band, vd, start, stop, word_int, word_frac, release, state, step, divider))
+    shift = None if late_from is None else (late_from, math.ceil(cycles), CHECK_ERROR_DEG / 360.0 * PERIOD)
+    run.simulate(name, loop_deck(run, band, vd, start, stop, word_int, word_frac, release, state, step, divider, shift))
     table = measure.read_table(run.folder / "loop.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
     (run.folder / "loop.txt").unlink()
     (run.folder / "open.txt").unlink(missing_ok=True)
@@ -455,15 +481,16 @@ def vd_correction(frequency_hz, target_hz, kvco_hz_per_v):
 
 
 def regular_edge(div_edges, ring_edges, word, lead):
-    """The first divided edge after lead whose next divided period holds word ring edges.
+    """The first divided edge after lead that ends a divided period of word ring edges.
 
     The divider starts from whatever state the operating point leaves in its flip-flops, so its first
-    periods can hold other counts. Returns None when no such edge lies in the record.
+    periods can hold other counts. Once a whole period holds the word, the counter runs regularly from
+    the edge that ends it. Returns None when no such edge lies in the record.
     """
     div_edges = np.asarray(div_edges, dtype=float)
-    for first, second in zip(div_edges, div_edges[1:]):
-        if first > lead and measure.cycle_counts([first, second], ring_edges)[0] == word:
-            return float(first)
+    for previous, edge in zip(div_edges, div_edges[1:]):
+        if edge > lead and measure.cycle_counts([previous, edge], ring_edges)[0] == word:
+            return float(edge)
     return None
 
 
@@ -489,7 +516,7 @@ def open_run(run, name, band, vd, word_int, state, step):
     """The whole loop from a state, held open by a reference that has not started.
 
     Returns the ring's frequency after RING_SETTLE, the vd and common mode of the filter's outputs over
-    the same time, the first divided edge after LEAD that starts a regular divided period, and the
+    the same time, the first divided edge after LEAD that ends a regular divided period, and the
     divider's node voltages at the start. A run that holds no such edge is made once more over a
     longer time.
     """
@@ -513,19 +540,15 @@ def open_run(run, name, band, vd, word_int, state, step):
     return measure.mean_frequency(ring), vd_open, common, edge, initial_nodes(log, "xcore.xdiv.")
 
 
-def closed_frequency(run, table, cycles=PROBE_CYCLES):
-    """(ring frequency, mean vd) over the first whole reference cycles of a run of the whole loop.
-
-    The run must go on for part of a cycle after them, since the ring's edges between the first and
-    the last reference edge span a little less than the cycles.
-    """
+def closed_frequency(run, table):
+    """(ring frequency, mean vd) over the first reference cycle of a run of the whole loop."""
     ref_rise, _, _ = edges_of(run, table)
-    if ref_rise.size < cycles + 1:
-        raise SystemExit(f"loop: the probe gave {ref_rise.size} reference edges, not {cycles + 1}")
+    if ref_rise.size < 2:
+        raise SystemExit(f"loop: the probe gave {ref_rise.size} reference edges, not 2")
     ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
-    inside = (table["t"] >= ref_rise[0]) & (table["t"] <= ref_rise[cycles])
+    inside = (table["t"] >= ref_rise[0]) & (table["t"] <= ref_rise[1])
     try:
-        frequency = measure.tone_free_frequency(ring[ring >= ref_rise[0]], FREF, HARMONICS)
+        frequency = measure.period_frequency(ring, ref_rise[0], PERIOD)
     except measure.MeasureError as error:
         raise SystemExit(f"loop: the probe gives no frequency: {error}") from None
     return frequency, float(np.mean(table["vcp"][inside] - table["vcn"][inside]))
@@ -548,11 +571,6 @@ def hold_lock(drift, limit_deg=LOCK_DRIFT_DEG):
         raise SystemExit(f"loop: the lag drifts by {drift:+.2f} deg across the lock cycles, more than {limit_deg}")
 
 
-def ring_window(run, table, ref_rise):
-    """The ring's rising edges from the first to the last reference edge of a run."""
-    ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
-    return ring[(ring >= ref_rise[0]) & (ring <= ref_rise[-1])]
-
 
 def report_lock(run, table, ref_rise, lags, target):
     """Print the lock, frequency, spur and power figures of the ten transistor cycles at the settled lag.
@@ -564,12 +582,14 @@ def report_lock(run, table, ref_rise, lags, target):
     figure("lag_mean_deg", mean, source)
     figure("lag_drift_deg", drift, source)
     figure("lock_error_deg", abs(mean - 90.0), source)
-    ring = ring_window(run, table, ref_rise)
+    stop = ref_rise[0] + lags.size * PERIOD
+    ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+    ring = ring[(ring >= ref_rise[0]) & (ring <= stop)]
     try:
         offset = (measure.tone_free_frequency(ring, FREF, HARMONICS) / target - 1.0) * 1e6
         tones = measure.phase_tones(ring, FREF, HARMONICS)
         levels = [measure.spur_dbc(amplitude) for amplitude in tones]
-        power = measure.mean_power_mw(table["t"], table["supply"], run.vdd, ref_rise[1], ref_rise[-1])
+        power = measure.mean_power_mw(table["t"], table["supply"], run.vdd, ref_rise[0], stop)
     except measure.MeasureError as error:
         raise SystemExit(f"loop: the lock cycles give no figure: {error}") from None
     figure("freq_error_ppm", abs(offset), source, 2)
@@ -609,69 +629,61 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     figure("open_vd", vd_open, source, 4)
     figure("open_common_mode_v", common_open, source, 4)
 
-    # A few closed cycles give the transistor ring's frequency, which the open loop does not: the ring
-    # runs slower while the reference switches the loop. The cycles from a corrected state repeat the
-    # probe's with every level moved by the correction, so each correction is taken from the probe's
-    # frequency alone. The first probe's ring is far off, and with it alone the ten cycles at ff ran
-    # 210 ppm slow in a run of this bench, so a second probe from the corrected state takes up the rest.
+    # The ring runs slower while the reference switches the loop, which the open run cannot show. The
+    # probe's first cycle, whose transfer is the lock's, gives the transistor ring's frequency there.
     kvco = float(np.polyval(np.polyder(fit), vd_settled))
-    settled_state, delta, start_edge = state, 0.0, edge
-    for number in range(PROBES):
-        name = "probe" if number == 0 else f"probe{number + 1}"
-        origin = "settled" if number == 0 else "corrected"
-        source = f"run {name}, the whole transistor loop closed for {PROBE_CYCLES} cycles from the {origin} state"
-        table, _, _ = transistor_run(run, name, band, vd_settled + delta, lags[-1] - 90.0, PROBE_CYCLES + PROBE_TAIL,
-                                     word_int, 0, state=state, edges=np.array([start_edge]), lead=0.0,
-                                     step=options.step, divider=divider)
-        closed, vd_closed = closed_frequency(run, table)
-        figure(f"{name}_freq_mhz", closed / 1e6, source, 4)
-        figure(f"{name}_offset_ppm", (closed / target - 1.0) * 1e6, source, 1)
-        figure(f"{name}_vd", vd_closed, source, 4)
-        delta += vd_correction(closed, target, kvco)
-        if not abs(delta) <= VD_CORRECTION_LIMIT:
-            raise SystemExit(f"loop: the transistor ring needs vd moved by {delta * 1e3:.0f} mV from the settling run's")
-        state = shift_vd(settled_state, delta)
-        # Left to its operating point, the divider's flip-flops start in other states from another filter
-        # state, and its first periods hold other counts. Started in the open run's states, it repeats the
-        # open run's divided edges, sooner by the ratio of the ring's frequencies: two open runs at ss from
-        # both states, made by hand, put them 6 ps from that.
-        start_edge = edge * frequency / (frequency + kvco * delta)
-    figure("vd_correction_mv", delta * 1e3, f"runs probe to probe{PROBES}", 2)
-    edge = start_edge
+    source = "run probe, the whole transistor loop closed for one cycle from the settled state"
+    table, _, _ = transistor_run(run, "probe", band, vd_settled, lags[-1] - 90.0, PROBE_CYCLES + PROBE_TAIL,
+                                 word_int, 0, state=state, edges=np.array([edge]), lead=0.0, step=options.step,
+                                 divider=divider)
+    closed, vd_closed = closed_frequency(run, table)
+    figure("probe_freq_mhz", closed / 1e6, source, 4)
+    figure("probe_offset_ppm", (closed / target - 1.0) * 1e6, source, 1)
+    figure("probe_vd", vd_closed, source, 4)
+    delta = vd_correction(closed, target, kvco)
+    if not abs(delta) <= VD_CORRECTION_LIMIT:
+        raise SystemExit(f"loop: the transistor ring needs vd moved by {delta * 1e3:.0f} mV from the settling run's")
+    figure("vd_correction_mv", delta * 1e3, "run probe, its frequency error over the fitted Kvco", 2)
+    state = shift_vd(state, delta)
 
-    # ten cycles on transistors, once at the settled lag and once with the divided edge late
-    runs = {}
-    for name, error_deg in (("lock", lags[-1] - 90.0), ("late", CHECK_ERROR_DEG)):
-        table, start, stop = transistor_run(run, name, band, vd_settled + delta, error_deg, CHECK_CYCLES, word_int, 0,
-                                            state=state, edges=np.array([edge]), lead=0.0, step=options.step,
-                                            divider=divider)
-        ref_rise, div_rise, lags_run = edges_of(run, table)
-        if ref_rise.size < CHECK_CYCLES:
-            raise SystemExit(f"loop: {name} gave {ref_rise.size} reference edges, not {CHECK_CYCLES}")
-        ref_rise, lags_run = ref_rise[:CHECK_CYCLES], lags_run[:CHECK_CYCLES]
-        _, misses = report_counts(run, table, div_rise, ref_rise[0], ref_rise[-1], word_int, 0, name=name)
-        vd_edges = np.interp(ref_rise, table["t"], table["vcp"] - table["vcn"])
-        runs[name] = {"lags": lags_run, "vd": vd_edges, "misses": misses}
-        for cycle, (lag, vd) in enumerate(zip(lags_run, vd_edges)):
-            print(f"loop: {name} cycle {cycle}, lag {lag:.3f} deg, vd {vd:.5f} V", file=sys.stderr)
-        if name == "lock":
-            hold_lock(report_lock(run, table, ref_rise, lags_run, target))
-    lock, step = runs["lock"], runs["late"]
-    figure("mash_mismatches", lock["misses"] + step["misses"],
-           "runs lock and late, the ring's cycles counted in each divided period", 0)
+    # Left to its operating point, the divider's flip-flops start in other states from another filter
+    # state, and its first periods hold other counts. Started in the open run's states, it repeats the
+    # open run's divided edges, sooner by the ratio of the ring's frequencies: two open runs at ss from
+    # both states put them 6 ps from that.
+    edge *= frequency / (frequency + kvco * delta)
 
-    # The step's response is the late run's lag less the lock run's, cycle by cycle.
-    source = "runs late less lock, the transistor cycles with the divided edge late less those at the settled lag"
-    response = step["lags"] - lock["lags"]
+    # ten cycles at lock, then the divided edge late by the step
+    cycles = CHECK_CYCLES + STEP_CYCLES
+    table, _, _ = transistor_run(run, "lock", band, vd_settled + delta, lags[-1] - 90.0, cycles, word_int, 0,
+                                 state=state, edges=np.array([edge]), lead=0.0, step=options.step, divider=divider,
+                                 late_from=CHECK_CYCLES)
+    ref_rise, div_rise, lags_run = edges_of(run, table)
+    if ref_rise.size < cycles:
+        raise SystemExit(f"loop: the lock run gave {ref_rise.size} reference edges, not {cycles}")
+    ref_rise, lags_run = ref_rise[:cycles], lags_run[:cycles]
+    _, misses = report_counts(run, table, div_rise, ref_rise[0], ref_rise[-1], word_int, 0, name="lock")
+    figure("mash_mismatches", misses, "run lock, the ring's cycles counted in each divided period", 0)
+    vd_edges = np.interp(ref_rise, table["t"], table["vcp"] - table["vcn"])
+    for cycle, (lag, vd) in enumerate(zip(lags_run, vd_edges)):
+        print(f"loop: lock cycle {cycle}, lag {lag:.3f} deg, vd {vd:.5f} V", file=sys.stderr)
+    np.savetxt(run.folder / "lock_cycles.txt", np.column_stack([ref_rise, lags_run, vd_edges]),
+               header="ref_edge_s lag_deg vd_v")
+    drift = report_lock(run, table, ref_rise[:CHECK_CYCLES], lags_run[:CHECK_CYCLES], target)
+
+    # The step's response is the lag after it less the lock cycles' own.
+    source = "run lock, its cycles after the step less the mean of its last lock cycles"
+    response = lags_run[CHECK_CYCLES:] - float(np.mean(lags_run[CHECK_CYCLES - BASELINE_CYCLES:CHECK_CYCLES]))
     try:
         lag_change = measure.correction_deg(response)
     except measure.MeasureError as error:
         raise SystemExit(f"loop: the step gives no correction: {error}") from None
     figure("check_lag_change_deg", lag_change, source)
-    # The first transfer steps vd up in proportion to the late edge.
-    kick = ((step["vd"][1] - step["vd"][0]) - (lock["vd"][1] - lock["vd"][0])) * 1e3
+    # The first transfer after the step moves vd up in proportion to the late edge.
+    steps = np.diff(vd_edges)
+    kick = (steps[CHECK_CYCLES] - float(np.mean(steps[CHECK_CYCLES - BASELINE_CYCLES:CHECK_CYCLES]))) * 1e3
     figure("check_kick_mv", kick, source, 2)
-    if lock["misses"] or step["misses"] or not lag_change < 0 or not kick > 0:
+    hold_lock(drift)
+    if misses or not lag_change < 0 or not kick > 0:
         raise SystemExit("loop: the transistor cycles show a wrong count or a correction of the wrong sign")
     return response
 
@@ -679,7 +691,7 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
 def report_step(loop_model, band, word, response):
     """Print the largest gap between the model's and the transistors' lag after the same step, as a share of it.
 
-    response is the transistors' lag after the step less their lag without it, cycle by cycle. The model's
+    response is the transistors' lag after the step less their lag at lock, cycle by cycle. The model's
     lag is taken from its own settled value, and the model starts with the transistors' first error.
     """
     vd = band.lock_point(word * FREF)
@@ -689,7 +701,7 @@ def report_step(loop_model, band, word, response):
     model = pll.step_response(loop_model, band, word, vd, lag_model - 90.0 + errors[0], errors.size) - lag_model
     for cycle, (measured, predicted) in enumerate(zip(errors, model)):
         print(f"loop: step cycle {cycle}, transistors {measured:+.2f} deg, model {predicted:+.2f} deg", file=sys.stderr)
-    source = "runs late less lock against the loop model from the block runs"
+    source = "run lock, its step against the loop model from the block runs"
     report("step_deg", lambda: errors[0], source=source)
     report("step_error_pct", lambda: measure.step_error_pct(errors, model), 2, source)
 
@@ -737,7 +749,7 @@ def split_main(run, options, word, target):
     capacitances = blocks.pump(run, common)["capacitances"]
 
     # charge response, the ring's band and its curve about the filter's common mode
-    loop_model = blocks.build_loop(blocks.charge_response(run, capacitances, common))
+    loop_model = blocks.build_loop(blocks.charge_response(run, capacitances, common, CHARGE_STEP))
     band, curve = lock_band(run, target, common)
     source = "runs ring_band and ring_curve, the ring alone about the filter's common mode"
     figure("start_band", band, source, 0)

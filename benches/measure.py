@@ -265,3 +265,28 @@ def tone_free_frequency(edges, tone_hz, harmonics=2):
     if not solution[1] > 0:
         raise MeasureError("edge times do not advance the count")
     return float(solution[1])
+
+
+def edge_phase(edges, time):
+    """A clock's phase in cycles at a time, by a cubic through the four edges around it."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 4 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("a phase needs four or more increasing, finite edge times")
+    place = int(np.searchsorted(edges, time))
+    if place < 2 or place > edges.size - 2:
+        raise MeasureError("a phase needs two edges on each side of its time")
+    near = edges[place - 2:place + 2]
+    scale = near[-1] - near[0]
+    fit = np.polyfit((near - near[0]) / scale, np.arange(place - 2, place + 2, dtype=float), 3)
+    return float(np.polyval(fit, (time - near[0]) / scale))
+
+
+def period_frequency(edges, start, period):
+    """Mean frequency of a clock over one period of a tone that starts at start.
+
+    A clock modulated only at the tone's harmonics advances its phase by the same amount in every
+    period of the tone, so one whole period gives its mean frequency with no fit of the modulation.
+    """
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    return (edge_phase(edges, start + period) - edge_phase(edges, start)) / period

@@ -7,6 +7,8 @@ import subprocess
 import sys
 import tomllib
 
+from bench import print_cpu
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SUPPLIES = {"vdd": "vdd", "vss": "0"}
 # Lines of ngspice's log that mean a device failed BSIM's parameter check or the op failed.
@@ -98,6 +100,7 @@ def main():
         print(f"{block}_ok = {0 if reason else 1}")
         failures += bool(reason)
     print(f"model_failures = {failures}")
+    print_cpu()
 
 
 if __name__ == "__main__":

@@ -13,7 +13,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from bench import print_cpu  # noqa: E402
 from logic_cases import CASES  # noqa: E402
 
 RTL = ["sync.sv", "mash2.sv", "monitor.sv", "lock_detect.sv", "ref_monitor.sv", "regs.sv",
@@ -152,6 +154,7 @@ def main():
     log(f"cpu time {cpu:.0f} s")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
+    print_cpu()
     return 1 if crashed else 0
 
 

@@ -245,38 +245,40 @@ def test_settling_run_fails_after_its_last_chunk(monkeypatch):
         loop.settle(run, np.array([230e6, 800e6]), 16, 0.0, 1.0)
 
 
-def test_probe_frequency_over_its_whole_cycles(tmp_path):
-    print("a probe record of a ring 5 MHz slow with 30 ps at 50 MHz gives 795 MHz and the mean vd of its two cycles")
+def test_probe_frequency_over_its_first_cycle(tmp_path):
+    print("a probe record of a ring 5 MHz slow with 30 ps at 50 MHz gives 795 MHz and the mean vd of its first cycle")
     run, table, ref_rise = clock_record(tmp_path, offset_ppm=-6250.0, modulation_s=30e-12, cycles=3, step=0.25e-12)
-    table = {key: value[table["t"] <= ref_rise[0] + 2.2 * loop.PERIOD] for key, value in table.items()}
-    half = np.where(np.mod(table["t"] - ref_rise[0], loop.PERIOD) < loop.PERIOD / 2, 1.8, 0.0)
-    table["ref"] = np.where(table["t"] >= ref_rise[0], half, 0.0)
+    start = ref_rise[1]
+    table = {key: value[table["t"] <= start + 1.25 * loop.PERIOD] for key, value in table.items()}
+    half = np.where(np.mod(table["t"] - start, loop.PERIOD) < loop.PERIOD / 2, 1.8, 0.0)
+    table["ref"] = np.where(table["t"] >= start, half, 0.0)
     table["div"] = np.zeros_like(table["t"])
-    table["vcp"] = 1.0 + 0.08 + 0.01 * (table["t"] > ref_rise[0] + loop.PERIOD)
+    table["vcp"] = 1.0 + 0.08 + 0.01 * (table["t"] > start + loop.PERIOD / 2)
     table["vcn"] = np.full(table["t"].size, 0.92)
     frequency, vd = loop.closed_frequency(run, table)
     assert frequency == pytest.approx(795e6, rel=5e-6)
     assert vd == pytest.approx(0.165, abs=5e-4)
 
-    print("a record that stops with its second cycle gives no frequency")
-    short = {key: value[table["t"] <= ref_rise[0] + 1.9 * loop.PERIOD] for key, value in table.items()}
+    print("a record that stops at its second reference edge gives no frequency")
+    short = {key: value[table["t"] <= start + 1.01 * loop.PERIOD] for key, value in table.items()}
     with pytest.raises(SystemExit):
         loop.closed_frequency(run, short)
 
 
 def test_regular_edge_skips_the_dividers_start():
-    print("divided periods of 8, 24 and 16 ring cycles: the reference starts on the edge before the first 16")
+    print("divided periods of 8, 24 and 16 ring cycles: the reference starts on the edge that ends the first 16")
     ring = 1.25e-9 * np.arange(1, 80)
     div = ring[[4, 12, 36, 52]]
     assert list(measure_counts(div, ring)) == [8, 24, 16]
-    assert loop.regular_edge(div, ring, 16, 0.0) == pytest.approx(div[2])
-    assert loop.regular_edge(div, ring, 16, div[2] + 1e-12) is None
+    assert loop.regular_edge(div, ring, 16, 0.0) == pytest.approx(div[3])
+    assert loop.regular_edge(div, ring, 16, div[3] + 1e-12) is None
     assert loop.regular_edge(div[:3], ring, 16, 0.0) is None
-    print("a divider counting 16 from the start gives its first edge after the lead")
+    print("a divider counting 16 from the start gives the first edge after the lead that ends a period")
     div = ring[[3, 19, 35, 51]]
-    assert loop.regular_edge(div, ring, 16, 0.0) == pytest.approx(div[0])
-    assert loop.regular_edge(div, ring, 16, 12e-9) == pytest.approx(div[1])
+    assert loop.regular_edge(div, ring, 16, 0.0) == pytest.approx(div[1])
+    assert loop.regular_edge(div, ring, 16, 30e-9) == pytest.approx(div[2])
     assert loop.regular_edge([], ring, 16, 0.0) is None
+    assert loop.regular_edge(div[:1], ring, 16, 0.0) is None
 
 
 def measure_counts(div, ring):
@@ -300,3 +302,15 @@ def test_initial_nodes_of_the_divider_from_a_log():
         loop.initial_nodes(log, "xcore.xmux.")
     with pytest.raises(SystemExit):
         loop.initial_nodes(log.replace("0.85365", "nan?"), "xcore.xdiv.")
+
+
+def test_reference_moves_its_edges_earlier_from_the_step():
+    print("a reference of 4 cycles from 3 ns with edges 0.5 ns earlier from cycle 2 on")
+    line = loop.reference_source(3e-9, (2, 4, 0.5e-9))
+    values = [float(word) if "{" not in word else 1.8 for word in line.split("pwl(")[1].rstrip(")").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rising = times[1:][(levels[:-1] == 0) & (levels[1:] == 1.8)]
+    assert rising == pytest.approx(3e-9 + 100e-12 + np.array([0, 20, 39.5, 59.5, 79.5]) * 1e-9)
+    assert np.all(np.diff(times) > 0)
+    print("and with no step a plain pulse from its first edge")
+    assert loop.reference_source(3e-9, None).startswith("vref refs 0 pulse(0 {vdd} 3.000000e-09")

@@ -256,3 +256,25 @@ def test_tone_free_frequency_refuses_short_or_garbled_edges():
         measure.tone_free_frequency(garbled, 50e6)
     with pytest.raises(measure.MeasureError):
         measure.tone_free_frequency(nominal, 0.0)
+
+
+def test_period_frequency_reads_a_modulated_clock_over_one_period():
+    print("period_frequency: 800 MHz clock with 30 ps of 50 MHz modulation, one reference period")
+    frequency, tone, depth = 800.3e6, 50e6, 30e-12
+    count = np.arange(80)
+    edges = count / frequency
+    for _ in range(20):
+        edges = count / frequency - depth * np.sin(2 * np.pi * tone * edges + 0.7)
+    measured = measure.period_frequency(edges, 3.1e-9, 1 / tone)
+    assert abs(measured / frequency - 1) < 2e-6
+    assert abs(measure.period_frequency(edges, 9.7e-9, 1 / tone) / frequency - 1) < 2e-6
+
+
+def test_period_frequency_sees_a_slow_clock_and_refuses_a_short_record():
+    print("period_frequency: 0.6 % slow clock, and a record that ends inside the period")
+    edges = np.arange(40) / (800e6 * 0.994)
+    assert abs(measure.period_frequency(edges, 2e-9, 20e-9) / 800e6 - 0.994) < 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.period_frequency(edges, 40e-9, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.period_frequency(edges[::-1], 2e-9, 20e-9)
