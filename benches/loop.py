@@ -15,9 +15,12 @@ from bench import (COMMON_MODE, CONTROL_POINTS, FREF, PERIOD, RING_PERIODS, RING
 from model import mash, pll
 
 CHECK_ERROR_DEG = 15.0
-# ten cycles at lock, then the reference moves so that the divided edge comes CHECK_ERROR_DEG later
+# warm-up cycles, ten cycles at lock, then the reference moves so that the divided edge comes
+# CHECK_ERROR_DEG later. The warm-up takes up the transistor loop's own lock lag, 0.3 to 1.2 deg from
+# the settling run's, which it reaches in about six cycles (tt and ss).
+WARM_CYCLES = 4
 CHECK_CYCLES = 10
-STEP_CYCLES = 5
+STEP_CYCLES = 4
 # the step's baseline, the mean lag of the last lock cycles
 BASELINE_CYCLES = 5
 # The transistor cycles at the settled lag fail when their lag drifts by more than this across them.
@@ -49,9 +52,11 @@ CHUNK_START = 0.5e-9
 OPEN_STOP = 40e-9
 OPEN_STOP_LONG = 70e-9
 LEAD = RING_SETTLE
-# The probe's ring frequency comes from its first reference cycle, whose transfer is the lock's. The
-# run goes on for a quarter cycle so that ring edges stand on both sides of its second reference edge.
-PROBE_CYCLES = 1
+# The probe's ring frequency comes from its second reference cycle. Over the first, the filter's common
+# mode falls by about 50 mV from the settling run's as the ring's V-to-I loads it (tt), and that cycle
+# read 0.25 % slower than the next ones after their vd is taken out. The run goes on for a quarter
+# cycle so that ring edges stand on both sides of its last reference edge.
+PROBE_CYCLES = 2
 PROBE_TAIL = 0.25
 VD_CORRECTION_LIMIT = 0.1
 
@@ -540,18 +545,31 @@ def open_run(run, name, band, vd, word_int, state, step):
     return measure.mean_frequency(ring), vd_open, common, edge, initial_nodes(log, "xcore.xdiv.")
 
 
-def closed_frequency(run, table):
-    """(ring frequency, mean vd) over the first reference cycle of a run of the whole loop."""
+def closed_cycles(run, table, cycles=PROBE_CYCLES):
+    """(ring frequency, mean vd) of each whole reference cycle of a run of the whole loop."""
     ref_rise, _, _ = edges_of(run, table)
-    if ref_rise.size < 2:
-        raise SystemExit(f"loop: the probe gave {ref_rise.size} reference edges, not 2")
+    if ref_rise.size < cycles + 1:
+        raise SystemExit(f"loop: the probe gave {ref_rise.size} reference edges, not {cycles + 1}")
     ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
-    inside = (table["t"] >= ref_rise[0]) & (table["t"] <= ref_rise[1])
-    try:
-        frequency = measure.period_frequency(ring, ref_rise[0], PERIOD)
-    except measure.MeasureError as error:
-        raise SystemExit(f"loop: the probe gives no frequency: {error}") from None
-    return frequency, float(np.mean(table["vcp"][inside] - table["vcn"][inside]))
+    figures = []
+    for start, stop in zip(ref_rise[:cycles], ref_rise[1:cycles + 1]):
+        inside = (table["t"] >= start) & (table["t"] <= stop)
+        try:
+            frequency = measure.period_frequency(ring, start, PERIOD)
+        except measure.MeasureError as error:
+            raise SystemExit(f"loop: the probe gives no frequency: {error}") from None
+        figures.append((frequency, float(np.mean(table["vcp"][inside] - table["vcn"][inside]))))
+    return figures
+
+
+def probe_correction(cycles, target_hz, kvco_hz_per_v):
+    """Change of the start's vd that brings the ring to the target, from the probe's first two cycles.
+
+    The second cycle's frequency gives the change of vd during that cycle, and the loop has already
+    moved vd from the first cycle's, which the start's vd sets.
+    """
+    (_, first_vd), (frequency, second_vd) = cycles[:2]
+    return vd_correction(frequency, target_hz, kvco_hz_per_v) + second_vd - first_vd
 
 
 def lock_cycles(lags, limit_deg=LOCK_DRIFT_DEG):
@@ -632,18 +650,18 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     # The ring runs slower while the reference switches the loop, which the open run cannot show. The
     # probe's first cycle, whose transfer is the lock's, gives the transistor ring's frequency there.
     kvco = float(np.polyval(np.polyder(fit), vd_settled))
-    source = "run probe, the whole transistor loop closed for one cycle from the settled state"
+    source = "run probe, the whole transistor loop closed for two cycles from the settled state"
     table, _, _ = transistor_run(run, "probe", band, vd_settled, lags[-1] - 90.0, PROBE_CYCLES + PROBE_TAIL,
                                  word_int, 0, state=state, edges=np.array([edge]), lead=0.0, step=options.step,
                                  divider=divider)
-    closed, vd_closed = closed_frequency(run, table)
-    figure("probe_freq_mhz", closed / 1e6, source, 4)
-    figure("probe_offset_ppm", (closed / target - 1.0) * 1e6, source, 1)
-    figure("probe_vd", vd_closed, source, 4)
-    delta = vd_correction(closed, target, kvco)
+    cycles = closed_cycles(run, table)
+    for number, (closed, vd_closed) in enumerate(cycles):
+        figure(f"probe{number}_offset_ppm", (closed / target - 1.0) * 1e6, source, 1)
+        figure(f"probe{number}_vd", vd_closed, source, 4)
+    delta = probe_correction(cycles, target, kvco)
     if not abs(delta) <= VD_CORRECTION_LIMIT:
         raise SystemExit(f"loop: the transistor ring needs vd moved by {delta * 1e3:.0f} mV from the settling run's")
-    figure("vd_correction_mv", delta * 1e3, "run probe, its frequency error over the fitted Kvco", 2)
+    figure("vd_correction_mv", delta * 1e3, "run probe, its second cycle's frequency error over the fitted Kvco", 2)
     state = shift_vd(state, delta)
 
     # Left to its operating point, the divider's flip-flops start in other states from another filter
@@ -652,11 +670,12 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     # both states put them 6 ps from that.
     edge *= frequency / (frequency + kvco * delta)
 
-    # ten cycles at lock, then the divided edge late by the step
-    cycles = CHECK_CYCLES + STEP_CYCLES
+    # warm-up, ten cycles at lock, then the divided edge late by the step
+    cycles = WARM_CYCLES + CHECK_CYCLES + STEP_CYCLES
+    stepped = WARM_CYCLES + CHECK_CYCLES
     table, _, _ = transistor_run(run, "lock", band, vd_settled + delta, lags[-1] - 90.0, cycles, word_int, 0,
                                  state=state, edges=np.array([edge]), lead=0.0, step=options.step, divider=divider,
-                                 late_from=CHECK_CYCLES)
+                                 late_from=stepped)
     ref_rise, div_rise, lags_run = edges_of(run, table)
     if ref_rise.size < cycles:
         raise SystemExit(f"loop: the lock run gave {ref_rise.size} reference edges, not {cycles}")
@@ -668,11 +687,11 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
         print(f"loop: lock cycle {cycle}, lag {lag:.3f} deg, vd {vd:.5f} V", file=sys.stderr)
     np.savetxt(run.folder / "lock_cycles.txt", np.column_stack([ref_rise, lags_run, vd_edges]),
                header="ref_edge_s lag_deg vd_v")
-    drift = report_lock(run, table, ref_rise[:CHECK_CYCLES], lags_run[:CHECK_CYCLES], target)
+    drift = report_lock(run, table, ref_rise[WARM_CYCLES:stepped], lags_run[WARM_CYCLES:stepped], target)
 
     # The step's response is the lag after it less the lock cycles' own.
     source = "run lock, its cycles after the step less the mean of its last lock cycles"
-    response = lags_run[CHECK_CYCLES:] - float(np.mean(lags_run[CHECK_CYCLES - BASELINE_CYCLES:CHECK_CYCLES]))
+    response = lags_run[stepped:] - float(np.mean(lags_run[stepped - BASELINE_CYCLES:stepped]))
     try:
         lag_change = measure.correction_deg(response)
     except measure.MeasureError as error:
@@ -680,7 +699,7 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     figure("check_lag_change_deg", lag_change, source)
     # The first transfer after the step moves vd up in proportion to the late edge.
     steps = np.diff(vd_edges)
-    kick = (steps[CHECK_CYCLES] - float(np.mean(steps[CHECK_CYCLES - BASELINE_CYCLES:CHECK_CYCLES]))) * 1e3
+    kick = (steps[stepped] - float(np.mean(steps[stepped - BASELINE_CYCLES:stepped]))) * 1e3
     figure("check_kick_mv", kick, source, 2)
     hold_lock(drift)
     if misses or not lag_change < 0 or not kick > 0:

@@ -245,24 +245,29 @@ def test_settling_run_fails_after_its_last_chunk(monkeypatch):
         loop.settle(run, np.array([230e6, 800e6]), 16, 0.0, 1.0)
 
 
-def test_probe_frequency_over_its_first_cycle(tmp_path):
-    print("a probe record of a ring 5 MHz slow with 30 ps at 50 MHz gives 795 MHz and the mean vd of its first cycle")
-    run, table, ref_rise = clock_record(tmp_path, offset_ppm=-6250.0, modulation_s=30e-12, cycles=3, step=0.25e-12)
+def test_probe_cycles_and_the_correction_from_the_second(tmp_path):
+    print("a probe record of a ring 5 MHz slow with 30 ps at 50 MHz gives 795 MHz and each cycle's mean vd")
+    run, table, ref_rise = clock_record(tmp_path, offset_ppm=-6250.0, modulation_s=30e-12, cycles=4, step=0.25e-12)
     start = ref_rise[1]
-    table = {key: value[table["t"] <= start + 1.25 * loop.PERIOD] for key, value in table.items()}
+    table = {key: value[table["t"] <= start + 2.25 * loop.PERIOD] for key, value in table.items()}
     half = np.where(np.mod(table["t"] - start, loop.PERIOD) < loop.PERIOD / 2, 1.8, 0.0)
     table["ref"] = np.where(table["t"] >= start, half, 0.0)
     table["div"] = np.zeros_like(table["t"])
-    table["vcp"] = 1.0 + 0.08 + 0.01 * (table["t"] > start + loop.PERIOD / 2)
+    table["vcp"] = 1.0 + 0.08 + 0.01 * (table["t"] > start + loop.PERIOD)
     table["vcn"] = np.full(table["t"].size, 0.92)
-    frequency, vd = loop.closed_frequency(run, table)
-    assert frequency == pytest.approx(795e6, rel=5e-6)
-    assert vd == pytest.approx(0.165, abs=5e-4)
+    cycles = loop.closed_cycles(run, table)
+    assert len(cycles) == 2
+    assert [frequency for frequency, _ in cycles] == pytest.approx([795e6, 795e6], rel=5e-6)
+    assert [vd for _, vd in cycles] == pytest.approx([0.16, 0.17], abs=5e-4)
 
-    print("a record that stops at its second reference edge gives no frequency")
-    short = {key: value[table["t"] <= start + 1.01 * loop.PERIOD] for key, value in table.items()}
+    print("5 MHz slow at 250 MHz/V and 10 mV already gained in the second cycle: 30 mV")
+    assert loop.probe_correction(cycles, 800e6, 250e6) == pytest.approx(0.03, abs=5e-4)
+    assert loop.probe_correction([(801e6, 0.17), (802e6, 0.16)], 800e6, 250e6) == pytest.approx(-0.018)
+
+    print("a record that stops at its last reference edge gives no frequency")
+    short = {key: value[table["t"] <= start + 2.01 * loop.PERIOD] for key, value in table.items()}
     with pytest.raises(SystemExit):
-        loop.closed_frequency(run, short)
+        loop.closed_cycles(run, short)
 
 
 def test_regular_edge_skips_the_dividers_start():
