@@ -15,10 +15,7 @@ from bench import (COMMON_MODE, CONTROL_POINTS, FREF, PERIOD, RING_PERIODS, RING
 from model import mash, pll
 
 CHECK_ERROR_DEG = 15.0
-# warm-up cycles, ten cycles at lock, then the reference moves so that the divided edge comes
-# CHECK_ERROR_DEG later. The warm-up takes up the transistor loop's own lock lag, 0.3 to 1.2 deg from
-# the settling run's, which it reaches in about six cycles (tt and ss).
-WARM_CYCLES = 4
+# ten cycles at lock, then the reference moves so that the divided edge comes CHECK_ERROR_DEG later
 CHECK_CYCLES = 10
 STEP_CYCLES = 4
 # the step's baseline, the mean lag of the last lock cycles
@@ -52,12 +49,20 @@ CHUNK_START = 0.5e-9
 OPEN_STOP = 40e-9
 OPEN_STOP_LONG = 70e-9
 LEAD = RING_SETTLE
-# The probe's ring frequency comes from its second reference cycle. Over the first, the filter's common
-# mode falls by about 50 mV from the settling run's as the ring's V-to-I loads it (tt), and that cycle
-# read 0.25 % slower than the next ones after their vd is taken out. The run goes on for a quarter
-# cycle so that ring edges stand on both sides of its last reference edge.
-PROBE_CYCLES = 2
-PROBE_TAIL = 0.25
+# The closed loop runs in stages, each from every node of the last one's end: a first probe from the
+# settled state, a second from the first's end with vd corrected, then the lock cycles from the
+# second's end with vd corrected again. Each probe's last whole cycle gives the ring's frequency with
+# the filter's common mode and ripple as the transistor loop holds them. In a probe's first cycle from
+# the settling run's state the common mode falls by about 50 mV as the ring's V-to-I loads the filter
+# (tt). A probe holds this many reference edges and ends before the next, so its whole cycles are one
+# fewer.
+PROBE_CYCLES = (3, 2)
+# Each stage ends this long before a reference edge, late in the low phase after the transfer.
+STAGE_END = 2e-9
+# A continued stage's reference starts no sooner than this after the stage's start.
+STAGE_LEAD = 1e-9
+# every node of the core except the bench's static sources, whose operating point is their own
+CONTINUED_PORTS = ("div", "clkout")
 VD_CORRECTION_LIMIT = 0.1
 
 # preset 10 of the filter
@@ -179,20 +184,6 @@ def state_start(state, prefix=""):
     return [f".ic v({prefix}{node})={volts:.5f}" for node, volts in state.items()]
 
 
-def shift_vd(state, delta):
-    """The state with the filter's outputs moved apart by delta volts and every inner node kept.
-
-    In lock no charge moves through Cr, so its node and the virtual grounds keep their levels, and
-    Cz and Cp take up the change of the outputs.
-    """
-    if not np.isfinite(delta):
-        raise SystemExit(f"loop: a vd correction of {delta} V")
-    shifted = dict(state)
-    shifted["vcp"] = state["vcp"] + delta / 2
-    shifted["vcn"] = state["vcn"] - delta / 2
-    return shifted
-
-
 def settle_deck(run, fit, word, phase, stop, start_lines, reference_start=SETTLE_START, release=None, initial=None):
     """Deck of the settling run: bias, detector and filter on transistors, oscillator and divider behavioural.
 
@@ -291,25 +282,35 @@ def settle(run, fit, word, vd, common):
 
 
 def loop_deck(run, band, vd, start, stop, word_int, word_frac, release=None, state=None, step=STEP, divider=None,
-              shift=None):
+              shift=None, nodes=None, save_end=False):
     """Deck of the whole transistor loop with the MASH in co-simulation, preset 10 until any release.
 
     The filter starts at vd with its inner nodes at the common mode, or from a state of its nodes, and
-    the divider from any {node: volts} of its own.
+    the divider from any {node: volts} of its own. nodes, every node of an earlier run's end, starts a
+    continuation of that run in place of both, with the core out of reset from the start. save_end
+    writes every node at the run's end into end.raw.
     """
-    if state:
+    if nodes:
+        start_lines = [f".ic v({node})={volts:.7g}" for node, volts in nodes.items()]
+    elif state:
         start_lines = state_start(state, "xcore.")
     else:
         start_lines = filter_start(run, vd, "xcore.")
-    start_lines += [f".ic v({node})={volts:.6f}" for node, volts in (divider or {}).items()]
+    if not nodes:
+        start_lines += [f".ic v({node})={volts:.6f}" for node, volts in (divider or {}).items()]
+        start_lines.append(f".ic v(xcore.{VCO_START_NODE})=0")
+    # The MASH's model needs a reset to leave its start-up state, and a continuation keeps the core's.
+    core_reset = "vrst rsts 0 {vdd}" if nodes else "vrst rsts 0 pwl(0 0 3n 0 3.1n {vdd})"
     vdd, vcm = run.vdd, run.vdd / 2
     lines = [run.preamble("Planq closed loop"),
              f'.include "{ROOT}/cells/planq_core.sp"',
              *supplies_and_reference(run, start, release, shift=shift),
              "vsel sels 0 {vdd}",
              "xsel vb 0 sels sel drive",
-             "vrst rsts 0 pwl(0 0 3n 0 3.1n {vdd})",
+             core_reset,
              "xrst vb 0 rsts rst_n drive",
+             "vmrst mrsts 0 pwl(0 0 3n 0 3.1n {vdd})",
+             "xmrst vb 0 mrsts mash_rst drive",
              *levels(band, 3, "band"),
 
              "* MASH in co-simulation",
@@ -318,7 +319,7 @@ def loop_deck(run, band, vd, start, stop, word_int, word_frac, release=None, sta
              f".model in_bridge adc_bridge(in_low={0.3 * vdd:.3f} in_high={0.7 * vdd:.3f} rise_delay=10p fall_delay=10p)",
              f".model out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vcm} input_load=1f t_rise=50p t_fall=50p)",
              "adiv [div] [div_d] in_bridge",
-             "arst [rst_n] [rst_d] in_bridge",
+             "arst [mash_rst] [rst_d] in_bridge",
              "amash [div_d rst_d] [p4_d p3_d p2_d p1_d p0_d] mash_logic",
              "aout [p4_d p3_d p2_d p1_d p0_d] [p4s p3s p2s p1s p0s] out_bridge",
              *[f"xp{bit} vb 0 p{bit}s p{bit} drive" for bit in range(5)],
@@ -327,9 +328,8 @@ def loop_deck(run, band, vd, start, stop, word_int, word_frac, release=None, sta
              "xcore vdd 0 en ref rst_n sel hold preset1 preset0 icp2 icp1 icp0 band2 band1 band0 p4 p3 p2 p1 p0 div clkout planq_core",
              "cload clkout 0 200f",
 
-             "* start the filter",
+             "* start the filter, or every node",
              *start_lines,
-             f".ic v(xcore.{VCO_START_NODE})=0",
              ".control",
              "set num_threads=1",
              # A truncation tolerance of 3 halves the run again, for about 1 ps of edge drift a cycle,
@@ -337,6 +337,7 @@ def loop_deck(run, band, vd, start, stop, word_int, word_frac, release=None, sta
              "set xtrtol=3",
              "optran 1 1 1 0.1n 5n 0",
              f"tran 10p {stop:.6e} 0 {step:.3e}",
+             *(["set filetype=binary", "write end.raw"] if save_end else []),
              "set wr_singlescale",
              "wrdata loop.txt v(ref) v(div) v(xcore.ck) v(xcore.vcp) v(xcore.vcn) i(vcore)",
              ".endc",
@@ -499,77 +500,122 @@ def regular_edge(div_edges, ring_edges, word, lead):
     return None
 
 
-def initial_nodes(log, prefix):
-    """{node: volts} of the nodes under prefix in the initial transient solution that ngspice printed."""
-    start = log.find("Initial Transient Solution")
-    if start < 0:
-        raise SystemExit("loop: the open run printed no initial transient solution")
-    found = {}
-    for node, value in re.findall(rf"^({re.escape(prefix)}\S+)\s+(\S+)\s*$", log[start:], re.M):
-        if "#" in node:
-            continue
-        try:
-            found[node] = float(value)
-        except ValueError:
-            raise SystemExit(f"loop: the initial value of {node} is '{value}', not a number") from None
-    if not found:
-        raise SystemExit(f"loop: the initial transient solution holds no node under {prefix}")
-    return found
-
-
 def open_run(run, name, band, vd, word_int, state, step):
     """The whole loop from a state, held open by a reference that has not started.
 
-    Returns the ring's frequency after RING_SETTLE, the vd and common mode of the filter's outputs over
-    the same time, the first divided edge after LEAD that ends a regular divided period, and the
-    divider's node voltages at the start. A run that holds no such edge is made once more over a
+    Returns the ring's frequency over its last RING_PERIODS cycles, the vd and common mode of the
+    filter's outputs after RING_SETTLE, and the run's end with the time of its next divided edge from
+    the end. The run must hold a divided period of the word after LEAD, or it is made once more over a
     longer time.
     """
     for label, stop in ((name, OPEN_STOP), (f"{name}_long", OPEN_STOP_LONG)):
-        deck = loop_deck(run, band, vd, 1.0, stop, word_int, 0, state=state, step=step)
-        log = run.simulate(label, deck.replace("loop.txt", "open.txt"))
+        deck = loop_deck(run, band, vd, 1.0, stop, word_int, 0, state=state, step=step, save_end=True)
+        run.simulate(label, deck.replace("loop.txt", "open.txt"))
         table = measure.read_table(run.folder / "open.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
         (run.folder / "open.txt").unlink()
         ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
-        edge = regular_edge(measure.crossings(table["t"], table["div"], run.vdd / 2), ring, word_int, LEAD)
-        if edge is not None:
+        div = measure.crossings(table["t"], table["div"], run.vdd / 2)
+        if regular_edge(div, ring, word_int, LEAD) is not None:
             break
     else:
         raise SystemExit(f"loop: the divider gave no regular period in {OPEN_STOP_LONG * 1e9:.0f} ns of {name}")
-    ring = ring[ring >= RING_SETTLE]
-    if ring.size < RING_PERIODS + 1:
-        raise SystemExit(f"loop: the ring gave {ring.size} edges in {name} after {RING_SETTLE * 1e9:.0f} ns")
+    end, nodes = end_nodes(run.folder / "end.raw")
+    (run.folder / "end.raw").unlink()
+    if ring.size < RING_PERIODS + 1 or ring[-RING_PERIODS - 1] < RING_SETTLE:
+        raise SystemExit(f"loop: the ring gave too few edges in {name} after {RING_SETTLE * 1e9:.0f} ns")
+    frequency = measure.mean_frequency(ring[-RING_PERIODS - 1:])
     settled = table["t"] >= RING_SETTLE
     vd_open = float(np.mean(table["vcp"][settled] - table["vcn"][settled]))
     common = float(np.mean(table["vcp"][settled] + table["vcn"][settled]) / 2)
-    return measure.mean_frequency(ring), vd_open, common, edge, initial_nodes(log, "xcore.xdiv.")
+    return frequency, vd_open, common, nodes, next_divided_edge(div, ring, word_int, end, frequency) - end
 
 
-def closed_cycles(run, table, cycles=PROBE_CYCLES):
-    """(ring frequency, mean vd) of each whole reference cycle of a run of the whole loop."""
-    ref_rise, _, _ = edges_of(run, table)
-    if ref_rise.size < cycles + 1:
-        raise SystemExit(f"loop: the probe gave {ref_rise.size} reference edges, not {cycles + 1}")
+def end_nodes(path):
+    """(time, {node: volts}) at the last point of a binary raw file that ngspice wrote."""
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SystemExit(f"loop: {path.name} holds no binary data")
+    head = data[:marker].decode(errors="replace")
+    count = re.search(r"^No\. Variables:\s*(\d+)", head, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
+    if not count or not points or "\nVariables:\n" not in head or not re.search(r"^Flags:\s*real", head, re.M):
+        raise SystemExit(f"loop: {path.name} has no header of real variables")
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+(\S+)\s*$", head.split("\nVariables:\n", 1)[1], re.M)
+    values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
+    if len(names) != int(count[1]) or values.size != len(names) * int(points[1]) or not values.size:
+        raise SystemExit(f"loop: {path.name} holds {values.size} values, not {len(names)} for each of {points[1]} points")
+    last = values[-len(names):]
+    if names[0][1] != "time" or not np.all(np.isfinite(last)):
+        raise SystemExit(f"loop: {path.name} does not end on a finite time point")
+    nodes = {}
+    for (name, kind), value in zip(names, last):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if kind == "voltage" and "#" not in node and (node.startswith("xcore.") or node in CONTINUED_PORTS):
+            nodes[node] = float(value)
+    if not any(node.startswith("xcore.") for node in nodes):
+        raise SystemExit(f"loop: {path.name} holds no node of the core")
+    return float(last[0]), nodes
+
+
+def next_divided_edge(div_edges, ring_edges, word, end, frequency):
+    """Time of the first divided edge after end, from the ring's edges since the last one.
+
+    The last divided edge trails the ring edge before it by the divider's delay, and the next one
+    trails the ring edge word cycles later by the same delay. The ring edges still to come run at
+    frequency.
+    """
+    div_edges = np.asarray(div_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    div_edges = div_edges[div_edges <= end]
+    if not div_edges.size or not frequency > 0:
+        raise SystemExit("loop: no divided edge before the stage's end to count from")
+    before = ring_edges[ring_edges < div_edges[-1]]
+    if not before.size:
+        raise SystemExit("loop: no ring edge before the last divided edge")
+    delay = div_edges[-1] - before[-1]
+    after = ring_edges[(ring_edges > before[-1]) & (ring_edges <= end)]
+    remaining = word - after.size
+    if remaining <= 0:
+        raise SystemExit(f"loop: {after.size} ring edges after the last divided edge, more than the word {word}")
+    return (after[-1] if after.size else before[-1]) + remaining / frequency + delay
+
+
+def shifted(nodes, delta):
+    """Every node of a stage's end with the filter's outputs moved apart by delta volts."""
+    if not np.isfinite(delta):
+        raise SystemExit(f"loop: a vd correction of {delta} V")
+    moved = dict(nodes)
+    moved["xcore.vcp"] = nodes["xcore.vcp"] + delta / 2
+    moved["xcore.vcn"] = nodes["xcore.vcn"] - delta / 2
+    return moved
+
+
+def closed_cycles(run, table, ref_rise):
+    """(ring frequency, mean vd, vd at its first edge) of each whole reference cycle of a closed stage."""
     ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+    vd = table["vcp"] - table["vcn"]
     figures = []
-    for start, stop in zip(ref_rise[:cycles], ref_rise[1:cycles + 1]):
+    for start, stop in zip(ref_rise[:-1], ref_rise[1:]):
         inside = (table["t"] >= start) & (table["t"] <= stop)
         try:
             frequency = measure.period_frequency(ring, start, PERIOD)
         except measure.MeasureError as error:
-            raise SystemExit(f"loop: the probe gives no frequency: {error}") from None
-        figures.append((frequency, float(np.mean(table["vcp"][inside] - table["vcn"][inside]))))
+            raise SystemExit(f"loop: a probe cycle gives no frequency: {error}") from None
+        figures.append((frequency, float(np.mean(vd[inside])), float(np.interp(start, table["t"], vd))))
+    if not figures:
+        raise SystemExit("loop: the probe holds no whole reference cycle")
     return figures
 
 
-def probe_correction(cycles, target_hz, kvco_hz_per_v):
-    """Change of the start's vd that brings the ring to the target, from the probe's first two cycles.
+def probe_correction(cycles, end_vd, target_hz, kvco_hz_per_v):
+    """Change of vd at a probe's end that brings the ring to the target in the cycle after it.
 
-    The second cycle's frequency gives the change of vd during that cycle, and the loop has already
-    moved vd from the first cycle's, which the start's vd sets.
+    The last whole cycle's frequency gives the change its mean vd needs, and the loop has already moved
+    vd between that cycle's first edge and the end.
     """
-    (_, first_vd), (frequency, second_vd) = cycles[:2]
-    return vd_correction(frequency, target_hz, kvco_hz_per_v) + second_vd - first_vd
+    frequency, _, first_vd = cycles[-1]
+    return vd_correction(frequency, target_hz, kvco_hz_per_v) - (end_vd - first_vd)
 
 
 def lock_cycles(lags, limit_deg=LOCK_DRIFT_DEG):
@@ -641,57 +687,55 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     # open loop from the settled state, for the divided edge that starts the reference
     compile_mash(run)
     source = "run open, the whole transistor loop from the settled state before the reference starts"
-    frequency, vd_open, common_open, edge, divider = open_run(run, "open", band, vd_settled, word_int, state,
-                                                              options.step)
+    frequency, vd_open, common_open, open_nodes, open_next = open_run(run, "open", band, vd_settled, word_int,
+                                                                      state, options.step)
     figure("open_freq_mhz", frequency / 1e6, source, 4)
     figure("open_vd", vd_open, source, 4)
     figure("open_common_mode_v", common_open, source, 4)
 
-    # The ring runs slower while the reference switches the loop, which the open run cannot show. The
-    # probe's first cycle, whose transfer is the lock's, gives the transistor ring's frequency there.
+    # Two probes of the closed loop and the lock cycles, each from the last one's end
     kvco = float(np.polyval(np.polyder(fit), vd_settled))
-    source = "run probe, the whole transistor loop closed for two cycles from the settled state"
-    table, _, _ = transistor_run(run, "probe", band, vd_settled, lags[-1] - 90.0, PROBE_CYCLES + PROBE_TAIL,
-                                 word_int, 0, state=state, edges=np.array([edge]), lead=0.0, step=options.step,
-                                 divider=divider)
-    cycles = closed_cycles(run, table)
-    for number, (closed, vd_closed) in enumerate(cycles):
-        figure(f"probe{number}_offset_ppm", (closed / target - 1.0) * 1e6, source, 1)
-        figure(f"probe{number}_vd", vd_closed, source, 4)
-    delta = probe_correction(cycles, target, kvco)
-    if not abs(delta) <= VD_CORRECTION_LIMIT:
-        raise SystemExit(f"loop: the transistor ring needs vd moved by {delta * 1e3:.0f} mV from the settling run's")
-    figure("vd_correction_mv", delta * 1e3, "run probe, its second cycle's frequency error over the fitted Kvco", 2)
-    state = shift_vd(state, delta)
+    lag = lags[-1]
+    nodes, first_div, delta = open_nodes, open_next, 0.0
+    for number, cycles in enumerate(PROBE_CYCLES, start=1):
+        name = f"probe{number}"
+        source = f"run {name}, the whole transistor loop closed for {cycles} cycles from the last run's end"
+        table, ref_rise, nodes, end = stage(run, name, band, shifted(nodes, delta), first_div, lag, cycles,
+                                            word_int, options.step, save_end=True)
+        measured = closed_cycles(run, table, ref_rise)
+        for cycle, ((frequency, vd_mean, _), cycle_lag) in enumerate(zip(measured, edges_of(run, table)[2])):
+            print(f"loop: {name} cycle {cycle}, lag {cycle_lag:.3f} deg, {(frequency / target - 1) * 1e6:+.1f} ppm,"
+                  f" mean vd {vd_mean:.5f} V", file=sys.stderr)
+        figure(f"{name}_offset_ppm", (measured[-1][0] / target - 1.0) * 1e6, source, 1)
+        end_vd = nodes["xcore.vcp"] - nodes["xcore.vcn"]
+        delta = probe_correction(measured, end_vd, target, kvco)
+        figure(f"{name}_correction_mv", delta * 1e3, source, 2)
+        if not abs(delta) <= VD_CORRECTION_LIMIT:
+            raise SystemExit(f"loop: the transistor ring needs vd moved by {delta * 1e3:.0f} mV after {name}")
+        ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+        div = measure.crossings(table["t"], table["div"], run.vdd / 2)
+        first_div = next_divided_edge(div, ring, word_int, end, target) - end
 
-    # Left to its operating point, the divider's flip-flops start in other states from another filter
-    # state, and its first periods hold other counts. Started in the open run's states, it repeats the
-    # open run's divided edges, sooner by the ratio of the ring's frequencies: two open runs at ss from
-    # both states put them 6 ps from that.
-    edge *= frequency / (frequency + kvco * delta)
-
-    # warm-up, ten cycles at lock, then the divided edge late by the step
-    cycles = WARM_CYCLES + CHECK_CYCLES + STEP_CYCLES
-    stepped = WARM_CYCLES + CHECK_CYCLES
-    table, _, _ = transistor_run(run, "lock", band, vd_settled + delta, lags[-1] - 90.0, cycles, word_int, 0,
-                                 state=state, edges=np.array([edge]), lead=0.0, step=options.step, divider=divider,
-                                 late_from=stepped)
-    ref_rise, div_rise, lags_run = edges_of(run, table)
-    if ref_rise.size < cycles:
+    # ten cycles at lock, then the divided edge late by the step
+    cycles = CHECK_CYCLES + STEP_CYCLES
+    table, ref_rise, _, _ = stage(run, "lock", band, shifted(nodes, delta), first_div, lag, cycles, word_int,
+                                  options.step, late_from=CHECK_CYCLES)
+    _, div_rise, lags_run = edges_of(run, table)
+    lags_run = lags_run[:cycles]
+    if ref_rise.size < cycles or lags_run.size < cycles:
         raise SystemExit(f"loop: the lock run gave {ref_rise.size} reference edges, not {cycles}")
-    ref_rise, lags_run = ref_rise[:cycles], lags_run[:cycles]
     _, misses = report_counts(run, table, div_rise, ref_rise[0], ref_rise[-1], word_int, 0, name="lock")
     figure("mash_mismatches", misses, "run lock, the ring's cycles counted in each divided period", 0)
     vd_edges = np.interp(ref_rise, table["t"], table["vcp"] - table["vcn"])
-    for cycle, (lag, vd) in enumerate(zip(lags_run, vd_edges)):
-        print(f"loop: lock cycle {cycle}, lag {lag:.3f} deg, vd {vd:.5f} V", file=sys.stderr)
+    for cycle, (cycle_lag, vd) in enumerate(zip(lags_run, vd_edges)):
+        print(f"loop: lock cycle {cycle}, lag {cycle_lag:.3f} deg, vd {vd:.5f} V", file=sys.stderr)
     np.savetxt(run.folder / "lock_cycles.txt", np.column_stack([ref_rise, lags_run, vd_edges]),
                header="ref_edge_s lag_deg vd_v")
-    drift = report_lock(run, table, ref_rise[WARM_CYCLES:stepped], lags_run[WARM_CYCLES:stepped], target)
+    drift = report_lock(run, table, ref_rise[:CHECK_CYCLES], lags_run[:CHECK_CYCLES], target)
 
     # The step's response is the lag after it less the lock cycles' own.
     source = "run lock, its cycles after the step less the mean of its last lock cycles"
-    response = lags_run[stepped:] - float(np.mean(lags_run[stepped - BASELINE_CYCLES:stepped]))
+    response = lags_run[CHECK_CYCLES:] - float(np.mean(lags_run[CHECK_CYCLES - BASELINE_CYCLES:CHECK_CYCLES]))
     try:
         lag_change = measure.correction_deg(response)
     except measure.MeasureError as error:
@@ -699,12 +743,37 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     figure("check_lag_change_deg", lag_change, source)
     # The first transfer after the step moves vd up in proportion to the late edge.
     steps = np.diff(vd_edges)
-    kick = (steps[stepped] - float(np.mean(steps[stepped - BASELINE_CYCLES:stepped]))) * 1e3
+    kick = (steps[CHECK_CYCLES] - float(np.mean(steps[CHECK_CYCLES - BASELINE_CYCLES:CHECK_CYCLES]))) * 1e3
     figure("check_kick_mv", kick, source, 2)
     hold_lock(drift)
     if misses or not lag_change < 0 or not kick > 0:
         raise SystemExit("loop: the transistor cycles show a wrong count or a correction of the wrong sign")
     return response
+
+
+def stage(run, name, band, nodes, first_div, lag_deg, cycles, word, step, late_from=None, save_end=False):
+    """A stage of the closed loop from every node of the last one's end, its reference placed at lag_deg.
+
+    first_div is the stage's first divided edge from its start. The stage runs for cycles reference
+    cycles, and a stage that saves its end stops STAGE_END before the next reference edge. Returns the
+    waveforms, the reference edges of the whole cycles, and the end's time and nodes when saved.
+    """
+    # In lock the next divided edge comes one reference period later.
+    start = first_div - PERIOD * lag_deg / 360.0
+    while start < STAGE_LEAD:
+        start += PERIOD
+    stop = start + cycles * PERIOD - (STAGE_END if save_end else 0.0)
+    shift = None if late_from is None else (late_from, cycles, CHECK_ERROR_DEG / 360.0 * PERIOD)
+    run.simulate(name, loop_deck(run, band, 0.0, start, stop, word, 0, step=step, shift=shift, nodes=nodes,
+                                 save_end=save_end))
+    table = measure.read_table(run.folder / "loop.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
+    (run.folder / "loop.txt").unlink()
+    ref_rise = measure.crossings(table["t"], table["ref"], run.vdd / 2)[:cycles]
+    end, end_state = None, None
+    if save_end:
+        end, end_state = end_nodes(run.folder / "end.raw")
+        (run.folder / "end.raw").unlink()
+    return table, ref_rise, end_state, end
 
 
 def report_step(loop_model, band, word, response):

@@ -170,16 +170,16 @@ def test_vd_correction_from_a_known_frequency_error():
         loop.vd_correction(float("nan"), 800e6, 250e6)
 
 
-def test_shift_vd_moves_the_outputs_apart_and_keeps_the_rest():
+def test_shifted_moves_the_outputs_apart_and_keeps_the_rest():
     print("a correction of +20 mV raises vcp by 10 mV and lowers vcn by 10 mV")
-    state = {"vcp": 1.07, "vcn": 0.92, "xlf.xp": 1.04, "xlf.vgp": 0.95}
-    shifted = loop.shift_vd(state, 0.02)
-    assert shifted["vcp"] - shifted["vcn"] == pytest.approx(0.17)
-    assert shifted["vcp"] + shifted["vcn"] == pytest.approx(1.99)
-    assert shifted["xlf.xp"] == 1.04 and shifted["xlf.vgp"] == 0.95
-    assert state["vcp"] == 1.07
+    nodes = {"xcore.vcp": 1.07, "xcore.vcn": 0.92, "xcore.xlf.xp": 1.04, "xcore.ck": 1.8}
+    moved = loop.shifted(nodes, 0.02)
+    assert moved["xcore.vcp"] - moved["xcore.vcn"] == pytest.approx(0.17)
+    assert moved["xcore.vcp"] + moved["xcore.vcn"] == pytest.approx(1.99)
+    assert moved["xcore.xlf.xp"] == 1.04 and moved["xcore.ck"] == 1.8
+    assert nodes["xcore.vcp"] == 1.07
     with pytest.raises(SystemExit):
-        loop.shift_vd(state, float("nan"))
+        loop.shifted(nodes, float("nan"))
 
 
 def test_settle_done_needs_a_whole_quiet_window():
@@ -245,29 +245,30 @@ def test_settling_run_fails_after_its_last_chunk(monkeypatch):
         loop.settle(run, np.array([230e6, 800e6]), 16, 0.0, 1.0)
 
 
-def test_probe_cycles_and_the_correction_from_the_second(tmp_path):
+def test_probe_cycles_and_the_correction_from_the_last(tmp_path):
     print("a probe record of a ring 5 MHz slow with 30 ps at 50 MHz gives 795 MHz and each cycle's mean vd")
     run, table, ref_rise = clock_record(tmp_path, offset_ppm=-6250.0, modulation_s=30e-12, cycles=4, step=0.25e-12)
     start = ref_rise[1]
-    table = {key: value[table["t"] <= start + 2.25 * loop.PERIOD] for key, value in table.items()}
-    half = np.where(np.mod(table["t"] - start, loop.PERIOD) < loop.PERIOD / 2, 1.8, 0.0)
-    table["ref"] = np.where(table["t"] >= start, half, 0.0)
-    table["div"] = np.zeros_like(table["t"])
-    table["vcp"] = 1.0 + 0.08 + 0.01 * (table["t"] > start + loop.PERIOD)
+    table = {key: value[table["t"] <= start + 2.9 * loop.PERIOD] for key, value in table.items()}
+    table["vcp"] = 1.0 + 0.08 + 0.01 * (table["t"] > start + 1.5 * loop.PERIOD)
     table["vcn"] = np.full(table["t"].size, 0.92)
-    cycles = loop.closed_cycles(run, table)
+    edges = start + loop.PERIOD * np.arange(3)
+    cycles = loop.closed_cycles(run, table, edges)
     assert len(cycles) == 2
-    assert [frequency for frequency, _ in cycles] == pytest.approx([795e6, 795e6], rel=5e-6)
-    assert [vd for _, vd in cycles] == pytest.approx([0.16, 0.17], abs=5e-4)
+    assert [frequency for frequency, _, _ in cycles] == pytest.approx([795e6, 795e6], rel=5e-6)
+    assert [vd for _, vd, _ in cycles] == pytest.approx([0.16, 0.165], abs=5e-4)
+    assert [vd for _, _, vd in cycles] == pytest.approx([0.16, 0.16])
 
-    print("5 MHz slow at 250 MHz/V and 10 mV already gained in the second cycle: 30 mV")
-    assert loop.probe_correction(cycles, 800e6, 250e6) == pytest.approx(0.03, abs=5e-4)
-    assert loop.probe_correction([(801e6, 0.17), (802e6, 0.16)], 800e6, 250e6) == pytest.approx(-0.018)
+    print("5 MHz slow at 250 MHz/V, with vd 10 mV up from the last cycle's first edge to the end: 10 mV more")
+    assert loop.probe_correction(cycles, 0.17, 800e6, 250e6) == pytest.approx(0.01, abs=5e-5)
+    assert loop.probe_correction([(802e6, 0.16, 0.165)], 0.16, 800e6, 250e6) == pytest.approx(-0.003)
 
-    print("a record that stops at its last reference edge gives no frequency")
-    short = {key: value[table["t"] <= start + 2.01 * loop.PERIOD] for key, value in table.items()}
+    print("a record that stops before its last reference edge's cycle ends gives no frequency")
+    short = {key: value[table["t"] <= start + 1.9 * loop.PERIOD] for key, value in table.items()}
     with pytest.raises(SystemExit):
-        loop.closed_cycles(run, short)
+        loop.closed_cycles(run, short, edges)
+    with pytest.raises(SystemExit):
+        loop.closed_cycles(run, table, edges[:1])
 
 
 def test_regular_edge_skips_the_dividers_start():
@@ -290,23 +291,54 @@ def measure_counts(div, ring):
     return loop.measure.cycle_counts(div, ring)
 
 
-def test_initial_nodes_of_the_divider_from_a_log():
-    print("the divider's nodes from an initial transient solution, without device nodes, and a log without one")
-    log = "\n".join(["Initial Transient Solution", "--------------------------", "",
-                     "Node                                   Voltage", "----                                   -------",
-                     "xcore.ck                                   1.8",
-                     "xcore.xdiv.ckb                     1.10964e-05",
-                     "xcore.xdiv.xc0.y1                      0.85365",
-                     "xcore.xdiv.xm1#body                        0.2",
-                     "vcore#branch                       -0.00217435"])
-    nodes = loop.initial_nodes(log, "xcore.xdiv.")
-    assert nodes == {"xcore.xdiv.ckb": pytest.approx(1.10964e-05), "xcore.xdiv.xc0.y1": pytest.approx(0.85365)}
+def write_raw(path, names, rows):
+    """A binary raw file in ngspice's layout, time first."""
+    header = ["Title: * test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+
+
+def test_end_nodes_reads_the_last_point_of_the_core(tmp_path):
+    print("three points of a raw file: the core's nodes at the last, without device nodes, currents or bench sources")
+    names = [("time", "time"), ("v(xcore.vcp)", "voltage"), ("v(xcore.xdiv.q1)", "voltage"), ("v(div)", "voltage"),
+             ("v(m.xcore.xm1.msky130_fd_pr__nfet_01v8#body)", "voltage"), ("i(vcore)", "current"),
+             ("v(refs)", "voltage")]
+    rows = [[0, 1.0, 0.1, 0.0, 0.3, -1e-3, 0.0], [1e-9, 1.05, 0.2, 1.8, 0.3, -2e-3, 1.8],
+            [2e-9, 1.07, 1.7, 0.9, 0.3, -3e-3, 0.0]]
+    write_raw(tmp_path / "end.raw", names, rows)
+    end, nodes = loop.end_nodes(tmp_path / "end.raw")
+    assert end == pytest.approx(2e-9)
+    assert nodes == {"xcore.vcp": 1.07, "xcore.xdiv.q1": 1.7, "div": 0.9}
+
+    print("a cut file, a file without binary data and one without the core fail")
+    data = (tmp_path / "end.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-8])
     with pytest.raises(SystemExit):
-        loop.initial_nodes(log.replace("Initial Transient Solution", "Operating point"), "xcore.xdiv.")
+        loop.end_nodes(tmp_path / "cut.raw")
+    (tmp_path / "text.raw").write_bytes(data.replace(b"Binary:", b"Values:"))
     with pytest.raises(SystemExit):
-        loop.initial_nodes(log, "xcore.xmux.")
+        loop.end_nodes(tmp_path / "text.raw")
+    write_raw(tmp_path / "bench.raw", [names[0], names[6]], [[0, 0.0], [1e-9, 1.8]])
     with pytest.raises(SystemExit):
-        loop.initial_nodes(log.replace("0.85365", "nan?"), "xcore.xdiv.")
+        loop.end_nodes(tmp_path / "bench.raw")
+
+
+def test_next_divided_edge_counts_the_ring_from_the_last_one():
+    print("divided edges 0.3 ns after every 16th ring edge; the record ends 5 ring cycles after the last")
+    ring = 1.25e-9 * np.arange(1, 40)
+    div = ring[[3, 19]] + 0.3e-9
+    end = ring[24] + 0.1e-9
+    predicted = loop.next_divided_edge(div, ring, 16, end, 800e6)
+    assert predicted == pytest.approx(ring[35] + 0.3e-9)
+    print("and a ring 1 % faster from the end brings it 11 edges' worth of 1 % sooner")
+    faster = loop.next_divided_edge(div, ring, 16, end, 808e6)
+    assert faster == pytest.approx(ring[24] + 11 / 808e6 + 0.3e-9)
+    print("no divided edge before the end fails, and so does a count past the word")
+    with pytest.raises(SystemExit):
+        loop.next_divided_edge(div, ring, 16, ring[2], 800e6)
+    with pytest.raises(SystemExit):
+        loop.next_divided_edge(div[:1], ring, 16, ring[38], 800e6)
 
 
 def test_reference_moves_its_edges_earlier_from_the_step():
