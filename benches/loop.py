@@ -30,7 +30,8 @@ CHARGE_STEP = 100e-12
 
 # settling run from the lock point
 SETTLE_START = 2e-9
-SETTLE_ERROR_DEG = 15.0
+# The settling run starts with the divided edge this late, near where it settles (91.6 to 93.3 deg).
+SETTLE_ERROR_DEG = 3.0
 # preset 01 and hold are held from the operating point until this time after the first reference edge
 SETTLE_RELEASE = 1e-9
 # The settling run goes in chunks of reference cycles, each from the last one's end state, until the
@@ -61,6 +62,10 @@ PROBE_CYCLES = (3, 2)
 STAGE_END = 2e-9
 # A continued stage's reference starts no sooner than this after the stage's start.
 STAGE_LEAD = 1e-9
+# The reference's edge crosses half the supply this long after its source starts to rise, through its
+# 100 ohm and the detector's input, until the first probe measures it. A reference placed without it
+# came 1.0 to 1.5 deg early, and the lock cycles' first transfer took 3.3 mV off vd (tt).
+REFERENCE_DELAY = 50e-12
 # every node of the core except the bench's static sources, whose operating point is their own
 CONTINUED_PORTS = ("div", "clkout")
 VD_CORRECTION_LIMIT = 0.1
@@ -608,14 +613,27 @@ def closed_cycles(run, table, ref_rise):
     return figures
 
 
-def probe_correction(cycles, end_vd, target_hz, kvco_hz_per_v):
-    """Change of vd at a probe's end that brings the ring to the target in the cycle after it.
+def probe_correction(cycles, end_vd, target_hz, kvco_hz_per_v, cycle_offset):
+    """Change of vd at a probe's end that brings the ring to the target in the cycles after it.
 
-    The last whole cycle's frequency gives the change its mean vd needs, and the loop has already moved
-    vd between that cycle's first edge and the end.
+    The last whole cycle's frequency gives the mean vd that the ring needs. A cycle at lock holds its
+    mean vd cycle_offset from the vd at its first edge, and the next stage's first edge starts at the
+    probe's end.
     """
-    frequency, _, first_vd = cycles[-1]
-    return vd_correction(frequency, target_hz, kvco_hz_per_v) - (end_vd - first_vd)
+    frequency, mean_vd, _ = cycles[-1]
+    return mean_vd + vd_correction(frequency, target_hz, kvco_hz_per_v) - cycle_offset - end_vd
+
+
+def cycle_offset(table, ref_rise):
+    """Mean over whole reference cycles of a cycle's mean vd less the vd at its first edge."""
+    vd = table["vcp"] - table["vcn"]
+    offsets = []
+    for start, stop in zip(ref_rise[:-1], ref_rise[1:]):
+        inside = (table["t"] >= start) & (table["t"] <= stop)
+        offsets.append(float(np.mean(vd[inside])) - float(np.interp(start, table["t"], vd)))
+    if not offsets:
+        raise SystemExit("loop: no whole reference cycle to read vd's offset from")
+    return float(np.mean(offsets))
 
 
 def lock_cycles(lags, limit_deg=LOCK_DRIFT_DEG):
@@ -696,19 +714,21 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     # Two probes of the closed loop and the lock cycles, each from the last one's end
     kvco = float(np.polyval(np.polyder(fit), vd_settled))
     lag = lags[-1]
-    nodes, first_div, delta = open_nodes, open_next, 0.0
+    offset = cycle_offset(table, ref_rise[-SETTLE_WINDOW - 1:])
+    figure("settle_cycle_offset_mv", offset * 1e3, "run settle, a cycle's mean vd less its first edge's", 2)
+    nodes, first_div, delta, delay = open_nodes, open_next, 0.0, REFERENCE_DELAY
     for number, cycles in enumerate(PROBE_CYCLES, start=1):
         name = f"probe{number}"
-        source = f"run {name}, the whole transistor loop closed for {cycles} cycles from the last run's end"
-        table, ref_rise, nodes, end = stage(run, name, band, shifted(nodes, delta), first_div, lag, cycles,
-                                            word_int, options.step, save_end=True)
+        source = f"run {name}, the whole transistor loop closed for {cycles} reference cycles from the last run's end"
+        table, ref_rise, nodes, end, delay = stage(run, name, band, shifted(nodes, delta), first_div, lag, cycles,
+                                                   word_int, options.step, delay, save_end=True)
         measured = closed_cycles(run, table, ref_rise)
         for cycle, ((frequency, vd_mean, _), cycle_lag) in enumerate(zip(measured, edges_of(run, table)[2])):
             print(f"loop: {name} cycle {cycle}, lag {cycle_lag:.3f} deg, {(frequency / target - 1) * 1e6:+.1f} ppm,"
                   f" mean vd {vd_mean:.5f} V", file=sys.stderr)
         figure(f"{name}_offset_ppm", (measured[-1][0] / target - 1.0) * 1e6, source, 1)
         end_vd = nodes["xcore.vcp"] - nodes["xcore.vcn"]
-        delta = probe_correction(measured, end_vd, target, kvco)
+        delta = probe_correction(measured, end_vd, target, kvco, offset)
         figure(f"{name}_correction_mv", delta * 1e3, source, 2)
         if not abs(delta) <= VD_CORRECTION_LIMIT:
             raise SystemExit(f"loop: the transistor ring needs vd moved by {delta * 1e3:.0f} mV after {name}")
@@ -718,8 +738,8 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
 
     # ten cycles at lock, then the divided edge late by the step
     cycles = CHECK_CYCLES + STEP_CYCLES
-    table, ref_rise, _, _ = stage(run, "lock", band, shifted(nodes, delta), first_div, lag, cycles, word_int,
-                                  options.step, late_from=CHECK_CYCLES)
+    table, ref_rise, _, _, _ = stage(run, "lock", band, shifted(nodes, delta), first_div, lag, cycles, word_int,
+                                     options.step, delay, late_from=CHECK_CYCLES)
     _, div_rise, lags_run = edges_of(run, table)
     lags_run = lags_run[:cycles]
     if ref_rise.size < cycles or lags_run.size < cycles:
@@ -751,15 +771,16 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     return response
 
 
-def stage(run, name, band, nodes, first_div, lag_deg, cycles, word, step, late_from=None, save_end=False):
+def stage(run, name, band, nodes, first_div, lag_deg, cycles, word, step, delay, late_from=None, save_end=False):
     """A stage of the closed loop from every node of the last one's end, its reference placed at lag_deg.
 
-    first_div is the stage's first divided edge from its start. The stage runs for cycles reference
-    cycles, and a stage that saves its end stops STAGE_END before the next reference edge. Returns the
-    waveforms, the reference edges of the whole cycles, and the end's time and nodes when saved.
+    first_div is the stage's first divided edge from its start, and delay the reference's from its
+    source to its crossing. The stage runs for cycles reference cycles, and a stage that saves its end
+    stops STAGE_END before the next reference edge. Returns the waveforms, the reference edges, the
+    end's time and nodes when saved, and the reference's measured delay.
     """
     # In lock the next divided edge comes one reference period later.
-    start = first_div - PERIOD * lag_deg / 360.0
+    start = first_div - PERIOD * lag_deg / 360.0 - delay
     while start < STAGE_LEAD:
         start += PERIOD
     stop = start + cycles * PERIOD - (STAGE_END if save_end else 0.0)
@@ -769,11 +790,13 @@ def stage(run, name, band, nodes, first_div, lag_deg, cycles, word, step, late_f
     table = measure.read_table(run.folder / "loop.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
     (run.folder / "loop.txt").unlink()
     ref_rise = measure.crossings(table["t"], table["ref"], run.vdd / 2)[:cycles]
+    if not ref_rise.size:
+        raise SystemExit(f"loop: {name} gave no reference edge")
     end, end_state = None, None
     if save_end:
         end, end_state = end_nodes(run.folder / "end.raw")
         (run.folder / "end.raw").unlink()
-    return table, ref_rise, end_state, end
+    return table, ref_rise, end_state, end, float(ref_rise[0] - start)
 
 
 def report_step(loop_model, band, word, response):
