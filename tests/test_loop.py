@@ -226,7 +226,7 @@ def test_settling_runs_chunks_until_its_lag_is_quiet(monkeypatch):
     state, edges, lags, levels, _ = loop.settle(run, np.array([230e6, 800e6]), 16, 0.0, 1.0)
     assert len(calls) == 2
     assert lags.size == 2 * loop.SETTLE_CHUNK_CYCLES
-    assert lags[0] == pytest.approx(90.0 + loop.SETTLE_ERROR_DEG, abs=0.2)
+    assert lags[0] == pytest.approx(105.0, abs=0.2)
     assert np.all(np.diff(edges) > 0)
     assert calls[1][2] == loop.CHUNK_START
     assert 0.0 <= calls[1][1] < 1.0
@@ -265,7 +265,7 @@ def test_probe_cycles_and_the_correction_from_the_last(tmp_path):
 
     print("a lock cycle's offset: vd 10 mV up for the second half of each cycle reads +5 mV")
     steps = {"t": table["t"], "vcn": table["vcn"],
-             "vcp": 1.0 + 0.01 * (np.mod(table["t"] - start, loop.PERIOD) >= loop.PERIOD / 2)}
+             "vcp": 1.0 + 0.01 * (np.mod(table["t"] - start + 1e-12, loop.PERIOD) >= loop.PERIOD / 2)}
     assert loop.cycle_offset(steps, edges) == pytest.approx(0.005, abs=2e-4)
     with pytest.raises(SystemExit):
         loop.cycle_offset(steps, edges[:1])
