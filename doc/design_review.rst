@@ -6,8 +6,11 @@ requirements and the plan. Each pass worked concrete cases by reading and by
 arithmetic and reported only faults it could show. A second reading of the plan
 later added the cases S1 and S2. The cases V1 to V7 came from a review of the
 first closed loop, made by reading its netlists and by runs outside the
-project. The table gives each finding, its fix and what covers it now. A
-finding with no run or test yet says so.
+project. The cases W1 to W17, in the last section, came from a review of the
+landed design with the drawn filter, made by reading and by runs outside the
+project, and T1 to T4 from a third reading of the plan after that review, made
+by reading and by arithmetic. Each table gives every finding, its fix and what
+covers it now. A finding with no run or test yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +268,317 @@ finding with no run or test yet says so.
      - Row model_bins (opcheck bench): every block's operating point with the
        model check on, 0 failures at tt, ss and ff. On the old bias.sp at ss
        it reports one.
+
+Review of the drawn filter and third reading
+--------------------------------------------
+
+The review's runs were made on commit e6ce1a0. Unless a row names another run,
+the figures in the last column come from `signoff sim` runs of the project's
+benches outside CI, with the schematic ring and the extracted filter. Where a
+row's fix belongs to later work, the row names that work by its subject.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - The spur bench computed FM from vd alone into 66 fF loads and printed
+       -42.25 dBc at tt (CI on dc3c1bc), while the ring's edges in the loop
+       bench's ten transistor cycles at tt carried about 30 ps at 50 MHz,
+       about -22.5 dBc against the -32 dBc limit. The filter's output common mode
+       ripples about 160 mV peak to peak, and the ring turns common mode into
+       frequency about ten times more at 50 MHz than at DC. In the layout phi1
+       runs 170 µm beside cmc at minimum spacing with 19.6 fF between them,
+       and 329 fF of clock lines couple into high-impedance nodes in all.
+     - The spur bench reads the spur from the ring's own phase. The circuit's
+       fix is the quiet common-mode work, which redraws the filter with
+       shields between clock and high-impedance nets and gives the ring a
+       V-to-I that rejects the common mode at 50 MHz.
+     - At each corner the spur bench drives the transistor V-to-I and ring
+       from the extracted pump and filter, and the ring's detrended edge
+       phase gives the spur (measure.phase_tones and spur_dbc,
+       tests/test_measure.py). The ring gives -21.09 dBc at tt, -19.94 dBc at ss and -21.26 dBc at ff
+       on commit 083644d (README, Reference spur bench). Each mismatch sample
+       runs the extracted filter alone through the ring's differential and
+       common-mode gains at 50 MHz, taken from a short sine bench of the
+       same sample's ring, and the ten samples at tt give -16.3 to
+       -22.4 dBc. ref_spur and ref_spur_mismatch are missed. The loop bench
+       prints loop.spur_dbc from its ten transistor cycles by the same
+       measure, against the project's row loop_spur at -32 dBc. The circuit's
+       fix is not covered yet, and the quiet common-mode work will cover it.
+   * - W2
+     - serious
+     - The loop bench's ten transistor cycles did not start in lock. At tt in
+       the CI run on dc3c1bc their lag ran from 92.7 to 101.1° and the ring
+       from 796.0 to 799.4 MHz, because the settling run's fitted oscillator ignores the
+       filter's common mode, so the lock rows were figures of the behavioural
+       loop alone.
+     - The settling run starts from the lock point. The ten cycles start from
+       its settled state with vd corrected by the transistor ring's measured
+       frequency error over Kvco, and the bench fails when their lag drifts
+       by more than 1° across them.
+     - Loop bench in CI (benches/loop.py), whose rows lock_typical,
+       lock_frequency and model_agreement come from the ten transistor
+       cycles. tests/test_loop.py checks the correction of vd and the failure
+       on a drift over 1°.
+   * - W3
+     - serious
+     - The model bench scaled one band's curve onto all the others and swept
+       the integer words alone. With every band's own curve bandwidth_min at
+       ss is about 0.72 MHz (word 20 in band 6 at vd +0.39 V), not 0.80, and
+       the loop's bandwidth spreads 3.1 times over words and corners, more
+       than 1 to 3 MHz allows, so no fixed pump current meets both rows.
+     - The model bench measures every band's own curve and sweeps the
+       fractional words. The design's fix is the loop-gain calibration work,
+       in which the sequencer will set icp after the band search so that the
+       loop's gain is the same at every word, band and corner.
+     - The model bench (benches/loop_model.py, tests/test_model.py) runs
+       every band's curve at vd -0.5, 0, +0.25 and +0.5 V and every word from
+       12 to 20 in 1/64 steps, and prints the closed-loop -3 dB bandwidth
+       beside the crossover. bandwidth_min is 0.731 MHz at ss (word 20, band 6,
+       vd +0.386 V), 1.008 MHz at tt and 1.46 MHz at ff (README, Model
+       bench). The row is missed and stands on the pending list. The
+       calibration is not covered yet, and the loop-gain calibration work
+       will cover it.
+   * - W4
+     - serious
+     - The ring-noise measurement kept only vectors named onoise.DEVICE,
+       while ngspice names a resistor's noise onoise_r.DEVICE.rbody and
+       .rhead, so every resistor was dropped. The unit test's raw file used
+       an invented name. With resistors kept, jitter_integer at ss lies over
+       its 12 ps.
+     - The measurement keeps every device's noise, resistors included, and
+       the bench fails unless its groups add up to onoise_spectrum within
+       0.5 dB. The quieter ring is the loop-gain calibration work.
+     - ring_noise bench (benches/phase_noise.py, make ring-noise) and
+       tests/test_ring_noise.py, which reads tests/cases/noise_devices.raw,
+       written by ngspice from tests/cases/noise_devices.sp. With resistors
+       the ring gives -91.18, -92.28 and -89.76 dBc/Hz at 1 MHz at tt, ss and
+       ff. The model bench gives jitter_integer 10.85 ps at tt and 12.33 ps at
+       ss (the ss run on commit 6de369d), and the row is missed at ss and
+       stands on the pending list. The quieter ring is not covered yet, and
+       the loop-gain calibration work will cover it.
+   * - W5
+     - serious
+     - A slip leaves trusted high while the clock is off. On the logic
+       bench's plant in closed loop, a +6 % step of the ring kept trusted
+       high for 5.05 µs while the ring ran up to +16 %, and a slow drift into
+       the rail kept it high for 33 µs with the ring 1.5 to 3.2 % slow. Lock
+       is judged only by the count over 256 reference cycles, and the
+       loss_of_lock case never checks the output while trusted is high.
+     - In the monitor work lock_detect will sample ref on div's rising edge
+       through two flip-flops. A sample of 0 while locked clears locked and
+       trusted at once.
+     - Not covered yet. The monitor work will cover it with logic bench cases
+       of ring steps of +6 % and -6 % and slow drifts into each rail, on
+       plant tables at tt, ss and ff, each checking that trusted is low
+       whenever the output is more than 1 % off target.
+   * - W6
+     - serious
+     - A stopped ring or divider hangs the sequencer. With the ring stopped
+       for 200 µs while locked, locked and trusted stayed high for 10.09 µs,
+       and the sequencer then stayed in SEARCH until the ring restarted,
+       with no cal_fail. The monitor waits for a handshake that div never
+       answers, and PRESET waits on word_busy in the same way.
+     - In the monitor work a div_monitor, a Gray counter in div sampled in
+       ref, will set div_dead after about eight reference cycles with no
+       change. div_dead clears locked and trusted, lets the search end in
+       cal_fail, ends every wait on div and clears the mux's ck side.
+     - Not covered yet. The monitor work will cover it with logic bench cases
+       of the ring stopped while locked and during the search, and with div
+       stopped in the reset test.
+   * - W7
+     - serious
+     - The benches carried their own time limits in seconds. A clean clone of
+       e6ce1a0 run beside other simulations (load 15 to 21 on 8 cores) ended
+       SIGNOFF FAIL after 103 minutes on those limits alone. Idle, CI on
+       dc3c1bc took 81 minutes and about 312 CPU-minutes on 8 cores, so a
+       2-core machine would need about two and a half hours.
+     - No limit inside a bench counts seconds. Limits count cycles, steps or
+       runs, and the sign-off command's minutes are each bench's only clock.
+       The whole of CI aims at 100 CPU-minutes, with a share for each bench.
+     - benches/bench.py runs every deck with no time limit of its own, and
+       no bench holds one in seconds. Each bench's CPU stands in the README's
+       CPU table and its CI runs on 8 and on 2 cores.
+   * - W8
+     - moderate
+     - At ss on the extracted filter s2 opens 2.09 ns after ref falls,
+       against 0.69 ns on the schematic. Nothing holds the op amp's input
+       common mode, which drifts from 0.95 to 1.36 V over 300 ns. The
+       settling bench reads at the ref edge, where a kick has already landed,
+       and its final value still moves by 0.33 %.
+     - In the quiet common-mode work the transfer gates and their drivers
+       will be sized so that s2 opens within 1 ns at ss after extraction,
+       ties of about 100 kΩ will hold the virtual grounds at vcm, and the
+       bench will read when s2 falls against a final value taken once the
+       common-mode drift has stopped.
+     - Not covered yet. transfer_settling stands on the pending list. The
+       quiet common-mode work will cover it with transfer_settling on the
+       extracted filter at tt, ss and ff.
+   * - W9
+     - moderate
+     - On the schematic at tt s1 rises 0.125 ns before s2 falls, so xt4 and
+       xt2 are on together and short Cz's bottom plate to the virtual
+       ground. The gap is set before chains of unequal depth and relies on
+       about 20 fF of assumed wiring, where 9 to 16 fF were extracted.
+     - In the quiet common-mode work the phase generator's final s1, s1b, s2
+       and s2b lines will feed back into its latch, with its delay set by
+       devices.
+     - Not covered yet. The quiet common-mode work will cover it.
+   * - W10
+     - moderate
+     - layout/loopfilter.tcl (817 lines) places one metal4 track per net in
+       order of first appearance, which is a small general router. Its two
+       sides are not mirrored. cmc couples 37.1 fF into vcn and 26.0 fF into
+       vcp, an 8 % imbalance in the common-mode sense, and vgn has 29.6 fF to
+       setn, which floats outside preset.
+     - In the quiet common-mode work a short script for this block will write
+       out each band's track order, put vss shields between every clock or
+       steering line and every high-impedance net, and mirror the n side from
+       the p side net for net. setn and setp will be held at vcm outside
+       preset.
+     - Not covered yet. The quiet common-mode work will cover it, with a list
+       from the settling or spur bench of the five largest couplings from
+       clock nets into high-impedance nets, each under 2 fF.
+   * - W11
+     - moderate
+     - The vco bench read band ends 2.5 ns after the ring started, before it
+       settled, which put band 7 at -0.5 V 1.5 % high and the overlap of
+       bands 6 and 7 at tt and 125 °C at 18.95 %. Those two bands overlap
+       least, because their step is C0 alone.
+     - Band ends are read after 8 ns over at least 10 periods. The wider
+       overlap margin, with C0 trimmed for at least 25 %, is the loop-gain
+       calibration work.
+     - vco bench (RING_SETTLE and RING_PERIODS in benches/bench.py,
+       tests/test_bench.py) and vco_check (make vco-check), which adds band 6
+       at +0.5 V and band 7 at -0.5 V at 125 °C against a long run read after
+       40 ns over 40 periods. Settled, bands 6 and 7 overlap by 22.48 % at tt and
+       125 °C. The wider margin is not covered yet, and the loop-gain
+       calibration work will cover it.
+   * - W12
+     - moderate
+     - divider_top_band ran band 7 at vd = +0.5 V, but the filter drives vd
+       further, and the ring reaches about 3.7 % more at +0.8 V. The wire
+       loads are thin, with 8 fF on each ring node and none on the control
+       lines, the static lines or the nets between blocks. At 16 fF a ring
+       node range_high at ss and -40 °C is 973 MHz.
+     - divider_top_band runs band 7 at the highest control voltage that the
+       filter holds, from a run of the filter pumped to its top. Wire loads
+       from a floor plan, and a range check with the ring's node loads
+       doubled, are the loop-gain calibration work.
+     - Rows divider_top_band at -40 and 125 °C on every corner and
+       divider_top_band_hot_low_supply at ff, 125 °C and 1.71 V (vco bench,
+       tests/test_vco.py). On commit 9698de3 the filter held vd at 1.59 to
+       1.81 V and band 7 ran there 3.0 to 5.6 % above its end at +0.5 V. The
+       run at ff, 125 °C and 1.89 V stopped in the sweep, because band 7 ran
+       faster than the frequency that sets its time step. The wire loads are
+       not covered yet, and the loop-gain calibration work will cover them.
+   * - W13
+     - moderate
+     - Lock takes 118.6 µs from reset at every integer word and 134.2 µs at
+       19.75, against 40 µs in the plan. The fixed wait of 4096 reference
+       cycles (82 µs) for the ring's filtered bias lines is 69 % of it, and by
+       arithmetic a lock on the second attempt takes about 198 µs, over the
+       logic bench's 142 µs limit.
+     - In the monitor work every filtered line of the ring will be precharged
+       at start-up and the wait sized from the slowest line's settling at ss
+       and -40 °C. The bench's limit will be the worst case by arithmetic.
+     - Not covered yet. The monitor work will cover it, with lock time from
+       reset recorded at every integer word at tt.
+   * - W14
+     - minor
+     - outbuf's edges into 200 fF are 152 ps at tt and 175 ps at ss, where
+       its comment claims 150 ps, and its duty is 47.7 % at ss.
+     - Edges under 150 ps and a duty of 45 to 55 % at every corner, measured
+       by a bench as a project row.
+     - Not covered yet. The loop-gain calibration work will cover it.
+   * - W15
+     - minor
+     - The area bench scales the vco's and bias's device areas by 49.5, a
+       factor fitted on the channel-routed filter. Most of the vco's device
+       area is MOS capacitors, whose footprint is about their gate area, so
+       its 0.474 mm² is likely about ten times too high.
+     - The vco and bias estimated from each device's drawn footprint, with a
+       stated routing factor.
+     - Not covered yet. The loop-gain calibration work will cover it.
+   * - W16
+     - moderate
+     - WORD_INT accepts 20 with a fraction, up to 1049.99 MHz. STATUS bits
+       [3:0] come from the div domain into reg_rdata unsynchronised.
+     - In the monitor work a fraction with WORD_INT 20 will be refused and
+       STATUS will say so. The div-domain bits will be synchronised into ref,
+       and those that must read while ref is stopped documented as
+       asynchronous in the datasheet's register map.
+     - Not covered yet. The monitor work will cover it.
+   * - W17
+     - minor
+     - benches/blocks.py, loop.py and ring_noise.py imported each other in a
+       circle.
+     - benches/bench.py holds the runner, the constants and the ring deck,
+       and no bench script imports another.
+     - tests/test_bench.py checks that no script under benches/ imports
+       another.
+   * - T1
+     - serious
+     - A loop-gain calibration from the chord between vd = 0 and the bottom
+       preset misjudges the slope at the lock point by 0.74 to 1.23 times at
+       ss, because the slope falls about 1.6 times over the range and the
+       preset sits at -0.44 V, not -0.5 V. Word 16.625 at ss in band 5 at
+       vd +0.38 V then gets 0.95 MHz. Counts cannot see Icp/Cs at all.
+     - A third count at preset 11 (about +0.4 V) and a parabola through the
+       three counts will locate the lock point, and the slope will be taken
+       there. The calibration aims at the window's geometric centre, about
+       1.7 MHz. Where margin is short, the pump's unit current will be
+       referred to a switched-capacitor resistor clocked by ref, with a MIM
+       unit matched to Cs.
+     - Not covered yet. The loop-gain calibration work will cover it with the
+       model's bandwidth rows under the calibration's own rule at every word
+       in 1/64 steps, at every corner and at the crossings, and logic bench
+       cases that check the chosen code against the model's.
+   * - T2
+     - serious
+     - Precharging only the static lines leaves tail_bias (500 kΩ into 10 pF,
+       a time constant of 5 µs, or 20 to 50 µs if its capacitor grows)
+       settling through the search. The ring runs slow at the SEARCH count
+       and faster at the BOTTOM count, so the chord grows by about 33 counts,
+       icp clips and the first attempt fails.
+     - Every filtered line of the ring, tail_bias included, will be
+       precharged, and the wait sized from the slowest line settling to
+       0.1 % of frequency at ss and -40 °C.
+     - Not covered yet. The loop-gain calibration work will cover it with a
+       start-up bench of bias and ring from enable at ss and -40 °C that
+       records each line's settling.
+   * - T3
+     - serious
+     - Cascoded V-to-I tails have no headroom at ss, -40 °C and 1.71 V, where
+       the low side is already 20 mV short of saturation and xctl_mp has
+       0.10 V across it at vd = +0.5 V. A replica driver on tail_bias adds
+       unfiltered noise on a node about 12 times as sensitive as vd, about
+       -85 dBc/Hz at 1 MHz from 20 nV/√Hz.
+     - The common-mode path will be measured first, then cut by a larger,
+       precharged tail_bias capacitor or by less capacitance at the pair's
+       sources. A cascode only with a headroom bench at ss and -40 °C over
+       vd ±0.65 V, and no active driver on tail_bias.
+     - Not covered yet. The quiet common-mode work will cover it with the
+       ring's frequency change for a 50 mV common-mode sine at 50 MHz, at
+       least ten times below the first cut's. The spur bench's sine bench
+       already gives the first cut's common-mode gain, 124 kHz/mV at 50 MHz
+       at tt on commit 083644d.
+   * - T4
+     - serious
+     - The spur bench with the ring in each of its 13 runs, three corners and
+       ten mismatch samples, would cost about 96 CPU-minutes alone, against
+       100 for the whole of CI.
+     - The mismatch samples run the extracted filter alone, through the
+       ring's gains from a short sine bench. The filter and ring run together
+       at the three corners only, from the filter's settled state.
+     - Spur bench (benches/spur.py, tests/test_spur.py). On commit 083644d a
+       corner took 85 to 135 CPU-s of ngspice, and the two mismatch samples
+       recorded there 44 and 43 CPU-s (README, Reference spur bench). Each bench's CPU stands in the
+       README's CPU table.

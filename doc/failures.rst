@@ -554,3 +554,75 @@ with a step for 1.25 times its frequency, where it stopped the bench before.
 The model benches first run band 7 at vd = 0, which runs fastest against its
 floor, and size every other point's window to the speed that it shows
 (0.64 of the floors at ss and −40 °C, 1.2 times at ff and 125 °C).
+
+Spur bench: blind to the filter's common mode
+---------------------------------------------
+The spur bench computed the ring's FM from vd alone into 66 fF loads and printed
+−42.25 dBc at tt (CI on dc3c1bc). In the loop bench's ten transistor cycles at
+tt on commit e6ce1a0 the ring's edges carried about −22.5 dBc at 50 MHz. The
+filter's output common mode ripples about 160 mV peak to peak, and the ring
+turns common mode into frequency about ten times more at 50 MHz than at DC, so
+vd alone missed most of the spur. The bench now drives the transistor V-to-I
+and ring from the extracted pump and filter and reads the spur from the ring's
+own phase, −21.09 dBc at tt on commit 083644d. The ripple is not repaired yet.
+
+Model bench: one band's curve and the integer words alone
+---------------------------------------------------------
+The model bench scaled the curve of one measured band onto all the others and
+swept the integer words alone, so bandwidth_min at ss read 0.80 MHz (0.802 in
+CI on dc3c1bc). The tuning slope falls by about 1.6 times over the control
+range, and the words that lock high in a band lose the most. With every band's
+own curve and every word from 12 to 20 in 1/64 steps, `signoff sim` of the
+model bench outside CI gives 0.731 MHz at ss, at word 20 in band 6. The row
+stands on the pending list until a loop-gain calibration is built.
+
+Ring noise: every resistor dropped
+----------------------------------
+The ring-noise measurement kept only the vectors named onoise.DEVICE, while
+ngspice names a resistor's noise onoise_r.DEVICE.rbody and
+onoise_r.DEVICE.rhead, so no resistor counted. The unit test passed on a raw
+file with an invented name. The measurement now keeps every vector, fails
+unless its groups add up to onoise_spectrum within 0.5 dB, and its unit test
+reads tests/cases/noise_devices.raw, which ngspice wrote from the deck beside
+it. With the resistors the model gives 12.33 ps of integer jitter at ss
+against 11.76 ps before (model bench on commit 6de369d, outside CI).
+
+Benches: time limits in seconds
+-------------------------------
+The benches carried their own time limits in seconds. A clean clone of commit
+e6ce1a0 run by CI's script beside other simulations, at a load of 15 to 21 on
+8 cores, ended SIGNOFF FAIL after 103 minutes on those limits alone. The vco
+bench's sweep tripped its limit at all six temperatures and the spur bench at
+ff, and the model and settling benches at tt ran past the sign-off command's
+30 minutes. Idle, CI on dc3c1bc had taken 81 minutes and about 312 CPU-minutes
+on 8 cores. Limits now count cycles, steps or runs, and each bench's CPU was
+cut. The README's CPU table records each bench's share.
+
+VCO bench: band ends read before the ring settled
+-------------------------------------------------
+The vco bench read each band end 2.5 ns after the ring started from its
+operating point, while the ring still ran fast. Band 7 at −0.5 V read 1.5 %
+high, and the overlap of bands 6 and 7 at tt and 125 °C read 18.95 % (CI on
+dc3c1bc) against 22.48 % settled (`signoff sim` outside CI). Every ring
+frequency is now read after 8 ns over at least 10 periods, and vco_check
+reads the overlap's two ends at 125 °C against a long run.
+
+VCO bench: divider checked below the filter's top
+-------------------------------------------------
+divider_top_band ran band 7 at vd = +0.5 V, the end of the sweep, while the
+loop filter drives vd further and the ring runs about 3.7 % faster at +0.8 V.
+The row now runs band 7 at the highest control voltage that the filter holds,
+read from a run of the filter pumped to its top. In `signoff sim` runs outside
+CI on commit 9698de3 the filter held vd at 1.59 to 1.81 V, band 7 ran there 3.0
+to 5.6 % above its end at +0.5 V, and the divider counted 11 and then 22 in
+every run that reached it. The run at ff, 125 °C and 1.89 V stopped earlier, in
+the sweep.
+
+Benches: modules importing each other in a circle
+-------------------------------------------------
+benches/blocks.py, loop.py and ring_noise.py imported each other in a circle,
+so none of them could be loaded or tested without the other two. The runner,
+the constants and the ring deck now live in benches/bench.py, which the
+benches import, and the model bench and the phase-noise measurement have
+modules of their own. tests/test_bench.py checks that no bench script imports
+another.
