@@ -12,6 +12,24 @@ from bench import (BANDS, CONTROL_POINTS, RING_ALONE, RING_FULL, RING_PERIODS, R
                    Run, levels, ring_deck, ring_floor_hz, ring_frequencies, settled_frequency)
 
 CONTROL_ENDS = (-0.5, 0.5)
+# Least steps a period of any sweep point's own frequency. Against the settled ring deck's 64 steps a period of
+# each point's ceiling (75 to 150 of its own), 40 read every band end 0.01 to 0.22 % lower and moved the overlap
+# by -0.10 to +0.09 points in the seven runs that CI makes (signoff sim runs of this bench before and after).
+SWEEP_STEPS = 40
+# The range's two band ends run first, in a window of 0.75 times their floor frequency and a step from
+# 2.1 times it. At ss and -40 C the ring ran at 0.80 and 0.97 times the floor there, and at ff and 125 C
+# band 7 at +0.5 V at 1.96 times it.
+ANCHORS = ((0, -0.5), (7, 0.5))
+ANCHOR_SPAN = (0.75, 2.1)
+# Each other band end over the anchor of its side, for its window and step: the middle of the seven runs that
+# CI makes (tt, ss and ff at -40 and 125 C, ff at 125 C and 1.71 V), which lay within 5 % of it.
+BAND_SHAPE = {(1, -0.5): 1.103, (2, -0.5): 1.234, (3, -0.5): 1.397, (4, -0.5): 1.614, (5, -0.5): 1.898,
+              (6, -0.5): 2.308, (7, -0.5): 2.861,
+              (0, 0.5): 0.384, (1, 0.5): 0.422, (2, 0.5): 0.470, (3, 0.5): 0.530, (4, 0.5): 0.603, (5, 0.5): 0.699,
+              (6, 0.5): 0.829}
+SHAPE_MARGIN = 0.06
+# A rerun takes its window and step from its first run's edges after 2 ns, which include the ring's fast start.
+AGAIN_SPAN = (0.9, 1.1)
 MODULI = (11, 22)
 WORD_BITS = 5
 # The divider's check starts after the ring has settled, as the band ends are read.
@@ -173,10 +191,88 @@ def divider_miscounts(div_rise, ck_rise, start, switch, stop, moduli=MODULI, eit
     return misses, len(before), len(after)
 
 
+def sweep_window(low_hz, high_hz, periods=RING_PERIODS):
+    """(stop, largest step) of a point that runs between low_hz and high_hz: the settling time and one period
+    more than periods at low_hz, and SWEEP_STEPS steps a period at high_hz."""
+    if not 0 < low_hz <= high_hz:
+        raise measure.MeasureError(f"a sweep window needs 0 < {low_hz:g} <= {high_hz:g} Hz")
+    return RING_SETTLE + (periods + 1) / low_hz, 1 / (SWEEP_STEPS * high_hz)
+
+
+def shaped_windows(anchors):
+    """{point: (stop, step)} of every band end but the anchors, each guessed from the anchor of its side."""
+    windows = {}
+    for point in schedule():
+        if point in ANCHORS:
+            continue
+        guess = anchors[ANCHORS[point[1] > 0]] * BAND_SHAPE[point]
+        windows[point] = sweep_window(guess * (1 - SHAPE_MARGIN), guess * (1 + SHAPE_MARGIN))
+    return windows
+
+
+def again_window(window, edges):
+    """(stop, step) of a second run from the rising edges of the first. With fewer than three edges the
+    window is three times as long."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        stop, step = window
+        return RING_SETTLE + 3 * (stop - RING_SETTLE), step
+    rough = measure.mean_frequency(edges)
+    return sweep_window(AGAIN_SPAN[0] * rough, AGAIN_SPAN[1] * rough)
+
+
+def windowed_frequencies(run, name, windows):
+    """{point: Hz} of each point of windows {point: (stop, step)} in one deck, read after RING_SETTLE over
+    RING_PERIODS periods or more.
+
+    A point with fewer periods, or with fewer than SWEEP_STEPS steps in a period, runs once more in a second
+    deck with a window from its edges. One that still falls short stops the bench.
+    """
+    found = {}
+    for attempt in range(2):
+        label = name if attempt == 0 else f"{name}_again"
+        points = list(windows)
+        run.simulate(label, ring_deck(run, label, points, windows=[windows[point] for point in points]))
+        again = {}
+        for index, point in enumerate(points):
+            path = run.folder / f"{label}_{index}.txt"
+            table = measure.read_table(path, ["ck"])
+            path.unlink()
+            hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
+            ceiling = 1 / (SWEEP_STEPS * windows[point][1])
+            band, vd = point
+            if hz is not None and hz <= ceiling:
+                found[point] = hz
+            elif attempt == 0:
+                print(f"vco: band {band} at {vd:+.2f} V runs again with a window and step from its edges",
+                      file=sys.stderr)
+                edges = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+                again[point] = again_window(windows[point], edges[edges > 2e-9])
+            elif hz is None:
+                raise BenchError(f"band {band} at {vd:+.2f} V gave fewer than {RING_PERIODS} periods after "
+                                 f"{RING_SETTLE * 1e9:.0f} ns in two runs")
+            else:
+                raise BenchError(f"band {band} at {vd:+.2f} V ran at {hz / 1e6:.1f} MHz, over the "
+                                 f"{ceiling / 1e6:.0f} MHz that set its time step, in two runs")
+        if not again:
+            break
+        windows = again
+    return found
+
+
+def band_ends(run, name):
+    """{(band, vd): Hz} of both ends of every band: the anchors first, then the others in windows from them."""
+    floors = {point: ring_floor_hz(*point) for point in ANCHORS}
+    anchors = windowed_frequencies(run, f"{name}_range", {point: sweep_window(ANCHOR_SPAN[0] * floor,
+                                                                               ANCHOR_SPAN[1] * floor)
+                                                          for point, floor in floors.items()})
+    return anchors | windowed_frequencies(run, name, shaped_windows(anchors))
+
+
 def sweep(run):
     """Run the sweep and print every band end, the range and the overlap. Returns {band: [low end, high end]}."""
     points = schedule()
-    found = ring_frequencies(run, "vco_sweep", points)
+    found = band_ends(run, "vco_sweep")
     print("vco: frequency of each band end", file=sys.stderr)
     curves = {band: [None, None] for band in BANDS}
     for band, vd in points:

@@ -185,3 +185,97 @@ def test_divider_row_at_fast_hot_low_supply_parses(tmp_path):
                      ('"vco.divider_miscounts"', '"divider_miscounts"')):
         assert old in block
         assert validate(tmp_path, head + block.replace(old, new, 1)) != 0
+
+
+class FakeRing:
+    """A run whose ring decks write clocks at given frequencies, one {point: Hz} a deck."""
+
+    vdd = 1.8
+    name = "vco"
+
+    def __init__(self, folder, decks):
+        self.folder = folder
+        self.decks = list(decks)
+        self.texts = []
+
+    def preamble(self, title):
+        return f"* {title}\n"
+
+    def simulate(self, label, text):
+        self.texts.append(text)
+        stops = [float(line.split()[2]) for line in text.splitlines() if line.startswith("tran ")]
+        for index, (stop, hz) in enumerate(zip(stops, self.decks.pop(0))):
+            times = np.arange(0.0, stop, 1 / (200 * hz))
+            np.savetxt(self.folder / f"{label}_{index}.txt", np.column_stack([times, square(times, hz)]))
+
+
+def trans(text):
+    """(stop, largest step) of every tran line of a deck."""
+    return [(float(line.split()[2]), float(line.split()[4])) for line in text.splitlines() if line.startswith("tran ")]
+
+
+def test_sweep_window_counts_periods_at_the_low_end_and_steps_at_the_high_end():
+    print("500 to 600 MHz: 8 ns and eleven periods of 500 MHz, 40 steps a period of 600 MHz")
+    stop, step = vco.sweep_window(500e6, 600e6)
+    assert stop == pytest.approx(8e-9 + 11 / 500e6)
+    assert step == pytest.approx(1 / (40 * 600e6))
+    for low, high in ((600e6, 500e6), (0.0, 500e6), (-1e6, 500e6), (float("nan"), 500e6)):
+        with pytest.raises(measure.MeasureError):
+            vco.sweep_window(low, high)
+
+
+def test_shape_guesses_each_band_end_from_its_own_side():
+    print("every band end but the anchors, the low ends from band 0 at -0.5 V and the high from band 7 at +0.5 V")
+    assert set(vco.BAND_SHAPE) == set(vco.schedule()) - set(vco.ANCHORS)
+    for side, anchor in ((-0.5, 400e6), (0.5, 1400e6)):
+        shares = [vco.BAND_SHAPE[(band, side)] for band in range(8) if (band, side) not in vco.ANCHORS]
+        assert shares == sorted(shares)
+    windows = vco.shaped_windows({(0, -0.5): 400e6, (7, 0.5): 1400e6})
+    assert len(windows) == 14
+    low_guess = 400e6 * vco.BAND_SHAPE[(3, -0.5)]
+    high_guess = 1400e6 * vco.BAND_SHAPE[(3, 0.5)]
+    assert windows[(3, -0.5)] == pytest.approx(vco.sweep_window(0.94 * low_guess, 1.06 * low_guess))
+    assert windows[(3, 0.5)] == pytest.approx(vco.sweep_window(0.94 * high_guess, 1.06 * high_guess))
+    with pytest.raises(KeyError):
+        vco.shaped_windows({(0, -0.5): 400e6})
+
+
+def test_again_window_from_the_first_runs_edges():
+    print("edges at 1 GHz give 0.9 to 1.1 GHz, and two edges a window three times as long")
+    edges = 3e-9 + np.arange(20) * 1e-9
+    assert vco.again_window((20e-9, 10e-12), edges) == pytest.approx(vco.sweep_window(0.9e9, 1.1e9))
+    assert vco.again_window((20e-9, 10e-12), edges[:2]) == pytest.approx((8e-9 + 36e-9, 10e-12))
+
+
+def test_sweep_reruns_a_point_outside_its_guess(tmp_path):
+    print("band ends at their guesses, band 3 at -0.5 V 20 % fast and band 5 at +0.5 V 20 % slow")
+    anchors = {(0, -0.5): 400e6, (7, 0.5): 1400e6}
+    windows = vco.shaped_windows(anchors)
+    guesses = {point: anchors[vco.ANCHORS[point[1] > 0]] * vco.BAND_SHAPE[point] for point in windows}
+    first = dict(guesses)
+    first[(3, -0.5)] *= 1.2
+    first[(5, 0.5)] *= 0.8
+    run = FakeRing(tmp_path, [[400e6, 1400e6], list(first.values()), [first[(3, -0.5)], first[(5, 0.5)]]])
+    found = vco.band_ends(run, "vco_sweep")
+    assert len(found) == 16 and len(run.texts) == 3
+    for point, hz in (anchors | first).items():
+        assert found[point] == pytest.approx(hz, rel=1e-3)
+    print("the rerun holds the two points, each with its window from its own edges")
+    again = trans(run.texts[2])
+    assert again[0][1] == pytest.approx(1 / (40 * 1.1 * first[(3, -0.5)]), rel=2e-3)
+    assert again[1][0] == pytest.approx(8e-9 + 11 / (0.9 * first[(5, 0.5)]), rel=2e-3)
+    print("the anchors run from 0.75 to 2.1 times their floor frequency")
+    assert trans(run.texts[0])[0] == pytest.approx(vco.sweep_window(0.75 * 300e6, 2.1 * 300e6))
+
+
+def test_sweep_stops_on_a_point_short_in_two_runs(tmp_path):
+    print("band 0 at -0.5 V over its step twice, and a ring that stays still")
+    point = {(0, -0.5): vco.sweep_window(300e6, 330e6)}
+    run = FakeRing(tmp_path, [[400e6], [500e6]])
+    with pytest.raises(vco.BenchError):
+        vco.windowed_frequencies(run, "vco_sweep", point)
+    run = FakeRing(tmp_path, [[250e6], [1e6]])
+    with pytest.raises(vco.BenchError):
+        vco.windowed_frequencies(run, "vco_sweep", point)
+    run = FakeRing(tmp_path, [[320e6]])
+    assert vco.windowed_frequencies(run, "vco_sweep", point)[(0, -0.5)] == pytest.approx(320e6, rel=1e-3)

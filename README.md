@@ -236,6 +236,36 @@ tuning slope falls by about 1.6 times over the control range and that word
 locks high in band 6. No loop-gain calibration is built, and the model runs
 without one.
 
+### Ring range bench
+
+The vco bench (`make vco`) measures both ends of every band on the settled ring
+deck, pumps the loop filter to its highest vd, and counts 11 and then 22 with
+band 7 there on the real divider, mux and buffer. The sweep first runs the
+range's two ends, band 0 at −0.5 V and band 7 at +0.5 V, in windows wide
+enough for every corner. Each other band end then takes its window and step
+from the end of its own side and a fixed share of it, with 40 steps a period
+of its own frequency. A point outside its window runs once more with a window
+from its edges. The table gives `signoff sim` runs at the seven conditions
+that CI runs, one at a time, before and after this sweep, on a machine that
+ran five other simulations beside them. That load moved the divider run alone
+from 24 to 62 CPU-s.
+
+| Run | fmin, fmax (MHz) | Overlap (%) | Sweep, filter top, divider (CPU-s) | Bench (CPU-s) |
+|---|---|---|---|---|
+| tt, −40 °C | 346.32, 1387.84 (346.44, 1388.27 before) | 38.53 (38.49) | 27, 13, 30 (54, 15, 40) | 70 (110) |
+| tt, 125 °C | 423.32, 1615.29 (423.58, 1616.43) | 22.56 (22.48) | 30, 10, 32 (37, 8, 24) | 73 (69) |
+| ss, −40 °C | 239.39, 1040.81 (239.41, 1040.86) | 48.26 (48.20) | 22, 10, 31 (97, 10, 24) | 64 (131) |
+| ss, 125 °C | 324.14, 1236.79 (324.25, 1237.25) | 23.60 (23.53) | 21, 8, 36 (55, 9, 24) | 65 (89) |
+| ff, −40 °C | 485.93, 1944.04 (486.38, 1945.77) | 35.56 (35.58) | 29, 21, 62 (54, 23, 53) | 112 (131) |
+| ff, 125 °C | 557.11, 2103.50 (557.65, 2105.87) | 25.01 (24.92) | 26, 16, 27 (49, 10, 27) | 69 (86) |
+| ff, 125 °C, 1.71 V | 535.74, 1873.37 (536.25, 1874.99) | 31.54 (31.64) | 23, 13, 27 (46, 11, 27) | 63 (85) |
+
+The seven runs took 516 CPU-s against 701 before. The divider counted no
+cycle wrong in any run, and the filter's top and the ring's frequency there
+did not move. The sweep no longer reruns points at ss, where the old floor
+frequencies lay above the ring. The divider run and the filter top are
+unchanged and now take most of the bench.
+
 ### Loop bench
 
 The whole transistor loop takes over 30 minutes a corner here, so the loop bench
