@@ -30,8 +30,9 @@ CHARGE_STEP = 100e-12
 
 # settling run from the lock point
 SETTLE_START = 2e-9
-# The settling run starts with the divided edge this late, near where it settles (91.6 to 93.3 deg).
-SETTLE_ERROR_DEG = 3.0
+# The settling run starts with the divided edge this late. Started 3 deg late, its lag rose to 98.4 deg
+# and turned there within ten cycles, which its drift alone took for settled (tt).
+SETTLE_ERROR_DEG = 15.0
 # preset 01 and hold are held from the operating point until this time after the first reference edge
 SETTLE_RELEASE = 1e-9
 # The settling run goes in chunks of reference cycles, each from the last one's end state, until the

@@ -49,20 +49,21 @@ def tuning(logs, label, target):
 
 
 def lock(cycles, label, target):
-    """Detector lag and control voltage per reference cycle of the loop bench's settling run."""
+    """Detector lag and control voltage per reference cycle of the loop bench's lock stage."""
     data = np.loadtxt(cycles, ndmin=2)
-    if data.shape[1] != 3 or data.shape[0] < 8:
-        raise SystemExit(f"plots: {cycles} does not hold the settling run's cycles")
-    time = (data[:, 0] - data[0, 0]) * 1e6
+    if data.shape[1] != 3 or data.shape[0] < 12:
+        raise SystemExit(f"plots: {cycles} does not hold the lock stage's cycles")
+    time = (data[:, 0] - data[0, 0]) * 1e9
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     upper.plot(time, data[:, 1], marker=".", markersize=2, linewidth=0.8)
     upper.axhline(90, color="0.6", linewidth=0.8)
     upper.set_ylim(80, 120)
     upper.set_ylabel("divided edge lag (deg)")
-    upper.set_title(f"Lock at tt, word 16, from the lock point with the divided edge 15 deg late\n({label})", fontsize=8)
+    upper.set_title(f"Lock at tt, word 16: ten transistor cycles at lock, then the divided edge 15 deg late\n({label})",
+                    fontsize=8)
     lower.plot(time, data[:, 2] * 1e3, marker=".", markersize=2, linewidth=0.8)
     lower.set_ylabel("vd (mV)")
-    lower.set_xlabel("time from the first reference edge (us)")
+    lower.set_xlabel("time from the first reference edge (ns)")
     figure.tight_layout()
     figure.savefig(target, metadata=STAMP)
     print(f"plots: wrote {target}")
@@ -112,7 +113,7 @@ def main():
     folders = options.tuning * len(CORNERS) if len(options.tuning) == 1 else options.tuning
     logs = {corner: folder / "spec" / "ring_tuning" / corner / "command.log"
             for corner, folder in zip(CORNERS, folders)}
-    cycles = options.signoff / "spec" / "loop" / "tt" / "cycles.txt"
+    cycles = options.signoff / "spec" / "loop" / "tt" / "lock_cycles.txt"
     noise = options.signoff / "spec" / "model" / "tt" / "phase_noise_out.txt"
     missing = [str(path) for path in [*logs.values(), cycles, noise] if not path.is_file()]
     if missing:
@@ -120,7 +121,7 @@ def main():
 
     # draw
     tuning(logs, options.tuning_label, HERE / "tuning.png")
-    lock(cycles, f"loop bench, settling run, extracted filter, {options.signoff_label}", HERE / "lock_tt.png")
+    lock(cycles, f"loop bench, whole transistor loop, extracted filter, {options.signoff_label}", HERE / "lock_tt.png")
     output_noise(noise, f"model bench, extracted filter, {options.signoff_label}", HERE / "phase_noise_out_tt.png")
 
 
