@@ -53,7 +53,12 @@ CM_TONES_V = (0.04, 0.04)
 CM_STEP_V = 0.04
 
 # largest time steps, and the finer ones that check them
-STEPS = {"filter": 100e-12, "ring": 25e-12, "sine": 20e-12}
+# At tt the ring's 40 ps moved its own spur by -0.02 dB (-0.31 dB at 100 MHz) from 25 ps, on the same
+# filter state. The filter keeps 100 ps: at 200 ps its state moved the ring's spur by -0.11 dB and left
+# vd drifting 0.71 deg of lag from lock, and the common-mode creep of a mismatch sample settled at
+# +0.90 a cycle in place of about +0.7, moving its estimate by +0.85 dB. The sine bench keeps 20 ps,
+# since 30 ps moved the common-mode gain by -1.4 % and the estimate by -0.13 dB.
+STEPS = {"filter": 100e-12, "ring": 40e-12, "sine": 20e-12}
 FINE_STEPS = {"filter": 50e-12, "ring": 10e-12, "sine": 5e-12}
 
 # the filter's storage nodes as the schematic names them, the two sides' in pairs
@@ -358,15 +363,19 @@ def cycle_phasors(table, edges, cycles):
     return {name: np.array(values) for name, values in found.items()}
 
 
-def filter_alone(run, vd, steps):
-    """Filter alone at the two lags: each lag's drift and settled ripple, the lock lag, the ripple and
-    state there, and the output common mode."""
+def filter_stop(states):
+    """End of the filter run: the second lag's state late in its last cycle, or without states its last
+    quiet-phase sample, a hundredth of a cycle on, which rounding can otherwise put after the run's end."""
+    return START + (FIRST_CYCLES + SECOND_CYCLES + (STATE_PHASE if states else QUIET_PHASE) + 0.01) * PERIOD
+
+
+def filter_alone(run, vd, steps, states=True):
+    """Filter alone at the two lags: each lag's drift and settled ripple, the lock lag, the ripple there,
+    with states each lag's state for the coupled run, and the output common mode."""
     nodes = filter_nodes(run.flat_filter)
     total = FIRST_CYCLES + SECOND_CYCLES
     lags = [LAGS[0]] * FIRST_CYCLES + [LAGS[1]] * (SECOND_CYCLES + 1)
-    # Run a hundredth of a cycle past the last state, which rounding can otherwise put after the run's end.
-    stop = START + (total + STATE_PHASE + 0.01) * PERIOD
-    run.simulate("filter", filter_deck(run, lags, vd, stop, nodes, steps["filter"]))
+    run.simulate("filter", filter_deck(run, lags, vd, filter_stop(states), nodes, steps["filter"]))
     table = read_run(run, "filter", ["ref", "div", *nodes])
     half = run.vdd / 2
     ref_rise = measure.crossings(table["t"], table["ref"], half)
@@ -387,7 +396,8 @@ def filter_alone(run, vd, steps):
         offset = float(np.mean(pin_lags[first:last])) - lag
         if not np.isfinite(offset):
             raise SpurError(f"a cycle at {lag:g} deg has no divided edge")
-        fits.update(pin_offset=offset, state=state_at(table, nodes, START + (last + STATE_PHASE) * PERIOD))
+        fits.update(pin_offset=offset,
+                    state=state_at(table, nodes, START + (last + STATE_PHASE) * PERIOD) if states else None)
         segments[index] = fits
         progress(f"lag {lag:g} deg at the source, {lag + offset:.3f} at the pins: Cz drifts {fits['drift'] * 1e6:+.2f} "
                  f"uV a cycle, ringing {fits['ringing']:+.2f}, 50 MHz ripple {abs(fits['ripple']['vd'][0]) * 1e6:.1f} uV "
@@ -399,11 +409,13 @@ def filter_alone(run, vd, steps):
     lock = phasors.lock_lag(LAGS, drifts)
     ripple = {name: phasors.at_lag(LAGS, [segment["ripple"][name] for segment in segments], lock)
               for name in ("vd", "cm")}
-    states = {node: [segment["state"][node] for segment in segments] for node in nodes}
-    late = table["t"] >= edges[FIRST_CYCLES + 1]
+    kept = {node: [segment["state"][node] for segment in segments] for node in nodes} if states else None
+    # Average over whole cycles, since the ripple's part of a cycle would move the mean with the run's end.
+    late = edges[FIRST_CYCLES + 1:]
     return {"lock": lock, "pin_lag": lock + float(np.mean([segment["pin_offset"] for segment in segments])),
             "slope": (drifts[1] - drifts[0]) / (LAGS[1] - LAGS[0]), "drifts": drifts, "ripple": ripple,
-            "states": states, "common": float(np.mean(table["cm"][late])), "vd": float(np.mean(table["vd"][late]))}
+            "states": kept, "common": float(np.mean(cycle_means(table, "cm", late))),
+            "vd": float(np.mean(cycle_means(table, "vd", late)))}
 
 
 def ring_gains(run, band, vd, common, steps, static=True):
@@ -527,7 +539,8 @@ def main():
         progress(f"band {band} reaches {TARGET / 1e6:.0f} MHz at vd = {vd:+.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
 
         # filter alone at two lags
-        filtered = filter_alone(run, vd, steps)
+        # A mismatch sample makes no coupled run, so its filter needs no state.
+        filtered = filter_alone(run, vd, steps, states=not sample)
         progress(f"lock lag {filtered['lock']:.3f} deg at the source, "
                  f"filter output common mode {filtered['common']:.4f} V")
 

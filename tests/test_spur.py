@@ -1,5 +1,7 @@
 """Reference spur bench decks and measurements."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -97,6 +99,70 @@ def test_filter_deck_lags_load_and_release():
     assert f"{first + 50e-12:.5e}" in text and f"{fourth + 50e-12:.5e}" in text
     assert "tran 10p 3.000000e-07 0 1.000e-10" in text
     assert "wrdata filter.txt v(ref) v(div) v(vcp) v(vcn) v(xlf.vgp)" in text
+
+
+def test_filter_stop_covers_what_the_run_reads():
+    print("a corner's filter runs to the second lag's state, 0.9 into its last cycle; a sample's to the last "
+          "quiet-phase sample, 0.4 into it")
+    last_edge = spur.START + (spur.FIRST_CYCLES + spur.SECOND_CYCLES) * PERIOD
+    with_state, without = spur.filter_stop(True), spur.filter_stop(False)
+    assert with_state == pytest.approx(last_edge + 0.91 * PERIOD)
+    assert without == pytest.approx(last_edge + 0.41 * PERIOD)
+    assert last_edge + spur.QUIET_PHASE * PERIOD < without < last_edge + spur.STATE_PHASE * PERIOD < with_state
+
+
+class FilterStub(StubRun):
+    """A filter run in place of ngspice: vd ramps by one drift a cycle at each lag under fixed 50 MHz ripples,
+    written up to the deck's own stop, or up to cut."""
+
+    def __init__(self, folder, drifts, cut=None):
+        self.folder, self.drifts, self.cut, self.seconds = folder, drifts, cut, {}
+
+    def simulate(self, name, text):
+        stop = self.cut or float(re.search(r"^tran \S+ (\S+) ", text, re.M)[1])
+        time = np.arange(0.0, stop, 25e-12)
+        cycle = np.floor((time - spur.START) / PERIOD)
+        lags = np.where(cycle < spur.FIRST_CYCLES, spur.LAGS[0], spur.LAGS[1])
+
+        # reference and divided clocks with 100 ps edges
+        phase = np.mod(time - spur.START, PERIOD)
+        ref = np.where(time < spur.START, 0.0, np.clip(np.minimum(phase, PERIOD / 2 - phase) / 100e-12, 0, 1) * self.vdd)
+        since = phase - lags / 360 * PERIOD
+        div = np.where(time < spur.START, 0.0, np.clip(np.minimum(since, 0.4 * PERIOD - since) / 100e-12, 0, 1) * self.vdd)
+
+        # vd ramps by the first drift a cycle, then by the second
+        turn = spur.START + spur.FIRST_CYCLES * PERIOD
+        cycles = (time - spur.START) / PERIOD
+        ramp = np.where(time < turn, self.drifts[0] * cycles,
+                        self.drifts[0] * spur.FIRST_CYCLES + self.drifts[1] * (cycles - spur.FIRST_CYCLES))
+        vd = 0.1 + ramp + 3e-3 * np.cos(2 * np.pi * time / PERIOD)
+        cm = 0.93 + 60e-3 * np.cos(2 * np.pi * time / PERIOD + 1.0)
+        columns = {node: np.full_like(time, 0.9) for node in spur.filter_nodes(True)}
+        columns.update({"vcp": cm + vd / 2, "vcn": cm - vd / 2})
+        data = np.column_stack([time, ref, div, *columns.values()])
+        np.savetxt(self.folder / f"{name}.txt", data)
+        return ""
+
+
+def test_filter_alone_runs_as_far_as_it_reads(tmp_path):
+    print("drifts of -420 and +30 uV a cycle at 88 and 94 deg lock at 93.6 deg under 3 mV and 60 mV of ripple")
+    found = spur.filter_alone(FilterStub(tmp_path, (-420e-6, 30e-6)), 0.1, spur.STEPS, states=False)
+    assert found["lock"] == pytest.approx(93.6, abs=0.01) and found["states"] is None
+    assert found["common"] == pytest.approx(0.93, abs=1e-5)
+    assert found["drifts"] == pytest.approx([-420e-6, 30e-6], abs=1e-7)
+    assert found["ripple"]["vd"][0] == pytest.approx(3e-3, abs=2e-5)
+    assert found["ripple"]["cm"][0] == pytest.approx(60e-3 * np.exp(1j), abs=2e-4)
+    print("with the drifts the other way round the lock sits 0.4 deg above the first lag")
+    found = spur.filter_alone(FilterStub(tmp_path, (30e-6, -420e-6)), 0.1, spur.STEPS, states=False)
+    assert found["lock"] == pytest.approx(88.4, abs=0.01)
+    print("a corner's run holds both lags' states, and a run cut at a sample's stop cannot give them")
+    found = spur.filter_alone(FilterStub(tmp_path, (-420e-6, 30e-6)), 0.1, spur.STEPS)
+    assert found["common"] == pytest.approx(0.93, abs=1e-5)
+    assert found["states"]["vcp"][1] - found["states"]["vcn"][1] == pytest.approx(
+        0.1 - 420e-6 * spur.FIRST_CYCLES + 30e-6 * (spur.SECOND_CYCLES + spur.STATE_PHASE)
+        + 3e-3 * np.cos(2 * np.pi * (spur.START / PERIOD + spur.STATE_PHASE)), abs=1e-5)
+    with pytest.raises(spur.SpurError):
+        spur.filter_alone(FilterStub(tmp_path, (-420e-6, 30e-6), cut=spur.filter_stop(False)), 0.1, spur.STEPS)
 
 
 def test_filter_deck_fails_on_a_changed_top(monkeypatch):
