@@ -10,14 +10,17 @@ import numpy as np
 import blocks
 import measure
 import phasors
-from bench import (COMMON_MODE, FREF, PERIOD, RING_ALONE, VCO_START_NODE, BenchError, Run, levels, ring_deck,
-                   start_point)
+from bench import (BANDS, COMMON_MODE, FREF, PERIOD, RING_ALONE, VCO_START_NODE, BenchError, Run, levels, ring_deck,
+                   ring_frequencies)
 from model import pll
 
 TARGET = 800e6
 HARMONICS = 2
 START = 5e-9
 RELEASE = START + 1e-9
+# The band search's bisection ends on the two bands whose centres bracket the target, and at tt these
+# two do, so the search runs them first in one deck.
+FIRST_BANDS = (4, 5)
 # vd is sampled 0.4 of a period after each reference edge, late in the sampling phase, where no
 # switch of the filter moves
 QUIET_PHASE = 0.4
@@ -141,6 +144,23 @@ def state_at(table, names, time):
     if not table["t"][0] <= time <= table["t"][-1]:
         raise SpurError(f"the state time {time * 1e9:.2f} ns lies outside the run")
     return {name: float(np.interp(time, table["t"], table[name])) for name in names}
+
+
+def bracket(centres, target_hz):
+    """(low, high): the adjacent bands whose centres hold the target, or the next band to run as (band, None)."""
+    known = sorted(centres)
+    if not known:
+        raise SpurError("the band search has no band centre")
+    for low, high in zip(known, known[1:]):
+        if high == low + 1 and centres[low] < target_hz <= centres[high]:
+            return low, high
+    if centres[known[0]] >= target_hz and known[0] > min(BANDS):
+        return known[0] - 1, None
+    if centres[known[-1]] < target_hz and known[-1] < max(BANDS):
+        return known[-1] + 1, None
+    if known[0] == min(BANDS) or known[-1] == max(BANDS):
+        return (known[0], known[0] + 1) if centres[known[0]] >= target_hz else (known[-1] - 1, known[-1])
+    raise SpurError(f"bands {known} give no bracket of {target_hz / 1e6:.0f} MHz")
 
 
 # decks
@@ -324,6 +344,25 @@ def sine_deck(run, band, vd, common, runs, stop, step):
 
 
 # runs
+
+def start_point(run, target_hz):
+    """Band and control voltage for the target, as the band search picks them: the band nearest at mid
+    control of the two whose centres bracket the target, then vd on its curve through -0.25, 0 and +0.25 V."""
+    centres = {}
+    bands = list(FIRST_BANDS)
+    while True:
+        found = ring_frequencies(run, "ring_band" + "_".join(map(str, bands)), [(band, 0.0) for band in bands])
+        centres.update({band: found[(band, 0.0)] for band in bands})
+        low, high = bracket(centres, target_hz)
+        if high is not None:
+            break
+        bands = [low]
+    band = measure.nearest_band({low: centres[low], high: centres[high]}, target_hz)
+    curve = ring_frequencies(run, "ring_curve", [(band, vd) for vd in (-0.25, 0.25)])
+    curve = {vd: hz for (_, vd), hz in curve.items()}
+    curve[0.0] = centres[band]
+    return band, measure.interpolate_root(list(curve.items()), target_hz), centres, curve
+
 
 def read_run(run, name, columns):
     path = run.folder / f"{name}.txt"

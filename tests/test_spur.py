@@ -37,6 +37,42 @@ def test_mismatch_sample_from_the_header():
         spur.mismatch_sample("* tt\n.param MC_PR_SWITCH=0\n")
 
 
+def test_bracket_of_the_target():
+    print("766 and 898 MHz hold 800; a pair above it asks for the band below, a pair under it for the one above")
+    assert spur.bracket({4: 766e6, 5: 898e6}, 800e6) == (4, 5)
+    assert spur.bracket({4: 820e6, 5: 900e6}, 800e6) == (3, None)
+    assert spur.bracket({3: 700e6, 4: 820e6, 5: 900e6}, 800e6) == (3, 4)
+    assert spur.bracket({4: 700e6, 5: 780e6}, 800e6) == (6, None)
+    print("past either end the end pair stands")
+    assert spur.bracket({0: 850e6, 1: 900e6}, 800e6) == (0, 1)
+    assert spur.bracket({6: 700e6, 7: 780e6}, 800e6) == (6, 7)
+    print("no centre, or one that is not a number, fails")
+    with pytest.raises(spur.SpurError):
+        spur.bracket({}, 800e6)
+    with pytest.raises(spur.SpurError):
+        spur.bracket({4: float("nan"), 5: 898e6}, 800e6)
+
+
+def test_start_point_runs_the_bracket_then_the_curve(monkeypatch):
+    decks = []
+
+    def frequencies(run, name, points):
+        decks.append((name, list(points)))
+        return {(band, vd): 780e6 * 1.15 ** (band - 4) * (1 + 0.3 * vd) for band, vd in points}
+
+    monkeypatch.setattr(spur, "ring_frequencies", frequencies)
+    print("bands 4 and 5 at 780 and 897 MHz: band 4 at vd = +0.0855 V, from two decks")
+    band, vd, centres, curve = spur.start_point(StubRun(), 800e6)
+    assert band == 4 and vd == pytest.approx((800 / 780 - 1) / 0.3, rel=1e-6)
+    assert [name for name, _ in decks] == ["ring_band4_5", "ring_curve"]
+    assert decks[1][1] == [(4, -0.25), (4, 0.25)] and sorted(curve) == [-0.25, 0.0, 0.25]
+    print("a target of 650 MHz walks down to bands 3 and 2 at 678 and 590 MHz and picks band 3")
+    decks.clear()
+    band, vd, centres, _ = spur.start_point(StubRun(), 650e6)
+    assert band == 3 and sorted(centres) == [2, 3, 4, 5]
+    assert [name for name, _ in decks] == ["ring_band4_5", "ring_band3", "ring_band2", "ring_curve"]
+
+
 def test_cycle_means_on_uneven_steps():
     print("a 3 mV sine on a staircase of 0.1, 0.2 and 0.3 V averages to each step over whole cycles")
     time = uneven_time(4)
