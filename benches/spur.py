@@ -56,11 +56,11 @@ CM_TONES_V = (0.04, 0.04)
 CM_STEP_V = 0.04
 
 # largest time steps, and the finer ones that check them
-# At tt the ring's 40 ps moved its own spur by -0.02 dB (-0.31 dB at 100 MHz) from 25 ps, on the same
-# filter state. The filter keeps 100 ps: at 200 ps its state moved the ring's spur by -0.11 dB and left
-# vd drifting 0.71 deg of lag from lock, and the common-mode creep of a mismatch sample settled at
-# +0.90 a cycle in place of about +0.7, moving its estimate by +0.85 dB. The sine bench keeps 20 ps,
-# since 30 ps moved the common-mode gain by -1.4 % and the estimate by -0.13 dB.
+# In runs of the tt decks of commit c93a46b the ring's 40 ps moved its own spur by -0.02 dB (-0.31 dB at 100
+# MHz) from 25 ps, on the same filter state. The filter keeps 100 ps: at 200 ps its state moved the ring's
+# spur by -0.09 dB and left vd drifting 0.71 deg of lag from lock, and the common-mode creep of a mismatch
+# sample settled at +0.90 a cycle in place of about +0.7, moving its estimate by +0.85 dB. The sine bench
+# keeps 20 ps, since 30 ps moved the common-mode gain by -1.4 % and the estimate by -0.13 dB.
 STEPS = {"filter": 100e-12, "ring": 40e-12, "sine": 20e-12}
 FINE_STEPS = {"filter": 50e-12, "ring": 10e-12, "sine": 5e-12}
 

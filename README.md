@@ -349,8 +349,11 @@ and 2.36° at word 16.25 with every divided period counting the MASH's modulus.
 
 The spur bench reads the reference spur from the ring's own phase, so every path
 from the filter to the ring counts, the control lines' common mode included.
-At each corner it finds the band and control voltage for 800 MHz as the loop
-bench does, then runs the extracted pump and filter alone, loaded by a copy of
+At each corner it finds the band and control voltage for 800 MHz. It runs
+bands 4 and 5 at mid control in one deck and steps outward a band at a time
+until two adjacent centres hold 800 MHz, which ends on the pair that the loop
+bench's bisection ends on, then takes the nearer band's curve through −0.25, 0
+and +0.25 V. It then runs the extracted pump and filter alone, loaded by a copy of
 the ring's V-to-I input taken from the vco cell (its bias reference, tail
 network with tail_bias, control pair, degeneration and control-line diodes, and
 the gates of every stage's control devices). The divided clock is a bench
@@ -364,7 +367,9 @@ shows for ten cycles and more after the start. A line and a decaying ringing
 fitted to it need to leave out only the first cycle. Each lag's settled 50 and
 100 MHz ripple comes from fits that take out the ringing and the common-mode
 feedback's slower creep. The first lag's four cycles cannot tell the creep's
-ratio from its end value, so its fits take the second lag's ratios. The lock
+ratio from its end value, so its fits take the second lag's ratios. The output
+common mode handed to the sine bench is the mean over the second lag's four
+settled cycles. The lock
 lag is where the line through the two drifts crosses zero, and the complex
 ripple is carried to it by linear interpolation. So is the difference between
 the two sides of every storage node of the filter, while each pair's common
@@ -379,7 +384,7 @@ and the ring's edges give its differential and common-mode gains as complex
 frequency deviations per volt at the pins. A 40 mV common-mode step gives the
 static gain beside them.
 
-The filter and the ring then run together from that state with a 25 ps ring
+The filter and the ring then run together from that state with a 40 ps ring
 step. The real ring's kicks on the control lines add 140 to 170 µV a cycle to
 the drift that the copy of its input gives, so the first run starts below the
 filter's lock lag by 150 µV a cycle through the filter's own slope. Further
@@ -389,59 +394,75 @@ edges over three reference cycles after one warm-up cycle, detrended, give
 ref_spur_dbc and ref_spur_h2_dbc (measure.phase_tones). The filter's ripple
 through the ring's gains gives spur_estimate_dbc, printed beside it with their
 difference. A mismatch sample makes no coupled run, and its ref_spur_dbc is
-that estimate.
+that estimate. Its filter run hands on no state, so it ends at the second lag's
+last quiet-phase sample, half a cycle earlier.
 
 The runs below were made with `signoff sim signoff/planq.toml spur` on the
-extracted filter and the bench of commit 083644d, on a machine shared with
-other simulations (load average 1 to 2 on 8 cores). Each was started beside a
-run of the bench as it stood on commit 05747d4 (ten and six filter cycles read
-from vd, a 50 ps probe before the coupled runs, a 15 ps sine step), and CPU
-gives both benches' ngspice totals from that pair.
+extracted filter and the bench of commit 44bb31a, on a machine shared with five
+other benches (load average 5 to 6 on 8 cores). The bench as it stood on commit
+c93a46b (filter's common mode over the run's last 4.9 cycles, a 25 ps ring
+step, the band search's bisection) ran at ss and ff just after, and at tt and
+in the samples earlier that day at a load of 2 to 3.5. CPU is cpu_bench_s, the
+bench's process and every simulation it ran.
 
 | Figure | tt | ss | ff | tt sample 1 | tt sample 2 |
 |---|---|---|---|---|---|
-| Ring's own spur at 50 MHz, 100 MHz | −21.09, −53.33 dBc | −19.94, −49.10 dBc | −21.26, −48.84 dBc | | |
-| Estimate at 50 MHz, 100 MHz | −21.56, −48.53 dBc | −20.93, −55.45 dBc | −21.33, −45.76 dBc | −16.28, −43.57 dBc | −20.21, −49.36 dBc |
-| Estimate less the ring's figure at 50 MHz | −0.47 dB | −0.99 dB | −0.07 dB | | |
-| Differential gain at 50 MHz, static from the tuning curve | 224 MHz/V at −8°, 233 | 167 MHz/V at −4°, 192 | 256 MHz/V at −8°, 272 | 326 MHz/V at −12°, 313 | 236 MHz/V at −8°, 242 |
-| Common-mode gain at 50 MHz, static | 124 kHz/mV at +26°, 12.4 | 164 kHz/mV at +13°, 21.8 | 119 kHz/mV at +21°, 19.9 | 221 kHz/mV at +22° | 154 kHz/mV at +22° |
+| Ring's own spur at 50 MHz, 100 MHz | −21.11, −53.63 dBc | −20.07, −50.75 dBc | −21.15, −49.44 dBc | | |
+| Estimate at 50 MHz, 100 MHz | −21.63, −48.53 dBc | −21.05, −55.62 dBc | −21.37, −45.83 dBc | −16.40, −43.68 dBc | −20.32, −49.45 dBc |
+| Estimate less the ring's figure at 50 MHz | −0.51 dB | −0.98 dB | −0.23 dB | | |
+| Differential gain at 50 MHz, static from the tuning curve | 224 MHz/V at −8°, 233 | 168 MHz/V at −4°, 192 | 257 MHz/V at −8°, 272 | 325 MHz/V at −12°, 313 | 236 MHz/V at −8°, 242 |
+| Common-mode gain at 50 MHz, static | 123 kHz/mV at +27°, 12.2 | 162 kHz/mV at +13°, 21.4 | 119 kHz/mV at +21°, 19.8 | 218 kHz/mV at +22° | 152 kHz/mV at +23° |
 | Filter's ripple at 50 MHz, differential and common-mode | 3.19, 61.8 mV | 3.02, 52.0 mV | 4.81, 61.6 mV | 1.54, 68.0 mV | 2.31, 60.1 mV |
+| Filter's output common mode | 0.9354 V | 0.8657 V | 0.9656 V | 0.9462 V | 0.8912 V |
 | Lock lag at the source, filter alone and the coupled run's | 93.6°, 91.6° | 92.7°, 90.0° | 94.2°, 92.7° | 94.5° | 93.1° |
-| Coupled runs, and vd's drift as lag | 1, −0.08° | 1, +0.03° | 1, −0.29° | | |
-| Ring within a reference cycle, edge to edge | 784 to 801 MHz | 776 to 801 MHz | 782 to 801 MHz | | |
-| CPU, this bench and the one on 05747d4 | 115 and 135 s | 85 and 111 s | 135 and 294 s | 44 and 53 s | 43 and 52 s |
+| Coupled runs, and vd's drift as lag | 1, +0.14° | 1, +0.13° | 1, −0.12° | | |
+| Ring within a reference cycle, edge to edge | 781 to 803 MHz | 773 to 801 MHz | 781 to 798 MHz | | |
+| Band search: bands run, decks | 4, 5 in 1 | 4 to 6 in 2 | 2 to 5 in 3 | 4, 5 in 1 | 4, 5 in 1 |
+| CPU, this bench and the one on c93a46b | 97 and 127 s | 98 and 109 s | 139 and 131 s | 51 and 51 s | 54 and 54 s |
 
-Beside the bench on 05747d4, the ring's own figure moved by +0.07, +0.13 and
-+0.08 dB at tt, ss and ff (its runs read −21.16, −20.07 and −21.34 dBc), and
-the estimate by −0.08 dB at tt and by +0.17 and −0.11 dB in the two samples.
-At ss the estimate fell by 0.62 dB and now reads 0.99 dB under the ring's own
-figure, against 0.23 dB before. The filter's common mode there still creeps by
-about 1 mV a cycle at the end of the run, so the shorter run hands the sine
-bench a common mode 8 mV higher, where the common-mode gain is 4 % lower, and a
-common-mode ripple read earlier in its creep, 3 % lower. CPU follows the
-machine's load closely. With two spur benches side by side beside other
-simulations, a state of this bench that differed only in starting its coupled
-run 140 µV a cycle below the lock took 128 s at tt and 78 and 92 s in the
-samples, against 194, 94 and 96 s for the bench on 05747d4 started beside it,
-and 171 s at ff beside its own run at ss.
+Beside the bench on c93a46b, the ring's own figure moved by −0.02, −0.13 and
++0.11 dB at tt, ss and ff, and h2 by −0.30, −1.65 and −0.60 dB. The filter
+alone gives the same lock and ripple, but its common mode, now averaged over
+whole cycles, reads 2.1, 3.1 and 1.1 mV higher, where the ring's common-mode
+gain is 0.6 to 1.5 % lower. The estimate moved by −0.07, −0.12 and −0.04 dB at
+tt, ss and ff and by −0.12 and −0.11 dB in the two samples. The old mean took in
+nine tenths of a cycle of 50 MHz ripple, about 60 mV at its peak, so it moved
+with the run's end.
 
-The steps were checked at tt by `make spur-fine` on the same commit, which
-halves the filter's step to 50 ps and takes the ring's to 10 ps and the sine
-bench's to 5 ps. It read −21.09 dBc from the ring (0.00 dB from the bench's
-figure, at a coupled lag of 91.4° against 91.6°), −54.66 dBc at 100 MHz
-(1.3 dB, under 1 ps of timing modulation), an estimate of −21.50 dBc
-(0.06 dB), gains within 0.7 % and a differential ripple 3.2 % higher, in
-213 s of CPU.
+The bench's CPU follows the machine's load closely, and the runs above stood
+at different loads. By deck at tt, the band search took 14 CPU-seconds in two
+decks against 25 in four, and the coupled run 37 s against 50 (30 s against
+40 in another pair of runs). At ff the search runs one band more than the
+bisection, since 800 MHz lies between bands 2 and 3 there. Run back to back at
+tt with two samples and a load of about 5, the bench on c93a46b took 109, 70
+and 60 s and this bench 90, 51 and 59 s. Ten samples at those costs and the
+three corners of the table come to about 14.5 CPU-minutes, against about 16.5
+for the bench on c93a46b. The band search's five ring points, the filter's 11.4
+cycles at 100 ps and the sine bench's two or three runs of 52 ns at 20 ps stay
+in every run.
+
+The steps were checked at tt against the bench's previous steps, in ngspice
+runs of the decks of the tt run on c93a46b at both steps and in `signoff sim`
+runs of the bench with a 200 ps filter step. The ring's 40 ps in the coupled
+run moved the ring's own figure by −0.02 dB from 25 ps (−0.31 dB at 100 MHz),
+with vd's drift at +0.14° of lag against −0.08°, and cut the run from 3,806
+time points to 2,438. `make spur-fine` (filter 50 ps, ring 10 ps, sine 5 ps) read
+−21.09 dBc on commit 083644d. The filter keeps 100 ps: at 200 ps its state
+moved the coupled run's figure by −0.09 dB and left vd drifting 0.71° of lag
+from lock, and in the second mismatch sample the common-mode creep settled at
++0.90 a cycle in place of about +0.7, which moved the estimate by +0.85 dB.
+The sine bench keeps 20 ps, since 30 ps moved its common-mode gain by −1.4 %,
+its differential gain by −2.3 % and the estimate by −0.13 dB.
 
 The common-mode ripple sets the spur at every corner, since the estimate's
-differential part alone is −42.9, −46.0 and −38.2 dBc at tt, ss and ff. The
+differential part alone is −42.9, −45.9 and −38.2 dBc at tt, ss and ff. The
 ring's common-mode gain at 50 MHz is six to ten times its static gain, and the
 filter's outputs carry about 60 mV of common-mode ripple at 50 MHz, so
 ref_spur and ref_spur_mismatch are missed on this filter. The rows table above
 still holds the CI run on dc3c1bc, whose spur bench took the ring's gain from
 vd alone. The real ring moves the filter's lock lag 1.5 to 2.7° below the
 lag that the copy of its input gives, and the coupled run follows it there. At
-100 MHz the estimate misses the ring's own figure by 3.1 to 6.4 dB, because the
+100 MHz the estimate misses the ring's own figure by 3.6 to 5.1 dB, because the
 gains are linear and the common-mode ripple is large.
 
 ## Using it
