@@ -12,18 +12,39 @@ import numpy as np
 import blocks
 import measure
 import phase_noise
-from bench import BANDS, CONTROL_POINTS, FREF, BenchError, Run, report
+from bench import (BANDS, CONTROL_POINTS, FREF, RING_PERIODS, RING_SETTLE, BenchError, Run, report, ring_deck,
+                   ring_frequencies, settled_frequency)
 from model import mash, pll, spectra
 
 # Four points a band and a 50 ps charge step. Against five points and 25 ps at tt (model_check run
 # of the bench that set them) the Kvco at every word's lock point moved by 0.64 % at most, where
 # dropping +0.25 V as well would have moved it 2.24 %, and Icp, Cs, Cz and Cp by 0.13 % at most.
-# The gain bench's 100 ps moved Cs and Cz by 0.69 % and every bandwidth extreme by 0.8 % at most,
-# which its rows at the crossings, 17 % or more inside their limits in its runs there, can bear.
+# A 100 ps step raised the least bandwidth at tt by 0.7 %, nearly all of its 0.8 % over the row's
+# 1 MHz, so the model bench keeps 50 ps. The gain bench's 200 ps moved Icp by +0.87 %, Cs and Cz
+# by -1.7 % and every bandwidth extreme by +2.6 % at most (model_check run at tt), which its rows
+# at the crossings, 17 % or more inside their limits, can bear.
 MODEL_POINTS = (-0.5, 0.0, 0.25, 0.5)
 CHARGE_STEP = 50e-12
-GAIN_CHARGE_STEP = 100e-12
-CHECK_STEPS = (25e-12, 50e-12, 100e-12)
+GAIN_CHARGE_STEP = 200e-12
+CHECK_STEPS = (25e-12, 50e-12, 100e-12, 200e-12)
+# The ring noise runs at 20 ps gave the same 11.23 ps of integer jitter at tt as at 10 ps, each
+# source's part within 0.005 ps (model_check run).
+NOISE_STEP = 20e-12
+CHECK_NOISE_STEPS = (10e-12, NOISE_STEP)
+# Each band's frequency at vd = 0 as a share of band 7's, and each point's as a share of its
+# band's at vd = 0, from the model run at tt. At ss and ff and at both crossings the shares of
+# band 0 lay within 5 % of these and the shape within 7 % (model and model_gain runs).
+LADDER = (0.358, 0.395, 0.441, 0.498, 0.576, 0.675, 0.814, 1.0)
+SHAPE = ((-0.5, 0.815), (0.0, 1.0), (0.25, 1.075), (0.5, 1.145))
+PROBE = (7, 0.0)
+# A point's window holds RING_PERIODS periods after RING_SETTLE at its predicted frequency over
+# WINDOW_MARGIN, at WINDOW_STEPS steps a period of the prediction times WINDOW_MARGIN. A point
+# outside that runs again with a window from its own edges. Against the deck's own windows
+# (about 100 steps a period) every point at tt moved by 0.19 % at most, the Kvco at each word's
+# lock point by 0.36 %, and the bandwidth extremes by 0.3 %, with 6 of 513 words on the
+# neighbouring band (model_check run).
+WINDOW_MARGIN = 1.12
+WINDOW_STEPS = 40
 EXTREMES = (("bw_min", "bandwidth", min, 1e6, "mhz"), ("bw_max", "bandwidth", max, 1e6, "mhz"),
             ("pm_min", "margin", min, 1.0, "deg"),
             ("bw3db_min", "bw3db", min, 1e6, "mhz"), ("bw3db_max", "bw3db", max, 1e6, "mhz"))
@@ -31,6 +52,89 @@ EXTREMES = (("bw_min", "bandwidth", min, 1e6, "mhz"), ("bw_max", "bandwidth", ma
 
 def progress(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def shape(vd):
+    """A point's frequency as a share of its band's at vd = 0, on straight lines between SHAPE's points."""
+    volts, shares = zip(*SHAPE)
+    return float(np.interp(vd, volts, shares))
+
+
+def predicted_window(hz, margin=WINDOW_MARGIN):
+    """(stop time, largest step) of a point predicted to run at hz."""
+    return RING_SETTLE + RING_PERIODS * margin / hz, 1.0 / (WINDOW_STEPS * margin * hz)
+
+
+def retry_window(stop, step, edges):
+    """(stop time, largest step) for a second run of a point from the rising edges of its first.
+
+    The window is the prediction's about the frequency that the edges show, with a margin of a
+    quarter, and never shorter or coarser than the first. With fewer than three edges it is three
+    times as long.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        return RING_SETTLE + 3 * (stop - RING_SETTLE), step
+    again_stop, again_step = predicted_window(measure.mean_frequency(edges), 1.25)
+    return max(stop, again_stop), min(step, again_step)
+
+
+def windowed_frequencies(run, name, predicted):
+    """{(band, vd): Hz} of each point of predicted ({point: Hz}) on the settled ring deck, in its predicted window.
+
+    A point with fewer than RING_PERIODS periods after RING_SETTLE, or over the frequency that set its
+    step, runs once more in a window from its own edges. One that still falls short stops the bench.
+    """
+    found = {}
+    pending = {point: predicted_window(hz) for point, hz in predicted.items()}
+    for attempt in range(2):
+        if not pending:
+            break
+        label = name if attempt == 0 else f"{name}_again"
+        order = sorted(pending)
+        run.simulate(label, ring_deck(run, label, order, windows=[pending[point] for point in order]))
+        again = {}
+        for number, point in enumerate(order):
+            path = run.folder / f"{label}_{number}.txt"
+            table = measure.read_table(path, ["ck"])
+            path.unlink()
+            stop, step = pending[point]
+            hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
+            ceiling = 1.0 / (WINDOW_STEPS * step)
+            band, vd = point
+            if hz is not None and hz <= ceiling:
+                found[point] = hz
+            elif attempt == 0:
+                edges = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+                again[point] = retry_window(stop, step, edges[edges > 2e-9])
+                progress(f"band {band} at {vd:+.2f} V ran outside its predicted window and runs again")
+            elif hz is None:
+                raise BenchError(f"band {band} at {vd:+.2f} V gave fewer than {RING_PERIODS} periods "
+                                 f"after {RING_SETTLE * 1e9:.0f} ns in two runs")
+            else:
+                raise BenchError(f"band {band} at {vd:+.2f} V ran at {hz / 1e6:.1f} MHz, over the "
+                                 f"{ceiling / 1e6:.0f} MHz that set its time step, in two runs")
+        pending = again
+    return found
+
+
+def tuning_curves(run, points, targets_hz=None):
+    """({band: {vd: Hz}}, {band: Hz at vd = 0}): every band at vd = 0, then the other points of every
+    band, or only of the bands that the search picks for some target.
+
+    Band 7 at vd = 0 runs first in the deck's own window. Every other point runs in a window
+    predicted from it, a band's centre by LADDER and any other point from its centre by SHAPE.
+    """
+    measured = ring_frequencies(run, "ring_probe", [PROBE])
+    probe_hz = measured[PROBE]
+    centres = {(band, 0.0): probe_hz * LADDER[band] / LADDER[PROBE[0]] for band in BANDS if (band, 0.0) != PROBE}
+    measured.update(windowed_frequencies(run, "ring_centres", centres))
+    centres = {band: measured[(band, 0.0)] for band in BANDS}
+    bands = list(BANDS) if targets_hz is None else pll.picked_bands(centres, targets_hz)
+    others = {(band, vd): centres[band] * shape(vd) for band in bands for vd in points if vd != 0.0}
+    measured.update(windowed_frequencies(run, "ring_curves", others))
+    curves = {band: {vd: measured.get((band, vd)) for vd in points} for band in bands}
+    return blocks.checked_curves(curves, points, bands), centres
 
 
 def spur_fractions():
@@ -57,9 +161,10 @@ def plant_table(command, corner, curves, icp, loop_model, presets, limits):
             "vd_limits": [limits["lowest"], limits["highest"]]}
 
 
-def integer_jitter(run, loop_model, row, pumped, filtered):
-    """Jitter in s at the row's word with every source through its own transfer, printing each part."""
-    ring = phase_noise.phase_noise(run, row["band"], row["vd"])
+def integer_jitter(run, loop_model, row, pumped, filtered, step=phase_noise.RUN_STEP, suffix=""):
+    """Jitter in s at the row's word with every source through its own transfer, printing each part,
+    each figure's name ending in suffix."""
+    ring = phase_noise.phase_noise(run, row["band"], row["vd"], step)
     offsets = np.asarray(phase_noise.OFFSETS_HZ, dtype=float)
     pump_psd = blocks.pump_input_psd(pumped["noise_up"], pumped["noise_down"])
     capacitors, events = blocks.ktc_events(pumped["capacitances"])
@@ -72,14 +177,15 @@ def integer_jitter(run, loop_model, row, pumped, filtered):
     carrier = row["word"] * FREF
     for name, psd in noise.items():
         if name != "total":
-            report(f"jitter_{name.replace(' ', '_')}_ps", spectra.jitter_s(offsets, psd, carrier) * 1e12)
+            report(f"jitter_{name.replace(' ', '_')}_ps{suffix}", spectra.jitter_s(offsets, psd, carrier) * 1e12)
     at_1m = int(np.argmin(abs(offsets - 1e6)))
-    report("ring_pn_1m_dbc", float(ring["total"][at_1m]))
-    report("ktc_pa_per_rthz", math.sqrt(ktc) * 1e12)
-    report("pump_pa_per_rthz", math.sqrt(pump_psd) * 1e12)
+    report(f"ring_pn_1m_dbc{suffix}", float(ring["total"][at_1m]))
+    report(f"ktc_pa_per_rthz{suffix}", math.sqrt(ktc) * 1e12)
+    report(f"pump_pa_per_rthz{suffix}", math.sqrt(pump_psd) * 1e12)
     total = spectra.jitter_s(offsets, noise["total"], carrier)
-    report("jitter_ps", total * 1e12)
-    np.savetxt(run.folder / "phase_noise_out.txt", np.column_stack([offsets] + [noise[name] for name in noise]),
+    report(f"jitter_ps{suffix}", total * 1e12)
+    np.savetxt(run.folder / f"phase_noise_out{suffix}.txt",
+               np.column_stack([offsets] + [noise[name] for name in noise]),
                header="offset_hz " + " ".join(name.replace(" ", "_") for name in noise))
     return total
 
@@ -158,12 +264,10 @@ def report_words(run, rows):
 
 
 def print_seconds(run):
-    """ngspice's CPU seconds by deck, then the bench's own Python."""
-    run.print_seconds()
+    """The bench's own Python seconds, then ngspice's by deck and the whole bench's."""
     own = resource.getrusage(resource.RUSAGE_SELF)
-    python = own.ru_utime + own.ru_stime
-    print(f"cpu_python_s = {python:.0f}")
-    print(f"cpu_bench_s = {python + sum(run.seconds.values()):.0f}")
+    print(f"cpu_python_s = {own.ru_utime + own.ru_stime:.0f}")
+    run.print_seconds()
 
 
 class Attempts:
@@ -185,17 +289,18 @@ class Attempts:
 
 
 def measure_gain(run, attempt, points, step, noise=True):
-    """(curves, filter, pump, charge response) at the run's corner. Without noise the filter's
-    operating point gives its common mode alone, and no presets or noise."""
+    """((curves, centres), filter, pump, charge response) at the run's corner. Without noise only the
+    bands that the search picks are measured away from vd = 0, and the filter's operating point gives
+    its common mode alone, with no presets or noise."""
     volts = ", ".join(f"{vd:+.2f}" for vd in points)
     if noise:
         progress(f"corner {run.corner}, every band at vd = {volts} V")
-        curves = attempt("tuning", lambda: blocks.band_curves(run, points))
+        tuned = attempt("tuning", lambda: tuning_curves(run, points))
         progress("filter noise, presets and common mode")
         filtered = attempt("filter noise", lambda: blocks.filter_noise(run))
     else:
         progress(f"corner {run.corner}, every band at vd = 0, and the bands that the search picks at vd = {volts} V")
-        curves = attempt("tuning", lambda: blocks.searched_band_curves(run, points, FREF * pll.word_grid()))
+        tuned = attempt("tuning", lambda: tuning_curves(run, points, FREF * pll.word_grid()))
         progress("filter common mode")
         filtered = attempt("filter common mode", lambda: {"vcm": blocks.filter_common_mode(run)})
     pumped = None
@@ -207,7 +312,7 @@ def measure_gain(run, attempt, points, step, noise=True):
         progress(f"detector and pump charge against lag, filter response, {step * 1e12:.0f} ps steps")
         response = attempt("charge response",
                            lambda: blocks.charge_response(run, pumped["capacitances"], filtered["vcm"], step))
-    return curves, filtered, pumped, response
+    return tuned, filtered, pumped, response
 
 
 def report_loop(pumped, response, filtered):
@@ -242,10 +347,10 @@ def sweep(attempt, loop_model, bands, run, centres=None):
 def gain_bench(run):
     """Bandwidth and margin over every word from the tuning curves, the pump and the charge response alone."""
     attempt = Attempts()
-    searched, filtered, pumped, response = measure_gain(run, attempt, MODEL_POINTS, GAIN_CHARGE_STEP, noise=False)
-    if not (searched and filtered and pumped and response):
+    tuned, filtered, pumped, response = measure_gain(run, attempt, MODEL_POINTS, GAIN_CHARGE_STEP, noise=False)
+    if not (tuned and filtered and pumped and response):
         attempt.stop()
-    curves, centres = searched
+    curves, centres = tuned
     report_curves(curves, centres)
     report_loop(pumped, response, filtered)
     sweep(attempt, blocks.build_loop(response), blocks.build_bands(curves), run, centres)
@@ -260,13 +365,14 @@ def model_bench(run, plant_path=None, command=""):
 
     # measure the blocks
     points = CONTROL_POINTS if plant_path is not None else MODEL_POINTS
-    curves, filtered, pumped, response = measure_gain(run, attempt, points, CHARGE_STEP)
+    tuned, filtered, pumped, response = measure_gain(run, attempt, points, CHARGE_STEP)
     limits = None
     if plant_path is not None and filtered:
         progress("filter limits and hold drift")
         limits = attempt("filter limits", lambda: blocks.filter_limits(run, filtered["vcm"]))
-    if not (curves and pumped and filtered and response) or (plant_path is not None and not limits):
+    if not (tuned and pumped and filtered and response) or (plant_path is not None and not limits):
         attempt.stop()
+    curves, _ = tuned
 
     # print the measured parameters
     report_curves(curves)
@@ -313,7 +419,7 @@ def model_bench(run, plant_path=None, command=""):
     elif word16:
         progress("ring phase noise at the lock point")
         jitter_int = attempt("integer-mode jitter",
-                             lambda: integer_jitter(run, loop_model, word16, pumped, filtered))
+                             lambda: integer_jitter(run, loop_model, word16, pumped, filtered, NOISE_STEP))
 
     # fractional spurs and fractional-mode jitter
     if rows:
@@ -343,31 +449,48 @@ def model_bench(run, plant_path=None, command=""):
 
 
 def slope_errors(loop_model, curves, points, reference_rows):
-    """(worst share, its row) by which the Kvco at each word's lock point on a curve of fewer points
-    differs from the reference rows' Kvco, each curve taking its own lock point."""
+    """(worst share, its row, every row, words on another band) by which the Kvco at each word's lock
+    point on other curves differs from the reference rows' Kvco, each curve taking its own lock point.
+
+    A word that lies midway between two bands may take the other band on curves measured in other
+    windows, so only the words that keep their band are compared.
+    """
     bands = blocks.build_bands({band: {vd: curve[vd] for vd in points} for band, curve in curves.items()})
     rows = pll.sweep_words(loop_model, bands, [row["word"] for row in reference_rows])
-    if any(row["band"] != reference["band"] for row, reference in zip(rows, reference_rows)):
-        raise pll.ModelError("a word took another band on the curves of fewer points")
-    shares = [row["kvco"] / reference["kvco"] - 1 for row, reference in zip(rows, reference_rows)]
+    kept = [(row, reference) for row, reference in zip(rows, reference_rows) if row["band"] == reference["band"]]
+    if not kept:
+        raise pll.ModelError("every word took another band on the other curves")
+    shares = [row["kvco"] / reference["kvco"] - 1 for row, reference in kept]
     worst = int(np.argmax(np.abs(shares)))
-    return shares[worst], rows[worst], rows
+    return shares[worst], kept[worst][0], rows, len(rows) - len(kept)
+
+
+def report_extremes(rows, suffix):
+    chosen = extremes(rows)
+    for name, key, _, scale, unit in EXTREMES:
+        report(f"{name}_{unit}_{suffix}", chosen[name][key] / scale)
 
 
 def check_bench(run):
-    """Five points a band against fewer, and the charge run's step against finer ones, at one corner."""
+    """The predicted ring windows, the points a band, the charge run's step and the ring noise runs'
+    step against finer ones, at one corner."""
     attempt = Attempts()
-    curves, filtered, pumped, fine = measure_gain(run, attempt, CONTROL_POINTS, CHECK_STEPS[0])
+    tuned, filtered, pumped, fine = measure_gain(run, attempt, CONTROL_POINTS, CHECK_STEPS[0])
+    reference_curves = None
+    if tuned:
+        progress("every band at every control point again, in the deck's own windows")
+        reference_curves = attempt("tuning in the deck's windows", lambda: reference_tuning(run, tuned[0]))
     responses = {CHECK_STEPS[0]: fine}
     for step in CHECK_STEPS[1:]:
         if pumped and filtered:
             progress(f"charge response again, {step * 1e12:.0f} ps steps")
             responses[step] = attempt(f"charge response at {step * 1e12:.0f} ps", lambda: blocks.charge_response(
                 run, pumped["capacitances"], filtered["vcm"], step, f"charge_{step * 1e12:.0f}ps"))
-    if not (curves and filtered and pumped and all(responses.values())):
+    if not (tuned and reference_curves and filtered and pumped and all(responses.values())):
         attempt.stop()
-    report_curves(curves)
-    bands = blocks.build_bands(curves)
+    curves, _ = tuned
+    report_curves(reference_curves)
+    bands = blocks.build_bands(reference_curves)
     loops = {step: blocks.build_loop(response) for step, response in responses.items()}
     fine_loop = loops[CHECK_STEPS[0]]
 
@@ -387,22 +510,48 @@ def check_bench(run):
             shift = np.max(np.abs(loop_model.charge(lags) - fine_loop.charge(lags))) / full
             report(f"charge_curve_shift_{suffix}_pct", 100 * shift, 3)
         rows = reference if step == CHECK_STEPS[0] else pll.sweep_words(loop_model, bands, pll.word_grid())
-        chosen = extremes(rows)
-        for name, key, _, scale, unit in EXTREMES:
-            report(f"{name}_{unit}_{suffix}", chosen[name][key] / scale)
+        report_extremes(rows, suffix)
 
-    # control points against five
-    for dropped in ((-0.25,), (0.25,), (-0.25, 0.25)):
-        points = [vd for vd in CONTROL_POINTS if vd not in dropped]
-        label = "without_" + "_".join(point_name(vd) for vd in dropped)
-        share, row, rows = slope_errors(fine_loop, curves, points, reference)
+    # predicted windows against the deck's own
+    shifts = {point: curves[point[0]][point[1]] / reference_curves[point[0]][point[1]] - 1
+              for point in ((band, vd) for band in BANDS for vd in CONTROL_POINTS)}
+    worst = max(shifts, key=lambda point: abs(shifts[point]))
+    report("window_shift_pct", 100 * shifts[worst], 3)
+    print(f"model: predicted windows moved band {worst[0]} at {worst[1]:+.2f} V most, "
+          f"{100 * shifts[worst]:+.3f} %", file=sys.stderr)
+    for label, tried, points in (("windows", curves, CONTROL_POINTS), ("bench", curves, MODEL_POINTS),
+                                 ("without_m25", reference_curves, MODEL_POINTS),
+                                 ("without_p25", reference_curves, (-0.5, -0.25, 0.0, 0.5)),
+                                 ("without_m25_p25", reference_curves, (-0.5, 0.0, 0.5))):
+        compared = attempt(f"Kvco {label}", lambda: slope_errors(fine_loop, tried, points, reference))
+        if not compared:
+            continue
+        share, row, rows, moved = compared
         report(f"slope_error_{label}_pct", 100 * share, 3)
+        print(f"band_changes_{label} = {moved}")
         print(f"model: {label}: Kvco moved most, {100 * share:+.2f} %, at word {row['word']:g}, band {row['band']}, "
-              f"vd {row['vd']:+.3f} V", file=sys.stderr)
-        chosen = extremes(rows)
-        for name, key, _, scale, unit in EXTREMES:
-            report(f"{name}_{unit}_{label}", chosen[name][key] / scale)
+              f"vd {row['vd']:+.3f} V, {moved} words on another band", file=sys.stderr)
+        report_extremes(rows, label)
+
+    # ring noise runs' step against the finest
+    word16 = next(row for row in reference if row["word"] == 16)
+    for step in CHECK_NOISE_STEPS:
+        progress(f"ring phase noise at word 16, {step * 1e12:.0f} ps steps")
+        attempt(f"integer-mode jitter at {step * 1e12:.0f} ps", lambda: integer_jitter(
+            run, fine_loop, word16, pumped, filtered, step, f"_{step * 1e12:.0f}ps"))
     print_seconds(run)
+    if attempt.failures:
+        attempt.stop()
+
+
+def reference_tuning(run, curves):
+    """{band: {vd: Hz}} of the same points, each in the deck's own window at the probe's speed."""
+    speed = blocks.ring_speed(curves[PROBE[0]][PROBE[1]], PROBE)
+    points = [(band, vd) for band in BANDS for vd in CONTROL_POINTS if (band, vd) != PROBE]
+    measured = ring_frequencies(run, "ring_reference", points, speed=speed)
+    measured[PROBE] = curves[PROBE[0]][PROBE[1]]
+    return blocks.checked_curves({band: {vd: measured.get((band, vd)) for vd in CONTROL_POINTS} for band in BANDS},
+                                 CONTROL_POINTS)
 
 
 def main():
@@ -411,7 +560,8 @@ def main():
     parser.add_argument("--gain", action="store_true",
                         help="only bandwidth and margin over every word, from the tuning, pump and charge runs")
     parser.add_argument("--check", action="store_true",
-                        help="the tuning curves' points and the charge run's step against finer ones")
+                        help="the ring windows and points, the charge run's step and the ring noise step "
+                             "against finer ones")
     options = parser.parse_args()
     run = Run("model")
     if options.gain:

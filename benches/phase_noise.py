@@ -16,6 +16,7 @@ KICK_CHARGE = 3e-15
 KICK_WIDTH = 15e-12
 BIAS_POINTS = 36
 SETTLE = 8e-9
+RUN_STEP = 10e-12
 SCALE = 1e-9
 # the parts of each bias point must add up to onoise_spectrum within this
 SUM_TOLERANCE_DB = 0.5
@@ -280,18 +281,20 @@ def phase_noise_from_spectra(frequency, spectra_by_point, offsets=OFFSETS_HZ):
     return result
 
 
-def phase_noise(run, band, vd):
+def phase_noise(run, band, vd, step=RUN_STEP):
     """{source group: L(f) in dBc/Hz at OFFSETS_HZ}, with the total, of the ring at one band and vd (estimate)."""
-    result = phase_noise_parts(run, band, vd)
+    result = phase_noise_parts(run, band, vd, step)
     result.pop(BENCH, None)
     return result
 
 
-def phase_noise_parts(run, band, vd):
-    """phase_noise's groups and total, with the bench's own devices under BENCH (estimate)."""
+def phase_noise_parts(run, band, vd, step=RUN_STEP):
+    """phase_noise's groups and total, with the bench's own devices under BENCH (estimate).
+
+    step is the largest time step of the free and the kicked ring runs.
+    """
     folder = run.folder
     # run the free ring to find its period and its waveform
-    step = 10e-12
     lead_stop = SETTLE + 16e-9
     run.simulate(f"ring_wave_b{band}", transient_deck(run, band, vd, lead_stop, step, []))
     wave = measure.read_table(folder / "ring_nodes.txt", ["n1", "n2", "n3"])

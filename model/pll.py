@@ -35,6 +35,14 @@ def word_grid(steps=WORD_STEPS):
     return low + np.arange((high - low) * steps + 1) / steps
 
 
+def horner(coefficients, x):
+    """A polynomial at x, highest power first, as np.polyval gives it without its per-call set-up."""
+    value = np.zeros(np.shape(x))
+    for coefficient in coefficients:
+        value = value * x + coefficient
+    return value
+
+
 @dataclass
 class Band:
     """One band's tuning curve, frequency in Hz against differential control voltage vd."""
@@ -64,7 +72,7 @@ class Band:
         vd = np.asarray(vd, dtype=float)
         low, high = self.control_v[0], self.control_v[-1]
         low_hz, low_slope, high_hz, high_slope = self.ends
-        inside = np.polyval(self.fit, np.clip(vd, low, high))
+        inside = horner(self.fit, np.clip(vd, low, high))
         below = low_hz + low_slope * (vd - low)
         above = high_hz + high_slope * (vd - high)
         return np.where(vd < low, below, np.where(vd > high, above, inside))
@@ -72,7 +80,7 @@ class Band:
     def slope(self, vd):
         """Local gain Kvco in Hz/V."""
         low, high = self.control_v[0], self.control_v[-1]
-        return np.polyval(self.derivative, np.clip(vd, low, high))
+        return horner(self.derivative, np.clip(vd, low, high))
 
     def lock_point(self, target_hz):
         """The vd at which the band reaches the target, by bisection over the extended curve."""

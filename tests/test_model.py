@@ -104,6 +104,16 @@ def test_lock_point_and_local_gain():
         band.lock_point(5e9)
 
 
+def test_horner_gives_polyval_exactly():
+    print("polynomials of degree 0, 1 and 3 at an array and at a scalar")
+    for coefficients in ([2.5], [1.5, -0.25], [0.3, -1.2, 310e6, 766e6]):
+        points = np.linspace(-0.6, 0.6, 13)
+        assert np.array_equal(pll.horner(coefficients, points), np.polyval(coefficients, points))
+        assert np.shape(pll.horner(coefficients, points)) == points.shape
+        assert pll.horner(coefficients, 0.25) == np.polyval(coefficients, 0.25)
+    assert pll.horner([1.0, -2.0, 1.0], 3.0) == 4.0
+
+
 def test_cal_misses_count_targets_outside_every_reach():
     print("one band of 646 to 966 MHz against targets inside and outside it")
     bands = {0: pll.Band(TUNING_V, TUNING_HZ)}
