@@ -21,8 +21,9 @@ from model import mash, pll, spectra
 # dropping +0.25 V as well would have moved it 2.24 %, and Icp, Cs, Cz and Cp by 0.13 % at most.
 # A 100 ps step raised the least bandwidth at tt by 0.7 %, nearly all of its 0.8 % over the row's
 # 1 MHz, so the model bench keeps 50 ps. The gain bench's 200 ps moved Icp by +0.87 %, Cs and Cz
-# by -1.7 % and every bandwidth extreme by +2.6 % at most (model_check run at tt), which its rows
-# at the crossings, 17 % or more inside their limits, can bear.
+# by -1.7 % and every bandwidth extreme by +2.6 % at most (model_check run at tt). At ss and -40 C
+# its run beside the 100 ps one read both bandwidth extremes about 5 % higher, and its rows at the
+# crossings stay 13 % or more inside their limits.
 MODEL_POINTS = (-0.5, 0.0, 0.25, 0.5)
 CHARGE_STEP = 50e-12
 GAIN_CHARGE_STEP = 200e-12

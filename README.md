@@ -187,8 +187,12 @@ layout`).
 The model bench (`make model`) measures every band at vd = −0.5, 0, +0.25
 and +0.5 V on the settled ring deck, the filter's noise and presets, the pump,
 and the detector's charge against lag with the filter's response, and runs the
-loop model in z on them. It first runs band 7 at vd = 0 and sizes the other
-points' windows to the speed that it shows. The words run from 12 to 20 in
+loop model in z on them. It first runs band 7 at vd = 0 in the deck's own
+window, then every other band at vd = 0, and then every band's other three
+points. Each of these runs in a window predicted from the points before it,
+with ten periods after 8 ns at the prediction less 12 % and 40 steps a period at
+the prediction plus 12 %. A point outside its prediction runs again in a window
+taken from its own edges. The words run from 12 to 20 in
 steps of 1/64, 513 in all, so the fractional words are included. For each word
 the model takes the band that the sequencer picks from each band's mean count
 at vd = 0 (with the recount of two bands that lie within a count), and the lock
@@ -198,39 +202,62 @@ greatest crossover (bw_min_mhz, bw_max_mhz), the least phase margin
 (bw3db_min_mhz, bw3db_max_mhz), where |L/(1 + L)| falls 3 dB below its value at
 100 Hz. Each comes with the word, band and vd that set it, and words.txt in the
 run folder holds every word. band_select counts the words of the same grid
-whose band misses its target inside ±0.5 V.
+whose band misses its target inside ±0.5 V. The ring's noise runs, kicked and
+free, take a 20 ps step.
 
 The rows at the crossings need only bandwidth and margin, so they stand on the
 model_gain bench (`--gain`, `make model-crossings`). It runs every band at
 vd = 0 but only the bands that the search picks for some word at the other
 three points, takes the filter's common mode from its operating point in place
-of the noise run, and runs the charge at 100 ps. fault_model_row is aimed at
+of the noise run, and runs the charge at 200 ps. fault_model_row is aimed at
 its row bandwidth_max_hot_low_r.
 
 The model_check bench (`make model-check`) holds these coarsenings against finer
-runs at tt. Dropping vd = −0.25 V from five points moved the Kvco at any word's
-lock point by 0.64 % at most and the bandwidth extremes by 0.15 %, where
-dropping +0.25 V as well moved the Kvco by 2.24 %. Against a 25 ps step, 50 ps
-moved Icp, Cs, Cz and Cp by 0.13 % at most and the bandwidth extremes by 0.1 %,
-and 100 ps moved them by 0.69 % and 0.8 %.
+runs at tt. Against the deck's own windows (about 100 steps a period), the
+predicted windows moved every point by 0.19 % at most, the Kvco at each word's
+lock point by 0.36 % and the bandwidth extremes by 0.4 %, and 6 of the 513 words
+took the neighbouring band. With the four points as well, the bench's curves
+moved the Kvco by 0.65 % and the extremes by 0.3 %. Dropping vd = −0.25 V from
+five points moved the Kvco by 0.64 % at most, where dropping +0.25 V as well
+moved it by 2.24 %. Against a 25 ps step, 50 ps moved Icp, Cs, Cz and Cp by
+0.13 % at most and the bandwidth extremes by 0.1 %, 100 ps by 0.69 % and 0.7 %,
+and 200 ps by 1.7 % and 2.6 %. The least bandwidth at tt lies only 0.8 % over
+its 1 MHz, and 100 ps raised it by 0.7 %, so the model bench keeps 50 ps. The
+gain bench's rows lie 13 % or more inside their limits and take 200 ps. The
+ring noise runs gave 11.23 ps of integer jitter at 20 ps as at 10 ps.
 
-| Run | Least crossover: MHz, word, band, vd | Greatest crossover | Least margin | −3 dB, least to greatest | CPU-s (ngspice, Python) |
-|---|---|---|---|---|---|
-| model, tt | 1.008, 19.797, 5, +0.358 V | 1.572, 14.297, 4, −0.195 V | 67.61° at 19.797 | 1.358 to 2.077 MHz | 172, 7 |
-| model, ss | 0.731, 20, 6, +0.386 V | 1.305, 14.016, 5, −0.243 V | 61.88° at 20 | 1.020 to 1.755 MHz | 168, 7 |
-| model, ff | 1.460, 18.484, 3, +0.237 V | 1.967, 18.5, 4, −0.192 V | 71.79° at 18.484 | 1.920 to 2.592 MHz | 213, 7 |
-| model_gain, ff, 125 °C, 1.71 V | 1.453, 19.5, 3, +0.232 V | 2.252, 12, 0, −0.255 V | 71.33° at 19.5 | 1.928 to 3.036 MHz | 121, 1 |
-| model_gain, ss, −40 °C | 1.219, 20, 7, +0.321 V | 2.480, 16.5, 7, −0.252 V | 62.50° at 16.5 | 1.790 to 4.146 MHz | 134, 2 |
-| model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch | 3.920, 18.938, 3, +0.090 V | 4.902, 12, 0, −0.074 V | 67.58° at 12 | 6.056 to 8.673 MHz | 122, 1 |
+The table sets the runs of the bench as it was (commit c93a46b) beside the
+runs of this one. Each was a `signoff sim` run outside CI, one at a time on the
+extracted filter, with both kinds of run taken in turn on a machine that ran
+five other sessions' simulations beside them, at a load average of 2 to 6.
 
-These were `signoff sim` runs outside CI, one at a time on the extracted filter,
-on a machine that ran five other simulations beside them. That load moved the
-CPU seconds of the same deck by up to 1.5 times between runs (the 50 ps charge
-run took 48 to 95 s, the ring deck 2.3 to 4.1 s a point). The run at tt in the
-table took 178 CPU-s in the bench and 188 with `signoff sim` around it, and an
-earlier run with the same figures 248. Taking the least figure of each deck from
-these runs, the model_gain bench comes to about 105 CPU-s at ff, 125 °C and
-1.71 V and 115 at ss and −40 °C. At ss the least bandwidth,
+| Run | Least crossover: MHz, word, band, vd | Greatest crossover | Least margin | −3 dB, least to greatest | Integer jitter, fractional spur | CPU-s, bench (Python) |
+|---|---|---|---|---|---|---|
+| model, tt, before | 1.008, 19.7969, 5, +0.358 V | 1.572, 14.2969, 4, −0.195 V | 67.61° at 19.7969 | 1.358 to 2.077 MHz | 11.20 ps, −36.32 dBc | 271 (7) |
+| model, tt, after | 1.011, 19.7656, 5, +0.357 V | 1.575, 14.2656, 4, −0.197 V | 67.66° at 19.7656 | 1.362 to 2.081 MHz | 11.20 ps, −36.36 dBc | 162 (7) |
+| model, ss, before | 0.7311, 20, 6, +0.386 V | 1.305, 14.0156, 5, −0.243 V | 61.88° at 20 | 1.02 to 1.755 MHz | 12.24 ps, −34.88 dBc | 204 (8) |
+| model, ss, after | 0.7303, 20, 6, +0.392 V | 1.305, 14, 5, −0.242 V | 61.86° at 20 | 1.019 to 1.755 MHz | 12.16 ps, −34.89 dBc | 137 (7) |
+| model, ff, before | 1.46, 18.4844, 3, +0.237 V | 1.967, 18.5, 4, −0.192 V | 71.79° at 18.4844 | 1.92 to 2.592 MHz | 10.85 ps, −30.99 dBc | 246 (8) |
+| model, ff, after | 1.461, 18.4531, 3, +0.236 V | 1.967, 18.4688, 4, −0.191 V | 71.80° at 18.4531 | 1.922 to 2.592 MHz | 10.62 ps, −31.01 dBc | 169 (7) |
+| model_gain, ff, 125 °C, 1.71 V, before | 1.453, 19.5, 3, +0.232 V | 2.252, 12, 0, −0.255 V | 71.33° at 19.5 | 1.928 to 3.036 MHz |  | 105 (1) |
+| model_gain, ff, 125 °C, 1.71 V, after | 1.465, 19.4844, 3, +0.234 V | 2.258, 12, 0, −0.252 V | 71.38° at 19.4844 | 1.942 to 3.046 MHz |  | 76 (1) |
+| model_gain, ss, −40 °C, before | 1.219, 20, 7, +0.321 V | 2.48, 16.5, 7, −0.252 V | 62.50° at 16.5 | 1.79 to 4.146 MHz |  | 94 (1) |
+| model_gain, ss, −40 °C, after | 1.277, 20, 7, +0.322 V | 2.614, 16.4844, 7, −0.255 V | 61.31° at 16.4844 | 1.893 to 4.456 MHz |  | 56 (1) |
+| model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch, before | 3.92, 18.9375, 3, +0.090 V | 4.902, 12, 0, −0.074 V | 67.58° at 12 | 6.056 to 8.673 MHz |  | 112 (1) |
+| model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch, after | 3.942, 18.9062, 3, +0.090 V | 4.92, 12, 0, −0.072 V | 67.51° at 12 | 6.107 to 8.737 MHz |  | 79 (1) |
+
+The load moves the CPU seconds of the same deck by up to 1.5 times between
+runs, so the seconds of two runs compare only roughly. In the runs of this
+bench the ring decks took ngspice about 1.8 CPU-s a point against 4.5 before,
+the 200 ps charge run of the gain bench 21 to 23 CPU-s against 34 to 37 at
+100 ps, and the ring noise runs 15 CPU-s against 33. The model bench's 50 ps
+charge run (about 60 CPU-s) and the filter noise run stay as they were. Every
+deck that holds the extracted filter spends about 4 s of its CPU expanding the
+filter's 2,500-line subcircuit before it simulates. The six runs came to 679
+CPU-s in all against 1,032 before, over the aim of 540. The fractional jitter at
+tt reads 74.9 ps against 73.4 before, with a Kvco 0.6 % lower at word 16, and
+the integer jitter at ff 10.62 ps against 10.85. The integer jitter at ss
+misses its 12 ps in both runs, at 12.24 and 12.16 ps. At ss the least bandwidth,
 0.73 MHz at word 20, misses the specification's 1 MHz, because the
 tuning slope falls by about 1.6 times over the control range and that word
 locks high in band 6. No loop-gain calibration is built, and the model runs
@@ -457,7 +484,7 @@ that failed stands in signoff/pending.
 | `make test` | exactly what CI runs: the unit tests, the loop filter's layout, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the loop filter with Magic into build/gds/loopfilter.gds (layout/loopfilter.tcl) |
 | `make model`, `make model-crossings` | the loop model at tt, ss and ff, and the loop gain bench at hot with low R and cold with high R |
-| `make model-check` | the model bench's four points a band and 50 ps charge step against five points and finer steps, at tt |
+| `make model-check` | the model bench's predicted ring windows, four points a band, charge steps and ring noise step against the deck's own windows, five points and finer steps, at tt |
 | `make plant` | the logic bench's plant table at tt, written to tests/cases/plant_tt.json |
 | `make logic` | the logic bench around the plant, and the reset test |
 | `make vco`, `make mux`, `make drift` | range and overlap, the mux's shortest pulse, and holdover drift, at every corner |
