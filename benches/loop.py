@@ -24,7 +24,9 @@ BASELINE_CYCLES = 5
 LOCK_DRIFT_DEG = 1.0
 HARMONICS = 2
 # largest time step of the whole transistor loop
-STEP = 25e-12
+# From one state at tt, 40 ps against 25 ps ran the ring 0.19 % slower, which the probes take up, moved
+# the spur by 0.08 dB and the lag by 0.4 deg, and took 32 % fewer time points.
+STEP = 40e-12
 # The loop model's charge run at 100 ps moved its fitted Cp, Cz and Icp by 0.13 % at most against 25 ps.
 CHARGE_STEP = 100e-12
 
@@ -54,11 +56,11 @@ LEAD = RING_SETTLE
 # The closed loop runs in stages, each from every node of the last one's end: a first probe from the
 # settled state, a second from the first's end with vd corrected, then the lock cycles from the
 # second's end with vd corrected again. Each probe's last whole cycle gives the ring's frequency with
-# the filter's common mode and ripple as the transistor loop holds them. In a probe's first cycle from
-# the settling run's state the common mode falls by about 50 mV as the ring's V-to-I loads the filter
-# (tt). A probe holds this many reference edges and ends before the next, so its whole cycles are one
-# fewer.
-PROBE_CYCLES = (3, 2)
+# the filter as the transistor loop holds it. The first transfer after a start or a correction moves
+# vd by 1 to 2.5 mV more than the cycles after it, and the common mode falls by about 50 mV over the
+# first probe's first cycle (tt), so each probe reads its second whole cycle. A probe holds this many
+# reference edges and ends before the next.
+PROBE_CYCLES = (3, 3)
 # Each stage ends this long before a reference edge, late in the low phase after the transfer.
 STAGE_END = 2e-9
 # A continued stage's reference starts no sooner than this after the stage's start.
@@ -614,27 +616,14 @@ def closed_cycles(run, table, ref_rise):
     return figures
 
 
-def probe_correction(cycles, end_vd, target_hz, kvco_hz_per_v, cycle_offset):
+def probe_correction(cycles, end_vd, target_hz, kvco_hz_per_v):
     """Change of vd at a probe's end that brings the ring to the target in the cycles after it.
 
-    The last whole cycle's frequency gives the mean vd that the ring needs. A cycle at lock holds its
-    mean vd cycle_offset from the vd at its first edge, and the next stage's first edge starts at the
-    probe's end.
+    The last whole cycle's frequency error over Kvco gives the vd its first edge needed, and the loop
+    has moved vd from there to the end.
     """
-    frequency, mean_vd, _ = cycles[-1]
-    return mean_vd + vd_correction(frequency, target_hz, kvco_hz_per_v) - cycle_offset - end_vd
-
-
-def cycle_offset(table, ref_rise):
-    """Mean over whole reference cycles of a cycle's mean vd less the vd at its first edge."""
-    vd = table["vcp"] - table["vcn"]
-    offsets = []
-    for start, stop in zip(ref_rise[:-1], ref_rise[1:]):
-        inside = (table["t"] >= start) & (table["t"] <= stop)
-        offsets.append(float(np.mean(vd[inside])) - float(np.interp(start, table["t"], vd)))
-    if not offsets:
-        raise SystemExit("loop: no whole reference cycle to read vd's offset from")
-    return float(np.mean(offsets))
+    frequency, _, first_vd = cycles[-1]
+    return vd_correction(frequency, target_hz, kvco_hz_per_v) - (end_vd - first_vd)
 
 
 def lock_cycles(lags, limit_deg=LOCK_DRIFT_DEG):
@@ -715,8 +704,6 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     # Two probes of the closed loop and the lock cycles, each from the last one's end
     kvco = float(np.polyval(np.polyder(fit), vd_settled))
     lag = lags[-1]
-    offset = cycle_offset(table, ref_rise[-SETTLE_WINDOW - 1:])
-    figure("settle_cycle_offset_mv", offset * 1e3, "run settle, a cycle's mean vd less its first edge's", 2)
     nodes, first_div, delta, delay = open_nodes, open_next, 0.0, REFERENCE_DELAY
     for number, cycles in enumerate(PROBE_CYCLES, start=1):
         name = f"probe{number}"
@@ -729,7 +716,7 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
                   f" mean vd {vd_mean:.5f} V", file=sys.stderr)
         figure(f"{name}_offset_ppm", (measured[-1][0] / target - 1.0) * 1e6, source, 1)
         end_vd = nodes["xcore.vcp"] - nodes["xcore.vcn"]
-        delta = probe_correction(measured, end_vd, target, kvco, offset)
+        delta = probe_correction(measured, end_vd, target, kvco)
         figure(f"{name}_correction_mv", delta * 1e3, source, 2)
         if not abs(delta) <= VD_CORRECTION_LIMIT:
             raise SystemExit(f"loop: the transistor ring needs vd moved by {delta * 1e3:.0f} mV after {name}")

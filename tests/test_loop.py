@@ -259,16 +259,9 @@ def test_probe_cycles_and_the_correction_from_the_last(tmp_path):
     assert [vd for _, vd, _ in cycles] == pytest.approx([0.16, 0.165], abs=5e-4)
     assert [vd for _, _, vd in cycles] == pytest.approx([0.16, 0.16])
 
-    print("5 MHz slow at 250 MHz/V: a mean vd of 0.185 V, so a start at 0.19 V with a lock cycle's offset of -5 mV")
-    assert loop.probe_correction(cycles, 0.17, 800e6, 250e6, -0.005) == pytest.approx(0.02, abs=5e-5)
-    assert loop.probe_correction([(802e6, 0.16, 0.165)], 0.16, 800e6, 250e6, 0.0) == pytest.approx(-0.008)
-
-    print("a lock cycle's offset: vd 10 mV up for the second half of each cycle reads +5 mV")
-    steps = {"t": table["t"], "vcn": table["vcn"],
-             "vcp": 1.0 + 0.01 * (np.mod(table["t"] - start + 1e-12, loop.PERIOD) >= loop.PERIOD / 2)}
-    assert loop.cycle_offset(steps, edges) == pytest.approx(0.005, abs=2e-4)
-    with pytest.raises(SystemExit):
-        loop.cycle_offset(steps, edges[:1])
+    print("5 MHz slow at 250 MHz/V, with vd 10 mV up from the last cycle's first edge to the end: 10 mV more")
+    assert loop.probe_correction(cycles, 0.17, 800e6, 250e6) == pytest.approx(0.01, abs=5e-5)
+    assert loop.probe_correction([(802e6, 0.16, 0.165)], 0.16, 800e6, 250e6) == pytest.approx(-0.003)
 
     print("a record that stops before its last reference edge's cycle ends gives no frequency")
     short = {key: value[table["t"] <= start + 1.9 * loop.PERIOD] for key, value in table.items()}
