@@ -94,7 +94,7 @@ model-crossings:
 	$(SIM) model_gain --corner ff --at temp=125 --at vdd=1.71 --out build/crossings/model_ff_hot
 	$(SIM) model_gain --corner ss --at temp=-40 --at vdd=1.71 --out build/crossings/model_ss_cold
 
-# five points a band and the charge run's finer step against the model bench's own, at tt
+# the model bench's predicted ring windows, points a band, charge steps and ring noise step against finer ones, at tt
 model-check:
 	$(SIM) model_check --corner tt
 

@@ -25,7 +25,7 @@ LOCK_DRIFT_DEG = 1.0
 HARMONICS = 2
 # largest time step of the whole transistor loop
 # From one state at tt, 40 ps against 25 ps ran the ring 0.19 % slower, which the probes take up, moved
-# the spur by 0.08 dB and the lag by 0.4 deg, and took 32 % fewer time points.
+# the spur by 0.08 dB, and took 32 % fewer time points.
 STEP = 40e-12
 # The loop model's charge run at 100 ps moved its fitted Cp, Cz and Icp by 0.13 % at most against 25 ps.
 CHARGE_STEP = 100e-12
@@ -53,16 +53,16 @@ CHUNK_START = 0.5e-9
 OPEN_STOP = 40e-9
 OPEN_STOP_LONG = 70e-9
 LEAD = RING_SETTLE
-# The closed loop runs in stages, each from every node of the last one's end: a first probe from the
-# settled state, a second from the first's end with vd corrected, then the lock cycles from the
-# second's end with vd corrected again. Each probe's last whole cycle gives the ring's frequency with
-# the filter as the transistor loop holds it. The first transfer after a start or a correction moves
-# vd by 1 to 2.5 mV more than the cycles after it, and the common mode falls by about 50 mV over the
-# first probe's first cycle (tt), so each probe reads its second whole cycle. A probe holds this many
-# reference edges and ends before the next.
-PROBE_CYCLES = (3, 3)
-# Each stage ends this long before a reference edge, late in the low phase after the transfer.
-STAGE_END = 2e-9
+# The closed loop runs in stages, each from every node of the open run's end with the filter's
+# outputs moved apart by a correction: two probes, then the lock cycles. The settled filter starts each
+# at lock, which a stage continued from a probe's end did not, since the probe's slewing lag left
+# charge on Cr that took 2 to 6 mV off vd in the next stage's first transfer (tt). Each probe's second
+# whole cycle gives the ring's frequency, after the first cycle, where the filter's common mode falls by
+# about 50 mV as the ring's V-to-I loads it (tt).
+PROBES = 2
+PROBE_CYCLES = 2
+# The probe runs on for a quarter cycle so that ring edges stand on both sides of its last reference edge.
+PROBE_TAIL = 0.25
 # A continued stage's reference starts no sooner than this after the stage's start.
 STAGE_LEAD = 1e-9
 # The reference's edge crosses half the supply this long after its source starts to rise, through its
@@ -512,8 +512,8 @@ def open_run(run, name, band, vd, word_int, state, step):
     """The whole loop from a state, held open by a reference that has not started.
 
     Returns the ring's frequency over its last RING_PERIODS cycles, the vd and common mode of the
-    filter's outputs after RING_SETTLE, and the run's end with the time of its next divided edge from
-    the end. The run must hold a divided period of the word after LEAD, or it is made once more over a
+    filter's outputs after RING_SETTLE, every node at the run's end, and the divided and ring edges
+    with the end's time. The run must hold a divided period of the word after LEAD, or it is made once more over a
     longer time.
     """
     for label, stop in ((name, OPEN_STOP), (f"{name}_long", OPEN_STOP_LONG)):
@@ -535,7 +535,7 @@ def open_run(run, name, band, vd, word_int, state, step):
     settled = table["t"] >= RING_SETTLE
     vd_open = float(np.mean(table["vcp"][settled] - table["vcn"][settled]))
     common = float(np.mean(table["vcp"][settled] + table["vcn"][settled]) / 2)
-    return frequency, vd_open, common, nodes, next_divided_edge(div, ring, word_int, end, frequency) - end
+    return frequency, vd_open, common, nodes, (div, ring, end)
 
 
 def end_nodes(path):
@@ -616,14 +616,22 @@ def closed_cycles(run, table, ref_rise):
     return figures
 
 
-def probe_correction(cycles, end_vd, target_hz, kvco_hz_per_v):
-    """Change of vd at a probe's end that brings the ring to the target in the cycles after it.
+def next_correction(tried, target_hz, kvco_hz_per_v):
+    """The vd correction for the next run, from (correction, ring frequency) of the probes so far.
 
-    The last whole cycle's frequency error over Kvco gives the vd its first edge needed, and the loop
-    has moved vd from there to the end.
+    One probe gives the fitted Kvco's step. Two or more give the secant through the last two, which
+    holds the loop's own answer within the probe, unless its slope lies outside half to twice the
+    fitted Kvco.
     """
-    frequency, _, first_vd = cycles[-1]
-    return vd_correction(frequency, target_hz, kvco_hz_per_v) - (end_vd - first_vd)
+    delta, frequency = tried[-1]
+    slope = kvco_hz_per_v
+    if len(tried) > 1:
+        (before, frequency_before) = tried[-2]
+        if delta != before:
+            secant = (frequency - frequency_before) / (delta - before)
+            if 0.5 * kvco_hz_per_v <= secant <= 2.0 * kvco_hz_per_v:
+                slope = secant
+    return delta + vd_correction(frequency, target_hz, slope)
 
 
 def lock_cycles(lags, limit_deg=LOCK_DRIFT_DEG):
@@ -695,39 +703,43 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     # open loop from the settled state, for the divided edge that starts the reference
     compile_mash(run)
     source = "run open, the whole transistor loop from the settled state before the reference starts"
-    frequency, vd_open, common_open, open_nodes, open_next = open_run(run, "open", band, vd_settled, word_int,
-                                                                      state, options.step)
+    frequency, vd_open, common_open, open_nodes, open_edges = open_run(run, "open", band, vd_settled, word_int,
+                                                                       state, options.step)
     figure("open_freq_mhz", frequency / 1e6, source, 4)
     figure("open_vd", vd_open, source, 4)
     figure("open_common_mode_v", common_open, source, 4)
 
-    # Two probes of the closed loop and the lock cycles, each from the last one's end
+    # Two probes of the closed loop and the lock cycles, each from the open run's end with vd corrected
     kvco = float(np.polyval(np.polyder(fit), vd_settled))
     lag = lags[-1]
-    nodes, first_div, delta, delay = open_nodes, open_next, 0.0, REFERENCE_DELAY
-    for number, cycles in enumerate(PROBE_CYCLES, start=1):
+    div, ring, end = open_edges
+    delay = REFERENCE_DELAY
+    tried = []
+    delta = 0.0
+    for number in range(1, PROBES + 1):
         name = f"probe{number}"
-        source = f"run {name}, the whole transistor loop closed for {cycles} reference cycles from the last run's end"
-        table, ref_rise, nodes, end, delay = stage(run, name, band, shifted(nodes, delta), first_div, lag, cycles,
-                                                   word_int, options.step, delay, save_end=True)
-        measured = closed_cycles(run, table, ref_rise)
-        for cycle, ((frequency, vd_mean, _), cycle_lag) in enumerate(zip(measured, edges_of(run, table)[2])):
-            print(f"loop: {name} cycle {cycle}, lag {cycle_lag:.3f} deg, {(frequency / target - 1) * 1e6:+.1f} ppm,"
+        source = f"run {name}, the whole transistor loop closed from the open run's end, vd moved by {delta * 1e3:.2f} mV"
+        first_div = next_divided_edge(div, ring, word_int, end, frequency + kvco * delta) - end
+        table, ref_rise, delay = stage(run, name, band, shifted(open_nodes, delta), first_div, lag,
+                                       PROBE_CYCLES + PROBE_TAIL, word_int, options.step, delay)
+        measured = closed_cycles(run, table, ref_rise[:PROBE_CYCLES + 1])
+        for cycle, ((closed, vd_mean, _), cycle_lag) in enumerate(zip(measured, edges_of(run, table)[2])):
+            print(f"loop: {name} cycle {cycle}, lag {cycle_lag:.3f} deg, {(closed / target - 1) * 1e6:+.1f} ppm,"
                   f" mean vd {vd_mean:.5f} V", file=sys.stderr)
-        figure(f"{name}_offset_ppm", (measured[-1][0] / target - 1.0) * 1e6, source, 1)
-        end_vd = nodes["xcore.vcp"] - nodes["xcore.vcn"]
-        delta = probe_correction(measured, end_vd, target, kvco)
-        figure(f"{name}_correction_mv", delta * 1e3, source, 2)
+        closed = measured[-1][0]
+        figure(f"{name}_offset_ppm", (closed / target - 1.0) * 1e6, source, 1)
+        tried.append((delta, closed))
+        delta = next_correction(tried, target, kvco)
         if not abs(delta) <= VD_CORRECTION_LIMIT:
             raise SystemExit(f"loop: the transistor ring needs vd moved by {delta * 1e3:.0f} mV after {name}")
-        ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
-        div = measure.crossings(table["t"], table["div"], run.vdd / 2)
-        first_div = next_divided_edge(div, ring, word_int, end, target) - end
+    figure("vd_correction_mv", delta * 1e3, f"runs probe1 to probe{PROBES}, the ring's frequency in each probe's"
+           " second cycle against its vd correction", 2)
+    first_div = next_divided_edge(div, ring, word_int, end, frequency + kvco * delta) - end
 
     # ten cycles at lock, then the divided edge late by the step
     cycles = CHECK_CYCLES + STEP_CYCLES
-    table, ref_rise, _, _, _ = stage(run, "lock", band, shifted(nodes, delta), first_div, lag, cycles, word_int,
-                                     options.step, delay, late_from=CHECK_CYCLES)
+    table, ref_rise, _ = stage(run, "lock", band, shifted(open_nodes, delta), first_div, lag, cycles, word_int,
+                               options.step, delay, late_from=CHECK_CYCLES)
     _, div_rise, lags_run = edges_of(run, table)
     lags_run = lags_run[:cycles]
     if ref_rise.size < cycles or lags_run.size < cycles:
@@ -759,32 +771,26 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     return response
 
 
-def stage(run, name, band, nodes, first_div, lag_deg, cycles, word, step, delay, late_from=None, save_end=False):
-    """A stage of the closed loop from every node of the last one's end, its reference placed at lag_deg.
+def stage(run, name, band, nodes, first_div, lag_deg, cycles, word, step, delay, late_from=None):
+    """A stage of the closed loop from every node of an earlier run's end, its reference placed at lag_deg.
 
     first_div is the stage's first divided edge from its start, and delay the reference's from its
-    source to its crossing. The stage runs for cycles reference cycles, and a stage that saves its end
-    stops STAGE_END before the next reference edge. Returns the waveforms, the reference edges, the
-    end's time and nodes when saved, and the reference's measured delay.
+    source to its crossing. Returns the waveforms over cycles reference cycles, the reference edges and
+    the reference's measured delay.
     """
     # In lock the next divided edge comes one reference period later.
     start = first_div - PERIOD * lag_deg / 360.0 - delay
     while start < STAGE_LEAD:
         start += PERIOD
-    stop = start + cycles * PERIOD - (STAGE_END if save_end else 0.0)
-    shift = None if late_from is None else (late_from, cycles, CHECK_ERROR_DEG / 360.0 * PERIOD)
-    run.simulate(name, loop_deck(run, band, 0.0, start, stop, word, 0, step=step, shift=shift, nodes=nodes,
-                                 save_end=save_end))
+    stop = start + cycles * PERIOD
+    shift = None if late_from is None else (late_from, math.ceil(cycles), CHECK_ERROR_DEG / 360.0 * PERIOD)
+    run.simulate(name, loop_deck(run, band, 0.0, start, stop, word, 0, step=step, shift=shift, nodes=nodes))
     table = measure.read_table(run.folder / "loop.txt", ["ref", "div", "ck", "vcp", "vcn", "supply"])
     (run.folder / "loop.txt").unlink()
-    ref_rise = measure.crossings(table["t"], table["ref"], run.vdd / 2)[:cycles]
+    ref_rise = measure.crossings(table["t"], table["ref"], run.vdd / 2)[:math.ceil(cycles)]
     if not ref_rise.size:
         raise SystemExit(f"loop: {name} gave no reference edge")
-    end, end_state = None, None
-    if save_end:
-        end, end_state = end_nodes(run.folder / "end.raw")
-        (run.folder / "end.raw").unlink()
-    return table, ref_rise, end_state, end, float(ref_rise[0] - start)
+    return table, ref_rise, float(ref_rise[0] - start)
 
 
 def report_step(loop_model, band, word, response):

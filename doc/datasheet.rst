@@ -111,8 +111,9 @@ A row marked pending stands in signoff/pending with its reason.
 
 .. figure:: plots/lock_tt.png
 
-   Lock at tt: the loop bench's settling run, transistor bias, detector and
-   extracted filter with the ring and divider fitted to their transistor runs.
+   Lock at tt: the loop bench's lock stage, ten reference cycles of the whole
+   transistor loop (schematic blocks, extracted filter) at lock, then four with
+   the reference 15° earlier.
 
 .. figure:: plots/phase_noise_out_tt.png
 

@@ -462,15 +462,34 @@ The settling run's oscillator was fitted to the ring alone with both control
 lines at 0.56 of the supply and a 20 ps step, and the ten transistor cycles
 started from its settled state. In the CI run on dc3c1bc their lag at tt ran
 from 92.7 to 101.1° and the ring from 796.0 to 799.4 MHz, so the lock rows
-read the behavioural loop alone. Held open from the settled state, the whole
-loop's ring ran within 0.1 % of the fit, but closed for two cycles it ran
-0.63 % slow (800.11 and 794.95 MHz in the loop bench's open and probe runs at
-tt): the ring runs slower while the reference switches the loop, so no fit to
-an open ring and no open run of the whole loop can place the lock point. The
-bench now closes the whole loop for two cycles from the settled state, moves
-the filter's outputs apart by the frequency error over Kvco, and starts the
-ten cycles from there. At tt their lag then drifts by -0.04° and the ring runs
-18 ppm from 800 MHz.
+read the behavioural loop alone. The transistor ring runs 0.5 to 0.8 % slower
+closed than the fit says, since the reference switches the filter and the
+ring's V-to-I loads it (the filter's common mode falls by about 50 mV in the
+first closed cycle at tt). Runs of the loop bench outside CI then tried to
+correct vd before the ten cycles:
+
+- Two probes of two closed cycles, each from the settled filter state with the
+  ring and divider restarted, and vd moved by the frequency error over Kvco:
+  the ten cycles drifted by −0.04° (18 ppm) in one run at tt and by −0.46°
+  (147 ppm) in another.
+- One probe cycle: +0.51° at ff, −0.37° at tt (121 ppm) and −1.26° at ss,
+  where the bench stopped. The first closed cycle runs slower than the ones
+  after it.
+- The probe's second cycle with four warm-up cycles: +0.83° at tt and +3.7° at
+  ss. Every run restarted the ring and divider, and the filter idled for 8 to
+  60 ns before the reference, so the probe and the lock cycles saw other
+  starts.
+- Stages that continue from every node of the last one's end: the reference
+  was placed without its own 50 to 80 ps delay to its crossing, so the lock
+  cycles began 1.5° early, their first transfer took 3.3 mV off vd, and they
+  drifted by +1.33°. With the delay measured, a correction from the probe's
+  mean vd and the settling run's offset of a cycle's mean from its first edge
+  left the ring 740 ppm slow (+2.3° at tt).
+
+The bench now runs the stages with the measured delay and corrects vd from the
+frequency of each probe's second whole cycle and the vd at that cycle's first
+edge. A run by hand from the second probe's end at tt showed that the filter
+holds a shift of its outputs alone, and LOOP_FIGURES.
 
 Logic flow: the MASH misses a 6 ns div period at the slow corner
 ----------------------------------------------------------------

@@ -16,7 +16,7 @@ SOURCES = {
     "mux": "mux bench, schematic",
     "model": "model, parameters from the schematics and the extracted filter",
     "loop": "loop bench, transistors with the extracted filter",
-    "spur": "spur bench, extracted filter",
+    "spur": "spur bench, schematic ring with the extracted filter",
     "drift": "drift bench, extracted filter",
     "logic": "logic bench, RTL around the model's plant",
     "flow": "flow bench, routed logic",

@@ -259,9 +259,15 @@ def test_probe_cycles_and_the_correction_from_the_last(tmp_path):
     assert [vd for _, vd, _ in cycles] == pytest.approx([0.16, 0.165], abs=5e-4)
     assert [vd for _, _, vd in cycles] == pytest.approx([0.16, 0.16])
 
-    print("5 MHz slow at 250 MHz/V, with vd 10 mV up from the last cycle's first edge to the end: 10 mV more")
-    assert loop.probe_correction(cycles, 0.17, 800e6, 250e6) == pytest.approx(0.01, abs=5e-5)
-    assert loop.probe_correction([(802e6, 0.16, 0.165)], 0.16, 800e6, 250e6) == pytest.approx(-0.003)
+    print("one probe 5 MHz slow at 250 MHz/V: 20 mV")
+    assert loop.next_correction([(0.0, 795e6)], 800e6, 250e6) == pytest.approx(0.02)
+    print("a second probe 1 MHz slow after 20 mV: the secant of 200 MHz/V adds 5 mV")
+    assert loop.next_correction([(0.0, 795e6), (0.02, 799e6)], 800e6, 250e6) == pytest.approx(0.025)
+    assert loop.next_correction([(0.02, 799e6), (0.0, 795e6)], 800e6, 250e6) == pytest.approx(0.025)
+    print("a secant under half the fitted Kvco falls back to the fit")
+    assert loop.next_correction([(0.0, 795e6), (0.02, 795.5e6)], 800e6, 250e6) == pytest.approx(0.038)
+    with pytest.raises(SystemExit):
+        loop.next_correction([(0.0, float("nan"))], 800e6, 250e6)
 
     print("a record that stops before its last reference edge's cycle ends gives no frequency")
     short = {key: value[table["t"] <= start + 1.9 * loop.PERIOD] for key, value in table.items()}

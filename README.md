@@ -295,112 +295,71 @@ unchanged and now take most of the bench.
 
 ### Loop bench
 
-The whole transistor loop takes over 30 minutes a corner here, so the loop bench
-uses the split that the specification allows: a settling run with a behavioural
-oscillator and divider, then ten reference cycles of the whole transistor loop
-started in lock. Each figure's line in the bench's log names the run that made
-it.
+The whole transistor loop takes over two hours to pull in and settle from the
+bottom preset here, so the loop bench uses the split that the specification
+allows: a settling run with a behavioural oscillator and divider, then the whole
+transistor loop (cells/planq_core.sp, the MASH in co-simulation, 40 ps steps)
+started at the lock point. Each figure's line in the bench's log names the run
+that made it.
 
 The bench first measures what the split needs, once each: the filter's
 operating points, the side capacitors, the charge response of the detector and
-filter for the loop model, the band nearest 800 MHz at vd = 0 by bisection, and
-that band at vd = ±0.25 and ±0.5 V, with both control lines about the filter's
-own common mode. vd under preset 10 at the filter's operating point must lie
-within 0.08 V of −0.5 V. The pull-in from preset 10 is no longer in CI: it is
-the whole loop's make target (`make bottom`), the model's cold start and the
-logic bench's.
+filter for the loop model (100 ps steps), the band nearest 800 MHz at vd = 0 by
+bisection, and that band at vd = ±0.25 and ±0.5 V, with both control lines
+about the filter's own common mode. vd under preset 10 at the filter's
+operating point must lie within 0.08 V of −0.5 V.
 
 The settling run keeps the bias, the detector and the loop filter on
 transistors and replaces the ring and divider by a phase integrator fitted to
-that band. It starts at the fitted lock point with the outputs about the
-filter's common mode and the first divided edge 15° late, with preset 01 and
-hold held through the operating point and released 1 ns into the first
-reference high phase, so that the common-mode feedback starts balanced. It
-runs in chunks of ten reference cycles, each from the filter's storage nodes at
-the last one's end, until the lag drifts by no more than 0.2° over the last
-eight cycles, and fails after 100 cycles.
+that band. It starts at the fitted lock point with the first divided edge 15°
+late, and runs in chunks of ten reference cycles, each from the filter's
+storage nodes at the last one's end, until the lag drifts by no more than 0.2°
+over the last eight cycles. It fails after 100 cycles.
 
-The ring in the whole loop does not run where the fitted oscillator does: from
-the settled state it runs within 0.1 % of the fit while the reference is held
-off, but 0.63 % slow once the reference switches the loop (tt). Five runs of
-the whole transistor loop (cells/planq_core.sp, the MASH in co-simulation,
-25 ps steps) therefore start from the filter's state at the end of the
-settling run. The open run holds the reference off and gives the first divided
-edge after 12 ns that starts a regular divided period (over 56 ns, or 100 ns
-when those hold none), and the divider's node voltages at its start. The
-divider has no reset, so from another filter state its flip-flops leave the
-operating point in other states and its first periods hold other counts;
-started in the open run's states it repeats the open run's divided edges. The
-probe closes the loop for two cycles at the settled lag and gives the
-transistor ring's frequency, and the filter's outputs are moved apart by the
-frequency error over Kvco from the fitted curve. A second probe from that
-state takes up what the first left, since its ring runs far off and the loop
-answers its walking lag within the two cycles. The ten cycles at lock start
-from the corrected state, with the divider started in the open run's states
-and the reference placed at the settled lag. The bench fails when
-their lag drifts by more than 1° across the ten cycles or a cycle has no
-divided edge. They give the lock error (the mean lag's distance from 90°), the
-frequency error from the ring's rising edges (a line fitted beside the 50 MHz
+The transistor ring does not run where the fitted oscillator does. Closed, it
+runs 0.5 to 0.8 % slower than the fit at the settled vd, because the reference
+switches the filter and the ring's V-to-I loads it, and the filter's common
+mode falls by about 50 mV in the first cycle (tt). So the whole loop runs in
+stages, each started from every node of the last one's end (read from the
+binary raw file that ngspice writes at the end of each stage). The open stage
+starts the ring and divider from the settled filter with the reference held
+off, until a divided period holds the word (40 ns, or 70 when it holds none:
+the divider's first periods count 8 and 24 at ss). Two probes of three
+reference edges follow. Each places its reference so that the next divided
+edge comes at the settled lag, with the reference's own delay to its crossing
+measured in the first probe. From the frequency error of its second whole cycle
+over the fitted Kvco, and the change of vd from that cycle's first edge to its
+end, each probe moves the filter's outputs apart at its end by what brings the
+ring to 800 MHz. The lock stage then runs ten reference cycles at the settled
+lag and four more with the reference 15° earlier.
+
+Moving the outputs alone is what the filter holds. In a run by hand from the
+end of the second probe at tt, a shift of +10 mV on the outputs kept 9.4 mV
+after the first transfer against an unshifted run, while the same shift with
+Cz's other plate moved along was gone after one transfer.
+
+The bench fails when the ten cycles' lag drifts by more than 1° or a cycle has
+no divided edge. They give the lock error (the mean lag's distance from 90°),
+the frequency error from the ring's rising edges (a line fitted beside the 50 MHz
 tone and its second harmonic), the reference spur by the spur bench's measure
 (measure.phase_tones on the ring's rising edges, spur_dbc at 50 MHz and
-spur_h2_dbc at 100 MHz), and power. A last run from the same state with the
-divided edge 15° from 90° gives the step response, its lag less the lock
-cycles' cycle by cycle. Both runs must count the MASH's modulus in every
-divided period, and the response must show a first transfer that raises vd and
-a lag that falls, or the bench fails. The model runs the same step from its own
-lock point for the comparison.
+spur_h2_dbc at 100 MHz) and power. The step's response is the lag of the four
+cycles after it less the mean of the last five lock cycles. It must show a
+first transfer that raises vd and a lag that falls, and every divided period
+must count the MASH's modulus, or the bench fails. The model runs the same step
+from its own lock point for the model_agreement row.
 
-Each corner below was run alone with `signoff sim signoff/planq.toml loop`
-on the commit that brought this bench in, on a machine shared with other runs
-(CPU seconds from the bench's cpu lines). "Drift" is the lag's change across
-the ten cycles at lock, and the frequency error is theirs:
+LOOP_RESULTS
 
-LOOP_TABLE
-
-The settling run's power is that of the bias, detector and filter alone. The
-loop_spur row (project's own, at most −32 dBc) fails at every corner and
-stands on the pending list.
-
-Runs made by hand at tt with the bench's own decks, from one settled state of
-its settling run, checked the step and the co-simulation. The ten cycles with a
-12.5 ps step, corrected by their own probe, moved the spur by 0.03 dB against
-25 ps (the 50 MHz timing modulation by 0.20 ps of 32.8 ps), spur_h2 by 0.3 dB,
-the mean lag by 0.17° and the frequency error from −4 to +64 ppm, so 25 ps is
-fine enough for a −45 dBc figure. At the integer word the MASH's co-simulation
-costs no time steps or Newton iterations: two closed runs from the same state,
-with and without it, took 41.2 and 40.8 steps and 188 and 185 iterations a
-nanosecond, with 17 and 0 rejected steps. Their CPU time, 1.60 and 1.40 seconds
-a nanosecond on the shared machine, differed by more than that work, so the
-bench keeps the co-simulation.
-
-The CPU budget of 8 minutes a corner is not met. The lock and late runs alone
-take 450 to 600 CPU-seconds at 1.1 to 1.4 CPU-seconds a nanosecond of the
-whole loop, and the device evaluations, at about 5 Newton iterations a step,
-set that cost. In the same runs by hand a 50 ps step took about as long a
-nanosecond, left ±0.3° of numerical noise on the lag and moved the ring by
-0.4 %, and looser voltage and current tolerances saved 7 % of the iterations
-and no time. The charge run at 50 ps moved the fitted Cp, Cz and Icp by 0.13 %
-at most and would save 30 to 50 CPU-seconds.
-
-The previous bench, a settling run released from preset 10 with 6 µs of
-settling and the lock figures from its last 32 cycles, gave these in the CI
-run on dc3c1bc on the extracted filter, with the ten transistor cycles at the
-settled lag drifting by +8.1° (tt), +11.8° (ss) and +6.7° (ff):
-
-| Corner | Preset vd | Slips, last after release | Lock error | Frequency error | Kick, lag change | Step error | Power | Settling run, whole bench |
-|---|---|---|---|---|---|---|---|---|
-| tt | −0.477 V | 11, 1.92 µs | 3.13° | 0.94 ppm | +25.1 mV, −10.5° | 5.91 % of 12.1° | 5.66 mW | 17 min, 34 min |
-| ss | −0.440 V | 15, 2.82 µs | 3.17° | 4.23 ppm | +19.4 mV, −7.8° | 2.42 % of 12.0° | 5.34 mW | 13 min, 30 min |
-| ff | −0.519 V | 11, 1.54 µs | 2.96° | 0.17 ppm | +33.3 mV, −12.2° | 9.08 % of 12.2° | 6.36 mW | 19 min, 47 min |
-
-The whole transistor loop stays as make targets (make whole, corners, frac,
-bottom, fast) on the same deck. Those runs were made on the first ring and
-filter and are not repeated on the current ones. Then, at tt, the whole loop
-released from vd = −0.5 V slipped 8 cycles and settled at 800.01 MHz with a
-lock error of 1.65°, and started 8 % fast it ran away to 983 MHz, the top of
-its band, as the detector's pull-in from below predicts. Settling for 1 µs, it
-gave 2.14° and 68 ppm at tt, 4.48° and 278 ppm at ss, 0.34° and 74 ppm at ff,
-and 2.36° at word 16.25 with every divided period counting the MASH's modulus.
+The whole transistor loop stays as make targets on the same deck (make whole,
+corners, frac, bottom, fast). `make bottom` releases the loop from preset 10
+and lets it settle for 5 µs. At tt (`signoff sim signoff/planq.toml loop_bottom
+--corner tt` on commit 18ef0a7, schematic ring with the extracted filter, 25 ps
+steps, 7877 CPU-seconds) vd under the preset was −0.477 V, the loop slipped 12
+cycles, the last 2.14 µs after the release, and its last 32 cycles drifted by
+0.15° at a mean lag of 93.12° (a lock error of 3.12°), with the ring at
+799.988 MHz (15.5 ppm slow), 5.72 mW and every divided period counting the
+MASH's modulus. The settling run's lag at tt, 93.09°, lies within 0.03° of it.
 
 ### Reference spur bench
 
