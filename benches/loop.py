@@ -709,6 +709,12 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     figure("open_vd", vd_open, source, 4)
     figure("open_common_mode_v", common_open, source, 4)
 
+    # The filter idles through the open run with the reference held off, and its common mode moves by
+    # 5 to 7 mV there. The stages take the filter's storage nodes from the settling run's end, and every
+    # other node of the filter from their own operating point.
+    open_nodes = {node: volts for node, volts in open_nodes.items() if not node.startswith("xcore.xlf.")}
+    open_nodes.update({f"xcore.{node}": volts for node, volts in state.items()})
+
     # Two probes of the closed loop and the lock cycles, each from the open run's end with vd corrected
     kvco = float(np.polyval(np.polyder(fit), vd_settled))
     lag = lags[-1]
