@@ -456,6 +456,41 @@ Rerunning a deck by hand needs the sign-off command's start-up file
 came out of the operating point in other states and the same deck gave other
 edges.
 
+Loop bench: ten transistor cycles out of lock
+---------------------------------------------
+The settling run's oscillator was fitted to the ring alone with both control
+lines at 0.56 of the supply and a 20 ps step, and the ten transistor cycles
+started from its settled state. In the CI run on dc3c1bc their lag at tt ran
+from 92.7 to 101.1° and the ring from 796.0 to 799.4 MHz, so the lock rows
+read the behavioural loop alone. The transistor ring runs 0.5 to 0.8 % slower
+closed than the fit says, since the reference switches the filter and the
+ring's V-to-I loads it (the filter's common mode falls by about 50 mV in the
+first closed cycle at tt). Runs of the loop bench outside CI then tried to
+correct vd before the ten cycles:
+
+- Two probes of two closed cycles, each from the settled filter state with the
+  ring and divider restarted, and vd moved by the frequency error over Kvco:
+  the ten cycles drifted by −0.04° (18 ppm) in one run at tt and by −0.46°
+  (147 ppm) in another.
+- One probe cycle: +0.51° at ff, −0.37° at tt (121 ppm) and −1.26° at ss,
+  where the bench stopped. The first closed cycle runs slower than the ones
+  after it.
+- The probe's second cycle with four warm-up cycles: +0.83° at tt and +3.7° at
+  ss. Every run restarted the ring and divider, and the filter idled for 8 to
+  60 ns before the reference, so the probe and the lock cycles saw other
+  starts.
+- Stages that continue from every node of the last one's end: the reference
+  was placed without its own 50 to 80 ps delay to its crossing, so the lock
+  cycles began 1.5° early, their first transfer took 3.3 mV off vd, and they
+  drifted by +1.33°. With the delay measured, a correction from the probe's
+  mean vd and the settling run's offset of a cycle's mean from its first edge
+  left the ring 740 ppm slow (+2.3° at tt).
+
+The bench now runs the stages with the measured delay and corrects vd from the
+frequency of each probe's second whole cycle and the vd at that cycle's first
+edge. A run by hand from the second probe's end at tt showed that the filter
+holds a shift of its outputs alone, and LOOP_FIGURES.
+
 Logic flow: the MASH misses a 6 ns div period at the slow corner
 ----------------------------------------------------------------
 `make flow` takes planq_logic through the stock OpenROAD flow on sky130hd
@@ -554,3 +589,75 @@ with a step for 1.25 times its frequency, where it stopped the bench before.
 The model benches first run band 7 at vd = 0, which runs fastest against its
 floor, and size every other point's window to the speed that it shows
 (0.64 of the floors at ss and −40 °C, 1.2 times at ff and 125 °C).
+
+Spur bench: blind to the filter's common mode
+---------------------------------------------
+The spur bench computed the ring's FM from vd alone into 66 fF loads and printed
+−42.25 dBc at tt (CI on dc3c1bc). In the loop bench's ten transistor cycles at
+tt on commit e6ce1a0 the ring's edges carried about −22.5 dBc at 50 MHz. The
+filter's output common mode ripples about 160 mV peak to peak, and the ring
+turns common mode into frequency about ten times more at 50 MHz than at DC, so
+vd alone missed most of the spur. The bench now drives the transistor V-to-I
+and ring from the extracted pump and filter and reads the spur from the ring's
+own phase, −21.09 dBc at tt on commit 083644d. The ripple is not repaired yet.
+
+Model bench: one band's curve and the integer words alone
+---------------------------------------------------------
+The model bench scaled the curve of one measured band onto all the others and
+swept the integer words alone, so bandwidth_min at ss read 0.80 MHz (0.802 in
+CI on dc3c1bc). The tuning slope falls by about 1.6 times over the control
+range, and the words that lock high in a band lose the most. With every band's
+own curve and every word from 12 to 20 in 1/64 steps, `signoff sim` of the
+model bench outside CI gives 0.731 MHz at ss, at word 20 in band 6. The row
+stands on the pending list until a loop-gain calibration is built.
+
+Ring noise: every resistor dropped
+----------------------------------
+The ring-noise measurement kept only the vectors named onoise.DEVICE, while
+ngspice names a resistor's noise onoise_r.DEVICE.rbody and
+onoise_r.DEVICE.rhead, so no resistor counted. The unit test passed on a raw
+file with an invented name. The measurement now keeps every vector, fails
+unless its groups add up to onoise_spectrum within 0.5 dB, and its unit test
+reads tests/cases/noise_devices.raw, which ngspice wrote from the deck beside
+it. With the resistors the model gives 12.33 ps of integer jitter at ss
+against 11.76 ps before (model bench on commit 6de369d, outside CI).
+
+Benches: time limits in seconds
+-------------------------------
+The benches carried their own time limits in seconds. A clean clone of commit
+e6ce1a0 run by CI's script beside other simulations, at a load of 15 to 21 on
+8 cores, ended SIGNOFF FAIL after 103 minutes on those limits alone. The vco
+bench's sweep tripped its limit at all six temperatures and the spur bench at
+ff, and the model and settling benches at tt ran past the sign-off command's
+30 minutes. Idle, CI on dc3c1bc had taken 81 minutes and about 312 CPU-minutes
+on 8 cores. Limits now count cycles, steps or runs, and each bench's CPU was
+cut. The README's CPU table records each bench's share.
+
+VCO bench: band ends read before the ring settled
+-------------------------------------------------
+The vco bench read each band end 2.5 ns after the ring started from its
+operating point, while the ring still ran fast. Band 7 at −0.5 V read 1.5 %
+high, and the overlap of bands 6 and 7 at tt and 125 °C read 18.95 % (CI on
+dc3c1bc) against 22.48 % settled (`signoff sim` outside CI). Every ring
+frequency is now read after 8 ns over at least 10 periods, and vco_check
+reads the overlap's two ends at 125 °C against a long run.
+
+VCO bench: divider checked below the filter's top
+-------------------------------------------------
+divider_top_band ran band 7 at vd = +0.5 V, the end of the sweep, while the
+loop filter drives vd further and the ring runs about 3.7 % faster at +0.8 V.
+The row now runs band 7 at the highest control voltage that the filter holds,
+read from a run of the filter pumped to its top. In `signoff sim` runs outside
+CI on commit 9698de3 the filter held vd at 1.59 to 1.81 V, band 7 ran there 3.0
+to 5.6 % above its end at +0.5 V, and the divider counted 11 and then 22 in
+every run that reached it. The run at ff, 125 °C and 1.89 V stopped earlier, in
+the sweep.
+
+Benches: modules importing each other in a circle
+-------------------------------------------------
+benches/blocks.py, loop.py and ring_noise.py imported each other in a circle,
+so none of them could be loaded or tested without the other two. The runner,
+the constants and the ring deck now live in benches/bench.py, which the
+benches import, and the model bench and the phase-noise measurement have
+modules of their own. tests/test_bench.py checks that no bench script imports
+another.

@@ -187,8 +187,12 @@ layout`).
 The model bench (`make model`) measures every band at vd = −0.5, 0, +0.25
 and +0.5 V on the settled ring deck, the filter's noise and presets, the pump,
 and the detector's charge against lag with the filter's response, and runs the
-loop model in z on them. It first runs band 7 at vd = 0 and sizes the other
-points' windows to the speed that it shows. The words run from 12 to 20 in
+loop model in z on them. It first runs band 7 at vd = 0 in the deck's own
+window, then every other band at vd = 0, and then every band's other three
+points. Each of these runs in a window predicted from the points before it,
+with ten periods after 8 ns at the prediction less 12 % and 40 steps a period at
+the prediction plus 12 %. A point outside its prediction runs again in a window
+taken from its own edges. The words run from 12 to 20 in
 steps of 1/64, 513 in all, so the fractional words are included. For each word
 the model takes the band that the sequencer picks from each band's mean count
 at vd = 0 (with the recount of two bands that lie within a count), and the lock
@@ -198,107 +202,174 @@ greatest crossover (bw_min_mhz, bw_max_mhz), the least phase margin
 (bw3db_min_mhz, bw3db_max_mhz), where |L/(1 + L)| falls 3 dB below its value at
 100 Hz. Each comes with the word, band and vd that set it, and words.txt in the
 run folder holds every word. band_select counts the words of the same grid
-whose band misses its target inside ±0.5 V.
+whose band misses its target inside ±0.5 V. The ring's noise runs, kicked and
+free, take a 20 ps step.
 
 The rows at the crossings need only bandwidth and margin, so they stand on the
 model_gain bench (`--gain`, `make model-crossings`). It runs every band at
 vd = 0 but only the bands that the search picks for some word at the other
 three points, takes the filter's common mode from its operating point in place
-of the noise run, and runs the charge at 100 ps. fault_model_row is aimed at
+of the noise run, and runs the charge at 200 ps. fault_model_row is aimed at
 its row bandwidth_max_hot_low_r.
 
 The model_check bench (`make model-check`) holds these coarsenings against finer
-runs at tt. Dropping vd = −0.25 V from five points moved the Kvco at any word's
-lock point by 0.64 % at most and the bandwidth extremes by 0.15 %, where
-dropping +0.25 V as well moved the Kvco by 2.24 %. Against a 25 ps step, 50 ps
-moved Icp, Cs, Cz and Cp by 0.13 % at most and the bandwidth extremes by 0.1 %,
-and 100 ps moved them by 0.69 % and 0.8 %.
+runs at tt. Against the deck's own windows (about 100 steps a period), the
+predicted windows moved every point by 0.19 % at most, the Kvco at each word's
+lock point by 0.36 % and the bandwidth extremes by 0.4 %, and 6 of the 513 words
+took the neighbouring band. With the four points as well, the bench's curves
+moved the Kvco by 0.65 % and the extremes by 0.3 %. Dropping vd = −0.25 V from
+five points moved the Kvco by 0.64 % at most, where dropping +0.25 V as well
+moved it by 2.24 %. Against a 25 ps step, 50 ps moved Icp, Cs, Cz and Cp by
+0.13 % at most and the bandwidth extremes by 0.1 %, 100 ps by 0.69 % and 0.7 %,
+and 200 ps by 1.7 % and 2.6 %. The least bandwidth at tt lies only 0.8 % over
+its 1 MHz, and 100 ps raised it by 0.7 %, so the model bench keeps 50 ps. The
+gain bench's rows lie 13 % or more inside their limits and take 200 ps. The
+ring noise runs gave 11.23 ps of integer jitter at 20 ps as at 10 ps.
 
-| Run | Least crossover: MHz, word, band, vd | Greatest crossover | Least margin | −3 dB, least to greatest | CPU-s (ngspice, Python) |
-|---|---|---|---|---|---|
-| model, tt | 1.008, 19.797, 5, +0.358 V | 1.572, 14.297, 4, −0.195 V | 67.61° at 19.797 | 1.358 to 2.077 MHz | 172, 7 |
-| model, ss | 0.731, 20, 6, +0.386 V | 1.305, 14.016, 5, −0.243 V | 61.88° at 20 | 1.020 to 1.755 MHz | 168, 7 |
-| model, ff | 1.460, 18.484, 3, +0.237 V | 1.967, 18.5, 4, −0.192 V | 71.79° at 18.484 | 1.920 to 2.592 MHz | 213, 7 |
-| model_gain, ff, 125 °C, 1.71 V | 1.453, 19.5, 3, +0.232 V | 2.252, 12, 0, −0.255 V | 71.33° at 19.5 | 1.928 to 3.036 MHz | 121, 1 |
-| model_gain, ss, −40 °C | 1.219, 20, 7, +0.321 V | 2.480, 16.5, 7, −0.252 V | 62.50° at 16.5 | 1.790 to 4.146 MHz | 134, 2 |
-| model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch | 3.920, 18.938, 3, +0.090 V | 4.902, 12, 0, −0.074 V | 67.58° at 12 | 6.056 to 8.673 MHz | 122, 1 |
+The table sets the runs of the bench as it was (commit c93a46b) beside the
+runs of this one. Each was a `signoff sim` run outside CI, one at a time on the
+extracted filter, with both kinds of run taken in turn on a machine that ran
+five other sessions' simulations beside them, at a load average of 2 to 6.
 
-These were `signoff sim` runs outside CI, one at a time on the extracted filter,
-on a machine that ran five other simulations beside them. That load moved the
-CPU seconds of the same deck by up to 1.5 times between runs (the 50 ps charge
-run took 48 to 95 s, the ring deck 2.3 to 4.1 s a point). The run at tt in the
-table took 178 CPU-s in the bench and 188 with `signoff sim` around it, and an
-earlier run with the same figures 248. Taking the least figure of each deck from
-these runs, the model_gain bench comes to about 105 CPU-s at ff, 125 °C and
-1.71 V and 115 at ss and −40 °C. At ss the least bandwidth,
+| Run | Least crossover: MHz, word, band, vd | Greatest crossover | Least margin | −3 dB, least to greatest | Integer jitter, fractional spur | CPU-s, bench (Python) |
+|---|---|---|---|---|---|---|
+| model, tt, before | 1.008, 19.7969, 5, +0.358 V | 1.572, 14.2969, 4, −0.195 V | 67.61° at 19.7969 | 1.358 to 2.077 MHz | 11.20 ps, −36.32 dBc | 271 (7) |
+| model, tt, after | 1.011, 19.7656, 5, +0.357 V | 1.575, 14.2656, 4, −0.197 V | 67.66° at 19.7656 | 1.362 to 2.081 MHz | 11.20 ps, −36.36 dBc | 162 (7) |
+| model, ss, before | 0.7311, 20, 6, +0.386 V | 1.305, 14.0156, 5, −0.243 V | 61.88° at 20 | 1.02 to 1.755 MHz | 12.24 ps, −34.88 dBc | 204 (8) |
+| model, ss, after | 0.7303, 20, 6, +0.392 V | 1.305, 14, 5, −0.242 V | 61.86° at 20 | 1.019 to 1.755 MHz | 12.16 ps, −34.89 dBc | 137 (7) |
+| model, ff, before | 1.46, 18.4844, 3, +0.237 V | 1.967, 18.5, 4, −0.192 V | 71.79° at 18.4844 | 1.92 to 2.592 MHz | 10.85 ps, −30.99 dBc | 246 (8) |
+| model, ff, after | 1.461, 18.4531, 3, +0.236 V | 1.967, 18.4688, 4, −0.191 V | 71.80° at 18.4531 | 1.922 to 2.592 MHz | 10.62 ps, −31.01 dBc | 169 (7) |
+| model_gain, ff, 125 °C, 1.71 V, before | 1.453, 19.5, 3, +0.232 V | 2.252, 12, 0, −0.255 V | 71.33° at 19.5 | 1.928 to 3.036 MHz |  | 105 (1) |
+| model_gain, ff, 125 °C, 1.71 V, after | 1.465, 19.4844, 3, +0.234 V | 2.258, 12, 0, −0.252 V | 71.38° at 19.4844 | 1.942 to 3.046 MHz |  | 76 (1) |
+| model_gain, ss, −40 °C, before | 1.219, 20, 7, +0.321 V | 2.48, 16.5, 7, −0.252 V | 62.50° at 16.5 | 1.79 to 4.146 MHz |  | 94 (1) |
+| model_gain, ss, −40 °C, after | 1.277, 20, 7, +0.322 V | 2.614, 16.4844, 7, −0.255 V | 61.31° at 16.4844 | 1.893 to 4.456 MHz |  | 56 (1) |
+| model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch, before | 3.92, 18.9375, 3, +0.090 V | 4.902, 12, 0, −0.074 V | 67.58° at 12 | 6.056 to 8.673 MHz |  | 112 (1) |
+| model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch, after | 3.942, 18.9062, 3, +0.090 V | 4.92, 12, 0, −0.072 V | 67.51° at 12 | 6.107 to 8.737 MHz |  | 79 (1) |
+
+The load moves the CPU seconds of the same deck by up to 1.5 times between
+runs, so the seconds of two runs compare only roughly. In the runs of this
+bench the ring decks took ngspice about 1.8 CPU-s a point against 4.5 before,
+the 200 ps charge run of the gain bench 21 to 23 CPU-s against 34 to 37 at
+100 ps, and the ring noise runs 15 CPU-s against 33. The model bench's 50 ps
+charge run (about 60 CPU-s) and the filter noise run stay as they were. Every
+deck that holds the extracted filter spends about 4 s of its CPU expanding the
+filter's 2,500-line subcircuit before it simulates. The six runs came to 679
+CPU-s in all against 1,032 before, over the aim of 540. The fractional jitter at
+tt reads 74.9 ps against 73.4 before, with a Kvco 0.6 % lower at word 16, and
+the integer jitter at ff 10.62 ps against 10.85. The integer jitter at ss
+misses its 12 ps in both runs, at 12.24 and 12.16 ps. At ss the least bandwidth,
 0.73 MHz at word 20, misses the specification's 1 MHz, because the
 tuning slope falls by about 1.6 times over the control range and that word
 locks high in band 6. No loop-gain calibration is built, and the model runs
 without one.
 
+### Ring range bench
+
+The vco bench (`make vco`) measures both ends of every band on the settled ring
+deck, pumps the loop filter to its highest vd, and counts 11 and then 22 with
+band 7 there on the real divider, mux and buffer. The sweep first runs the
+range's two ends, band 0 at −0.5 V and band 7 at +0.5 V, in windows wide
+enough for every corner. Each other band end then takes its window and step
+from the end of its own side and a fixed share of it, with 40 steps a period
+of its own frequency. A point outside its window runs once more with a window
+from its edges. The table gives `signoff sim` runs at the seven conditions
+that CI runs, one at a time, before and after this sweep, on a machine that
+ran five other simulations beside them. That load moved the divider run alone
+from 24 to 62 CPU-s.
+
+| Run | fmin, fmax (MHz) | Overlap (%) | Sweep, filter top, divider (CPU-s) | Bench (CPU-s) |
+|---|---|---|---|---|
+| tt, −40 °C | 346.32, 1387.84 (346.44, 1388.27 before) | 38.53 (38.49) | 27, 13, 30 (54, 15, 40) | 70 (110) |
+| tt, 125 °C | 423.32, 1615.29 (423.58, 1616.43) | 22.56 (22.48) | 30, 10, 32 (37, 8, 24) | 73 (69) |
+| ss, −40 °C | 239.39, 1040.81 (239.41, 1040.86) | 48.26 (48.20) | 22, 10, 31 (97, 10, 24) | 64 (131) |
+| ss, 125 °C | 324.14, 1236.79 (324.25, 1237.25) | 23.60 (23.53) | 21, 8, 36 (55, 9, 24) | 65 (89) |
+| ff, −40 °C | 485.93, 1944.04 (486.38, 1945.77) | 35.56 (35.58) | 29, 21, 62 (54, 23, 53) | 112 (131) |
+| ff, 125 °C | 557.11, 2103.50 (557.65, 2105.87) | 25.01 (24.92) | 26, 16, 27 (49, 10, 27) | 69 (86) |
+| ff, 125 °C, 1.71 V | 535.74, 1873.37 (536.25, 1874.99) | 31.54 (31.64) | 23, 13, 27 (46, 11, 27) | 63 (85) |
+
+The seven runs took 516 CPU-s against 701 before. The divider counted no
+cycle wrong in any run, and the filter's top and the ring's frequency there
+did not move. The sweep no longer reruns points at ss, where the old floor
+frequencies lay above the ring. The divider run and the filter top are
+unchanged and now take most of the bench.
+
 ### Loop bench
 
-The whole transistor loop takes over 30 minutes a corner here, so the loop bench
-uses the split that the specification allows. It first measures the blocks:
-every band at vd = 0, the band nearest the target over the control range, the
-pump, and the charge and filter response. The settling run
-keeps the bias, the detector and the loop filter on transistors and replaces
-the ring and divider by a phase integrator fitted to that band. It starts at
-vd = 0, drives preset 10 through the filter for 49 reference cycles, releases
-it on a reference edge and pulls in from the bottom. It then settles for 6 µs,
-and the lock figures come from its last 32 cycles: the lock error is the mean
-lag's distance from 90° when the window's lag drifts by no more than 1°, and
-its worst cycle's when it drifts more; a window with a slip gives no lock error.
-The bench fails when vd at the release is more than 0.08 V from −0.5 V.
+The whole transistor loop takes over two hours to pull in and settle from the
+bottom preset here, so the loop bench uses the split that the specification
+allows: a settling run with a behavioural oscillator and divider, then the whole
+transistor loop (cells/planq_core.sp, the MASH in co-simulation, 40 ps steps)
+started at the lock point. Each figure's line in the bench's log names the run
+that made it.
 
-Two runs of ten reference cycles of the whole transistor loop follow, both
-started from the filter's node voltages at the end of the settling run: one
-with the divided edge at the settled lag, one with it 15° from 90° (about 12°
-late). The settling run's phase integrator is fitted to the ring with ideal
-control sources, so the transistor ring at the settled vd need not run exactly
-at the target, and the first run's lag drifts (about 1.2° a cycle at ss on the
-extracted filter). The step's response is the late run's lag less the first
-run's, cycle by cycle. Both runs must count the MASH's modulus in every divided
-period, and the response must show a first transfer that raises vd and a lag
-that falls, or the bench fails. Power comes from the run at the settled lag,
-and the model runs the same step from its own lock point for the comparison.
+The bench first measures what the split needs, once each: the filter's
+operating points, the side capacitors, the charge response of the detector and
+filter for the loop model (100 ps steps), the band nearest 800 MHz at vd = 0 by
+bisection, and that band at vd = ±0.25 and ±0.5 V, with both control lines
+about the filter's own common mode. vd under preset 10 at the filter's
+operating point must lie within 0.08 V of −0.5 V.
 
-On the extracted filter, with its fingers joined (CI on commit dc3c1bc, whose
-transistor figures are those of the CI run on the commit that joined the
-fingers; the step error is the model's against them, with the filter's own
-difference equation in the model; "lock drift"
-is the lag's drift across the ten cycles at the settled lag, and the kick and
-lag change are those of the late run less that run):
+The settling run keeps the bias, the detector and the loop filter on
+transistors and replaces the ring and divider by a phase integrator fitted to
+that band. It starts at the fitted lock point with the first divided edge 15°
+late, and runs in chunks of ten reference cycles, each from the filter's
+storage nodes at the last one's end, until the lag drifts by no more than 0.2°
+over the last eight cycles. It fails after 100 cycles.
 
-| Corner | Preset vd | Slips, last after release | Lock error | Frequency error | Lock drift | Kick, lag change | Step error | Power | Settling run, whole bench |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | −0.477 V | 11, 1.92 µs | 3.13° | 0.94 ppm | +8.1° | +25.1 mV, −10.5° | 5.91 % of 12.1° | 5.66 mW | 17 min, 34 min |
-| ss | −0.440 V | 15, 2.82 µs | 3.17° | 4.23 ppm | +11.8° | +19.4 mV, −7.8° | 2.42 % of 12.0° | 5.34 mW | 13 min, 30 min |
-| ff | −0.519 V | 11, 1.54 µs | 2.96° | 0.17 ppm | +6.7° | +33.3 mV, −12.2° | 9.08 % of 12.2° | 6.36 mW | 19 min, 47 min |
+The transistor ring does not run where the fitted oscillator does. Closed, it
+runs 0.5 to 0.8 % slower than the fit at the settled vd, because the reference
+switches the filter and the ring's V-to-I loads it, and the filter's common
+mode falls by about 50 mV in the first cycle (tt). So the whole loop runs in
+stages, each started from every node of the last one's end (read from the
+binary raw file that ngspice writes at the end of each stage). The open stage
+starts the ring and divider from the settled filter with the reference held
+off, until a divided period holds the word (40 ns, or 70 when it holds none:
+the divider's first periods count 8 and 24 at ss). Two probes of three
+reference edges follow. Each places its reference so that the next divided
+edge comes at the settled lag, with the reference's own delay to its crossing
+measured in the first probe. From the frequency error of its second whole cycle
+over the fitted Kvco, and the change of vd from that cycle's first edge to its
+end, each probe moves the filter's outputs apart at its end by what brings the
+ring to 800 MHz. The lock stage then runs ten reference cycles at the settled
+lag and four more with the reference 15° earlier.
 
-On the schematics the same bench, then with 5 µs of settling and one late run,
-gave 1.48 / 2.86 / 1.30° and 0.02 / 65.2 / 13.6 ppm, kicks of +36.4 / +30.5 /
-+47.5 mV with lag changes of −13.0 / −10.1 / −15.4°, and step errors of 11.1 /
-5.3 / 16.6 % at tt / ss / ff. The first CI run on the extracted filter read a
-step error of 65.3 % at tt from one late run alone, and gave no figure at ss,
-where 5 µs of settling left the window drifting, or at ff, where the unjoined
-netlist ran over the bench's time limit (doc/failures.rst).
+Moving the outputs alone is what the filter holds. In a run by hand from the
+end of the second probe at tt, a shift of +10 mV on the outputs kept 9.4 mV
+after the first transfer against an unshifted run, while the same shift with
+Cz's other plate moved along was gone after one transfer.
 
-The whole transistor loop stays as make targets (make whole, corners, frac,
-bottom, fast). Those runs were made on the first ring and filter and are not
-repeated on the current ones. Then, at tt, the whole loop released from
-vd = −0.5 V slipped 8 cycles and settled at 800.01 MHz with a lock error of
-1.65°, and started 8 % fast it ran away to 983 MHz, the top of its band, as the
-detector's pull-in from below predicts. Settling for 1 µs, it gave 2.14° and
-68 ppm at tt, 4.48° and 278 ppm at ss, 0.34° and 74 ppm at ff, and 2.36° at word
-16.25 with every divided period counting the MASH's modulus.
+The bench fails when the ten cycles' lag drifts by more than 1° or a cycle has
+no divided edge. They give the lock error (the mean lag's distance from 90°),
+the frequency error from the ring's rising edges (a line fitted beside the 50 MHz
+tone and its second harmonic), the reference spur by the spur bench's measure
+(measure.phase_tones on the ring's rising edges, spur_dbc at 50 MHz and
+spur_h2_dbc at 100 MHz) and power. The step's response is the lag of the four
+cycles after it less the mean of the last five lock cycles. It must show a
+first transfer that raises vd and a lag that falls, and every divided period
+must count the MASH's modulus, or the bench fails. The model runs the same step
+from its own lock point for the model_agreement row.
+
+LOOP_RESULTS
+
+The whole transistor loop stays as make targets on the same deck (make whole,
+corners, frac, bottom, fast). `make bottom` releases the loop from preset 10
+and lets it settle for 5 µs. At tt (`signoff sim signoff/planq.toml loop_bottom
+--corner tt` on commit 18ef0a7, schematic ring with the extracted filter, 25 ps
+steps, 7877 CPU-seconds) vd under the preset was −0.477 V, the loop slipped 12
+cycles, the last 2.14 µs after the release, and its last 32 cycles drifted by
+0.15° at a mean lag of 93.12° (a lock error of 3.12°), with the ring at
+799.988 MHz (15.5 ppm slow), 5.72 mW and every divided period counting the
+MASH's modulus. The settling run's lag at tt, 93.09°, lies within 0.03° of it.
 
 ### Reference spur bench
 
 The spur bench reads the reference spur from the ring's own phase, so every path
 from the filter to the ring counts, the control lines' common mode included.
-At each corner it finds the band and control voltage for 800 MHz as the loop
-bench does, then runs the extracted pump and filter alone, loaded by a copy of
+At each corner it finds the band and control voltage for 800 MHz. It runs
+bands 4 and 5 at mid control in one deck and steps outward a band at a time
+until two adjacent centres hold 800 MHz, which ends on the pair that the loop
+bench's bisection ends on, then takes the nearer band's curve through −0.25, 0
+and +0.25 V. It then runs the extracted pump and filter alone, loaded by a copy of
 the ring's V-to-I input taken from the vco cell (its bias reference, tail
 network with tail_bias, control pair, degeneration and control-line diodes, and
 the gates of every stage's control devices). The divided clock is a bench
@@ -312,7 +383,9 @@ shows for ten cycles and more after the start. A line and a decaying ringing
 fitted to it need to leave out only the first cycle. Each lag's settled 50 and
 100 MHz ripple comes from fits that take out the ringing and the common-mode
 feedback's slower creep. The first lag's four cycles cannot tell the creep's
-ratio from its end value, so its fits take the second lag's ratios. The lock
+ratio from its end value, so its fits take the second lag's ratios. The output
+common mode handed to the sine bench is the mean over the second lag's four
+settled cycles. The lock
 lag is where the line through the two drifts crosses zero, and the complex
 ripple is carried to it by linear interpolation. So is the difference between
 the two sides of every storage node of the filter, while each pair's common
@@ -327,7 +400,7 @@ and the ring's edges give its differential and common-mode gains as complex
 frequency deviations per volt at the pins. A 40 mV common-mode step gives the
 static gain beside them.
 
-The filter and the ring then run together from that state with a 25 ps ring
+The filter and the ring then run together from that state with a 40 ps ring
 step. The real ring's kicks on the control lines add 140 to 170 µV a cycle to
 the drift that the copy of its input gives, so the first run starts below the
 filter's lock lag by 150 µV a cycle through the filter's own slope. Further
@@ -337,59 +410,75 @@ edges over three reference cycles after one warm-up cycle, detrended, give
 ref_spur_dbc and ref_spur_h2_dbc (measure.phase_tones). The filter's ripple
 through the ring's gains gives spur_estimate_dbc, printed beside it with their
 difference. A mismatch sample makes no coupled run, and its ref_spur_dbc is
-that estimate.
+that estimate. Its filter run hands on no state, so it ends at the second lag's
+last quiet-phase sample, half a cycle earlier.
 
 The runs below were made with `signoff sim signoff/planq.toml spur` on the
-extracted filter and the bench of commit 083644d, on a machine shared with
-other simulations (load average 1 to 2 on 8 cores). Each was started beside a
-run of the bench as it stood on commit 05747d4 (ten and six filter cycles read
-from vd, a 50 ps probe before the coupled runs, a 15 ps sine step), and CPU
-gives both benches' ngspice totals from that pair.
+extracted filter and the bench of commit 44bb31a, on a machine shared with five
+other benches (load average 5 to 6 on 8 cores). The bench as it stood on commit
+c93a46b (filter's common mode over the run's last 4.9 cycles, a 25 ps ring
+step, the band search's bisection) ran at ss and ff just after, and at tt and
+in the samples earlier that day at a load of 2 to 3.5. CPU is cpu_bench_s, the
+bench's process and every simulation it ran.
 
 | Figure | tt | ss | ff | tt sample 1 | tt sample 2 |
 |---|---|---|---|---|---|
-| Ring's own spur at 50 MHz, 100 MHz | −21.09, −53.33 dBc | −19.94, −49.10 dBc | −21.26, −48.84 dBc | | |
-| Estimate at 50 MHz, 100 MHz | −21.56, −48.53 dBc | −20.93, −55.45 dBc | −21.33, −45.76 dBc | −16.28, −43.57 dBc | −20.21, −49.36 dBc |
-| Estimate less the ring's figure at 50 MHz | −0.47 dB | −0.99 dB | −0.07 dB | | |
-| Differential gain at 50 MHz, static from the tuning curve | 224 MHz/V at −8°, 233 | 167 MHz/V at −4°, 192 | 256 MHz/V at −8°, 272 | 326 MHz/V at −12°, 313 | 236 MHz/V at −8°, 242 |
-| Common-mode gain at 50 MHz, static | 124 kHz/mV at +26°, 12.4 | 164 kHz/mV at +13°, 21.8 | 119 kHz/mV at +21°, 19.9 | 221 kHz/mV at +22° | 154 kHz/mV at +22° |
+| Ring's own spur at 50 MHz, 100 MHz | −21.11, −53.63 dBc | −20.07, −50.75 dBc | −21.15, −49.44 dBc | | |
+| Estimate at 50 MHz, 100 MHz | −21.63, −48.53 dBc | −21.05, −55.62 dBc | −21.37, −45.83 dBc | −16.40, −43.68 dBc | −20.32, −49.45 dBc |
+| Estimate less the ring's figure at 50 MHz | −0.51 dB | −0.98 dB | −0.23 dB | | |
+| Differential gain at 50 MHz, static from the tuning curve | 224 MHz/V at −8°, 233 | 168 MHz/V at −4°, 192 | 257 MHz/V at −8°, 272 | 325 MHz/V at −12°, 313 | 236 MHz/V at −8°, 242 |
+| Common-mode gain at 50 MHz, static | 123 kHz/mV at +27°, 12.2 | 162 kHz/mV at +13°, 21.4 | 119 kHz/mV at +21°, 19.8 | 218 kHz/mV at +22° | 152 kHz/mV at +23° |
 | Filter's ripple at 50 MHz, differential and common-mode | 3.19, 61.8 mV | 3.02, 52.0 mV | 4.81, 61.6 mV | 1.54, 68.0 mV | 2.31, 60.1 mV |
+| Filter's output common mode | 0.9354 V | 0.8657 V | 0.9656 V | 0.9462 V | 0.8912 V |
 | Lock lag at the source, filter alone and the coupled run's | 93.6°, 91.6° | 92.7°, 90.0° | 94.2°, 92.7° | 94.5° | 93.1° |
-| Coupled runs, and vd's drift as lag | 1, −0.08° | 1, +0.03° | 1, −0.29° | | |
-| Ring within a reference cycle, edge to edge | 784 to 801 MHz | 776 to 801 MHz | 782 to 801 MHz | | |
-| CPU, this bench and the one on 05747d4 | 115 and 135 s | 85 and 111 s | 135 and 294 s | 44 and 53 s | 43 and 52 s |
+| Coupled runs, and vd's drift as lag | 1, +0.14° | 1, +0.13° | 1, −0.12° | | |
+| Ring within a reference cycle, edge to edge | 781 to 803 MHz | 773 to 801 MHz | 781 to 798 MHz | | |
+| Band search: bands run, decks | 4, 5 in 1 | 4 to 6 in 2 | 2 to 5 in 3 | 4, 5 in 1 | 4, 5 in 1 |
+| CPU, this bench and the one on c93a46b | 97 and 127 s | 98 and 109 s | 139 and 131 s | 51 and 51 s | 54 and 54 s |
 
-Beside the bench on 05747d4, the ring's own figure moved by +0.07, +0.13 and
-+0.08 dB at tt, ss and ff (its runs read −21.16, −20.07 and −21.34 dBc), and
-the estimate by −0.08 dB at tt and by +0.17 and −0.11 dB in the two samples.
-At ss the estimate fell by 0.62 dB and now reads 0.99 dB under the ring's own
-figure, against 0.23 dB before. The filter's common mode there still creeps by
-about 1 mV a cycle at the end of the run, so the shorter run hands the sine
-bench a common mode 8 mV higher, where the common-mode gain is 4 % lower, and a
-common-mode ripple read earlier in its creep, 3 % lower. CPU follows the
-machine's load closely. With two spur benches side by side beside other
-simulations, a state of this bench that differed only in starting its coupled
-run 140 µV a cycle below the lock took 128 s at tt and 78 and 92 s in the
-samples, against 194, 94 and 96 s for the bench on 05747d4 started beside it,
-and 171 s at ff beside its own run at ss.
+Beside the bench on c93a46b, the ring's own figure moved by −0.02, −0.13 and
++0.11 dB at tt, ss and ff, and h2 by −0.30, −1.65 and −0.60 dB. The filter
+alone gives the same lock and ripple, but its common mode, now averaged over
+whole cycles, reads 2.1, 3.1 and 1.1 mV higher, where the ring's common-mode
+gain is 0.6 to 1.5 % lower. The estimate moved by −0.07, −0.12 and −0.04 dB at
+tt, ss and ff and by −0.12 and −0.11 dB in the two samples. The old mean took in
+nine tenths of a cycle of 50 MHz ripple, about 60 mV at its peak, so it moved
+with the run's end.
 
-The steps were checked at tt by `make spur-fine` on the same commit, which
-halves the filter's step to 50 ps and takes the ring's to 10 ps and the sine
-bench's to 5 ps. It read −21.09 dBc from the ring (0.00 dB from the bench's
-figure, at a coupled lag of 91.4° against 91.6°), −54.66 dBc at 100 MHz
-(1.3 dB, under 1 ps of timing modulation), an estimate of −21.50 dBc
-(0.06 dB), gains within 0.7 % and a differential ripple 3.2 % higher, in
-213 s of CPU.
+The bench's CPU follows the machine's load closely, and the runs above stood
+at different loads. By deck at tt, the band search took 14 CPU-seconds in two
+decks against 25 in four, and the coupled run 37 s against 50 (30 s against
+40 in another pair of runs). At ff the search runs one band more than the
+bisection, since 800 MHz lies between bands 2 and 3 there. Run back to back at
+tt with two samples and a load of about 5, the bench on c93a46b took 109, 70
+and 60 s and this bench 90, 51 and 59 s. Ten samples at those costs and the
+three corners of the table come to about 14.5 CPU-minutes, against about 16.5
+for the bench on c93a46b. The band search's five ring points, the filter's 11.4
+cycles at 100 ps and the sine bench's two or three runs of 52 ns at 20 ps stay
+in every run.
+
+The steps were checked at tt against the bench's previous steps, in ngspice
+runs of the decks of the tt run on c93a46b at both steps and in `signoff sim`
+runs of the bench with a 200 ps filter step. The ring's 40 ps in the coupled
+run moved the ring's own figure by −0.02 dB from 25 ps (−0.31 dB at 100 MHz),
+with vd's drift at +0.14° of lag against −0.08°, and cut the run from 3,806
+time points to 2,438. `make spur-fine` (filter 50 ps, ring 10 ps, sine 5 ps) read
+−21.09 dBc on commit 083644d. The filter keeps 100 ps: at 200 ps its state
+moved the coupled run's figure by −0.09 dB and left vd drifting 0.71° of lag
+from lock, and in the second mismatch sample the common-mode creep settled at
++0.90 a cycle in place of about +0.7, which moved the estimate by +0.85 dB.
+The sine bench keeps 20 ps, since 30 ps moved its common-mode gain by −1.4 %,
+its differential gain by −2.3 % and the estimate by −0.13 dB.
 
 The common-mode ripple sets the spur at every corner, since the estimate's
-differential part alone is −42.9, −46.0 and −38.2 dBc at tt, ss and ff. The
+differential part alone is −42.9, −45.9 and −38.2 dBc at tt, ss and ff. The
 ring's common-mode gain at 50 MHz is six to ten times its static gain, and the
 filter's outputs carry about 60 mV of common-mode ripple at 50 MHz, so
 ref_spur and ref_spur_mismatch are missed on this filter. The rows table above
 still holds the CI run on dc3c1bc, whose spur bench took the ring's gain from
 vd alone. The real ring moves the filter's lock lag 1.5 to 2.7° below the
 lag that the copy of its input gives, and the coupled run follows it there. At
-100 MHz the estimate misses the ring's own figure by 3.1 to 6.4 dB, because the
+100 MHz the estimate misses the ring's own figure by 3.6 to 5.1 dB, because the
 gains are linear and the common-mode ripple is large.
 
 ## Using it
@@ -405,7 +494,7 @@ that failed stands in signoff/pending.
 | `make test` | exactly what CI runs: the unit tests, the loop filter's layout, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the loop filter with Magic into build/gds/loopfilter.gds (layout/loopfilter.tcl) |
 | `make model`, `make model-crossings` | the loop model at tt, ss and ff, and the loop gain bench at hot with low R and cold with high R |
-| `make model-check` | the model bench's four points a band and 50 ps charge step against five points and finer steps, at tt |
+| `make model-check` | the model bench's predicted ring windows, four points a band, charge steps and ring noise step against the deck's own windows, five points and finer steps, at tt |
 | `make plant` | the logic bench's plant table at tt, written to tests/cases/plant_tt.json |
 | `make logic` | the logic bench around the plant, and the reset test |
 | `make vco`, `make mux`, `make drift` | range and overlap, the mux's shortest pulse, and holdover drift, at every corner |
