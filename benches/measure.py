@@ -199,6 +199,19 @@ def step_error_pct(measured, predicted):
     return float(np.max(np.abs(predicted[1:] - measured[1:])) / abs(measured[0]) * 100)
 
 
+def whole_periods(edges, tone_hz, what):
+    """A clock's edge times from the first over the largest whole number of periods of a tone, two or more."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{what} needs eight or more increasing, finite edge times")
+    if not tone_hz > 0:
+        raise MeasureError("the tone frequency must be positive")
+    periods = math.floor((edges[-1] - edges[0]) * tone_hz + 1e-9)
+    if periods < 2:
+        raise MeasureError(f"the edges span {periods} periods of the tone, fewer than two")
+    return edges[edges <= edges[0] + periods / tone_hz + 1e-15]
+
+
 def phase_tones(edges, tone_hz, harmonics=2):
     """Peak phase modulation in radians at each harmonic of tone_hz, from a clock's edge times.
 
@@ -206,15 +219,7 @@ def phase_tones(edges, tone_hz, harmonics=2):
     frequency and phase) and a sine and cosine at each harmonic of the tone, over a whole number of
     the tone's periods. Returns an array of the amplitudes.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise MeasureError("a phase tone needs eight or more increasing, finite edge times")
-    if not tone_hz > 0:
-        raise MeasureError("the tone frequency must be positive")
-    periods = math.floor((edges[-1] - edges[0]) * tone_hz + 1e-9)
-    if periods < 2:
-        raise MeasureError(f"the edges span {periods} periods of the tone, fewer than two")
-    edges = edges[edges <= edges[0] + periods / tone_hz + 1e-15]
+    edges = whole_periods(edges, tone_hz, "a phase tone")
     count = np.arange(edges.size, dtype=float)
     period = np.polyfit(count, edges, 1)[0]
     if edges.size < 4 * harmonics + 4:
@@ -245,15 +250,7 @@ def tone_free_frequency(edges, tone_hz, harmonics=2):
     modulation. The fit of phase_tones, the line beside the tone's sines and cosines over a whole
     number of its periods, gives the frequency without that lean.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise MeasureError("a frequency needs eight or more increasing, finite edge times")
-    if not tone_hz > 0:
-        raise MeasureError("the tone frequency must be positive")
-    periods = math.floor((edges[-1] - edges[0]) * tone_hz + 1e-9)
-    if periods < 2:
-        raise MeasureError(f"the edges span {periods} periods of the tone, fewer than two")
-    edges = edges[edges <= edges[0] + periods / tone_hz + 1e-15]
+    edges = whole_periods(edges, tone_hz, "a frequency")
     if edges.size < 2 * harmonics + 4:
         raise MeasureError(f"{edges.size} edges cannot resolve {harmonics} harmonics of the tone")
     time = edges - edges[0]

@@ -486,10 +486,22 @@ correct vd before the ten cycles:
   mean vd and the settling run's offset of a cycle's mean from its first edge
   left the ring 740 ppm slow (+2.3° at tt).
 
-The bench now runs the stages with the measured delay and corrects vd from the
-frequency of each probe's second whole cycle and the vd at that cycle's first
-edge. A run by hand from the second probe's end at tt showed that the filter
-holds a shift of its outputs alone, and LOOP_FIGURES.
+- Stages continued from a probe's end, with the correction from the probe's
+  second cycle: the probe's slewing lag left charge on Cr, which took 2 to
+  6 mV off vd in the next stage's first transfer, and the lock cycles drifted
+  by +4.0° at tt. A run by hand from a probe's end at tt showed that the filter
+  holds a shift of its outputs alone (9.4 of 10 mV after a transfer), while the
+  same shift with Cz's other plate moved along was gone after one transfer.
+- Probes and lock cycles each from the open stage's end, with the correction by
+  the secant of two probes: +0.26° (117 ppm) at tt, +1.80° at ss and +1.91° at
+  ff, where the lag turned up after five or six flat cycles. The filter idled
+  through the open stage with the reference held off, and its common mode moved
+  by 5 to 7 mV there.
+
+The bench now takes the filter's storage nodes from the settling run's end and
+every other node from the open stage's end, so each stage starts with the filter
+as the settled loop left it. At tt the lock cycles then drift by +0.06° and run
+14.5 ppm slow, and at ss +0.33° and 93.2 ppm (commit 1ce5f3c, runs outside CI).
 
 Logic flow: the MASH misses a 6 ns div period at the slow corner
 ----------------------------------------------------------------

@@ -349,7 +349,28 @@ first transfer that raises vd and a lag that falls, and every divided period
 must count the MASH's modulus, or the bench fails. The model runs the same step
 from its own lock point for the model_agreement row.
 
-LOOP_RESULTS
+Each corner below was run alone with `signoff sim signoff/planq.toml loop` on
+commit 1ce5f3c, schematic blocks with the extracted filter, on a machine with
+other simulations beside it. "Drift" is the lag's change across the ten lock
+cycles, the frequency offset is theirs, and the probes' offsets are those of
+their second cycles before the correction that follows them:
+
+| Corner | Settling run | Probes | vd correction | Mean lag, drift | Lock error | Frequency offset | Spur, 100 MHz | Power | Step error of 15.2 to 15.6° | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 30 cycles, 93.09° | −7589, −485 ppm | +28.0 mV | 93.94°, +0.06° | 3.94° | −14.5 ppm | −21.56, −47.6 dBc | 5.59 mW | 4.44 % | 504 s |
+| ss | 50 cycles, 91.63° | −9636, −1958 ppm | +51.1 mV | 92.54°, +0.33° | 2.54° | −93.2 ppm | −20.41, −54.1 dBc | 5.24 mW | 6.89 % | 593 s |
+FF_ROW
+
+The settling run's power is that of the bias, detector and filter alone. The
+loop bench's spur at tt, −21.56 dBc, lies 0.45 dB from the spur bench's ring
+(−21.11 dBc), and the loop_spur row (the project's own, at most −32 dBc) stands
+on the pending list with ref_spur. At 40 ps the lock cycles' mean lag sits
+0.8° above that of the make bottom record below, which ran at 25 ps.
+
+Of the loop bench's CPU at tt, the lock stage takes about half (247 s), the two
+probes and the open stage 133 s, and the settling run, the charge run and the
+ring and filter runs the rest. The earlier layouts of this bench are in
+doc/failures.rst.
 
 The whole transistor loop stays as make targets on the same deck (make whole,
 corners, frac, bottom, fast). `make bottom` releases the loop from preset 10
