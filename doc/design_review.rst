@@ -322,14 +322,18 @@ row's fix belongs to later work, the row names that work by its subject.
        from 796.0 to 799.4 MHz, because the settling run's fitted oscillator ignores the
        filter's common mode, so the lock rows were figures of the behavioural
        loop alone.
-     - The settling run starts from the lock point. The ten cycles start from
-       its settled state with vd corrected by the transistor ring's measured
-       frequency error over Kvco, and the bench fails when their lag drifts
-       by more than 1° across them.
-     - Loop bench in CI (benches/loop.py), whose rows lock_typical,
+     - The whole transistor loop runs in stages from the open stage's end
+       with the settled filter: two probes give the transistor ring's
+       frequency closed, and the ten lock cycles start with vd corrected by
+       the secant through them. The bench fails when their lag drifts by more
+       than 1° across them.
+     - Loop bench in CI (benches/loop.py), whose rows lock_typical, lock,
        lock_frequency and model_agreement come from the ten transistor
-       cycles. tests/test_loop.py checks the correction of vd and the failure
-       on a drift over 1°.
+       cycles. In runs outside CI on commit 1ce5f3c they drifted by +0.06° at
+       tt and +0.33° at ss, and by +1.84° at ff, where the lock stage's
+       reference came 1.7° early and the bench stops, so the rows stand on
+       the pending list there. tests/test_loop.py checks the stages' start,
+       the correction and the failure on a drift over 1°.
    * - W3
      - serious
      - The model bench scaled one band's curve onto all the others and swept
@@ -408,7 +412,10 @@ row's fix belongs to later work, the row names that work by its subject.
        The whole of CI aims at 100 CPU-minutes, with a share for each bench.
      - benches/bench.py runs every deck with no time limit of its own, and
        no bench holds one in seconds. Each bench's CPU stands in the README's
-       CPU table and its CI runs on 8 and on 2 cores.
+       CPU table with its CI runs on 8 and on 2 cores. The aim is not met yet:
+       CI on 813635e took 31.6 minutes and 116.7 CPU-minutes on 8 cores, and
+       stands on the pending list as ci_time. Pinned to two cores, CI on
+       7077e62 took 50.1 minutes and 97.5 CPU-minutes.
    * - W8
      - moderate
      - At ss on the extracted filter s2 opens 2.09 ns after ref falls,
@@ -581,7 +588,7 @@ row's fix belongs to later work, the row names that work by its subject.
      - The mismatch samples run the extracted filter alone, through the
        ring's gains from a short sine bench. The filter and ring run together
        at the three corners only, from the filter's settled state.
-     - Spur bench (benches/spur.py, tests/test_spur.py). On commit 083644d a
-       corner took 85 to 135 CPU-s of ngspice, and the two mismatch samples
-       recorded there 44 and 43 CPU-s (README, Reference spur bench). Each bench's CPU stands in the
-       README's CPU table.
+     - Spur bench (benches/spur.py, tests/test_spur.py). In CI on 813635e
+       its three corners took 106 to 136 CPU-seconds and its ten samples 59
+       to 68 each, 16.4 CPU-minutes in all, since each sample measures the
+       gains of its own mismatched ring (README's CPU table).

@@ -502,6 +502,10 @@ The bench now takes the filter's storage nodes from the settling run's end and
 every other node from the open stage's end, so each stage starts with the filter
 as the settled loop left it. At tt the lock cycles then drift by +0.06° and run
 14.5 ppm slow, and at ss +0.33° and 93.2 ppm (commit 1ce5f3c, runs outside CI).
+At ff they still drift by +1.84°: the lock stage's reference came 1.7° below the
+settled lag, because the placement moves with the correction (+1.0° with none
+and −0.8° after 18.7 mV in the probes), and its first transfer took 4.6 mV off
+vd. The bench stops there, and the lock rows at ff stand on the pending list.
 
 Logic flow: the MASH misses a 6 ns div period at the slow corner
 ----------------------------------------------------------------

@@ -36,37 +36,40 @@ The other blocks are schematics with junction areas and estimated wire loads.
 Model figures come from the loop model in z with its parameters measured by
 ngspice on those netlists at the same corner. The Source column says which
 netlist each figure stands on. Each figure names the bench of
-`signoff/planq.toml` or `signoff/loopfilter.toml` that made it, in the CI run on
-a clean clone of commit dc3c1bc, unless it says otherwise. The run was made on
-2026-12-21 on an 8-core machine. The datasheet's Performance section holds the
-same rows in a table written from that run. Random jitter and
-phase noise are estimates from simulated sensitivities and device noise.
+`signoff/planq.toml` or `signoff/loopfilter.toml` that made it, in the CI runs
+on clean clones of commits 813635e (8 cores) and 7077e62 (pinned to two cores)
+on 2026-12-22, which differ only in the pending list and gave the same figures,
+unless it says otherwise. The ring and the other blocks are schematics there,
+the loop filter is extracted. The datasheet's Performance section holds the
+same rows in a table written from the second run. Random jitter and phase noise are estimates from
+simulated sensitivities and device noise.
 
 ### Rows of the specification
 
 | Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| range_low: lowest band's bottom, −40 and 125 °C | ≤ 600 MHz | 424.6 | 324.9 | 557.9 | vco, schematic | met |
-| range_high: highest band's top, −40 and 125 °C | ≥ 1000 MHz | 1387 | 1043 | 1922 | vco, schematic | met |
-| band_overlap, −40 and 125 °C | ≥ 20 % | 18.95 | 21.36 | 23.55 | vco, schematic | pending |
-| jitter_integer, 800 MHz | ≤ 12 ps | 10.80 | 11.80 | 10.52 | model (estimate), extracted filter | met |
-| power, locked at 800 MHz | ≤ 14 mW | 5.66 | (5.34) | (6.36) | loop, ten transistor cycles at the settled lag, extracted filter | met (row held at tt) |
-| bandwidth_min over every word | ≥ 1 MHz | 1.17 | 0.80 | 1.58 | model, extracted filter | pending |
-| bandwidth_max over every word | ≤ 3 MHz | 1.60 | 1.29 | 1.93 | model, extracted filter | met |
-| phase_margin over every word | ≥ 45° | 69.5 | 63.6 | 72.3 | model, extracted filter | met |
-| ref_spur | ≤ −32 dBc | −42.25 | −44.97 | −37.51 | spur, extracted filter | met |
-| ref_spur_mismatch, ten samples at tt | ≤ −32 dBc | −40.89 (worst; −47.03 to −40.89) | | | spur, extracted filter | met |
-| frac_spur, 800 to 850 MHz | ≤ −30 dBc | −36.33 | −35.51 | −30.88 | model, extracted filter | met |
-| holdover_drift, 125 °C | ≤ 0.5 % | 0.029 | 0.0034 | 0.050 | drift, extracted filter | met |
+| range_low: lowest band's bottom, −40 and 125 °C | ≤ 600 MHz | 423.3 | 324.1 | 557.1 | vco, schematic | met |
+| range_high: highest band's top, −40 and 125 °C | ≥ 1000 MHz | 1387.8 | 1040.8 | 1944.0 | vco, schematic | met |
+| band_overlap, −40 and 125 °C | ≥ 20 % | 22.56 | 23.60 | 25.01 | vco, schematic, band ends read settled | met |
+| jitter_integer, 800 MHz | ≤ 12 ps | 11.20 | 12.16 | 10.62 | model (estimate), every device's noise, extracted filter | pending |
+| power, locked at 800 MHz | ≤ 14 mW | 5.59 | (5.24) | (6.32) | loop, ten lock cycles of the whole transistor loop, extracted filter | met (row held at tt) |
+| bandwidth_min over every word | ≥ 1 MHz | 1.011 | 0.730 | 1.461 | model, every band's curve, words in 1/64 steps, extracted filter | pending |
+| bandwidth_max over every word | ≤ 3 MHz | 1.575 | 1.305 | 1.967 | model, as above | met |
+| phase_margin over every word | ≥ 45° | 67.7 | 61.9 | 71.8 | model, as above | met |
+| ref_spur | ≤ −32 dBc | −21.11 | −20.07 | −21.15 | spur, ring's own phase, extracted filter | pending |
+| ref_spur_mismatch, ten samples at tt | ≤ −32 dBc | −14.74 (worst; −22.45 to −14.74) | | | spur, extracted filter through the ring's gains | pending |
+| loop_spur (project row) | ≤ −32 dBc | −21.56 | −20.41 | (−21.80) | loop, ring's edges in the ten lock cycles | pending |
+| frac_spur, 800 to 850 MHz | ≤ −30 dBc | −36.36 | −34.89 | −31.01 | model, extracted filter | met |
+| holdover_drift, 125 °C | ≤ 0.5 % | 0.028 | 0.029 | 0.145 | drift, extracted filter | met |
 | mux_min_pulse | ≥ 400 ps | 493 | 474 | 486 | mux, schematic | met |
 | band_select: words missed | 0 | 0 | 0 | 0 | model, extracted filter | met |
-| model_agreement: phase step | ≤ 20 % | 5.91 | 2.42 | 9.08 | loop, model against the transistor step response, extracted filter | met |
-| lock_typical, lock: error from 90° | ≤ 15° | 3.13 | 3.17 | 2.96 | loop, settling run, extracted filter | met |
-| lock_frequency | ≤ 100 ppm | 0.94 | 4.23 | 0.17 | loop, settling run, extracted filter | met |
+| model_agreement: phase step | ≤ 20 % | 4.44 | 6.89 | none | loop, model against the transistor step response | pending (ff) |
+| lock_typical, lock: error from 90° | ≤ 15° | 3.94 | 2.54 | (2.52) | loop, ten lock cycles | pending (ff) |
+| lock_frequency | ≤ 100 ppm | 14.5 | 93.2 | (578) | loop, ten lock cycles | pending (ff) |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL around the model | met |
-| jitter_fractional (stretch) | ≤ 45 ps | 74.8 | 57.0 | 102 | model (estimate), extracted filter | unmet, gates nothing |
-| slack_slow: worst setup or hold, slow Liberty corner | ≥ 0 ns | +0.305 (setup +1.321, hold +0.305) | | | flow, routed logic | met |
-| slack_fast: worst setup or hold, fast Liberty corner | ≥ 0 ns | +0.088 (setup +3.792, hold +0.088) | | | flow, routed logic | met |
+| jitter_fractional (stretch) | ≤ 45 ps | 74.9 | 56.8 | 100.7 | model (estimate), extracted filter | unmet, gates nothing |
+| slack_slow: worst setup or hold, slow Liberty corner | ≥ 0 ns | +0.305 | | | flow, routed logic | met |
+| slack_fast: worst setup or hold, fast Liberty corner | ≥ 0 ns | +0.088 | | | flow, routed logic | met |
 | route_drc, route_antenna | 0 | 0, 0 | | | flow, routed logic | met |
 | area (stretch) | recorded | 0.956 mm² | | | area: drawn filter, logic floorplan, other blocks estimated | recorded, gates nothing |
 | transfer_settling (the filter's own row) | ≤ 0.1 % | 0.277 | 0.996 | 0.432 | loopfilter settling bench, extracted | pending |
@@ -74,23 +77,21 @@ phase noise are estimates from simulated sensitivities and device noise.
 
 The vco figures are the worst of −40 and 125 °C at each corner. The ss corner is
 1.71 V and 125 °C with high resistors and capacitors, and ff is 1.89 V and
-−40 °C with low ones. The project's own rows hold the loop gain at the
-crossings: at ff with 125 °C and 1.71 V (hot with low R) the model gives 1.57
-to 2.24 MHz and 71.8° on the extracted filter, and at ss with −40 °C (cold
-with high R) it gives 1.30 to 2.31 MHz with a margin of 63.3°. With the
-bilinear map that the model used before, these were 1.51 to 2.13 MHz with 53.8°
-and 1.25 to 2.16 MHz with 44.6°. These figures, like the model rows of the
-table, scaled one measured band onto the others and swept the integer words
-alone. On every band's own curve and every word in 1/64 steps the model gives
-the figures of the Model bench section below. The divider counts 11 and then 22 with band 7
+−40 °C with low ones. Figures in parentheses at ff in the loop rows come from
+the loop bench's log, since the bench stops at its lock hold there (Loop bench
+below). The project's own rows hold the loop gain at the crossings: at ff with
+125 °C and 1.71 V (hot with low R) the model gives 1.465 to 2.258 MHz and
+71.4° on the extracted filter, and at ss with −40 °C (cold with high R) it
+gives 1.277 to 2.614 MHz with a margin of 61.3°, both over every band's own
+curve and every word in 1/64 steps. The divider counts 11 and then 22 with band 7
 at the highest control voltage that the loop filter holds, at every corner and
 temperature (row divider_top_band) and at ff with 125 °C and 1.71 V (row
 divider_top_band_hot_low_supply). In `signoff sim` runs outside CI on the
 commit that added that row, the filter held vd at 1.59 to 1.81 V, with its
 outputs within 14 mV of ground and 0.06 to 0.11 V under the supply, and band 7
 ran there 3.0 to 5.6 % above its end at +0.5 V, up to 2050 MHz at ff and
-−40 °C. The run at ff with 125 °C and 1.89 V stopped in the sweep, because
-band 7 ran faster than the frequency that sets the sweep's time step. Every
+−40 °C. In the CI run named above it miscounted no cycle at any of the seven
+conditions. Every
 block's operating point passes the model check at every corner (row
 model_bins). Outside CI, bias_tb.sp, detector_tb.sp and
 divider_tb.sp pass at slow and cold, at fast and hot with 1.71 V, and at tt with
@@ -103,7 +104,7 @@ the crossings.
 
 doc/plots/make_plots.py draws the tuning curves from ring_tuning runs at tt,
 ss and ff on the current ring (`signoff sim`, run outside CI), and the lock
-transient and the output phase noise by source from the loop and model
+stage's cycles and the output phase noise by source from the loop and model
 benches at tt in the CI run named above. doc/plots/plot_phase_noise.py draws
 the ring's own phase noise from the ring_noise run at tt.
 
@@ -320,21 +321,23 @@ The transistor ring does not run where the fitted oscillator does. Closed, it
 runs 0.5 to 0.8 % slower than the fit at the settled vd, because the reference
 switches the filter and the ring's V-to-I loads it, and the filter's common
 mode falls by about 50 mV in the first cycle (tt). So the whole loop runs in
-stages, each started from every node of the last one's end (read from the
-binary raw file that ngspice writes at the end of each stage). The open stage
-starts the ring and divider from the settled filter with the reference held
-off, until a divided period holds the word (40 ns, or 70 when it holds none:
-the divider's first periods count 8 and 24 at ss). Two probes of three
-reference edges follow. Each places its reference so that the next divided
-edge comes at the settled lag, with the reference's own delay to its crossing
-measured in the first probe. From the frequency error of its second whole cycle
-over the fitted Kvco, and the change of vd from that cycle's first edge to its
-end, each probe moves the filter's outputs apart at its end by what brings the
-ring to 800 MHz. The lock stage then runs ten reference cycles at the settled
-lag and four more with the reference 15° earlier.
+stages. The open stage starts the ring and divider from the settled filter
+with the reference held off, until a divided period holds the word (40 ns, or
+70 when it holds none: the divider's first periods count 8 and 24 at ss), and
+ngspice writes every node at its end into a binary raw file. Two probes and
+then the lock stage each start from those nodes, with the filter's storage
+nodes from the settling run's end and its other nodes from their own operating
+point, and with the filter's outputs moved apart by a correction. Each places
+its reference so that the next divided edge comes at the settled lag, with the
+reference's own delay to its crossing measured in the first probe. The first
+probe runs with no correction, and its second whole cycle's frequency error
+over the fitted Kvco gives the second probe's. The secant through the two
+probes' second-cycle frequencies gives the lock stage's correction, which holds
+the loop's own answer within a probe. The lock stage then runs ten reference
+cycles at the settled lag and four more with the reference 15° earlier.
 
 Moving the outputs alone is what the filter holds. In a run by hand from the
-end of the second probe at tt, a shift of +10 mV on the outputs kept 9.4 mV
+end of a probe at tt, a shift of +10 mV on the outputs kept 9.4 mV
 after the first transfer against an unshifted run, while the same shift with
 Cz's other plate moved along was gone after one transfer.
 
@@ -359,7 +362,15 @@ their second cycles before the correction that follows them:
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 30 cycles, 93.09° | −7589, −485 ppm | +28.0 mV | 93.94°, +0.06° | 3.94° | −14.5 ppm | −21.56, −47.6 dBc | 5.59 mW | 4.44 % | 504 s |
 | ss | 50 cycles, 91.63° | −9636, −1958 ppm | +51.1 mV | 92.54°, +0.33° | 2.54° | −93.2 ppm | −20.41, −54.1 dBc | 5.24 mW | 6.89 % | 593 s |
-FF_ROW
+| ff | 40 cycles, 93.30° | −6331, −1882 ppm | +26.7 mV | 92.52°, +1.84° (the bench stops) | 2.52° | −578 ppm | −21.80, −44.6 dBc | 6.32 mW | none | 1346 s |
+
+At ff the lock stage began 1.7° below the settled lag: its first transfer took
+4.6 mV off vd, the ring ran slow, and the lag drifted past the bench's 1° hold,
+so the bench stops there before the step comparison and the lock rows have no
+figure at ff. They stand on the pending list with these figures. The two probes'
+first lags show the reference's placement moving with the correction (+1.0° with
+none, −0.8° after 18.7 mV), so the lock stage's placement, not its vd, is what a
+later change to this bench must take up.
 
 The settling run's power is that of the bias, detector and filter alone. The
 loop bench's spur at tt, −21.56 dBc, lies 0.45 dB from the spur bench's ring
@@ -495,9 +506,8 @@ The common-mode ripple sets the spur at every corner, since the estimate's
 differential part alone is −42.9, −45.9 and −38.2 dBc at tt, ss and ff. The
 ring's common-mode gain at 50 MHz is six to ten times its static gain, and the
 filter's outputs carry about 60 mV of common-mode ripple at 50 MHz, so
-ref_spur and ref_spur_mismatch are missed on this filter. The rows table above
-still holds the CI run on dc3c1bc, whose spur bench took the ring's gain from
-vd alone. The real ring moves the filter's lock lag 1.5 to 2.7° below the
+ref_spur and ref_spur_mismatch are missed on this filter, and the rows table
+above gives their figures from the ring in the CI run on 813635e. The real ring moves the filter's lock lag 1.5 to 2.7° below the
 lag that the copy of its input gives, and the coupled run follows it there. At
 100 MHz the estimate misses the ring's own figure by 3.6 to 5.1 dB, because the
 gains are linear and the common-mode ripple is large.
@@ -560,27 +570,54 @@ judged here for slack, DRC and antennas only.
 ## Continuous integration
 
 `bash .ci/run` installs the Python packages, checks the tools, runs `make
-test` and prints signoff/pending. On a clean clone of the commit before the
-loop filter was drawn, with an empty HOME on 8 cores, CI took 56 minutes of
-wall time and 180 CPU-minutes, and `signoff run` ended SIGNOFF OPEN with every
-failed row on the pending list and the three planted faults caught.
+test` (the unit tests, the loop filter's layout, then `signoff run` on both
+configurations side by side) and prints signoff/pending. No limit inside a
+bench counts seconds: benches count cycles, steps and runs, and signoff's
+`minutes` is each bench's only clock.
 
-The extracted loop filter made CI much longer: 125 minutes on the commit that
-moved the common-mode hold switch, where the loop bench gave no figure at ss or
-ff, and over the 2-hour limit of the next run. Magic writes each finger of a
-drawn transistor as its own device, so the benches now join the extracted
-filter's parallel fingers (benches/netlist.py), and the two configurations run
-side by side. On a clean clone of commit dc3c1bc (started 16:43), CI took 81
-minutes of wall time and about 312 CPU-minutes on 8 cores (user and system
-time of the whole machine over the run): the unit tests 2 minutes, the layout
-under 1, signoff/loopfilter.toml SIGNOFF OPEN (its settling bench about 10
-minutes a corner) and signoff/planq.toml SIGNOFF OPEN (spec 67 minutes, 31 of
-33 items passed with the two failed rows on the pending list, the three planted
-faults caught in 13 minutes). The loop bench took 34, 30 and 47 minutes at tt,
-ss and ff, the flow bench 19, the model bench 10 at ff and the spur bench 6 to
-8 a run. No loop corner stayed within a third of the bench's 90 minutes. That
-is over the aim of 30 minutes and 100 CPU-minutes, a 2-core machine would need
-about two and a half hours, and it stands on the pending list as ci_time.
+Two runs of clean clones with an empty HOME and ../shared beside them:
+
+- Commit 813635e on 8 cores: 31.6 minutes of wall time and 116.7 CPU-minutes
+  (user 6902 s and system 100 s of the whole run, from `/usr/bin/time`). It
+  ended SIGNOFF FAIL on signoff/planq.toml only because the loop bench's lock
+  rows at ff were not yet on the pending list, which commit 7077e62 adds
+  without touching a bench. For its last 16 minutes the two-core run below ran
+  beside it, on cores 0 and 1 with this run's processes moved to cores 2 to 7.
+- Commit 7077e62 pinned to two cores (`taskset -c 0,1 bash .ci/run`): 50.1
+  minutes of wall time and 97.5 CPU-minutes (user 5774 s and system 75 s),
+  SIGNOFF OPEN on both configurations with every failed row on the pending
+  list and the four planted faults caught, exit 0.
+
+The two-core run lands within 90 minutes and 100 CPU-minutes. The 8-core run
+misses the aim of 30 minutes and 100 CPU-minutes there, which stands on the
+pending list as ci_time. The loop bench at ff alone takes about
+22 CPU-minutes and, started eight minutes into the run, sets the 8-core
+wall time. The table gives each bench's CPU-minutes, from the `cpu_bench_s`
+line that each bench prints (its own process and every child it waited for),
+against a budget that shares out the 100:
+
+| Bench (runs) | 8 cores, 813635e | 2 cores, 7077e62 | Budget |
+|---|---|---|---|
+| loop (3) | 42.8 | 38.6 | 30 |
+| spur (13) | 16.4 | 13.2 | 12 |
+| flow (1) | 13.5 | 11.3 | 12 |
+| model, model_gain and fault_model_row (6) | 12.6 | 10.1 | 11 |
+| vco (7) | 11.0 | 7.7 | 9 |
+| settling (loop filter) (3) | 4.6 | 3.3 | 7 |
+| drift (3) | 3.1 | 2.5 | 3 |
+| logic and fault_logic (2) | 2.7 | 2.0 | 3 |
+| area (3) | 1.8 | 1.3 | 1 |
+| opcheck (3) | 0.6 | 0.5 | 1 |
+| the rest: unit tests, layout, the filter's DRC, LVS and extraction, the mux bench and fault_mux, signoff itself | 7.5 | 7.0 | 11 |
+| whole run (user and system time) | 116.7 | 97.5 | 100 |
+
+The loop bench at ff stops at its lock hold before it prints its own CPU, so
+its figure there is the sum of its decks' CPU seconds from its log. Run side by
+side on 8 cores, the same work took about a fifth more CPU time than pinned to
+two, with eight simulations sharing the machine's caches and memory. The
+budget's largest overruns are the loop bench's three corners, its ff corner
+alone 19 to 22 CPU-minutes, and the spur bench's ten mismatch samples, 43 to 68
+CPU-seconds each, since each measures the gains of its own mismatched ring.
 
 ## Files
 
