@@ -413,7 +413,7 @@ row's fix belongs to later work, the row names that work by its subject.
      - benches/bench.py runs every deck with no time limit of its own, and
        no bench holds one in seconds. Each bench's CPU stands in the README's
        CPU table with its CI runs on 8 and on 2 cores. The aim is not met yet:
-       CI on 813635e took 31.6 minutes and 116.7 CPU-minutes on 8 cores, and
+       CI on 4de4440 took 26.9 minutes and 103.5 CPU-minutes on 8 cores, and
        stands on the pending list as ci_time. Pinned to two cores, CI on
        7077e62 took 50.1 minutes and 97.5 CPU-minutes.
    * - W8

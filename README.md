@@ -575,10 +575,15 @@ configurations side by side) and prints signoff/pending. No limit inside a
 bench counts seconds: benches count cycles, steps and runs, and signoff's
 `minutes` is each bench's only clock.
 
-Two runs of clean clones with an empty HOME and ../shared beside them:
+Three runs of clean clones with an empty HOME and ../shared beside them:
 
+- Commit 4de4440, whose benches and pending rows this commit keeps, on 8 cores with nothing
+  beside it: 26.9 minutes of wall time and 103.5 CPU-minutes (user 6122 s and
+  system 87 s of the whole run, from `/usr/bin/time`), SIGNOFF OPEN on both
+  configurations with every failed row on the pending list and the four
+  planted faults caught, exit 0.
 - Commit 813635e on 8 cores: 31.6 minutes of wall time and 116.7 CPU-minutes
-  (user 6902 s and system 100 s of the whole run, from `/usr/bin/time`). It
+  (user 6902 s and system 100 s). It
   ended SIGNOFF FAIL on signoff/planq.toml only because the loop bench's lock
   rows at ff were not yet on the pending list, which commit 7077e62 adds
   without touching a bench. For its last 16 minutes the two-core run below ran
@@ -588,35 +593,35 @@ Two runs of clean clones with an empty HOME and ../shared beside them:
   SIGNOFF OPEN on both configurations with every failed row on the pending
   list and the four planted faults caught, exit 0.
 
-The two-core run lands within 90 minutes and 100 CPU-minutes. The 8-core run
-misses the aim of 30 minutes and 100 CPU-minutes there, which stands on the
-pending list as ci_time. The loop bench at ff alone takes about
-22 CPU-minutes and, started eight minutes into the run, sets the 8-core
-wall time. The table gives each bench's CPU-minutes, from the `cpu_bench_s`
+The two-core run lands within 90 minutes and 100 CPU-minutes, and the 8-core
+run of 4de4440 within 30 minutes, but that run's 103.5 CPU-minutes miss the
+100, which stands on the pending list as ci_time. The loop bench at ff alone
+takes 19 to 22 CPU-minutes and, started seven to eight minutes into the run,
+sets the 8-core wall time. The table gives each bench's CPU-minutes, from the `cpu_bench_s`
 line that each bench prints (its own process and every child it waited for),
 against a budget that shares out the 100:
 
-| Bench (runs) | 8 cores, 813635e | 2 cores, 7077e62 | Budget |
-|---|---|---|---|
-| loop (3) | 42.8 | 38.6 | 30 |
-| spur (13) | 16.4 | 13.2 | 12 |
-| flow (1) | 13.5 | 11.3 | 12 |
-| model, model_gain and fault_model_row (6) | 12.6 | 10.1 | 11 |
-| vco (7) | 11.0 | 7.7 | 9 |
-| settling (loop filter) (3) | 4.6 | 3.3 | 7 |
-| drift (3) | 3.1 | 2.5 | 3 |
-| logic and fault_logic (2) | 2.7 | 2.0 | 3 |
-| area (3) | 1.8 | 1.3 | 1 |
-| opcheck (3) | 0.6 | 0.5 | 1 |
-| the rest: unit tests, layout, the filter's DRC, LVS and extraction, the mux bench and fault_mux, signoff itself | 7.5 | 7.0 | 11 |
-| whole run (user and system time) | 116.7 | 97.5 | 100 |
+| Bench (runs) | 8 cores alone, 4de4440 | 8 cores, 813635e | 2 cores, 7077e62 | Budget |
+|---|---|---|---|---|
+| loop (3) | 38.2 | 42.8 | 38.5 | 30 |
+| spur (13) | 14.8 | 16.4 | 13.2 | 12 |
+| flow (1) | 11.8 | 13.5 | 11.3 | 12 |
+| model, model_gain and fault_model_row (6) | 11.0 | 12.6 | 10.1 | 11 |
+| vco (7) | 9.1 | 11.0 | 7.7 | 9 |
+| settling (loop filter) (3) | 4.0 | 4.6 | 3.3 | 7 |
+| drift (3) | 3.1 | 3.1 | 2.5 | 3 |
+| logic and fault_logic (2) | 2.4 | 2.7 | 2.0 | 3 |
+| area (3) | 1.9 | 1.8 | 1.3 | 1 |
+| opcheck (3) | 0.7 | 0.6 | 0.5 | 1 |
+| the rest: unit tests, layout, the filter's DRC, LVS and extraction, the mux bench and fault_mux, signoff itself | 6.6 | 7.5 | 7.1 | 11 |
+| whole run (user and system time) | 103.5 | 116.7 | 97.5 | 100 |
 
 The loop bench at ff stops at its lock hold before it prints its own CPU, so
 its figure there is the sum of its decks' CPU seconds from its log. Run side by
-side on 8 cores, the same work took about a fifth more CPU time than pinned to
-two, with eight simulations sharing the machine's caches and memory. The
+side on 8 cores, the same work took 6 % more CPU time than pinned to two, and a
+fifth more with the two-core run beside it. The
 budget's largest overruns are the loop bench's three corners, its ff corner
-alone 19 to 22 CPU-minutes, and the spur bench's ten mismatch samples, 43 to 68
+alone 19 to 22 CPU-minutes, and the spur bench's ten mismatch samples, 43 to 76
 CPU-seconds each, since each measures the gains of its own mismatched ring.
 
 ## Files
