@@ -284,6 +284,45 @@ def retry_window(band, vd, edges, periods=RING_PERIODS, speed=1.0):
             min(step, 1.0 / (RING_STEPS * 1.25 * hz)))
 
 
+def windowed_ring(run, name, windows, steps, again, loads=RING_ALONE, common=None):
+    """{(band, vd): Hz} of each point of windows {(band, vd): (stop, step)} on the settled ring deck.
+
+    A point with fewer than RING_PERIODS periods after RING_SETTLE, or with fewer than steps time steps
+    in a period, runs once more in a window again(point, window, edges) from the rising edges of its
+    first run. One that still falls short stops the bench.
+    """
+    found = {}
+    for attempt in range(2):
+        if not windows:
+            break
+        label = name if attempt == 0 else f"{name}_again"
+        points = list(windows)
+        run.simulate(label, ring_deck(run, label, points, loads, common, windows=[windows[point] for point in points]))
+        retried = {}
+        for number, point in enumerate(points):
+            path = run.folder / f"{label}_{number}.txt"
+            table = measure.read_table(path, ["ck"])
+            path.unlink()
+            band, vd = point
+            hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
+            ceiling = 1.0 / (steps * windows[point][1])
+            if hz is not None and hz <= ceiling:
+                found[point] = hz
+            elif attempt == 0:
+                edges = measure.crossings(table["t"], table["ck"], run.vdd / 2)
+                print(f"{run.name}: band {band} at {vd:+.2f} V runs again with a window and step from its edges",
+                      file=sys.stderr)
+                retried[point] = again(point, windows[point], edges[edges > 2e-9])
+            elif hz is None:
+                raise BenchError(f"band {band} at {vd:+.2f} V gave fewer than {RING_PERIODS} periods "
+                                 f"after {RING_SETTLE * 1e9:.0f} ns in two runs")
+            else:
+                raise BenchError(f"band {band} at {vd:+.2f} V ran at {hz / 1e6:.1f} MHz, over the "
+                                 f"{ceiling / 1e6:.0f} MHz that set its time step, in two runs")
+        windows = retried
+    return found
+
+
 def ring_frequencies(run, name, points, loads=RING_ALONE, common=None, speed=1.0):
     """{(band, vd): Hz} of each point, read after RING_SETTLE over RING_PERIODS periods or more.
 
@@ -291,39 +330,9 @@ def ring_frequencies(run, name, points, loads=RING_ALONE, common=None, speed=1.0
     window and a step taken from its own edges; one that still falls short stops the bench. speed is
     as for ring_window().
     """
-    points = list(points)
-    found = {}
-    pending = {index: ring_window(*points[index], RING_PERIODS, speed) for index in range(len(points))}
-    for attempt in range(2):
-        if not pending:
-            break
-        label = name if attempt == 0 else f"{name}_again"
-        order = sorted(pending)
-        run.simulate(label, ring_deck(run, label, [points[index] for index in order], loads, common,
-                                      windows=[pending[index] for index in order]))
-        again = {}
-        for number, index in enumerate(order):
-            path = run.folder / f"{label}_{number}.txt"
-            table = measure.read_table(path, ["ck"])
-            path.unlink()
-            band, vd = points[index]
-            hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
-            ceiling = 1.0 / (RING_STEPS * pending[index][1])
-            if hz is not None and hz <= ceiling:
-                found[points[index]] = hz
-            elif attempt == 0:
-                edges = measure.crossings(table["t"], table["ck"], run.vdd / 2)
-                print(f"{run.name}: band {band} at {vd:+.2f} V runs again with a window and step from its edges",
-                      file=sys.stderr)
-                again[index] = retry_window(band, vd, edges[edges > 2e-9], RING_PERIODS, speed)
-            elif hz is None:
-                raise BenchError(f"band {band} at {vd:+.2f} V gave fewer than {RING_PERIODS} periods "
-                                 f"after {RING_SETTLE * 1e9:.0f} ns in two runs")
-            else:
-                raise BenchError(f"band {band} at {vd:+.2f} V ran at {hz / 1e6:.1f} MHz, over the "
-                                 f"{ceiling / 1e6:.0f} MHz that set its time step, in two runs")
-        pending = again
-    return found
+    windows = {point: ring_window(*point, RING_PERIODS, speed) for point in points}
+    return windowed_ring(run, name, windows, RING_STEPS,
+                         lambda point, window, edges: retry_window(*point, edges, RING_PERIODS, speed), loads, common)
 
 
 def nearest_band(run, name, target_hz, common=None):

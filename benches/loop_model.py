@@ -12,8 +12,8 @@ import numpy as np
 import blocks
 import measure
 import phase_noise
-from bench import (BANDS, CONTROL_POINTS, FREF, RING_PERIODS, RING_SETTLE, BenchError, Run, report, ring_deck,
-                   ring_frequencies, settled_frequency)
+from bench import (BANDS, CONTROL_POINTS, FREF, RING_PERIODS, RING_SETTLE, BenchError, Run, report, ring_frequencies,
+                   windowed_ring)
 from model import mash, pll, spectra
 
 # Four points a band and a 50 ps charge step. Against five points and 25 ps at tt (model_check run
@@ -86,37 +86,8 @@ def windowed_frequencies(run, name, predicted):
     A point with fewer than RING_PERIODS periods after RING_SETTLE, or over the frequency that set its
     step, runs once more in a window from its own edges. One that still falls short stops the bench.
     """
-    found = {}
-    pending = {point: predicted_window(hz) for point, hz in predicted.items()}
-    for attempt in range(2):
-        if not pending:
-            break
-        label = name if attempt == 0 else f"{name}_again"
-        order = sorted(pending)
-        run.simulate(label, ring_deck(run, label, order, windows=[pending[point] for point in order]))
-        again = {}
-        for number, point in enumerate(order):
-            path = run.folder / f"{label}_{number}.txt"
-            table = measure.read_table(path, ["ck"])
-            path.unlink()
-            stop, step = pending[point]
-            hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
-            ceiling = 1.0 / (WINDOW_STEPS * step)
-            band, vd = point
-            if hz is not None and hz <= ceiling:
-                found[point] = hz
-            elif attempt == 0:
-                edges = measure.crossings(table["t"], table["ck"], run.vdd / 2)
-                again[point] = retry_window(stop, step, edges[edges > 2e-9])
-                progress(f"band {band} at {vd:+.2f} V ran outside its predicted window and runs again")
-            elif hz is None:
-                raise BenchError(f"band {band} at {vd:+.2f} V gave fewer than {RING_PERIODS} periods "
-                                 f"after {RING_SETTLE * 1e9:.0f} ns in two runs")
-            else:
-                raise BenchError(f"band {band} at {vd:+.2f} V ran at {hz / 1e6:.1f} MHz, over the "
-                                 f"{ceiling / 1e6:.0f} MHz that set its time step, in two runs")
-        pending = again
-    return found
+    windows = {point: predicted_window(predicted[point]) for point in sorted(predicted)}
+    return windowed_ring(run, name, windows, WINDOW_STEPS, lambda point, window, edges: retry_window(*window, edges))
 
 
 def tuning_curves(run, points, targets_hz=None):

@@ -9,7 +9,7 @@ import numpy as np
 import blocks
 import measure
 from bench import (BANDS, CONTROL_POINTS, RING_ALONE, RING_FULL, RING_PERIODS, RING_SETTLE, VCO_START_NODE, BenchError,
-                   Run, levels, ring_deck, ring_floor_hz, ring_frequencies, settled_frequency)
+                   Run, levels, ring_deck, ring_floor_hz, ring_frequencies, settled_frequency, windowed_ring)
 
 CONTROL_ENDS = (-0.5, 0.5)
 # Least steps a period of any sweep point's own frequency. Against the settled ring deck's 64 steps a period of
@@ -228,36 +228,7 @@ def windowed_frequencies(run, name, windows):
     A point with fewer periods, or with fewer than SWEEP_STEPS steps in a period, runs once more in a second
     deck with a window from its edges. One that still falls short stops the bench.
     """
-    found = {}
-    for attempt in range(2):
-        label = name if attempt == 0 else f"{name}_again"
-        points = list(windows)
-        run.simulate(label, ring_deck(run, label, points, windows=[windows[point] for point in points]))
-        again = {}
-        for index, point in enumerate(points):
-            path = run.folder / f"{label}_{index}.txt"
-            table = measure.read_table(path, ["ck"])
-            path.unlink()
-            hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
-            ceiling = 1 / (SWEEP_STEPS * windows[point][1])
-            band, vd = point
-            if hz is not None and hz <= ceiling:
-                found[point] = hz
-            elif attempt == 0:
-                print(f"vco: band {band} at {vd:+.2f} V runs again with a window and step from its edges",
-                      file=sys.stderr)
-                edges = measure.crossings(table["t"], table["ck"], run.vdd / 2)
-                again[point] = again_window(windows[point], edges[edges > 2e-9])
-            elif hz is None:
-                raise BenchError(f"band {band} at {vd:+.2f} V gave fewer than {RING_PERIODS} periods after "
-                                 f"{RING_SETTLE * 1e9:.0f} ns in two runs")
-            else:
-                raise BenchError(f"band {band} at {vd:+.2f} V ran at {hz / 1e6:.1f} MHz, over the "
-                                 f"{ceiling / 1e6:.0f} MHz that set its time step, in two runs")
-        if not again:
-            break
-        windows = again
-    return found
+    return windowed_ring(run, name, windows, SWEEP_STEPS, lambda point, window, edges: again_window(window, edges))
 
 
 def band_ends(run, name):
