@@ -330,9 +330,9 @@ row's fix belongs to later work, the row names that work by its subject.
      - Loop bench in CI (benches/loop.py), whose rows lock_typical, lock,
        lock_frequency and model_agreement come from the ten transistor
        cycles. In runs outside CI on commit 1ce5f3c they drifted by +0.06° at
-       tt and +0.33° at ss, and by +1.84° at ff, where the lock stage's
-       reference came 1.7° early and the bench stops, so the rows stand on
-       the pending list there. tests/test_loop.py checks the stages' start,
+       tt and +0.33° at ss, and by +1.84° at ff, where the ring runs about
+       580 ppm slow after the probes' correction and the bench stops, so the
+       rows stand on the pending list there. tests/test_loop.py checks the stages' start,
        the correction and the failure on a drift over 1°.
    * - W3
      - serious

@@ -364,13 +364,17 @@ their second cycles before the correction that follows them:
 | ss | 50 cycles, 91.63° | −9636, −1958 ppm | +51.1 mV | 92.54°, +0.33° | 2.54° | −93.2 ppm | −20.41, −54.1 dBc | 5.24 mW | 6.89 % | 593 s |
 | ff | 40 cycles, 93.30° | −6331, −1882 ppm | +26.7 mV | 92.52°, +1.84° (the bench stops) | 2.52° | −578 ppm | −21.80, −44.6 dBc | 6.32 mW | none | 1346 s |
 
-At ff the lock stage began 1.7° below the settled lag: its first transfer took
-4.6 mV off vd, the ring ran slow, and the lag drifted past the bench's 1° hold,
-so the bench stops there before the step comparison and the lock rows have no
-figure at ff. They stand on the pending list with these figures. The two probes'
-first lags show the reference's placement moving with the correction (+1.0° with
-none, −0.8° after 18.7 mV), so the lock stage's placement, not its vd, is what a
-later change to this bench must take up.
+At ff the lock cycles' lag rises by about 0.2° a cycle, past the bench's 1°
+hold, so the bench stops there before the step comparison and the lock rows have
+no figure at ff. They stand on the pending list with these figures. A trial
+outside CI placed the lock stage's reference from the probes' measured divided
+edges, which came within 11 ps of their prediction, and the cycles drifted by
++2.04° all the same: the ring runs about 580 ppm slow after the secant through
+the probes, whose second cycles do not give the lock cycles' frequency against
+vd while the filter's common mode falls by 8 mV across them (doc/failures.rst,
+the loop bench's cycles out of lock). A correction from the ring's frequency
+against both vd and the common mode is what a later change to this bench must
+take up.
 
 The settling run's power is that of the bias, detector and filter alone. The
 loop bench's spur at tt, −21.56 dBc, lies 0.45 dB from the spur bench's ring
