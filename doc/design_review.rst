@@ -332,8 +332,8 @@ row's fix belongs to later work, the row names that work by its subject.
        cycles. In runs outside CI on commit 1ce5f3c they drifted by +0.06° at
        tt and +0.33° at ss, and by +1.84° at ff, where the ring runs about
        580 ppm slow after the probes' correction and the bench stops, so the
-       rows stand on the pending list there. tests/test_loop.py checks the stages' start,
-       the correction and the failure on a drift over 1°.
+       rows stand on the pending list there. tests/test_loop.py checks the
+       stages' start, the correction and the failure on a drift over 1°.
    * - W3
      - serious
      - The model bench scaled one band's curve onto all the others and swept

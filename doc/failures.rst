@@ -503,22 +503,22 @@ every other node from the open stage's end, so each stage starts with the filter
 as the settled loop left it. At tt the lock cycles then drift by +0.06° and run
 14.5 ppm slow, and at ss +0.33° and 93.2 ppm (commit 1ce5f3c, runs outside CI).
 At ff they still drift by +1.84°: the lock stage's reference came 1.7° below the
-settled lag, because the placement moves with the correction (+1.0° with none
-and −0.8° after 18.7 mV in the probes), and its first transfer took 4.6 mV off
-vd. The bench stops there, and the lock rows at ff stand on the pending list.
+settled lag, and its first transfer took 4.6 mV off vd, while the probes' first
+lags moved with the correction (+1.0° with none and −0.8° after 18.7 mV). The
+bench stops there, and the lock rows at ff stand on the pending list.
 
-A trial outside CI (a40a8e4 with the lock stage's first divided edge taken from
-the line through the probes' measured ones) showed the placement is not the
-cause: at ff each probe's first divided edge came 10.4 and 1.0 ps from its
+A trial outside CI on the extracted filter (a40a8e4 with the lock stage's first
+divided edge taken from the line through the probes' measured ones) showed the
+placement is not the cause: at ff each probe's first divided edge came 10.4 and 1.0 ps from its
 prediction, and the lock cycles again began at 91.5° and drifted by +2.04°.
 Their lag rises by about 0.21° a cycle throughout, a ring 584 ppm slow: the
 secant through the probes' second cycles (−6331 ppm at 157.3 mV mean vd,
 −1882 ppm at 170.1 mV) asks for 26.7 mV, and the lock cycles at 176.5 mV mean
 vd still run slow, while the filter's output common mode falls from 985 to
 977 mV across them (the stage decks of that run, rerun with their waveforms
-kept). The probes' frequency
-against vd is not the lock cycles' own, and the change was not kept; the ring's
-frequency at lock against both vd and the common mode is the next attempt.
+kept). The probes' frequency against vd is not the lock cycles' own, and the
+change was not kept; the ring's frequency at lock against both vd and the
+common mode is the next attempt.
 The same trial measured the cost at ff: 9.2 Newton iterations per accepted
 time point in a probe against 5.2 at tt, and 392 rejected points against 96, so
 each transistor stage costs 2.5 times its tt figure; vntol 10 µV, abstol
