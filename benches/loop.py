@@ -17,6 +17,9 @@ from model import mash, pll
 CHECK_ERROR_DEG = 15.0
 # ten cycles at lock, then the reference moves so that the divided edge comes CHECK_ERROR_DEG later
 CHECK_CYCLES = 10
+# The lock stage's first cycle carries its start's transient, 720 to 970 ppm slow at tt, as each probe's
+# first cycle does, from which the probes' correction is not read either; the lock cycles follow it.
+WARM_CYCLES = 1
 STEP_CYCLES = 4
 # the step's baseline, the mean lag of the last lock cycles
 BASELINE_CYCLES = 5
@@ -27,6 +30,11 @@ HARMONICS = 2
 # From one state at tt, 40 ps against 25 ps ran the ring 0.19 % slower, which the probes take up, moved
 # the spur by 0.08 dB, and took 32 % fewer time points.
 STEP = 40e-12
+# At ff, 40 ps rejected 392 of 2486 time points in a probe, at 9.2 Newton iterations a point, and the
+# lock cycles' frequency wandered by 500 ppm from cycle to cycle, against 75 at tt, so that the probes'
+# correction left the lag drifting +1.84 deg. At 30 and 20 ps the lock cycles drifted +0.57 and +0.83
+# deg, and 20 ps took the same CPU as 40 in the probe.
+CORNER_STEPS = {"ff": 30e-12}
 # The loop model's charge run at 100 ps moved its fitted Cp, Cz and Icp by 0.13 % at most against 25 ps.
 CHARGE_STEP = 100e-12
 
@@ -63,8 +71,14 @@ PROBES = 2
 PROBE_CYCLES = 2
 # The probe runs on for a quarter cycle so that ring edges stand on both sides of its last reference edge.
 PROBE_TAIL = 0.25
-# A continued stage's reference starts no sooner than this after the stage's start.
-STAGE_LEAD = 1e-9
+# A continued stage's reference starts no sooner than this after the stage's start, so that two ring
+# edges stand before its first edge, from which a cycle's frequency is read.
+STAGE_LEAD = 3e-9
+# The stages continue the open run from a time point ahead of a regular divided edge by the lag, the
+# reference's delay, STAGE_LEAD and this margin, which covers the edge's move under a vd correction and
+# the spacing of time points. From the open run's end, the stages waited 8 ns (tt) and 19 ns (ff) for
+# their reference.
+RESTART_MARGIN = 0.5e-9
 # The reference's edge crosses half the supply this long after its source starts to rise, through its
 # 100 ohm and the detector's input, until the first probe measures it. A reference placed without it
 # came 1.0 to 1.5 deg early, and the lock cycles' first transfer took 3.3 mV off vd (tt).
@@ -508,13 +522,29 @@ def regular_edge(div_edges, ring_edges, word, lead):
     return None
 
 
-def open_run(run, name, band, vd, word_int, state, step):
+def restart_time(div_edges, ring_edges, word, ahead, end):
+    """The time from which the stages continue the open run: ahead of the last divided edge that ends a
+    regular period, with the ring settled, or the run's end when none lies in the record.
+
+    A stage from there meets its first divided edge after little more than ahead, where one from the
+    record's end waits up to a reference period for it.
+    """
+    regular = regular_edge(div_edges, ring_edges, word, LEAD)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if regular is None:
+        return end
+    starts = div_edges[div_edges >= regular] - ahead
+    starts = starts[(starts >= RING_SETTLE) & (starts <= end)]
+    return float(starts[-1]) if starts.size else end
+
+
+def open_run(run, name, band, vd, word_int, state, step, ahead):
     """The whole loop from a state, held open by a reference that has not started.
 
     Returns the ring's frequency over its last RING_PERIODS cycles, the vd and common mode of the
-    filter's outputs after RING_SETTLE, every node at the run's end, and the divided and ring edges
-    with the end's time. The run must hold a divided period of the word after LEAD, or it is made once more over a
-    longer time.
+    filter's outputs after RING_SETTLE, every node at the restart time, ahead of a regular divided edge
+    (restart_time), and the divided and ring edges with that time. The run must hold a divided period
+    of the word after LEAD, or it is made once more over a longer time.
     """
     for label, stop in ((name, OPEN_STOP), (f"{name}_long", OPEN_STOP_LONG)):
         deck = loop_deck(run, band, vd, 1.0, stop, word_int, 0, state=state, step=step, save_end=True)
@@ -527,7 +557,8 @@ def open_run(run, name, band, vd, word_int, state, step):
             break
     else:
         raise SystemExit(f"loop: the divider gave no regular period in {OPEN_STOP_LONG * 1e9:.0f} ns of {name}")
-    end, nodes = end_nodes(run.folder / "end.raw")
+    restart = restart_time(div, ring, word_int, ahead, float(table["t"][-1]))
+    end, nodes = end_nodes(run.folder / "end.raw", restart)
     (run.folder / "end.raw").unlink()
     if ring.size < RING_PERIODS + 1 or ring[-RING_PERIODS - 1] < RING_SETTLE:
         raise SystemExit(f"loop: the ring gave too few edges in {name} after {RING_SETTLE * 1e9:.0f} ns")
@@ -538,8 +569,9 @@ def open_run(run, name, band, vd, word_int, state, step):
     return frequency, vd_open, common, nodes, (div, ring, end)
 
 
-def end_nodes(path):
-    """(time, {node: volts}) at the last point of a binary raw file that ngspice wrote."""
+def end_nodes(path, before=None):
+    """(time, {node: volts}) at the last point of a binary raw file that ngspice wrote, or at its last
+    point at or before a time."""
     data = path.read_bytes()
     marker = data.find(b"Binary:\n")
     if marker < 0:
@@ -553,9 +585,17 @@ def end_nodes(path):
     values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
     if len(names) != int(count[1]) or values.size != len(names) * int(points[1]) or not values.size:
         raise SystemExit(f"loop: {path.name} holds {values.size} values, not {len(names)} for each of {points[1]} points")
-    last = values[-len(names):]
-    if names[0][1] != "time" or not np.all(np.isfinite(last)):
-        raise SystemExit(f"loop: {path.name} does not end on a finite time point")
+    values = values.reshape(-1, len(names))
+    if names[0][1] != "time":
+        raise SystemExit(f"loop: {path.name} does not start with time")
+    point = values.shape[0] - 1
+    if before is not None:
+        point = int(np.searchsorted(values[:, 0], before, side="right")) - 1
+        if point < 0:
+            raise SystemExit(f"loop: {path.name} holds no point before {before * 1e9:.3f} ns")
+    last = values[point]
+    if not np.all(np.isfinite(last)):
+        raise SystemExit(f"loop: {path.name} does not hold a finite time point there")
     nodes = {}
     for (name, kind), value in zip(names, last):
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
@@ -600,17 +640,18 @@ def shifted(nodes, delta):
 
 
 def closed_cycles(run, table, ref_rise):
-    """(ring frequency, mean vd, vd at its first edge) of each whole reference cycle of a closed stage."""
+    """(ring frequency, mean vd, mean common mode) of each whole reference cycle of a closed stage."""
     ring = measure.crossings(table["t"], table["ck"], run.vdd / 2)
     vd = table["vcp"] - table["vcn"]
+    common = (table["vcp"] + table["vcn"]) / 2
     figures = []
     for start, stop in zip(ref_rise[:-1], ref_rise[1:]):
         inside = (table["t"] >= start) & (table["t"] <= stop)
         try:
             frequency = measure.period_frequency(ring, start, PERIOD)
         except measure.MeasureError as error:
-            raise SystemExit(f"loop: a probe cycle gives no frequency: {error}") from None
-        figures.append((frequency, float(np.mean(vd[inside])), float(np.interp(start, table["t"], vd))))
+            raise SystemExit(f"loop: a cycle gives no frequency: {error}") from None
+        figures.append((frequency, float(np.mean(vd[inside])), float(np.mean(common[inside]))))
     if not figures:
         raise SystemExit("loop: the probe holds no whole reference cycle")
     return figures
@@ -657,7 +698,7 @@ def report_lock(run, table, ref_rise, lags, target):
 
     Returns the drift of their lag, which the caller holds to LOCK_DRIFT_DEG once every figure is out.
     """
-    source = "run lock, ten transistor cycles at the settled lag"
+    source = "run lock, ten transistor cycles at the settled lag after the stage's first"
     mean, drift = lock_cycles(lags)
     figure("lag_mean_deg", mean, source)
     figure("lag_drift_deg", drift, source)
@@ -703,11 +744,14 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     # open loop from the settled state, for the divided edge that starts the reference
     compile_mash(run)
     source = "run open, the whole transistor loop from the settled state before the reference starts"
+    lag = lags[-1]
+    ahead = PERIOD * lag / 360.0 + REFERENCE_DELAY + STAGE_LEAD + RESTART_MARGIN
     frequency, vd_open, common_open, open_nodes, open_edges = open_run(run, "open", band, vd_settled, word_int,
-                                                                       state, options.step)
+                                                                       state, options.step, ahead)
     figure("open_freq_mhz", frequency / 1e6, source, 4)
     figure("open_vd", vd_open, source, 4)
     figure("open_common_mode_v", common_open, source, 4)
+    figure("open_restart_ns", open_edges[2] * 1e9, source, 3)
 
     # The filter idles through the open run with the reference held off, and its common mode moves by
     # 5 to 7 mV there. The stages take the filter's storage nodes from the settling run's end, and every
@@ -717,7 +761,6 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
 
     # Two probes of the closed loop and the lock cycles, each from the open run's end with vd corrected
     kvco = float(np.polyval(np.polyder(fit), vd_settled))
-    lag = lags[-1]
     div, ring, end = open_edges
     delay = REFERENCE_DELAY
     tried = []
@@ -729,9 +772,9 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
         table, ref_rise, delay = stage(run, name, band, shifted(open_nodes, delta), first_div, lag,
                                        PROBE_CYCLES + PROBE_TAIL, word_int, options.step, delay)
         measured = closed_cycles(run, table, ref_rise[:PROBE_CYCLES + 1])
-        for cycle, ((closed, vd_mean, _), cycle_lag) in enumerate(zip(measured, edges_of(run, table)[2])):
+        for cycle, ((closed, vd_mean, common_mean), cycle_lag) in enumerate(zip(measured, edges_of(run, table)[2])):
             print(f"loop: {name} cycle {cycle}, lag {cycle_lag:.3f} deg, {(closed / target - 1) * 1e6:+.1f} ppm,"
-                  f" mean vd {vd_mean:.5f} V", file=sys.stderr)
+                  f" mean vd {vd_mean:.5f} V, mean common mode {common_mean:.5f} V", file=sys.stderr)
         closed = measured[-1][0]
         figure(f"{name}_offset_ppm", (closed / target - 1.0) * 1e6, source, 1)
         tried.append((delta, closed))
@@ -743,9 +786,10 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     first_div = next_divided_edge(div, ring, word_int, end, frequency + kvco * delta) - end
 
     # ten cycles at lock, then the divided edge late by the step
-    cycles = CHECK_CYCLES + STEP_CYCLES
+    lock = WARM_CYCLES + CHECK_CYCLES
+    cycles = lock + STEP_CYCLES
     table, ref_rise, _ = stage(run, "lock", band, shifted(open_nodes, delta), first_div, lag, cycles, word_int,
-                               options.step, delay, late_from=CHECK_CYCLES)
+                               options.step, delay, late_from=lock)
     _, div_rise, lags_run = edges_of(run, table)
     lags_run = lags_run[:cycles]
     if ref_rise.size < cycles or lags_run.size < cycles:
@@ -753,15 +797,17 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     _, misses = report_counts(run, table, div_rise, ref_rise[0], ref_rise[-1], word_int, 0, name="lock")
     figure("mash_mismatches", misses, "run lock, the ring's cycles counted in each divided period", 0)
     vd_edges = np.interp(ref_rise, table["t"], table["vcp"] - table["vcn"])
-    for cycle, (cycle_lag, vd) in enumerate(zip(lags_run, vd_edges)):
-        print(f"loop: lock cycle {cycle}, lag {cycle_lag:.3f} deg, vd {vd:.5f} V", file=sys.stderr)
+    for cycle, ((closed, vd_mean, common_mean), cycle_lag) in enumerate(zip(closed_cycles(run, table, ref_rise),
+                                                                            lags_run)):
+        print(f"loop: lock cycle {cycle}, lag {cycle_lag:.3f} deg, {(closed / target - 1) * 1e6:+.1f} ppm,"
+              f" mean vd {vd_mean:.5f} V, mean common mode {common_mean:.5f} V", file=sys.stderr)
     np.savetxt(run.folder / "lock_cycles.txt", np.column_stack([ref_rise, lags_run, vd_edges]),
                header="ref_edge_s lag_deg vd_v")
-    drift = report_lock(run, table, ref_rise[:CHECK_CYCLES], lags_run[:CHECK_CYCLES], target)
+    drift = report_lock(run, table, ref_rise[WARM_CYCLES:lock], lags_run[WARM_CYCLES:lock], target)
 
     # The step's response is the lag after it less the lock cycles' own.
     source = "run lock, its cycles after the step less the mean of its last lock cycles"
-    response = lags_run[CHECK_CYCLES:] - float(np.mean(lags_run[CHECK_CYCLES - BASELINE_CYCLES:CHECK_CYCLES]))
+    response = lags_run[lock:] - float(np.mean(lags_run[lock - BASELINE_CYCLES:lock]))
     try:
         lag_change = measure.correction_deg(response)
     except measure.MeasureError as error:
@@ -769,7 +815,7 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     figure("check_lag_change_deg", lag_change, source)
     # The first transfer after the step moves vd up in proportion to the late edge.
     steps = np.diff(vd_edges)
-    kick = (steps[CHECK_CYCLES] - float(np.mean(steps[CHECK_CYCLES - BASELINE_CYCLES:CHECK_CYCLES]))) * 1e3
+    kick = (steps[lock] - float(np.mean(steps[lock - BASELINE_CYCLES:lock]))) * 1e3
     figure("check_kick_mv", kick, source, 2)
     hold_lock(drift)
     if misses or not lag_change < 0 or not kick > 0:
@@ -889,12 +935,12 @@ def main():
                         help="time the whole loop is allowed to settle after the release or start; 6 us from preset 10,"
                              " else 1 us")
     parser.add_argument("--window-cycles", type=int, default=32, help="reference cycles measured after the whole loop settles")
-    parser.add_argument("--step-ps", type=float, default=STEP * 1e12,
-                        help="largest time step of the transistor cycles and their probe, in ps")
+    parser.add_argument("--step-ps", type=float,
+                        help="largest time step of the transistor cycles and their probe, in ps; 40, or 30 at ff")
     options = parser.parse_args()
-    options.step = options.step_ps * 1e-12
 
     run = Run("loop")
+    options.step = CORNER_STEPS.get(run.corner, STEP) if options.step_ps is None else options.step_ps * 1e-12
     word_int = int(options.word)
     word_frac = round((options.word - word_int) * 65536)
     target = (word_int + word_frac / 65536) * FREF

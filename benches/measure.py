@@ -226,13 +226,19 @@ def phase_tones(edges, tone_hz, harmonics=2):
         raise MeasureError(f"{edges.size} edges cannot resolve {harmonics} harmonics of the tone")
     phase = 2 * np.pi * count
     time = edges - edges[0]
+    # the phase at each edge time is 2π·count, so its deviation from the line gives the modulation
+    solution, *_ = np.linalg.lstsq(tone_columns(time, tone_hz, harmonics), phase - 2 * np.pi * time / period,
+                                   rcond=None)
+    return np.hypot(solution[2::2], solution[3::2])
+
+
+def tone_columns(time, tone_hz, harmonics):
+    """Columns of a least-squares fit: a constant, time, and a cosine and sine at each harmonic of the tone."""
     columns = [np.ones_like(time), time]
     for harmonic in range(1, harmonics + 1):
         angle = 2 * np.pi * harmonic * tone_hz * time
         columns += [np.cos(angle), np.sin(angle)]
-    # the phase at each edge time is 2π·count, so its deviation from the line gives the modulation
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), phase - 2 * np.pi * time / period, rcond=None)
-    return np.hypot(solution[2::2], solution[3::2])
+    return np.column_stack(columns)
 
 
 def spur_dbc(amplitude_rad):
@@ -254,11 +260,8 @@ def tone_free_frequency(edges, tone_hz, harmonics=2):
     if edges.size < 2 * harmonics + 4:
         raise MeasureError(f"{edges.size} edges cannot resolve {harmonics} harmonics of the tone")
     time = edges - edges[0]
-    columns = [np.ones_like(time), time]
-    for harmonic in range(1, harmonics + 1):
-        angle = 2 * np.pi * harmonic * tone_hz * time
-        columns += [np.cos(angle), np.sin(angle)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), np.arange(edges.size, dtype=float), rcond=None)
+    solution, *_ = np.linalg.lstsq(tone_columns(time, tone_hz, harmonics), np.arange(edges.size, dtype=float),
+                                   rcond=None)
     if not solution[1] > 0:
         raise MeasureError("edge times do not advance the count")
     return float(solution[1])

@@ -524,6 +524,40 @@ time point in a probe against 5.2 at tt, and 392 rejected points against 96, so
 each transistor stage costs 2.5 times its tt figure; vntol 10 µV, abstol
 0.1 nA or Gear integration each changed that by under 12 %.
 
+The cause was the time step. Each cycle's ring frequency, now printed for the
+probes and the lock cycles, wandered by about 500 ppm from cycle to cycle at ff
+(−1055 to −33 ppm in neighbouring lock cycles) against about 75 ppm at tt, and
+the lock cycles ran 510 ppm slow on average. A probe deck at ff rerun alone
+gave its second cycle −6225 ppm at 40 ps, −5147 at 20 ps, −5934 without the
+truncation tolerance of 3 and −7605 with Gear: at 40 ps the ring's frequency at
+ff is a figure of the integration, and one cycle of it does not give the next
+ten. At 20 ps the probe rejected 90 points in place of 392, at 6.0 Newton
+iterations a point, for the same CPU. Whole bench runs at ff (`signoff sim`
+outside CI on the extracted filter) drifted +0.83° at 20 ps and +0.57° at
+30 ps, with lock errors of 1.12° and 0.92°. At tt, 20 and 30 ps drifted
++0.02° and +0.15° against +0.06° at 40 ps, and cost about 1.4 times as much.
+The bench now takes 30 ps at ff and 40 ps at tt and ss.
+
+A stage continued from the open run's end waited for its reference until the
+next divided edge came round: 8 ns at tt and 19 ns at ff in each of the three
+stages, up to a whole reference cycle of transistor loop for nothing. The
+stages now continue from the open run's time point that lies ahead of a regular
+divided edge by the lag, the reference's delay, a lead of 3 ns and a margin of
+0.5 ns. With a lead of 1 ns the first reference edge at tt came 1.5 ns into
+the probe, with a single ring edge before it, and the probe's frequency could
+not be read; 3 ns leaves two.
+
+With those two changes the lock cycles at tt ran 123.7 ppm slow, past the
+lock_frequency row's 100 ppm, while drifting +0.43°. Their first cycle ran
+968 ppm slow and the rest within 410 ppm: every stage's first cycle carries its
+start's transient, 720 to 970 ppm slow in each lock stage at tt over nine runs
+at 20, 30 and 40 ps, and the probes' correction is read from their second
+cycles, so the first lock cycle never matched it. In the nine runs the secant
+through the probes' second cycles put the lock stage within 3 ppm of its
+target by construction, and the ten lock cycles read −578 to +36 ppm, most of
+that from the first. The lock stage now runs one cycle before its ten lock
+cycles, and every lock figure comes from those ten.
+
 Logic flow: the MASH misses a 6 ns div period at the slow corner
 ----------------------------------------------------------------
 `make flow` takes planq_logic through the stock OpenROAD flow on sky130hd

@@ -5,6 +5,8 @@ import re
 import numpy as np
 import pytest
 
+from fakes import FakeRing, square
+
 import bench
 
 
@@ -16,13 +18,6 @@ class Corner:
     def preamble(self, title):
         return f"* {title}\n"
 
-
-def square(times, frequency, vdd=1.8, edge=50e-12, duty=0.5):
-    """A clock with finite edges, sampled at the given times."""
-    phase = np.mod(times, 1 / frequency)
-    rise = np.clip(phase / edge, 0, 1)
-    fall = np.clip((phase - duty / frequency) / edge, 0, 1)
-    return vdd * (rise - fall)
 
 
 def test_echoed_values_are_parsed_and_garbage_fails():
@@ -120,29 +115,6 @@ def test_speed_scales_the_window_and_a_slow_rings_step():
     assert fast_stop - bench.RING_SETTLE == pytest.approx((stop - bench.RING_SETTLE) / 1.2)
     assert fast_step == pytest.approx(step)
 
-
-class FakeRing:
-    """A run whose ring decks write clocks at given frequencies, one list a deck, in point order."""
-
-    vdd = 1.8
-    name = "ring"
-    header = "header.spice"
-    netlist = "cells.spice"
-
-    def __init__(self, folder, decks):
-        self.folder = folder
-        self.decks = list(decks)
-        self.texts = []
-
-    def preamble(self, title):
-        return f"* {title}\n"
-
-    def simulate(self, label, text):
-        self.texts.append(text)
-        stops = [float(line.split()[2]) for line in text.splitlines() if line.startswith("tran ")]
-        for index, (stop, hz) in enumerate(zip(stops, self.decks.pop(0))):
-            times = np.arange(0.0, stop, 1 / (200 * hz))
-            np.savetxt(self.folder / f"{label}_{index}.txt", np.column_stack([times, square(times, hz)]))
 
 
 def test_a_ring_over_its_ceiling_runs_again_with_a_finer_step(tmp_path):

@@ -246,7 +246,7 @@ def test_settling_run_fails_after_its_last_chunk(monkeypatch):
 
 
 def test_probe_cycles_and_the_correction_from_the_last(tmp_path):
-    print("a probe record of a ring 5 MHz slow with 30 ps at 50 MHz gives 795 MHz and each cycle's mean vd")
+    print("a probe record of a ring 5 MHz slow with 30 ps at 50 MHz gives 795 MHz and each cycle's mean vd and common mode")
     run, table, ref_rise = clock_record(tmp_path, offset_ppm=-6250.0, modulation_s=30e-12, cycles=4, step=0.25e-12)
     start = ref_rise[1]
     table = {key: value[table["t"] <= start + 2.9 * loop.PERIOD] for key, value in table.items()}
@@ -257,7 +257,7 @@ def test_probe_cycles_and_the_correction_from_the_last(tmp_path):
     assert len(cycles) == 2
     assert [frequency for frequency, _, _ in cycles] == pytest.approx([795e6, 795e6], rel=5e-6)
     assert [vd for _, vd, _ in cycles] == pytest.approx([0.16, 0.165], abs=5e-4)
-    assert [vd for _, _, vd in cycles] == pytest.approx([0.16, 0.16])
+    assert [common for _, _, common in cycles] == pytest.approx([1.0, 1.0025], abs=3e-4)
 
     print("one probe 5 MHz slow at 250 MHz/V: 20 mV")
     assert loop.next_correction([(0.0, 795e6)], 800e6, 250e6) == pytest.approx(0.02)
@@ -317,6 +317,13 @@ def test_end_nodes_reads_the_last_point_of_the_core(tmp_path):
     assert end == pytest.approx(2e-9)
     assert nodes == {"xcore.vcp": 1.07, "xcore.xdiv.q1": 1.7, "div": 0.9}
 
+    print("and at the last point at or before a time")
+    assert loop.end_nodes(tmp_path / "end.raw", 1.5e-9) == (pytest.approx(1e-9), {"xcore.vcp": 1.05, "xcore.xdiv.q1": 0.2,
+                                                                                   "div": 1.8})
+    assert loop.end_nodes(tmp_path / "end.raw", 1e-9)[0] == pytest.approx(1e-9)
+    with pytest.raises(SystemExit):
+        loop.end_nodes(tmp_path / "end.raw", -1e-9)
+
     print("a cut file, a file without binary data and one without the core fail")
     data = (tmp_path / "end.raw").read_bytes()
     (tmp_path / "cut.raw").write_bytes(data[:-8])
@@ -328,6 +335,19 @@ def test_end_nodes_reads_the_last_point_of_the_core(tmp_path):
     write_raw(tmp_path / "bench.raw", [names[0], names[6]], [[0, 0.0], [1e-9, 1.8]])
     with pytest.raises(SystemExit):
         loop.end_nodes(tmp_path / "bench.raw")
+
+
+def test_restart_time_stands_ahead_of_the_last_regular_divided_edge():
+    print("divided edges every 16 ring edges of 1.25 ns after a short first period; 6.8 ns ahead of the last")
+    ring = 1.25e-9 * np.arange(1, 40)
+    div = ring[[3, 9, 25]] + 0.3e-9
+    end = ring[38]
+    assert loop.restart_time(div, ring, 16, 6.8e-9, end) == pytest.approx(div[2] - 6.8e-9)
+    print("an edge too close to the start for a settled ring, or none regular, leaves the record's end")
+    assert loop.restart_time(div[:2], ring, 16, 6.8e-9, end) == end
+    assert loop.restart_time(div, ring, 16, div[2] - loop.RING_SETTLE + 1e-12, end) == end
+    print("nor does a restart after the record's end stand")
+    assert loop.restart_time(div, ring, 16, 6.8e-9, div[2] - 7e-9) == div[2] - 7e-9
 
 
 def test_next_divided_edge_counts_the_ring_from_the_last_one():

@@ -8,6 +8,8 @@ import types
 import numpy as np
 import pytest
 
+from fakes import FakeRing, square
+
 import measure
 import vco
 
@@ -21,14 +23,6 @@ def validate(folder, text):
     path.write_text(text)
     return subprocess.run(["signoff", "validate", str(path)], cwd=ROOT, capture_output=True, text=True).returncode
 
-
-def square(times, frequency, vdd=1.8, edge=50e-12, duty=0.5):
-    """A clock with finite edges, sampled at the given times."""
-    period = 1 / frequency
-    phase = np.mod(times, period)
-    rise = np.clip(phase / edge, 0, 1)
-    fall = np.clip((phase - duty * period) / edge, 0, 1)
-    return vdd * (rise - fall)
 
 
 def edges(moduli, period=1e-9, first=5e-9):
@@ -187,27 +181,6 @@ def test_divider_row_at_fast_hot_low_supply_parses(tmp_path):
         assert validate(tmp_path, head + block.replace(old, new, 1)) != 0
 
 
-class FakeRing:
-    """A run whose ring decks write clocks at given frequencies, one {point: Hz} a deck."""
-
-    vdd = 1.8
-    name = "vco"
-
-    def __init__(self, folder, decks):
-        self.folder = folder
-        self.decks = list(decks)
-        self.texts = []
-
-    def preamble(self, title):
-        return f"* {title}\n"
-
-    def simulate(self, label, text):
-        self.texts.append(text)
-        stops = [float(line.split()[2]) for line in text.splitlines() if line.startswith("tran ")]
-        for index, (stop, hz) in enumerate(zip(stops, self.decks.pop(0))):
-            times = np.arange(0.0, stop, 1 / (200 * hz))
-            np.savetxt(self.folder / f"{label}_{index}.txt", np.column_stack([times, square(times, hz)]))
-
 
 def trans(text):
     """(stop, largest step) of every tran line of a deck."""
@@ -255,7 +228,7 @@ def test_sweep_reruns_a_point_outside_its_guess(tmp_path):
     first = dict(guesses)
     first[(3, -0.5)] *= 1.2
     first[(5, 0.5)] *= 0.8
-    run = FakeRing(tmp_path, [[400e6, 1400e6], list(first.values()), [first[(3, -0.5)], first[(5, 0.5)]]])
+    run = FakeRing(tmp_path, [[400e6, 1400e6], list(first.values()), [first[(3, -0.5)], first[(5, 0.5)]]], name="vco")
     found = vco.band_ends(run, "vco_sweep")
     assert len(found) == 16 and len(run.texts) == 3
     for point, hz in (anchors | first).items():
@@ -271,11 +244,11 @@ def test_sweep_reruns_a_point_outside_its_guess(tmp_path):
 def test_sweep_stops_on_a_point_short_in_two_runs(tmp_path):
     print("band 0 at -0.5 V over its step twice, and a ring that stays still")
     point = {(0, -0.5): vco.sweep_window(300e6, 330e6)}
-    run = FakeRing(tmp_path, [[400e6], [500e6]])
+    run = FakeRing(tmp_path, [[400e6], [500e6]], name="vco")
     with pytest.raises(vco.BenchError):
         vco.windowed_frequencies(run, "vco_sweep", point)
-    run = FakeRing(tmp_path, [[250e6], [1e6]])
+    run = FakeRing(tmp_path, [[250e6], [1e6]], name="vco")
     with pytest.raises(vco.BenchError):
         vco.windowed_frequencies(run, "vco_sweep", point)
-    run = FakeRing(tmp_path, [[320e6]])
+    run = FakeRing(tmp_path, [[320e6]], name="vco")
     assert vco.windowed_frequencies(run, "vco_sweep", point)[(0, -0.5)] == pytest.approx(320e6, rel=1e-3)

@@ -299,8 +299,8 @@ unchanged and now take most of the bench.
 The whole transistor loop takes over two hours to pull in and settle from the
 bottom preset here, so the loop bench uses the split that the specification
 allows: a settling run with a behavioural oscillator and divider, then the whole
-transistor loop (cells/planq_core.sp, the MASH in co-simulation, 40 ps steps)
-started at the lock point. Each figure's line in the bench's log names the run
+transistor loop (cells/planq_core.sp, the MASH in co-simulation, 40 ps steps,
+30 ps at ff) started at the lock point. Each figure's line in the bench's log names the run
 that made it.
 
 The bench first measures what the split needs, once each: the filter's
@@ -324,8 +324,12 @@ mode falls by about 50 mV in the first cycle (tt). So the whole loop runs in
 stages. The open stage starts the ring and divider from the settled filter
 with the reference held off, until a divided period holds the word (40 ns, or
 70 when it holds none: the divider's first periods count 8 and 24 at ss), and
-ngspice writes every node at its end into a binary raw file. Two probes and
-then the lock stage each start from those nodes, with the filter's storage
+ngspice writes every node at every time point into a binary raw file. Two
+probes and then the lock stage each start from the nodes at the time point
+that lies ahead of the last regular divided edge by the settled lag, the
+reference's delay, 3 ns and a margin of 0.5 ns, so that each stage meets its
+reference about 3.5 ns in (from the open stage's end they waited 8 ns at tt
+and 19 ns at ff), with the filter's storage
 nodes from the settling run's end and its other nodes from their own operating
 point, and with the filter's outputs moved apart by a correction. Each places
 its reference so that the next divided edge comes at the settled lag, with the
@@ -333,8 +337,10 @@ reference's own delay to its crossing measured in the first probe. The first
 probe runs with no correction, and its second whole cycle's frequency error
 over the fitted Kvco gives the second probe's. The secant through the two
 probes' second-cycle frequencies gives the lock stage's correction, which holds
-the loop's own answer within a probe. The lock stage then runs ten reference
-cycles at the settled lag and four more with the reference 15° earlier.
+the loop's own answer within a probe. The lock stage then runs one reference
+cycle, whose start runs 720 to 970 ppm slow at tt as each probe's first does,
+ten lock cycles at the settled lag and four more with the reference 15°
+earlier.
 
 Moving the outputs alone is what the filter holds. In a run by hand from the
 end of a probe at tt, a shift of +10 mV on the outputs kept 9.4 mV
