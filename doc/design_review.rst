@@ -322,18 +322,19 @@ row's fix belongs to later work, the row names that work by its subject.
        from 796.0 to 799.4 MHz, because the settling run's fitted oscillator ignores the
        filter's common mode, so the lock rows were figures of the behavioural
        loop alone.
-     - The whole transistor loop runs in stages from the open stage's end
-       with the settled filter: two probes give the transistor ring's
-       frequency closed, and the ten lock cycles start with vd corrected by
-       the secant through them. The bench fails when their lag drifts by more
-       than 1° across them.
+     - The whole transistor loop runs in stages from the open stage, ahead of
+       a regular divided edge, with the settled filter: two probes give the
+       transistor ring's frequency closed, and the lock stage starts with vd
+       corrected by the secant through their second cycles. Its ten lock
+       cycles follow one cycle of start-up, and run at 30 ps at ff, where
+       40 ps left the ring's frequency wandering 500 ppm from cycle to cycle.
+       The bench fails when their lag drifts by more than 1° across them.
      - Loop bench in CI (benches/loop.py), whose rows lock_typical, lock,
        lock_frequency and model_agreement come from the ten transistor
-       cycles. In runs outside CI on commit 1ce5f3c they drifted by +0.06° at
-       tt and +0.33° at ss, and by +1.84° at ff, where the ring runs about
-       580 ppm slow after the probes' correction and the bench stops, so the
-       rows stand on the pending list there. tests/test_loop.py checks the
-       stages' start, the correction and the failure on a drift over 1°.
+       cycles. In runs outside CI on commit 2e4dc33 they drifted by +0.26°,
+       −0.06° and −0.12° at tt, ss and ff, and ran −67.8, +8.6 and +37.3 ppm
+       from the target. tests/test_loop.py checks the stages' start, the
+       correction and the failure on a drift over 1°.
    * - W3
      - serious
      - The model bench scaled one band's curve onto all the others and swept
@@ -412,10 +413,10 @@ row's fix belongs to later work, the row names that work by its subject.
        The whole of CI aims at 100 CPU-minutes, with a share for each bench.
      - benches/bench.py runs every deck with no time limit of its own, and
        no bench holds one in seconds. Each bench's CPU stands in the README's
-       CPU table with its CI runs on 8 and on 2 cores. The aim is not met yet:
-       CI on 4de4440 took 26.9 minutes and 103.5 CPU-minutes on 8 cores, and
-       stands on the pending list as ci_time. Pinned to two cores, CI on
-       7077e62 took 50.1 minutes and 97.5 CPU-minutes.
+       CPU table with its CI runs on 8 and on 2 cores. The aim is not met on 8
+       cores: CI on 2e4dc33 took 30.5 minutes and 115.1 CPU-minutes there,
+       and stands on the pending list as ci_time. Pinned to two cores, CI on
+       the same commit took 50.6 minutes and 96.7 CPU-minutes.
    * - W8
      - moderate
      - At ss on the extracted filter s2 opens 2.09 ns after ref falls,

@@ -556,7 +556,12 @@ cycles, so the first lock cycle never matched it. In the nine runs the secant
 through the probes' second cycles put the lock stage within 3 ppm of its
 target by construction, and the ten lock cycles read −578 to +36 ppm, most of
 that from the first. The lock stage now runs one cycle before its ten lock
-cycles, and every lock figure comes from those ten.
+cycles, and every lock figure comes from those ten. On commit 2e4dc33
+(`signoff sim` outside CI) the ten cycles drifted +0.26°, −0.06° and −0.12° at
+tt, ss and ff and ran −67.8, +8.6 and +37.3 ppm from the target. The lock
+figures still move with where the stages start: at ff the runs above read
+lock errors of 1.12° and 0.92° from the open stage's end and 4.53° and 4.42°
+from ahead of a divided edge.
 
 Logic flow: the MASH misses a 6 ns div period at the slow corner
 ----------------------------------------------------------------
@@ -699,6 +704,17 @@ ff, and the model and settling benches at tt ran past the sign-off command's
 30 minutes. Idle, CI on dc3c1bc had taken 81 minutes and about 312 CPU-minutes
 on 8 cores. Limits now count cycles, steps or runs, and each bench's CPU was
 cut. The README's CPU table records each bench's share.
+
+The 8-core budget is still missed. CI on clean clones took 103.5 CPU-minutes
+and 26.9 minutes on 8 cores (commit 4de4440, the loop bench stopping at ff
+after its lock stage), 116.7 and 31.6 (813635e, the two-core run beside it for
+16 minutes) and 115.1 and 30.5 (2e4dc33, alone). Pinned to two cores, 7077e62
+took 97.5 CPU-minutes and 50.1 minutes, and 2e4dc33 96.7 and 50.6. The same
+work takes 19 % more CPU time on 8 busy cores than on two, the loop bench 39 %
+more, and the loop bench's ff corner, 15.6 to 22.3 CPU-minutes in one process,
+sets the 8-core wall time. Holding its lock at ff (30 ps steps and a cycle of
+start-up before the lock cycles) cost more than starting its stages ahead of a
+divided edge saved.
 
 VCO bench: band ends read before the ring settled
 -------------------------------------------------

@@ -37,9 +37,8 @@ Model figures come from the loop model in z with its parameters measured by
 ngspice on those netlists at the same corner. The Source column says which
 netlist each figure stands on. Each figure names the bench of
 `signoff/planq.toml` or `signoff/loopfilter.toml` that made it, in the CI runs
-on clean clones of commits 813635e (8 cores) and 7077e62 (pinned to two cores)
-on 2026-12-22, which differ only in the pending list and gave the same figures,
-unless it says otherwise. The ring and the other blocks are schematics there,
+on clean clones of commit 2e4dc33 on 8 cores and pinned to two cores on
+2026-12-22, unless it says otherwise. The ring and the other blocks are schematics there,
 the loop filter is extracted. The datasheet's Performance section holds the
 same rows in a table written from the second run. Random jitter and phase noise are estimates from
 simulated sensitivities and device noise.
@@ -52,20 +51,20 @@ simulated sensitivities and device noise.
 | range_high: highest band's top, −40 and 125 °C | ≥ 1000 MHz | 1387.8 | 1040.8 | 1944.0 | vco, schematic | met |
 | band_overlap, −40 and 125 °C | ≥ 20 % | 22.56 | 23.60 | 25.01 | vco, schematic, band ends read settled | met |
 | jitter_integer, 800 MHz | ≤ 12 ps | 11.20 | 12.16 | 10.62 | model (estimate), every device's noise, extracted filter | pending |
-| power, locked at 800 MHz | ≤ 14 mW | 5.59 | (5.24) | (6.32) | loop, ten lock cycles of the whole transistor loop, extracted filter | met (row held at tt) |
+| power, locked at 800 MHz | ≤ 14 mW | 5.67 | (5.31) | (6.36) | loop, ten lock cycles of the whole transistor loop, extracted filter | met (row held at tt) |
 | bandwidth_min over every word | ≥ 1 MHz | 1.011 | 0.730 | 1.461 | model, every band's curve, words in 1/64 steps, extracted filter | pending |
 | bandwidth_max over every word | ≤ 3 MHz | 1.575 | 1.305 | 1.967 | model, as above | met |
 | phase_margin over every word | ≥ 45° | 67.7 | 61.9 | 71.8 | model, as above | met |
 | ref_spur | ≤ −32 dBc | −21.11 | −20.07 | −21.15 | spur, ring's own phase, extracted filter | pending |
 | ref_spur_mismatch, ten samples at tt | ≤ −32 dBc | −14.74 (worst; −22.45 to −14.74) | | | spur, extracted filter through the ring's gains | pending |
-| loop_spur (project row) | ≤ −32 dBc | −21.56 | −20.41 | (−21.80) | loop, ring's edges in the ten lock cycles | pending |
+| loop_spur (project row) | ≤ −32 dBc | −21.59 | −20.54 | −21.76 | loop, ring's edges in the ten lock cycles | pending |
 | frac_spur, 800 to 850 MHz | ≤ −30 dBc | −36.36 | −34.89 | −31.01 | model, extracted filter | met |
 | holdover_drift, 125 °C | ≤ 0.5 % | 0.028 | 0.029 | 0.145 | drift, extracted filter | met |
 | mux_min_pulse | ≥ 400 ps | 493 | 474 | 486 | mux, schematic | met |
 | band_select: words missed | 0 | 0 | 0 | 0 | model, extracted filter | met |
-| model_agreement: phase step | ≤ 20 % | 4.44 | 6.89 | none | loop, model against the transistor step response | pending (ff) |
-| lock_typical, lock: error from 90° | ≤ 15° | 3.94 | 2.54 | (2.52) | loop, ten lock cycles | pending (ff) |
-| lock_frequency | ≤ 100 ppm | 14.5 | 93.2 | (578) | loop, ten lock cycles | pending (ff) |
+| model_agreement: phase step | ≤ 20 % | 4.24 | 5.42 | 4.75 | loop, model against the transistor step response | met |
+| lock_typical, lock: error from 90° | ≤ 15° | 3.92 | 2.35 | 4.42 | loop, ten lock cycles | met |
+| lock_frequency | ≤ 100 ppm | 67.8 | 8.6 | 37.3 | loop, ten lock cycles | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL around the model | met |
 | jitter_fractional (stretch) | ≤ 45 ps | 74.9 | 56.8 | 100.7 | model (estimate), extracted filter | unmet, gates nothing |
 | slack_slow: worst setup or hold, slow Liberty corner | ≥ 0 ns | +0.305 | | | flow, routed logic | met |
@@ -77,9 +76,9 @@ simulated sensitivities and device noise.
 
 The vco figures are the worst of −40 and 125 °C at each corner. The ss corner is
 1.71 V and 125 °C with high resistors and capacitors, and ff is 1.89 V and
-−40 °C with low ones. Figures in parentheses at ff in the loop rows come from
-the loop bench's log, since the bench stops at its lock hold there (Loop bench
-below). The project's own rows hold the loop gain at the crossings: at ff with
+−40 °C with low ones. Power in parentheses at ss and ff comes from the loop
+bench's log, since the specification states the row at the typical corner
+only. The project's own rows hold the loop gain at the crossings: at ff with
 125 °C and 1.71 V (hot with low R) the model gives 1.465 to 2.258 MHz and
 71.4° on the extracted filter, and at ss with −40 °C (cold with high R) it
 gives 1.277 to 2.614 MHz with a margin of 61.3°, both over every band's own
@@ -358,40 +357,38 @@ first transfer that raises vd and a lag that falls, and every divided period
 must count the MASH's modulus, or the bench fails. The model runs the same step
 from its own lock point for the model_agreement row.
 
-Each corner below was run alone with `signoff sim signoff/planq.toml loop` on
-commit 1ce5f3c, schematic blocks with the extracted filter, on a machine with
-other simulations beside it. "Drift" is the lag's change across the ten lock
-cycles, the frequency offset is theirs, and the probes' offsets are those of
-their second cycles before the correction that follows them:
+Each corner below was run with `signoff sim signoff/planq.toml loop` on commit
+2e4dc33, schematic blocks with the extracted filter, the three corners side by
+side with two to four other simulations beside them, so their CPU seconds read
+high by up to a third. "Drift" is the lag's change across the ten lock cycles,
+the frequency offset is theirs, and the probes' offsets are those of their
+second cycles before the correction that follows them:
 
-| Corner | Settling run | Probes | vd correction | Mean lag, drift | Lock error | Frequency offset | Spur, 100 MHz | Power | Step error of 15.2 to 15.6° | CPU |
+| Corner | Settling run | Probes | vd correction | Mean lag, drift | Lock error | Frequency offset | Spur, 100 MHz | Power | Step error | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 30 cycles, 93.09° | −7589, −485 ppm | +28.0 mV | 93.94°, +0.06° | 3.94° | −14.5 ppm | −21.56, −47.6 dBc | 5.59 mW | 4.44 % | 504 s |
-| ss | 50 cycles, 91.63° | −9636, −1958 ppm | +51.1 mV | 92.54°, +0.33° | 2.54° | −93.2 ppm | −20.41, −54.1 dBc | 5.24 mW | 6.89 % | 593 s |
-| ff | 40 cycles, 93.30° | −6331, −1882 ppm | +26.7 mV | 92.52°, +1.84° (the bench stops) | 2.52° | −578 ppm | −21.80, −44.6 dBc | 6.32 mW | none | 1346 s |
+| tt | 30 cycles, 93.09° | −7670, −466 ppm | +28.2 mV | 93.92°, +0.26° | 3.92° | −67.8 ppm | −21.59, −49.3 dBc | 5.67 mW | 4.24 % | 690 s |
+| ss | 50 cycles, 91.63° | −10347, −1992 ppm | +54.1 mV | 92.35°, −0.06° | 2.35° | +8.6 ppm | −20.54, −51.0 dBc | 5.31 mW | 5.42 % | 760 s |
+| ff | 40 cycles, 93.30° | −6451, −730 ppm | +21.5 mV | 94.42°, −0.12° | 4.42° | +37.3 ppm | −21.76, −51.2 dBc | 6.36 mW | 4.75 % | 1236 s |
 
-At ff the lock cycles' lag rises by about 0.2° a cycle, past the bench's 1°
-hold, so the bench stops there before the step comparison and the lock rows have
-no figure at ff. They stand on the pending list with these figures. A trial
-outside CI placed the lock stage's reference from the probes' measured divided
-edges, which came within 11 ps of their prediction, and the cycles drifted by
-+2.04° all the same: the ring runs about 580 ppm slow after the secant through
-the probes, whose second cycles do not give the lock cycles' frequency against
-vd while the filter's common mode falls by 8 mV across them (doc/failures.rst,
-the loop bench's cycles out of lock). A correction from the ring's frequency
-against both vd and the common mode is what a later change to this bench must
-take up.
+On the earlier layout of the bench (commit 1ce5f3c, 40 ps at every corner,
+stages from the open stage's end and lock figures from the lock stage's first
+cycle on) the lock cycles drifted +1.84° at ff and the bench stopped there; at
+40 ps the ring's frequency at ff wandered by about 500 ppm from cycle to cycle
+(doc/failures.rst, the loop bench's cycles out of lock). The lock figures move
+with the stages' start: over the runs recorded there the ten cycles' lock error
+at ff read 0.92 to 4.53° and their frequency −261 to +37 ppm.
 
 The settling run's power is that of the bias, detector and filter alone. The
-loop bench's spur at tt, −21.56 dBc, lies 0.45 dB from the spur bench's ring
+loop bench's spur at tt, −21.59 dBc, lies 0.48 dB from the spur bench's ring
 (−21.11 dBc), and the loop_spur row (the project's own, at most −32 dBc) stands
 on the pending list with ref_spur. At 40 ps the lock cycles' mean lag sits
 0.8° above that of the make bottom record below, which ran at 25 ps.
 
-Of the loop bench's CPU at tt, the lock stage takes about half (247 s), the two
-probes and the open stage 133 s, and the settling run, the charge run and the
-ring and filter runs the rest. The earlier layouts of this bench are in
-doc/failures.rst.
+Of the loop bench's CPU at tt, the lock stage takes about half (373 s in the
+run above), the two probes and the open stage 164 s, and the settling run, the
+charge run and the ring and filter runs the rest; every stage of the whole
+loop spends about 27 s of it expanding the netlist before it simulates. The
+earlier layouts of this bench are in doc/failures.rst.
 
 The whole transistor loop stays as make targets on the same deck (make whole,
 corners, frac, bottom, fast). `make bottom` releases the loop from preset 10
@@ -585,54 +582,51 @@ configurations side by side) and prints signoff/pending. No limit inside a
 bench counts seconds: benches count cycles, steps and runs, and signoff's
 `minutes` is each bench's only clock.
 
-Three runs of clean clones with an empty HOME and ../shared beside them:
+Two runs of clean clones of commit 2e4dc33 with an empty HOME and ../shared
+beside them, one after the other with nothing else on the machine:
 
-- Commit 4de4440, whose benches and pending rows this commit keeps, on 8 cores with nothing
-  beside it: 26.9 minutes of wall time and 103.5 CPU-minutes (user 6122 s and
-  system 87 s of the whole run, from `/usr/bin/time`), SIGNOFF OPEN on both
+- On 8 cores: 30.5 minutes of wall time and 115.1 CPU-minutes (user 6778 s and
+  system 129 s of the whole run, from `/usr/bin/time`), SIGNOFF OPEN on both
   configurations with every failed row on the pending list and the four
   planted faults caught, exit 0.
-- Commit 813635e on 8 cores: 31.6 minutes of wall time and 116.7 CPU-minutes
-  (user 6902 s and system 100 s). It
-  ended SIGNOFF FAIL on signoff/planq.toml only because the loop bench's lock
-  rows at ff were not yet on the pending list, which commit 7077e62 adds
-  without touching a bench. For its last 16 minutes the two-core run below ran
-  beside it, on cores 0 and 1 with this run's processes moved to cores 2 to 7.
-- Commit 7077e62 pinned to two cores (`taskset -c 0,1 bash .ci/run`): 50.1
-  minutes of wall time and 97.5 CPU-minutes (user 5774 s and system 75 s),
-  SIGNOFF OPEN on both configurations with every failed row on the pending
-  list and the four planted faults caught, exit 0.
+- Pinned to two cores (`taskset -c 0,1 bash .ci/run`): 50.6 minutes of wall
+  time and 96.7 CPU-minutes (user 5694 s and system 105 s), SIGNOFF OPEN on
+  both configurations with every failed row on the pending list and the four
+  planted faults caught, exit 0. Both runs gave the same figures.
 
-The two-core run lands within 90 minutes and 100 CPU-minutes, and the 8-core
-run of 4de4440 within 30 minutes, but that run's 103.5 CPU-minutes miss the
-100, which stands on the pending list as ci_time. The loop bench at ff alone
-takes 19 to 22 CPU-minutes and, started seven to eight minutes into the run,
-sets the 8-core wall time. The table gives each bench's CPU-minutes, from the `cpu_bench_s`
-line that each bench prints (its own process and every child it waited for),
-against a budget that shares out the 100:
+The two-core run lands within 90 minutes and 100 CPU-minutes. The 8-core run
+misses both of its limits, 30 minutes and 100 CPU-minutes, and stands on the
+pending list as ci_time. The same work took 19 % more CPU time on 8 busy cores
+than on two, and the loop bench 39 % more (46.2 against 33.3 CPU-minutes). The
+loop bench at ff alone takes 15.6 to 22.3 CPU-minutes in one process and,
+started about seven minutes into the run, sets the 8-core wall time. The table
+gives each bench's CPU-minutes, from the `cpu_bench_s` line that each bench
+prints (its own process and every child it waited for), against a budget that
+shares out the 100, beside the earlier 8-core run of commit 4de4440, whose
+loop bench stopped at ff after its lock stage:
 
-| Bench (runs) | 8 cores alone, 4de4440 | 8 cores, 813635e | 2 cores, 7077e62 | Budget |
+| Bench (runs) | 8 cores, 2e4dc33 | 2 cores, 2e4dc33 | 8 cores, 4de4440 | Budget |
 |---|---|---|---|---|
-| loop (3) | 38.2 | 42.8 | 38.5 | 30 |
-| spur (13) | 14.8 | 16.4 | 13.2 | 12 |
-| flow (1) | 11.8 | 13.5 | 11.3 | 12 |
-| model, model_gain and fault_model_row (6) | 11.0 | 12.6 | 10.1 | 11 |
-| vco (7) | 9.1 | 11.0 | 7.7 | 9 |
-| settling (loop filter) (3) | 4.0 | 4.6 | 3.3 | 7 |
-| drift (3) | 3.1 | 3.1 | 2.5 | 3 |
-| logic and fault_logic (2) | 2.4 | 2.7 | 2.0 | 3 |
-| area (3) | 1.9 | 1.8 | 1.3 | 1 |
-| opcheck (3) | 0.7 | 0.6 | 0.5 | 1 |
-| the rest: unit tests, layout, the filter's DRC, LVS and extraction, the mux bench and fault_mux, signoff itself | 6.6 | 7.5 | 7.1 | 11 |
-| whole run (user and system time) | 103.5 | 116.7 | 97.5 | 100 |
+| loop (3) | 46.2 | 33.3 | 38.2 | 30 |
+| flow (1) | 16.0 | 13.4 | 11.8 | 12 |
+| spur (13) | 14.6 | 12.9 | 14.8 | 12 |
+| model, model_gain and fault_model_row (6) | 10.8 | 9.9 | 11.0 | 11 |
+| vco (7) | 8.7 | 8.9 | 9.1 | 9 |
+| settling (loop filter) (3) | 3.0 | 3.8 | 4.0 | 7 |
+| drift (3) | 3.2 | 2.7 | 3.1 | 3 |
+| logic and fault_logic (2) | 2.3 | 2.1 | 2.4 | 3 |
+| area (3) | 2.1 | 1.6 | 1.9 | 1 |
+| opcheck (3) | 0.8 | 0.7 | 0.7 | 1 |
+| the rest: unit tests, layout, the filter's DRC, LVS and extraction, the mux bench and fault_mux, signoff itself | 7.3 | 7.4 | 6.6 | 11 |
+| whole run (user and system time) | 115.1 | 96.7 | 103.5 | 100 |
 
-The loop bench at ff stops at its lock hold before it prints its own CPU, so
-its figure there is the sum of its decks' CPU seconds from its log. Run side by
-side on 8 cores, the same work took 6 % more CPU time than pinned to two, and a
-fifth more with the two-core run beside it. The
-budget's largest overruns are the loop bench's three corners, its ff corner
-alone 19 to 22 CPU-minutes, and the spur bench's ten mismatch samples, 43 to 76
-CPU-seconds each, since each measures the gains of its own mismatched ring.
+The loop bench's corners took 679, 755 and 1340 CPU-seconds at tt, ss and ff
+on 8 cores, and 527, 534 and 938 on two. Its ff corner runs at 30 ps and its
+ten lock cycles now follow a cycle of start-up, so that the lock rows hold at
+ff (Loop bench above); every stage of the whole loop also spends about 27 s
+expanding the netlist before it simulates. The budget's largest overruns are
+the loop bench, the flow bench on a busy machine, and the spur bench's ten
+mismatch samples, each of which measures the gains of its own mismatched ring.
 
 ## Files
 
