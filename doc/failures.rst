@@ -714,7 +714,10 @@ work takes 19 % more CPU time on 8 busy cores than on two, the loop bench 39 %
 more, and the loop bench's ff corner, 15.6 to 22.3 CPU-minutes in one process,
 sets the 8-core wall time. Holding its lock at ff (30 ps steps and a cycle of
 start-up before the lock cycles) cost more than starting its stages ahead of a
-divided edge saved.
+divided edge saved. A trial outside CI ran the bench of 2e4dc33 at ff with
+40 ps (`signoff sim`, alone): its lock stage took 718 CPU-seconds against 559
+to 663 at 30 ps, the bench 1192 in all, and the ten cycles ran 156 ppm fast,
+past the lock_frequency row, so 40 ps at ff saves nothing.
 
 VCO bench: band ends read before the ring settled
 -------------------------------------------------
