@@ -653,7 +653,7 @@ def closed_cycles(run, table, ref_rise):
             raise SystemExit(f"loop: a cycle gives no frequency: {error}") from None
         figures.append((frequency, float(np.mean(vd[inside])), float(np.mean(common[inside]))))
     if not figures:
-        raise SystemExit("loop: the probe holds no whole reference cycle")
+        raise SystemExit("loop: the stage holds no whole reference cycle")
     return figures
 
 
@@ -759,7 +759,7 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     open_nodes = {node: volts for node, volts in open_nodes.items() if not node.startswith("xcore.xlf.")}
     open_nodes.update({f"xcore.{node}": volts for node, volts in state.items()})
 
-    # Two probes of the closed loop and the lock cycles, each from the open run's end with vd corrected
+    # Two probes of the closed loop and the lock cycles, each from the open run's restart point with vd corrected
     kvco = float(np.polyval(np.polyder(fit), vd_settled))
     div, ring, end = open_edges
     delay = REFERENCE_DELAY
@@ -767,7 +767,8 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     delta = 0.0
     for number in range(1, PROBES + 1):
         name = f"probe{number}"
-        source = f"run {name}, the whole transistor loop closed from the open run's end, vd moved by {delta * 1e3:.2f} mV"
+        source = (f"run {name}, the whole transistor loop closed from the open run's restart point,"
+                  f" vd moved by {delta * 1e3:.2f} mV")
         first_div = next_divided_edge(div, ring, word_int, end, frequency + kvco * delta) - end
         table, ref_rise, delay = stage(run, name, band, shifted(open_nodes, delta), first_div, lag,
                                        PROBE_CYCLES + PROBE_TAIL, word_int, options.step, delay)

@@ -19,7 +19,6 @@ class Corner:
         return f"* {title}\n"
 
 
-
 def test_echoed_values_are_parsed_and_garbage_fails():
     log = "pump up4 = 1.65e-05\nother line\npump down4 = 1.64e-05\n"
     assert bench.parse_values(log, "pump") == {"up4": 1.65e-05, "down4": 1.64e-05}
@@ -114,7 +113,6 @@ def test_speed_scales_the_window_and_a_slow_rings_step():
     fast_stop, fast_step = bench.ring_window(4, 0.25, speed=1.2)
     assert fast_stop - bench.RING_SETTLE == pytest.approx((stop - bench.RING_SETTLE) / 1.2)
     assert fast_step == pytest.approx(step)
-
 
 
 def test_a_ring_over_its_ceiling_runs_again_with_a_finer_step(tmp_path):

@@ -24,7 +24,6 @@ def validate(folder, text):
     return subprocess.run(["signoff", "validate", str(path)], cwd=ROOT, capture_output=True, text=True).returncode
 
 
-
 def edges(moduli, period=1e-9, first=5e-9):
     """Ring and divided rising edges for a sequence of division moduli."""
     ck = first + period * np.arange(sum(moduli) + 40)
@@ -179,7 +178,6 @@ def test_divider_row_at_fast_hot_low_supply_parses(tmp_path):
                      ('"vco.divider_miscounts"', '"divider_miscounts"')):
         assert old in block
         assert validate(tmp_path, head + block.replace(old, new, 1)) != 0
-
 
 
 def trans(text):
