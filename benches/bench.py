@@ -22,8 +22,9 @@ PERIOD = 1 / FREF
 BANDS = range(8)
 CONTROL_POINTS = (-0.5, -0.25, 0.0, 0.25, 0.5)
 VCO_START_NODE = "xvco.n1"
-# the loop filter's output common mode, as a share of the supply
+# the loop filter's output common mode and its switched network's level, as shares of the supply
 COMMON_MODE = 0.56
+INPUT_LEVEL = 0.15
 
 # A ring started from its operating point runs up to 1.5 % fast at the top band for its first
 # few nanoseconds, so every frequency is read after 8 ns and over 10 periods or more.

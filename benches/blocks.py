@@ -1,19 +1,26 @@
 """Planq block measurements."""
 
+import math
 import re
 import sys
 
 import numpy as np
 
 import measure
-from bench import (BANDS, COMMON_MODE, CONTROL_POINTS, PERIOD, ROOT, BenchError, levels, need, parse_values,
+from bench import (BANDS, CONTROL_POINTS, INPUT_LEVEL, PERIOD, ROOT, BenchError, levels, need, parse_values,
                    ring_floor_hz, ring_frequencies)
 from model import pll
 
 NOISE_SWEEP = "dec 20 1e4 2.5e7"
+# the filter's two reference levels, echoed from an operating point
+LEVEL_ECHOES = ["let common = v(xlf.vcm)", 'echo "filter vcm = $&common"',
+                "let network = v(xlf.vin)", 'echo "filter vin = $&network"']
 CHARGE_START = 20e-9
 # lags in degrees, alternating about 90 so that vd stays near the middle
 CHARGE_LAGS = (90, 90, 135, 10, 170, 30, 150, 50, 130, 70, 110, 20, 160, 90)
+# The drawn filter's charge runs fit within 0.4 % of the steps' rms at tt and at ss, -40 C. One whose
+# transfer left 16 % of Cs behind missed by 17 mV, and its fitted Cs came out at half the drawn value.
+FIT_RESIDUAL_SHARE = 0.02
 SIDE_CAPACITORS = ("xcs", "xcr", "xca", "xcp", "xcz")
 
 
@@ -164,10 +171,10 @@ def mim_lines(netlist_text, subckt, names):
     return found
 
 
-def pump_deck(run, sizes, vcm):
+def pump_deck(run, sizes, vin):
     """DC pump current at every code, pump noise while steering up and down, and each capacitor's value.
 
-    The pump's outputs and dump node are held at the filter's common mode, where Cs sits in operation.
+    The pump's outputs and dump node are held at vin, the switched network's level, where Cs sits in operation.
     """
     lines = [noise_preamble(run, "Planq pump current and noise"),
              f".param vdd={run.vdd}",
@@ -184,9 +191,9 @@ def pump_deck(run, sizes, vcm):
     for name, level in (("upg", 1), ("upgb", 0), ("dng", 0), ("dngb", 1), ("dmp", 0), ("dmpb", 1)):
         lines += [f"v{name}s {name}s 0 {'{vdd}' if level else '0'}", f"x{name} vb 0 {name}s {name} drive"]
     lines += ["xpu vdd 0 ib_pump upg upgb dng dngb dmp dmpb icp2 icp1 icp0 pp pn vdump lf_pump",
-              f"vpp pp 0 {vcm:.4f}",
-              f"vpn pn 0 {vcm:.4f}",
-              f"vdump vdump 0 {vcm:.4f}",
+              f"vpp pp 0 {vin:.4f}",
+              f"vpn pn 0 {vin:.4f}",
+              f"vdump vdump 0 {vin:.4f}",
               "bsense sense 0 v=i(vpp)-i(vpn)"]
     pump_text, borrowed = filter_subcircuit(run, "lf_pump")
     if borrowed:
@@ -219,11 +226,11 @@ def read_noise(path):
     return table["t"], table["psd"] ** 2
 
 
-def pump(run, vcm):
+def pump(run, vin):
     """Pump current by code, its noise at code 4 while steering, and the side capacitors at this corner."""
     side, _ = filter_subcircuit(run, "lf_side")
     sizes = mim_lines(side, "lf_side", SIDE_CAPACITORS)
-    log = run.simulate("pump", pump_deck(run, sizes, vcm))
+    log = run.simulate("pump", pump_deck(run, sizes, vin))
     values = parse_values(log, "pump")
     icp = need(values, [f"up{code}" for code in range(8)], "pump current")
     down = need(values, ["down4"], "pump current")[0]
@@ -297,8 +304,7 @@ def filter_noise_deck(run):
              "op",
              "let held_1 = v(vcp) - v(vcn)",
              'echo "filter vd_high = $&held_1"',
-             "let common = v(xlf.vcm)",
-             'echo "filter vcm = $&common"',
+             *LEVEL_ECHOES,
              f"noise v(vcp,vcn) vcore {NOISE_SWEEP}",
              "setplot previous",
              "wrdata filter_noise_high.txt onoise_spectrum",
@@ -319,19 +325,20 @@ def filter_noise_deck(run):
 def filter_noise(run, balance_v=0.1):
     log = run.simulate("filter_noise", filter_noise_deck(run))
     values = parse_values(log, "filter")
-    high, low, mid, bottom, vcm = need(values, ["vd_high", "vd_low", "preset_mid", "preset_bottom", "vcm"],
-                                       "filter operating points")
+    high, low, mid, bottom, vcm, vin = need(values, ["vd_high", "vd_low", "preset_mid", "preset_bottom", "vcm", "vin"],
+                                            "filter operating points")
     # An unbalanced operating point leaves the op amp railed, and its noise then means nothing.
     if abs(high) > balance_v or abs(low) > balance_v:
         raise BlockError(f"the filter's operating point is unbalanced: vd = {high:.3f} V and {low:.3f} V")
     frequencies, high_psd = read_noise(run.folder / "filter_noise_high.txt")
     _, low_psd = read_noise(run.folder / "filter_noise_low.txt")
     return {"noise_hz": frequencies, "noise": 0.5 * (high_psd + low_psd), "preset_mid": mid, "preset_bottom": bottom,
-            "vcm": vcm}
+            "vcm": vcm, "vin": vin}
 
 
-def filter_common_mode(run, balance_v=0.1):
-    """The filter's output common mode with ref held high, from its operating point alone."""
+def filter_levels(run, balance_v=0.1):
+    """{vcm, vin}, the filter's output common mode and its switched network's level, with ref held high,
+    from its operating point alone."""
     lines = [run.preamble("Planq filter common mode"),
              *filter_top(run, "vref refs 0 {vdd}", "vdivs divs 0 0"),
              ".control",
@@ -339,20 +346,25 @@ def filter_common_mode(run, balance_v=0.1):
              "op",
              "let held = v(vcp) - v(vcn)",
              'echo "filter vd_high = $&held"',
-             "let common = v(xlf.vcm)",
-             'echo "filter vcm = $&common"',
+             *LEVEL_ECHOES,
              ".endc", ".end", ""]
-    log = run.simulate("filter_common_mode", "\n".join(lines))
-    high, vcm = need(parse_values(log, "filter"), ["vd_high", "vcm"], "filter operating point")
+    log = run.simulate("filter_levels", "\n".join(lines))
+    high, vcm, vin = need(parse_values(log, "filter"), ["vd_high", "vcm", "vin"], "filter operating point")
     if abs(high) > balance_v:
         raise BlockError(f"the filter's operating point is unbalanced: vd = {high:.3f} V")
-    return vcm
+    return {"vcm": vcm, "vin": vin}
 
 
-def filter_start(vcm, vd):
-    """Initial conditions with the outputs at vd about the filter's own common mode, inner nodes at it."""
-    return [f".ic v(vcp)={vcm + vd / 2:.4f} v(vcn)={vcm - vd / 2:.4f}",
-            f".ic v(xlf.xp)={vcm:.4f} v(xlf.xn)={vcm:.4f} v(xlf.vgp)={vcm:.4f} v(xlf.vgn)={vcm:.4f}"]
+def inner_start(vin, prefix=""):
+    """Initial conditions of the virtual grounds and the zero's plates at vin, which no DC path sets."""
+    return [f".ic v({prefix}xlf.xp)={vin:.4f} v({prefix}xlf.xn)={vin:.4f}"
+            f" v({prefix}xlf.vgp)={vin:.4f} v({prefix}xlf.vgn)={vin:.4f}"]
+
+
+def filter_start(operating, vd):
+    """Initial conditions with the outputs at vd about the filter's own common mode, inner nodes at vin."""
+    vcm = operating["vcm"]
+    return [f".ic v(vcp)={vcm + vd / 2:.4f} v(vcn)={vcm - vd / 2:.4f}", *inner_start(operating["vin"])]
 
 
 def divided_source(lags_deg, start, vdd):
@@ -364,12 +376,12 @@ def divided_source(lags_deg, start, vdd):
     return "vdivs divs 0 pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
 
 
-def charge_deck(run, vcm, lags_deg=CHARGE_LAGS, step=25e-12):
+def charge_deck(run, operating, lags_deg=CHARGE_LAGS, step=25e-12):
     stop = CHARGE_START + len(lags_deg) * PERIOD + 2e-9
     reference = (f"vref refs 0 pulse(0 {{vdd}} {CHARGE_START:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})")
     lines = [run.preamble("Planq detector and pump charge"),
              *filter_top(run, reference, divided_source(lags_deg, CHARGE_START, run.vdd)),
-             *filter_start(vcm, 0.0),
+             *filter_start(operating, 0.0),
              ".control",
              "set num_threads=1",
              f"tran 10p {stop:.6e} 0 {step:.3e}",
@@ -400,7 +412,11 @@ def cycle_samples(table, vdd, cs):
         before = np.interp(start[0] - 20e-12, table["t"], cs_volts)
         after = np.interp(end[0], table["t"], cs_volts)
         charges.append(cs * (before - after))
-        left.append(after / before if abs(before) > 0.01 else np.nan)
+        # Read what is left just before the reference edge that ends the transfer. By s2's own crossing
+        # the next up window, which starts on that edge, has already put charge on Cs.
+        closing = ref_rise[ref_rise > start[0]]
+        remaining = np.interp(closing[0] - 20e-12, table["t"], cs_volts) if closing.size else np.nan
+        left.append(remaining / before if abs(before) > 0.01 else np.nan)
         levels.append(np.interp(end[0] + 2e-9, table["t"], vd))
         cycle_lags.append(lags[number])
     if len(charges) < 8:
@@ -441,8 +457,12 @@ def fit_filter(charges, levels, ratio=None):
     cz = a * cr / (1.0 - a)
     if not cr > 0 or not cz > 0:
         raise BlockError(f"the fit gave Cr = {cr:.3g} F and Cz = {cz:.3g} F")
-    residual = steps[1:] - rows @ solution
-    return cp, cz, cr, float(np.sqrt(np.mean(residual ** 2)))
+    residual = float(np.sqrt(np.mean((steps[1:] - rows @ solution) ** 2)))
+    size = float(np.sqrt(np.mean(steps[1:] ** 2)))
+    if residual > FIT_RESIDUAL_SHARE * size:
+        raise BlockError(f"the network's difference equation misses the filter's steps by {residual * 1e3:.2f} mV rms, "
+                         f"{100 * residual / size:.1f} % of their size")
+    return cp, cz, cr, residual
 
 
 def switched_response(charges, cp, cz, cr, start=0.0):
@@ -459,12 +479,12 @@ def switched_response(charges, cp, cz, cr, start=0.0):
     return np.array(levels)
 
 
-def charge_response(run, capacitances, vcm, step=25e-12, name="charge"):
+def charge_response(run, capacitances, operating, step=25e-12, name="charge"):
     """Detector and filter response to a sequence of lags. The drawn filter's extra charge left on Cs made a
     three-parameter fit ill-conditioned, so the ratio Cz/(Cz + Cr) is taken from the two capacitors."""
     cs = capacitances["xcs"]
     ratio = capacitances["xcz"] / (capacitances["xcz"] + capacitances["xcr"])
-    run.simulate(name, charge_deck(run, vcm, step=step))
+    run.simulate(name, charge_deck(run, operating, step=step))
     table = measure.read_table(run.folder / "charge.txt", ["ref", "div", "s2", "pp", "pn", "vcp", "vcn"])
     (run.folder / "charge.txt").unlink()
     lags, charges, levels, left = cycle_samples(table, run.vdd, cs)
@@ -490,13 +510,13 @@ def charge_curve(lags, charges):
 
 # filter limits and hold drift, for the plant table
 
-def limit_deck(run, vcm, vd_start, lag_deg, hold):
+def limit_deck(run, operating, vd_start, lag_deg, hold):
     cycles = 8
     stop = CHARGE_START + cycles * PERIOD
     reference = (f"vref refs 0 pulse(0 {{vdd}} {CHARGE_START:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})")
     text = "\n".join([run.preamble("Planq filter limit"),
                       *filter_top(run, reference, divided_source([lag_deg] * cycles, CHARGE_START, run.vdd)),
-                      *filter_start(vcm, vd_start),
+                      *filter_start(operating, vd_start),
                       ".control",
                       "set num_threads=1",
                       f"tran 10p {stop:.6e} 0 50p",
@@ -508,12 +528,12 @@ def limit_deck(run, vcm, vd_start, lag_deg, hold):
     return text, stop
 
 
-def filter_limits(run, vcm):
+def filter_limits(run, operating):
     """Lowest and highest vd, each reached by pumping from beyond it, and the drift of vd in hold."""
     found = {}
     for name, vd_start, lag, hold in (("highest", 1.2, 170.0, False), ("lowest", -1.2, 10.0, False),
                                       ("hold", 0.0, 90.0, True)):
-        text, stop = limit_deck(run, vcm, vd_start, lag, hold)
+        text, stop = limit_deck(run, operating, vd_start, lag, hold)
         run.simulate(f"limit_{name}", text)
         table = measure.read_table(run.folder / "limit.txt", ["vcp", "vcn"])
         vd = table["vcp"] - table["vcn"]
@@ -542,14 +562,13 @@ HIGHEST_CREEP_MAX = 0.01
 
 def highest_deck(run, cycles=HIGHEST_CYCLES, step=HIGHEST_STEP):
     """Bias, detector and filter with the outputs started at the rails and the pump steering up every cycle."""
-    vcm = COMMON_MODE * run.vdd
     stop = HIGHEST_START + cycles * PERIOD
     reference = f"vref refs 0 pulse(0 {{vdd}} {HIGHEST_START:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})"
     lines = [run.preamble("Planq filter top"),
              *filter_top(run, reference, divided_source([HIGHEST_LAG] * cycles, HIGHEST_START, run.vdd)),
              # start the outputs at the rails, beyond what the op amp can hold
              f".ic v(vcp)={run.vdd:.4f} v(vcn)=0",
-             f".ic v(xlf.xp)={vcm:.4f} v(xlf.xn)={vcm:.4f} v(xlf.vgp)={vcm:.4f} v(xlf.vgn)={vcm:.4f}",
+             *inner_start(INPUT_LEVEL * run.vdd),
              ".control",
              "set num_threads=1",
              f"tran 10p {stop:.6e} 0 {step:.3e}",
@@ -623,16 +642,20 @@ def build_loop(response, limits=None):
     # Without the limit runs vd is clamped at the control range with 0.15 V of headroom. Only a
     # fast start reaches the clamp, and it runs away at either value.
     clamp = (limits["lowest"], limits["highest"]) if limits else (-0.65, 0.65)
+    # A transfer that overshoots leaves a share just under zero, which the model takes as none.
+    left = response["left"]
+    if not math.isfinite(left) or left >= 1:
+        raise BlockError(f"the share of Cs's voltage left after a transfer is {left}")
     return pll.Loop(icp=effective_icp(phases, charges), cs=response["cr"], cz=response["cz"], cp=response["cp"],
-                    vd_limits=clamp, charge_phase_deg=phases, charge_c=charges)
+                    vd_limits=clamp, charge_phase_deg=phases, charge_c=charges, left=max(left, 0.0))
 
 
 def measured_loop(run, target_hz=800e6):
     """(loop model, {band: Band}) from the tuning, pump and charge runs at the run's corner."""
     curves, _ = tuning(run, target_hz)
     filtered = filter_noise(run)
-    pumped = pump(run, filtered["vcm"])
-    response = charge_response(run, pumped["capacitances"], filtered["vcm"])
+    pumped = pump(run, filtered["vin"])
+    response = charge_response(run, pumped["capacitances"], filtered)
     return build_loop(response), build_bands(curves)
 
 

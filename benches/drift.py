@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 import measure
-from bench import COMMON_MODE, PERIOD, BenchError, Run, levels, nearest_band, ring_frequencies
+from bench import COMMON_MODE, INPUT_LEVEL, PERIOD, BenchError, Run, levels, nearest_band, ring_frequencies
 
 TARGET = 800e6
 WORD = 16
@@ -52,7 +52,7 @@ def divided_source(period, cycles, vdd):
 
 def filter_deck(run, vd, hold_time, end_time):
     """Bias, detector and filter for each stopped state of the reference, held at hold_time."""
-    vdd, vcm = run.vdd, COMMON_MODE * run.vdd
+    vdd, vcm, vin = run.vdd, COMMON_MODE * run.vdd, INPUT_LEVEL * run.vdd
     period = PERIOD
     cycles = RUNNING_CYCLES + DIVIDED_CYCLES
     lines = [run.preamble("Planq holdover drift, filter held alone"),
@@ -84,8 +84,8 @@ def filter_deck(run, vd, hold_time, end_time):
                   f"xloadp_{stop} vcp_{stop} 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
                   f"xloadn_{stop} vcn_{stop} 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
                   f".ic v(vcp_{stop})={vcm + vd / 2:.4f} v(vcn_{stop})={vcm - vd / 2:.4f}",
-                  f".ic v(xlf_{stop}.xp)={vcm:.4f} v(xlf_{stop}.xn)={vcm:.4f}"
-                  f" v(xlf_{stop}.vgp)={vcm:.4f} v(xlf_{stop}.vgn)={vcm:.4f}"]
+                  f".ic v(xlf_{stop}.xp)={vin:.4f} v(xlf_{stop}.xn)={vin:.4f}"
+                  f" v(xlf_{stop}.vgp)={vin:.4f} v(xlf_{stop}.vgn)={vin:.4f}"]
     probes = " ".join(f"v(vcp_{stop}) v(vcn_{stop})" for stop in STOPS)
     lines += [".control",
               "set num_threads=1",

@@ -10,8 +10,8 @@ import numpy as np
 
 import measure
 import blocks
-from bench import (COMMON_MODE, CONTROL_POINTS, FREF, PERIOD, RING_PERIODS, RING_SETTLE, ROOT, VCO_START_NODE, Run,
-                   levels, nearest_band, ring_frequencies, start_point)
+from bench import (COMMON_MODE, CONTROL_POINTS, FREF, INPUT_LEVEL, PERIOD, RING_PERIODS, RING_SETTLE, ROOT,
+                   VCO_START_NODE, Run, levels, nearest_band, ring_frequencies, start_point)
 from model import mash, pll
 
 CHECK_ERROR_DEG = 15.0
@@ -124,7 +124,7 @@ def supplies_and_reference(run, start, release=None, initial=None, shift=None):
     """
     hold = "vhold holds 0 0"
     if initial is not None:
-        # Preset ties the common-mode control to its replica bias and hold puts Cs at the common mode,
+        # Preset ties the common-mode control to its replica bias and hold puts Cs at vin,
         # so the operating point under .ic outputs starts the common-mode loop balanced. Released in the
         # reference's high phase, Cr and Ca sample before the first transfer.
         steps = f"pwl(0 {{vdd}} {initial:.6e} {{vdd}} {initial + 100e-12:.6e} 0)"
@@ -160,7 +160,7 @@ def supplies_and_reference(run, start, release=None, initial=None, shift=None):
 # the loop filter's storage nodes, whose values end the settling run and start the transistor cycles
 FILTER_STATE = ["vcp", "vcn", "xlf.pp", "xlf.pn", "xlf.vgp", "xlf.vgn", "xlf.xp", "xlf.xn",
                 "xlf.xsp.r", "xlf.xsp.a", "xlf.xsp.middle", "xlf.xsn.r", "xlf.xsn.a", "xlf.xsn.middle",
-                "xlf.vcm", "xlf.cmc", "xlf.vbn",
+                "xlf.vcm", "xlf.vin", "xlf.cmc", "xlf.vbp",
                 "xlf.xcm.ptop", "xlf.xcm.pbot", "xlf.xcm.ntop", "xlf.xcm.nbot"]
 
 
@@ -191,14 +191,13 @@ def last_value(log, node):
 
 
 def filter_start(run, vd, prefix, common=None):
-    """Initial conditions that put the filter's outputs at vd with its inner nodes at the common mode.
+    """Initial conditions that put the filter's outputs at vd about the common mode, its inner nodes at vin.
 
     common is the filter's own common mode in volts, or COMMON_MODE of the supply when not given.
     """
     vcm = run.vdd * COMMON_MODE if common is None else common
     return [f".ic v({prefix}vcp)={vcm + vd / 2:.4f} v({prefix}vcn)={vcm - vd / 2:.4f}",
-            f".ic v({prefix}xlf.xp)={vcm:.4f} v({prefix}xlf.xn)={vcm:.4f}"
-            f" v({prefix}xlf.vgp)={vcm:.4f} v({prefix}xlf.vgn)={vcm:.4f}"]
+            *blocks.inner_start(run.vdd * INPUT_LEVEL, prefix)]
 
 
 def state_start(state, prefix=""):
@@ -904,10 +903,10 @@ def split_main(run, options, word, target):
     source = "run filter_noise, the filter's operating points"
     print(f"loop: preset_vd from {source}", file=sys.stderr)
     common = figure("filter_common_mode_v", filtered["vcm"], source, 4)
-    capacitances = blocks.pump(run, common)["capacitances"]
+    capacitances = blocks.pump(run, filtered["vin"])["capacitances"]
 
     # charge response, the ring's band and its curve about the filter's common mode
-    loop_model = blocks.build_loop(blocks.charge_response(run, capacitances, common, CHARGE_STEP))
+    loop_model = blocks.build_loop(blocks.charge_response(run, capacitances, filtered, CHARGE_STEP))
     band, curve = lock_band(run, target, common)
     source = "runs ring_band and ring_curve, the ring alone about the filter's common mode"
     figure("start_band", band, source, 0)

@@ -274,16 +274,16 @@ def measure_gain(run, attempt, points, step, noise=True):
         progress(f"corner {run.corner}, every band at vd = 0, and the bands that the search picks at vd = {volts} V")
         tuned = attempt("tuning", lambda: tuning_curves(run, points, FREF * pll.word_grid()))
         progress("filter common mode")
-        filtered = attempt("filter common mode", lambda: {"vcm": blocks.filter_common_mode(run)})
+        filtered = attempt("filter common mode", lambda: blocks.filter_levels(run))
     pumped = None
     if filtered:
         progress("pump current, pump noise and capacitors")
-        pumped = attempt("pump", lambda: blocks.pump(run, filtered["vcm"]))
+        pumped = attempt("pump", lambda: blocks.pump(run, filtered["vin"]))
     response = None
     if pumped and filtered:
         progress(f"detector and pump charge against lag, filter response, {step * 1e12:.0f} ps steps")
         response = attempt("charge response",
-                           lambda: blocks.charge_response(run, pumped["capacitances"], filtered["vcm"], step))
+                           lambda: blocks.charge_response(run, pumped["capacitances"], filtered, step))
     return tuned, filtered, pumped, response
 
 
@@ -305,6 +305,7 @@ def report_loop(pumped, response, filtered):
         report("preset_mid_v", filtered["preset_mid"])
         report("preset_bottom_v", filtered["preset_bottom"])
     report("filter_vcm_v", filtered["vcm"])
+    report("filter_vin_v", filtered["vin"])
 
 
 def sweep(attempt, loop_model, bands, run, centres=None):
@@ -341,7 +342,7 @@ def model_bench(run, plant_path=None, command=""):
     limits = None
     if plant_path is not None and filtered:
         progress("filter limits and hold drift")
-        limits = attempt("filter limits", lambda: blocks.filter_limits(run, filtered["vcm"]))
+        limits = attempt("filter limits", lambda: blocks.filter_limits(run, filtered))
     if not (tuned and pumped and filtered and response) or (plant_path is not None and not limits):
         attempt.stop()
     curves, _ = tuned
@@ -457,7 +458,7 @@ def check_bench(run):
         if pumped and filtered:
             progress(f"charge response again, {step * 1e12:.0f} ps steps")
             responses[step] = attempt(f"charge response at {step * 1e12:.0f} ps", lambda: blocks.charge_response(
-                run, pumped["capacitances"], filtered["vcm"], step, f"charge_{step * 1e12:.0f}ps"))
+                run, pumped["capacitances"], filtered, step, f"charge_{step * 1e12:.0f}ps"))
     if not (tuned and reference_curves and filtered and pumped and all(responses.values())):
         attempt.stop()
     curves, _ = tuned

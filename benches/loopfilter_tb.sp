@@ -20,8 +20,8 @@ xtn source_n tail vss vss sky130_fd_pr__nfet_01v8 w=22 l=2 m=15 ad=6.38 as=6.38 
 .ends ring_control_load
 
 * one filter with its drivers, bias outputs and load
-* Pump code 100, no preset, no hold. The bias outputs are copies of the bias cell's output devices.
-.subckt filter_bench vdd vb refs ups dns gate_pump gate_amp tail ref vcp vcn
+* Pump code 100, preset 01 from pre, no hold. The bias outputs are copies of the bias cell's output devices.
+.subckt filter_bench vdd vb refs ups dns gate_pump gate_amp tail ref vcp vcn pre
 xref vb 0 refs refd drive
 rref refd ref 100
 xup vb 0 ups up drive
@@ -30,7 +30,7 @@ xicp2 vb 0 vb icp2 drive
 xicp1 vb 0 0 icp1 drive
 xicp0 vb 0 0 icp0 drive
 xpreset1 vb 0 0 preset1 drive
-xpreset0 vb 0 0 preset0 drive
+xpreset0 vb 0 pre preset0 drive
 xhold vb 0 0 hold drive
 xout_pump ib_pump gate_pump vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; bias cell's pump output
 xout_amp ib_amp gate_amp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; bias cell's op amp output
@@ -60,12 +60,13 @@ itail vdd tail {8.25*ivco}
 xtail_diode tail tail 0 0 sky130_fd_pr__nfet_01v8 w=22 l=2 m=15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * Timing
-* Reference cycle k rises at 2 ns + k 20 ns. Cycles 0 to 14 run the locked pattern, up for the first
-* half of ref high and dn for the second, so the common-mode feedback settles from the operating point.
-* Cycle 15 is the pumped cycle, up 7.5 ns and dn 2.5 ns, 5 ns of net up. Both windows stop after it.
-* The figure still moves with the warm-up's length. At tt, 10 and 20 cycles gave -0.93 % and
-* +0.74 % (runs of this deck outside CI).
+* Reference cycle k rises at 2 ns + k 20 ns. Preset 01 holds the filter until 1 ns into cycle 8, as the
+* sequencer starts it. Cycles 8 to 14 run the locked pattern, up for the first half of ref high and dn
+* for the second. Cycle 15 is the pumped cycle, up 7.5 ns and dn 2.5 ns, 5 ns of net up. Both windows
+* stop after it. Releasing the preset in cycle 3 or 12 instead moved the figure by under 0.01 % of the
+* step at tt and by 0.013 % at ss, -40 C and 1.71 V (runs of this deck outside CI).
 .param tpump=302n
+vpre pre 0 pwl(0 {vdd} 163n {vdd} 163.1n 0)
 vref refs 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
 vup_locked up_locked 0 pulse(0 {vdd} 2n 100p 100p 4.9n 20n)
 vdn_locked dn_locked 0 pulse(0 {vdd} 7n 100p 100p 4.9n 20n)
@@ -79,12 +80,12 @@ bdns dns 0 v={time < tpump-2n ? v(dn_locked) : v(dn_pumped)}
 * runs to its final value.
 vkeep keep 0 dc 1
 brefs_run refs_run 0 v={time < tpump+13n || v(keep) > 0.5 ? v(refs) : 0}
-xf vdd vb refs_run ups dns gate_pump gate_amp tail ref vcp vcn filter_bench
+xf vdd vb refs_run ups dns gate_pump gate_amp tail ref vcp vcn pre filter_bench
 
 .control
 set noaskquit
 set num_threads=1
-save v(vcp) v(vcn) v(ref) v(vdd)
+save v(vcp) v(vcn) v(ref) v(vdd) v(xf.xlf.pp) v(xf.xlf.pn)
 
 * Run the filter twice from the same start
 * The runs agree until the phase's end. Two filters in one run took 360 CPU-s at tt against 195
@@ -104,6 +105,11 @@ meas tran start_a find vd at=$&transfer_start
 meas tran end_a find vd at=$&transfer_end
 meas tran late_a find vd at=$&sampling_end
 
+* Take Cs's differential voltage at the same two instants
+let cs = v(xf.xlf.pp) - v(xf.xlf.pn)
+meas tran cs_start_a find cs at=$&transfer_start
+meas tran cs_end_a find cs at=$&transfer_end
+
 * Run to 30 ns into the long transfer
 * The op amp has settled 20 ns in, and once the switching stops the common mode drifts, so the
 * final value is taken 30 ns in and its drift over the last 10 ns is printed beside it.
@@ -120,6 +126,8 @@ meas tran final_b find vd at=342n
 let start_a = tran1.start_a
 let end_a = tran1.end_a
 let late_a = tran1.late_a
+let cs_start_mv = tran1.cs_start_a*1e3
+let transfer_left_pct = tran1.cs_end_a/tran1.cs_start_a*100
 let step_final = final_b - start_b
 let step_mv = step_final*1e3
 let settle_signed_pct = ((end_a - start_a)/step_final - 1)*100
@@ -132,6 +140,8 @@ echo "start_vd_mv = $&start_vd_mv"
 echo "settle_signed_pct = $&settle_signed_pct"
 echo "late_signed_pct = $&late_signed_pct"
 echo "final_drift_pct = $&final_drift_pct"
+echo "cs_start_mv = $&cs_start_mv"
+echo "transfer_left_pct = $&transfer_left_pct"
 echo "settle_error_pct = $&settle_error_pct"
 .endc
 .end

@@ -14,7 +14,8 @@ from measure import MeasureError
 
 DECK = ROOT / "benches" / "loopfilter_tb.sp"
 DRIVERS = ".include benches/drivers.sp"
-FIGURES = ("step_mv", "start_vd_mv", "settle_signed_pct", "late_signed_pct", "final_drift_pct", "settle_error_pct")
+FIGURES = ("step_mv", "start_vd_mv", "settle_signed_pct", "late_signed_pct", "final_drift_pct", "cs_start_mv",
+           "transfer_left_pct", "settle_error_pct")
 
 
 def read_figures(log):

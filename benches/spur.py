@@ -10,8 +10,8 @@ import numpy as np
 import blocks
 import measure
 import phasors
-from bench import (BANDS, COMMON_MODE, FREF, PERIOD, RING_ALONE, VCO_START_NODE, BenchError, Run, levels, ring_deck,
-                   ring_frequencies)
+from bench import (BANDS, COMMON_MODE, FREF, INPUT_LEVEL, PERIOD, RING_ALONE, VCO_START_NODE, BenchError, Run, levels,
+                   ring_deck, ring_frequencies)
 from model import pll
 
 TARGET = 800e6
@@ -68,7 +68,7 @@ FINE_STEPS = {"filter": 50e-12, "ring": 10e-12, "sine": 5e-12}
 FILTER_PAIRS = [("vcp", "vcn"), ("xlf.pp", "xlf.pn"), ("xlf.vgp", "xlf.vgn"), ("xlf.xp", "xlf.xn"),
                 ("xlf.xsp.r", "xlf.xsn.r"), ("xlf.xsp.a", "xlf.xsn.a"), ("xlf.xsp.middle", "xlf.xsn.middle"),
                 ("xlf.xcm.ptop", "xlf.xcm.ntop"), ("xlf.xcm.pbot", "xlf.xcm.nbot")]
-FILTER_COMMON = ["xlf.vcm", "xlf.cmc", "xlf.vbn"]
+FILTER_COMMON = ["xlf.vcm", "xlf.vin", "xlf.cmc", "xlf.vbp"]
 FILTER_STATE = [node for pair in FILTER_PAIRS for node in pair] + FILTER_COMMON
 # the ring's own V-to-I input, copied from the vco cell as the filter's load
 RING_INPUT = ("xref_diode", "xref_cap", "xctl_")
@@ -260,6 +260,7 @@ def filter_deck(run, lags_deg, vd, stop, nodes, step):
                       "xinput vdd 0 vcp vcn ib_vco ring_input",
                       ring_input(run.netlist.read_text()),
                       f".ic v(vcp)={vcm + vd / 2:.4f} v(vcn)={vcm - vd / 2:.4f}",
+                      *blocks.inner_start(INPUT_LEVEL * run.vdd),
                       ".control",
                       "set num_threads=1",
                       f"tran 10p {stop:.6e} 0 {step:.3e}",

@@ -102,17 +102,20 @@ xsdn ns dng pp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 xsxn ns dmp vdump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends lf_pump
 
-* common-mode reference
-* vcm sits at 0.56 of the supply, about 15 kohm from each rail, 30 uA. The ring's V-to-I
-* tails leave saturation below about 0.7 V on a gate at slow and cold, so vcm - 0.25 V must stay above it.
-.subckt lf_ladder vdd vss vcm
-xr1 vss t1 vss sky130_fd_pr__res_high_po w=1.41 l=67.2
+* common-mode references
+* vcm, the outputs' common mode, sits at 0.56 of the supply, about 15 kohm from each rail, 30 uA. The
+* ring's V-to-I tails leave saturation below about 0.7 V on a gate at slow and cold, so vcm - 0.25 V
+* must stay above it. vin, the switched network's level, sits at 0.15 of the supply.
+.subckt lf_ladder vdd vss vcm vin
+xr0 vss vin vss sky130_fd_pr__res_high_po w=1.41 l=36
+xr1 vin t1 vss sky130_fd_pr__res_high_po w=1.41 l=31.2
 xr2 t1 vcm vss sky130_fd_pr__res_high_po w=1.41 l=67.2
 xr3 vcm t2 vss sky130_fd_pr__res_high_po w=1.41 l=52.8
 xr4 t2 vdd vss sky130_fd_pr__res_high_po w=1.41 l=52.8
 
 * decouple against switched-capacitor kicks
 xc1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=3 ; 2.4 pF
+xc2 vin vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=3 ; 2.4 pF
 .ends lf_ladder
 
 * preset ladder
@@ -132,9 +135,9 @@ xr6 t2 top vss sky130_fd_pr__res_high_po w=5.73 l=23.3 ; 0.54 V segment
 
 * one side of the switched-capacitor network
 * The pump charge on cs reaches vg while ref is low. cr moves charge from x to vg each cycle,
-* the switched resistor 1/(cr*fref) of the filter's zero and pole. ca carries vcm to vg, which
+* the switched resistor 1/(cr*fref) of the filter's zero and pole. ca carries vin to vg, which
 * holds the virtual ground's common mode without touching the differential charge.
-.subckt lf_side vdd vss p vg out x vcm vset s1 s1b s2 s2b hl hlb ps psb
+.subckt lf_side vdd vss p vg out x vin vset s1 s1b s2 s2b hl hlb ps psb
 
 * capacitors
 xcs p vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 ; Cs 1.2 pF
@@ -144,31 +147,32 @@ xcp vg out sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05 ; Cp 0.9 pF
 xcz x out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 ; Cz 27 pF
 
 * transfer while ref is low
-* Cs's gate is split in two, with the middle held at vcm while it is open, because a Cs railed
+* The network sits at vin, 0.15 of the supply, where an nmos switch alone is strongly on at every
+* corner. A mid-rail transmission gate has both devices near threshold at ss, -40 C and 1.71 V.
+* Cs's gate is split in two, with the middle held at vin while it is open, because a Cs railed
 * before hold otherwise leaks through the open gate into the virtual ground at ff and 125 C.
-; 20/40 um gates, about 300 ohm each, keep the op amp's settling within the phase at ss
-xt1 p middle s2 s2b vdd vss lf_tg wn=20 wp=40
-xt1b middle vg s2 s2b vdd vss lf_tg wn=20 wp=40
-xt1c middle vcm s2b s2 vdd vss lf_tg wn=1 wp=2
-xt2 r vg s2 s2b vdd vss lf_tg wn=20 wp=40
-xt3 a vg s2 s2b vdd vss lf_tg wn=0.5 wp=1
+; 8 um, about 150 ohm at ss and -40 C
+xt1 p s2 middle vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt1b middle s2 vg vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt1c middle s2b vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2 r s2 vg vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt3 a s2 vg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sample while ref is high
-xt4 r x s1 s1b vdd vss lf_tg wn=4 wp=8
-xt5 a vcm s1 s1b vdd vss lf_tg wn=0.5 wp=1
+xt4 r s1 x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt5 a s1 vin vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * short cs in hold
-xt6 p vcm hl hlb vdd vss lf_tg wn=1 wp=2
+xt6 p hl vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tie the virtual ground weakly to vcm
-* About 1 Mohm gives the operating point a DC level at vg, which the switched network leaves
-* floating in either phase. It carries common-mode current only, since vg holds no differential voltage.
-xk1 vg vdd vk vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; W 0.5, since W 0.42 at L 20 has a negative Pclm at ss
-xk2 vk vdd vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* preset the integrator
-xt7 vg vcm ps psb vdd vss lf_tg wn=1 wp=2
-xt8 x vcm ps psb vdd vss lf_tg wn=2 wp=4
+* preset the integrator, and start cs and cr at vin
+* vg holds no resistive tie. With the op amp's offset across it, a tie would pass a current that
+* the integrator holds as a ramp of vd while hold stops the loop.
+xt7 vg ps vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt8 x ps vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt10 p ps vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt11 r ps vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt9 out vset ps psb vdd vss lf_tg wn=4 wp=8
 .ends lf_side
 
@@ -204,8 +208,8 @@ xw2 dmp dmpb vdd vss lf_inv
 * The common-mode feedback stops in preset, because the preset taps hold the outputs and its
 * refresh would otherwise wind up and pump charge into vcm.
 xph vdd vss ref run prbn phi1 phi1b phi2 phi2b s1 s1b s2 s2b lf_phases
-xpu vdd vss ib_pump upg upgb dng dngb dmp dmpb icp2 icp1 icp0 pp pn vcm lf_pump
-xla vdd vss vcm lf_ladder
+xpu vdd vss ib_pump upg upgb dng dngb dmp dmpb icp2 icp1 icp0 pp pn vin lf_pump
+xla vdd vss vcm vin lf_ladder
 xlp vdd vss prs prsb plo pmid phi lf_preset_ladder
 
 * preset targets, vd = vcp - vcn = -0.5 V for preset 10, else 0
@@ -215,97 +219,91 @@ xm3 pmid setp p1n p1 vdd vss lf_tg wn=4 wp=8
 xm4 phi setp p1 p1n vdd vss lf_tg wn=4 wp=8
 
 * network, the op amp output outp drives vcn
-xsp vdd vss pp vgp vcn xp vcm setp s1 s1b s2 s2b hl hlb prs prsb lf_side
-xsn vdd vss pn vgn vcp xn vcm setn s1 s1b s2 s2b hl hlb prs prsb lf_side
+xsp vdd vss pp vgp vcn xp vin setp s1 s1b s2 s2b hl hlb prs prsb lf_side
+xsn vdd vss pn vgn vcp xn vin setn s1 s1b s2 s2b hl hlb prs prsb lf_side
 
 * op amp and common-mode feedback
-xop vdd vss vgn vgp vcn vcp cmc ib_amp vbn lf_ota
-xcm vdd vss vcn vcp cmc vcm vbn phi1 phi1b phi2 phi2b lf_cmfb
+xop vdd vss vgn vgp vcn vcp cmc ib_amp vbp lf_ota
+xcm vdd vss vcn vcp cmc vcm vbp phi1 phi1b phi2 phi2b lf_cmfb
 
 * hold the common-mode control at its replica bias in preset
-xcp cmc vbn prs prsb vdd vss lf_tg wn=1 wp=2
+xcp cmc vbp prs prsb vdd vss lf_tg wn=1 wp=2
 .ends loopfilter
 
-.subckt lf_ota vdd vss inp inn outp outn cmc ib vbn
+.subckt lf_ota vdd vss inp inn outp outn cmc ib vbp
 
-* reference diode, narrower than a tail unit for 11 uA per unit
-xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+* pmos input pair, so that the virtual grounds sit at vin with the switches
 
-* tail, 40 units for 440 uA, L 1 for output resistance
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* reference diode and the tail's bias, 50 uA for 10 uA in
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmleg ptail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtdio ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* input halves, 1 uA/um for gm/Id near 20, L 0.3 for flicker noise
-xm1a foldn inp tail vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 m=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xm1b mirrorp inp tail vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 m=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xm2a foldp inn tail vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 m=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xm2b mirrorn inn tail vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 m=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+* tail, 40 units for 500 uA, L 1 for output resistance
+xmtail tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=40 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* input halves, about 1 uA/um at L 0.3, which leaves the tail 0.25 V at ss, -40 C and 1.71 V
+xm1a foldn inp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1b mirrorp inp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2a foldp inn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2b mirrorn inn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * recycling mirrors, 1:3
-* Each input device is split in two. One half drives its own folding node and
-* the other drives a 1:3 mirror into the opposite one, which about doubles the
-* transconductance for the tail current spent. Keep L at 0.2 here. The mirror
-* pole sits near 1 GHz and sets the phi1 phase margin, and the short channel
-* trims the real ratio to about 2.3.
-xm3b mirrorp mirrorp vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 m=10 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xm3a foldp mirrorp vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 m=30 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xm4b mirrorn mirrorn vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 m=10 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xm4a foldn mirrorn vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 m=30 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* Each input device is split in two. One half drives its own folding node and the other a 1:3
+* mirror into the opposite one, which about doubles the transconductance for the tail current.
+xm3b mirrorp mirrorp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3a foldp mirrorp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4b mirrorn mirrorn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4a foldn mirrorn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pmos cascodes, wide for a low saturation voltage at 1.15 V out
-xm5p outp pcasc foldp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm5n outn pcasc foldn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nmos cascodes, the folding nodes near 0.3 V
+xm5p outp ncasc foldp vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5n outn ncasc foldn vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* nmos cascodes, L 0.5 for gain at 0.65 V out
-xm6p outp ncasc sinkp vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm6n outn ncasc sinkn vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pmos cascodes
+xm6p outp pcasc srcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.4 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm6n outn pcasc srcn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.4 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* bottom sinks on cmc, high overdrive for low noise current and cmc near 0.85 V
-xm7p sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=10 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm7n sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=10 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* top sources on cmc
+* L 0.5 keeps cmc's gate load small against the 0.1 pF sense capacitors. At L 1 the output common
+* mode settled over several nanoseconds after each phase.
+xm7p srcp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm7n srcn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* pmos cascode bias, half-unit diode at half the unit current
-* The narrow top device runs in triode and leaves about 0.3 V across the mirrors.
-xmpsink pcasc ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmptop pmid pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpdio pcasc pcasc pmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pmos cascode bias, a diode over a triode device, about 0.35 V across the top sources
+xmpsink pcasc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmptop pmid pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdio pcasc pcasc pmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* nmos cascode bias, half-unit diode over a long triode device for 0.33 V on the sinks
-* Feed this branch from pcasc, not from a mirror node, so the cascodes stay
-* biased while the input pair is off during start-up.
-xmnsrc ncasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmndio ncasc ncasc nmid vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmnbot nmid ncasc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nmos cascode bias, a diode over a long triode device
+xmnsrc ncasc ptail vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmndio ncasc ncasc nmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnbot nmid ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * replica half circuit, one tenth of one side
-* vbn is the gate voltage that sinks the folded current of one side, so cmc
-* sits on vbn when the outputs are at their common-mode target. Every copied
-* device uses the same unit width as the core, with m, so both land in the same
-* model bin. The replica input devices hang on both inputs, which lets vbn
-* follow the input common mode while the differential signal cancels.
-xmrtail rtail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmr1p rmirror inp rtail vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xmr1n rmirror inn rtail vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xmr2p rfold inp rtail vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xmr2n rfold inn rtail vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xmr3b rmirror rmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xmr3a rfold rmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 m=3 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xmr5 vbn pcasc rfold vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmr6 vbn ncasc rsink vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmr7 rsink vbn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* vbp is the gate voltage that sources one side's folded current with the outputs at any level,
+* so cmc sits on vbp when the outputs are at their common-mode target. The replica input devices
+* hang on both inputs, which lets vbp follow the input common mode.
+xmrtail rtail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmr1p rmirror inp rtail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmr1n rmirror inn rtail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmr2p rfold inp rtail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmr2n rfold inn rtail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmr3b rmirror rmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr3a rfold rmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr5 vbp ncasc rfold vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmr6 vbp pcasc rsrc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmr7 rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* bias decoupling, 0.2 pF on the cascode gates
+* bias decoupling, 0.2 pF on the cascode gates and 1 pF on vbp
 xcpcasc vdd pcasc sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcncasc ncasc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* vbn decoupling, 1 pF
-* The refresh capacitors dump their error charge into vbn on every phi2, and
-* the replica alone is a 13 kohm source.
-xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends lf_ota
 
 
-.subckt lf_cmfb vdd vss outp outn cmc vcm vbn phi1 phi1b phi2 phi2b
+.subckt lf_cmfb vdd vss outp outn cmc vcm vbp phi1 phi1b phi2 phi2b
 
 * vcm decoupling, 1 pF against the refresh charge on a high-impedance divider
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -318,7 +316,7 @@ xcsn outn cmc sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcrp ptop pbot sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcrn ntop nbot sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* phi2 precharge to vcm and vbn
+* phi2 precharge to vcm and vbp
 * Precharge on phi2 and share on phi1, while the op amp only holds its output.
 * This keeps the refresh load and its kick out of the phi2 settling. The gates
 * are 1.5/3 um because minimum gates at mid-rail left the sharing unfinished
@@ -327,10 +325,10 @@ xs1n ptop phi2 vcm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 xs1p ptop phi2b vcm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs2n ntop phi2 vcm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs2p ntop phi2b vcm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xs3n pbot phi2 vbn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xs3p pbot phi2b vbn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xs4n nbot phi2 vbn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xs4p nbot phi2b vbn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs3n pbot phi2 vbp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs3p pbot phi2b vbp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs4n nbot phi2 vbp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs4p nbot phi2b vbp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * phi1 share with the sense capacitors
 xs5n ptop phi1 outp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -342,15 +340,12 @@ xs7p pbot phi1b cmc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 xs8n nbot phi1 cmc vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs8p nbot phi1b cmc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* dc keepers from the outputs to cmc
-* A DC solve sees cmc only through capacitors. These long devices tie it to the
-* outputs, so the solve lands with the op amp active and the outputs near cmc.
-* The PMOS pair conducts above about 0.8 V and the NMOS pair below about 0.3 V,
-* so at ff and -40 C the solve can leave the outputs near 0.5 V, and the
-* refresh then takes about 15 cycles. In operation they pass nanoamperes.
-xkpp outp vss cmc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkpn outn vss cmc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xknp outp vcm cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xknn outn vcm cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dc keepers
+* A DC solve sees cmc only through capacitors. These long devices tie cmc to its replica bias and
+* the outputs to vcm, so the solve lands with the op amp active and the outputs near vcm. The op
+* amp drives the outputs' share, well under a microampere, without a ramp of vd in hold.
+xkc cmc vdd vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkp outp vdd vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkn outn vdd vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends lf_cmfb

@@ -654,7 +654,7 @@ set pump_n {
     {n xpu_xsn2 1 0.15 1 vss icp1 xpu_sn2} {n xpu_xsr2 1 0.15 1 vss icp1 xpu_sr2}
     {n xpu_xsn3 1 0.15 1 vss icp2 xpu_sn3} {n xpu_xsr3 1 0.15 1 vss icp2 xpu_sr3}
     {n xpu_xsun 0.5 0.15 1 xpu_ns upg pn} {n xpu_xsdn 0.5 0.15 1 xpu_ns dng pp}
-    {n xpu_xsxn 0.5 0.15 1 xpu_ns dmp vcm}
+    {n xpu_xsxn 0.5 0.15 1 xpu_ns dmp vin}
 }
 set pump_p {
     {p xpu_dummy_c 4 2 1 vdd vdd vdd}
@@ -662,7 +662,7 @@ set pump_p {
     {p xpu_xmps_b 4 2 1 vdd xpu_pd xpu_ps} {p xpu_xmpd_b 4 2 1 vdd xpu_pd xpu_pd}
     {p xpu_dummy_d 4 2 1 vdd vdd vdd}
     {p xpu_xsup 0.5 0.15 1 xpu_ps upgb pp} {p xpu_xsdp 0.5 0.15 1 xpu_ps dngb pn}
-    {p xpu_xsxp 0.5 0.15 1 xpu_ps dmpb vcm}
+    {p xpu_xsxp 0.5 0.15 1 xpu_ps dmpb vin}
 }
 
 set phase_n [lsearch -all -inline -glob $logic_n "? xph_*"]
@@ -671,87 +671,84 @@ set control_n [lsearch -all -inline -not -glob $logic_n "? xph_*"]
 set control_p [lsearch -all -inline -not -glob $logic_p "? xph_*"]
 
 # switches: the two network sides mirrored about the common-mode feedback
+# The network's switches are single nfets at vin. Only the preset tap on out is still a transmission gate.
 proc side_n {s p vg x set out} {
     return [list \
-        [list n ${s}_xt1_mn 20 0.15 4 ${s}_middle s2 $p] [list n ${s}_xt1b_mn 20 0.15 4 $vg s2 ${s}_middle] \
-        [list n ${s}_xt1c_mn 1 0.15 1 vcm s2b ${s}_middle] [list n ${s}_xt2_mn 20 0.15 4 $vg s2 ${s}_r] \
-        [list n ${s}_xt3_mn 0.5 0.15 1 $vg s2 ${s}_a] [list n ${s}_xt4_mn 4 0.15 1 $x s1 ${s}_r] \
-        [list n ${s}_xt5_mn 0.5 0.15 1 vcm s1 ${s}_a] [list n ${s}_xt6_mn 1 0.15 1 vcm hl $p] \
-        [list n ${s}_xt7_mn 1 0.15 1 vcm prs $vg] [list n ${s}_xt8_mn 2 0.15 1 vcm prs $x] \
-        [list n ${s}_xt9_mn 4 0.15 1 $set prs $out] \
-        [list n ${s}_xk1 0.5 20 1 ${s}_vk vdd $vg] [list n ${s}_xk2 0.5 20 1 vcm vdd ${s}_vk]]
+        [list n ${s}_xt1 8 0.15 2 ${s}_middle s2 $p] [list n ${s}_xt1b 8 0.15 2 $vg s2 ${s}_middle] \
+        [list n ${s}_xt1c 1 0.15 1 vin s2b ${s}_middle] [list n ${s}_xt2 8 0.15 2 $vg s2 ${s}_r] \
+        [list n ${s}_xt3 0.5 0.15 1 $vg s2 ${s}_a] [list n ${s}_xt4 4 0.15 1 $x s1 ${s}_r] \
+        [list n ${s}_xt5 0.5 0.15 1 vin s1 ${s}_a] [list n ${s}_xt6 1 0.15 1 vin hl $p] \
+        [list n ${s}_xt10 1 0.15 1 vin prs $p] [list n ${s}_xt11 1 0.15 1 vin prs ${s}_r] \
+        [list n ${s}_xt7 1 0.15 1 vin prs $vg] [list n ${s}_xt8 2 0.15 1 vin prs $x] \
+        [list n ${s}_xt9_mn 4 0.15 1 $set prs $out]]
 }
 proc side_p {s p vg x set out} {
-    return [list \
-        [list p ${s}_xt1_mp 40 0.15 8 ${s}_middle s2b $p] [list p ${s}_xt1b_mp 40 0.15 8 $vg s2b ${s}_middle] \
-        [list p ${s}_xt1c_mp 2 0.15 1 vcm s2 ${s}_middle] [list p ${s}_xt2_mp 40 0.15 8 $vg s2b ${s}_r] \
-        [list p ${s}_xt3_mp 1 0.15 1 $vg s2b ${s}_a] [list p ${s}_xt4_mp 8 0.15 2 $x s1b ${s}_r] \
-        [list p ${s}_xt5_mp 1 0.15 1 vcm s1b ${s}_a] [list p ${s}_xt6_mp 2 0.15 1 vcm hlb $p] \
-        [list p ${s}_xt7_mp 2 0.15 1 vcm prsb $vg] [list p ${s}_xt8_mp 4 0.15 1 vcm prsb $x] \
-        [list p ${s}_xt9_mp 8 0.15 2 $set prsb $out]]
+    return [list [list p ${s}_xt9_mp 8 0.15 2 $set prsb $out]]
 }
 set cmfb_n {
-    {n xcm_xs1n 1.5 0.15 1 vcm phi2 xcm_ptop} {n xcm_xs3n 1.5 0.15 1 vbn phi2 xcm_pbot}
+    {n xcm_xs1n 1.5 0.15 1 vcm phi2 xcm_ptop} {n xcm_xs3n 1.5 0.15 1 vbp phi2 xcm_pbot}
     {n xcm_xs5n 1.5 0.15 1 vcn phi1 xcm_ptop} {n xcm_xs7n 1.5 0.15 1 cmc phi1 xcm_pbot}
-    {n xcm_xknp 0.42 10 1 cmc vcm vcn} {n xcp_mn 1 0.15 1 vbn prs cmc} {n xcm_xknn 0.42 10 1 cmc vcm vcp}
+    {n xcm_xkp 0.5 20 1 vcm vdd vcn} {n xcm_xkc 0.5 20 1 vbp vdd cmc}
+    {n xcp_mn 1 0.15 1 vbp prs cmc} {n xcm_xkn 0.5 20 1 vcm vdd vcp}
     {n xcm_xs8n 1.5 0.15 1 cmc phi1 xcm_nbot} {n xcm_xs6n 1.5 0.15 1 vcp phi1 xcm_ntop}
-    {n xcm_xs4n 1.5 0.15 1 vbn phi2 xcm_nbot} {n xcm_xs2n 1.5 0.15 1 vcm phi2 xcm_ntop}
+    {n xcm_xs4n 1.5 0.15 1 vbp phi2 xcm_nbot} {n xcm_xs2n 1.5 0.15 1 vcm phi2 xcm_ntop}
 }
 set cmfb_p {
-    {p xcm_xs1p 3 0.15 1 vcm phi2b xcm_ptop} {p xcm_xs3p 3 0.15 1 vbn phi2b xcm_pbot}
+    {p xcm_xs1p 3 0.15 1 vcm phi2b xcm_ptop} {p xcm_xs3p 3 0.15 1 vbp phi2b xcm_pbot}
     {p xcm_xs5p 3 0.15 1 vcn phi1b xcm_ptop} {p xcm_xs7p 3 0.15 1 cmc phi1b xcm_pbot}
-    {p xcm_xkpp 0.42 10 1 cmc vss vcn} {p xcp_mp 2 0.15 1 vbn prsb cmc} {p xcm_xkpn 0.42 10 1 cmc vss vcp}
+    {p xcp_mp 2 0.15 1 vbp prsb cmc}
     {p xcm_xs8p 3 0.15 1 cmc phi1b xcm_nbot} {p xcm_xs6p 3 0.15 1 vcp phi1b xcm_ntop}
-    {p xcm_xs4p 3 0.15 1 vbn phi2b xcm_nbot} {p xcm_xs2p 3 0.15 1 vcm phi2b xcm_ntop}
+    {p xcm_xs4p 3 0.15 1 vbp phi2b xcm_nbot} {p xcm_xs2p 3 0.15 1 vcm phi2b xcm_ntop}
 }
 set switch_n [concat [side_n xsp pp vgp xp setp vcn] $cmfb_n [lreverse [side_n xsn pn vgn xn setn vcp]]]
 set switch_p [concat [side_p xsp pp vgp xp setp vcn] $cmfb_p [lreverse [side_p xsn pn vgn xn setn vcp]]]
 
-# op amp: input quads in common centroid between the tail halves, cascodes and sinks interleaved
+# op amp: pmos input quads in common centroid between the tail halves, cascodes and sources interleaved
 set quad_a {{xm1a xop_foldn vgn} {xm2a xop_foldp vgp} {xm1b xop_mirrorp vgn} {xm2b xop_mirrorn vgp}}
 set input {}
 foreach group {0 1 2 3} {
     set order [expr {$group % 2 ? [lreverse $quad_a] : $quad_a}]
     foreach device $order {
         lassign $device name drain gate
-        lappend input [list n xop_${name}_$group 26.25 0.3 5 xop_tail $gate $drain]
+        lappend input [list p xop_${name}_$group 30 0.3 5 xop_tail $gate $drain]
     }
 }
-set ota_n [concat {
-    {n xop_dummy_a 5.25 0.3 1 vss vss vss}
-    {n xop_xmtail_a 100 1 20 vss ib_amp xop_tail}
-} $input {
-    {n xop_xmtail_b 100 1 20 vss ib_amp xop_tail}
-    {n xop_dummy_b 5.25 0.3 1 vss vss vss}
-    {n xop_xm6p_a 25 0.5 5 xop_sinkp xop_ncasc vcn} {n xop_xm6n_a 25 0.5 5 xop_sinkn xop_ncasc vcp}
-    {n xop_xm6n_b 25 0.5 5 xop_sinkn xop_ncasc vcp} {n xop_xm6p_b 25 0.5 5 xop_sinkp xop_ncasc vcn}
-    {n xop_xm7p_a 7 1 5 vss cmc xop_sinkp} {n xop_xm7n_a 7 1 5 vss cmc xop_sinkn}
-    {n xop_xm7n_b 7 1 5 vss cmc xop_sinkn} {n xop_xm7p_b 7 1 5 vss cmc xop_sinkp}
-    {n xop_xmrtail 10 1 2 vss ib_amp xop_rtail}
-    {n xop_xmr1p 5.25 0.3 1 xop_rtail vgn xop_rmirror} {n xop_xmr1n 5.25 0.3 1 xop_rtail vgp xop_rmirror}
-    {n xop_xmr2p 5.25 0.3 1 xop_rtail vgn xop_rfold} {n xop_xmr2n 5.25 0.3 1 xop_rtail vgp xop_rfold}
-    {n xop_xmr6 5 0.5 1 xop_rsink xop_ncasc vbn} {n xop_xmr7 1.4 1 1 vss vbn xop_rsink}
-    {n xop_xmref 4.25 1 1 vss ib_amp ib_amp} {n xop_xmpsink 2.5 1 1 vss ib_amp xop_pcasc}
-    {n xop_xmndio 2.5 0.5 1 xop_nmid xop_ncasc xop_ncasc} {n xop_xmnbot 0.42 2 1 vss xop_ncasc xop_nmid}
-}]
-set ota_p {
-    {p xop_dummy_c 2.6 0.2 1 vdd vdd vdd}
-    {p xop_xm3a_a 39 0.2 15 vdd xop_mirrorp xop_foldp} {p xop_xm3b_a 13 0.2 5 vdd xop_mirrorp xop_mirrorp}
-    {p xop_xm4b_a 13 0.2 5 vdd xop_mirrorn xop_mirrorn} {p xop_xm4a_a 39 0.2 15 vdd xop_mirrorn xop_foldn}
-    {p xop_xm4a_b 39 0.2 15 vdd xop_mirrorn xop_foldn} {p xop_xm4b_b 13 0.2 5 vdd xop_mirrorn xop_mirrorn}
-    {p xop_xm3b_b 13 0.2 5 vdd xop_mirrorp xop_mirrorp} {p xop_xm3a_b 39 0.2 15 vdd xop_mirrorp xop_foldp}
-    {p xop_dummy_d 2.6 0.2 1 vdd vdd vdd}
-    {p xop_xm5p_a 40 0.35 10 xop_foldp xop_pcasc vcn} {p xop_xm5n_a 40 0.35 10 xop_foldn xop_pcasc vcp}
-    {p xop_xm5n_b 40 0.35 10 xop_foldn xop_pcasc vcp} {p xop_xm5p_b 40 0.35 10 xop_foldp xop_pcasc vcn}
-    {p xop_xmptop 0.42 0.6 1 vdd xop_pcasc xop_pmid} {p xop_xmpdio 4 0.35 1 xop_pmid xop_pcasc xop_pcasc}
-    {p xop_xmnsrc 0.42 0.8 1 vdd xop_pcasc xop_ncasc}
-    {p xop_xmr3b 2.6 0.2 1 vdd xop_rmirror xop_rmirror} {p xop_xmr3a 7.8 0.2 3 vdd xop_rmirror xop_rfold}
-    {p xop_xmr5 8 0.35 2 xop_rfold xop_pcasc vbn}
+set ota_n {
+    {n xop_dummy_a 2 0.25 1 vss vss vss}
+    {n xop_xm3a_a 30 0.25 15 vss xop_mirrorp xop_foldp} {n xop_xm3b_a 10 0.25 5 vss xop_mirrorp xop_mirrorp}
+    {n xop_xm4b_a 10 0.25 5 vss xop_mirrorn xop_mirrorn} {n xop_xm4a_a 30 0.25 15 vss xop_mirrorn xop_foldn}
+    {n xop_xm4a_b 30 0.25 15 vss xop_mirrorn xop_foldn} {n xop_xm4b_b 10 0.25 5 vss xop_mirrorn xop_mirrorn}
+    {n xop_xm3b_b 10 0.25 5 vss xop_mirrorp xop_mirrorp} {n xop_xm3a_b 30 0.25 15 vss xop_mirrorp xop_foldp}
+    {n xop_dummy_b 2 0.25 1 vss vss vss}
+    {n xop_xm5p_a 25 0.3 5 xop_foldp xop_ncasc vcn} {n xop_xm5n_a 25 0.3 5 xop_foldn xop_ncasc vcp}
+    {n xop_xm5n_b 25 0.3 5 xop_foldn xop_ncasc vcp} {n xop_xm5p_b 25 0.3 5 xop_foldp xop_ncasc vcn}
+    {n xop_xmref 4 1 1 vss ib_amp ib_amp} {n xop_xmleg 20 1 5 vss ib_amp xop_ptail}
+    {n xop_xmpsink 4 1 1 vss ib_amp xop_pcasc}
+    {n xop_xmndio 2 0.3 1 xop_nmid xop_ncasc xop_ncasc} {n xop_xmnbot 1 2 1 vss xop_ncasc xop_nmid}
+    {n xop_xmr3b 2 0.25 1 vss xop_rmirror xop_rmirror} {n xop_xmr3a 6 0.25 3 vss xop_rmirror xop_rfold}
+    {n xop_xmr5 5 0.3 1 xop_rfold xop_ncasc vbp}
 }
+set ota_p [concat {
+    {p xop_dummy_c 6 0.3 1 vdd vdd vdd}
+    {p xop_xmtail_a 240 1 20 vdd xop_ptail xop_tail}
+} $input {
+    {p xop_xmtail_b 240 1 20 vdd xop_ptail xop_tail}
+    {p xop_dummy_d 6 0.3 1 vdd vdd vdd}
+    {p xop_xm6p_a 50 0.4 5 xop_srcp xop_pcasc vcn} {p xop_xm6n_a 50 0.4 5 xop_srcn xop_pcasc vcp}
+    {p xop_xm6n_b 50 0.4 5 xop_srcn xop_pcasc vcp} {p xop_xm6p_b 50 0.4 5 xop_srcp xop_pcasc vcn}
+    {p xop_xm7p_a 30 0.5 5 vdd cmc xop_srcp} {p xop_xm7n_a 30 0.5 5 vdd cmc xop_srcn}
+    {p xop_xm7n_b 30 0.5 5 vdd cmc xop_srcn} {p xop_xm7p_b 30 0.5 5 vdd cmc xop_srcp}
+    {p xop_xmtdio 48 1 4 vdd xop_ptail xop_ptail} {p xop_xmnsrc 12 1 1 vdd xop_ptail xop_ncasc}
+    {p xop_xmrtail 24 1 2 vdd xop_ptail xop_rtail}
+    {p xop_xmr1p 6 0.3 1 xop_rtail vgn xop_rmirror} {p xop_xmr1n 6 0.3 1 xop_rtail vgp xop_rmirror}
+    {p xop_xmr2p 6 0.3 1 xop_rtail vgn xop_rfold} {p xop_xmr2n 6 0.3 1 xop_rtail vgp xop_rfold}
+    {p xop_xmr6 10 0.4 1 xop_rsrc xop_pcasc vbp} {p xop_xmr7 6 0.5 1 vdd vbp xop_rsrc}
+    {p xop_xmptop 1 1 1 vdd xop_pcasc xop_pmid} {p xop_xmpdio 4 0.4 1 xop_pmid xop_pcasc xop_pcasc}
+}]
 
 # common-mode and preset ladders
 set ladder_n {
-    {r xla_xr1 1.41 67.2 vss xla_t1} {r xla_xr2 1.41 67.2 xla_t1 vcm}
+    {r xla_xr0 1.41 36 vss vin} {r xla_xr1 1.41 31.2 vin xla_t1} {r xla_xr2 1.41 67.2 xla_t1 vcm}
     {r xla_xr3 1.41 52.8 vcm xla_t2} {r xla_xr4 1.41 52.8 xla_t2 vdd}
     {r xlp_xr1 5.73 36.7 xlp_bot xlp_t1} {r xlp_xr2 5.73 10 xlp_t1 plo}
     {r xlp_xr3 5.73 15.8 plo pmid} {r xlp_xr4 5.73 15.8 pmid phi}
@@ -774,7 +771,8 @@ set network_caps {
 set small_caps {
     {c xsp_xca 9.85 9.85 xsp_a vss}
     {c xla_xc1_0 20 20 vcm vss} {c xla_xc1_1 20 20 vcm vss} {c xla_xc1_2 20 20 vcm vss}
-    {c xop_xcvbn 22 22 vbn vss} {c xcm_xcvcm 22 22 vcm vss}
+    {c xla_xc2_0 20 20 vin vss} {c xla_xc2_1 20 20 vin vss} {c xla_xc2_2 20 20 vin vss}
+    {c xop_xcvbp 22 22 vdd vbp} {c xcm_xcvcm 22 22 vcm vss}
     {c xop_xcpcasc 10 10 vdd xop_pcasc} {c xop_xcncasc 10 10 xop_ncasc vss}
     {c xcm_xcsp 7 7 vcn cmc} {c xcm_xcrp 7 7 xcm_ptop xcm_pbot}
     {c xcm_xcrn 7 7 xcm_ntop xcm_nbot} {c xcm_xcsn 7 7 vcp cmc}

@@ -112,6 +112,8 @@ class Loop:
         Δvd[n] = r·Δvd[n−1] + (Q[n] − a·Q[n−1])/Cp,   a = Cz/(Cz + Cs),   r = a·(1 − Cs/Cp),
 
     which is the filter's own difference equation, fitted to the transistor filter by the model bench.
+    A transfer that leaves the share left of Cs's voltage behind moves (1 − left)·(Q[n] + R[n−1]) and
+    keeps R[n] = left·(Q[n] + R[n−1]), so the charge reaching the network is Q(z)·(1 − left)/(1 − left·z^-1).
     """
 
     icp: float
@@ -120,6 +122,7 @@ class Loop:
     cp: float
     fref: float = FREF
     vd_limits: tuple = (-0.65, 0.65)
+    left: float = 0.0
     charge_phase_deg: np.ndarray = field(default=None)
     charge_c: np.ndarray = field(default=None)
 
@@ -128,6 +131,8 @@ class Loop:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ModelError(f"{name} must be a positive number, got {value!r}")
+        if not (isinstance(self.left, (int, float)) and 0.0 <= self.left < 1.0):
+            raise ModelError(f"the share left on Cs must lie in [0, 1), got {self.left!r}")
         if (self.charge_phase_deg is None) != (self.charge_c is None):
             raise ModelError("the charge curve needs both its phases and its charges")
         if self.charge_phase_deg is not None:
@@ -175,12 +180,16 @@ class Loop:
         return np.where((lag >= 0) & (lag < 180), inside, full)
 
     def filter_coefficients(self):
-        """(b, a) of Z(z) in powers of z^-1, from the cycle's average current Q[n]/T to vd."""
-        gain = self.period / self.cp
-        return np.array([gain, -self.share * gain, 0.0]), np.array([1.0, -(1.0 + self.pole), self.pole])
+        """(b, a) of Z(z) in powers of z^-1, from the cycle's average current Q[n]/T to vd, the charge
+        left on Cs included."""
+        gain = self.period * (1.0 - self.left) / self.cp
+        network = np.array([1.0, -(1.0 + self.pole), self.pole])
+        return (np.array([gain, -self.share * gain, 0.0, 0.0]),
+                np.convolve(network, [1.0, -self.left]))
 
     def filter_parts(self):
-        """Volts per coulomb into the integral, 1/(1 − z^-1), and into the pole, 1/(1 − r·z^-1)."""
+        """Volts per coulomb that reaches the network, into the integral, 1/(1 − z^-1), and into the pole,
+        1/(1 − r·z^-1)."""
         integral = (1.0 - self.share) / ((1.0 - self.pole) * self.cp)
         return integral, (self.share - self.pole) / ((1.0 - self.pole) * self.cp)
 
@@ -425,7 +434,7 @@ def simulate_runs(loop, bands, words, vd_starts, first_lags_deg, cycles):
     integral_gain, pole_gain = loop.filter_parts()
     low_limit, high_limit = loop.vd_limits
     vd = np.clip(np.asarray(vd_starts, dtype=float), low_limit, high_limit)
-    integral, pole = vd.copy(), np.zeros(runs)
+    integral, pole, residue = vd.copy(), np.zeros(runs), np.zeros(runs)
 
     # divided phase in cycles, so that each first edge lands first_lag_deg after t = 0
     rate = frequencies(vd) / words
@@ -441,9 +450,12 @@ def simulate_runs(loop, bands, words, vd_starts, first_lags_deg, cycles):
         charge = loop.charge(np.where(inside, lags[:, n], 180.0))
         phase = phase + rate * before
 
-        # transfer and hold
-        integral = integral + integral_gain * charge
-        pole = loop.pole * pole + pole_gain * charge
+        # transfer and hold, the charge left on Cs kept for the next transfer
+        held = charge + residue
+        residue = loop.left * held
+        moved = held - residue
+        integral = integral + integral_gain * moved
+        pole = loop.pole * pole + pole_gain * moved
         # Clamp the integral alone at the filter's limits: the pole's part of a kick comes back
         # over the next cycles, and dropping it at a limit would hold a slipping loop there.
         integral = np.minimum(np.maximum(integral, low_limit - pole), high_limit - pole)

@@ -120,15 +120,18 @@ def phase_loops(loop, words, kvcos, input_phases):
     held = pll.HOLD_BEFORE_TRANSFER
     output = np.zeros(input_phases.shape)
     lock = float(loop.charge(90.0))
-    x1 = x2 = y1 = y2 = np.zeros(words.size)
+    inputs = [np.zeros(words.size)] * b.size
+    levels = [np.zeros(words.size)] * (a.size - 1)
     phi = np.zeros(words.size)
     level_last = np.zeros(words.size)
     for n in range(input_phases.shape[1]):
         output[:, n] = phi
         lag = input_phases[:, n] - phi / words
         current = (loop.charge(90.0 + np.degrees(lag)) - lock) * loop.fref
-        level = b[0] * current + b[1] * x1 + b[2] * x2 - a[1] * y1 - a[2] * y2
-        x2, x1, y2, y1 = x1, current, y1, level
+        inputs = [current] + inputs[:-1]
+        level = sum(coefficient * value for coefficient, value in zip(b, inputs))
+        level = level - sum(coefficient * value for coefficient, value in zip(a[1:], levels))
+        levels = [level] + levels[:-1]
         phi = phi + step * (held * level_last + (1 - held) * level)
         level_last = level
     return output

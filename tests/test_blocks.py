@@ -33,17 +33,30 @@ def test_filter_fit_recovers_known_capacitors():
 
 
 def test_filter_fit_with_the_capacitor_ratio_given():
-    print("the same network fitted with a = Cz/(Cz + Cr) fixed, and with a ratio of 1 refused")
+    print("the same network fitted with a = Cz/(Cz + Cr) fixed, and with ratios of 0.5 and 1 refused")
     charges = 1e-13 * np.array([0, 0, 0.5, 0, -1, 1, -0.8, 0.8, -0.6, 0.6, 0.2, -0.2, 0, 0, 0.3])
     levels = blocks.switched_response(charges, 0.9e-12, 27e-12, 1.2e-12)
     cp, cz, cr, residual = blocks.fit_filter(charges, levels, 27 / 28.2)
     assert cp == pytest.approx(0.9e-12, rel=1e-6, abs=0)
     assert cz == pytest.approx(27e-12, rel=1e-6, abs=0)
     assert cr == pytest.approx(1.2e-12, rel=1e-6, abs=0)
-    cp_wrong, *_ = blocks.fit_filter(charges, levels, 0.5)
-    assert cp_wrong != pytest.approx(0.9e-12, rel=0.05, abs=0)
+    with pytest.raises(blocks.BlockError, match="misses"):
+        blocks.fit_filter(charges, levels, 0.5)
     with pytest.raises(blocks.BlockError):
         blocks.fit_filter(charges, levels, 1.0)
+
+
+def test_filter_fit_refuses_a_response_that_is_not_the_network():
+    print("steps that lag their charges by a cycle in part miss the equation and are refused")
+    charges = 1e-13 * np.array([0, 0, 0.5, 0, -1, 1, -0.8, 0.8, -0.6, 0.6, 0.2, -0.2, 0, 0, 0.3])
+    delayed = 0.7 * charges + 0.3 * np.concatenate([[0.0], charges[:-1]])
+    levels = blocks.switched_response(delayed, 0.9e-12, 27e-12, 1.2e-12)
+    with pytest.raises(blocks.BlockError, match="misses"):
+        blocks.fit_filter(charges, levels, 27 / 28.2)
+    print("and one percent of noise on the steps is still taken")
+    noise = 0.01 * np.sqrt(np.mean(np.diff(levels) ** 2)) * np.cos(np.arange(levels.size))
+    clean = blocks.switched_response(charges, 0.9e-12, 27e-12, 1.2e-12)
+    blocks.fit_filter(charges, clean + np.cumsum(noise), 27 / 28.2)
 
 
 def test_switched_network_steps_and_settles():
@@ -96,6 +109,18 @@ def test_charge_curve_and_effective_pump_current():
     assert blocks.effective_icp(phases, curve) == pytest.approx(16.5e-6)
     with pytest.raises(blocks.BlockError):
         blocks.effective_icp(phases, -curve)
+
+
+def test_loop_takes_the_charge_left_on_cs():
+    print("a quarter left, an overshoot taken as none, and a share that is not finite or is whole fails")
+    lags = np.repeat([60.0, 75.0, 90.0, 105.0, 120.0], 2)
+    charges = 16.5e-6 * 20e-9 * (lags - 90.0) / 180.0
+    response = {"lags": lags, "charges": charges, "cr": 1.2e-12, "cz": 27e-12, "cp": 0.9e-12, "left": 0.25}
+    assert blocks.build_loop(response).left == pytest.approx(0.25)
+    assert blocks.build_loop(dict(response, left=-0.001)).left == 0.0
+    for bad in (float("nan"), 1.0):
+        with pytest.raises(blocks.BlockError):
+            blocks.build_loop(dict(response, left=bad))
 
 
 def test_pump_noise_and_ktc_bookkeeping():

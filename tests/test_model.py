@@ -59,9 +59,9 @@ def test_filter_is_the_networks_difference_equation():
     current = charges / loop.period
     levels = np.zeros(charges.size)
     for n in range(charges.size):
-        inputs = [current[n - k] if n - k >= 0 else 0.0 for k in range(3)]
-        outputs = [levels[n - k] if n - k >= 0 else 0.0 for k in (1, 2)]
-        levels[n] = np.dot(b, inputs) - den[1] * outputs[0] - den[2] * outputs[1]
+        inputs = [current[n - k] if n - k >= 0 else 0.0 for k in range(b.size)]
+        outputs = [levels[n - k] if n - k >= 0 else 0.0 for k in range(1, den.size)]
+        levels[n] = np.dot(b, inputs) - np.dot(den[1:], outputs)
     assert levels == pytest.approx(np.cumsum(steps), rel=1e-9, abs=1e-12)
     for frequency in (1e4, 3e5, 2e6, 2e7):
         z = np.exp(2j * np.pi * frequency / 50e6)
@@ -74,6 +74,46 @@ def test_filter_is_the_networks_difference_equation():
         assert parts == pytest.approx(complex(loop.filter_z(frequency)))
     # above the zero |Z| is Cz/(Ct·Cs·fref)
     assert abs(loop.filter_z(2e6)) == pytest.approx(27 / 27.9 / (1.2e-12 * 50e6), rel=0.1)
+
+
+def test_charge_left_on_cs_delays_the_transfer():
+    print("a quarter of Cs's voltage left by each transfer, against the recursion and the loop without it")
+    left = 0.25
+    loop, clean = design_loop(left=left), design_loop()
+    b, den = loop.filter_coefficients()
+    charge = 1e-13
+    current = np.zeros(6)
+    current[0] = charge / loop.period
+    levels = np.zeros(current.size)
+    for n in range(current.size):
+        inputs = [current[n - k] if n - k >= 0 else 0.0 for k in range(b.size)]
+        outputs = [levels[n - k] if n - k >= 0 else 0.0 for k in range(1, den.size)]
+        levels[n] = np.dot(b, inputs) - np.dot(den[1:], outputs)
+    moved = charge * (1 - left) * left ** np.arange(current.size)
+    assert levels == pytest.approx(_network_levels(clean, moved), rel=1e-9, abs=1e-12)
+    print("the charge's first transfer moves three quarters of the clean loop's step")
+    band = pll.Band(TUNING_V, TUNING_HZ)
+    vd_lock = band.lock_point(800e6)
+    _, slow = pll.simulate(loop, band, 16, vd_lock, 105.0, 3)
+    _, fast = pll.simulate(clean, band, 16, vd_lock, 105.0, 3)
+    assert slow[0] - vd_lock == pytest.approx((1 - left) * (fast[0] - vd_lock), rel=1e-6)
+    print("the residue costs margin, and a share of 1 or more fails")
+    assert loop.crossover(16, KVCO)[1] < clean.crossover(16, KVCO)[1]
+    with pytest.raises(pll.ModelError):
+        design_loop(left=1.0)
+    with pytest.raises(pll.ModelError):
+        design_loop(left=-0.1)
+
+
+def _network_levels(loop, charges):
+    """vd after each transfer of the network from the charges that reach it, by its recursion."""
+    r, a = loop.pole, loop.share
+    steps, last_step, last_charge = [], 0.0, 0.0
+    for charge in charges:
+        last_step = r * last_step + (charge - a * last_charge) / loop.cp
+        last_charge = charge
+        steps.append(last_step)
+    return np.cumsum(steps)
 
 
 def test_detector_charge_is_linear_and_pulls_up_when_cleared():

@@ -14,17 +14,20 @@ start_vd_mv = -27.7446
 settle_signed_pct = 0.279963
 late_signed_pct = -2.50102
 final_drift_pct = -0.327218
+cs_start_mv = 74.2513
+transfer_left_pct = 0.0580114
 settle_error_pct = 0.279963
 Note: Simulation executed from .control section
 """
 
 
 def test_figures_come_from_the_echoed_lines():
-    print("six figures of a settling log, not the measures' own lines")
+    print("eight figures of a settling log, not the measures' own lines")
     figures = settling.read_figures(LOG)
     assert list(figures) == list(settling.FIGURES)
     assert float(figures["settle_error_pct"]) == pytest.approx(0.279963)
     assert float(figures["late_signed_pct"]) == pytest.approx(-2.50102)
+    assert float(figures["transfer_left_pct"]) == pytest.approx(0.0580114)
     assert "start_b" not in figures
 
 
