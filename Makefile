@@ -5,7 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all test unit layout signoff whole corners frac bottom fast ring-ends tuning mux-powerup crossings \
-	model plant model-crossings model-check logic vco vco-check mux drift spur-fine ring-noise opcheck plots phase-noise-plot flow flow-run
+	model plant model-crossings model-check logic vco vco-check mux drift spur-fine ring-noise opcheck plots phase-noise-plot flow flow-run \
+	loop-cold
 
 # run the closed loop at the typical corner
 all:
@@ -47,6 +48,10 @@ signoff:
 	  echo "signoff run $$config"; cat $$log; \
 	  test "$$(cat $$log.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
+
+# the loop bench at slow and cold, ss at -40 C and 1.71 V
+loop-cold: layout
+	$(SIM) loop --corner ss --at temp=-40
 
 # whole transistor loop at tt, then at the slow and fast corners
 whole:

@@ -85,7 +85,7 @@ xf vdd vb refs_run ups dns gate_pump gate_amp tail ref vcp vcn pre filter_bench
 .control
 set noaskquit
 set num_threads=1
-save v(vcp) v(vcn) v(ref) v(vdd) v(xf.xlf.pp) v(xf.xlf.pn)
+save v(vcp) v(vcn) v(ref) v(vdd) v(xf.xlf.pp) v(xf.xlf.pn) v(xf.xlf.s2)
 
 * Run the filter twice from the same start
 * The runs agree until the phase's end. Two filters in one run took 360 CPU-s at tt against 195
@@ -105,10 +105,16 @@ meas tran start_a find vd at=$&transfer_start
 meas tran end_a find vd at=$&transfer_end
 meas tran late_a find vd at=$&sampling_end
 
-* Take Cs's differential voltage at the same two instants
+* Take Cs's differential voltage as s2 starts to rise and just before the phase's end
+* The steering lines couple up to 20 fF into the drawn Cs, and at the reference's falling edge they
+* are still moving, so the first reading waits for s2, as the model bench's charge run does.
 let cs = v(xf.xlf.pp) - v(xf.xlf.pn)
-meas tran cs_start_a find cs at=$&transfer_start
-meas tran cs_end_a find cs at=$&transfer_end
+let tenth = 0.1*v(vdd)[0]
+meas tran s2_opening when v(xf.xlf.s2)=$&tenth rise=1 td=305n
+let cs_start_time = s2_opening - 20p
+let cs_end_time = transfer_end - 20p
+meas tran cs_start_a find cs at=$&cs_start_time
+meas tran cs_end_a find cs at=$&cs_end_time
 
 * Run to 30 ns into the long transfer
 * The op amp has settled 20 ns in, and once the switching stops the common mode drifts, so the

@@ -239,36 +239,38 @@ xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 xmleg ptail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtdio ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* tail, 40 units for 500 uA, L 1 for output resistance
-xmtail tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=40 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tail, 60 units for 750 uA, L 1 for output resistance
+* The drawn outputs carry about 0.45 pF to the rails, and 40 units left 1.7 % of the transfer at
+* ss, -40 C and 1.71 V against 0.5 % with 60.
+xmtail tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=60 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * input halves, about 1 uA/um at L 0.3, which leaves the tail 0.25 V at ss, -40 C and 1.71 V
-xm1a foldn inp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm1b mirrorp inp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2a foldp inn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2b mirrorn inn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1a foldn inp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=30 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1b mirrorp inp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=30 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2a foldp inn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=30 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2b mirrorn inn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=30 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * recycling mirrors, 1:3
 * Each input device is split in two. One half drives its own folding node and the other a 1:3
 * mirror into the opposite one, which about doubles the transconductance for the tail current.
-xm3b mirrorp mirrorp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3a foldp mirrorp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4b mirrorn mirrorn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4a foldn mirrorn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3b mirrorp mirrorp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3a foldp mirrorp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4b mirrorn mirrorn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4a foldn mirrorn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nmos cascodes, the folding nodes near 0.3 V
-xm5p outp ncasc foldp vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm5n outn ncasc foldn vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5p outp ncasc foldp vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5n outn ncasc foldn vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * pmos cascodes
-xm6p outp pcasc srcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.4 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm6n outn pcasc srcn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.4 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm6p outp pcasc srcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.4 m=15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm6n outn pcasc srcn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.4 m=15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * top sources on cmc
 * L 0.5 keeps cmc's gate load small against the 0.1 pF sense capacitors. At L 1 the output common
 * mode settled over several nanoseconds after each phase.
-xm7p srcp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm7n srcn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm7p srcp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm7n srcn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * pmos cascode bias, a diode over a triode device, about 0.35 V across the top sources
 xmpsink pcasc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -280,7 +282,7 @@ xmnsrc ncasc ptail vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=2
 xmndio ncasc ncasc nmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnbot nmid ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* replica half circuit, one tenth of one side
+* replica half circuit, one fifteenth of one side
 * vbp is the gate voltage that sources one side's folded current with the outputs at any level,
 * so cmc sits on vbp when the outputs are at their common-mode target. The replica input devices
 * hang on both inputs, which lets vbp follow the input common mode.

@@ -48,10 +48,15 @@ second. The filter then realises
 
     Z(s) = (1 + s/ωz) / (s·Ct·(1 + s/ωp)),  ωz = Cr·fref/Cz,  ωp ≈ Cr·fref/Cp
 
-with Cr equal to Cs. A small capacitor Ca carries the common-mode reference to
+with Cr equal to Cs. The switched network sits at vin, 0.15 of the supply,
+where a single nmos switch is strongly on at every corner from -40 to 125 °C,
+and the op amp has a pmos input pair for that level. The outputs sit at vcm,
+0.56 of the supply, for the ring's V-to-I. A small capacitor Ca carries vin to
 the virtual ground each cycle. Because the virtual ground has no differential
 voltage, Ca moves only common-mode charge and holds the op amp's input common
-mode without touching the loop.
+mode without touching the loop. No resistor ties the virtual ground, because
+the op amp's offset across a tie would draw a current that the integrator
+turns into a ramp of vd while hold stops the loop.
 
 Z(s) is the prototype that sizes the capacitors. Each transfer of the network
 itself obeys
@@ -213,9 +218,10 @@ filter (5.42 mW on the schematic). The loop filter is drawn in 437.9 × 467.4 µ
      - 0.033 mW (detector_tb.sp)
    * - loopfilter
      - Steered pump with a 3-bit trim, non-overlapping phases made from ref,
-       recycling folded-cascode op amp with switched-capacitor common-mode
-       feedback, the switched-capacitor network, the common-mode reference and
-       the preset ladder.
+       recycling folded-cascode op amp with a pmos input pair and
+       switched-capacitor common-mode feedback, the switched-capacitor network
+       on nmos switches at vin, the ladder for vcm and vin, and the preset
+       ladder.
      - not measured alone yet
    * - vco
      - Degenerated NMOS V-to-I on a filtered tail bias, three current-starved

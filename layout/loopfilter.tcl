@@ -704,9 +704,10 @@ set switch_n [concat [side_n xsp pp vgp xp setp vcn] $cmfb_n [lreverse [side_n x
 set switch_p [concat [side_p xsp pp vgp xp setp vcn] $cmfb_p [lreverse [side_p xsn pn vgn xn setn vcp]]]
 
 # op amp: pmos input quads in common centroid between the tail halves, cascodes and sources interleaved
+# The mirrors, cascodes and top sources have odd unit counts, so each b half carries the extra finger.
 set quad_a {{xm1a xop_foldn vgn} {xm2a xop_foldp vgp} {xm1b xop_mirrorp vgn} {xm2b xop_mirrorn vgp}}
 set input {}
-foreach group {0 1 2 3} {
+foreach group {0 1 2 3 4 5} {
     set order [expr {$group % 2 ? [lreverse $quad_a] : $quad_a}]
     foreach device $order {
         lassign $device name drain gate
@@ -715,13 +716,13 @@ foreach group {0 1 2 3} {
 }
 set ota_n {
     {n xop_dummy_a 2 0.25 1 vss vss vss}
-    {n xop_xm3a_a 30 0.25 15 vss xop_mirrorp xop_foldp} {n xop_xm3b_a 10 0.25 5 vss xop_mirrorp xop_mirrorp}
-    {n xop_xm4b_a 10 0.25 5 vss xop_mirrorn xop_mirrorn} {n xop_xm4a_a 30 0.25 15 vss xop_mirrorn xop_foldn}
-    {n xop_xm4a_b 30 0.25 15 vss xop_mirrorn xop_foldn} {n xop_xm4b_b 10 0.25 5 vss xop_mirrorn xop_mirrorn}
-    {n xop_xm3b_b 10 0.25 5 vss xop_mirrorp xop_mirrorp} {n xop_xm3a_b 30 0.25 15 vss xop_mirrorp xop_foldp}
+    {n xop_xm3a_a 44 0.25 22 vss xop_mirrorp xop_foldp} {n xop_xm3b_a 14 0.25 7 vss xop_mirrorp xop_mirrorp}
+    {n xop_xm4b_a 14 0.25 7 vss xop_mirrorn xop_mirrorn} {n xop_xm4a_a 44 0.25 22 vss xop_mirrorn xop_foldn}
+    {n xop_xm4a_b 46 0.25 23 vss xop_mirrorn xop_foldn} {n xop_xm4b_b 16 0.25 8 vss xop_mirrorn xop_mirrorn}
+    {n xop_xm3b_b 16 0.25 8 vss xop_mirrorp xop_mirrorp} {n xop_xm3a_b 46 0.25 23 vss xop_mirrorp xop_foldp}
     {n xop_dummy_b 2 0.25 1 vss vss vss}
-    {n xop_xm5p_a 25 0.3 5 xop_foldp xop_ncasc vcn} {n xop_xm5n_a 25 0.3 5 xop_foldn xop_ncasc vcp}
-    {n xop_xm5n_b 25 0.3 5 xop_foldn xop_ncasc vcp} {n xop_xm5p_b 25 0.3 5 xop_foldp xop_ncasc vcn}
+    {n xop_xm5p_a 35 0.3 7 xop_foldp xop_ncasc vcn} {n xop_xm5n_a 35 0.3 7 xop_foldn xop_ncasc vcp}
+    {n xop_xm5n_b 40 0.3 8 xop_foldn xop_ncasc vcp} {n xop_xm5p_b 40 0.3 8 xop_foldp xop_ncasc vcn}
     {n xop_xmref 4 1 1 vss ib_amp ib_amp} {n xop_xmleg 20 1 5 vss ib_amp xop_ptail}
     {n xop_xmpsink 4 1 1 vss ib_amp xop_pcasc}
     {n xop_xmndio 2 0.3 1 xop_nmid xop_ncasc xop_ncasc} {n xop_xmnbot 1 2 1 vss xop_ncasc xop_nmid}
@@ -730,14 +731,14 @@ set ota_n {
 }
 set ota_p [concat {
     {p xop_dummy_c 6 0.3 1 vdd vdd vdd}
-    {p xop_xmtail_a 240 1 20 vdd xop_ptail xop_tail}
+    {p xop_xmtail_a 360 1 30 vdd xop_ptail xop_tail}
 } $input {
-    {p xop_xmtail_b 240 1 20 vdd xop_ptail xop_tail}
+    {p xop_xmtail_b 360 1 30 vdd xop_ptail xop_tail}
     {p xop_dummy_d 6 0.3 1 vdd vdd vdd}
-    {p xop_xm6p_a 50 0.4 5 xop_srcp xop_pcasc vcn} {p xop_xm6n_a 50 0.4 5 xop_srcn xop_pcasc vcp}
-    {p xop_xm6n_b 50 0.4 5 xop_srcn xop_pcasc vcp} {p xop_xm6p_b 50 0.4 5 xop_srcp xop_pcasc vcn}
-    {p xop_xm7p_a 30 0.5 5 vdd cmc xop_srcp} {p xop_xm7n_a 30 0.5 5 vdd cmc xop_srcn}
-    {p xop_xm7n_b 30 0.5 5 vdd cmc xop_srcn} {p xop_xm7p_b 30 0.5 5 vdd cmc xop_srcp}
+    {p xop_xm6p_a 70 0.4 7 xop_srcp xop_pcasc vcn} {p xop_xm6n_a 70 0.4 7 xop_srcn xop_pcasc vcp}
+    {p xop_xm6n_b 80 0.4 8 xop_srcn xop_pcasc vcp} {p xop_xm6p_b 80 0.4 8 xop_srcp xop_pcasc vcn}
+    {p xop_xm7p_a 42 0.5 7 vdd cmc xop_srcp} {p xop_xm7n_a 42 0.5 7 vdd cmc xop_srcn}
+    {p xop_xm7n_b 48 0.5 8 vdd cmc xop_srcn} {p xop_xm7p_b 48 0.5 8 vdd cmc xop_srcp}
     {p xop_xmtdio 48 1 4 vdd xop_ptail xop_ptail} {p xop_xmnsrc 12 1 1 vdd xop_ptail xop_ncasc}
     {p xop_xmrtail 24 1 2 vdd xop_ptail xop_rtail}
     {p xop_xmr1p 6 0.3 1 xop_rtail vgn xop_rmirror} {p xop_xmr1n 6 0.3 1 xop_rtail vgp xop_rmirror}
