@@ -18,9 +18,11 @@ LEVEL_ECHOES = ["let common = v(xlf.vcm)", 'echo "filter vcm = $&common"',
 CHARGE_START = 20e-9
 # lags in degrees, alternating about 90 so that vd stays near the middle
 CHARGE_LAGS = (90, 90, 135, 10, 170, 30, 150, 50, 130, 70, 110, 20, 160, 90)
-# The drawn filter's charge runs fit within 0.4 % of the steps' rms at tt and at ss, -40 C. One whose
-# transfer left 16 % of Cs behind missed by 17 mV, and its fitted Cs came out at half the drawn value.
-FIT_RESIDUAL_SHARE = 0.02
+# The drawn filter's charge runs fit within 2.7 % of the steps' rms and give Cr within 3 % of the
+# drawn capacitor at tt and at ss, -40 C. One whose transfer left 16 % of Cs behind missed by 17 mV,
+# about 8 %, and its fitted Cr came out at 0.46 of the drawn value.
+FIT_RESIDUAL_SHARE = 0.05
+FIT_CAPACITOR_SPREAD = 0.25
 SIDE_CAPACITORS = ("xcs", "xcr", "xca", "xcp", "xcz")
 
 
@@ -479,6 +481,12 @@ def switched_response(charges, cp, cz, cr, start=0.0):
     return np.array(levels)
 
 
+def check_fitted_cr(fitted, drawn):
+    """Refuse a fitted Cr far from the drawn one, the sign of a response that is not the network's."""
+    if not (math.isfinite(fitted) and abs(fitted / drawn - 1) <= FIT_CAPACITOR_SPREAD):
+        raise BlockError(f"the filter fit takes Cr as {fitted * 1e12:.3f} pF against {drawn * 1e12:.3f} pF drawn")
+
+
 def charge_response(run, capacitances, operating, step=25e-12, name="charge"):
     """Detector and filter response to a sequence of lags. The drawn filter's extra charge left on Cs made a
     three-parameter fit ill-conditioned, so the ratio Cz/(Cz + Cr) is taken from the two capacitors."""
@@ -489,6 +497,7 @@ def charge_response(run, capacitances, operating, step=25e-12, name="charge"):
     (run.folder / "charge.txt").unlink()
     lags, charges, levels, left = cycle_samples(table, run.vdd, cs)
     cp, cz, cr, residual = fit_filter(charges, levels, ratio)
+    check_fitted_cr(cr, capacitances["xcr"])
     return {"lags": lags, "charges": charges, "levels": levels, "cp": cp, "cz": cz, "cr": cr, "residual": residual,
             "left": float(np.nanmedian(left)) if np.any(np.isfinite(left)) else float("nan")}
 

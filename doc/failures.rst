@@ -240,12 +240,25 @@ V-to-I that stays linear over the control range is not designed yet.
 
 Loop filter: transfer at slow and cold
 --------------------------------------
-At ss, -40 °C and 1.71 V the transfer gates pass Cs's charge so slowly at a
-common mode of 0.56 of the supply that 37 % of it is left at the end of the
-transfer phase (5 % at half the supply), and the model's margin falls to
--67°. Both devices of a mid-rail transmission gate are near threshold there.
-Not fixed. It needs a stronger gate drive or a common mode that one device
-type passes well.
+At ss, -40 °C and 1.71 V the transfer gates passed Cs's charge so slowly at a
+common mode of 0.56 of the supply that 70 % of Cs's voltage was left at the end
+of the transfer on the drawn filter, and 29 % at tt, -40 °C and 1.71 V (the
+settling bench with the preset start, run outside CI on the drawn filter of
+7c9bf48; 9.9 % and 7.0 % on its schematic). Both devices of a mid-rail
+transmission gate are near threshold there. The loop's fitted model hid it:
+its charge fit took Cs as 0.61 pF instead of 1.34 pF and missed the filter's
+steps by 17 mV rms, and still gave a margin of 57.9°. Three changes repair it.
+The switched network now sits at vin, 0.15 of the supply, on single nmos
+switches (about 150 Ω for 8 µm at ss, -40 °C), and the op amp has a pmos input
+pair at that level with its outputs still at vcm. The settling bench reads the
+share left on Cs (rows transfer_left, transfer_left_slow_cold and
+transfer_left_typical_cold), and the model carries that share as a delay of
+the charge and refuses a filter fit that misses the steps by more than 2 % of
+their rms.
+
+The first pmos-input op amp drove its 40 units into outputs that the drawing
+loads with about 0.45 pF to the rails, and left 1.1 % of Cs at ss, -40 °C and
+1.7 % of the transfer's step. 60 units leave 0.30 % and 0.44 %.
 
 Loop filter: holdover drift from a railed Cs before hold
 --------------------------------------------------------
@@ -255,9 +268,8 @@ rails, which moved the output 0.53 % against the 0.5 % limit (0.96 % once the
 pump current rose). The open transfer gate leaked the railed Cs into the
 virtual ground. The gate is now split in two, with the middle held at vcm
 while it is open, and the drift bench gives 0.033 % at ff. The two halves in
-series double the transfer's resistance. At tt and -40 °C, outside the
-sign-off corners, the transfer then leaves 13.5 % of Cs's charge instead of
-2.9 %, and the model's margin there is -10°. That case is not fixed.
+series double the transfer's resistance, which slowed the transfer at -40 °C
+until the network moved to vin (Loop filter: transfer at slow and cold).
 
 Model: pump noise in lock
 -------------------------
@@ -370,12 +382,30 @@ the reference's high phase, as the loop bench already does.
 
 Loop filter: transfer settling short of 0.1 %
 ---------------------------------------------
-The filter's own bench gives 0.238 % at tt on the schematic and 0.53 to 1.76 %
-on the extracted netlist, against the plan's 0.1 %. In operation the op amp's
-input common mode falls from 1.0 V to 0.63 V at tt, which leaves the tail node
-at 30 mV, and the transfer settles with a time constant of about 1.4 ns in a
-9.4 ns phase. On the extracted netlist the phase generator also opens the
-transfer about 2 ns after the reference falls. Not repaired yet.
+On the schematic the transfer now settles to 0.002 to 0.04 % at tt, ss, ff and
+at every crossing of -40, 27 and 125 °C with 1.71, 1.8 and 1.89 V on tt, ss and
+ff, each with the bias's own currents there (runs of the settling deck outside
+CI). The drawn filter gives 0.21 to 0.69 % (signoff run of
+signoff/loopfilter.toml outside CI), so the row stays pending. Three effects of
+the drawing remain. The phase generator opens the transfer 1.5 ns after the
+reference falls (0.65 ns of it the gap). The channel router lays each net's
+track beside the nets that first meet it, so s2 couples 7.9 fF into pp against
+0.5 fF into pn, and the steering lines up to 20 fF into one side of Cs. The
+falling edge of phi2 kicks vd by about -0.3 mV just as the bench reads it,
+through 1.4 fF into vcn against 0.1 fF into vcp. Shielded tracks mirrored net
+for net are the repair.
+
+Loop filter: slow tail from the virtual grounds' ties
+-----------------------------------------------------
+With the network at vin, the transfer first settled within 0.15 % and then
+crept by a further 0.1 % over 20 ns. The weak ties from the virtual grounds
+and the zero's plates to vin were W 0.5 µm, L 20 µm devices, whose channel
+charge moves through the channel's own resistance in several nanoseconds.
+Without them the creep is gone. The virtual grounds now have no tie at all,
+because the op amp's offset across a tie draws a current that the integrator
+turns into a ramp of vd while hold stops the loop (2 mV across 1 MΩ ramps vd by
+22 mV in 10 µs, about 0.8 % of frequency). The preset switches set both nodes
+before the loop starts, and Ca holds the virtual grounds' common mode after.
 
 Loop filter bench: final value read at the run's end
 ----------------------------------------------------

@@ -47,9 +47,9 @@ def test_filter_fit_with_the_capacitor_ratio_given():
 
 
 def test_filter_fit_refuses_a_response_that_is_not_the_network():
-    print("steps that lag their charges by a cycle in part miss the equation and are refused")
+    print("charges that reach the network half in their own cycle and half in the next miss the equation")
     charges = 1e-13 * np.array([0, 0, 0.5, 0, -1, 1, -0.8, 0.8, -0.6, 0.6, 0.2, -0.2, 0, 0, 0.3])
-    delayed = 0.7 * charges + 0.3 * np.concatenate([[0.0], charges[:-1]])
+    delayed = 0.5 * charges + 0.5 * np.concatenate([[0.0], charges[:-1]])
     levels = blocks.switched_response(delayed, 0.9e-12, 27e-12, 1.2e-12)
     with pytest.raises(blocks.BlockError, match="misses"):
         blocks.fit_filter(charges, levels, 27 / 28.2)
@@ -57,6 +57,14 @@ def test_filter_fit_refuses_a_response_that_is_not_the_network():
     noise = 0.01 * np.sqrt(np.mean(np.diff(levels) ** 2)) * np.cos(np.arange(levels.size))
     clean = blocks.switched_response(charges, 0.9e-12, 27e-12, 1.2e-12)
     blocks.fit_filter(charges, clean + np.cumsum(noise), 27 / 28.2)
+
+
+def test_fitted_cr_must_lie_near_the_drawn_one():
+    print("1.21 pF against 1.2 pF drawn is taken, 0.61 pF and 1.6 pF and nan are refused")
+    blocks.check_fitted_cr(1.21e-12, 1.2e-12)
+    for fitted in (0.61e-12, 1.6e-12, float("nan")):
+        with pytest.raises(blocks.BlockError, match="drawn"):
+            blocks.check_fitted_cr(fitted, 1.2e-12)
 
 
 def test_switched_network_steps_and_settles():
