@@ -143,7 +143,7 @@ xr6 t2 top vss sky130_fd_pr__res_high_po w=5.73 l=23.3 ; 0.54 V segment
 xcs p vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 ; Cs 1.2 pF
 xcr r vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 ; Cr 1.2 pF, equal to Cs
 xca a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; Ca 0.2 pF
-xcp vg out sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05 ; Cp 0.9 pF
+xcp vg out sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 ; Cp 1.2 pF, equal to Cs, so the network's pole a*(1 - Cs/Cp) sits at zero
 xcz x out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 ; Cz 27 pF
 
 * transfer while ref is low

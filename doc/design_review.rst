@@ -6,10 +6,10 @@ requirements and the plan. Each pass worked concrete cases by reading and by
 arithmetic and reported only faults it could show. A second reading of the plan
 later added the cases S1 and S2. The cases V1 to V7 came from a review of the
 first closed loop, made by reading its netlists and by runs outside the
-project. The cases W1 to W17, in the last section, came from a review of the
-landed design with the drawn filter, made by reading and by runs outside the
-project, and T1 to T4 from a third reading of the plan after that review, made
-by reading and by arithmetic. Each table gives every finding, its fix and what
+project. The cases W1 to W17 came from a review of the landed design with the drawn
+filter, made by reading and by runs outside the project, and T1 to T4 from a
+third reading of the plan after that review, made by reading and by arithmetic.
+X1, in the last section, came from runs of the landed loop at slow and cold. Each table gives every finding, its fix and what
 covers it now. A finding with no run or test yet says so.
 
 .. list-table::
@@ -593,3 +593,23 @@ row's fix belongs to later work, the row names that work by its subject.
        its three corners took 106 to 136 CPU-seconds and its ten samples 59
        to 68 each, 16.4 CPU-minutes in all, since each sample measures the
        gains of its own mismatched ring (README's CPU table).
+
+Later findings
+--------------
+
+Runs of the landed loop at a crossing of the ranges gave one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - serious
+     - At ss, -40 °C, 1.71 V mid-rail transfer gates left 70 % of Cs each transfer, and the loop never settled.
+     - Network at 0.15 of the supply on nmos switches, pmos-input op amp.
+     - Rows transfer_left*, signoff/loopfilter.toml; make loop-cold.

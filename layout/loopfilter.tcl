@@ -765,9 +765,9 @@ proc cz_row {row} {
     return $specs
 }
 set network_caps {
-    {c xsp_xcp 21.05 21.05 vgp vcn} {c xsp_xcs 24.3 24.3 pp vss} {c xsp_xcr 24.3 24.3 xsp_r vss}
+    {c xsp_xcp 24.3 24.3 vgp vcn} {c xsp_xcs 24.3 24.3 pp vss} {c xsp_xcr 24.3 24.3 xsp_r vss}
     {gap 2}
-    {c xsn_xcr 24.3 24.3 xsn_r vss} {c xsn_xcs 24.3 24.3 pn vss} {c xsn_xcp 21.05 21.05 vgn vcp}
+    {c xsn_xcr 24.3 24.3 xsn_r vss} {c xsn_xcs 24.3 24.3 pn vss} {c xsn_xcp 24.3 24.3 vgn vcp}
 }
 set small_caps {
     {c xsp_xca 9.85 9.85 xsp_a vss}

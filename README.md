@@ -541,6 +541,7 @@ that failed stands in signoff/pending.
 | `make opcheck` | every block's operating point with the model check on |
 | `make whole`, `make corners`, `make frac` | the whole transistor loop at tt, at ss and ff, and at word 16.25 |
 | `make bottom`, `make fast` | the whole loop released from preset 10, and started 8 % fast |
+| `make loop-cold` | the loop bench at ss, −40 °C and 1.71 V, a crossing outside the sign-off corners |
 | `make ring-ends`, `make tuning`, `make vco-check` | band ends at ss and ff, every band at five control voltages at tt, ss and ff, and the sweep's ring against the ring with the real divider, mux and buffer and against a long run, at tt and at tt and 125 °C |
 | `make mux-powerup` | the multiplexer from power-up with the ring stopped |
 | `make flow`, `make area` | the logic through the stock OpenROAD flow into build/flow, and the area bench |
