@@ -272,6 +272,41 @@ def ktc_events(capacitances):
             [sides * 1, sides * 2, sides * 2])
 
 
+# the ring's control input, the filter's load
+
+RING_INPUT = ("xref_diode", "xref_cap", "xctl_")
+RING_GATES = ("xps_control", "xns_control")
+RING_STAGES = 3
+
+
+def ring_input(netlist_text):
+    """Subcircuit ring_input: the vco cell's bias reference, tails, control pair and control lines, with
+    the gates of every stage's control devices as their load."""
+    vco = subcircuit_text(netlist_text, "vco")
+    stage = subcircuit_text(netlist_text, "vco_stage")
+    if not vco or not stage:
+        raise BlockError("the netlist has no vco or vco_stage subcircuit")
+    lines = [line for line in vco.splitlines() if line.split() and line.split()[0].lower().startswith(RING_INPUT)]
+    gates = {}
+    for line in stage.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in RING_GATES:
+            gates[fields[0].lower()] = fields
+    names = {line.split()[0].lower() for line in lines}
+    needed = {"xref_diode", "xctl_rt", "xctl_ct", "xctl_tp", "xctl_tn", "xctl_mp", "xctl_mn", "xctl_rs", "xctl_pd",
+              "xctl_nd"}
+    if needed - names or set(RING_GATES) - set(gates):
+        raise BlockError(f"the vco cell lacks {', '.join(sorted((needed - names) | (set(RING_GATES) - set(gates))))}")
+
+    # Tie each stage device's drain to its source, so that its gate loads the line as in the ring.
+    for stage_number in range(1, RING_STAGES + 1):
+        for name, fields in gates.items():
+            source = fields[3]
+            lines.append(" ".join([f"{name}{stage_number}", source, *fields[2:]]))
+    return "\n".join([".subckt ring_input vdd vss vcp vcn ib_vco", *lines, ".ends ring_input"])
+
+
+
 # filter noise, presets and charge response
 
 def filter_top(run, ref_line, div_line):

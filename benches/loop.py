@@ -17,9 +17,11 @@ from model import mash, pll
 CHECK_ERROR_DEG = 15.0
 # ten cycles at lock, then the reference moves so that the divided edge comes CHECK_ERROR_DEG later
 CHECK_CYCLES = 10
-# The lock stage's first cycle carries its start's transient, 720 to 970 ppm slow at tt, as each probe's
-# first cycle does, from which the probes' correction is not read either; the lock cycles follow it.
-WARM_CYCLES = 1
+# After a stage's start the filter's cycle-mean common mode falls by 3.5 to 5 mV over six cycles, and the
+# ring runs about 100 ppm faster at the same vd once it has (ff). The lock cycles follow six cycles that
+# let it settle, and the last probe runs as long as that and on, so that its cycles from the same point
+# give the lock stage's last correction.
+WARM_CYCLES = 6
 STEP_CYCLES = 4
 # the step's baseline, the mean lag of the last lock cycles
 BASELINE_CYCLES = 5
@@ -62,13 +64,17 @@ OPEN_STOP = 40e-9
 OPEN_STOP_LONG = 70e-9
 LEAD = RING_SETTLE
 # The closed loop runs in stages, each from every node of the open run's end with the filter's
-# outputs moved apart by a correction: two probes, then the lock cycles. The settled filter starts each
+# outputs moved apart by a correction: three probes, then the lock cycles. The settled filter starts each
 # at lock, which a stage continued from a probe's end did not, since the probe's slewing lag left
-# charge on Cr that took 2 to 6 mV off vd in the next stage's first transfer (tt). Each probe's second
-# whole cycle gives the ring's frequency, after the first cycle, where the filter's common mode falls by
-# about 50 mV as the ring's V-to-I loads it (tt).
-PROBES = 2
-PROBE_CYCLES = 2
+# charge on Cr that took 2 to 6 mV off vd in the next stage's first transfer (tt). In each probe's
+# first cycle the filter's cycle-mean common mode falls by 40 to 70 mV from the open run's, as the
+# transfers start again; its later cycles give the ring's frequency against their own mean vd, which
+# the loop moves by up to 10 mV within a probe (ff). A line through those cycles of every probe so far
+# sets the next stage's correction (lock_correction). The first probe runs at the open run's placement.
+# The last probe runs on through the lock stage's warm-up and four lock cycles.
+PROBES = 3
+PROBE_CYCLES = 3
+LAST_PROBE_CYCLES = WARM_CYCLES + 4
 # The probe runs on for a quarter cycle so that ring edges stand on both sides of its last reference edge.
 PROBE_TAIL = 0.25
 # A continued stage's reference starts no sooner than this after the stage's start, so that two ring
@@ -221,13 +227,14 @@ def settle_deck(run, fit, word, phase, stop, start_lines, reference_start=SETTLE
 
              "* transistor blocks",
              "xbias vdd 0 en ib_pump ib_amp ib_vco bias",
-             "xring_bias ib_vco 0 bias_load",
              "xdet vdd 0 ref div up dn detector",
              "xlf vdd 0 ref up dn icp2 icp1 icp0 preset1 preset0 hold ib_pump ib_amp vcp vcn loopfilter",
 
-             "* gate load of the ring's control pair, 66 fF a side in the ring's own bench",
-             "xloadp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6",
-             "xloadn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6",
+             "* the ring's own control input as the filter's load",
+             # The vco cell's own bias reference, control pair and stage gates, so that the filter settles
+             # against the load it drives in the whole loop rather than two fixed capacitors.
+             "xinput vdd 0 vcp vcn ib_vco ring_input",
+             blocks.ring_input(run.netlist.read_text()),
 
              "* oscillator and divider as one phase, in divided cycles",
              f"bphase 0 phase i=({frequency})/{word}",
@@ -656,22 +663,37 @@ def closed_cycles(run, table, ref_rise):
     return figures
 
 
-def next_correction(tried, target_hz, kvco_hz_per_v):
-    """The vd correction for the next run, from (correction, ring frequency) of the probes so far.
+def lock_correction(probes, target_hz, kvco_hz_per_v, settled_from=None):
+    """The vd correction that starts a stage with the ring at the target, from the probes so far.
 
-    One probe gives the fitted Kvco's step. Two or more give the secant through the last two, which
-    holds the loop's own answer within the probe, unless its slope lies outside half to twice the
-    fitted Kvco.
+    Each probe is (correction, mean vd of its first cycle, [(mean vd, ring frequency) of each later
+    cycle]). Within a closed probe the loop moves vd from cycle to cycle, so the ring's frequency is
+    taken against each cycle's own mean vd: a straight line through every later cycle of every probe
+    gives the ring's gain, held to half to twice the fitted Kvco, and the vd at the target. A probe's
+    first cycle mean vd sits at its correction plus an offset that the probes share, and the mean of
+    those offsets turns the vd at the target into a correction. With settled_from, the last probe's
+    cycles from that one on, after the filter's common mode has settled, give the frequency error that
+    the gain turns into a change of the last probe's correction.
     """
-    delta, frequency = tried[-1]
+    points = np.array([point for _, _, cycles in probes for point in cycles], dtype=float)
+    starts = np.array([(delta, first) for delta, first, _ in probes], dtype=float)
+    if not points.size or not starts.size or not np.all(np.isfinite(points)) or not np.all(np.isfinite(starts)):
+        raise SystemExit("loop: the probes give no finite cycle to correct vd from")
+    vd, frequency = points[:, 0], points[:, 1]
     slope = kvco_hz_per_v
-    if len(tried) > 1:
-        (before, frequency_before) = tried[-2]
-        if delta != before:
-            secant = (frequency - frequency_before) / (delta - before)
-            if 0.5 * kvco_hz_per_v <= secant <= 2.0 * kvco_hz_per_v:
-                slope = secant
-    return delta + vd_correction(frequency, target_hz, slope)
+    if np.ptp(vd) > 0 and vd.size > 1:
+        fitted = float(np.polyfit(vd, frequency, 1)[0])
+        if 0.5 * kvco_hz_per_v <= fitted <= 2.0 * kvco_hz_per_v:
+            slope = fitted
+    if settled_from is not None:
+        delta, _, cycles = probes[-1]
+        late = [closed for _, closed in cycles[settled_from - 1:]]
+        if not late:
+            raise SystemExit(f"loop: the last probe holds no cycle from its cycle {settled_from} on")
+        return delta + vd_correction(float(np.mean(late)), target_hz, slope)
+    at_target = float(np.mean(vd)) + vd_correction(float(np.mean(frequency)), target_hz, slope)
+    offset = float(np.mean(starts[:, 1] - starts[:, 0]))
+    return at_target - offset
 
 
 def lock_cycles(lags, limit_deg=LOCK_DRIFT_DEG):
@@ -697,7 +719,7 @@ def report_lock(run, table, ref_rise, lags, target):
 
     Returns the drift of their lag, which the caller holds to LOCK_DRIFT_DEG once every figure is out.
     """
-    source = "run lock, ten transistor cycles at the settled lag after the stage's first"
+    source = "run lock, ten transistor cycles at the settled lag after the stage's first six"
     mean, drift = lock_cycles(lags)
     figure("lag_mean_deg", mean, source)
     figure("lag_drift_deg", drift, source)
@@ -758,38 +780,48 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
     open_nodes = {node: volts for node, volts in open_nodes.items() if not node.startswith("xcore.xlf.")}
     open_nodes.update({f"xcore.{node}": volts for node, volts in state.items()})
 
-    # Two probes of the closed loop and the lock cycles, each from the open run's restart point with vd corrected
+    # Three probes of the closed loop and the lock cycles, each from the open run's restart point with vd corrected
     kvco = float(np.polyval(np.polyder(fit), vd_settled))
     div, ring, end = open_edges
     delay = REFERENCE_DELAY
-    tried = []
+    probes = []
     delta = 0.0
+    placement = 0.0
     for number in range(1, PROBES + 1):
         name = f"probe{number}"
         source = (f"run {name}, the whole transistor loop closed from the open run's restart point,"
                   f" vd moved by {delta * 1e3:.2f} mV")
         first_div = next_divided_edge(div, ring, word_int, end, frequency + kvco * delta) - end
-        table, ref_rise, delay = stage(run, name, band, shifted(open_nodes, delta), first_div, lag,
-                                       PROBE_CYCLES + PROBE_TAIL, word_int, options.step, delay)
-        measured = closed_cycles(run, table, ref_rise[:PROBE_CYCLES + 1])
+        cycles = LAST_PROBE_CYCLES if number == PROBES else PROBE_CYCLES
+        table, ref_rise, delay = stage(run, name, band, shifted(open_nodes, delta), first_div, lag - placement,
+                                       cycles + PROBE_TAIL, word_int, options.step, delay)
+        measured = closed_cycles(run, table, ref_rise[:cycles + 1])
         for cycle, ((closed, vd_mean, common_mean), cycle_lag) in enumerate(zip(measured, edges_of(run, table)[2])):
             print(f"loop: {name} cycle {cycle}, lag {cycle_lag:.3f} deg, {(closed / target - 1) * 1e6:+.1f} ppm,"
                   f" mean vd {vd_mean:.5f} V, mean common mode {common_mean:.5f} V", file=sys.stderr)
         closed = measured[-1][0]
         figure(f"{name}_offset_ppm", (closed / target - 1.0) * 1e6, source, 1)
-        tried.append((delta, closed))
-        delta = next_correction(tried, target, kvco)
+        placement += edges_of(run, table)[2][0] - lag
+        if not math.isfinite(placement):
+            raise SystemExit(f"loop: {name}'s first divided edge landed outside the reference's high phase")
+        figure(f"{name}_placement_deg", placement, source, 3)
+        probes.append((delta, measured[0][1], [(vd_mean, closed) for closed, vd_mean, _ in measured[1:]]))
+        delta = lock_correction(probes, target, kvco, WARM_CYCLES if number == PROBES else None)
         if not abs(delta) <= VD_CORRECTION_LIMIT:
             raise SystemExit(f"loop: the transistor ring needs vd moved by {delta * 1e3:.0f} mV after {name}")
     figure("vd_correction_mv", delta * 1e3, f"runs probe1 to probe{PROBES}, the ring's frequency in each probe's"
-           " second cycle against its vd correction", 2)
+           f" cycles after its first against their mean vd, and probe{PROBES}'s from its cycle {WARM_CYCLES} on", 2)
     first_div = next_divided_edge(div, ring, word_int, end, frequency + kvco * delta) - end
 
     # ten cycles at lock, then the divided edge late by the step
+    # A stage's first divided edge came 0.6 to 1.0 deg after the settled lag it was placed for, at every
+    # corner, and the loop then took that up over twenty cycles and more. Each stage after the first
+    # places its reference by the misses before it, so that the later probes and the lock cycles start
+    # at the settled lag.
     lock = WARM_CYCLES + CHECK_CYCLES
     cycles = lock + STEP_CYCLES
-    table, ref_rise, _ = stage(run, "lock", band, shifted(open_nodes, delta), first_div, lag, cycles, word_int,
-                               options.step, delay, late_from=lock)
+    table, ref_rise, _ = stage(run, "lock", band, shifted(open_nodes, delta), first_div, lag - placement, cycles,
+                               word_int, options.step, delay, late_from=lock)
     _, div_rise, lags_run = edges_of(run, table)
     lags_run = lags_run[:cycles]
     if ref_rise.size < cycles or lags_run.size < cycles:

@@ -71,9 +71,6 @@ FILTER_PAIRS = [("vcp", "vcn"), ("xlf.pp", "xlf.pn"), ("xlf.vgp", "xlf.vgn"), ("
 FILTER_COMMON = ["xlf.vcm", "xlf.vin", "xlf.cmc", "xlf.vbp"]
 FILTER_STATE = [node for pair in FILTER_PAIRS for node in pair] + FILTER_COMMON
 # the ring's own V-to-I input, copied from the vco cell as the filter's load
-RING_INPUT = ("xref_diode", "xref_cap", "xctl_")
-RING_GATES = ("xps_control", "xns_control")
-RING_STAGES = 3
 
 
 class SpurError(RuntimeError):
@@ -199,33 +196,6 @@ def coupled_state(states, lag, flat):
     return {node: float(volts) for node, volts in found.items()}
 
 
-def ring_input(netlist_text):
-    """Subcircuit ring_input: the vco cell's bias reference, tails, control pair and control lines, with
-    the gates of every stage's control devices as their load."""
-    vco = blocks.subcircuit_text(netlist_text, "vco")
-    stage = blocks.subcircuit_text(netlist_text, "vco_stage")
-    if not vco or not stage:
-        raise SpurError("the netlist has no vco or vco_stage subcircuit")
-    lines = [line for line in vco.splitlines() if line.split() and line.split()[0].lower().startswith(RING_INPUT)]
-    gates = {}
-    for line in stage.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() in RING_GATES:
-            gates[fields[0].lower()] = fields
-    names = {line.split()[0].lower() for line in lines}
-    needed = {"xref_diode", "xctl_rt", "xctl_ct", "xctl_tp", "xctl_tn", "xctl_mp", "xctl_mn", "xctl_rs", "xctl_pd",
-              "xctl_nd"}
-    if needed - names or set(RING_GATES) - set(gates):
-        raise SpurError(f"the vco cell lacks {', '.join(sorted((needed - names) | (set(RING_GATES) - set(gates))))}")
-
-    # Tie each stage device's drain to its source, so that its gate loads the line as in the ring.
-    for stage_number in range(1, RING_STAGES + 1):
-        for name, fields in gates.items():
-            source = fields[3]
-            lines.append(" ".join([f"{name}{stage_number}", source, *fields[2:]]))
-    return "\n".join([".subckt ring_input vdd vss vcp vcn ib_vco", *lines, ".ends ring_input"])
-
-
 def filter_lines(run, reference, divided):
     """Bias, detector and filter from filter_top, without its stand-in loads, released 1 ns into the first ref high.
 
@@ -258,7 +228,7 @@ def filter_deck(run, lags_deg, vd, stop, nodes, step):
     return "\n".join([run.preamble("Planq reference spur, pump and filter at two lags"),
                       *filter_lines(run, reference_source(START), blocks.divided_source(lags_deg, START, run.vdd)),
                       "xinput vdd 0 vcp vcn ib_vco ring_input",
-                      ring_input(run.netlist.read_text()),
+                      blocks.ring_input(run.netlist.read_text()),
                       f".ic v(vcp)={vcm + vd / 2:.4f} v(vcn)={vcm - vd / 2:.4f}",
                       *blocks.inner_start(INPUT_LEVEL * run.vdd),
                       ".control",

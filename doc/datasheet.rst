@@ -64,9 +64,11 @@ itself obeys
     Δvd[n] = r·Δvd[n-1] + (Q[n] - a·Q[n-1])/Cp,  a = Cz/(Cz + Cr),  r = a·(1 - Cr/Cp)
 
 and the loop model uses this equation, with a, r and Cp fitted to the drawn
-filter at each corner. Because Cr is larger than Cp, the pole r lies on the
-negative axis (-0.2 to -0.36), and each transfer's step overshoots and comes
-back over the next two cycles. The ring runs on the old vd for the quarter
+filter at each corner. Cp equals Cr, so the drawn values put the pole r at
+zero: each transfer's step is complete within its own cycle, with no overshoot
+carried into the next. The fit at tt gives Cp 1.196 pF against Cr 1.2 pF, so
+r = -0.003 (tests/cases/plant_tt.json, written by the model bench's plant run
+at tt on commit b46eef1). The ring runs on the old vd for the quarter
 period from the lock lag to the transfer and on the new one after it, so the
 open loop is
 
@@ -83,15 +85,15 @@ transistors: the bilinear map of the filter").
    * - Quantity
      - Value
    * - Icp, steered, sum of source and sink (code 4 of icp[2:0])
-     - 19.2 µA at DC, 16.1 µA from the charge against phase (model bench, extracted filter)
+     - 18.7 µA from the charge against phase (model bench's plant run at tt, extracted filter, commit b46eef1)
    * - Cs, Cr, Cp, Cz per side, drawn values
-     - 1.2 pF, 1.2 pF, 0.9 pF, 27 pF
-   * - Cs, Cp, Cz per side, fitted to the filter's response with Cz/(Cz + Cr) from the capacitors (model bench, extracted filter)
-     - 1.26 pF, 0.947 pF, 28.75 pF
+     - 1.2 pF, 1.2 pF, 1.2 pF, 27 pF
+   * - Cs, Cp, Cz per side, fitted to the filter's response with Cz/(Cz + Cr) from the capacitors (model bench's plant run at tt, extracted filter, commit b46eef1)
+     - 1.183 pF, 1.196 pF, 26.99 pF
    * - Ca per side
      - 0.2 pF
-   * - Prototype zero, the network's pole in z (model bench, extracted filter)
-     - 0.35 MHz, r = -0.32
+   * - Prototype zero, the network's pole in z (drawn values; r from the plant run's fit)
+     - 0.35 MHz, r = -0.003
    * - Kvco at the lock point, band 4 (model bench, ring schematic)
      - 231 MHz/V at 800 MHz, 300 MHz/V at vd = -0.5 V
    * - Crossover, phase margin over every word (model bench, extracted filter)

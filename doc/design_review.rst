@@ -612,4 +612,4 @@ Runs of the landed loop at a crossing of the ranges gave one more case.
      - serious
      - At ss, -40 °C, 1.71 V mid-rail transfer gates left 70 % of Cs each transfer, and the loop never settled.
      - Network at 0.15 of the supply on nmos switches, pmos-input op amp.
-     - Rows transfer_left*, signoff/loopfilter.toml; make loop-cold.
+     - Rows transfer_left*, signoff/loopfilter.toml. The transistor loop there (make loop-cold) stays pending.

@@ -777,3 +777,31 @@ the constants and the ring deck now live in benches/bench.py, which the
 benches import, and the model bench and the phase-noise measurement have
 modules of their own. tests/test_bench.py checks that no bench script imports
 another.
+
+Loop bench: lock cycles started off the settled lag
+---------------------------------------------------
+With the redrawn filter the lock cycles at ff read 128.5 ppm fast (CI on
+dd334e7). Every stage's first divided edge landed 0.6 to 1° after the settled
+lag it was placed for, at every corner. Ten more cycles of warm-up read 207 ppm
+at ff, with the lag still falling. Placing each stage after the first by the
+misses before it, with a secant through two probes' second-cycle frequencies,
+read 162 ppm at ff and 77 ppm at tt; with three probes, 127 ppm at ff; with
+twenty lock cycles, 102 ppm at ff; with five cycles a probe, 378 ppm at ff,
+where the lag drifted 1.2° and the bench stopped. The secant was wrong for a
+closed probe: the loop moves vd by up to 10 mV within one (ff), so a probe's
+last-cycle frequency did not belong to its correction, and at ff the lock stage
+started 0.2 % slow. A line through each later cycle's frequency against that
+cycle's own mean vd, over every probe, put the lock stage within 150 ppm of
+800 MHz at its start, and read -135, -17 and +125 ppm (tt, ss, ff); ten cycles
+of warm-up read 54, 30 and 147 ppm. After a start the filter's cycle-mean
+common mode falls 3.5 to 5 mV over six cycles and the ring at ff then runs about
+100 ppm faster at the same vd, so the last probe now runs ten cycles and its
+cycles from the sixth on set the lock stage's last correction, with six cycles
+of warm-up: -35.5, +18.9 and 103.5 ppm. At ff the lag still falls 0.4° across
+the ten lock cycles, from a start about 1° above the lag that the transistor
+loop moves to there; the settling run at the stages' own step (40 ps, 30 at
+ff) instead of 100 ps moved its lag at ss by 0.8° away from the transistor
+loop's (87 ppm at ss, 129 at ff) and was dropped. lock_frequency at ff stays
+open in signoff/pending with 103.5 ppm. The bench took 634, 657 and 1220
+CPU-seconds at tt, ss and ff, three corners side by side, against 690, 760 and
+1236 on 2e4dc33 beside other runs.

@@ -252,3 +252,22 @@ def test_band_curves_size_their_windows_from_the_band_7_probe(tmp_path):
     speed = blocks.ring_speed(curves[7][0.0])
     stop, step = bench.ring_window(0, -0.5, speed=speed)
     assert f"tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}" in run.texts[1]
+
+
+def test_ring_input_copies_the_vco_cells_control_pair():
+    print("the stand-in load holds the bias reference, tails, pair and line diodes, and three stages' gates")
+    text = blocks.ring_input((bench.ROOT / "cells" / "vco.sp").read_text())
+    lines = text.splitlines()
+    assert lines[0] == ".subckt ring_input vdd vss vcp vcn ib_vco" and lines[-1] == ".ends ring_input"
+    names = [line.split()[0] for line in lines[1:-1]]
+    for name in ("xref_diode", "xctl_rt", "xctl_ct", "xctl_tp", "xctl_tn", "xctl_mp", "xctl_mn", "xctl_rs", "xctl_pd"):
+        assert name in names
+    assert any(line.startswith("xctl_mp control_p vcp source_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10")
+               for line in lines)
+    assert "xps_control3 vdd control_p vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.3" in text
+    assert "xns_control1 vss control_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=1" in text
+    assert not any(name.startswith(("xstatic", "xstage", "xo")) for name in names)
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_input((bench.ROOT / "cells" / "vco.sp").read_text().replace("xctl_rs", "xctl_gone"))
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_input("* no vco here\n")

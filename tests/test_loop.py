@@ -259,15 +259,32 @@ def test_probe_cycles_and_the_correction_from_the_last(tmp_path):
     assert [vd for _, vd, _ in cycles] == pytest.approx([0.16, 0.165], abs=5e-4)
     assert [common for _, _, common in cycles] == pytest.approx([1.0, 1.0025], abs=3e-4)
 
-    print("one probe 5 MHz slow at 250 MHz/V: 20 mV")
-    assert loop.next_correction([(0.0, 795e6)], 800e6, 250e6) == pytest.approx(0.02)
-    print("a second probe 1 MHz slow after 20 mV: the secant of 200 MHz/V adds 5 mV")
-    assert loop.next_correction([(0.0, 795e6), (0.02, 799e6)], 800e6, 250e6) == pytest.approx(0.025)
-    assert loop.next_correction([(0.02, 799e6), (0.0, 795e6)], 800e6, 250e6) == pytest.approx(0.025)
-    print("a secant under half the fitted Kvco falls back to the fit")
-    assert loop.next_correction([(0.0, 795e6), (0.02, 795.5e6)], 800e6, 250e6) == pytest.approx(0.038)
+    print("a ring of 250 MHz/V reaching 800 MHz at a cycle-mean vd of 0.17 V, each probe's first cycle 0.14 V over its correction")
+    def probe(delta, drift=0.002, gain=250e6):
+        first = delta + 0.14
+        return (delta, first, [(first + drift * k, 800e6 + gain * (first + drift * k - 0.17)) for k in range(1, 5)])
+    assert loop.lock_correction([probe(0.0)], 800e6, 250e6) == pytest.approx(0.03)
+    assert loop.lock_correction([probe(0.0), probe(0.02)], 800e6, 250e6) == pytest.approx(0.03)
+    print("a line under half the fitted Kvco falls back to the fitted Kvco through the cycles' mean")
+    flat = probe(0.0, gain=50e6)
+    mean_vd = np.mean([vd for vd, _ in flat[2]])
+    mean_frequency = np.mean([frequency for _, frequency in flat[2]])
+    assert loop.lock_correction([flat], 800e6, 250e6) == pytest.approx(
+        mean_vd + (800e6 - mean_frequency) / 250e6 - 0.14)
+    print("the last probe's cycles from the sixth on, 1 MHz slow, move its correction by 1 MHz over the line's gain")
+    def on_line(vd):
+        return (vd, 800e6 + 250e6 * (vd - 0.175))
+    early = (0.0, 0.14, [on_line(0.15 + 0.002 * k) for k in range(1, 5)])
+    late = (0.03, 0.17, [on_line(0.17 + 0.0002 * k) for k in range(1, 5)] + [on_line(0.171)] * 4)
+    assert loop.lock_correction([early, late], 800e6, 250e6, settled_from=6) == pytest.approx(0.034)
     with pytest.raises(SystemExit):
-        loop.next_correction([(0.0, float("nan"))], 800e6, 250e6)
+        loop.lock_correction([probe(0.0)], 800e6, 250e6, settled_from=6)
+    print("one cycle, or cycles at one vd, take the fitted Kvco")
+    assert loop.lock_correction([(0.0, 0.14, [(0.15, 795e6)])], 800e6, 250e6) == pytest.approx(0.03)
+    with pytest.raises(SystemExit):
+        loop.lock_correction([(0.0, 0.14, [(0.15, float("nan"))])], 800e6, 250e6)
+    with pytest.raises(SystemExit):
+        loop.lock_correction([(0.0, 0.14, [])], 800e6, 250e6)
 
     print("a record that stops before its last reference edge's cycle ends gives no frequency")
     short = {key: value[table["t"] <= start + 1.9 * loop.PERIOD] for key, value in table.items()}

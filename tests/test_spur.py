@@ -102,25 +102,6 @@ def test_filter_nodes_of_a_flat_netlist():
     assert "xlf.xsp.r" in spur.filter_nodes(False) and "vcp" in spur.filter_nodes(True)
 
 
-def test_ring_input_copies_the_vco_cells_control_pair():
-    print("the stand-in load holds the bias reference, tails, pair and line diodes, and three stages' gates")
-    text = spur.ring_input((ROOT / "cells" / "vco.sp").read_text())
-    lines = text.splitlines()
-    assert lines[0] == ".subckt ring_input vdd vss vcp vcn ib_vco" and lines[-1] == ".ends ring_input"
-    names = [line.split()[0] for line in lines[1:-1]]
-    for name in ("xref_diode", "xctl_rt", "xctl_ct", "xctl_tp", "xctl_tn", "xctl_mp", "xctl_mn", "xctl_rs", "xctl_pd"):
-        assert name in names
-    assert any(line.startswith("xctl_mp control_p vcp source_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10")
-               for line in lines)
-    assert "xps_control3 vdd control_p vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.3" in text
-    assert "xns_control1 vss control_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=1" in text
-    assert not any(name.startswith(("xstatic", "xstage", "xo")) for name in names)
-    with pytest.raises(spur.SpurError):
-        spur.ring_input((ROOT / "cells" / "vco.sp").read_text().replace("xctl_rs", "xctl_gone"))
-    with pytest.raises(spur.SpurError):
-        spur.ring_input("* no vco here\n")
-
-
 def test_filter_deck_lags_load_and_release():
     print("two lags from the start, the ring's input as the load, preset and hold released 1 ns into ref high")
     lags = [88.0] * 2 + [92.0] * 2

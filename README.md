@@ -109,37 +109,33 @@ the ring's own phase noise from the ring_noise run at tt.
 
 ### Schematic against extracted filter
 
-The table sets the figures of the last CI run on schematics only (commit
-ae83559) beside those of the CI run on the extracted loop filter. The drawn
-filter moves less charge per degree of lag (16.1 µA of steered pump current
-from the charge curve at tt, 18.5 µA on the schematic) and leaves more of Cs's
-charge behind after the transfer, so the loop bandwidth falls by about 10 % and
-more of the ring's noise reaches the output. The model bench's filter fit now
-takes Cz/(Cz + Cr) from the capacitors, which the schematic column did not. Both
-columns' model figures were made with the bilinear map of the filter, which
-the model has since replaced by the network's own difference equation (see the
-rows above for its figures).
+The loop filter's switched network sits at vin, 0.15 of the supply, on single
+nmos switches, so its transfer completes at every corner and at -40 °C with
+1.71 V. The op amp has a pmos input pair for that level and its outputs sit at
+vcm, 0.56 of the supply. The settling bench (benches/loopfilter_tb.sp) starts
+the filter from preset 01, pumps one cycle with 5 ns of net up and reads the
+share of Cs's voltage left at the phase's end and the error of vd against its
+final value. The schematic column comes from runs of the deck outside CI, the
+drawn column from `signoff run signoff/loopfilter.toml` outside CI, both on the
+commit that set Cp to 1.2 pF, each with the bias cell's own currents.
 
-| Figure | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
-|---|---|---|
-| Bandwidth over every word (model) | 1.26–1.72 / 0.81–1.31 / 1.96–2.38 MHz | 1.14–1.54 / 0.79–1.25 / 1.52–1.85 MHz |
-| Least phase margin (model) | 58.5 / 60.5 / 50.5° | 57.9 / 55.7 / 56.5° |
-| Integer jitter (model, estimate) | 11.03 / 12.36 / 10.25 ps | 11.84 / 12.78 / 11.71 ps |
-| Fractional spur (model) | −35.3 / −37.8 / −31.2 dBc | −36.7 / −35.0 / −32.7 dBc |
-| Cs, Cp, Cz fitted at tt (model bench) | 1.29, 0.96, 32.5 pF | 1.26, 0.95, 28.7 pF |
-| Charge left on Cs after the transfer, tt (model bench) | 2.0 % | 19.5 % |
-| Reference spur (spur bench) | −60.8 / −59.0 / −58.9 dBc, outside CI | −42.25 / −44.97 / −37.51 dBc (−41.6 / −44.9 / −37.0 before the fingers were joined) |
-| Lock error, frequency error (loop bench) | 1.48 / 2.86 / 1.30°, 0.02 / 65.2 / 13.6 ppm (5 µs of settling) | 3.13 / 3.17 / 2.96°, 0.94 / 4.23 / 0.17 ppm (6 µs) |
-| Model against transistors, step of about 12° (loop bench) | 11.1 / 5.3 / 16.6 %, from one late run | 13.46 / 8.04 / 19.14 %, late run less the run at the settled lag |
-| Power in lock (loop bench) | 5.42 mW at tt | 5.66 / 5.34 / 6.36 mW |
-| Holdover drift at 125 °C (drift bench) | 0.0076 / 0.0052 / 0.033 % | 0.029 / 0.0034 / 0.050 % |
-| Transfer settling (loopfilter settling bench) | 0.238 / 0.038 / 0.053 %, outside CI | 0.277 / 0.996 / 0.432 % (2.42 / 1.00 / 0.51 % before the fingers were joined) |
+| Condition | Left on Cs, schematic | Left on Cs, drawn | Settling error, schematic | Settling error, drawn |
+|---|---|---|---|---|
+| tt, 27 °C, 1.8 V | 0.041 % | 0.123 % | 0.0008 % | 0.534 % |
+| ss, 125 °C, 1.71 V | 0.054 % | 0.223 % | 0.0046 % | 0.723 % |
+| ff, −40 °C, 1.89 V | 0.039 % | 0.110 % | 0.0023 % | 0.451 % |
+| ss, −40 °C, 1.71 V | 0.038 % | 0.210 % | 0.0009 % | 0.444 % |
+| tt, −40 °C, 1.71 V | 0.033 % | 0.126 % | 0.0096 % | 0.299 % |
 
-The schematic spur and settling figures were run outside CI on the schematic
-before the wire loads came out of it. On the extracted filter the spur's
-differential ripple at tt is 3.6 mV against 0.4 mV on the schematic, with 62 mV
-of common-mode ripple on the outputs against 1.6 mV. That common-mode ripple is
-not yet explained.
+On the schematic the transfer also settles within 0.04 % at every crossing of
+−40, 27 and 125 °C with 1.71, 1.8 and 1.89 V on tt, ss and ff. The drawn filter
+misses the 0.1 % of transfer_settling, which stays pending, for three reasons
+of the drawing: its phase generator opens the transfer 1.5 ns after the
+reference falls, the channel router lays s2 and the pump's steering lines
+beside one side of Cs only (s2 couples 7.9 fF into pp against 0.5 fF into pn),
+and phi2's falling edge kicks vd through vcn just before the bench reads it.
+The same couplings put a static charge of −18 fC a cycle on Cs at ff (the
+model bench's charge at 90°), which moves the lock lag by several degrees.
 
 ### Loop filter layout
 
@@ -155,9 +151,9 @@ The capacitor rows bring both plates up on metal4 to metal3 tracks.
 
 From the bottom the bands are the two ladders, the phase generator, the control
 logic, the pump, the switches, the op amp inside its guard rings, and the
-capacitors. The op amp's input devices are split into sixteen pieces in common
-centroid between the two halves of the tail, with dummies at the row's ends, and
-its cascodes and sinks are interleaved. The pump's sink and replica units are
+capacitors. The op amp's input devices are split into twenty-four pieces in
+common centroid between the two halves of the tail, with dummies at the row's
+ends, and its cascodes and top sources are interleaved. The pump's sink and replica units are
 interleaved between dummies and its source mirror is laid out ABBA. The two
 sides of the switched-capacitor network are mirrored about the common-mode
 feedback's switches, and Cs stands beside Cr in a capacitor row mirrored about
@@ -165,16 +161,17 @@ its middle. Every port is labelled on metal2 at the top edge.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size, area | 437.9 × 467.4 µm, 204 700 µm² (loopfilter.area_um2) | signoff/loopfilter.toml |
+| Size, area | 448.0 × 473.1 µm, 211 988 µm² (loopfilter.area_um2) | signoff/loopfilter.toml |
 | DRC | clean in KLayout's deck and Magic's full rules | signoff/loopfilter.toml |
-| LVS | 266 devices and 15 ports match | signoff/loopfilter.toml |
-| Extracted wiring | 9.56 pF, capacitance only | signoff/loopfilter.toml |
+| LVS | 249 devices and 15 ports match | signoff/loopfilter.toml |
+| Extracted wiring | 10.26 pF, capacitance only | signoff/loopfilter.toml |
 | fault_layout, the op amp's reference diode without its gate via | caught by LVS | signoff/loopfilter.toml |
 
 Magic's extraction also counts the metal4 over metal3 inside each MIM
 capacitor as wiring (its deck's 84 aF/µm² overlap), about 1.3 pF beside each
 side's 27 pF Cz and 50 fF beside each Cp. The model bench's filter fit sees it
-as part of Cz and Cp.
+as part of Cz and Cp. Cz's bottom plate on each output also loads the op amp
+with about 0.3 pF to ground, which the 60-unit tail (750 µA at tt) drives.
 
 ![Loop filter layout](doc/plots/layout_loopfilter.png)
 
@@ -317,13 +314,13 @@ storage nodes at the last one's end, until the lag drifts by no more than 0.2°
 over the last eight cycles. It fails after 100 cycles.
 
 The transistor ring does not run where the fitted oscillator does. Closed, it
-runs 0.5 to 0.8 % slower than the fit at the settled vd, because the reference
-switches the filter and the ring's V-to-I loads it, and the filter's common
-mode falls by about 50 mV in the first cycle (tt). So the whole loop runs in
+runs 0.5 to 0.7 % slower than the fit at the settled vd in its first cycle,
+because the reference switches the filter again and the filter's cycle-mean
+common mode falls 40 to 70 mV below the open run's. So the whole loop runs in
 stages. The open stage starts the ring and divider from the settled filter
 with the reference held off, until a divided period holds the word (40 ns, or
 70 when it holds none: the divider's first periods count 8 and 24 at ss), and
-ngspice writes every node at every time point into a binary raw file. Two
+ngspice writes every node at every time point into a binary raw file. Three
 probes and then the lock stage each start from the nodes at the time point
 that lies ahead of the last regular divided edge by the settled lag, the
 reference's delay, 3 ns and a margin of 0.5 ns, so that each stage meets its
@@ -332,14 +329,23 @@ and 19 ns at ff), with the filter's storage
 nodes from the settling run's end and its other nodes from their own operating
 point, and with the filter's outputs moved apart by a correction. Each places
 its reference so that the next divided edge comes at the settled lag, with the
-reference's own delay to its crossing measured in the first probe. The first
-probe runs with no correction, and its second whole cycle's frequency error
-over the fitted Kvco gives the second probe's. The secant through the two
-probes' second-cycle frequencies gives the lock stage's correction, which holds
-the loop's own answer within a probe. The lock stage then runs one reference
-cycle, whose start runs 720 to 970 ppm slow at tt as each probe's first does,
-ten lock cycles at the settled lag and four more with the reference 15°
-earlier.
+reference's own delay to its crossing measured in the first probe. A stage's
+first divided edge still lands 0.6 to 1° after the lag it was placed for, so
+each stage after the first is placed by the misses before it. The first two
+probes run three reference cycles each. Within a probe the loop itself moves vd
+by up to 10 mV (ff), so a cycle's frequency belongs to that cycle's mean vd
+rather than to the probe's correction: a line through the frequency and mean
+vd of every cycle after the first, of every probe so far, with its slope held
+within half to twice the fitted Kvco, gives the ring's gain and the vd at
+800 MHz. A probe's first-cycle mean vd sits at its correction plus an offset
+that the probes share (within 0.4 mV at tt), and that offset turns the vd at
+800 MHz into the next probe's correction. After a stage's start the filter's
+cycle-mean common mode falls by another 3.5 to 5 mV over six cycles, and at ff
+the ring then runs about 100 ppm faster at the same vd. So the third probe runs
+ten cycles, and its mean frequency from its sixth cycle on, over the line's
+gain, moves its correction to the lock stage's. The lock stage then runs six
+reference cycles that let the common mode settle, ten lock cycles and four more
+with the reference 15° earlier.
 
 Moving the outputs alone is what the filter holds. In a run by hand from the
 end of a probe at tt, a shift of +10 mV on the outputs kept 9.4 mV
