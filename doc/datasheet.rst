@@ -96,8 +96,8 @@ transistors: the bilinear map of the filter").
      - 0.35 MHz, r = -0.003
    * - Kvco at the lock point, band 4 (model bench, ring schematic)
      - 231 MHz/V at 800 MHz, 300 MHz/V at vd = -0.5 V
-   * - Crossover, phase margin over every word (model bench, extracted filter)
-     - 1.17 to 1.60 MHz, 69.5° or more
+   * - Crossover, phase margin over every word at tt (model bench, extracted filter, CI on commit 66f04dd)
+     - 1.027 to 1.597 MHz, 66.0° or more
 
 Performance
 -----------
@@ -118,9 +118,9 @@ A row marked pending stands in signoff/pending with its reason.
 
 .. figure:: plots/lock_tt.png
 
-   Lock at tt: the loop bench's lock stage, ten reference cycles of the whole
-   transistor loop (schematic blocks, extracted filter) at lock, then four with
-   the reference 15° earlier.
+   Lock at tt: the loop bench's lock stage, six reference cycles of warm-up
+   and ten at lock of the whole transistor loop (schematic blocks, extracted
+   filter), then four with the reference 15° earlier (CI on commit 66f04dd).
 
 .. figure:: plots/phase_noise_out_tt.png
 
@@ -195,10 +195,10 @@ Blocks
 ------
 
 Each block is one file in cells/. The power column is from each block's own
-bench at tt, on the schematic. The whole analog core draws 5.66 mW in lock at
+bench at tt, on the schematic. The whole analog core draws 6.81 mW in lock at
 800 MHz in the loop bench's ten transistor cycles at tt with the extracted loop
-filter (5.42 mW on the schematic). The loop filter is drawn in 437.9 × 467.4 µm
-(204 700 µm², layout/loopfilter.tcl).
+filter (CI on commit 66f04dd). The loop filter is drawn in 448.0 × 473.1 µm
+(211 988 µm², layout/loopfilter.tcl).
 
 .. list-table::
    :header-rows: 1
@@ -249,11 +249,11 @@ filter (5.42 mW on the schematic). The loop filter is drawn in 437.9 × 467.4 µ
 Power and area
 ~~~~~~~~~~~~~~
 
-The area figures come from the area bench in the CI run on commit dc3c1bc. It
+The area figures come from the area bench in the CI run on commit 66f04dd. It
 takes the loop filter from its drawn layout, the logic from the die that the
 stock flow's floorplan gives it, and the other blocks from their
 schematics' devices. For those, the device area (gate and diffusions of each
-transistor, each resistor's body) is scaled by 49.6 and the MIM area by 1.85,
+transistor, each resistor's body) is scaled by 35.7 and the MIM area by 1.77,
 the ratios of the drawn loop filter's areas to its schematic's. The loop
 filter's rows leave wide channels around small devices, so the estimates of
 the vco and the bias, whose devices are large, are likely several times too
@@ -269,39 +269,39 @@ the other blocks' bench figures, not a measurement of its own.
      - Source of the area
    * - bias
      - 0.085 mW
-     - 0.187 mm²
+     - 0.135 mm²
      - estimate from devices
    * - detector
      - 0.033 mW
-     - 0.003 mm²
+     - 0.002 mm²
      - estimate from devices
    * - loopfilter
-     - about 1.66 mW, by difference
-     - 0.205 mm²
-     - drawn layout, 437.9 × 467.4 µm
+     - about 2.82 mW, by difference
+     - 0.212 mm²
+     - drawn layout, 448.0 × 473.1 µm
    * - vco
      - 2.76 mW
-     - 0.474 mm²
+     - 0.342 mm²
      - estimate from devices
    * - divider
      - 0.28 mW
-     - 0.010 mm²
+     - 0.007 mm²
      - estimate from devices
    * - mux
      - 0.077 mW
-     - 0.005 mm²
+     - 0.004 mm²
      - estimate from devices
    * - outbuf
      - 0.76 mW
-     - 0.002 mm²
+     - 0.001 mm²
      - estimate from devices
    * - logic
      - not simulated
      - 0.071 mm²
      - flow floorplan, 266 µm square die at 35 % utilisation
    * - Analog core in lock at 800 MHz
-     - 5.66 mW (loop bench, extracted filter)
-     - 0.956 mm² in all
+     - 6.81 mW (loop bench, extracted filter)
+     - 0.774 mm² in all
      - area bench
 
 Logic

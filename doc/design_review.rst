@@ -413,10 +413,9 @@ row's fix belongs to later work, the row names that work by its subject.
        The whole of CI aims at 100 CPU-minutes, with a share for each bench.
      - benches/bench.py runs every deck with no time limit of its own, and
        no bench holds one in seconds. Each bench's CPU stands in the README's
-       CPU table with its CI runs on 8 and on 2 cores. The aim is not met on 8
-       cores: CI on 2e4dc33 took 30.5 minutes and 115.1 CPU-minutes there,
-       and stands on the pending list as ci_time. Pinned to two cores, CI on
-       the same commit took 50.6 minutes and 96.7 CPU-minutes.
+       CPU table with its CI run on 8 cores. CI on 66f04dd took 27.5
+       minutes and 82.7 CPU-minutes there, within both aims; no run pinned
+       to two cores was made on it.
    * - W8
      - moderate
      - At ss on the extracted filter s2 opens 2.09 ns after ref falls,

@@ -119,7 +119,7 @@ Loop bench: behavioural oscillator ran the wrong way below vd = 0
 -----------------------------------------------------------------
 The settling run's first oscillator wrote its fitted polynomial with pow().
 ngspice's pow() takes the absolute value of a negative base, so pow(vd, 1) was
-|vd| and the ring sped up for either sign of vd. The loop slipped cycles with vd
+\|vd\| and the ring sped up for either sign of vd. The loop slipped cycles with vd
 falling. The polynomial is now written in Horner form.
 
 Loop bench: whole transistor loop over 30 minutes a corner
@@ -735,7 +735,7 @@ ff, and the model and settling benches at tt ran past the sign-off command's
 on 8 cores. Limits now count cycles, steps or runs, and each bench's CPU was
 cut. The README's CPU table records each bench's share.
 
-The 8-core budget is still missed. CI on clean clones took 103.5 CPU-minutes
+The 8-core budget was then missed. CI on clean clones took 103.5 CPU-minutes
 and 26.9 minutes on 8 cores (commit 4de4440, the loop bench stopping at ff
 after its lock stage), 116.7 and 31.6 (813635e, the two-core run beside it for
 16 minutes) and 115.1 and 30.5 (2e4dc33, alone). Pinned to two cores, 7077e62
@@ -747,7 +747,10 @@ start-up before the lock cycles) cost more than starting its stages ahead of a
 divided edge saved. A trial outside CI ran the bench of 2e4dc33 at ff with
 40 ps (`signoff sim`, alone): its lock stage took 718 CPU-seconds against 559
 to 663 at 30 ps, the bench 1192 in all, and the ten cycles ran 156 ppm fast,
-past the lock_frequency row, so 40 ps at ff saves nothing.
+past the lock_frequency row, so 40 ps at ff saves nothing. CI on 66f04dd, with the
+redrawn filter and the loop bench of the entry on its lock cycles below, took
+82.7 CPU-minutes and 27.5 minutes on 8 cores alone, within both limits, the
+loop bench 43.8 of them; no two-core run was made on it.
 
 VCO bench: band ends read before the ring settled
 -------------------------------------------------
@@ -805,3 +808,40 @@ loop's (87 ppm at ss, 129 at ff) and was dropped. lock_frequency at ff stays
 open in signoff/pending with 103.5 ppm. The bench took 634, 657 and 1220
 CPU-seconds at tt, ss and ff, three corners side by side, against 690, 760 and
 1236 on 2e4dc33 beside other runs.
+
+Model bench: CPU of the ring and charge runs
+--------------------------------------------
+The table sets the runs of the bench as it was (commit c93a46b) beside the
+runs of this one, both on the filter as it was drawn then. Each was a
+``signoff sim`` run outside CI, one at a time on the
+extracted filter, with both kinds of run taken in turn on a machine that ran
+five other sessions' simulations beside them, at a load average of 2 to 6.
+
+Runs, as a plain table::
+
+    | Run | Least crossover: MHz, word, band, vd | Greatest crossover | Least margin | −3 dB, least to greatest | Integer jitter, fractional spur | CPU-s, bench (Python) |
+    |---|---|---|---|---|---|---|
+    | model, tt, before | 1.008, 19.7969, 5, +0.358 V | 1.572, 14.2969, 4, −0.195 V | 67.61° at 19.7969 | 1.358 to 2.077 MHz | 11.20 ps, −36.32 dBc | 271 (7) |
+    | model, tt, after | 1.011, 19.7656, 5, +0.357 V | 1.575, 14.2656, 4, −0.197 V | 67.66° at 19.7656 | 1.362 to 2.081 MHz | 11.20 ps, −36.36 dBc | 162 (7) |
+    | model, ss, before | 0.7311, 20, 6, +0.386 V | 1.305, 14.0156, 5, −0.243 V | 61.88° at 20 | 1.02 to 1.755 MHz | 12.24 ps, −34.88 dBc | 204 (8) |
+    | model, ss, after | 0.7303, 20, 6, +0.392 V | 1.305, 14, 5, −0.242 V | 61.86° at 20 | 1.019 to 1.755 MHz | 12.16 ps, −34.89 dBc | 137 (7) |
+    | model, ff, before | 1.46, 18.4844, 3, +0.237 V | 1.967, 18.5, 4, −0.192 V | 71.79° at 18.4844 | 1.92 to 2.592 MHz | 10.85 ps, −30.99 dBc | 246 (8) |
+    | model, ff, after | 1.461, 18.4531, 3, +0.236 V | 1.967, 18.4688, 4, −0.191 V | 71.80° at 18.4531 | 1.922 to 2.592 MHz | 10.62 ps, −31.01 dBc | 169 (7) |
+    | model_gain, ff, 125 °C, 1.71 V, before | 1.453, 19.5, 3, +0.232 V | 2.252, 12, 0, −0.255 V | 71.33° at 19.5 | 1.928 to 3.036 MHz |  | 105 (1) |
+    | model_gain, ff, 125 °C, 1.71 V, after | 1.465, 19.4844, 3, +0.234 V | 2.258, 12, 0, −0.252 V | 71.38° at 19.4844 | 1.942 to 3.046 MHz |  | 76 (1) |
+    | model_gain, ss, −40 °C, before | 1.219, 20, 7, +0.321 V | 2.48, 16.5, 7, −0.252 V | 62.50° at 16.5 | 1.79 to 4.146 MHz |  | 94 (1) |
+    | model_gain, ss, −40 °C, after | 1.277, 20, 7, +0.322 V | 2.614, 16.4844, 7, −0.255 V | 61.31° at 16.4844 | 1.893 to 4.456 MHz |  | 56 (1) |
+    | model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch, before | 3.92, 18.9375, 3, +0.090 V | 4.902, 12, 0, −0.074 V | 67.58° at 12 | 6.056 to 8.673 MHz |  | 112 (1) |
+    | model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch, after | 3.942, 18.9062, 3, +0.090 V | 4.92, 12, 0, −0.072 V | 67.51° at 12 | 6.107 to 8.737 MHz |  | 79 (1) |
+
+The load moves the CPU seconds of the same deck by up to 1.5 times between
+runs, so the seconds of two runs compare only roughly. In the runs of this
+bench the ring decks took ngspice about 1.8 CPU-s a point against 4.5 before,
+the 200 ps charge run of the gain bench 21 to 23 CPU-s against 34 to 37 at
+100 ps, and the ring noise runs 15 CPU-s against 33. The model bench's 50 ps
+charge run (about 60 CPU-s) and the filter noise run stay as they were. Every
+deck that holds the extracted filter spends about 4 s of its CPU expanding the
+filter's 2,500-line subcircuit before it simulates. The six runs came to 679
+CPU-s in all against 1,032 before, over the aim of 540. The fractional jitter at
+tt reads 74.9 ps against 73.4 before, with a Kvco 0.6 % lower at word 16, and
+the integer jitter at ff 10.62 ps against 10.85.

@@ -59,7 +59,7 @@ def lock(cycles, label, target):
     upper.axhline(90, color="0.6", linewidth=0.8)
     upper.set_ylim(80, 120)
     upper.set_ylabel("divided edge lag (deg)")
-    upper.set_title(f"Lock at tt, word 16: ten transistor cycles at lock, then the divided edge 15 deg late\n({label})",
+    upper.set_title(f"Lock at tt, word 16: 16 transistor cycles at lock, then the divided edge 15 deg late\n({label})",
                     fontsize=8)
     lower.plot(time, data[:, 2] * 1e3, marker=".", markersize=2, linewidth=0.8)
     lower.set_ylabel("vd (mV)")

@@ -36,11 +36,11 @@ The other blocks are schematics with junction areas and estimated wire loads.
 Model figures come from the loop model in z with its parameters measured by
 ngspice on those netlists at the same corner. The Source column says which
 netlist each figure stands on. Each figure names the bench of
-`signoff/planq.toml` or `signoff/loopfilter.toml` that made it, in the CI runs
-on clean clones of commit 2e4dc33 on 8 cores and pinned to two cores on
-2026-12-22, unless it says otherwise. The ring and the other blocks are schematics there,
+`signoff/planq.toml` or `signoff/loopfilter.toml` that made it, in the CI run
+on a clean clone of commit 66f04dd on 8 cores on 2026-12-23, unless it says
+otherwise. The ring and the other blocks are schematics there,
 the loop filter is extracted. The datasheet's Performance section holds the
-same rows in a table written from the second run. Random jitter and phase noise are estimates from
+same rows in a table written from that run. Random jitter and phase noise are estimates from
 simulated sensitivities and device noise.
 
 ### Rows of the specification
@@ -50,39 +50,44 @@ simulated sensitivities and device noise.
 | range_low: lowest band's bottom, −40 and 125 °C | ≤ 600 MHz | 423.3 | 324.1 | 557.1 | vco, schematic | met |
 | range_high: highest band's top, −40 and 125 °C | ≥ 1000 MHz | 1387.8 | 1040.8 | 1944.0 | vco, schematic | met |
 | band_overlap, −40 and 125 °C | ≥ 20 % | 22.56 | 23.60 | 25.01 | vco, schematic, band ends read settled | met |
-| jitter_integer, 800 MHz | ≤ 12 ps | 11.20 | 12.16 | 10.62 | model (estimate), every device's noise, extracted filter | pending |
-| power, locked at 800 MHz | ≤ 14 mW | 5.67 | (5.31) | (6.36) | loop, ten lock cycles of the whole transistor loop, extracted filter | met (row held at tt) |
-| bandwidth_min over every word | ≥ 1 MHz | 1.011 | 0.730 | 1.461 | model, every band's curve, words in 1/64 steps, extracted filter | pending |
-| bandwidth_max over every word | ≤ 3 MHz | 1.575 | 1.305 | 1.967 | model, as above | met |
-| phase_margin over every word | ≥ 45° | 67.7 | 61.9 | 71.8 | model, as above | met |
-| ref_spur | ≤ −32 dBc | −21.11 | −20.07 | −21.15 | spur, ring's own phase, extracted filter | pending |
-| ref_spur_mismatch, ten samples at tt | ≤ −32 dBc | −14.74 (worst; −22.45 to −14.74) | | | spur, extracted filter through the ring's gains | pending |
-| loop_spur (project row) | ≤ −32 dBc | −21.59 | −20.54 | −21.76 | loop, ring's edges in the ten lock cycles | pending |
-| frac_spur, 800 to 850 MHz | ≤ −30 dBc | −36.36 | −34.89 | −31.01 | model, extracted filter | met |
-| holdover_drift, 125 °C | ≤ 0.5 % | 0.028 | 0.029 | 0.145 | drift, extracted filter | met |
+| jitter_integer, 800 MHz | ≤ 12 ps | 11.41 | 13.23 | 10.26 | model (estimate), every device's noise, extracted filter | pending |
+| power, locked at 800 MHz | ≤ 14 mW | 6.81 | (6.48) | (7.54) | loop, ten lock cycles of the whole transistor loop, extracted filter | met (row held at tt) |
+| bandwidth_min over every word | ≥ 1 MHz | 1.027 | 0.665 | 1.675 | model, every band's curve, words in 1/64 steps, extracted filter | pending |
+| bandwidth_max over every word | ≤ 3 MHz | 1.597 | 1.174 | 2.255 | model, as above | met |
+| phase_margin over every word | ≥ 45° | 66.0 | 59.2 | 69.3 | model, as above | met |
+| ref_spur | ≤ −32 dBc | −21.80 | −22.04 | −21.31 | spur, ring's own phase, extracted filter | pending |
+| ref_spur_mismatch, ten samples at tt | ≤ −32 dBc | −14.68 (worst; −22.41 to −14.68) | | | spur, extracted filter through the ring's gains | pending |
+| loop_spur (project row) | ≤ −32 dBc | −21.90 | −22.56 | −21.31 | loop, ring's edges in the ten lock cycles | pending |
+| frac_spur, 800 to 850 MHz | ≤ −30 dBc | −32.38 | −36.25 | −31.58 | model, extracted filter | met |
+| holdover_drift, 125 °C | ≤ 0.5 % | 0.194 | 0.130 | 0.221 | drift, extracted filter | met |
 | mux_min_pulse | ≥ 400 ps | 493 | 474 | 486 | mux, schematic | met |
 | band_select: words missed | 0 | 0 | 0 | 0 | model, extracted filter | met |
-| model_agreement: phase step | ≤ 20 % | 4.24 | 5.42 | 4.75 | loop, model against the transistor step response | met |
-| lock_typical, lock: error from 90° | ≤ 15° | 3.92 | 2.35 | 4.42 | loop, ten lock cycles | met |
-| lock_frequency | ≤ 100 ppm | 67.8 | 8.6 | 37.3 | loop, ten lock cycles | met |
+| model_agreement: phase step | ≤ 20 % | 1.84 | 1.83 | 3.23 | loop, model against the transistor step response | met |
+| lock_typical, lock: error from 90° | ≤ 15° | 6.23 | 4.75 | 6.76 | loop, ten lock cycles | met |
+| lock_frequency | ≤ 100 ppm | 35.5 | 18.9 | 103.5 | loop, ten lock cycles | pending (missed at ff) |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL around the model | met |
-| jitter_fractional (stretch) | ≤ 45 ps | 74.9 | 56.8 | 100.7 | model (estimate), extracted filter | unmet, gates nothing |
+| jitter_fractional (stretch) | ≤ 45 ps | 64.3 | 48.4 | 93.5 | model (estimate), extracted filter | unmet, gates nothing |
 | slack_slow: worst setup or hold, slow Liberty corner | ≥ 0 ns | +0.305 | | | flow, routed logic | met |
 | slack_fast: worst setup or hold, fast Liberty corner | ≥ 0 ns | +0.088 | | | flow, routed logic | met |
 | route_drc, route_antenna | 0 | 0, 0 | | | flow, routed logic | met |
-| area (stretch) | recorded | 0.956 mm² | | | area: drawn filter, logic floorplan, other blocks estimated | recorded, gates nothing |
-| transfer_settling (the filter's own row) | ≤ 0.1 % | 0.277 | 0.996 | 0.432 | loopfilter settling bench, extracted | pending |
-| loopfilter.area_um2 | | 204 700 µm² | | | signoff/loopfilter.toml, drawn | recorded |
+| area (stretch) | recorded | 0.774 mm² | | | area: drawn filter, logic floorplan, other blocks estimated | recorded, gates nothing |
+| transfer_settling (the filter's own row) | ≤ 0.1 % | 0.534 | 0.723 | 0.451 | loopfilter settling bench, extracted | pending |
+| transfer_left, its cold rows (the filter's own) | ≤ 1 % | 0.123; 0.126 at −40 °C, 1.71 V | 0.223; 0.210 at −40 °C, 1.71 V | 0.110 | loopfilter settling bench, extracted | met |
+| loopfilter.area_um2 | | 211 988 µm² | | | signoff/loopfilter.toml, drawn | recorded |
 
 The vco figures are the worst of −40 and 125 °C at each corner. The ss corner is
 1.71 V and 125 °C with high resistors and capacitors, and ff is 1.89 V and
 −40 °C with low ones. Power in parentheses at ss and ff comes from the loop
 bench's log, since the specification states the row at the typical corner
 only. The project's own rows hold the loop gain at the crossings: at ff with
-125 °C and 1.71 V (hot with low R) the model gives 1.465 to 2.258 MHz and
-71.4° on the extracted filter, and at ss with −40 °C (cold with high R) it
-gives 1.277 to 2.614 MHz with a margin of 61.3°, both over every band's own
-curve and every word in 1/64 steps. The divider counts 11 and then 22 with band 7
+125 °C and 1.71 V (hot with low R) the model gives 1.408 to 2.16 MHz and
+68.7° on the extracted filter, and at ss with −40 °C and 1.71 V (cold with
+high R) it gives 0.789 to 1.593 MHz with a margin of 62.3°, both over every
+band's own curve and every word in 1/64 steps. The least bandwidth there misses
+the specification's 1 MHz and stands in signoff/pending (row
+bandwidth_min_cold_high_r). The filter's own rows transfer_left_slow_cold and
+transfer_left_typical_cold hold the charge that one transfer leaves on Cs at
+−40 °C and 1.71 V, at ss and at tt. The divider counts 11 and then 22 with band 7
 at the highest control voltage that the loop filter holds, at every corner and
 temperature (row divider_top_band) and at ff with 125 °C and 1.71 V (row
 divider_top_band_hot_low_supply). In `signoff sim` runs outside CI on the
@@ -223,39 +228,10 @@ its 1 MHz, and 100 ps raised it by 0.7 %, so the model bench keeps 50 ps. The
 gain bench's rows lie 13 % or more inside their limits and take 200 ps. The
 ring noise runs gave 11.23 ps of integer jitter at 20 ps as at 10 ps.
 
-The table sets the runs of the bench as it was (commit c93a46b) beside the
-runs of this one. Each was a `signoff sim` run outside CI, one at a time on the
-extracted filter, with both kinds of run taken in turn on a machine that ran
-five other sessions' simulations beside them, at a load average of 2 to 6.
-
-| Run | Least crossover: MHz, word, band, vd | Greatest crossover | Least margin | −3 dB, least to greatest | Integer jitter, fractional spur | CPU-s, bench (Python) |
-|---|---|---|---|---|---|---|
-| model, tt, before | 1.008, 19.7969, 5, +0.358 V | 1.572, 14.2969, 4, −0.195 V | 67.61° at 19.7969 | 1.358 to 2.077 MHz | 11.20 ps, −36.32 dBc | 271 (7) |
-| model, tt, after | 1.011, 19.7656, 5, +0.357 V | 1.575, 14.2656, 4, −0.197 V | 67.66° at 19.7656 | 1.362 to 2.081 MHz | 11.20 ps, −36.36 dBc | 162 (7) |
-| model, ss, before | 0.7311, 20, 6, +0.386 V | 1.305, 14.0156, 5, −0.243 V | 61.88° at 20 | 1.02 to 1.755 MHz | 12.24 ps, −34.88 dBc | 204 (8) |
-| model, ss, after | 0.7303, 20, 6, +0.392 V | 1.305, 14, 5, −0.242 V | 61.86° at 20 | 1.019 to 1.755 MHz | 12.16 ps, −34.89 dBc | 137 (7) |
-| model, ff, before | 1.46, 18.4844, 3, +0.237 V | 1.967, 18.5, 4, −0.192 V | 71.79° at 18.4844 | 1.92 to 2.592 MHz | 10.85 ps, −30.99 dBc | 246 (8) |
-| model, ff, after | 1.461, 18.4531, 3, +0.236 V | 1.967, 18.4688, 4, −0.191 V | 71.80° at 18.4531 | 1.922 to 2.592 MHz | 10.62 ps, −31.01 dBc | 169 (7) |
-| model_gain, ff, 125 °C, 1.71 V, before | 1.453, 19.5, 3, +0.232 V | 2.252, 12, 0, −0.255 V | 71.33° at 19.5 | 1.928 to 3.036 MHz |  | 105 (1) |
-| model_gain, ff, 125 °C, 1.71 V, after | 1.465, 19.4844, 3, +0.234 V | 2.258, 12, 0, −0.252 V | 71.38° at 19.4844 | 1.942 to 3.046 MHz |  | 76 (1) |
-| model_gain, ss, −40 °C, before | 1.219, 20, 7, +0.321 V | 2.48, 16.5, 7, −0.252 V | 62.50° at 16.5 | 1.79 to 4.146 MHz |  | 94 (1) |
-| model_gain, ss, −40 °C, after | 1.277, 20, 7, +0.322 V | 2.614, 16.4844, 7, −0.255 V | 61.31° at 16.4844 | 1.893 to 4.456 MHz |  | 56 (1) |
-| model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch, before | 3.92, 18.9375, 3, +0.090 V | 4.902, 12, 0, −0.074 V | 67.58° at 12 | 6.056 to 8.673 MHz |  | 112 (1) |
-| model_gain, ff, 125 °C, 1.71 V, fault_model_row's patch, after | 3.942, 18.9062, 3, +0.090 V | 4.92, 12, 0, −0.072 V | 67.51° at 12 | 6.107 to 8.737 MHz |  | 79 (1) |
-
-The load moves the CPU seconds of the same deck by up to 1.5 times between
-runs, so the seconds of two runs compare only roughly. In the runs of this
-bench the ring decks took ngspice about 1.8 CPU-s a point against 4.5 before,
-the 200 ps charge run of the gain bench 21 to 23 CPU-s against 34 to 37 at
-100 ps, and the ring noise runs 15 CPU-s against 33. The model bench's 50 ps
-charge run (about 60 CPU-s) and the filter noise run stay as they were. Every
-deck that holds the extracted filter spends about 4 s of its CPU expanding the
-filter's 2,500-line subcircuit before it simulates. The six runs came to 679
-CPU-s in all against 1,032 before, over the aim of 540. The fractional jitter at
-tt reads 74.9 ps against 73.4 before, with a Kvco 0.6 % lower at word 16, and
-the integer jitter at ff 10.62 ps against 10.85. The integer jitter at ss
-misses its 12 ps in both runs, at 12.24 and 12.16 ps. At ss the least bandwidth,
-0.73 MHz at word 20, misses the specification's 1 MHz, because the
+The model bench's earlier runs, with its CPU before and after its ring and
+charge runs were cut, are in doc/failures.rst. On the filter drawn now (CI on
+66f04dd) the integer jitter at ss is 13.23 ps and the least bandwidth there
+0.665 MHz at word 20, band 6, both missing the specification, because the
 tuning slope falls by about 1.6 times over the control range and that word
 locks high in band 6. No loop-gain calibration is built, and the model runs
 without one.
@@ -363,38 +339,33 @@ first transfer that raises vd and a lag that falls, and every divided period
 must count the MASH's modulus, or the bench fails. The model runs the same step
 from its own lock point for the model_agreement row.
 
-Each corner below was run with `signoff sim signoff/planq.toml loop` on commit
-2e4dc33, schematic blocks with the extracted filter, the three corners side by
-side with two to four other simulations beside them, so their CPU seconds read
-high by up to a third. "Drift" is the lag's change across the ten lock cycles,
-the frequency offset is theirs, and the probes' offsets are those of their
-second cycles before the correction that follows them:
+Each corner below comes from the CI run on commit 66f04dd, schematic blocks
+with the extracted filter. "Drift" is the lag's change across the ten lock
+cycles, the frequency offset is theirs, and the probes' offsets are those of
+their last cycles before the correction that follows them:
 
 | Corner | Settling run | Probes | vd correction | Mean lag, drift | Lock error | Frequency offset | Spur, 100 MHz | Power | Step error | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 30 cycles, 93.09° | −7670, −466 ppm | +28.2 mV | 93.92°, +0.26° | 3.92° | −67.8 ppm | −21.59, −49.3 dBc | 5.67 mW | 4.24 % | 690 s |
-| ss | 50 cycles, 91.63° | −10347, −1992 ppm | +54.1 mV | 92.35°, −0.06° | 2.35° | +8.6 ppm | −20.54, −51.0 dBc | 5.31 mW | 5.42 % | 760 s |
-| ff | 40 cycles, 93.30° | −6451, −730 ppm | +21.5 mV | 94.42°, −0.12° | 4.42° | +37.3 ppm | −21.76, −51.2 dBc | 6.36 mW | 4.75 % | 1236 s |
+| tt | 40 cycles, 96.02° | −5182, −1201, −119 ppm | +23.85 mV | 96.23°, +0.11° | 6.23° | −35.5 ppm | −21.90, −63.1 dBc | 6.81 mW | 1.84 % | 639 s |
+| ss | 60 cycles, 94.58° | −5339, −903, −4 ppm | +28.97 mV | 94.75°, −0.01° | 4.75° | +18.9 ppm | −22.56, −45.2 dBc | 6.48 mW | 1.83 % | 643 s |
+| ff | 40 cycles, 97.10° | −3214, −323, +176 ppm | +16.98 mV | 96.76°, −0.40° | 6.76° | +103.5 ppm | −21.31, −57.9 dBc | 7.54 mW | 3.23 % | 1344 s |
 
-On the earlier layout of the bench (commit 1ce5f3c, 40 ps at every corner,
-stages from the open stage's end and lock figures from the lock stage's first
-cycle on) the lock cycles drifted +1.84° at ff and the bench stopped there; at
-40 ps the ring's frequency at ff wandered by about 500 ppm from cycle to cycle
-(doc/failures.rst, the loop bench's cycles out of lock). The lock figures move
-with the stages' start: over the runs recorded there the ten cycles' lock error
-at ff read 0.92 to 4.53° and their frequency −261 to +37 ppm.
+The frequency offset at ff misses the specification's 100 ppm and stands in
+signoff/pending. There the lock stage starts at the settling run's lag, about
+1° above the lag that the transistor loop moves to, and the lag still falls
+0.4° across the ten lock cycles as the loop takes that up. The earlier layouts
+of the bench and their figures are in doc/failures.rst.
 
 The settling run's power is that of the bias, detector and filter alone. The
-loop bench's spur at tt, −21.59 dBc, lies 0.48 dB from the spur bench's ring
-(−21.11 dBc), and the loop_spur row (the project's own, at most −32 dBc) stands
-on the pending list with ref_spur. At 40 ps the lock cycles' mean lag sits
-0.8° above that of the make bottom record below, which ran at 25 ps.
+loop bench's spur at tt, −21.90 dBc, lies 0.10 dB from the spur bench's ring
+(−21.80 dBc), and the loop_spur row (the project's own, at most −32 dBc) stands
+on the pending list with ref_spur.
 
-Of the loop bench's CPU at tt, the lock stage takes about half (373 s in the
-run above), the two probes and the open stage 164 s, and the settling run, the
-charge run and the ring and filter runs the rest; every stage of the whole
-loop spends about 27 s of it expanding the netlist before it simulates. The
-earlier layouts of this bench are in doc/failures.rst.
+Of the loop bench's CPU at tt, the lock stage takes about half (299 s in the
+run above), the third probe 144 s, the first two and the open stage 117 s, and
+the settling run, the charge run and the ring and filter runs the rest; every
+stage of the whole loop spends about 27 s of it expanding the netlist before it
+simulates.
 
 The whole transistor loop stays as make targets on the same deck (make whole,
 corners, frac, bottom, fast). `make bottom` releases the loop from preset 10
@@ -404,7 +375,10 @@ steps, 7877 CPU-seconds) vd under the preset was −0.477 V, the loop slipped 12
 cycles, the last 2.14 µs after the release, and its last 32 cycles drifted by
 0.15° at a mean lag of 93.12° (a lock error of 3.12°), with the ring at
 799.988 MHz (15.5 ppm slow), 5.72 mW and every divided period counting the
-MASH's modulus. The settling run's lag at tt, 93.09°, lies within 0.03° of it.
+MASH's modulus. That run held the filter as drawn before its network moved to
+0.15 of the supply; the settling run's lag at tt then, 93.09°, lay within
+0.03° of it. On the filter drawn now the settling run's lag at tt is 96.02°,
+and make bottom has not been run on it.
 
 ### Reference spur bench
 
@@ -464,7 +438,11 @@ other benches (load average 5 to 6 on 8 cores). The bench as it stood on commit
 c93a46b (filter's common mode over the run's last 4.9 cycles, a 25 ps ring
 step, the band search's bisection) ran at ss and ff just after, and at tt and
 in the samples earlier that day at a load of 2 to 3.5. CPU is cpu_bench_s, the
-bench's process and every simulation it ran.
+bench's process and every simulation it ran. Those runs held the filter as it
+was drawn before its network moved to 0.15 of the supply. On the filter drawn
+now (CI on 66f04dd) the ring's own spur at 50 MHz reads −21.80, −22.04 and
+−21.31 dBc at tt, ss and ff, and the ten mismatch samples −22.41 to −14.68 dBc
+(worst sample 6).
 
 | Figure | tt | ss | ff | tt sample 1 | tt sample 2 |
 |---|---|---|---|---|---|
@@ -589,51 +567,39 @@ configurations side by side) and prints signoff/pending. No limit inside a
 bench counts seconds: benches count cycles, steps and runs, and signoff's
 `minutes` is each bench's only clock.
 
-Two runs of clean clones of commit 2e4dc33 with an empty HOME and ../shared
-beside them, one after the other with nothing else on the machine:
+A clean clone of commit 66f04dd with an empty HOME and ../shared beside it,
+on 8 cores with nothing else on the machine, took 27.5 minutes of wall time and
+82.7 CPU-minutes (user 4898 s and system 65 s of the whole run, from
+`/usr/bin/time`), SIGNOFF OPEN on both configurations with every failed row on
+the pending list and the four planted faults caught, exit 0. That meets the
+limits of 30 minutes on 8 cores and 100 CPU-minutes, with 2.5 minutes of wall
+time to spare: the loop bench at ff alone takes 22.4 CPU-minutes in one process
+and sets the wall time. No run pinned to two cores has been made on this
+commit; the earlier runs on two cores are in doc/failures.rst. The table gives
+each bench's CPU-minutes, from the `cpu_bench_s` line that each bench prints
+(its own process and every child it waited for), against a budget that shares
+out the 100:
 
-- On 8 cores: 30.5 minutes of wall time and 115.1 CPU-minutes (user 6778 s and
-  system 129 s of the whole run, from `/usr/bin/time`), SIGNOFF OPEN on both
-  configurations with every failed row on the pending list and the four
-  planted faults caught, exit 0.
-- Pinned to two cores (`taskset -c 0,1 bash .ci/run`): 50.6 minutes of wall
-  time and 96.7 CPU-minutes (user 5694 s and system 105 s), SIGNOFF OPEN on
-  both configurations with every failed row on the pending list and the four
-  planted faults caught, exit 0. Both runs gave the same figures.
+| Bench (runs) | 8 cores, 66f04dd | Budget |
+|---|---|---|
+| loop (3) | 43.8 | 30 |
+| flow (1) | 8.2 | 12 |
+| spur (13) | 7.8 | 12 |
+| model, model_gain and fault_model_row (6) | 6.4 | 11 |
+| vco (7) | 4.9 | 9 |
+| settling (loop filter) (5) | 2.5 | 7 |
+| drift (3) | 1.7 | 3 |
+| logic and fault_logic (2) | 1.6 | 3 |
+| area (3) | 0.8 | 1 |
+| opcheck (3) | 0.3 | 1 |
+| the rest: unit tests, layout, the filter's DRC, LVS and extraction, the mux bench and fault_mux, signoff itself | 4.7 | 11 |
+| whole run (user and system time) | 82.7 | 100 |
 
-The two-core run lands within 90 minutes and 100 CPU-minutes. The 8-core run
-misses both of its limits, 30 minutes and 100 CPU-minutes, and stands on the
-pending list as ci_time. The same work took 19 % more CPU time on 8 busy cores
-than on two, and the loop bench 39 % more (46.2 against 33.3 CPU-minutes). The
-loop bench at ff alone takes 15.6 to 22.3 CPU-minutes in one process and,
-started about seven minutes into the run, sets the 8-core wall time. The table
-gives each bench's CPU-minutes, from the `cpu_bench_s` line that each bench
-prints (its own process and every child it waited for), against a budget that
-shares out the 100, beside the earlier 8-core run of commit 4de4440, whose
-loop bench stopped at ff after its lock stage:
-
-| Bench (runs) | 8 cores, 2e4dc33 | 2 cores, 2e4dc33 | 8 cores, 4de4440 | Budget |
-|---|---|---|---|---|
-| loop (3) | 46.2 | 33.3 | 38.2 | 30 |
-| flow (1) | 16.0 | 13.4 | 11.8 | 12 |
-| spur (13) | 14.6 | 12.9 | 14.8 | 12 |
-| model, model_gain and fault_model_row (6) | 10.8 | 9.9 | 11.0 | 11 |
-| vco (7) | 8.7 | 8.9 | 9.1 | 9 |
-| settling (loop filter) (3) | 3.0 | 3.8 | 4.0 | 7 |
-| drift (3) | 3.2 | 2.7 | 3.1 | 3 |
-| logic and fault_logic (2) | 2.3 | 2.1 | 2.4 | 3 |
-| area (3) | 2.1 | 1.6 | 1.9 | 1 |
-| opcheck (3) | 0.8 | 0.7 | 0.7 | 1 |
-| the rest: unit tests, layout, the filter's DRC, LVS and extraction, the mux bench and fault_mux, signoff itself | 7.3 | 7.4 | 6.6 | 11 |
-| whole run (user and system time) | 115.1 | 96.7 | 103.5 | 100 |
-
-The loop bench's corners took 679, 755 and 1340 CPU-seconds at tt, ss and ff
-on 8 cores, and 527, 534 and 938 on two. Its ff corner runs at 30 ps and its
-ten lock cycles now follow a cycle of start-up, so that the lock rows hold at
-ff (Loop bench above); every stage of the whole loop also spends about 27 s
-expanding the netlist before it simulates. The budget's largest overruns are
-the loop bench, the flow bench on a busy machine, and the spur bench's ten
-mismatch samples, each of which measures the gains of its own mismatched ring.
+The loop bench's corners took 639, 643 and 1344 CPU-seconds at tt, ss and ff.
+Its ff corner runs at 30 ps, its third probe runs ten cycles and its lock stage
+twenty, and every stage of the whole loop also spends about 27 s expanding the
+netlist before it simulates. It overruns its share of the budget by 14
+CPU-minutes, which the other benches leave free on an idle machine.
 
 ## Files
 
