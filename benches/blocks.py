@@ -306,7 +306,6 @@ def ring_input(netlist_text):
     return "\n".join([".subckt ring_input vdd vss vcp vcn ib_vco", *lines, ".ends ring_input"])
 
 
-
 # filter noise, presets and charge response
 
 def filter_top(run, ref_line, div_line):

@@ -796,12 +796,13 @@ def split_run(run, options, band, fit, vd_fit, word_int, target, common):
         table, ref_rise, delay = stage(run, name, band, shifted(open_nodes, delta), first_div, lag - placement,
                                        cycles + PROBE_TAIL, word_int, options.step, delay)
         measured = closed_cycles(run, table, ref_rise[:cycles + 1])
-        for cycle, ((closed, vd_mean, common_mean), cycle_lag) in enumerate(zip(measured, edges_of(run, table)[2])):
+        stage_lags = edges_of(run, table)[2]
+        for cycle, ((closed, vd_mean, common_mean), cycle_lag) in enumerate(zip(measured, stage_lags)):
             print(f"loop: {name} cycle {cycle}, lag {cycle_lag:.3f} deg, {(closed / target - 1) * 1e6:+.1f} ppm,"
                   f" mean vd {vd_mean:.5f} V, mean common mode {common_mean:.5f} V", file=sys.stderr)
         closed = measured[-1][0]
         figure(f"{name}_offset_ppm", (closed / target - 1.0) * 1e6, source, 1)
-        placement += edges_of(run, table)[2][0] - lag
+        placement += stage_lags[0] - lag
         if not math.isfinite(placement):
             raise SystemExit(f"loop: {name}'s first divided edge landed outside the reference's high phase")
         figure(f"{name}_placement_deg", placement, source, 3)

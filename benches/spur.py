@@ -70,7 +70,6 @@ FILTER_PAIRS = [("vcp", "vcn"), ("xlf.pp", "xlf.pn"), ("xlf.vgp", "xlf.vgn"), ("
                 ("xlf.xcm.ptop", "xlf.xcm.ntop"), ("xlf.xcm.pbot", "xlf.xcm.nbot")]
 FILTER_COMMON = ["xlf.vcm", "xlf.vin", "xlf.cmc", "xlf.vbp"]
 FILTER_STATE = [node for pair in FILTER_PAIRS for node in pair] + FILTER_COMMON
-# the ring's own V-to-I input, copied from the vco cell as the filter's load
 
 
 class SpurError(RuntimeError):
