@@ -131,6 +131,14 @@ commit that set Cp to 1.2 pF, each with the bias cell's own currents.
 | ff, −40 °C, 1.89 V | 0.039 % | 0.110 % | 0.0023 % | 0.451 % |
 | ss, −40 °C, 1.71 V | 0.038 % | 0.210 % | 0.0009 % | 0.444 % |
 | tt, −40 °C, 1.71 V | 0.033 % | 0.126 % | 0.0096 % | 0.299 % |
+| ff, 125 °C, 1.71 V | | 0.231 % | | 0.357 % |
+
+The last row is a `signoff sim signoff/loopfilter.toml settling --corner ff`
+run at 125 °C and 1.71 V outside CI, on the filter drawn at commit 66f04dd,
+with the bias cell's own currents there (5.73 µA pump, 17.9 µA op amp and
+22.9 µA ring, from benches/bias_tb.sp run by `make crossings` at ff_hot); the
+schematic was not run there, and no row of the project holds that crossing, so
+its settling error stands in signoff/pending as transfer_fast_hot.
 
 On the schematic the transfer also settles within 0.04 % at every crossing of
 −40, 27 and 125 °C with 1.71, 1.8 and 1.89 V on tt, ss and ff. The drawn filter
