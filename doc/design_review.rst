@@ -414,8 +414,8 @@ row's fix belongs to later work, the row names that work by its subject.
      - benches/bench.py runs every deck with no time limit of its own, and
        no bench holds one in seconds. Each bench's CPU stands in the README's
        CPU table with its CI run on 8 cores. CI on 66f04dd took 27.5
-       minutes and 82.7 CPU-minutes there, within both aims; no run pinned
-       to two cores was made on it.
+       minutes and 82.7 CPU-minutes there, within both aims. Pinned to two
+       cores, CI on 3b9e530 took 42.7 minutes and 82.9 CPU-minutes.
    * - W8
      - moderate
      - At ss on the extracted filter s2 opens 2.09 ns after ref falls,

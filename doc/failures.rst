@@ -750,7 +750,8 @@ to 663 at 30 ps, the bench 1192 in all, and the ten cycles ran 156 ppm fast,
 past the lock_frequency row, so 40 ps at ff saves nothing. CI on 66f04dd, with the
 redrawn filter and the loop bench of the entry on its lock cycles below, took
 82.7 CPU-minutes and 27.5 minutes on 8 cores alone, within both limits, the
-loop bench 43.8 of them; no two-core run was made on it.
+loop bench 43.8 of them. Pinned to two cores, 3b9e530 (the same benches)
+took 82.9 CPU-minutes and 42.7 minutes.
 
 VCO bench: band ends read before the ring settled
 -------------------------------------------------

@@ -582,8 +582,12 @@ on 8 cores with nothing else on the machine, took 27.5 minutes of wall time and
 the pending list and the four planted faults caught, exit 0. That meets the
 limits of 30 minutes on 8 cores and 100 CPU-minutes, with 2.5 minutes of wall
 time to spare: the loop bench at ff alone takes 22.4 CPU-minutes in one process
-and sets the wall time. No run pinned to two cores has been made on this
-commit; the earlier runs on two cores are in doc/failures.rst. The table gives
+and sets the wall time. A clean clone of commit 3b9e530, which differs from
+66f04dd in documents, pending reasons and a refactor of the loop bench that
+reads each probe's lags once, pinned to two cores (`taskset -c 0,1 bash
+.ci/run`) took 42.7 minutes and 82.9 CPU-minutes (user 4913 s, system 61 s),
+with the same figures, SIGNOFF OPEN on both configurations and exit 0; the
+loop bench's ff corner took 20.8 CPU-minutes there. The table gives
 each bench's CPU-minutes, from the `cpu_bench_s` line that each bench prints
 (its own process and every child it waited for), against a budget that shares
 out the 100:
