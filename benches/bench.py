@@ -223,7 +223,8 @@ def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PER
     """Bias and ring at each (band, vd) point, each from its own operating point; run k writes NAME_k.txt.
 
     The control lines sit at vd about common (the filter's output common mode), each through 1 kohm.
-    windows, one (stop, step) a point, replaces ring_window()'s.
+    A point (band, vd, level) sits about its own common mode, level. windows, one (stop, step) a
+    point, replaces ring_window()'s.
     """
     vcm = run.vdd * COMMON_MODE if common is None else common
     lines = [run.preamble("Planq ring frequency"),
@@ -248,11 +249,13 @@ def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PER
              # Fall back on a 5 ns transient operating point, not the default 10 us one, which stalls
              # on a running ring. A bias that has not started in that time leaves the ring still.
              "optran 1 1 1 0.1n 5n 0"]
-    for index, (band, vd) in enumerate(points):
+    for index, point in enumerate(points):
+        band, vd = point[:2]
+        level = point[2] if len(point) > 2 else vcm
         stop, step = ring_window(band, vd, periods, speed) if windows is None else windows[index]
         lines += [f"alter vband{bit}s dc={run.vdd if band >> bit & 1 else 0}" for bit in range(3)]
-        lines += [f"alter vcp dc={vcm + vd / 2:.6f}",
-                  f"alter vcn dc={vcm - vd / 2:.6f}",
+        lines += [f"alter vcp dc={level + vd / 2:.6f}",
+                  f"alter vcn dc={level - vd / 2:.6f}",
                   f"tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}",
                   f"wrdata {name}_{index}.txt v(ck)",
                   "destroy all"]
@@ -304,7 +307,7 @@ def windowed_ring(run, name, windows, steps, again, loads=RING_ALONE, common=Non
             path = run.folder / f"{label}_{number}.txt"
             table = measure.read_table(path, ["ck"])
             path.unlink()
-            band, vd = point
+            band, vd = point[:2]
             hz = settled_frequency(table["t"], table["ck"], run.vdd / 2)
             ceiling = 1.0 / (steps * windows[point][1])
             if hz is not None and hz <= ceiling:
@@ -327,13 +330,15 @@ def windowed_ring(run, name, windows, steps, again, loads=RING_ALONE, common=Non
 def ring_frequencies(run, name, points, loads=RING_ALONE, common=None, speed=1.0):
     """{(band, vd): Hz} of each point, read after RING_SETTLE over RING_PERIODS periods or more.
 
+    A point may be (band, vd, level), with its own common mode, as in ring_deck().
+
     A point under its floor frequency, or over the ceiling that set its step, is run once more with a
     window and a step taken from its own edges; one that still falls short stops the bench. speed is
     as for ring_window().
     """
-    windows = {point: ring_window(*point, RING_PERIODS, speed) for point in points}
+    windows = {point: ring_window(*point[:2], RING_PERIODS, speed) for point in points}
     return windowed_ring(run, name, windows, RING_STEPS,
-                         lambda point, window, edges: retry_window(*point, edges, RING_PERIODS, speed), loads, common)
+                         lambda point, window, edges: retry_window(*point[:2], edges, RING_PERIODS, speed), loads, common)
 
 
 def nearest_band(run, name, target_hz, common=None):

@@ -1,23 +1,39 @@
-"""Planq holdover drift bench."""
+"""Planq holdover drift bench.
+
+The filter runs on the reference at the lock point of word 16, loaded by the ring's own control input,
+until the reference stops high or low. Hold rises eight divided cycles later, the bound of the
+loss-of-reference logic, and the filter is held for 10 us. The output frequency is read in windows of
+one reference period over the whole 10 us from the filter's two outputs, vcp and vcn, each window's
+means driving the transistor ring: the ring runs at the lock point, at a step of vd and of the common
+mode for the map from the outputs to frequency, and at the windows where that map, vd or the common
+mode departs most, and at the last window. The row is the largest departure of a ring run on
+transistors from the frequency of the last five reference cycles before the stop.
+"""
 
 import sys
 
 import numpy as np
 
+import blocks
 import measure
 from bench import COMMON_MODE, INPUT_LEVEL, PERIOD, BenchError, Run, levels, nearest_band, ring_frequencies
 
 TARGET = 800e6
-WORD = 16
 KV_DESIGN = 0.4
 START = 20e-9
-RUNNING_CYCLES = 2
+# reference cycles before the stop, the last five of which set the frequency that the output departs from
+RUNNING_CYCLES = 8
+BASELINE_CYCLES = 5
+# hold rises eight divided cycles after the stop, the latest that the loss-of-reference logic raises it
 DIVIDED_CYCLES = 8
 HOLD_TIME = 10e-6
 HOLD_STEP = 20e-9
+WINDOW = PERIOD
 STOPS = ("high", "low")
-# Control voltages closer than this are one ring point.
-SAME_VD = 1e-6
+# the steps of vd and of the common mode for the map from the outputs to the ring's frequency
+MAP_STEP = 0.02
+# windows whose output voltages lie closer than this are one ring point
+SAME_VOLTS = 1e-5
 
 
 def lock_point(middle):
@@ -28,7 +44,7 @@ def lock_point(middle):
 
 
 def reference_source(name, stop, period, vdd):
-    """Reference that runs a few cycles from START and then stays at its stopped level."""
+    """Reference that runs RUNNING_CYCLES cycles from START and then stays at its stopped level."""
     words = ["0 0"]
     for cycle in range(RUNNING_CYCLES):
         rise = START + cycle * period
@@ -50,12 +66,12 @@ def divided_source(period, cycles, vdd):
     return f"vdiv divs 0 pwl({' '.join(words)})"
 
 
-def filter_deck(run, vd, hold_time, end_time):
-    """Bias, detector and filter for each stopped state of the reference, held at hold_time."""
+def filter_deck(run, vd, hold_time, end_time, ring_input):
+    """Bias, detector and filter for each stopped state of the reference, loaded by the ring's control
+    input and held at hold_time."""
     vdd, vcm, vin = run.vdd, COMMON_MODE * run.vdd, INPUT_LEVEL * run.vdd
-    period = PERIOD
     cycles = RUNNING_CYCLES + DIVIDED_CYCLES
-    lines = [run.preamble("Planq holdover drift, filter held alone"),
+    lines = [run.preamble("Planq holdover drift, filter held with the ring's control input"),
              f".param vdd={vdd}",
              "vcore vdd 0 {vdd}",
              "vbench vb 0 {vdd}",
@@ -68,21 +84,20 @@ def filter_deck(run, vd, hold_time, end_time):
              f"vhold holds 0 pwl(0 0 {hold_time:.6e} 0 {hold_time + 100e-12:.6e} {{vdd}})",
              "xhold vb 0 holds hold drive",
 
-             "* divided edges at the lock point, a quarter period after each reference edge",
-             divided_source(period, cycles, vdd),
-             "xdiv vb 0 divs div drive"]
+             "* divided edges at the lock point, a quarter period after each reference edge, until hold",
+             divided_source(PERIOD, cycles, vdd),
+             "xdiv vb 0 divs div drive",
+             ring_input]
     for stop in STOPS:
         lines += [f"* reference stopped {stop}",
-                  reference_source(stop, stop, period, vdd),
+                  reference_source(stop, stop, PERIOD, vdd),
                   f"rref_{stop} refs_{stop} ref_{stop} 100",
                   f"xbias_{stop} vdd 0 en ib_pump_{stop} ib_amp_{stop} ib_vco_{stop} bias",
-                  f"xring_bias_{stop} ib_vco_{stop} 0 bias_load",
                   f"xdet_{stop} vdd 0 ref_{stop} div up_{stop} dn_{stop} detector",
                   f"xlf_{stop} vdd 0 ref_{stop} up_{stop} dn_{stop} icp2 icp1 icp0 preset1 preset0 hold "
                   f"ib_pump_{stop} ib_amp_{stop} vcp_{stop} vcn_{stop} loopfilter",
-                  "* gate load of the ring's control pair",
-                  f"xloadp_{stop} vcp_{stop} 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
-                  f"xloadn_{stop} vcn_{stop} 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
+                  "* the ring's own bias reference, control pair and stage gates as the filter's load",
+                  f"xinput_{stop} vdd 0 vcp_{stop} vcn_{stop} ib_vco_{stop} ring_input",
                   f".ic v(vcp_{stop})={vcm + vd / 2:.4f} v(vcn_{stop})={vcm - vd / 2:.4f}",
                   f".ic v(xlf_{stop}.xp)={vin:.4f} v(xlf_{stop}.xn)={vin:.4f}"
                   f" v(xlf_{stop}.vgp)={vin:.4f} v(xlf_{stop}.vgn)={vin:.4f}"]
@@ -100,35 +115,64 @@ def filter_deck(run, vd, hold_time, end_time):
     return "\n".join(lines)
 
 
-def ring_points(band, vd, tolerance=SAME_VD):
-    """(points, {key: point}): one ring point for each control voltage of vd, {key: volts}, in the keys' order.
-
-    Both stops hold the same vd until the reference stops, so their first readings share a point.
-    """
-    points, chosen = [], {}
-    for key, volts in vd.items():
-        if not np.isfinite(volts):
-            raise measure.MeasureError(f"vd at {key} is not a number")
-        near = [point for point in points if abs(point[1] - volts) <= tolerance]
-        if not near:
-            near = [(band, float(volts))]
-            points.append(near[0])
-        chosen[key] = near[0]
-    return points, chosen
+def window_means(time, value, starts, width):
+    """Mean of a piecewise-linear trace over each window [start, start + width), by its running integral."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if width <= 0:
+        raise measure.MeasureError("a window needs a positive width")
+    if starts.size == 0 or starts[0] < time[0] or starts[-1] + width > time[-1] * (1 + 1e-9):
+        raise measure.MeasureError("a window lies outside the trace")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    ends = np.minimum(starts + width, time[-1])
+    return (np.interp(ends, time, area) - np.interp(starts, time, area)) / width
 
 
-def drift_pct(start_hz, end_hz):
-    """Signed change of the frequency from start to end, in percent of the start."""
-    if not start_hz > 0 or not end_hz > 0:
-        raise measure.MeasureError("a drift needs two positive frequencies")
-    return (end_hz / start_hz - 1) * 100.0
+def departure_pct(base_hz, hz):
+    """Signed departure of a frequency from the base, in percent of the base."""
+    if not base_hz > 0 or not hz > 0:
+        raise measure.MeasureError("a departure needs two positive frequencies")
+    return (hz / base_hz - 1) * 100.0
 
 
 def worst(offsets):
-    """The offset of largest size from {name: signed offset}; ties go to the first name."""
+    """The item of largest size from {name: signed offset}; ties go to the first name."""
     if not offsets:
         raise measure.MeasureError("no offset to judge")
     return max(offsets.items(), key=lambda item: abs(item[1]))
+
+
+def output_map(base, vd_step, level_step):
+    """(slope per volt of vd, slope per volt of common mode) of the frequency, as shares of base, from two steps."""
+    return (departure_pct(base, vd_step) / 100 / MAP_STEP, departure_pct(base, level_step) / 100 / MAP_STEP)
+
+
+def chosen_windows(vd, level, base, slopes):
+    """{reason: window index} of the windows that the ring runs at on transistors for one stop.
+
+    The map from the outputs to frequency is a straight line in vd and in the common mode; the
+    windows where it, vd and the common mode depart most from the base, and the last window.
+    """
+    vd = np.asarray(vd, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if vd.size == 0 or vd.shape != level.shape:
+        raise measure.MeasureError("the windows need vd and common mode of equal length")
+    estimate = slopes[0] * (vd - base[0]) + slopes[1] * (level - base[1])
+    return {"map": int(np.argmax(np.abs(estimate))), "vd": int(np.argmax(np.abs(vd - base[0]))),
+            "common": int(np.argmax(np.abs(level - base[1]))), "end": int(vd.size - 1)}
+
+
+def ring_point(band, vd, level, points, tolerance=SAME_VOLTS):
+    """The ring point (band, vd, level) for these voltages, joined to one in points within tolerance."""
+    if not np.isfinite(vd) or not np.isfinite(level):
+        raise measure.MeasureError("an output voltage is not a number")
+    for point in points:
+        if abs(point[1] - vd) <= tolerance and abs(point[2] - level) <= tolerance:
+            return point
+    point = (band, float(vd), float(level))
+    points.append(point)
+    return point
 
 
 def main():
@@ -143,35 +187,78 @@ def main():
         print(f"band = {band}")
         print(f"start_vd = {vd_lock:.4f}")
 
-        # hold the filter alone after each stop
+        # run the filter up to each stop and hold it, loaded by the ring's control input
         stop_time = START + RUNNING_CYCLES * PERIOD
-        hold_time = START + (RUNNING_CYCLES + DIVIDED_CYCLES) * PERIOD
-        end_time = hold_time + HOLD_TIME
-        run.simulate("drift_filter", filter_deck(run, vd_lock, hold_time, end_time))
+        hold_time = stop_time + DIVIDED_CYCLES * PERIOD
+        end_time = stop_time + HOLD_TIME
+        ring_input = blocks.ring_input(run.netlist.read_text())
+        run.simulate("drift_filter", filter_deck(run, vd_lock, hold_time, end_time + HOLD_STEP, ring_input))
         table = measure.read_table(run.folder / "held.txt", [f"{node}_{stop}" for stop in STOPS for node in ("vcp", "vcn")])
         (run.folder / "held.txt").unlink()
-        moments = {"stop": stop_time, "hold": hold_time, "end": end_time}
-        vd = {}
-        for stop in STOPS:
-            trace = table[f"vcp_{stop}"] - table[f"vcn_{stop}"]
-            for moment, when in moments.items():
-                vd[stop, moment] = float(np.interp(when, table["t"], trace))
-                print(f"vd_{stop}_{moment}_mv = {vd[stop, moment] * 1e3:.3f}")
 
-        # measure the ring at the control voltages of the start and the end
-        # The drift runs from the reference stop, so it holds the eight divided cycles before hold as well.
-        points, chosen = ring_points(band, vd)
-        measured = ring_frequencies(run, "drift_ring", points)
-        found = {key: measured[point] for key, point in chosen.items()}
-        offsets = {}
+        # the outputs' means over the base and over each window of the 10 us after the stop
+        count = int(round(HOLD_TIME / WINDOW))
+        starts = stop_time + WINDOW * np.arange(count)
+        base_start = np.array([stop_time - BASELINE_CYCLES * PERIOD])
+        outputs = {}
+        base = None
         for stop in STOPS:
-            print(f"f_{stop}_start_mhz = {found[stop, 'stop'] / 1e6:.3f}")
-            print(f"f_{stop}_hold_mhz = {found[stop, 'hold'] / 1e6:.3f}")
-            print(f"f_{stop}_end_mhz = {found[stop, 'end'] / 1e6:.3f}")
-            offsets[stop] = drift_pct(found[stop, "stop"], found[stop, "end"])
-            print(f"drift_{stop}_pct = {abs(offsets[stop]):.4f}")
+            vcp, vcn = table[f"vcp_{stop}"], table[f"vcn_{stop}"]
+            means = {name: window_means(table["t"], trace, starts, WINDOW) for name, trace in (("vcp", vcp), ("vcn", vcn))}
+            outputs[stop] = (means["vcp"] - means["vcn"], (means["vcp"] + means["vcn"]) / 2)
+            before = [window_means(table["t"], trace, base_start, BASELINE_CYCLES * PERIOD)[0] for trace in (vcp, vcn)]
+            # Both stops run the same circuit from the same sources until the stop.
+            this = (before[0] - before[1], (before[0] + before[1]) / 2)
+            if base is None:
+                base = this
+            elif max(abs(this[0] - base[0]), abs(this[1] - base[1])) > SAME_VOLTS:
+                raise BenchError(f"the two stops differ before the stop: vd {this[0]:.6f} V against {base[0]:.6f} V")
+        print(f"base_vd_mv = {base[0] * 1e3:.3f}")
+        print(f"base_common_v = {base[1]:.4f}")
+
+        # the ring at the base and at a step of vd and of the common mode
+        points = []
+        base_point = ring_point(band, *base, points)
+        vd_point = ring_point(band, base[0] + MAP_STEP, base[1], points)
+        level_point = ring_point(band, base[0], base[1] + MAP_STEP, points)
+        mapped = ring_frequencies(run, "drift_map", points)
+        slopes = output_map(mapped[base_point], mapped[vd_point], mapped[level_point])
+        print(f"f_base_mhz = {mapped[base_point] / 1e6:.3f}")
+        print(f"map_vd_pct_per_v = {slopes[0] * 100:.3f}")
+        print(f"map_common_pct_per_v = {slopes[1] * 100:.3f}")
+
+        # the ring at the windows that depart most, and at the last one
+        chosen = {}
+        points = []
+        for stop in STOPS:
+            vd, level = outputs[stop]
+            print(f"vd_{stop}_range_mv = {(vd.min() - base[0]) * 1e3:.3f} to {(vd.max() - base[0]) * 1e3:.3f}")
+            print(f"common_{stop}_range_mv = {(level.min() - base[1]) * 1e3:.3f} to {(level.max() - base[1]) * 1e3:.3f}")
+            for reason, index in chosen_windows(vd, level, base, slopes).items():
+                chosen[stop, reason] = (index, ring_point(band, vd[index], level[index], points))
+        measured = ring_frequencies(run, "drift_ring", points)
+
+        offsets = {}
+        misses = []
+        for stop in STOPS:
+            vd, level = outputs[stop]
+            found = {}
+            for reason in ("map", "vd", "common", "end"):
+                index, point = chosen[stop, reason]
+                offset = departure_pct(mapped[base_point], measured[point])
+                estimate = 100 * (slopes[0] * (vd[index] - base[0]) + slopes[1] * (level[index] - base[1]))
+                misses.append(abs(offset - estimate))
+                found[reason] = offset
+                print(f"{stop}_{reason}_window_us = {(starts[index] - stop_time) * 1e6:.3f}")
+                print(f"{stop}_{reason}_vd_mv = {(vd[index] - base[0]) * 1e3:.3f}")
+                print(f"{stop}_{reason}_common_mv = {(level[index] - base[1]) * 1e3:.3f}")
+                print(f"{stop}_{reason}_mhz = {measured[point] / 1e6:.3f}")
+                print(f"{stop}_{reason}_pct = {offset:.4f}")
+                print(f"{stop}_{reason}_map_pct = {estimate:.4f}")
+            _, offsets[stop] = worst(found)
             print(f"drift_{stop}_offset_pct = {offsets[stop]:.4f}")
-            print(f"drift_{stop}_held_offset_pct = {drift_pct(found[stop, 'hold'], found[stop, 'end']):.4f}")
+            print(f"drift_{stop}_end_pct = {found['end']:.4f}")
+        print(f"map_miss_pct = {max(misses):.4f}")
         _, offset = worst(offsets)
         print(f"drift_offset_pct = {offset:.4f}")
         print(f"drift_pct = {abs(offset):.4f}")

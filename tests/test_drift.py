@@ -1,22 +1,23 @@
 """Holdover drift figures."""
 
+import numpy as np
 import pytest
 
 import drift
 import measure
 
 
-def test_drift_is_signed_in_percent():
+def test_departure_is_signed_in_percent():
     print("800 MHz to 804 MHz and to 796 MHz")
-    assert drift.drift_pct(800e6, 804e6) == pytest.approx(0.5)
-    assert drift.drift_pct(800e6, 796e6) == pytest.approx(-0.5)
+    assert drift.departure_pct(800e6, 804e6) == pytest.approx(0.5)
+    assert drift.departure_pct(800e6, 796e6) == pytest.approx(-0.5)
 
 
-def test_drift_needs_two_frequencies():
+def test_departure_needs_two_frequencies():
     with pytest.raises(measure.MeasureError):
-        drift.drift_pct(0.0, 800e6)
+        drift.departure_pct(0.0, 800e6)
     with pytest.raises(measure.MeasureError):
-        drift.drift_pct(800e6, float("nan"))
+        drift.departure_pct(800e6, float("nan"))
 
 
 def test_worst_offset_in_either_order():
@@ -36,20 +37,61 @@ def test_lock_point_of_the_nearest_band():
         drift.lock_point({0: None})
 
 
-def test_ring_points_share_equal_control_voltages():
-    print("both stops at -123.7395 mV within 1 nV, two ends 0.7 mV apart, and a pair 2 uV apart")
-    vd = {("high", "stop"): -0.1237395260, ("high", "end"): -0.12357, ("low", "stop"): -0.1237395270,
-          ("low", "end"): -0.12288}
-    points, chosen = drift.ring_points(4, vd)
-    assert points == [(4, -0.1237395260), (4, -0.12357), (4, -0.12288)]
-    assert chosen[("low", "stop")] == chosen[("high", "stop")] == (4, -0.1237395260)
-    assert chosen[("low", "end")] == (4, -0.12288)
-    points, _ = drift.ring_points(4, {"a": 0.100000, "b": 0.100002})
-    assert points == [(4, 0.1), (4, 0.100002)]
-    points, _ = drift.ring_points(4, {"b": 0.100002, "a": 0.1000015})
-    assert points == [(4, 0.100002)]
+def test_window_means_of_a_ramp_and_a_step():
+    print("a ramp of 1 V/us read in 20 ns windows, and a step inside one window")
+    time = np.linspace(0, 1e-6, 101)
+    means = drift.window_means(time, time * 1e6, [0.0, 0.5e-6], 20e-9)
+    assert means == pytest.approx([0.01, 0.51])
+    time = np.array([0.0, 10e-9, 10.001e-9, 40e-9])
+    value = np.array([0.0, 0.0, 1.0, 1.0])
+    assert drift.window_means(time, value, [0.0, 20e-9], 20e-9) == pytest.approx([0.5, 1.0], abs=1e-4)
 
 
-def test_ring_points_refuse_a_missing_voltage():
+def test_window_means_refuse_a_window_outside_the_trace():
+    time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError):
-        drift.ring_points(4, {"stop": -0.12, "end": float("nan")})
+        drift.window_means(time, time, [0.99e-6], 20e-9)
+    with pytest.raises(measure.MeasureError):
+        drift.window_means(time, time, [], 20e-9)
+    with pytest.raises(measure.MeasureError):
+        drift.window_means(time, time, [0.0], 0.0)
+
+
+def test_output_map_from_two_steps():
+    print("800 MHz at the base, 805.6 MHz 20 mV of vd above it and 800.16 MHz 20 mV of common mode above it")
+    slopes = drift.output_map(800e6, 805.6e6, 800.16e6)
+    assert slopes == pytest.approx((0.35, 0.01))
+
+
+def test_chosen_windows_follow_the_map_vd_and_the_common_mode():
+    print("vd dips 20 mV in window 2, the common mode falls 90 mV by window 4, five windows")
+    vd = np.array([0.100, 0.095, 0.080, 0.098, 0.099])
+    level = np.array([1.00, 0.98, 0.95, 0.93, 0.91])
+    chosen = drift.chosen_windows(vd, level, (0.100, 1.00), (0.35, 0.02))
+    assert chosen == {"map": 2, "vd": 2, "common": 4, "end": 4}
+    print("with a common-mode slope ten times vd's the map follows the common mode")
+    chosen = drift.chosen_windows(vd, level, (0.100, 1.00), (0.35, 3.5))
+    assert chosen["map"] == 4
+    with pytest.raises(measure.MeasureError):
+        drift.chosen_windows(vd, level[:3], (0.1, 1.0), (0.35, 0.02))
+
+
+def test_ring_points_join_equal_voltages():
+    print("two windows 1 uV apart share a ring point, one 1 mV away does not")
+    points = []
+    first = drift.ring_point(4, -0.1300, 1.0200, points)
+    second = drift.ring_point(4, -0.130001, 1.020001, points)
+    third = drift.ring_point(4, -0.1310, 1.0200, points)
+    assert first is second
+    assert third != first
+    assert points == [(4, -0.13, 1.02), (4, -0.131, 1.02)]
+    with pytest.raises(measure.MeasureError):
+        drift.ring_point(4, float("nan"), 1.0, points)
+
+
+def test_reference_stops_high_or_low_after_its_running_cycles():
+    high = drift.reference_source("high", "high", 20e-9, 1.8)
+    low = drift.reference_source("low", "low", 20e-9, 1.8)
+    stop = drift.START + drift.RUNNING_CYCLES * 20e-9
+    assert high.split()[-2:] == [f"{stop + 100e-12:.6e}", "1.8)"]
+    assert low.split()[-2:] == [f"{stop - 10e-9 + 100e-12:.6e}", "0)"]
