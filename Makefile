@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all test unit layout signoff whole corners frac bottom fast ring-ends tuning mux-powerup crossings \
-	model plant model-crossings model-check logic vco vco-check mux drift spur-fine ring-noise opcheck plots phase-noise-plot flow flow-run \
+	model plant model-crossings model-check logic vco vco-check mux drift drift-long spur-fine ring-noise opcheck plots phase-noise-plot flow flow-run \
 	loop-cold
 
 # run the closed loop at the typical corner
@@ -123,6 +123,11 @@ mux:
 # holdover drift at 125 C, at every corner
 drift:
 	$(SIM) drift --corner tt,ss,ff
+
+# check of the drift bench's read: the ring on the recorded outputs of the stop high for the whole
+# 10 us, at tt and 125 C
+drift-long: layout
+	$(SIM) drift_long --corner tt --at temp=125
 
 # the spur bench with finer filter, ring and sine steps, at tt
 spur-fine:

@@ -3,11 +3,18 @@
 The filter runs on the reference at the lock point of word 16, loaded by the ring's own control input,
 until the reference stops high or low. Hold rises eight divided cycles later, the bound of the
 loss-of-reference logic, and the filter is held for 10 us. The output frequency is read in windows of
-one reference period over the whole 10 us from the filter's two outputs, vcp and vcn, each window's
-means driving the transistor ring: the ring runs at the lock point, at a step of vd and of the common
-mode for the map from the outputs to frequency, and at the windows where that map, vd or the common
-mode departs most, and at the last window. The row is the largest departure of a ring run on
-transistors from the frequency of the last five reference cycles before the stop.
+one reference period over the whole 10 us, from the filter's two outputs, vcp and vcn:
+
+- From the last five reference cycles before the stop to three periods after hold, the transistor
+  ring runs on the recorded outputs themselves, and each window's frequency is read from its edges
+  against the five cycles before the stop.
+- Over the rest, the transistor ring runs at the means of the windows where a straight-line map of
+  frequency on vd and common mode, vd or the common mode departs most, and at the last window. A step
+  of the outputs' common mode moves the ring's slow tail bias, which relaxes over microseconds, so these
+  windows carry the difference between the ring on the recorded outputs and the ring at the means in
+  the last replayed window.
+
+The row is the largest departure.
 """
 
 import sys
@@ -16,7 +23,8 @@ import numpy as np
 
 import blocks
 import measure
-from bench import COMMON_MODE, INPUT_LEVEL, PERIOD, BenchError, Run, levels, nearest_band, ring_frequencies
+from bench import (COMMON_MODE, INPUT_LEVEL, PERIOD, RING_ALONE, RING_SETTLE, VCO_START_NODE, BenchError, Run, levels,
+                   nearest_band, ring_frequencies, ring_window)
 
 TARGET = 800e6
 KV_DESIGN = 0.4
@@ -34,6 +42,8 @@ STOPS = ("high", "low")
 MAP_STEP = 0.02
 # windows whose output voltages lie closer than this are one ring point
 SAME_VOLTS = 1e-5
+# the ring runs on the recorded outputs up to three periods after hold
+REPLAY_AFTER_HOLD = 3
 
 
 def lock_point(middle):
@@ -175,6 +185,116 @@ def ring_point(band, vd, level, points, tolerance=SAME_VOLTS):
     return point
 
 
+def held_outputs(run, vd_lock):
+    """(stop time, window starts, {stop: (vd, common) per window}, base (vd, common), table) of the filter's
+    run from the lock point through each stop and 10 us of hold."""
+    stop_time = START + RUNNING_CYCLES * PERIOD
+    hold_time = stop_time + DIVIDED_CYCLES * PERIOD
+    end_time = stop_time + HOLD_TIME
+    ring_input = blocks.ring_input(run.netlist.read_text())
+    run.simulate("drift_filter", filter_deck(run, vd_lock, hold_time, end_time + HOLD_STEP, ring_input))
+    table = measure.read_table(run.folder / "held.txt", [f"{node}_{stop}" for stop in STOPS for node in ("vcp", "vcn")])
+    (run.folder / "held.txt").unlink()
+
+    # the outputs' means over the base and over each window of the 10 us after the stop
+    starts = stop_time + WINDOW * np.arange(int(round(HOLD_TIME / WINDOW)))
+    base_start = np.array([stop_time - BASELINE_CYCLES * PERIOD])
+    outputs = {}
+    base = None
+    for stop in STOPS:
+        vcp, vcn = table[f"vcp_{stop}"], table[f"vcn_{stop}"]
+        means = {name: window_means(table["t"], trace, starts, WINDOW) for name, trace in (("vcp", vcp), ("vcn", vcn))}
+        outputs[stop] = (means["vcp"] - means["vcn"], (means["vcp"] + means["vcn"]) / 2)
+        before = [window_means(table["t"], trace, base_start, BASELINE_CYCLES * PERIOD)[0] for trace in (vcp, vcn)]
+        # Both stops run the same circuit from the same sources until the stop.
+        this = (before[0] - before[1], (before[0] + before[1]) / 2)
+        if base is None:
+            base = this
+        elif max(abs(this[0] - base[0]), abs(this[1] - base[1])) > SAME_VOLTS:
+            raise BenchError(f"the two stops differ before the stop: vd {this[0]:.6f} V against {base[0]:.6f} V")
+    return stop_time, starts, outputs, base, table
+
+
+def replay_deck(run, band, table, stop, first, last, step, base):
+    """The ring on transistors, its control lines driven through 1 kohm by one stop's recorded vcp and vcn
+    from first to last, after RING_SETTLE at the base's means, base = (vd, common).
+
+    The ring starts from its operating point at the means, as it runs in lock, where its slow tail
+    bias sits at the outputs' mean common mode and not at one phase's level.
+    """
+    if first < table["t"][0] or last > table["t"][-1]:
+        raise measure.MeasureError("the replay lies outside the filter's run")
+    inside = (table["t"] > first) & (table["t"] < last)
+    # the trace's own points, and its values at the replay's two ends
+    times = np.concatenate([[first], table["t"][inside], [last]])
+    time = np.concatenate([[0.0, RING_SETTLE - 0.1e-9], RING_SETTLE + times - first])
+    start = {"vcp": base[1] + base[0] / 2, "vcn": base[1] - base[0] / 2}
+    sources = []
+    for node in ("vcp", "vcn"):
+        trace = np.interp(times, table["t"], table[f"{node}_{stop}"])
+        values = np.concatenate([[start[node], start[node]], trace])
+        sources.append(f"v{node} {node}s 0 pwl(" + " ".join(f"{a:.6e} {b:.6f}" for a, b in zip(time, values)) + ")")
+    return "\n".join([run.preamble("Planq holdover drift, ring on the filter's recorded outputs"),
+                      f".param vdd={run.vdd}",
+                      "vcore vdd 0 {vdd}",
+                      "vbench vb 0 {vdd}",
+                      "ven ens 0 {vdd}",
+                      "xen vb 0 ens en drive",
+                      "vsel sels 0 {vdd}",
+                      "xsel vb 0 sels sel drive",
+                      *levels(band, 3, "band"),
+                      *levels(16, 5, "p"),
+                      *sources,
+                      "rcp vcps vcp 1k",
+                      "rcn vcns vcn 1k",
+                      *RING_ALONE,
+                      f".ic v({VCO_START_NODE})=0",
+                      ".control",
+                      "set num_threads=1",
+                      "set wr_singlescale",
+                      "optran 1 1 1 0.1n 5n 0",
+                      f"tran {step / 4:.3e} {time[-1]:.6e} 0 {step:.3e}",
+                      "wrdata replay.txt v(ck)",
+                      ".endc", ".end", ""])
+
+
+def replayed_windows(run, band, table, stop, stop_time, starts, base, count):
+    """(base Hz, [Hz of each of the first count windows]) of the ring on one stop's recorded outputs."""
+    first = stop_time - BASELINE_CYCLES * PERIOD
+    last = stop_time + count * WINDOW
+    _, step = ring_window(band, base[0])
+    run.simulate(f"drift_replay_{stop}", replay_deck(run, band, table, stop, first, last, step, base))
+    ring = measure.read_table(run.folder / "replay.txt", ["ck"])
+    (run.folder / "replay.txt").unlink()
+    edges = measure.crossings(ring["t"], ring["ck"], run.vdd / 2) - RING_SETTLE + first
+
+    def frequency(start, width):
+        inside = edges[(edges >= start) & (edges < start + width)]
+        if inside.size < 3:
+            raise measure.MeasureError(f"fewer than three ring edges in the window at {start * 1e9:.1f} ns")
+        return measure.mean_frequency(inside)
+
+    return frequency(first, BASELINE_CYCLES * PERIOD), [frequency(starts[index], WINDOW) for index in range(count)]
+
+
+def long_replay(run, band, vd_lock):
+    """Check of the bench's read after the replay: the ring on the recorded outputs of the stop high over
+    the whole 10 us, its largest departure and its last window's."""
+    stop_time, starts, _, base, table = held_outputs(run, vd_lock)
+    base_hz, windows = replayed_windows(run, band, table, "high", stop_time, starts, base, starts.size)
+    replayed = [departure_pct(base_hz, hz) for hz in windows]
+    worst_index = int(np.argmax(np.abs(replayed)))
+    after = DIVIDED_CYCLES + REPLAY_AFTER_HOLD
+    later = after + int(np.argmax(np.abs(replayed[after:])))
+    print(f"long_worst_window_us = {(starts[worst_index] - stop_time) * 1e6:.3f}")
+    print(f"long_worst_pct = {replayed[worst_index]:.4f}")
+    print(f"long_after_replay_worst_window_us = {(starts[later] - stop_time) * 1e6:.3f}")
+    print(f"long_after_replay_worst_pct = {replayed[later]:.4f}")
+    print(f"long_end_pct = {replayed[-1]:.4f}")
+    for index in range(0, starts.size, 25):
+        print(f"long_window_{index}_pct = {replayed[index]:.4f}")
+
+
 def main():
     run = Run("drift")
     print(f"drift: corner {run.corner}, {run.vdd} V", file=sys.stderr)
@@ -186,33 +306,13 @@ def main():
         band, vd_lock = lock_point(middle)
         print(f"band = {band}")
         print(f"start_vd = {vd_lock:.4f}")
+        if "--long" in sys.argv[1:]:
+            long_replay(run, band, vd_lock)
+            run.print_seconds()
+            return
 
         # run the filter up to each stop and hold it, loaded by the ring's control input
-        stop_time = START + RUNNING_CYCLES * PERIOD
-        hold_time = stop_time + DIVIDED_CYCLES * PERIOD
-        end_time = stop_time + HOLD_TIME
-        ring_input = blocks.ring_input(run.netlist.read_text())
-        run.simulate("drift_filter", filter_deck(run, vd_lock, hold_time, end_time + HOLD_STEP, ring_input))
-        table = measure.read_table(run.folder / "held.txt", [f"{node}_{stop}" for stop in STOPS for node in ("vcp", "vcn")])
-        (run.folder / "held.txt").unlink()
-
-        # the outputs' means over the base and over each window of the 10 us after the stop
-        count = int(round(HOLD_TIME / WINDOW))
-        starts = stop_time + WINDOW * np.arange(count)
-        base_start = np.array([stop_time - BASELINE_CYCLES * PERIOD])
-        outputs = {}
-        base = None
-        for stop in STOPS:
-            vcp, vcn = table[f"vcp_{stop}"], table[f"vcn_{stop}"]
-            means = {name: window_means(table["t"], trace, starts, WINDOW) for name, trace in (("vcp", vcp), ("vcn", vcn))}
-            outputs[stop] = (means["vcp"] - means["vcn"], (means["vcp"] + means["vcn"]) / 2)
-            before = [window_means(table["t"], trace, base_start, BASELINE_CYCLES * PERIOD)[0] for trace in (vcp, vcn)]
-            # Both stops run the same circuit from the same sources until the stop.
-            this = (before[0] - before[1], (before[0] + before[1]) / 2)
-            if base is None:
-                base = this
-            elif max(abs(this[0] - base[0]), abs(this[1] - base[1])) > SAME_VOLTS:
-                raise BenchError(f"the two stops differ before the stop: vd {this[0]:.6f} V against {base[0]:.6f} V")
+        stop_time, starts, outputs, base, table = held_outputs(run, vd_lock)
         print(f"base_vd_mv = {base[0] * 1e3:.3f}")
         print(f"base_common_v = {base[1]:.4f}")
 
@@ -227,38 +327,52 @@ def main():
         print(f"map_vd_pct_per_v = {slopes[0] * 100:.3f}")
         print(f"map_common_pct_per_v = {slopes[1] * 100:.3f}")
 
-        # the ring at the windows that depart most, and at the last one
+        # the ring on the recorded outputs through the stop and hold
+        count = DIVIDED_CYCLES + REPLAY_AFTER_HOLD
+        replays = {stop: replayed_windows(run, band, table, stop, stop_time, starts, base, count) for stop in STOPS}
+
+        # the ring at the means of the last replayed window and of the windows after it that depart most
         chosen = {}
         points = []
         for stop in STOPS:
             vd, level = outputs[stop]
             print(f"vd_{stop}_range_mv = {(vd.min() - base[0]) * 1e3:.3f} to {(vd.max() - base[0]) * 1e3:.3f}")
             print(f"common_{stop}_range_mv = {(level.min() - base[1]) * 1e3:.3f} to {(level.max() - base[1]) * 1e3:.3f}")
-            for reason, index in chosen_windows(vd, level, base, slopes).items():
-                chosen[stop, reason] = (index, ring_point(band, vd[index], level[index], points))
+            chosen[stop, "replayed"] = (count - 1, ring_point(band, vd[count - 1], level[count - 1], points))
+            later = chosen_windows(vd[count:], level[count:], base, slopes)
+            for reason, index in later.items():
+                chosen[stop, reason] = (count + index, ring_point(band, vd[count + index], level[count + index], points))
         measured = ring_frequencies(run, "drift_ring", points)
 
         offsets = {}
-        misses = []
         for stop in STOPS:
             vd, level = outputs[stop]
-            found = {}
+            base_hz, windows = replays[stop]
+            replayed = [departure_pct(base_hz, hz) for hz in windows]
+            worst_index = int(np.argmax(np.abs(replayed)))
+            print(f"{stop}_replay_base_mhz = {base_hz / 1e6:.3f}")
+            print(f"{stop}_replay_worst_window_us = {(starts[worst_index] - stop_time) * 1e6:.3f}")
+            print(f"{stop}_replay_worst_pct = {replayed[worst_index]:.4f}")
+            print(f"{stop}_replay_last_pct = {replayed[-1]:.4f}")
+            # the tail bias's kick left at the end of the replay, carried over the rest
+            _, point = chosen[stop, "replayed"]
+            carry = replayed[-1] - departure_pct(mapped[base_point], measured[point])
+            print(f"{stop}_carry_pct = {carry:.4f}")
+            found = {"replayed": replayed[worst_index]}
             for reason in ("map", "vd", "common", "end"):
                 index, point = chosen[stop, reason]
-                offset = departure_pct(mapped[base_point], measured[point])
+                static = departure_pct(mapped[base_point], measured[point])
                 estimate = 100 * (slopes[0] * (vd[index] - base[0]) + slopes[1] * (level[index] - base[1]))
-                misses.append(abs(offset - estimate))
-                found[reason] = offset
+                found[reason] = static + carry
                 print(f"{stop}_{reason}_window_us = {(starts[index] - stop_time) * 1e6:.3f}")
                 print(f"{stop}_{reason}_vd_mv = {(vd[index] - base[0]) * 1e3:.3f}")
                 print(f"{stop}_{reason}_common_mv = {(level[index] - base[1]) * 1e3:.3f}")
-                print(f"{stop}_{reason}_mhz = {measured[point] / 1e6:.3f}")
-                print(f"{stop}_{reason}_pct = {offset:.4f}")
+                print(f"{stop}_{reason}_static_pct = {static:.4f}")
                 print(f"{stop}_{reason}_map_pct = {estimate:.4f}")
+                print(f"{stop}_{reason}_pct = {found[reason]:.4f}")
             _, offsets[stop] = worst(found)
             print(f"drift_{stop}_offset_pct = {offsets[stop]:.4f}")
             print(f"drift_{stop}_end_pct = {found['end']:.4f}")
-        print(f"map_miss_pct = {max(misses):.4f}")
         _, offset = worst(offsets)
         print(f"drift_offset_pct = {offset:.4f}")
         print(f"drift_pct = {abs(offset):.4f}")

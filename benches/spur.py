@@ -26,7 +26,9 @@ FIRST_BANDS = (4, 5)
 QUIET_PHASE = 0.4
 
 # filter alone: the first lag from the start, then the second
-LAGS = (88.0, 94.0)
+# The pair brackets where the filter alone holds vd: 98.4 deg at tt on the drawn filter, and 94.2 to
+# 101.6 deg over the mismatch samples at tt (bench runs outside CI).
+LAGS = (92.0, 100.0)
 FIRST_CYCLES = 6
 SECOND_CYCLES = 5
 # The start moves the Cz voltage by 1.8 to 3 mV in its first cycle and by under 1 mV after it, so
@@ -37,8 +39,11 @@ STATE_PHASE = 0.9
 
 # filter and ring from the filter's state
 COUPLED_WARM = 1
-COUPLED_WINDOW = 3
-COUPLED_RUNS = 3
+# Once the filter's common-mode ripple was shielded, three cycles read vd's drift with a scatter of
+# about 70 uV a cycle, 0.8 deg of lag at ff, and three runs did not reach 1 deg of lock there (bench
+# run outside CI). Five cycles, and the mean of every run's lock for the next lag, read through it.
+COUPLED_WINDOW = 5
+COUPLED_RUNS = 5
 # The real ring's kicks on the control lines add 140 to 170 uV a cycle to the drift that the copy of
 # its input gives at tt, ss and ff, so the first coupled run starts this far below the filter's lock,
 # through the filter's own slope.
@@ -503,8 +508,8 @@ def coupled_run(run, name, band, lag, state, step):
 
 def locked_run(run, band, filtered, steps):
     """The ring's coupled run at the lag where vd holds: the first below the filter's lock by the ring's
-    own drift, then runs at the lag that the drifts point to, the filter's own slope first and then the
-    runs' own."""
+    own drift, then runs at the mean of the locks that every run so far points to through the filter's
+    own slope."""
     lags, drifts = [], []
     lag = filtered["lock"] - RING_DRIFT / filtered["slope"]
     for number in range(COUPLED_RUNS):
@@ -518,10 +523,8 @@ def locked_run(run, band, filtered, steps):
             return coupled
         lags.append(lag)
         drifts.append(coupled["drift"])
-        if len(lags) >= 2 and drifts[-1] != drifts[-2] and lags[-1] != lags[-2]:
-            lag = lags[-1] - drifts[-1] * (lags[-1] - lags[-2]) / (drifts[-1] - drifts[-2])
-        else:
-            lag -= coupled["error"]
+        # each run points to a lock through the filter's own slope; their mean steps through the scatter
+        lag = float(np.mean([past - drift / filtered["slope"] for past, drift in zip(lags, drifts)]))
         if not LAGS[0] - 10.0 <= lag <= LAGS[1] + 10.0:
             raise SpurError(f"the coupled runs point to a lag of {lag:.2f} deg")
     raise SpurError(f"with the ring the filter's vd still drifts {coupled['drift'] * 1e6:+.1f} uV a cycle after "

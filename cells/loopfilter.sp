@@ -224,7 +224,7 @@ xsn vdd vss pn vgn vcp xn vin setn s1 s1b s2 s2b hl hlb prs prsb lf_side
 
 * op amp and common-mode feedback
 xop vdd vss vgn vgp vcn vcp cmc ib_amp vbp lf_ota
-xcm vdd vss vcn vcp cmc vcm vbp phi1 phi1b phi2 phi2b lf_cmfb
+xcm vdd vss vcn vcp cmc vcm vbp phi1 phi1b phi2 phi2b holdb lf_cmfb
 
 * hold the common-mode control at its replica bias in preset
 xcp cmc vbp prs prsb vdd vss lf_tg wn=1 wp=2
@@ -305,7 +305,7 @@ xcvbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends lf_ota
 
 
-.subckt lf_cmfb vdd vss outp outn cmc vcm vbp phi1 phi1b phi2 phi2b
+.subckt lf_cmfb vdd vss outp outn cmc vcm vbp phi1 phi1b phi2 phi2b holdb
 
 * vcm decoupling, 1 pF against the refresh charge on a high-impedance divider
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -346,7 +346,12 @@ xs8p nbot phi1b cmc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 * A DC solve sees cmc only through capacitors. These long devices tie cmc to its replica bias and
 * the outputs to vcm, so the solve lands with the op amp active and the outputs near vcm. The op
 * amp drives the outputs' share, well under a microampere, without a ramp of vd in hold.
-xkc cmc vdd vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cmc's keeper, about 250 kohm, would drain the sense capacitors' charge within a microsecond once
+* the clocks stop, and leave the outputs' common mode to creep through the 10 us of hold. A small
+* switch on its vbp side opens it in hold, so that the sense capacitors hold the common mode. The
+* switch's own kick lands on vbp's 1 pF and on the keeper's far end, not on cmc.
+xkc cmc vdd kmid vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkcs kmid holdb vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, for a small kick
 xkp outp vdd vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkn outn vdd vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

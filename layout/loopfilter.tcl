@@ -119,7 +119,7 @@ proc mos_geometry {cell kind} {
 
 # place one transistor and return its pins as {net x y} at the slot
 proc mos {kind name w l nf x line flip nets} {
-    global slot_offset grid
+    global slot_offset grid dry
     lassign $nets source gate drain
     set cell [generate sky130_fd_pr__[expr {$kind eq "n" ? "nfet" : "pfet"}]_01v8 \
         w [expr {$w / double($nf)}] l $l nf $nf guard 0 topc 1 botc 0]
@@ -130,9 +130,6 @@ proc mos {kind name w l nf x line flip nets} {
     set sign [expr {$flip ? -1 : 1}]
     set yc [expr {$line - $sign * [lindex $strips 0 2]}]
     set orient [expr {$flip ? "v" : "0"}]
-    box values [u $x0] [u $yc] [u $x0] [u $yc]
-    getcell $cell $orient child 0 0 parent [u $x0] [u $yc]
-    identify $name
 
     set low [lindex $strips 0 1]
     set high [lindex $strips 0 2]
@@ -151,6 +148,10 @@ proc mos {kind name w l nf x line flip nets} {
     set gx2 [expr {$x0 + [tcl::mathfunc::max {*}[lmap p $near {lindex $p 0}]] + 0.145}]
     set gx [expr {max($left + $grid, [grid_near [expr {($gx1 + $gx2) / 2}]])}]
     set right [expr {max([grid_up [expr {$x0 + $last + $slot_offset}]], $gx + $grid)}]
+    if {$dry} { return [list {} [expr {$right + $grid}]] }
+    box values [u $x0] [u $yc] [u $x0] [u $yc]
+    getcell $cell $orient child 0 0 parent [u $x0] [u $yc]
+    identify $name
     set index 0
     foreach s $strips {
         set sx [expr {$x0 + [lindex $s 0]}]
@@ -221,13 +222,16 @@ proc res_depth {w l} {
 }
 
 proc res {name w l x line nets} {
-    global pitch grid
+    global pitch grid dry
     lassign $nets a b
     set cell [res_cell $w $l]
     lassign [res_geometry $cell] near far
     set half [lindex $far 2]
     set x0 [expr {[grid_up [expr {$x + $half + 0.3}]] - [lindex $near 0]}]
     set yc [expr {$line - [lindex $near 2]}]
+    if {$dry} {
+        return [list {} [expr {[grid_up [expr {$x0 + [lindex $near 0] + $half + 0.6}]] + $grid}]]
+    }
     box values [u $x0] [u $yc] [u $x0] [u $yc]
     getcell $cell child 0 0 parent [u $x0] [u $yc]
     identify $name
@@ -346,6 +350,15 @@ proc place_row {kind specs x line} {
     return [list $pins $x]
 }
 
+# the width of a row, by placing it without drawing
+proc row_width {kind specs} {
+    global dry
+    set dry 1
+    lassign [place_row $kind $specs 0.0 0.0] pins end
+    set dry 0
+    return $end
+}
+
 proc row_depth {specs} {
     set depth 0.5
     foreach spec $specs {
@@ -369,17 +382,46 @@ proc allocate {nets} {
 
 proc track_width {net} { return [expr {$net in {vdd vss} ? 1.08 : 0.38}] }
 
+# Quiet nets run between grounded shields, in every channel and on their risers:
+# - the virtual grounds, which integrate any charge coupled into them. Cs's plates, railed by the
+#   pump while the reference is stopped high, coupled 15 and 20 fF into them without shields.
+# - Cs's plates, which s2 reached with 16 fF on one side only.
+# - the common-mode feedback's high-impedance nodes and its references: cmc, the refresh
+#   capacitors' plates, vbp, vcm and vin. phi1 reached cmc with 17 fF and phi2 one refresh plate
+#   with 18 fF, which moved the outputs' common mode 0.12 V between the phases at tt.
+# The two sides of the network keep their own edges, so that their lengths mirror each other.
+set quiet {vgp vgn pp pn cmc vbp vcm vin xcm_ptop xcm_pbot xcm_ntop xcm_nbot}
+set quiet_sides {vgp left vgn right pp left pn right}
+set dry 0
+
+# tracks from the bottom of a channel; a quiet net gets a shield slot on each side, two quiet
+# nets side by side share one, and the shields come back as {{quiet nets} y} pairs
 proc channel {order y0} {
-    global pitch
+    global pitch quiet
     set y [expr {$y0 + 0.2}]
     set tracks {}
+    set shields {}
+    set slots {}
     foreach net $order {
-        set w [track_width $net]
+        if {$net in $quiet} {
+            if {[llength $slots] && [lindex $slots end 0] eq "shield"} {
+                lset slots end 1 [concat [lindex $slots end 1] $net]
+            } else {
+                lappend slots [list shield $net]
+            }
+            lappend slots [list track $net] [list shield $net]
+        } else {
+            lappend slots [list track $net]
+        }
+    }
+    foreach slot $slots {
+        lassign $slot kind net
+        set w [expr {$kind eq "track" ? [track_width $net] : 0.38}]
         set y [expr {$y + $w / 2}]
-        dict set tracks $net $y
+        if {$kind eq "track"} { dict set tracks $net $y } else { lappend shields [list $net $y] }
         set y [expr {$y + $w / 2 + $pitch - 0.38}]
     }
-    return [list $tracks [expr {$y + 0.2}]]
+    return [list $tracks [expr {$y + 0.2}] $shields]
 }
 
 proc stubs {pins tracks stub_layer} {
@@ -393,9 +435,11 @@ proc stubs {pins tracks stub_layer} {
     }
 }
 
-proc band {y0 nspecs pspecs x0 {guard 0}} {
-    global track_list
+# A band starts at x0, or is centred on axis when one is given.
+proc band {y0 nspecs pspecs x0 {guard 0} {axis ""}} {
+    global track_list shield_list
     set edge [expr {$guard ? 1.5 : 0.0}]
+    if {$axis ne ""} { set x0 [expr {$axis - [band_width $nspecs $pspecs $guard] / 2}] }
     set order [allocate [concat vss [row_nets $nspecs] [row_nets $pspecs] vdd]]
 
     # nmos row over its substrate rail
@@ -404,7 +448,8 @@ proc band {y0 nspecs pspecs x0 {guard 0}} {
     lassign [place_row n $nspecs [expr {$x0 + 1.4 + $edge}] $line_n] pins_n end_n
 
     # channel
-    lassign [channel $order [expr {$line_n + 0.6 + $edge}]] tracks top
+    lassign [channel $order [expr {$line_n + 0.6 + $edge}]] tracks top shields
+    foreach shield $shields { lappend shield_list [list metal4 {*}$shield] }
     set line_p [expr {$top + 0.6 + $edge}]
 
     # pmos row under its well rail
@@ -437,9 +482,17 @@ proc band {y0 nspecs pspecs x0 {guard 0}} {
     return [expr {[llength $pspecs] ? $rail_p + 0.6 + $edge : $top}]
 }
 
-# a row of capacitors under a channel on metal3
-proc cap_band {y0 specs x0} {
-    global wire routes track_list
+# the width of a band from x0 to its end
+proc band_width {nspecs pspecs {guard 0}} {
+    set edge [expr {$guard ? 1.5 : 0.0}]
+    set end_n [expr {1.4 + $edge + [row_width n $nspecs]}]
+    set end_p [expr {[llength $pspecs] ? 2.1 + $edge + [row_width p $pspecs] : 0.0}]
+    return [expr {max($end_n, $end_p) + $edge}]
+}
+
+# a row of capacitors under a channel on metal3, from x0 or centred on axis
+proc cap_band {y0 specs x0 {axis ""}} {
+    global wire routes track_list shield_list
     set height 0
     set order {}
     foreach spec $specs {
@@ -449,6 +502,15 @@ proc cap_band {y0 specs x0} {
     }
     set line [expr {$y0 + 1.6 + $height}]
     set x [expr {$x0 + 1.0}]
+    if {$axis ne ""} {
+        set width -2.0
+        foreach spec $specs {
+            if {[lindex $spec 0] eq "gap"} { set width [expr {$width + [lindex $spec 1]}]; continue }
+            lassign [cap_geometry [generate sky130_fd_pr__cap_mim_m3_1 w [lindex $spec 2] l [lindex $spec 3]]] plate column outline
+            set width [expr {$width + [lindex $outline 2] - [lindex $outline 0] + 2.0}]
+        }
+        set x [expr {$axis - $width / 2}]
+    }
     set pins {}
     foreach spec $specs {
         if {[lindex $spec 0] eq "gap"} { set x [expr {$x + [lindex $spec 1]}]; continue }
@@ -456,7 +518,8 @@ proc cap_band {y0 specs x0} {
         lassign [cap $name $w $l $x $line [list $top $bottom]] found x
         lappend pins {*}$found
     }
-    lassign [channel [allocate $order] [expr {$line + 1.6}]] tracks top
+    lassign [channel [allocate $order] [expr {$line + 1.6}]] tracks top shields
+    foreach shield $shields { lappend shield_list [list metal3 {*}$shield] }
     foreach pin $pins {
         lassign $pin net x y
         set ty [dict get $tracks $net]
@@ -471,7 +534,7 @@ proc cap_band {y0 specs x0} {
 # tracks, and risers on metal2 in the side margins for nets that leave their band
 # A riser goes to the side nearer its net's stubs, so the two halves of the network mirror each other.
 proc finish {ports x_left y_top} {
-    global routes track_list
+    global routes track_list shield_list quiet quiet_sides
     set spans {}
     set x_right -1e9
     dict for {net points} $routes {
@@ -497,25 +560,34 @@ proc finish {ports x_left y_top} {
     set bands {}
     dict for {key span} $spans { dict lappend bands [lindex $key 0] [lindex $key 1] }
 
-    # choose each riser's side and place it
+    # choose each riser's side and place it, a quiet net's between two shield risers
     set risers {}
+    set shield_risers {}
     set left $x_left
     set right $x_right
-    dict for {net ys} $bands {
+    # The quiet nets' risers come first, next to the blocks, each side of the network on its own
+    # edge, so that the two sides run mirrored lengths beside their shields.
+    set order [concat $quiet [lmap net [dict keys $bands] {expr {$net in $quiet ? [continue] : $net}}]]
+    foreach net $order {
+        set ys [dict get $bands $net]
         if {[llength $ys] < 2 && [lsearch -exact $ports $net] < 0} continue
         set xs [lmap point [dict get $routes $net] {lindex $point 0}]
         set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
         set sides [expr {$net in {vdd vss} ? {left right} : ($mean < $middle ? "left" : "right")}]
+        if {[dict exists $quiet_sides $net]} { set sides [dict get $quiet_sides $net] }
         set w [expr {$net in {vdd vss} ? 3.0 : 0.38}]
+        set kinds [expr {$net in $quiet ? {shield riser shield} : {riser}}]
         foreach side $sides {
-            if {$side eq "left"} {
-                set x [expr {$left - $w / 2}]
-                set left [expr {$x - $w / 2 - 1.0}]
-            } else {
-                set x [expr {$right + $w / 2}]
-                set right [expr {$x + $w / 2 + 1.0}]
+            foreach kind $kinds {
+                if {$side eq "left"} {
+                    set x [expr {$left - $w / 2}]
+                    set left [expr {$x - $w / 2 - 1.0}]
+                } else {
+                    set x [expr {$right + $w / 2}]
+                    set right [expr {$x + $w / 2 + 1.0}]
+                }
+                if {$kind eq "riser"} { dict lappend risers $net $x } else { dict lappend shield_risers $net $x }
             }
-            dict lappend risers $net $x
         }
     }
 
@@ -536,6 +608,53 @@ proc finish {ports x_left y_top} {
         set w [track_width $net]
         if {$hi - $lo < 1.0} { set hi [expr {$lo + 1.0}] }
         rect $layer [expr {$lo - 0.19}] [expr {$y - $w / 2}] [expr {$hi + 0.19}] [expr {$y + $w / 2}]
+    }
+
+    # shields along each quiet track, past its risers, tied to the nearest vss riser and to the
+    # quiet net's shield risers
+    set grounds [dict get $risers vss]
+    set reach {}
+    foreach shield $shield_list {
+        lassign $shield layer nets y
+        set lo 1e9
+        set hi -1e9
+        dict for {key span} $spans {
+            if {[lindex $key 0] ni $nets} continue
+            set lo [expr {min($lo, [lindex $span 0])}]
+            set hi [expr {max($hi, [lindex $span 1])}]
+        }
+        set ties {}
+        foreach net $nets {
+            lappend ties {*}[dict get $shield_risers $net]
+            foreach rx [dict get $risers $net] {
+                set lo [expr {min($lo, $rx)}]
+                set hi [expr {max($hi, $rx)}]
+            }
+        }
+        foreach rx $ties {
+            set lo [expr {min($lo, $rx)}]
+            set hi [expr {max($hi, $rx)}]
+        }
+        # a vss riser under the shield, or else the nearest one
+        set ground ""
+        foreach gx $grounds {
+            set distance [expr {$gx < $lo ? $lo - $gx : ($gx > $hi ? $gx - $hi : 0.0)}]
+            if {$ground eq "" || $distance < $nearest} { set ground $gx; set nearest $distance }
+        }
+        set lo [expr {min($lo, $ground)}]
+        set hi [expr {max($hi, $ground)}]
+        rect $layer [expr {$lo - 0.19}] [expr {$y - 0.19}] [expr {$hi + 0.19}] [expr {$y + 0.19}]
+        foreach rx [concat [list $ground] $ties] {
+            if {$layer eq "metal4"} { via3 $rx $y; square metal3 $rx $y 0.5 }
+            via2 $rx $y
+        }
+        foreach net $nets { dict lappend reach $net $y }
+    }
+    dict for {net xs} $shield_risers {
+        set ys [dict get $reach $net]
+        foreach rx $xs {
+            rect metal2 [expr {$rx - 0.19}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {$rx + 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+        }
     }
 
     # risers, the ports labelled at the top edge
@@ -672,9 +791,10 @@ set control_p [lsearch -all -inline -not -glob $logic_p "? xph_*"]
 
 # switches: the two network sides mirrored about the common-mode feedback
 # The network's switches are single nfets at vin. Only the preset tap on out is still a transmission gate.
+# Cs's transfer gate is drawn p | middle, middle | vg, so that Cs's pin lies away from the virtual ground's.
 proc side_n {s p vg x set out} {
     return [list \
-        [list n ${s}_xt1 8 0.15 2 ${s}_middle s2 $p] [list n ${s}_xt1b 8 0.15 2 $vg s2 ${s}_middle] \
+        [list n ${s}_xt1 8 0.15 2 $p s2 ${s}_middle] [list n ${s}_xt1b 8 0.15 2 ${s}_middle s2 $vg] \
         [list n ${s}_xt1c 1 0.15 1 vin s2b ${s}_middle] [list n ${s}_xt2 8 0.15 2 $vg s2 ${s}_r] \
         [list n ${s}_xt3 0.5 0.15 1 $vg s2 ${s}_a] [list n ${s}_xt4 4 0.15 1 $x s1 ${s}_r] \
         [list n ${s}_xt5 0.5 0.15 1 vin s1 ${s}_a] [list n ${s}_xt6 1 0.15 1 vin hl $p] \
@@ -688,7 +808,7 @@ proc side_p {s p vg x set out} {
 set cmfb_n {
     {n xcm_xs1n 1.5 0.15 1 vcm phi2 xcm_ptop} {n xcm_xs3n 1.5 0.15 1 vbp phi2 xcm_pbot}
     {n xcm_xs5n 1.5 0.15 1 vcn phi1 xcm_ptop} {n xcm_xs7n 1.5 0.15 1 cmc phi1 xcm_pbot}
-    {n xcm_xkp 0.5 20 1 vcm vdd vcn} {n xcm_xkc 0.5 20 1 vbp vdd cmc}
+    {n xcm_xkp 0.5 20 1 vcm vdd vcn} {n xcm_xkcs 0.42 0.15 1 vbp holdb xcm_kmid} {n xcm_xkc 0.5 20 1 xcm_kmid vdd cmc}
     {n xcp_mn 1 0.15 1 vbp prs cmc} {n xcm_xkn 0.5 20 1 vcm vdd vcp}
     {n xcm_xs8n 1.5 0.15 1 cmc phi1 xcm_nbot} {n xcm_xs6n 1.5 0.15 1 vcp phi1 xcm_ntop}
     {n xcm_xs4n 1.5 0.15 1 vbp phi2 xcm_nbot} {n xcm_xs2n 1.5 0.15 1 vcm phi2 xcm_ntop}
@@ -786,6 +906,7 @@ cellname create $top
 load $top
 set routes {}
 set track_list {}
+set shield_list {}
 set x0 60.0
 set y 0.0
 puts "loopfilter: ladders"
@@ -796,12 +917,16 @@ puts "loopfilter: control logic"
 set y [band [expr {$y + 1.0}] $control_n $control_p $x0]
 puts "loopfilter: pump"
 set y [band [expr {$y + 1.0}] $pump_n $pump_p $x0]
+# The switches, mirrored about the common-mode feedback, and the network's capacitors, mirrored
+# about their gap, are centred on the op amp's band, the widest, so that the two sides of the
+# network and their risers on the two edges mirror each other.
+set axis [expr {$x0 + [band_width $ota_n $ota_p 1] / 2}]
 puts "loopfilter: switches"
-set y [band [expr {$y + 1.0}] $switch_n $switch_p $x0]
+set y [band [expr {$y + 1.0}] $switch_n $switch_p $x0 0 $axis]
 puts "loopfilter: op amp"
 set y [band [expr {$y + 1.0}] $ota_n $ota_p $x0 1]
 puts "loopfilter: capacitors"
-set y [cap_band [expr {$y + 1.0}] $network_caps $x0]
+set y [cap_band [expr {$y + 1.0}] $network_caps $x0 $axis]
 set y [cap_band [expr {$y + 1.0}] $small_caps $x0]
 foreach row {0 1 2} { set y [cap_band [expr {$y + 1.0}] [cz_row $row] $x0] }
 set ports {vdd vss ref up dn icp2 icp1 icp0 preset1 preset0 hold ib_pump ib_amp vcp vcn}

@@ -95,3 +95,32 @@ def test_reference_stops_high_or_low_after_its_running_cycles():
     stop = drift.START + drift.RUNNING_CYCLES * 20e-9
     assert high.split()[-2:] == [f"{stop + 100e-12:.6e}", "1.8)"]
     assert low.split()[-2:] == [f"{stop - 10e-9 + 100e-12:.6e}", "0)"]
+
+
+class Preamble:
+    vdd = 1.8
+
+    def preamble(self, title):
+        return f"* {title}\n"
+
+
+def pwl_points(deck, name):
+    line = next(line for line in deck.splitlines() if line.startswith(f"v{name} "))
+    words = line[line.index("pwl(") + 4:-1].split()
+    return [(float(a), float(b)) for a, b in zip(words[::2], words[1::2])]
+
+
+def test_replay_starts_at_the_base_and_reads_the_trace_between_its_ends():
+    print("a trace of vcp rising 1 mV/ns and vcn falling, replayed from 30 ns to 70 ns, base vd 0.1 V at 1.0 V")
+    time = np.linspace(0, 100e-9, 11)
+    table = {"t": time, "vcp_high": 1.0 + time * 1e6, "vcn_high": 0.9 - time * 1e6}
+    deck = drift.replay_deck(Preamble(), 4, table, "high", 35e-9, 65e-9, 1e-11, (0.1, 1.0))
+    vcp = pwl_points(deck, "vcp")
+    vcn = pwl_points(deck, "vcn")
+    assert vcp[0] == pytest.approx((0.0, 1.05)) and vcn[0] == pytest.approx((0.0, 0.95))
+    assert vcp[2] == pytest.approx((drift.RING_SETTLE, 1.035))
+    assert vcp[-1] == pytest.approx((drift.RING_SETTLE + 30e-9, 1.065))
+    assert vcn[-1] == pytest.approx((drift.RING_SETTLE + 30e-9, 0.835))
+    assert [t for t, _ in vcp[3:-1]] == pytest.approx([drift.RING_SETTLE + k * 10e-9 for k in (0.5, 1.5, 2.5)])
+    with pytest.raises(measure.MeasureError):
+        drift.replay_deck(Preamble(), 4, table, "high", 35e-9, 120e-9, 1e-11, (0.1, 1.0))

@@ -162,16 +162,16 @@ class FilterStub(StubRun):
 
 
 def test_filter_alone_runs_as_far_as_it_reads(tmp_path):
-    print("drifts of -420 and +30 uV a cycle at 88 and 94 deg lock at 93.6 deg under 3 mV and 60 mV of ripple")
+    print("drifts of -420 and +30 uV a cycle at 92 and 100 deg lock at 99.47 deg under 3 mV and 60 mV of ripple")
     found = spur.filter_alone(FilterStub(tmp_path, (-420e-6, 30e-6)), 0.1, spur.STEPS, states=False)
-    assert found["lock"] == pytest.approx(93.6, abs=0.01) and found["states"] is None
+    assert found["lock"] == pytest.approx(92 + 8 * 420 / 450, abs=0.01) and found["states"] is None
     assert found["common"] == pytest.approx(0.93, abs=1e-5)
     assert found["drifts"] == pytest.approx([-420e-6, 30e-6], abs=1e-7)
     assert found["ripple"]["vd"][0] == pytest.approx(3e-3, abs=2e-5)
     assert found["ripple"]["cm"][0] == pytest.approx(60e-3 * np.exp(1j), abs=2e-4)
-    print("with the drifts the other way round the lock sits 0.4 deg above the first lag")
+    print("with the drifts the other way round the lock sits 0.53 deg above the first lag")
     found = spur.filter_alone(FilterStub(tmp_path, (30e-6, -420e-6)), 0.1, spur.STEPS, states=False)
-    assert found["lock"] == pytest.approx(88.4, abs=0.01)
+    assert found["lock"] == pytest.approx(92 + 8 * 30 / 450, abs=0.01)
     print("a corner's run holds both lags' states, and a run cut at a sample's stop cannot give them")
     found = spur.filter_alone(FilterStub(tmp_path, (-420e-6, 30e-6)), 0.1, spur.STEPS)
     assert found["common"] == pytest.approx(0.93, abs=1e-5)
@@ -263,20 +263,20 @@ def test_integrator_samples_leave_out_the_ringing():
 
 
 def test_coupled_state_carries_each_pairs_difference():
-    print("sides 120 mV apart at 88 deg and 160 mV at 94 deg give 140 mV at 91 deg about the second lag's 0.97 V")
+    print("sides 120 mV apart at 92 deg and 160 mV at 100 deg give 140 mV at 96 deg about the second lag's 0.97 V")
     states = full_states(0.12, 0.16)
-    state = spur.coupled_state(states, 91.0, True)
+    state = spur.coupled_state(states, 96.0, True)
     assert state["vcp"] == pytest.approx(0.97 + 0.07) and state["vcn"] == pytest.approx(0.97 - 0.07)
     assert state["xlf.xsp_r"] - state["xlf.xsn_r"] == pytest.approx(0.14)
     assert state["xlf.vcm"] == pytest.approx(0.84) and state["xlf.cmc"] == pytest.approx(0.84)
     assert len(state) == len(spur.FILTER_STATE)
     print("beyond the second lag the difference keeps its line")
-    assert spur.coupled_state(states, 97.0, True)["vcp"] == pytest.approx(0.97 + 0.09)
+    assert spur.coupled_state(states, 104.0, True)["vcp"] == pytest.approx(0.97 + 0.09)
     states.pop("xlf.xcm_nbot")
     with pytest.raises(spur.SpurError):
-        spur.coupled_state(states, 91.0, True)
+        spur.coupled_state(states, 96.0, True)
     with pytest.raises(spur.SpurError):
-        spur.coupled_state(full_states(0.12, 0.16), 91.0, False)
+        spur.coupled_state(full_states(0.12, 0.16), 96.0, False)
 
 
 def test_lag_fits_take_the_given_creep():
@@ -327,7 +327,20 @@ def test_locked_run_starts_below_the_filters_lock(monkeypatch):
     monkeypatch.setattr(spur, "coupled_run", stub)
     spur.locked_run(StubRun(), 4, filtered, spur.STEPS)
     assert stub.lags[1] > stub.lags[0]
-    print("a drift that no lag moves fails after three runs")
+    print("drifts scattered 70 uV about a line of 60 uV a degree still reach 1 deg of lock through the mean")
+    scatter = iter([70e-6, -70e-6, 70e-6, -70e-6, 70e-6])
+
+    class Scattered(CoupledStub):
+        def __call__(self, *args):
+            found = super().__call__(*args)
+            found["drift"] += next(scatter)
+            return found
+
+    stub = Scattered(lock=95.0)
+    monkeypatch.setattr(spur, "coupled_run", stub)
+    found = spur.locked_run(StubRun(), 4, filtered, spur.STEPS)
+    assert abs(found["error"]) <= spur.COUPLED_LAG_TOLERANCE
+    print(f"a drift that no lag moves fails after {spur.COUPLED_RUNS} runs")
     stub = CoupledStub(drift=200e-6)
     monkeypatch.setattr(spur, "coupled_run", stub)
     with pytest.raises(spur.SpurError):
