@@ -125,7 +125,7 @@ drift:
 	$(SIM) drift --corner tt,ss,ff
 
 # check of the drift bench's read: the ring on the recorded outputs of the stop high for the whole
-# 10 us, at tt and 125 C
+# 10 us, less its own drift on steady outputs, at tt and 125 C
 drift-long: layout
 	$(SIM) drift_long --corner tt --at temp=125
 

@@ -215,9 +215,10 @@ def held_outputs(run, vd_lock):
     return stop_time, starts, outputs, base, table
 
 
-def replay_deck(run, band, table, stop, first, last, step, base):
+def replay_deck(run, band, table, stop, first, last, step, base, flat=False):
     """The ring on transistors, its control lines driven through 1 kohm by one stop's recorded vcp and vcn
-    from first to last, after RING_SETTLE at the base's means, base = (vd, common).
+    from first to last, after RING_SETTLE at the base's means, base = (vd, common). flat holds the
+    base's means throughout, for the ring's own drift from its operating point.
 
     The ring starts from its operating point at the means, as it runs in lock, where its slow tail
     bias sits at the outputs' mean common mode and not at one phase's level.
@@ -231,7 +232,7 @@ def replay_deck(run, band, table, stop, first, last, step, base):
     start = {"vcp": base[1] + base[0] / 2, "vcn": base[1] - base[0] / 2}
     sources = []
     for node in ("vcp", "vcn"):
-        trace = np.interp(times, table["t"], table[f"{node}_{stop}"])
+        trace = np.full(times.size, start[node]) if flat else np.interp(times, table["t"], table[f"{node}_{stop}"])
         values = np.concatenate([[start[node], start[node]], trace])
         sources.append(f"v{node} {node}s 0 pwl(" + " ".join(f"{a:.6e} {b:.6f}" for a, b in zip(time, values)) + ")")
     return "\n".join([run.preamble("Planq holdover drift, ring on the filter's recorded outputs"),
@@ -258,12 +259,14 @@ def replay_deck(run, band, table, stop, first, last, step, base):
                       ".endc", ".end", ""])
 
 
-def replayed_windows(run, band, table, stop, stop_time, starts, base, count):
-    """(base Hz, [Hz of each of the first count windows]) of the ring on one stop's recorded outputs."""
+def replayed_windows(run, band, table, stop, stop_time, starts, base, count, flat=False):
+    """(base Hz, [Hz of each of the first count windows]) of the ring on one stop's recorded outputs, or on
+    the base's means with flat."""
     first = stop_time - BASELINE_CYCLES * PERIOD
     last = stop_time + count * WINDOW
     _, step = ring_window(band, base[0])
-    run.simulate(f"drift_replay_{stop}", replay_deck(run, band, table, stop, first, last, step, base))
+    name = f"drift_replay_{'flat' if flat else stop}"
+    run.simulate(name, replay_deck(run, band, table, stop, first, last, step, base, flat))
     ring = measure.read_table(run.folder / "replay.txt", ["ck"])
     (run.folder / "replay.txt").unlink()
     edges = measure.crossings(ring["t"], ring["ck"], run.vdd / 2) - RING_SETTLE + first
@@ -279,10 +282,14 @@ def replayed_windows(run, band, table, stop, stop_time, starts, base, count):
 
 def long_replay(run, band, vd_lock):
     """Check of the bench's read after the replay: the ring on the recorded outputs of the stop high over
-    the whole 10 us, its largest departure and its last window's."""
+    the whole 10 us, less the ring's own drift from its operating point on the base's means over the
+    same time, its largest departure and its last window's."""
     stop_time, starts, _, base, table = held_outputs(run, vd_lock)
     base_hz, windows = replayed_windows(run, band, table, "high", stop_time, starts, base, starts.size)
-    replayed = [departure_pct(base_hz, hz) for hz in windows]
+    own_base, own = replayed_windows(run, band, table, "high", stop_time, starts, base, starts.size, flat=True)
+    for index in range(0, starts.size, 25):
+        print(f"own_window_{index}_pct = {departure_pct(own_base, own[index]):.4f}")
+    replayed = [departure_pct(base_hz, hz) - departure_pct(own_base, own_hz) for hz, own_hz in zip(windows, own)]
     worst_index = int(np.argmax(np.abs(replayed)))
     after = DIVIDED_CYCLES + REPLAY_AFTER_HOLD
     later = after + int(np.argmax(np.abs(replayed[after:])))

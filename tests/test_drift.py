@@ -124,3 +124,7 @@ def test_replay_starts_at_the_base_and_reads_the_trace_between_its_ends():
     assert [t for t, _ in vcp[3:-1]] == pytest.approx([drift.RING_SETTLE + k * 10e-9 for k in (0.5, 1.5, 2.5)])
     with pytest.raises(measure.MeasureError):
         drift.replay_deck(Preamble(), 4, table, "high", 35e-9, 120e-9, 1e-11, (0.1, 1.0))
+    print("flat holds the base's means for the ring's own drift")
+    deck = drift.replay_deck(Preamble(), 4, table, "high", 35e-9, 65e-9, 1e-11, (0.1, 1.0), flat=True)
+    assert {value for _, value in pwl_points(deck, "vcp")} == {1.05}
+    assert {value for _, value in pwl_points(deck, "vcn")} == {0.95}
