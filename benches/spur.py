@@ -26,7 +26,7 @@ FIRST_BANDS = (4, 5)
 QUIET_PHASE = 0.4
 
 # filter alone: the first lag from the start, then the second
-# The pair brackets where the filter alone holds vd: 98.4 deg at tt on the drawn filter, and 94.2 to
+# The pair lies about where the filter alone holds vd: 98.4 deg at tt on the drawn filter, and 94.2 to
 # 101.6 deg over the mismatch samples at tt (bench runs outside CI).
 LAGS = (92.0, 100.0)
 FIRST_CYCLES = 6

@@ -56,7 +56,13 @@ the virtual ground each cycle. Because the virtual ground has no differential
 voltage, Ca moves only common-mode charge and holds the op amp's input common
 mode without touching the loop. No resistor ties the virtual ground, because
 the op amp's offset across a tie would draw a current that the integrator
-turns into a ramp of vd while hold stops the loop.
+turns into a ramp of vd while hold stops the loop. The common-mode feedback
+senses the outputs on capacitors into cmc and refreshes them from vcm and its
+replica bias vbp each cycle. A long keeper ties cmc to vbp for the operating
+point, and hold opens it, so that the sense capacitors keep the outputs'
+common mode while the clocks are stopped. The virtual grounds, Cs's plates and
+the common-mode feedback's nodes are drawn between grounded shields, away from
+the clocks and the pump's lines.
 
 Z(s) is the prototype that sizes the capacitors. Each transfer of the network
 itself obeys
@@ -96,8 +102,8 @@ transistors: the bilinear map of the filter").
      - 0.35 MHz, r = -0.003
    * - Kvco at the lock point, band 4 (model bench, ring schematic)
      - 231 MHz/V at 800 MHz, 300 MHz/V at vd = -0.5 V
-   * - Crossover, phase margin over every word at tt (model bench, extracted filter, CI on commit 66f04dd)
-     - 1.027 to 1.597 MHz, 66.0° or more
+   * - Crossover, phase margin over every word at tt (model bench, extracted filter, CI on commit 4e872ce)
+     - 1.008 to 1.568 MHz, 66.2° or more
 
 Performance
 -----------
@@ -120,7 +126,7 @@ A row marked pending stands in signoff/pending with its reason.
 
    Lock at tt: the loop bench's lock stage, six reference cycles of warm-up
    and ten at lock of the whole transistor loop (schematic blocks, extracted
-   filter), then four with the reference 15° earlier (CI on commit 66f04dd).
+   filter), then four with the reference 15° earlier (CI on commit 4e872ce).
 
 .. figure:: plots/phase_noise_out_tt.png
 
@@ -177,7 +183,8 @@ number appended, msb first, so band[2:0] is band2 band1 band0.
    * - sel
      - Output select, 1 for the ring; the mux switches on falling edges
    * - hold
-     - Stops the transfer, dumps the pump and shorts Cs to the common mode
+     - Stops the transfer, dumps the pump, shorts Cs to vin and opens the
+       common-mode feedback's keeper
    * - preset1, preset0
      - 01 holds vd at 0, 10 holds vd at -0.5 V, 00 runs the loop
    * - icp2, icp1, icp0
@@ -195,10 +202,10 @@ Blocks
 ------
 
 Each block is one file in cells/. The power column is from each block's own
-bench at tt, on the schematic. The whole analog core draws 6.81 mW in lock at
+bench at tt, on the schematic. The whole analog core draws 6.86 mW in lock at
 800 MHz in the loop bench's ten transistor cycles at tt with the extracted loop
-filter (CI on commit 66f04dd). The loop filter is drawn in 448.0 × 473.1 µm
-(211 988 µm², layout/loopfilter.tcl).
+filter (CI on commit 4e872ce). The loop filter is drawn in 482.5 × 513.0 µm
+(247 565 µm², layout/loopfilter.tcl).
 
 .. list-table::
    :header-rows: 1
@@ -249,11 +256,11 @@ filter (CI on commit 66f04dd). The loop filter is drawn in 448.0 × 473.1 µm
 Power and area
 ~~~~~~~~~~~~~~
 
-The area figures come from the area bench in the CI run on commit 66f04dd. It
+The area figures come from the area bench in the CI run on commit 4e872ce. It
 takes the loop filter from its drawn layout, the logic from the die that the
 stock flow's floorplan gives it, and the other blocks from their
 schematics' devices. For those, the device area (gate and diffusions of each
-transistor, each resistor's body) is scaled by 35.7 and the MIM area by 1.77,
+transistor, each resistor's body) is scaled by 43.2 and the MIM area by 1.89,
 the ratios of the drawn loop filter's areas to its schematic's. The loop
 filter's rows leave wide channels around small devices, so the estimates of
 the vco and the bias, whose devices are large, are likely several times too
@@ -269,27 +276,27 @@ the other blocks' bench figures, not a measurement of its own.
      - Source of the area
    * - bias
      - 0.085 mW
-     - 0.135 mm²
+     - 0.163 mm²
      - estimate from devices
    * - detector
      - 0.033 mW
-     - 0.002 mm²
+     - 0.003 mm²
      - estimate from devices
    * - loopfilter
-     - about 2.82 mW, by difference
-     - 0.212 mm²
-     - drawn layout, 448.0 × 473.1 µm
+     - about 2.87 mW, by difference
+     - 0.248 mm²
+     - drawn layout, 482.5 × 513.0 µm
    * - vco
      - 2.76 mW
-     - 0.342 mm²
+     - 0.413 mm²
      - estimate from devices
    * - divider
      - 0.28 mW
-     - 0.007 mm²
+     - 0.008 mm²
      - estimate from devices
    * - mux
      - 0.077 mW
-     - 0.004 mm²
+     - 0.005 mm²
      - estimate from devices
    * - outbuf
      - 0.76 mW
@@ -300,8 +307,8 @@ the other blocks' bench figures, not a measurement of its own.
      - 0.071 mm²
      - flow floorplan, 266 µm square die at 35 % utilisation
    * - Analog core in lock at 800 MHz
-     - 6.81 mW (loop bench, extracted filter)
-     - 0.774 mm² in all
+     - 6.86 mW (loop bench, extracted filter)
+     - 0.911 mm² in all
      - area bench
 
 Logic
@@ -423,7 +430,9 @@ the model bench's table at tt (model). A window lasts 256 reference cycles,
    * - Loss of reference
      - ref_lost, hold, and locked and trusted low come 7 div cycles after the
        first missing edge, whether ref stops high or low. The output stays on
-       the held ring.
+       the held ring, within 0.19 % of its frequency before the stop over the
+       10 µs after it at 125 °C (row holdover_drift, drift bench on the
+       transistor ring and extracted filter, CI on commit 4e872ce).
    * - Reference return
      - At the third reference edge the output goes back to ref and preset 01
        is set while hold is still high. hold drops a cycle later, and the

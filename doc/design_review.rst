@@ -9,7 +9,8 @@ first closed loop, made by reading its netlists and by runs outside the
 project. The cases W1 to W17 came from a review of the landed design with the drawn
 filter, made by reading and by runs outside the project, and T1 to T4 from a
 third reading of the plan after that review, made by reading and by arithmetic.
-X1, in the last section, came from runs of the landed loop at slow and cold. Each table gives every finding, its fix and what
+X1 and X2, in the last section, came from runs of the landed loop at slow and
+cold and of the holdover bench. Each table gives every finding, its fix and what
 covers it now. A finding with no run or test yet says so.
 
 .. list-table::
@@ -138,21 +139,22 @@ covers it now. A finding with no run or test yet says so.
        hold, and the open switches then leak the railed Cs into Cz at 125 °C.
      - hold also shorts Cs to the common mode. The loop filter does so through
        a transmission gate on each sampling capacitor.
-     - Row holdover_drift at 125 °C on tt, ss and ff (drift bench, extracted
-       filter), in both stopped states: 0.029 % (tt), 0.0034 % (ss) and
-       0.050 % (ff), against 0.0076, 0.0052 and 0.033 % on the schematic.
-       Cs's transfer gate is split with its middle held at vcm while open,
-       because the railed Cs leaked through it before hold and moved the
-       output 0.96 % at ff.
+     - Row holdover_drift at 125 °C on tt, ss and ff, in both stopped
+       states: the drift bench reads the transistor ring on the extracted
+       filter's outputs over the whole 10 µs, 0.189 % (tt), 0.079 % (ss) and
+       0.149 % (ff) in CI on 4e872ce. Cs's transfer gate is split with its
+       middle held at vin while open, and Cs's plates and the virtual grounds
+       are drawn between shields (row X2).
    * - R10
      - moderate
      - Block measurements, the loop, a 10 µs drift run and the faults come to
        about 200 CPU minutes.
      - The drift bench holds the filter alone for 10 µs. The loop bench has 90
        minutes.
-     - CI time recorded in the README: 56 minutes of wall time and 180
-       CPU-minutes on 8 cores (V5). The drift bench holds the filter alone for
-       10 µs after the 8 divided cycles, 2 to 3 minutes a corner.
+     - CI time recorded in the README: 24.8 minutes of wall time and 77.4
+       CPU-minutes on 8 cores in CI on 4e872ce (V5). The drift bench holds
+       the filter for 10 µs after the 8 divided cycles and replays its outputs
+       into the ring through hold, 79 to 110 CPU-seconds a corner.
    * - S1
      - serious
      - With resistor degeneration on a compensated ring current, kv is nearly
@@ -306,15 +308,16 @@ row's fix belongs to later work, the row names that work by its subject.
      - At each corner the spur bench drives the transistor V-to-I and ring
        from the extracted pump and filter, and the ring's detrended edge
        phase gives the spur (measure.phase_tones and spur_dbc,
-       tests/test_measure.py). The ring gives -21.09 dBc at tt, -19.94 dBc at ss and -21.26 dBc at ff
-       on commit 083644d (README, Reference spur bench). Each mismatch sample
-       runs the extracted filter alone through the ring's differential and
-       common-mode gains at 50 MHz, taken from a short sine bench of the
-       same sample's ring, and the ten samples at tt give -16.3 to
-       -22.4 dBc. ref_spur and ref_spur_mismatch are missed. The loop bench
-       prints loop.spur_dbc from its ten transistor cycles by the same
-       measure, against the project's row loop_spur at -32 dBc. The circuit's
-       fix is not covered yet, and the quiet common-mode work will cover it.
+       tests/test_measure.py). Each mismatch sample runs the extracted filter
+       alone through the ring's differential and common-mode gains at 50 MHz,
+       taken from a short sine bench of the same sample's ring. The loop
+       bench prints loop.spur_dbc from its ten transistor cycles by the same
+       measure, against the project's row loop_spur at -32 dBc. With the
+       filter's quiet nets drawn between shields (W10), CI on 4e872ce gives
+       -41.03, -38.39 and -43.76 dBc from the ring at tt, ss and ff, -43.25
+       to -36.07 dBc over the ten samples at tt and -38.69 to -43.25 dBc in
+       the loop bench: ref_spur, ref_spur_mismatch and loop_spur are met.
+       The ring's V-to-I is unchanged (T3).
    * - W2
      - serious
      - The loop bench's ten transistor cycles did not start in lock. At tt in
@@ -413,9 +416,10 @@ row's fix belongs to later work, the row names that work by its subject.
        The whole of CI aims at 100 CPU-minutes, with a share for each bench.
      - benches/bench.py runs every deck with no time limit of its own, and
        no bench holds one in seconds. Each bench's CPU stands in the README's
-       CPU table with its CI run on 8 cores. CI on 66f04dd took 27.5
-       minutes and 82.7 CPU-minutes there, within both aims. Pinned to two
-       cores, CI on 3b9e530 took 42.7 minutes and 82.9 CPU-minutes.
+       CPU table with its CI run on 8 cores. CI on 4e872ce took 24.8
+       minutes and 77.4 CPU-minutes there, within both aims. Pinned to two
+       cores, CI on 3b9e530, before the filter's shields, took 42.7 minutes
+       and 82.9 CPU-minutes.
    * - W8
      - moderate
      - At ss on the extracted filter s2 opens 2.09 ns after ref falls,
@@ -453,9 +457,15 @@ row's fix belongs to later work, the row names that work by its subject.
        steering line and every high-impedance net, and mirror the n side from
        the p side net for net. setn and setp will be held at vcm outside
        preset.
-     - Not covered yet. The quiet common-mode work will cover it, with a list
-       from the settling or spur bench of the five largest couplings from
-       clock nets into high-impedance nets, each under 2 fF.
+     - layout/loopfilter.tcl draws the virtual grounds, Cs's plates, cmc,
+       the refresh plates, vbp, vcm and vin between grounded shields in every
+       channel and on their risers, each side of the network on its own edge,
+       and mirrors the two sides' lengths. In its extraction at 7a8ff6b the
+       five largest couplings from clock nets into high-impedance nets are s1
+       into xp 18.4 fF, phi1 into cmc 2.9 fF, phi2 into vbp 2.1 fF, s2 into
+       vgn 2.0 fF and phi1 into a refresh plate 1.7 fF; the first misses the
+       2 fF aim, since Cz's plates are not shielded. setn and setp are not held
+       outside preset, and no longer reach the virtual grounds.
    * - W11
      - moderate
      - The vco bench read band ends 2.5 ns after the ring started, before it
@@ -596,7 +606,8 @@ row's fix belongs to later work, the row names that work by its subject.
 Later findings
 --------------
 
-Runs of the landed loop at a crossing of the ranges gave one more case.
+Runs of the landed loop at a crossing of the ranges, and of the holdover bench
+read over the whole hold, gave two more cases.
 
 .. list-table::
    :header-rows: 1
@@ -612,3 +623,8 @@ Runs of the landed loop at a crossing of the ranges gave one more case.
      - At ss, -40 °C, 1.71 V mid-rail transfer gates left 70 % of Cs each transfer, and the loop never settled.
      - Network at 0.15 of the supply on nmos switches, pmos-input op amp.
      - Rows transfer_left*, signoff/loopfilter.toml. The transistor loop there (make loop-cold) stays pending.
+   * - X2
+     - serious
+     - Ref stopped high: the railed Cs coupled 15 to 20 fF into the virtual grounds; output moved 0.98 % before hold.
+     - Quiet nets between grounded shields; cmc's keeper opens in hold.
+     - Row holdover_drift, ring on recorded outputs.

@@ -271,6 +271,130 @@ while it is open, and the drift bench gives 0.033 % at ff. The two halves in
 series double the transfer's resistance, which slowed the transfer at -40 °C
 until the network moved to vin (Loop filter: transfer at slow and cold).
 
+Holdover: Cs and the clocks coupled into the filter's quiet nodes
+-----------------------------------------------------------------
+The drift bench read the ring only from vd at the stop and at the end of the
+10 µs, at the nominal common mode, and gave 0.194, 0.130 and 0.221 % at tt, ss
+and ff (CI on 66f04dd). Read as the largest departure over the whole 10 µs from
+both outputs, with the ring's control input as the filter's load, it gave
+0.892, 0.524 and 0.975 % (commit dabc288, runs outside CI). With the reference
+stopped high, dn rails Cs during the eight divided cycles before hold, and the
+channel router had laid pp and pn beside vgp and vgn (15 and 20 fF), so vd fell
+15 to 30 mV until hold shorted Cs.
+
+Grounded shields on the virtual grounds' tracks and risers gave 0.443, 0.295
+and 0.306 %. They loaded vgn with 82 fF more than vgp, which turned the
+outputs' 0.12 V common-mode step between the two phases into a 13 mV step of
+vd. Mirrored risers, with the switches and the network's capacitors centred on
+the op amp, gave 0.334, 0.189 and 0.112 %. The held common mode then crept by
+about 40 mV over the 10 µs, because cmc's 250 kΩ keeper drained the sense
+capacitors once the clocks stopped; a switch now opens the keeper in hold
+(0.316, 0.174 and 0.114 %).
+
+The ring on the recorded outputs at tt then gave −0.83 % where the ring at the
+windows' means gave −0.17 %. A step of the outputs' common mode kicks the
+ring's tail bias through the tails' gate-drain capacitance, and the kick
+relaxes over microseconds through its 500 kΩ filter, so the bench now replays
+the recorded outputs into the transistor ring from before the stop to after
+hold. The common-mode step between the phases was the drawing's (2 mV on the
+schematic at tt): phi1 reached cmc with 17 fF and phi2 one refresh capacitor's
+plate with 18 fF. With the common-mode feedback's nodes and references, and
+Cs's plates, also between shields, the step is 16 mV at tt and the bench reads
+0.189, 0.079 and 0.149 % (CI on 4e872ce). The drift bench took 1.7
+CPU-minutes for its three corners before (CI on 66f04dd) and 4.7 now, most of
+it the two replays.
+
+The same shields moved ref_spur from −21.80 to −41.03 dBc at tt and
+lock_frequency at ff from 103.5 to 34.2 ppm (CI on 66f04dd and on 4e872ce).
+transfer_settling rose from 0.723 to 0.881 % at ss, and the drawn filter grew
+from 211 988 to 247 565 µm². The spur bench's lag pair moved from 88 and 94°
+to 92 and 100°, since the filter alone then held vd at 98.4° at tt and up to
+101.6° in the mismatch samples, beyond the pair's reach; and at ff its coupled
+runs, reading vd's drift over three cycles, scattered by 0.8° and did not come
+within 1° of lock in three runs, so they read five cycles and step to the mean
+of every run's lock.
+
+Spur bench: runs on the filter before its shields
+-------------------------------------------------
+The spur bench's figures and CPU before the filter's quiet nets were drawn
+between shields, with the steps that were checked then. The filter's output
+common mode then rippled about 60 mV at 50 MHz, and ref_spur,
+ref_spur_mismatch and loop_spur were missed.
+
+The runs below were made with `signoff sim signoff/planq.toml spur` on the
+extracted filter and the bench of commit 44bb31a, on a machine shared with five
+other benches (load average 5 to 6 on 8 cores). The bench as it stood on commit
+c93a46b (filter's common mode over the run's last 4.9 cycles, a 25 ps ring
+step, the band search's bisection) ran at ss and ff just after, and at tt and
+in the samples earlier that day at a load of 2 to 3.5. CPU is cpu_bench_s, the
+bench's process and every simulation it ran. Those runs held the filter as it
+was drawn before its network moved to 0.15 of the supply. On the filter as
+drawn at 66f04dd (CI on that commit) the ring's own spur at 50 MHz read
+−21.80, −22.04 and −21.31 dBc at tt, ss and ff, and the ten mismatch samples
+−22.41 to −14.68 dBc (worst sample 6).
+
+Runs, as a plain table::
+
+    | Figure | tt | ss | ff | tt sample 1 | tt sample 2 |
+    |---|---|---|---|---|---|
+    | Ring's own spur at 50 MHz, 100 MHz | −21.11, −53.63 dBc | −20.07, −50.75 dBc | −21.15, −49.44 dBc | | |
+    | Estimate at 50 MHz, 100 MHz | −21.63, −48.53 dBc | −21.05, −55.62 dBc | −21.37, −45.83 dBc | −16.40, −43.68 dBc | −20.32, −49.45 dBc |
+    | Estimate less the ring's figure at 50 MHz | −0.51 dB | −0.98 dB | −0.23 dB | | |
+    | Differential gain at 50 MHz, static from the tuning curve | 224 MHz/V at −8°, 233 | 168 MHz/V at −4°, 192 | 257 MHz/V at −8°, 272 | 325 MHz/V at −12°, 313 | 236 MHz/V at −8°, 242 |
+    | Common-mode gain at 50 MHz, static | 123 kHz/mV at +27°, 12.2 | 162 kHz/mV at +13°, 21.4 | 119 kHz/mV at +21°, 19.8 | 218 kHz/mV at +22° | 152 kHz/mV at +23° |
+    | Filter's ripple at 50 MHz, differential and common-mode | 3.19, 61.8 mV | 3.02, 52.0 mV | 4.81, 61.6 mV | 1.54, 68.0 mV | 2.31, 60.1 mV |
+    | Filter's output common mode | 0.9354 V | 0.8657 V | 0.9656 V | 0.9462 V | 0.8912 V |
+    | Lock lag at the source, filter alone and the coupled run's | 93.6°, 91.6° | 92.7°, 90.0° | 94.2°, 92.7° | 94.5° | 93.1° |
+    | Coupled runs, and vd's drift as lag | 1, +0.14° | 1, +0.13° | 1, −0.12° | | |
+    | Ring within a reference cycle, edge to edge | 781 to 803 MHz | 773 to 801 MHz | 781 to 798 MHz | | |
+    | Band search: bands run, decks | 4, 5 in 1 | 4 to 6 in 2 | 2 to 5 in 3 | 4, 5 in 1 | 4, 5 in 1 |
+    | CPU, this bench and the one on c93a46b | 97 and 127 s | 98 and 109 s | 139 and 131 s | 51 and 51 s | 54 and 54 s |
+
+
+Beside the bench on c93a46b, the ring's own figure moved by −0.02, −0.13 and
++0.11 dB at tt, ss and ff, and h2 by −0.30, −1.65 and −0.60 dB. The filter
+alone gives the same lock and ripple, but its common mode, now averaged over
+whole cycles, reads 2.1, 3.1 and 1.1 mV higher, where the ring's common-mode
+gain is 0.6 to 1.5 % lower. The estimate moved by −0.07, −0.12 and −0.04 dB at
+tt, ss and ff and by −0.12 and −0.11 dB in the two samples. The old mean took in
+nine tenths of a cycle of 50 MHz ripple, about 60 mV at its peak, so it moved
+with the run's end.
+
+The bench's CPU follows the machine's load closely, and the runs above stood
+at different loads. By deck at tt, the band search took 14 CPU-seconds in two
+decks against 25 in four, and the coupled run 37 s against 50 (30 s against
+40 in another pair of runs). At ff the search runs one band more than the
+bisection, since 800 MHz lies between bands 2 and 3 there. Run back to back at
+tt with two samples and a load of about 5, the bench on c93a46b took 109, 70
+and 60 s and this bench 90, 51 and 59 s. Ten samples at those costs and the
+three corners of the table come to about 14.5 CPU-minutes, against about 16.5
+for the bench on c93a46b. The band search's five ring points, the filter's 11.4
+cycles at 100 ps and the sine bench's two or three runs of 52 ns at 20 ps stay
+in every run.
+
+The steps were checked at tt against the bench's previous steps, in ngspice
+runs of the decks of the tt run on c93a46b at both steps and in `signoff sim`
+runs of the bench with a 200 ps filter step. The ring's 40 ps in the coupled
+run moved the ring's own figure by −0.02 dB from 25 ps (−0.31 dB at 100 MHz),
+with vd's drift at +0.14° of lag against −0.08°, and cut the run from 3,806
+time points to 2,438. `make spur-fine` (filter 50 ps, ring 10 ps, sine 5 ps) read
+−21.09 dBc on commit 083644d. The filter keeps 100 ps: at 200 ps its state
+moved the coupled run's figure by −0.09 dB and left vd drifting 0.71° of lag
+from lock, and in the second mismatch sample the common-mode creep settled at
++0.90 a cycle in place of about +0.7, which moved the estimate by +0.85 dB.
+The sine bench keeps 20 ps, since 30 ps moved its common-mode gain by −1.4 %,
+its differential gain by −2.3 % and the estimate by −0.13 dB.
+
+The common-mode ripple sets the spur at every corner, since the estimate's
+differential part alone is −42.9, −45.9 and −38.2 dBc at tt, ss and ff. The
+ring's common-mode gain at 50 MHz is six to ten times its static gain, and the
+filter's outputs carried about 60 mV of common-mode ripple at 50 MHz, so
+ref_spur and ref_spur_mismatch were missed on that filter. The real ring moved
+the filter's lock lag 1.5 to 2.7° below the lag that the copy of its input
+gives, and the coupled run followed it there. At
+100 MHz the estimate misses the ring's own figure by 3.6 to 5.1 dB, because the
+gains are linear and the common-mode ripple is large.
+
 Model: pump noise in lock
 -------------------------
 A first model run took the pump's .noise as it stands and gave 8.6 ps from the

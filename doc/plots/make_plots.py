@@ -105,14 +105,16 @@ def main():
                         help="output folder of a signoff run of signoff/planq.toml")
     parser.add_argument("--tuning-label", default="run ring_tuning")
     parser.add_argument("--signoff-label", default="signoff run of signoff/planq.toml")
+    parser.add_argument("--no-tuning", action="store_true",
+                        help="leave the tuning plot as it is, for a run that did not touch the ring")
     options = parser.parse_args()
 
     # check every source before drawing
     if len(options.tuning) not in (1, len(CORNERS)):
         raise SystemExit("plots: give one ring_tuning folder, or one for each of tt, ss and ff")
     folders = options.tuning * len(CORNERS) if len(options.tuning) == 1 else options.tuning
-    logs = {corner: folder / "spec" / "ring_tuning" / corner / "command.log"
-            for corner, folder in zip(CORNERS, folders)}
+    logs = {} if options.no_tuning else {corner: folder / "spec" / "ring_tuning" / corner / "command.log"
+                                         for corner, folder in zip(CORNERS, folders)}
     cycles = options.signoff / "spec" / "loop" / "tt" / "lock_cycles.txt"
     noise = options.signoff / "spec" / "model" / "tt" / "phase_noise_out.txt"
     missing = [str(path) for path in [*logs.values(), cycles, noise] if not path.is_file()]
@@ -120,7 +122,8 @@ def main():
         raise SystemExit("plots: missing " + ", ".join(missing))
 
     # draw
-    tuning(logs, options.tuning_label, HERE / "tuning.png")
+    if logs:
+        tuning(logs, options.tuning_label, HERE / "tuning.png")
     lock(cycles, f"loop bench, whole transistor loop, extracted filter, {options.signoff_label}", HERE / "lock_tt.png")
     output_noise(noise, f"model bench, extracted filter, {options.signoff_label}", HERE / "phase_noise_out_tt.png")
 

@@ -37,7 +37,7 @@ Model figures come from the loop model in z with its parameters measured by
 ngspice on those netlists at the same corner. The Source column says which
 netlist each figure stands on. Each figure names the bench of
 `signoff/planq.toml` or `signoff/loopfilter.toml` that made it, in the CI run
-on a clean clone of commit 66f04dd on 8 cores on 2026-12-23, unless it says
+on a clean clone of commit 4e872ce on 8 cores on 2026-12-24, unless it says
 otherwise. The ring and the other blocks are schematics there,
 the loop filter is extracted. The datasheet's Performance section holds the
 same rows in a table written from that run. Random jitter and phase noise are estimates from
@@ -50,39 +50,39 @@ simulated sensitivities and device noise.
 | range_low: lowest band's bottom, −40 and 125 °C | ≤ 600 MHz | 423.3 | 324.1 | 557.1 | vco, schematic | met |
 | range_high: highest band's top, −40 and 125 °C | ≥ 1000 MHz | 1387.8 | 1040.8 | 1944.0 | vco, schematic | met |
 | band_overlap, −40 and 125 °C | ≥ 20 % | 22.56 | 23.60 | 25.01 | vco, schematic, band ends read settled | met |
-| jitter_integer, 800 MHz | ≤ 12 ps | 11.41 | 13.23 | 10.26 | model (estimate), every device's noise, extracted filter | pending |
-| power, locked at 800 MHz | ≤ 14 mW | 6.81 | (6.48) | (7.54) | loop, ten lock cycles of the whole transistor loop, extracted filter | met (row held at tt) |
-| bandwidth_min over every word | ≥ 1 MHz | 1.027 | 0.665 | 1.675 | model, every band's curve, words in 1/64 steps, extracted filter | pending |
-| bandwidth_max over every word | ≤ 3 MHz | 1.597 | 1.174 | 2.255 | model, as above | met |
-| phase_margin over every word | ≥ 45° | 66.0 | 59.2 | 69.3 | model, as above | met |
-| ref_spur | ≤ −32 dBc | −21.80 | −22.04 | −21.31 | spur, ring's own phase, extracted filter | pending |
-| ref_spur_mismatch, ten samples at tt | ≤ −32 dBc | −14.68 (worst; −22.41 to −14.68) | | | spur, extracted filter through the ring's gains | pending |
-| loop_spur (project row) | ≤ −32 dBc | −21.90 | −22.56 | −21.31 | loop, ring's edges in the ten lock cycles | pending |
-| frac_spur, 800 to 850 MHz | ≤ −30 dBc | −32.38 | −36.25 | −31.58 | model, extracted filter | met |
-| holdover_drift, 125 °C | ≤ 0.5 % | 0.194 | 0.130 | 0.221 | drift, extracted filter | met |
+| jitter_integer, 800 MHz | ≤ 12 ps | 11.57 | 13.58 | 10.29 | model (estimate), every device's noise, extracted filter | pending |
+| power, locked at 800 MHz | ≤ 14 mW | 6.86 | (6.53) | (7.60) | loop, ten lock cycles of the whole transistor loop, extracted filter | met (row held at tt) |
+| bandwidth_min over every word | ≥ 1 MHz | 1.008 | 0.642 | 1.702 | model, every band's curve, words in 1/64 steps, extracted filter | pending |
+| bandwidth_max over every word | ≤ 3 MHz | 1.568 | 1.130 | 2.293 | model, as above | met |
+| phase_margin over every word | ≥ 45° | 66.2 | 58.8 | 69.9 | model, as above | met |
+| ref_spur | ≤ −32 dBc | −41.03 | −38.39 | −43.76 | spur, ring's own phase, extracted filter | met |
+| ref_spur_mismatch, ten samples at tt | ≤ −32 dBc | −36.07 (worst; −43.25 to −36.07) | | | spur, extracted filter through the ring's gains | met |
+| loop_spur (project row) | ≤ −32 dBc | −38.69 | −39.50 | −43.25 | loop, ring's edges in the ten lock cycles | met |
+| frac_spur, 800 to 850 MHz | ≤ −30 dBc | −37.31 | −39.96 | −31.07 | model, extracted filter | met |
+| holdover_drift, 125 °C | ≤ 0.5 % | 0.189 | 0.079 | 0.149 | drift, transistor ring on the extracted filter's outputs | met |
 | mux_min_pulse | ≥ 400 ps | 493 | 474 | 486 | mux, schematic | met |
 | band_select: words missed | 0 | 0 | 0 | 0 | model, extracted filter | met |
-| model_agreement: phase step | ≤ 20 % | 1.84 | 1.83 | 3.23 | loop, model against the transistor step response | met |
-| lock_typical, lock: error from 90° | ≤ 15° | 6.23 | 4.75 | 6.76 | loop, ten lock cycles | met |
-| lock_frequency | ≤ 100 ppm | 35.5 | 18.9 | 103.5 | loop, ten lock cycles | pending (missed at ff) |
+| model_agreement: phase step | ≤ 20 % | 2.87 | 1.93 | 3.36 | loop, model against the transistor step response | met |
+| lock_typical, lock: error from 90° | ≤ 15° | 7.23 | 5.66 | 6.92 | loop, ten lock cycles | met |
+| lock_frequency | ≤ 100 ppm | 38.0 | 19.8 | 34.2 | loop, ten lock cycles | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL around the model | met |
-| jitter_fractional (stretch) | ≤ 45 ps | 64.3 | 48.4 | 93.5 | model (estimate), extracted filter | unmet, gates nothing |
+| jitter_fractional (stretch) | ≤ 45 ps | 65.1 | 48.3 | 97.1 | model (estimate), extracted filter | unmet, gates nothing |
 | slack_slow: worst setup or hold, slow Liberty corner | ≥ 0 ns | +0.305 | | | flow, routed logic | met |
 | slack_fast: worst setup or hold, fast Liberty corner | ≥ 0 ns | +0.088 | | | flow, routed logic | met |
 | route_drc, route_antenna | 0 | 0, 0 | | | flow, routed logic | met |
-| area (stretch) | recorded | 0.774 mm² | | | area: drawn filter, logic floorplan, other blocks estimated | recorded, gates nothing |
-| transfer_settling (the filter's own row) | ≤ 0.1 % | 0.534 | 0.723 | 0.451 | loopfilter settling bench, extracted | pending |
-| transfer_left, its cold rows (the filter's own) | ≤ 1 % | 0.123; 0.126 at −40 °C, 1.71 V | 0.223; 0.210 at −40 °C, 1.71 V | 0.110 | loopfilter settling bench, extracted | met |
-| loopfilter.area_um2 | | 211 988 µm² | | | signoff/loopfilter.toml, drawn | recorded |
+| area (stretch) | recorded | 0.911 mm² | | | area: drawn filter, logic floorplan, other blocks estimated | recorded, gates nothing |
+| transfer_settling (the filter's own row) | ≤ 0.1 % | 0.626 | 0.881 | 0.482 | loopfilter settling bench, extracted | pending |
+| transfer_left, its cold rows (the filter's own) | ≤ 1 % | 0.107; 0.112 at −40 °C, 1.71 V | 0.161; 0.175 at −40 °C, 1.71 V | 0.098 | loopfilter settling bench, extracted | met |
+| loopfilter.area_um2 | | 247 565 µm² | | | signoff/loopfilter.toml, drawn | recorded |
 
 The vco figures are the worst of −40 and 125 °C at each corner. The ss corner is
 1.71 V and 125 °C with high resistors and capacitors, and ff is 1.89 V and
 −40 °C with low ones. Power in parentheses at ss and ff comes from the loop
 bench's log, since the specification states the row at the typical corner
 only. The project's own rows hold the loop gain at the crossings: at ff with
-125 °C and 1.71 V (hot with low R) the model gives 1.408 to 2.16 MHz and
-68.7° on the extracted filter, and at ss with −40 °C and 1.71 V (cold with
-high R) it gives 0.789 to 1.593 MHz with a margin of 62.3°, both over every
+125 °C and 1.71 V (hot with low R) the model gives 1.388 to 2.13 MHz and
+69.2° on the extracted filter, and at ss with −40 °C and 1.71 V (cold with
+high R) it gives 0.724 to 1.45 MHz with a margin of 61.2°, both over every
 band's own curve and every word in 1/64 steps. The least bandwidth there misses
 the specification's 1 MHz and stands in signoff/pending (row
 bandwidth_min_cold_high_r). The filter's own rows transfer_left_slow_cold and
@@ -109,8 +109,9 @@ the crossings.
 doc/plots/make_plots.py draws the tuning curves from ring_tuning runs at tt,
 ss and ff on the current ring (`signoff sim`, run outside CI), and the lock
 stage's cycles and the output phase noise by source from the loop and model
-benches at tt in the CI run named above. doc/plots/plot_phase_noise.py draws
-the ring's own phase noise from the ring_noise run at tt.
+benches at tt in the CI run named above (with --no-tuning, since that run
+left the ring as it was). doc/plots/plot_phase_noise.py draws the ring's own
+phase noise from the ring_noise run at tt.
 
 ### Schematic against extracted filter
 
@@ -120,21 +121,21 @@ nmos switches, so its transfer completes at every corner and at -40 °C with
 vcm, 0.56 of the supply. The settling bench (benches/loopfilter_tb.sp) starts
 the filter from preset 01, pumps one cycle with 5 ns of net up and reads the
 share of Cs's voltage left at the phase's end and the error of vd against its
-final value. The schematic column comes from runs of the deck outside CI, the
-drawn column from `signoff run signoff/loopfilter.toml` outside CI, both on the
-commit that set Cp to 1.2 pF, each with the bias cell's own currents.
+final value. The schematic column comes from runs of the deck outside CI on the
+commit that set Cp to 1.2 pF. The drawn column comes from the CI run named
+above, but for its last row, each with the bias cell's own currents.
 
 | Condition | Left on Cs, schematic | Left on Cs, drawn | Settling error, schematic | Settling error, drawn |
 |---|---|---|---|---|
-| tt, 27 °C, 1.8 V | 0.041 % | 0.123 % | 0.0008 % | 0.534 % |
-| ss, 125 °C, 1.71 V | 0.054 % | 0.223 % | 0.0046 % | 0.723 % |
-| ff, −40 °C, 1.89 V | 0.039 % | 0.110 % | 0.0023 % | 0.451 % |
-| ss, −40 °C, 1.71 V | 0.038 % | 0.210 % | 0.0009 % | 0.444 % |
-| tt, −40 °C, 1.71 V | 0.033 % | 0.126 % | 0.0096 % | 0.299 % |
-| ff, 125 °C, 1.71 V | | 0.231 % | | 0.357 % |
+| tt, 27 °C, 1.8 V | 0.041 % | 0.107 % | 0.0008 % | 0.626 % |
+| ss, 125 °C, 1.71 V | 0.054 % | 0.161 % | 0.0046 % | 0.881 % |
+| ff, −40 °C, 1.89 V | 0.039 % | 0.098 % | 0.0023 % | 0.482 % |
+| ss, −40 °C, 1.71 V | 0.038 % | 0.175 % | 0.0009 % | 0.769 % |
+| tt, −40 °C, 1.71 V | 0.033 % | 0.112 % | 0.0096 % | 0.546 % |
+| ff, 125 °C, 1.71 V | | 0.113 % | | 0.447 % |
 
 The last row is a `signoff sim signoff/loopfilter.toml settling --corner ff`
-run at 125 °C and 1.71 V outside CI, on the filter drawn at commit 66f04dd,
+run at 125 °C and 1.71 V outside CI, on the filter drawn at commit 7a8ff6b,
 with the bias cell's own currents there (5.73 µA pump, 17.9 µA op amp and
 22.9 µA ring, from benches/bias_tb.sp run by `make crossings` at ff_hot); the
 schematic was not run there, and no row of the project holds that crossing, so
@@ -142,13 +143,12 @@ its settling error stands in signoff/pending as transfer_fast_hot.
 
 On the schematic the transfer also settles within 0.04 % at every crossing of
 −40, 27 and 125 °C with 1.71, 1.8 and 1.89 V on tt, ss and ff. The drawn filter
-misses the 0.1 % of transfer_settling, which stays pending, for three reasons
-of the drawing: its phase generator opens the transfer 1.5 ns after the
-reference falls, the channel router lays s2 and the pump's steering lines
-beside one side of Cs only (s2 couples 7.9 fF into pp against 0.5 fF into pn),
-and phi2's falling edge kicks vd through vcn just before the bench reads it.
-The same couplings put a static charge of −18 fC a cycle on Cs at ff (the
-model bench's charge at 90°), which moves the lock lag by several degrees.
+misses the 0.1 % of transfer_settling, which stays pending: its phase
+generator opens the transfer about 1.5 ns after the reference falls, and in
+the next sampling phase vd moves by 6.1 to 7.2 % of the step, so the value read
+at the transfer's end is not yet vd's last. Before the quiet nets were shielded the
+steering lines and s2 also reached one side of Cs more than the other (s2
+16 fF into pp against 1 fF into pn).
 
 ### Loop filter layout
 
@@ -170,14 +170,29 @@ ends, and its cascodes and top sources are interleaved. The pump's sink and repl
 interleaved between dummies and its source mirror is laid out ABBA. The two
 sides of the switched-capacitor network are mirrored about the common-mode
 feedback's switches, and Cs stands beside Cr in a capacitor row mirrored about
-its middle. Every port is labelled on metal2 at the top edge.
+its middle. The switches and that capacitor row are centred on the op amp's
+band. Every port is labelled on metal2 at the top edge.
+
+The quiet nets run between grounded shields: a metal track beside each of
+their tracks in every channel, shared where two quiet nets lie side by side,
+and a metal2 riser on each side of their risers, tied to the nearest vss riser.
+They are the virtual grounds vgp and vgn, Cs's plates pp and pn, and the
+common-mode feedback's high-impedance cmc and refresh plates with its
+references vbp, vcm and vin. Their risers come first, next to the blocks, with
+the p side of the network on the left edge and the n side on the right, so the
+two sides run mirrored lengths. In the filter extracted at commit 7a8ff6b (the
+netlist that `signoff sim` handed the settling bench) the virtual grounds carry
+257.6 and 268.7 fF, of which every clock, steering line and Cs plate together
+give 2.5 and 4.5 fF. The largest couplings left from a clock into a
+high-impedance node are s1 into xp, Cz's plate, 18.4 fF (0.9 fF into xn),
+hold's inverse into vcp, 4.0 fF, and phi1 into cmc, 2.9 fF.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size, area | 448.0 × 473.1 µm, 211 988 µm² (loopfilter.area_um2) | signoff/loopfilter.toml |
+| Size, area | 482.5 × 513.0 µm, 247 565 µm² (loopfilter.area_um2) | signoff/loopfilter.toml |
 | DRC | clean in KLayout's deck and Magic's full rules | signoff/loopfilter.toml |
-| LVS | 249 devices and 15 ports match | signoff/loopfilter.toml |
-| Extracted wiring | 10.26 pF, capacitance only | signoff/loopfilter.toml |
+| LVS | 250 devices and 15 ports match | signoff/loopfilter.toml |
+| Extracted wiring | 11.90 pF, capacitance only | signoff/loopfilter.toml |
 | fault_layout, the op amp's reference diode without its gate via | caught by LVS | signoff/loopfilter.toml |
 
 Magic's extraction also counts the metal4 over metal3 inside each MIM
@@ -238,8 +253,8 @@ ring noise runs gave 11.23 ps of integer jitter at 20 ps as at 10 ps.
 
 The model bench's earlier runs, with its CPU before and after its ring and
 charge runs were cut, are in doc/failures.rst. On the filter drawn now (CI on
-66f04dd) the integer jitter at ss is 13.23 ps and the least bandwidth there
-0.665 MHz at word 20, band 6, both missing the specification, because the
+4e872ce) the integer jitter at ss is 13.58 ps and the least bandwidth there
+0.642 MHz at word 20, band 6, both missing the specification, because the
 tuning slope falls by about 1.6 times over the control range and that word
 locks high in band 6. No loop-gain calibration is built, and the model runs
 without one.
@@ -347,30 +362,25 @@ first transfer that raises vd and a lag that falls, and every divided period
 must count the MASH's modulus, or the bench fails. The model runs the same step
 from its own lock point for the model_agreement row.
 
-Each corner below comes from the CI run on commit 66f04dd, schematic blocks
+Each corner below comes from the CI run on commit 4e872ce, schematic blocks
 with the extracted filter. "Drift" is the lag's change across the ten lock
 cycles, the frequency offset is theirs, and the probes' offsets are those of
 their last cycles before the correction that follows them:
 
 | Corner | Settling run | Probes | vd correction | Mean lag, drift | Lock error | Frequency offset | Spur, 100 MHz | Power | Step error | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 40 cycles, 96.02° | −5182, −1201, −119 ppm | +23.85 mV | 96.23°, +0.11° | 6.23° | −35.5 ppm | −21.90, −63.1 dBc | 6.81 mW | 1.84 % | 639 s |
-| ss | 60 cycles, 94.58° | −5339, −903, −4 ppm | +28.97 mV | 94.75°, −0.01° | 4.75° | +18.9 ppm | −22.56, −45.2 dBc | 6.48 mW | 1.83 % | 643 s |
-| ff | 40 cycles, 97.10° | −3214, −323, +176 ppm | +16.98 mV | 96.76°, −0.40° | 6.76° | +103.5 ppm | −21.31, −57.9 dBc | 7.54 mW | 3.23 % | 1344 s |
+| tt | 60 cycles, 97.37° | −3201, −285, −23 ppm | +13.44 mV | 97.23°, −0.15° | 7.23° | +38.0 ppm | −38.69, −62.1 dBc | 6.86 mW | 2.87 % | 562 s |
+| ss | 70 cycles, 95.54° | −3069, −1062, −93 ppm | +15.01 mV | 95.66°, −0.03° | 5.66° | +19.8 ppm | −39.50, −57.6 dBc | 6.53 mW | 1.93 % | 521 s |
+| ff | 60 cycles, 96.93° | −1544, −757, +55 ppm | +6.94 mV | 96.92°, −0.09° | 6.92° | +34.2 ppm | −43.25, −59.1 dBc | 7.60 mW | 3.36 % | 1212 s |
 
-The frequency offset at ff misses the specification's 100 ppm and stands in
-signoff/pending. There the lock stage starts at the settling run's lag, about
-1° above the lag that the transistor loop moves to, and the lag still falls
-0.4° across the ten lock cycles as the loop takes that up. The earlier layouts
-of the bench and their figures are in doc/failures.rst.
+The earlier layouts of the bench and their figures are in doc/failures.rst.
 
 The settling run's power is that of the bias, detector and filter alone. The
-loop bench's spur at tt, −21.90 dBc, lies 0.10 dB from the spur bench's ring
-(−21.80 dBc), and the loop_spur row (the project's own, at most −32 dBc) stands
-on the pending list with ref_spur.
+loop bench's spur at tt, −38.69 dBc, lies 2.34 dB from the spur bench's ring
+(−41.03 dBc).
 
-Of the loop bench's CPU at tt, the lock stage takes about half (299 s in the
-run above), the third probe 144 s, the first two and the open stage 117 s, and
+Of the loop bench's CPU at tt, the lock stage takes about half (248 s in the
+run above), the third probe 124 s, the first two and the open stage 89 s, and
 the settling run, the charge run and the ring and filter runs the rest; every
 stage of the whole loop spends about 27 s of it expanding the netlist before it
 simulates.
@@ -385,7 +395,7 @@ cycles, the last 2.14 µs after the release, and its last 32 cycles drifted by
 799.988 MHz (15.5 ppm slow), 5.72 mW and every divided period counting the
 MASH's modulus. That run held the filter as drawn before its network moved to
 0.15 of the supply; the settling run's lag at tt then, 93.09°, lay within
-0.03° of it. On the filter drawn now the settling run's lag at tt is 96.02°,
+0.03° of it. On the filter drawn now the settling run's lag at tt is 97.37°,
 and make bottom has not been run on it.
 
 ### Reference spur bench
@@ -400,7 +410,9 @@ and +0.25 V. It then runs the extracted pump and filter alone, loaded by a copy 
 the ring's V-to-I input taken from the vco cell (its bias reference, tail
 network with tail_bias, control pair, degeneration and control-line diodes, and
 the gates of every stage's control devices). The divided clock is a bench
-source through a driver, six cycles at 88° and five at 94° from the source.
+source through a driver, six cycles at 92° and five at 100° from the source,
+about where the filter alone holds vd: 98.2 to 99.6° at the three corners and
+93.9 to 101.4° over the mismatch samples in the CI run named below.
 
 Each lag's drift is read from the differential voltage across the two
 integrating capacitors Cz (vcp − xn less vcn − xp). Where the filter ramps
@@ -431,85 +443,90 @@ The filter and the ring then run together from that state with a 40 ps ring
 step. The real ring's kicks on the control lines add 140 to 170 µV a cycle to
 the drift that the copy of its input gives, so the first run starts below the
 filter's lock lag by 150 µV a cycle through the filter's own slope. Further
-runs follow at the lag that the drifts point to only while vd drifts by more
-than 1° of lag through that slope (three runs at most). The last run's ring
-edges over three reference cycles after one warm-up cycle, detrended, give
+runs follow only while vd drifts by more than 1° of lag through that slope,
+each at the mean of the locks that the runs so far point to through it (five
+runs at most), since the drift read from a few cycles scatters: over three
+cycles by about 70 µV a cycle at ff. The last run's ring edges over five reference cycles after one
+warm-up cycle, detrended, give
 ref_spur_dbc and ref_spur_h2_dbc (measure.phase_tones). The filter's ripple
 through the ring's gains gives spur_estimate_dbc, printed beside it with their
 difference. A mismatch sample makes no coupled run, and its ref_spur_dbc is
 that estimate. Its filter run hands on no state, so it ends at the second lag's
 last quiet-phase sample, half a cycle earlier.
 
-The runs below were made with `signoff sim signoff/planq.toml spur` on the
-extracted filter and the bench of commit 44bb31a, on a machine shared with five
-other benches (load average 5 to 6 on 8 cores). The bench as it stood on commit
-c93a46b (filter's common mode over the run's last 4.9 cycles, a 25 ps ring
-step, the band search's bisection) ran at ss and ff just after, and at tt and
-in the samples earlier that day at a load of 2 to 3.5. CPU is cpu_bench_s, the
-bench's process and every simulation it ran. Those runs held the filter as it
-was drawn before its network moved to 0.15 of the supply. On the filter drawn
-now (CI on 66f04dd) the ring's own spur at 50 MHz reads −21.80, −22.04 and
-−21.31 dBc at tt, ss and ff, and the ten mismatch samples −22.41 to −14.68 dBc
-(worst sample 6).
+The runs below come from the CI run named above. The filter's common-mode
+ripple at 50 MHz is 10.9 to 13.0 mV at the three corners, against about 60 mV
+before the common-mode feedback's nodes were drawn between shields (design
+failure notes, "Holdover: Cs and the clocks coupled into the filter's quiet
+nodes"), and the estimate from the filter's ripple through the ring's gains
+lies within 2.3 dB of the ring's own figure.
 
-| Figure | tt | ss | ff | tt sample 1 | tt sample 2 |
+| Figure | tt | ss | ff | tt sample 6 (worst) | tt sample 7 |
 |---|---|---|---|---|---|
-| Ring's own spur at 50 MHz, 100 MHz | −21.11, −53.63 dBc | −20.07, −50.75 dBc | −21.15, −49.44 dBc | | |
-| Estimate at 50 MHz, 100 MHz | −21.63, −48.53 dBc | −21.05, −55.62 dBc | −21.37, −45.83 dBc | −16.40, −43.68 dBc | −20.32, −49.45 dBc |
-| Estimate less the ring's figure at 50 MHz | −0.51 dB | −0.98 dB | −0.23 dB | | |
-| Differential gain at 50 MHz, static from the tuning curve | 224 MHz/V at −8°, 233 | 168 MHz/V at −4°, 192 | 257 MHz/V at −8°, 272 | 325 MHz/V at −12°, 313 | 236 MHz/V at −8°, 242 |
-| Common-mode gain at 50 MHz, static | 123 kHz/mV at +27°, 12.2 | 162 kHz/mV at +13°, 21.4 | 119 kHz/mV at +21°, 19.8 | 218 kHz/mV at +22° | 152 kHz/mV at +23° |
-| Filter's ripple at 50 MHz, differential and common-mode | 3.19, 61.8 mV | 3.02, 52.0 mV | 4.81, 61.6 mV | 1.54, 68.0 mV | 2.31, 60.1 mV |
-| Filter's output common mode | 0.9354 V | 0.8657 V | 0.9656 V | 0.9462 V | 0.8912 V |
-| Lock lag at the source, filter alone and the coupled run's | 93.6°, 91.6° | 92.7°, 90.0° | 94.2°, 92.7° | 94.5° | 93.1° |
-| Coupled runs, and vd's drift as lag | 1, +0.14° | 1, +0.13° | 1, −0.12° | | |
-| Ring within a reference cycle, edge to edge | 781 to 803 MHz | 773 to 801 MHz | 781 to 798 MHz | | |
-| Band search: bands run, decks | 4, 5 in 1 | 4 to 6 in 2 | 2 to 5 in 3 | 4, 5 in 1 | 4, 5 in 1 |
-| CPU, this bench and the one on c93a46b | 97 and 127 s | 98 and 109 s | 139 and 131 s | 51 and 51 s | 54 and 54 s |
+| Ring's own spur at 50 MHz, 100 MHz | −41.03, −57.43 dBc | −38.39, −63.68 dBc | −43.76, −61.02 dBc | | |
+| Estimate at 50 MHz, 100 MHz | −41.93, −58.00 dBc | −36.16, −57.47 dBc | −43.23, −61.16 dBc | −36.07, −39.15 dBc | −43.25, −55.26 dBc |
+| Estimate's differential and common-mode parts at 50 MHz | −43.36, −38.61 dBc | −49.36, −35.23 dBc | −41.83, −38.22 dBc | −43.75, −34.41 dBc | −43.90, −38.70 dBc |
+| Differential gain at 50 MHz, static from the tuning curve | 227 MHz/V at −9°, 233 | 170 MHz/V at −4°, 192 | 266 MHz/V at −10°, 272 | 302 MHz/V at −16°, 318 | 219 MHz/V at −8°, 232 |
+| Common-mode gain at 50 MHz, static | 108 kHz/mV at +34°, 9.0 | 155 kHz/mV at +15°, 20.5 | 94 kHz/mV at +31°, −0.9 | 130 kHz/mV at +37° | 124 kHz/mV at +24° |
+| Filter's common-mode ripple at 50 MHz | 10.9 mV | 11.2 mV | 13.0 mV | | |
+| Filter's output common mode | 0.989 V | 0.874 V | 1.042 V | 1.114 V | 0.933 V |
+| Lock lag at the source, filter alone and the coupled run's | 98.2°, 97.3° | 99.6°, 95.3° | 98.2°, 96.5° | 94.9° | 101.4° |
+| Coupled runs, and vd's drift as lag | 2, −0.07° | 2, +0.77° | 1, −0.76° | | |
+| Ring within a reference cycle, edge to edge | 788 to 796 MHz | 788 to 798 MHz | 784 to 791 MHz | | |
+| CPU | 73 s | 63 s | 70 s | 29 s | 25 s |
 
-Beside the bench on c93a46b, the ring's own figure moved by −0.02, −0.13 and
-+0.11 dB at tt, ss and ff, and h2 by −0.30, −1.65 and −0.60 dB. The filter
-alone gives the same lock and ripple, but its common mode, now averaged over
-whole cycles, reads 2.1, 3.1 and 1.1 mV higher, where the ring's common-mode
-gain is 0.6 to 1.5 % lower. The estimate moved by −0.07, −0.12 and −0.04 dB at
-tt, ss and ff and by −0.12 and −0.11 dB in the two samples. The old mean took in
-nine tenths of a cycle of 50 MHz ripple, about 60 mV at its peak, so it moved
-with the run's end.
+The ring's common-mode gain at 50 MHz is 7.6 to 12 times its static gain at tt
+and ss, and its static gain is nearly zero at ff: a common-mode step kicks its
+tail bias through the tails' gate-drain capacitance, and the kick relaxes over
+microseconds. The common-mode part of the estimate still sets the spur at every
+corner. The earlier runs of the bench,
+on the filter before its shields, are in doc/failures.rst ("Spur bench: runs
+on the filter before its shields").
 
-The bench's CPU follows the machine's load closely, and the runs above stood
-at different loads. By deck at tt, the band search took 14 CPU-seconds in two
-decks against 25 in four, and the coupled run 37 s against 50 (30 s against
-40 in another pair of runs). At ff the search runs one band more than the
-bisection, since 800 MHz lies between bands 2 and 3 there. Run back to back at
-tt with two samples and a load of about 5, the bench on c93a46b took 109, 70
-and 60 s and this bench 90, 51 and 59 s. Ten samples at those costs and the
-three corners of the table come to about 14.5 CPU-minutes, against about 16.5
-for the bench on c93a46b. The band search's five ring points, the filter's 11.4
-cycles at 100 ps and the sine bench's two or three runs of 52 ns at 20 ps stay
-in every run.
+### Holdover drift bench
 
-The steps were checked at tt against the bench's previous steps, in ngspice
-runs of the decks of the tt run on c93a46b at both steps and in `signoff sim`
-runs of the bench with a 200 ps filter step. The ring's 40 ps in the coupled
-run moved the ring's own figure by −0.02 dB from 25 ps (−0.31 dB at 100 MHz),
-with vd's drift at +0.14° of lag against −0.08°, and cut the run from 3,806
-time points to 2,438. `make spur-fine` (filter 50 ps, ring 10 ps, sine 5 ps) read
-−21.09 dBc on commit 083644d. The filter keeps 100 ps: at 200 ps its state
-moved the coupled run's figure by −0.09 dB and left vd drifting 0.71° of lag
-from lock, and in the second mismatch sample the common-mode creep settled at
-+0.90 a cycle in place of about +0.7, which moved the estimate by +0.85 dB.
-The sine bench keeps 20 ps, since 30 ps moved its common-mode gain by −1.4 %,
-its differential gain by −2.3 % and the estimate by −0.13 dB.
+The drift bench (`make drift`, row holdover_drift at 125 °C) runs the bias, the
+detector and the extracted loop filter on the reference at the lock point of
+word 16, loaded by the ring's own control input (its bias reference, tails,
+control pair and stage gates). The divided clock is a bench source a quarter
+period after each reference edge. After eight reference cycles the reference
+stops high in one copy of the circuit and low in the other, and hold rises
+eight divided cycles later, the latest that the loss-of-reference logic raises
+it. The filter is then held for 10 µs.
 
-The common-mode ripple sets the spur at every corner, since the estimate's
-differential part alone is −42.9, −45.9 and −38.2 dBc at tt, ss and ff. The
-ring's common-mode gain at 50 MHz is six to ten times its static gain, and the
-filter's outputs carry about 60 mV of common-mode ripple at 50 MHz, so
-ref_spur and ref_spur_mismatch are missed on this filter, and the rows table
-above gives their figures from the ring in the CI run on 813635e. The real ring moves the filter's lock lag 1.5 to 2.7° below the
-lag that the copy of its input gives, and the coupled run follows it there. At
-100 MHz the estimate misses the ring's own figure by 3.6 to 5.1 dB, because the
-gains are linear and the common-mode ripple is large.
+The output is read in windows of one reference period over the 10 µs, against
+the last five cycles before the stop, from both outputs, vcp and vcn. From those
+five cycles to three periods after hold the transistor ring runs on the recorded
+outputs themselves, through the ring bench's 1 kΩ, from its operating point at
+their means, and each window's frequency comes from its edges. Over the rest
+the ring runs at the means of the windows where a straight-line map of
+frequency on vd and common mode, vd or the common mode departs most, and at the
+last window. A step of the outputs' common mode kicks the ring's tail bias,
+which relaxes over microseconds, so these windows carry the difference between
+the replay's last window and the ring run at that window's means. The row is
+the largest departure of the two stops.
+
+| Corner, 125 °C | Band, base vd, common mode | Stop high: vd, common mode after the stop | Stop high: worst replayed window | Stop low: vd, common mode | Stop low: worst | Row | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 4, −148.3 mV, 1.004 V | −2.8 to −1.1 mV, −13.7 to −4.3 mV | −0.189 % at 0.14 µs | −3.0 to −1.9 mV, +5.5 to +19.2 mV | +0.070 % (last window, carried) | 0.189 % | 93 s |
+| ss | 5, +114.0 mV, 0.953 V | −0.9 to +0.2 mV, −10.2 to −2.3 mV | −0.079 % at 0 µs | −3.4 to −2.3 mV, +4.4 to +16.7 mV | +0.072 % (last window, carried) | 0.079 % | 110 s |
+| ff | 1, +112.1 mV, 1.053 V | −0.9 to +1.6 mV, −14.2 to −2.7 mV | −0.100 % at 0.14 µs | −6.3 to −5.1 mV, +6.8 to +22.7 mV | −0.149 % at 0.16 µs | 0.149 % | 79 s |
+
+The figures come from the CI run named above. Hold rises 0.16 µs after the
+stop, so the worst windows fall just before it, where the pump has railed Cs.
+
+`make drift-long` checks the read after the replay. It replays the recorded
+outputs of the stop high into the transistor ring for the whole 10 µs at tt and
+125 °C, and takes away the same ring's own drift on steady outputs at the
+base's means, which comes from its slow static lines and tail bias moving from
+their operating point to where the running ring holds them (+0.17 % over the
+10 µs). Run outside CI on the filter of commit 7a8ff6b (the replay by `make
+drift-long` there, the steady run by ngspice on the same deck with its outputs
+held, as the target of commit 4e872ce runs both), it gives −0.189 % at 0.14 µs
+as the bench does, and −0.079 % at 0.5 µs relaxing to −0.065 % at 9.5 µs,
+where the bench read −0.058 % and −0.054 %: the bench's read after the replay
+lies up to 0.02 % of the frequency on the small side. The replay of the stop
+took 726 CPU-seconds.
 
 ## Using it
 
@@ -528,6 +545,7 @@ that failed stands in signoff/pending.
 | `make plant` | the logic bench's plant table at tt, written to tests/cases/plant_tt.json |
 | `make logic` | the logic bench around the plant, and the reset test |
 | `make vco`, `make mux`, `make drift` | range and overlap, the mux's shortest pulse, and holdover drift, at every corner |
+| `make drift-long` | the ring on the stop high's recorded outputs for the whole 10 µs, less its own drift, at tt and 125 °C (about 25 CPU-minutes) |
 | `make spur-fine` | the spur bench at tt with finer filter, ring and sine steps, which checks the bench's own |
 | `make ring-noise`, `make phase-noise-plot` | the ring's phase noise by source at every corner, and its plot from the tt run |
 | `make opcheck` | every block's operating point with the model check on |
@@ -575,43 +593,42 @@ configurations side by side) and prints signoff/pending. No limit inside a
 bench counts seconds: benches count cycles, steps and runs, and signoff's
 `minutes` is each bench's only clock.
 
-A clean clone of commit 66f04dd with an empty HOME and ../shared beside it,
-on 8 cores with nothing else on the machine, took 27.5 minutes of wall time and
-82.7 CPU-minutes (user 4898 s and system 65 s of the whole run, from
+A clean clone of commit 4e872ce with an empty HOME and ../shared beside it,
+on 8 cores with nothing else on the machine, took 24.8 minutes of wall time and
+77.4 CPU-minutes (user 4550 s and system 96 s of the whole run, from
 `/usr/bin/time`), SIGNOFF OPEN on both configurations with every failed row on
 the pending list and the four planted faults caught, exit 0. That meets the
-limits of 30 minutes on 8 cores and 100 CPU-minutes, with 2.5 minutes of wall
-time to spare: the loop bench at ff alone takes 22.4 CPU-minutes in one process
-and sets the wall time. A clean clone of commit 3b9e530, which differs from
-66f04dd in documents, pending reasons and a refactor of the loop bench that
-reads each probe's lags once, pinned to two cores (`taskset -c 0,1 bash
-.ci/run`) took 42.7 minutes and 82.9 CPU-minutes (user 4913 s, system 61 s),
-with the same figures, SIGNOFF OPEN on both configurations and exit 0; the
-loop bench's ff corner took 20.8 CPU-minutes there. The table gives
+limits of 30 minutes on 8 cores and 100 CPU-minutes, with 5.2 minutes of wall
+time to spare: the loop bench at ff alone takes 20.2 CPU-minutes in one process
+and sets the wall time. The last run pinned to two cores was of commit 3b9e530
+(`taskset -c 0,1 bash .ci/run`: 42.7 minutes and 82.9 CPU-minutes, exit 0),
+before the filter's shields; it has not been repeated since. The table gives
 each bench's CPU-minutes, from the `cpu_bench_s` line that each bench prints
 (its own process and every child it waited for), against a budget that shares
 out the 100:
 
-| Bench (runs) | 8 cores, 66f04dd | Budget |
+| Bench (runs) | 8 cores, 4e872ce | Budget |
 |---|---|---|
-| loop (3) | 43.8 | 30 |
-| flow (1) | 8.2 | 12 |
+| loop (3) | 38.2 | 30 |
+| flow (1) | 7.8 | 12 |
 | spur (13) | 7.8 | 12 |
-| model, model_gain and fault_model_row (6) | 6.4 | 11 |
-| vco (7) | 4.9 | 9 |
-| settling (loop filter) (5) | 2.5 | 7 |
-| drift (3) | 1.7 | 3 |
-| logic and fault_logic (2) | 1.6 | 3 |
-| area (3) | 0.8 | 1 |
+| model, model_gain and fault_model_row (6) | 5.7 | 9 |
+| drift (3) | 4.7 | 5 |
+| vco (7) | 4.2 | 9 |
+| settling (loop filter) (5) | 2.0 | 7 |
+| logic and fault_logic (2) | 1.3 | 3 |
+| area (3) | 0.9 | 1 |
 | opcheck (3) | 0.3 | 1 |
-| the rest: unit tests, layout, the filter's DRC, LVS and extraction, the mux bench and fault_mux, signoff itself | 4.7 | 11 |
-| whole run (user and system time) | 82.7 | 100 |
+| the rest: unit tests, layout, the filter's DRC, LVS and extraction, the mux bench and fault_mux, signoff itself | 4.5 | 11 |
+| whole run (user and system time) | 77.4 | 100 |
 
-The loop bench's corners took 639, 643 and 1344 CPU-seconds at tt, ss and ff.
+The loop bench's corners took 562, 521 and 1212 CPU-seconds at tt, ss and ff.
 Its ff corner runs at 30 ps, its third probe runs ten cycles and its lock stage
 twenty, and every stage of the whole loop also spends about 27 s expanding the
-netlist before it simulates. It overruns its share of the budget by 14
-CPU-minutes, which the other benches leave free on an idle machine.
+netlist before it simulates. It overruns its share of the budget by 8
+CPU-minutes, which the other benches leave free on an idle machine. The drift
+bench's two replays of the ring on the filter's recorded outputs take most of
+its 79 to 110 CPU-seconds a corner.
 
 ## Files
 
