@@ -219,6 +219,32 @@ def ring_window(band, vd, periods=RING_PERIODS, speed=1.0):
             1.0 / (RING_STEPS * min(speed, 1.0) * ring_ceiling_hz(band, vd)))
 
 
+def ring_top(run, title, band, sources, loads=RING_ALONE):
+    """A ring deck's lines up to its first analysis: supplies, band and divider word, the two control
+    sources (their lines for nodes vcps and vcns) each through 1 kohm, the loads and the operating point."""
+    return [run.preamble(title),
+            f".param vdd={run.vdd}",
+            "vcore vdd 0 {vdd}",
+            "vbench vb 0 {vdd}",
+            "ven ens 0 {vdd}",
+            "xen vb 0 ens en drive",
+            "vsel sels 0 {vdd}",
+            "xsel vb 0 sels sel drive",
+            *levels(band, 3, "band"),
+            *levels(16, 5, "p"),
+            *sources,
+            "rcp vcps vcp 1k",
+            "rcn vcns vcn 1k",
+            *loads,
+            f".ic v({VCO_START_NODE})=0",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            # Fall back on a 5 ns transient operating point, not the default 10 us one, which stalls
+            # on a running ring. A bias that has not started in that time leaves the ring still.
+            "optran 1 1 1 0.1n 5n 0"]
+
+
 def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PERIODS, speed=1.0, windows=None):
     """Bias and ring at each (band, vd) point, each from its own operating point; run k writes NAME_k.txt.
 
@@ -227,28 +253,7 @@ def ring_deck(run, name, points, loads=RING_ALONE, common=None, periods=RING_PER
     point, replaces ring_window()'s.
     """
     vcm = run.vdd * COMMON_MODE if common is None else common
-    lines = [run.preamble("Planq ring frequency"),
-             f".param vdd={run.vdd}",
-             "vcore vdd 0 {vdd}",
-             "vbench vb 0 {vdd}",
-             "ven ens 0 {vdd}",
-             "xen vb 0 ens en drive",
-             "vsel sels 0 {vdd}",
-             "xsel vb 0 sels sel drive",
-             *levels(0, 3, "band"),
-             *levels(16, 5, "p"),
-             f"vcp vcps 0 {vcm:.6f}",
-             f"vcn vcns 0 {vcm:.6f}",
-             "rcp vcps vcp 1k",
-             "rcn vcns vcn 1k",
-             *loads,
-             f".ic v({VCO_START_NODE})=0",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             # Fall back on a 5 ns transient operating point, not the default 10 us one, which stalls
-             # on a running ring. A bias that has not started in that time leaves the ring still.
-             "optran 1 1 1 0.1n 5n 0"]
+    lines = ring_top(run, "Planq ring frequency", 0, [f"vcp vcps 0 {vcm:.6f}", f"vcn vcns 0 {vcm:.6f}"], loads)
     for index, point in enumerate(points):
         band, vd = point[:2]
         level = point[2] if len(point) > 2 else vcm

@@ -23,8 +23,8 @@ import numpy as np
 
 import blocks
 import measure
-from bench import (COMMON_MODE, INPUT_LEVEL, PERIOD, RING_ALONE, RING_SETTLE, VCO_START_NODE, BenchError, Run, levels,
-                   nearest_band, ring_frequencies, ring_window)
+from bench import (COMMON_MODE, INPUT_LEVEL, PERIOD, RING_SETTLE, BenchError, Run, levels, nearest_band,
+                   ring_frequencies, ring_top, ring_window)
 
 TARGET = 800e6
 KV_DESIGN = 0.4
@@ -235,25 +235,7 @@ def replay_deck(run, band, table, stop, first, last, step, base, flat=False):
         trace = np.full(times.size, start[node]) if flat else np.interp(times, table["t"], table[f"{node}_{stop}"])
         values = np.concatenate([[start[node], start[node]], trace])
         sources.append(f"v{node} {node}s 0 pwl(" + " ".join(f"{a:.6e} {b:.6f}" for a, b in zip(time, values)) + ")")
-    return "\n".join([run.preamble("Planq holdover drift, ring on the filter's recorded outputs"),
-                      f".param vdd={run.vdd}",
-                      "vcore vdd 0 {vdd}",
-                      "vbench vb 0 {vdd}",
-                      "ven ens 0 {vdd}",
-                      "xen vb 0 ens en drive",
-                      "vsel sels 0 {vdd}",
-                      "xsel vb 0 sels sel drive",
-                      *levels(band, 3, "band"),
-                      *levels(16, 5, "p"),
-                      *sources,
-                      "rcp vcps vcp 1k",
-                      "rcn vcns vcn 1k",
-                      *RING_ALONE,
-                      f".ic v({VCO_START_NODE})=0",
-                      ".control",
-                      "set num_threads=1",
-                      "set wr_singlescale",
-                      "optran 1 1 1 0.1n 5n 0",
+    return "\n".join([*ring_top(run, "Planq holdover drift, ring on the filter's recorded outputs", band, sources),
                       f"tran {step / 4:.3e} {time[-1]:.6e} 0 {step:.3e}",
                       "wrdata replay.txt v(ck)",
                       ".endc", ".end", ""])

@@ -567,7 +567,8 @@ proc finish {ports x_left y_top} {
     set right $x_right
     # The quiet nets' risers come first, next to the blocks, each side of the network on its own
     # edge, so that the two sides run mirrored lengths beside their shields.
-    set order [concat $quiet [lmap net [dict keys $bands] {expr {$net in $quiet ? [continue] : $net}}]]
+    set order $quiet
+    foreach net [dict keys $bands] { if {$net ni $quiet} { lappend order $net } }
     foreach net $order {
         set ys [dict get $bands $net]
         if {[llength $ys] < 2 && [lsearch -exact $ports $net] < 0} continue
@@ -624,14 +625,12 @@ proc finish {ports x_left y_top} {
             set hi [expr {max($hi, [lindex $span 1])}]
         }
         set ties {}
+        set xs {}
         foreach net $nets {
             lappend ties {*}[dict get $shield_risers $net]
-            foreach rx [dict get $risers $net] {
-                set lo [expr {min($lo, $rx)}]
-                set hi [expr {max($hi, $rx)}]
-            }
+            lappend xs {*}[dict get $risers $net]
         }
-        foreach rx $ties {
+        foreach rx [concat $xs $ties] {
             set lo [expr {min($lo, $rx)}]
             set hi [expr {max($hi, $rx)}]
         }
