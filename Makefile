@@ -87,12 +87,13 @@ mux-powerup:
 crossings:
 	python3 benches/crossing.py $(DECK)
 
-# loop model at the three corners, and the logic bench's plant table at tt
+# loop model at the three corners, and the logic bench's plant tables at tt and at ff, 125 C and 1.89 V
 model:
 	$(SIM) model --corner tt,ss,ff
 
 plant:
 	$(SIM) model_plant --corner tt
+	$(SIM) model_plant_hot --corner ff --at temp=125 --at vdd=1.89
 
 # loop gain at hot with low R and at cold with high R
 model-crossings:

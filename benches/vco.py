@@ -8,6 +8,7 @@ import numpy as np
 
 import blocks
 import measure
+from model import pll
 from bench import (BANDS, CONTROL_POINTS, RING_ALONE, RING_FULL, RING_PERIODS, RING_SETTLE, VCO_START_NODE, BenchError,
                    Run, levels, ring_deck, ring_floor_hz, ring_frequencies, settled_frequency, windowed_ring)
 
@@ -255,6 +256,45 @@ def sweep(run):
     return curves
 
 
+def search_misses(curves, centres, targets_hz):
+    """(missed, unheld): the targets that a band holds inside the control range but that the band search
+    refuses or sends to a band that does not hold them, and the targets that no band holds.
+
+    curves {band: [Hz at -0.5 V, Hz at +0.5 V]}, centres {band: Hz at vd = 0}, the mid preset at which the
+    search counts each band.
+    """
+    missed, unheld = [], []
+    for target in targets_hz:
+        held = [band for band in BANDS if curves[band][0] <= target <= curves[band][1]]
+        if not held:
+            unheld.append(target)
+            continue
+        try:
+            band = pll.band_search([pll.WINDOW * centres[code] / target for code in BANDS])
+        except pll.CalibrationError:
+            band = None
+        if band not in held:
+            missed.append(target)
+    return missed, unheld
+
+
+def search_figures(run, curves):
+    """Count every band at the mid preset, run the sequencer's band search on the counts at every word
+    from 12 to 20 in 1/64 steps, and print the words that it misses."""
+    print("vco: every band at vd = 0, and the band search at every word", file=sys.stderr)
+    windows = {(band, 0.0): sweep_window(*curves[band]) for band in BANDS}
+    found = windowed_frequencies(run, "vco_centres", windows)
+    centres = {band: found[(band, 0.0)] for band in BANDS}
+    for band in BANDS:
+        print(f"band{band}_centre_mhz = {centres[band] / 1e6:.2f}")
+    missed, unheld = search_misses(curves, centres, pll.FREF * pll.word_grid())
+    for target in missed:
+        print(f"vco: word {target / pll.FREF:g} missed: a band holds {target / 1e6:.2f} MHz, but the search "
+              f"does not keep it", file=sys.stderr)
+    print(f"search_misses = {len(missed)}")
+    print(f"search_unheld = {len(unheld)}")
+
+
 def divider_top(run, curves):
     """Print the loop filter's highest control voltage and the divider's count with the highest band there."""
     half = run.vdd / 2
@@ -353,7 +393,9 @@ def main():
         elif options.check:
             check(run, sweep(run))
         else:
-            divider_top(run, sweep(run))
+            curves = sweep(run)
+            search_figures(run, curves)
+            divider_top(run, curves)
     except (measure.MeasureError, BenchError) as error:
         raise SystemExit(f"vco: {error}") from None
     run.print_seconds()

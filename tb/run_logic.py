@@ -22,6 +22,7 @@ RTL = ["sync.sv", "mash2.sv", "monitor.sv", "lock_detect.sv", "ref_monitor.sv", 
        "sequencer.sv", "planq_logic.sv"]
 RESET_BENCH = ROOT / "tb" / "planq_logic_reset_tb.sv"
 DEFAULT_TABLE = ROOT / "tests" / "cases" / "plant_tt.json"
+HOT_TABLE = ROOT / "tests" / "cases" / "plant_ff_hot.json"
 
 
 def log(message):
@@ -56,7 +57,7 @@ def parse_reset_output(returncode, stdout):
     return int(counts[0])
 
 
-def run_cases(rtl_dir, work, table, cases, trace=False):
+def run_cases(rtl_dir, work, table, hot_table, cases, trace=False):
     """Build the logic with cocotb on Icarus, run the cases and return the results folder."""
     from cocotb_tools.runner import get_runner
 
@@ -71,7 +72,8 @@ def run_cases(rtl_dir, work, table, cases, trace=False):
     runner.test(test_module="test_planq_logic", hdl_toplevel="planq_logic",
                 test_dir=ROOT / "tb", build_dir=work / "sim_build", results_xml=str(xml),
                 testcase=cases, seed=1,
-                extra_env={"PLANQ_PLANT_TABLE": str(table), "PLANQ_LOGIC_RESULTS": str(results),
+                extra_env={"PLANQ_PLANT_TABLE": str(table), "PLANQ_PLANT_HOT": str(hot_table),
+                           "PLANQ_LOGIC_RESULTS": str(results),
                            "PLANQ_LOGIC_TRACE": "1" if trace else "",
                            "PYTHONPATH": os.pathsep.join([str(ROOT), str(ROOT / "tb")])})
     return results, xml
@@ -114,6 +116,8 @@ def tally(results, cases, crashed):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plant", default=str(DEFAULT_TABLE), help="plant table (JSON)")
+    parser.add_argument("--plant-hot", default=str(HOT_TABLE),
+                        help="plant table at ff, 125 C and 1.89 V (JSON), for the cold starts named _ff_hot")
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the RTL")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
@@ -134,15 +138,16 @@ def main():
     unknown_outputs = run_reset_test(args.rtl, work)
     log(f"reset test: {unknown_outputs} output bits unknown")
 
-    # Require the plant table
-    table = Path(args.plant)
-    if not table.exists():
-        log(f"plant table {table} is missing; `make plant` writes it from the model bench at tt")
-        return 1
+    # Require the plant tables
+    table, hot_table = Path(args.plant), Path(args.plant_hot)
+    for path in (table, hot_table):
+        if not path.exists():
+            log(f"plant table {path} is missing; `make plant` writes both from the model bench")
+            return 1
 
     # Closed-loop cases
-    log(f"{len(cases)} cases around the plant from {table}")
-    results, xml = run_cases(args.rtl, work, table, cases, args.trace)
+    log(f"{len(cases)} cases around the plant from {table}, the cold starts named _ff_hot from {hot_table}")
+    results, xml = run_cases(args.rtl, work, table, hot_table, cases, args.trace)
     crashed = crashed_cases(xml)
     if crashed is None:
         log(f"no results file {xml}; the simulation did not finish")

@@ -13,12 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
-from logic_cases import FRACTIONAL_WORDS, INTEGER_WORDS  # noqa: E402
+from logic_cases import FRACTIONAL_WORDS, HOT_WORDS, INTEGER_WORDS  # noqa: E402
 from logic_loop import PERIOD_PS, WINDOW_PS, Loop  # noqa: E402
 from model.mash import MODULUS, PIPELINE_EDGES, mash_p  # noqa: E402
 from model.plant import PRESET_BOTTOM, PRESET_MID, Plant, load_table  # noqa: E402
 
 TABLE = load_table(os.environ["PLANQ_PLANT_TABLE"])
+# the plant at ff, 125 C and 1.89 V, where the ring runs fastest and band 0 starts furthest above 600 MHz
+HOT_TABLE = load_table(os.environ["PLANQ_PLANT_HOT"])
 RESULTS = Path(os.environ["PLANQ_LOGIC_RESULTS"])
 FREF = float(TABLE["fref_hz"])
 
@@ -82,9 +84,9 @@ class Case:
 
 # Bench steps
 
-async def begin(dut, name, scale=1.0, pump_open=False):
+async def begin(dut, name, scale=1.0, pump_open=False, table=TABLE):
     """Start a fresh plant and loop, reset the logic and return the case."""
-    plant = Plant(TABLE)
+    plant = Plant(table)
     plant.scale = scale
     plant.pump_open = pump_open
     loop = Loop(dut, plant)
@@ -149,11 +151,11 @@ def samples_since(loop, start_ps, end_ps=None):
     return [s for s in loop.trace if s.time >= start_ps and (end_ps is None or s.time <= end_ps)]
 
 
-def nearest_band(target_hz):
+def nearest_band(target_hz, table=TABLE):
     """Band whose frequency at the mid preset is nearest the target."""
-    mid = float(TABLE["preset_v"]["mid"])
-    errors = [abs(float(np.interp(mid, TABLE["control_v"], row)) - target_hz)
-              for row in TABLE["band_hz"]]
+    mid = float(table["preset_v"]["mid"])
+    errors = [abs(float(np.interp(mid, table["control_v"], row)) - target_hz)
+              for row in table["band_hz"]]
     return errors.index(min(errors))
 
 
@@ -232,8 +234,8 @@ def check_mash(case, loop, word_int, word_frac):
 
 # Cases
 
-async def cold_start(dut, name, word_int, word_frac=0, frac=False):
-    case, loop = await begin(dut, name)
+async def cold_start(dut, name, word_int, word_frac=0, frac=False, table=TABLE):
+    case, loop = await begin(dut, name, table=table)
     loop.record_p = frac
     target, trusted_at = await lock_at(case, loop, word_int, word_frac, frac)
     if trusted_at is not None:
@@ -243,27 +245,27 @@ async def cold_start(dut, name, word_int, word_frac=0, frac=False):
         # Check the search and release
         before = samples_since(loop, loop.release_time, trusted_at)
         band = loop.trace[-1].band
-        expected = nearest_band(target)
+        expected = nearest_band(target, table)
         case.check("band nearest the target at the mid preset", band == expected,
                    f"band {band}, nearest {expected}")
         order = preset_order(before)
         case.check("released from the bottom", order[-3:] == [PRESET_MID, PRESET_BOTTOM, 0],
                    f"preset codes {order}")
         case.check("output on ref until lock", all(s.locked for s in before if s.sel))
-        case.check("no cal_fail", not any(s.cal_fail for s in loop.trace))
         if frac:
             check_mash(case, loop, word_int, word_frac)
 
+    case.check("no cal_fail", not any(s.cal_fail for s in loop.trace))
     bad = off_target_trusted(loop.trace, target)
     case.check("trusted never off target", not bad, f"{len(bad)} cycles")
     await finish(case, loop)
 
 
-def make_cold_start(word_int, word_frac=0, frac=False):
-    label = f"{word_int}" if not frac else f"{word_int}_{word_frac:04x}"
+def make_cold_start(word_int, word_frac=0, frac=False, hot=False):
+    label = (f"{word_int}" if not frac else f"{word_int}_{word_frac:04x}") + ("_ff_hot" if hot else "")
 
     async def test(dut):
-        await cold_start(dut, f"cold_start_{label}", word_int, word_frac, frac)
+        await cold_start(dut, f"cold_start_{label}", word_int, word_frac, frac, HOT_TABLE if hot else TABLE)
 
     test.__name__ = f"cold_start_{label}"
     test.__qualname__ = test.__name__
@@ -275,6 +277,9 @@ for word in INTEGER_WORDS:
 
 for word, fraction in FRACTIONAL_WORDS:
     globals()[f"cold_start_{word}_{fraction:04x}"] = make_cold_start(word, fraction, True)
+
+for word in HOT_WORDS:
+    globals()[f"cold_start_{word}_ff_hot"] = make_cold_start(word, hot=True)
 
 
 @cocotb.test()
