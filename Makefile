@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all test unit layout signoff whole corners frac bottom fast ring-ends tuning mux-powerup crossings \
-	model plant model-crossings model-check logic vco vco-check mux drift drift-long spur-fine ring-noise opcheck plots phase-noise-plot flow flow-run \
+	model plant model-crossings model-check logic vco vco-crossings vco-check mux drift drift-long spur-fine ring-noise opcheck plots phase-noise-plot flow flow-run \
 	loop-cold
 
 # run the closed loop at the typical corner
@@ -111,6 +111,15 @@ logic:
 # tuning range, band overlap and the divider at the top band, at every corner
 vco:
 	$(SIM) vco --corner tt,ss,ff
+
+# the vco bench at every crossing of tt, ss and ff with 1.71, 1.8 and 1.89 V and -40, 27 and 125 C, each in
+# its own folder (make -j vco-crossings runs them side by side)
+VCO_CROSSINGS := $(foreach c,tt ss ff,$(foreach t,-40 27 125,$(foreach v,1.71 1.8 1.89,vco-crossing/$(c)_$(t)_$(v))))
+vco-crossings: $(VCO_CROSSINGS)
+
+vco-crossing/%:
+	$(SIM) vco --corner $(word 1,$(subst _, ,$*)) --at temp=$(word 2,$(subst _, ,$*)) \
+		--at vdd=$(word 3,$(subst _, ,$*)) --out build/crossings/vco_$*
 
 # the ring stand-in against the ring with the real divider, mux and buffer at five band ends, and the
 # overlap's two band ends against a long run, at tt and at tt and 125 C

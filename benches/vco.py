@@ -261,7 +261,7 @@ def search_misses(curves, centres, targets_hz):
     refuses or sends to a band that does not hold them, and the targets that no band holds.
 
     curves {band: [Hz at -0.5 V, Hz at +0.5 V]}, centres {band: Hz at vd = 0}, the mid preset at which the
-    search counts each band.
+    search counts each band. The picked band's count at the bottom preset is read at -0.5 V.
     """
     missed, unheld = [], []
     for target in targets_hz:
@@ -270,7 +270,8 @@ def search_misses(curves, centres, targets_hz):
             unheld.append(target)
             continue
         try:
-            band = pll.band_search([pll.WINDOW * centres[code] / target for code in BANDS])
+            band = pll.search([pll.WINDOW * centres[code] / target for code in BANDS],
+                              lambda code: pll.WINDOW * curves[code][0] / target)
         except pll.CalibrationError:
             band = None
         if band not in held:
@@ -287,6 +288,10 @@ def search_figures(run, curves):
     centres = {band: found[(band, 0.0)] for band in BANDS}
     for band in BANDS:
         print(f"band{band}_centre_mhz = {centres[band] / 1e6:.2f}")
+    # The search keeps a band up to its centre stepped up by the centre's distance from the bottom. Every
+    # band rises less above vd = 0 than below it where this lies over its top.
+    over = min((2 * centres[band] - curves[band][0]) / curves[band][1] - 1 for band in BANDS)
+    print(f"centre_step_over_top_pct = {over * 100:.2f}")
     missed, unheld = search_misses(curves, centres, pll.FREF * pll.word_grid())
     for target in missed:
         print(f"vco: word {target / pll.FREF:g} missed: a band holds {target / 1e6:.2f} MHz, but the search "

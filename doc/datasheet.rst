@@ -355,14 +355,28 @@ the RTL, because ref is a SystemVerilog keyword.
      - ref
      - The register block below.
 
-The search counts bands 4, then 2 or 6, then an odd band, and keeps the band
+The search counts bands 4, then 2 or 6, then an odd band, and picks the band
 whose count is nearest the target of 256. When the two nearest bands lie
 within one count of each other, each is counted again for one more window and
-the smaller sum is kept, because a window's count rounds either way by one. A
-nearest count more than 32 from 256 means that no band holds the target, and sets cal_fail with the output on
-ref. A wait of more than four windows after the release starts a new search,
-and a second miss sets cal_fail. Fractional words count their mean modulus,
-because the MASH runs during the search.
+the smaller sum is kept, because a window's count rounds either way by one.
+The picked band is then counted for one window at the bottom preset, from
+which the loop is released. It holds the target when that count is not above
+256, since the loop rises from the bottom, and when its mid count stepped up by
+its distance from the bottom count is not below 256. Every band rises less
+above the mid preset than below it, so the step lies 2.1 to 7.3 % over the
+band's top at +0.5 V (vco bench at every crossing of tt, ss and ff with 1.71,
+1.8 and 1.89 V and -40, 27 and 125 °C, make vco-crossings, schematic). A band
+that fails either test sets cal_fail with the output on ref. A target that lies
+between a band's top and that step is released, and if it never locks, a wait
+of more than four windows after the release starts a new search and a second
+miss sets cal_fail. Fractional words count their mean modulus, because the
+MASH runs during the search.
+
+At those 27 crossings every word from 12 to 20, in 1/64 steps, lies inside
+some band's range from -0.5 to +0.5 V, and the search keeps a band that holds
+it (row band_search_range, 0 words missed at each). At ff, 125 °C and 1.89 V,
+where the ring runs fastest, band 0 counts 293 at the mid preset at word 12
+and 238 at -0.5 V, and holds 600 MHz near -0.34 V (ring tuning run there).
 
 Registers
 ~~~~~~~~~
@@ -439,9 +453,9 @@ the model bench's table at tt (model). A window lasts 256 reference cycles,
        search, the bottom preset and the release run again. trusted returns
        only after relock, 37.5 µs after the return in the bench.
    * - Calibration failure
-     - A target that no band holds sets cal_fail after the search windows,
-       and a lock that never comes sets it after two releases. The output
-       stays on ref.
+     - A target that the picked band does not hold sets cal_fail after the
+       search windows and one window at the bottom preset, and a lock that
+       never comes sets it after two releases. The output stays on ref.
 
 Self-test results
 ~~~~~~~~~~~~~~~~~

@@ -606,8 +606,8 @@ row's fix belongs to later work, the row names that work by its subject.
 Later findings
 --------------
 
-Runs of the landed loop at a crossing of the ranges, and of the holdover bench
-read over the whole hold, gave two more cases.
+Runs of the landed loop and of the ring at crossings of the ranges, and of the
+holdover bench read over the whole hold, gave three more cases.
 
 .. list-table::
    :header-rows: 1
@@ -628,3 +628,8 @@ read over the whole hold, gave two more cases.
      - Ref stopped high: the railed Cs coupled 15 to 20 fF into the virtual grounds; output moved 0.98 % before hold.
      - Quiet nets between grounded shields; cmc's keeper opens in hold.
      - Row holdover_drift, ring on recorded outputs.
+   * - X3
+     - serious
+     - Word 12, ff, 125 °C, 1.89 V: band 0 counted 293, past the assumed span; cal_fail, though it held 600 MHz.
+     - Bottom-preset count of the picked band; kept up to its mid count stepped up.
+     - Row band_search_range; hot-plant cold starts.

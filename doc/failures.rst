@@ -428,6 +428,37 @@ search began 0.7 µs after reset. A search on a slow ring picks a band that is
 too fast, and the loop released there runs away. The sequencer now waits
 4096 reference cycles after reset or enable before its first search.
 
+Logic: band 0 refused at fast, hot and high supply
+--------------------------------------------------
+At ff, 125 °C and 1.89 V with low passives, band 0 runs 557.1 MHz at
+-0.5 V and 685.7 MHz at vd = 0, so at word 12 the search counted it at 293
+against 256. The sequencer took every band to span about 0.8 to 1.2 times its
+mid-preset frequency and refused a nearest count more than 32 from the target,
+so it set cal_fail and kept the output on ref, though band 0 holds 600 MHz
+near -0.34 V. The sign-off corners never ran that crossing, since their ff is
+at -40 °C, where the ring is slowest. Once the vco bench counted every band at
+vd = 0 and ran the search over every word (row band_search_range), it missed
+13 words there, 12 to 12.19 (signoff sim on b647d86), and the logic bench's
+cold start at word 12 around a plant table from the model bench at that
+crossing ended in cal_fail.
+
+The search now counts the picked band for one more window at the bottom
+preset, where it already waited one window before the release, and keeps it
+when that count is not above the target and when its mid count stepped up by
+its distance from the bottom count is not below it. A band rises less above
+vd = 0 than below it, so the step lies 2.1 to 7.3 % over the band's top at
++0.5 V at every crossing of tt, ss and ff with 1.71, 1.8 and 1.89 V and -40,
+27 and 125 °C (make vco-crossings), and no target inside a band's range is
+refused: 0 words missed at each of the 27. A target that no band holds now
+sets cal_fail one window later than before: the self-test's word 20 with the
+ring at half speed failed 16.71 µs after the write (CI on dc3c1bc) and now
+fails 22.03 µs after it (logic bench outside CI on the mended search).
+
+The eight centre points add about 8 CPU-seconds to each vco bench run, which
+took 38 to 48 CPU-seconds a run at the 27 crossings, and the nine cold starts
+around the hot plant table about 20 CPU-seconds to the logic bench, which took
+58 CPU-seconds for its 33 cases outside CI.
+
 Logic bench: band override case on a band that misses the target
 ----------------------------------------------------------------
 The band override case forced band 3 at 800 MHz. With the landed ring band 3

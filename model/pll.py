@@ -9,11 +9,13 @@ FREF = 50e6
 CONTROL_RANGE = (-0.5, 0.5)
 WORDS = range(12, 21)
 WORD_STEPS = 64
-# The sequencer counts divided edges over WINDOW reference cycles against COUNT_TARGET and gives
-# up where the nearest count is more than HOLD_SPAN from it (rtl/sequencer.sv, rtl/monitor.sv).
+# The sequencer counts divided edges over WINDOW reference cycles against COUNT_TARGET, every band at the
+# mid preset and the band that it picks once more at the bottom preset (rtl/sequencer.sv, rtl/monitor.sv).
 WINDOW = 256
 COUNT_TARGET = 256
-HOLD_SPAN = 32
+# The model reads a band's bottom-preset count at the control range's bottom; the filter's bottom preset
+# lies at -0.465 to -0.521 V at the sign-off corners (model bench, CI on 4e872ce).
+PRESET_BOTTOM_V = CONTROL_RANGE[0]
 # The detector locks its divided edge 90 degrees after the reference rising edge, and the filter's
 # transfer starts half a period after that edge; vd holds its old value over the share between.
 LOCK_DEG = 90.0
@@ -26,7 +28,7 @@ class ModelError(ValueError):
 
 
 class CalibrationError(ModelError):
-    """A band search that ends in cal_fail because no band's count comes near the target."""
+    """A band search that ends in cal_fail because the band that it picks does not hold the target."""
 
 
 def word_grid(steps=WORD_STEPS):
@@ -286,15 +288,15 @@ def closed_loop_bandwidth(gain, low=1e2, high=0.5 * FREF, points=4000):
     return np.where(fallen, np.sqrt(lower * upper), high)
 
 
-def band_search(counts, target=COUNT_TARGET, hold_span=HOLD_SPAN):
-    """The band that the sequencer's search picks from each band's window count, as rtl/sequencer.sv runs it.
+def band_search(counts, target=COUNT_TARGET):
+    """The band that the sequencer's search picks from each band's window count at the mid preset, as
+    rtl/sequencer.sv runs it.
 
     The search finds the highest band whose count is not above the target, from band 4 down one bit at
     a time, counting band 0 too when every band runs fast. It takes the nearest band counted, or, when
     the last band counted and the nearest before it lie within one count, counts both again and keeps
     the smaller sum of errors, the last band counted on a tie. The counts here are each window's mean,
-    so a recount repeats them. Raises CalibrationError where the nearest count is more than hold_span
-    from the target.
+    so a recount repeats them. Whether the sequencer keeps the band is band_holds().
     """
     counts = [float(count) for count in counts]
     if len(counts) != 8 or not all(math.isfinite(count) and count >= 0 for count in counts):
@@ -318,14 +320,33 @@ def band_search(counts, target=COUNT_TARGET, hold_span=HOLD_SPAN):
         elif next_result == 0 and not zero_window:
             zero_window = True
             band = 0
-        elif pick_error > hold_span:
-            raise CalibrationError(f"no band comes within {hold_span} counts of {target}: nearest "
-                                   f"{pick_error:.1f} counts away")
         elif close:
             first_sum, second_sum = 2 * error, 2 * last_best_error
             return last_best_band if second_sum < first_sum else band
         else:
             return band if nearer else last_best_band
+
+
+def band_holds(mid_count, bottom_count, target=COUNT_TARGET):
+    """Whether the sequencer keeps a picked band, from its counts at the mid and at the bottom preset.
+
+    The loop is released from the bottom preset and rises, so the band must count no more than the target
+    there. Above the mid preset a band rises less than it does below it (every band at every crossing of
+    tt, ss and ff with 1.71 to 1.89 V and -40 to 125 C, make vco-crossings), so the mid count stepped up
+    by its distance from the bottom count lies over the band's top, and a target under that step is kept.
+    """
+    return bottom_count <= target and 2 * mid_count - bottom_count >= target
+
+
+def search(mid_counts, bottom_count, target=COUNT_TARGET):
+    """The band that the sequencer keeps: band_search() on the mid counts, then band_holds() on the picked
+    band's mid count and bottom_count(band). Raises CalibrationError where the sequencer sets cal_fail."""
+    band = band_search(mid_counts, target)
+    bottom = bottom_count(band)
+    if not band_holds(mid_counts[band], bottom, target):
+        raise CalibrationError(f"band {band} counts {mid_counts[band]:.1f} at the mid preset and {bottom:.1f} "
+                               f"at the bottom against {target}, so it does not hold the target")
+    return band
 
 
 def band_centres(bands):
@@ -342,7 +363,8 @@ def band_centres(bands):
 
 
 def select_band(bands, target_hz, centres=None):
-    """The band that the sequencer picks for the target from the mean counts at vd = 0.
+    """The band that the sequencer keeps for the target, from the mean counts at vd = 0 and the picked band's
+    count at the bottom preset. Raises CalibrationError where the sequencer sets cal_fail.
 
     centres ({band: Hz at vd = 0}) defaults to the bands' own curves. With fewer than eight of them
     (a model of one band, say) the band nearest at vd = 0 is taken, ties to the lower band.
@@ -350,14 +372,20 @@ def select_band(bands, target_hz, centres=None):
     centres = band_centres(bands) if centres is None else centres
     if not centres:
         raise ModelError("no band to choose from")
+
+    def curve(code):
+        if code not in bands:
+            raise ModelError(f"the search picks band {code} for {target_hz / 1e6:.2f} MHz, which has no curve")
+        return bands[code]
+
     if len(centres) < 8:
         code = min(sorted(centres), key=lambda code: abs(centres[code] - target_hz))
     elif sorted(centres) != list(range(8)):
         raise ModelError("the band search needs the counts of bands 0 to 7")
     else:
-        code = band_search([WINDOW * centres[code] / target_hz for code in range(8)])
-    if code not in bands:
-        raise ModelError(f"the search picks band {code} for {target_hz / 1e6:.2f} MHz, which has no curve")
+        code = search([WINDOW * centres[code] / target_hz for code in range(8)],
+                      lambda code: WINDOW * float(curve(code).frequency(PRESET_BOTTOM_V)) / target_hz)
+    curve(code)  # the kept band needs a curve of its own
     return code
 
 

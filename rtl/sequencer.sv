@@ -1,11 +1,14 @@
 // Start-up sequencer
 
-// A band spans about 0.8 to 1.2 times its frequency at the mid preset, so a
-// nearest count more than HOLD_SPAN (12.5 %) from the target means that no
-// band can reach it.
+// The search picks the band whose count at the mid preset is nearest the
+// target and counts it once more at the bottom preset, from which the loop is
+// released. The band holds the target when its bottom count is not above the
+// target, since the loop rises from there, and when its mid count stepped up
+// by its distance from the bottom count is not below the target: a band rises
+// less above the mid preset than below it, so that step lies over its top.
+// Otherwise no band holds the target, and cal_fail is set.
 module sequencer #(
   parameter logic [11:0] TARGET       = 12'd256,
-  parameter logic [11:0] HOLD_SPAN    = 12'd32,
   parameter int          SETTLE       = 32,
   parameter int          WARMUP       = 4096,
   parameter int          LOCK_WINDOWS = 4
@@ -60,6 +63,9 @@ module sequencer #(
   logic        zero_window;
   logic [2:0]  best_band;
   logic [11:0] best_error;
+  logic [11:0] best_count;
+  logic [11:0] mid_count;
+  logic        searched;
   logic [2:0]  windows;
   logic        missed;
   logic        recount_second;
@@ -76,6 +82,7 @@ module sequencer #(
   logic [11:0] pick_error;
   logic [11:0] other_error;
   logic        close;
+  logic        holds;
 
   assign error       = (count > TARGET) ? count - TARGET : TARGET - count;
   assign slow        = (count <= TARGET);
@@ -84,6 +91,9 @@ module sequencer #(
   assign pick_error  = nearer ? error : best_error;
   assign other_error = nearer ? best_error : error;
   assign close       = (other_error - pick_error <= 12'd1) && (band != best_band);
+  // count is the bottom window's here: bottom <= target <= 2 * mid - bottom
+  assign holds       = (count <= TARGET) &&
+                       ({mid_count, 1'b0} >= {1'b0, count} + {1'b0, TARGET});
   assign restart     = start || word_changed || (enable && !enable_seen);
   assign warm_done   = (warm == 13'(WARMUP - 1));
 
@@ -118,6 +128,9 @@ module sequencer #(
       zero_window     <= 1'b0;
       best_band       <= 3'd4;
       best_error      <= 12'hFFF;
+      best_count      <= '0;
+      mid_count       <= '0;
+      searched        <= 1'b0;
       windows         <= '0;
       missed          <= 1'b0;
       recount_second  <= 1'b0;
@@ -169,9 +182,10 @@ module sequencer #(
               best_error      <= 12'hFFF;
               zero_window     <= 1'b0;
               if (band_override) begin
-                band   <= override_band;
-                preset <= PRESET_BOTTOM;
-                state  <= BOTTOM;
+                band     <= override_band;
+                preset   <= PRESET_BOTTOM;
+                searched <= 1'b0;
+                state    <= BOTTOM;
               end else begin
                 band      <= 3'd4;
                 bit_index <= 2'd2;
@@ -188,6 +202,7 @@ module sequencer #(
               if (nearer) begin
                 best_band  <= band;
                 best_error <= error;
+                best_count <= count;
               end
               result          <= next_result;
               monitor_restart <= 1'b1;
@@ -197,10 +212,6 @@ module sequencer #(
               end else if (next_result == 3'd0 && !zero_window) begin
                 zero_window <= 1'b1;
                 band        <= 3'd0;
-              end else if (pick_error > HOLD_SPAN) begin
-                state           <= FAIL;
-                cal_fail        <= 1'b1;
-                monitor_restart <= 1'b0;
               end else if (close) begin
                 // Two bands within one count of each other are counted again, because a
                 // window's count can round either way by one
@@ -211,9 +222,11 @@ module sequencer #(
                 recount_second <= 1'b0;
                 state          <= RECOUNT;
               end else begin
-                band   <= nearer ? band : best_band;
-                preset <= PRESET_BOTTOM;
-                state  <= BOTTOM;
+                band      <= nearer ? band : best_band;
+                mid_count <= nearer ? count : best_count;
+                searched  <= 1'b1;
+                preset    <= PRESET_BOTTOM;
+                state     <= BOTTOM;
               end
             end
           end
@@ -223,25 +236,39 @@ module sequencer #(
             if (count_valid) begin
               if (!recount_second) begin
                 first_sum       <= first_sum + {1'b0, error};
+                mid_count       <= count;
                 band            <= second_band;
                 recount_second  <= 1'b1;
                 monitor_restart <= 1'b1;
               end else begin
-                band   <= (second_sum + {1'b0, error} < first_sum) ? second_band : first_band;
-                preset <= PRESET_BOTTOM;
-                state  <= BOTTOM;
+                if (second_sum + {1'b0, error} < first_sum) begin
+                  band      <= second_band;
+                  mid_count <= count;
+                end else begin
+                  band      <= first_band;
+                end
+                searched <= 1'b1;
+                preset   <= PRESET_BOTTOM;
+                state    <= BOTTOM;
               end
             end
           end
 
           BOTTOM: begin
-            // Hold vd at the bottom for one window, then release
+            // Hold vd at the bottom for one window, then release, or set cal_fail
+            // where the searched band does not hold the target
             if (count_valid) begin
-              preset          <= PRESET_OFF;
-              lock_clear      <= 1'b0;
-              monitor_restart <= 1'b1;
-              windows         <= '0;
-              state           <= RELEASE;
+              if (searched && !holds) begin
+                cal_fail <= 1'b1;
+                preset   <= PRESET_MID;
+                state    <= FAIL;
+              end else begin
+                preset          <= PRESET_OFF;
+                lock_clear      <= 1'b0;
+                monitor_restart <= 1'b1;
+                windows         <= '0;
+                state           <= RELEASE;
+              end
             end
           end
 

@@ -601,7 +601,7 @@ async def disable_and_start(dut):
 STATE_NAMES = ("IDLE", "PRESET", "SEARCH", "BOTTOM", "RELEASE", "LOCKED", "FAIL", "REF_RETURN", "RECOUNT")
 STATE_PRESET, STATE_SEARCH, STATE_RELEASE, STATE_LOCKED, STATE_FAIL = 1, 2, 4, 5, 6
 SELF_TEST_STOP_US = 10.0
-SLOW_RING = 0.5  # no band then comes within 12.5 % of word 20
+SLOW_RING = 0.5  # band 7 then runs 740 MHz at +0.5 V in the tt table, under word 20
 TIMELINE_FIELDS = ("step", "from", "time_us", "event", "locked", "trusted", "ref_lost",
                    "cal_fail", "hold", "sel", "preset", "state", "STATUS", "reg_locked",
                    "reg_trusted", "reg_ref_lost", "reg_cal_fail", "reg_band", "reg_state")

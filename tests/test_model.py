@@ -373,17 +373,35 @@ def test_band_search_recounts_two_bands_within_a_count():
     assert pll.band_search(ladder([-200, -150, -120, -90, -7, +7, +40, +80])) == 5
 
 
-def test_band_search_fails_where_no_count_comes_near():
-    print("every band more than 32 counts from the target")
-    with pytest.raises(pll.CalibrationError):
-        pll.band_search(ladder([-240, -200, -160, -120, -100, -60, -40, -33]))
-    with pytest.raises(pll.CalibrationError):
-        pll.band_search(ladder([+33, +60, +90, +120, +150, +180, +210, +240]))
-    assert pll.band_search(ladder([-240, -200, -160, -120, -100, -60, -40, -32])) == 7
+def test_band_search_refuses_garbled_counts():
     with pytest.raises(pll.ModelError):
         pll.band_search([250.0] * 7)
     with pytest.raises(pll.ModelError):
         pll.band_search(ladder([-120, -90, -60, float("nan"), +5, +40, +80, +130]))
+
+
+def test_band_holds_from_its_bottom_to_its_mid_count_stepped_up():
+    print("band 0 at ff, 125 C and 1.89 V at word 12: 292.9 counts at the mid preset, 237.9 at -0.5 V")
+    assert pll.band_holds(292.9, 237.9)
+    print("a bottom count over the target: the loop released there cannot come down to it")
+    assert not pll.band_holds(292.9, 256.5)
+    assert pll.band_holds(292.9, 256.0)
+    print("a slow band: 230 at mid and 190 at the bottom steps up to 270, and 220 and 190 to 250")
+    assert pll.band_holds(230.0, 190.0)
+    assert not pll.band_holds(220.0, 190.0)
+    print("the ring at half speed: 128 and 104 step up to 152")
+    assert not pll.band_holds(128.0, 104.0)
+
+
+def test_search_keeps_a_far_band_that_holds_the_target_and_refuses_one_that_does_not():
+    print("every band fast at word 12, band 0 nearest at 36.9 counts")
+    counts = ladder([+36.9, +66.3, +105, +153, +214, +296, +415, +565])
+    assert pll.search(counts, lambda band: 237.9 if band == 0 else math.nan) == 0
+    with pytest.raises(pll.CalibrationError):
+        pll.search(counts, lambda band: 260.0)
+    print("every band slow at half speed")
+    with pytest.raises(pll.CalibrationError):
+        pll.search(ladder([-200, -190, -180, -170, -160, -150, -140, -128]), lambda band: 104.0)
 
 
 def test_band_search_agrees_with_the_nearest_count_on_random_ladders():
@@ -392,8 +410,6 @@ def test_band_search_agrees_with_the_nearest_count_on_random_ladders():
     for _ in range(2000):
         counts = np.sort(generator.uniform(150, 400, 8))
         errors = np.abs(counts - 256)
-        if errors.min() > 32:
-            continue
         assert pll.band_search(counts) == int(np.argmin(errors))
 
 
@@ -405,6 +421,20 @@ def test_select_band_counts_each_curve_at_vd_0():
     assert pll.select_band(bands, 0.9 * 800e6) == 3
     # band 4 at 799.9 MHz counts 255.97 at word 16, band 3 at 695.6 MHz counts 222.6
     assert pll.WINDOW * 799.9e6 / 800e6 == pytest.approx(255.97, abs=0.01)
+
+
+def test_select_band_keeps_band_0_far_above_600_mhz_while_its_bottom_lies_under():
+    print("the ring at ff, 125 C and 1.89 V (vco bench): band 0 557.1 MHz at -0.5 V, 685.7 at 0, 794.3 at +0.5")
+    ends = [(557.11, 685.73, 794.33), (612.70, 755.37, 874.74), (685.52, 846.16, 979.16), (775.06, 958.05, 1106.90),
+            (895.20, 1101.29, 1263.04), (1057.26, 1295.15, 1472.89), (1303.03, 1572.60, 1758.92),
+            (1644.88, 1923.09, 2103.50)]
+    bands = {code: pll.Band([-0.5, 0.0, 0.5], [hz * 1e6 for hz in points]) for code, points in enumerate(ends)}
+    assert pll.select_band(bands, 600e6) == 0
+    assert pll.cal_misses(bands, 50e6 * pll.word_grid()) == []
+    print("the same band 0 raised 8 %: its bottom then lies over 600 MHz, and the search refuses it")
+    bands[0] = pll.Band([-0.5, 0.0, 0.5], [hz * 1.08e6 for hz in ends[0]])
+    with pytest.raises(pll.CalibrationError):
+        pll.select_band(bands, 600e6)
 
 
 def test_sweep_takes_each_words_own_band_and_slope():

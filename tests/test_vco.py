@@ -250,3 +250,28 @@ def test_sweep_stops_on_a_point_short_in_two_runs(tmp_path):
         vco.windowed_frequencies(run, "vco_sweep", point)
     run = FakeRing(tmp_path, [[320e6]], name="vco")
     assert vco.windowed_frequencies(run, "vco_sweep", point)[(0, -0.5)] == pytest.approx(320e6, rel=1e-3)
+
+
+# the vco bench at ff, 125 C and 1.89 V (signoff sim): each band's MHz at -0.5 V, 0 and +0.5 V
+FAST_HOT = [(557.11, 685.73, 794.33), (612.70, 755.37, 874.74), (685.52, 846.16, 979.16), (775.06, 958.05, 1106.90),
+            (895.20, 1101.29, 1263.04), (1057.26, 1295.15, 1472.89), (1303.03, 1572.60, 1758.92),
+            (1644.88, 1923.09, 2103.50)]
+
+
+def test_search_keeps_every_word_at_fast_hot_high_supply():
+    print("words 12 to 20 on the ring at ff, 125 C and 1.89 V: band 0 counts 293 at word 12 and holds 600 MHz")
+    from model import pll
+    curves = {band: [low * 1e6, high * 1e6] for band, (low, _, high) in enumerate(FAST_HOT)}
+    centres = {band: mid * 1e6 for band, (_, mid, _) in enumerate(FAST_HOT)}
+    assert vco.search_misses(curves, centres, 50e6 * pll.word_grid()) == ([], [])
+
+
+def test_search_misses_tell_a_wrong_band_from_a_target_that_no_band_holds():
+    from model import pll
+    curves = {band: [low * 1e6, high * 1e6] for band, (low, _, high) in enumerate(FAST_HOT)}
+    centres = {band: mid * 1e6 for band, (_, mid, _) in enumerate(FAST_HOT)}
+    print("band 0 stops at 700 MHz, band 1 starts at 690: 701 MHz is nearest band 0 at the mid preset")
+    curves[0][1], curves[1][0], centres[1] = 700e6, 690e6, 720e6
+    assert vco.search_misses(curves, centres, [701e6]) == ([701e6], [])
+    print("500 and 2200 MHz lie under band 0 and over band 7")
+    assert vco.search_misses(curves, centres, [500e6, 800e6, 2200e6]) == ([], [500e6, 2200e6])

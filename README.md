@@ -62,6 +62,7 @@ simulated sensitivities and device noise.
 | holdover_drift, 125 °C | ≤ 0.5 % | 0.189 | 0.079 | 0.149 | drift, transistor ring on the extracted filter's outputs | met |
 | mux_min_pulse | ≥ 400 ps | 493 | 474 | 486 | mux, schematic | met |
 | band_select: words missed | 0 | 0 | 0 | 0 | model, extracted filter | met |
+| band_search_range (project row): words held but not kept by the search, −40 and 125 °C | 0 | 0 | 0 | 0 | vco, the sequencer's search on the schematic ring's frequencies | met |
 | model_agreement: phase step | ≤ 20 % | 2.87 | 1.93 | 3.36 | loop, model against the transistor step response | met |
 | lock_typical, lock: error from 90° | ≤ 15° | 7.23 | 5.66 | 6.92 | loop, ten lock cycles | met |
 | lock_frequency | ≤ 100 ppm | 38.0 | 19.8 | 34.2 | loop, ten lock cycles | met |
@@ -95,7 +96,16 @@ commit that added that row, the filter held vd at 1.59 to 1.81 V, with its
 outputs within 14 mV of ground and 0.06 to 0.11 V under the supply, and band 7
 ran there 3.0 to 5.6 % above its end at +0.5 V, up to 2050 MHz at ff and
 −40 °C. In the CI run named above it miscounted no cycle at any of the seven
-conditions. Every
+conditions. The vco bench also reads every band at vd = 0 and runs the
+sequencer's search on those counts for every word from 12 to 20 in 1/64 steps,
+with the picked band's bottom count at −0.5 V (row band_search_range). Run at
+every crossing of tt, ss and ff with 1.71, 1.8 and 1.89 V and −40, 27 and
+125 °C (`make vco-crossings`, outside CI on the commit that mended the search),
+it keeps a band that holds every word at each of the 27, and a band's mid
+count stepped up by its distance from the bottom count lies 2.1 to 7.3 % over
+its top. Those runs also show bands 6 and 7 overlapping by less than 20 % at
+high supply and heat off the sign-off corners, down to 11.50 % at ss, 125 °C
+and 1.89 V, above 1100 MHz, which stands in signoff/pending. Every
 block's operating point passes the model check at every corner (row
 model_bins). Outside CI, bias_tb.sp, detector_tb.sp and
 divider_tb.sp pass at slow and cold, at fast and hot with 1.71 V, and at tt with
@@ -542,8 +552,9 @@ that failed stands in signoff/pending.
 | `make layout` | draws the loop filter with Magic into build/gds/loopfilter.gds (layout/loopfilter.tcl) |
 | `make model`, `make model-crossings` | the loop model at tt, ss and ff, and the loop gain bench at hot with low R and cold with high R |
 | `make model-check` | the model bench's predicted ring windows, four points a band, charge steps and ring noise step against the deck's own windows, five points and finer steps, at tt |
-| `make plant` | the logic bench's plant table at tt, written to tests/cases/plant_tt.json |
-| `make logic` | the logic bench around the plant, and the reset test |
+| `make plant` | the logic bench's plant tables at tt and at ff, 125 °C and 1.89 V, written to tests/cases/plant_tt.json and plant_ff_hot.json |
+| `make logic` | the logic bench around the plants, and the reset test |
+| `make vco-crossings` | the vco bench at the 27 crossings of tt, ss and ff with 1.71, 1.8 and 1.89 V and −40, 27 and 125 °C, into build/crossings (`make -j7` runs them side by side, about 20 CPU-minutes) |
 | `make vco`, `make mux`, `make drift` | range and overlap, the mux's shortest pulse, and holdover drift, at every corner |
 | `make drift-long` | the ring on the stop high's recorded outputs for the whole 10 µs, less its own drift, at tt and 125 °C (about 25 CPU-minutes) |
 | `make spur-fine` | the spur bench at tt with finer filter, ring and sine steps, which checks the bench's own |
@@ -642,5 +653,5 @@ its 79 to 110 CPU-seconds a corner.
 | tb/ | the logic bench (cocotb on Icarus), the reset test and the MASH's co-simulation wrapper |
 | model/ | the loop model in z, its noise and spur sums, the plant of the logic bench and the MASH's reference model |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | unit tests, the plant table (tests/cases/) and the planted faults (tests/faults/) |
+| tests/ | unit tests, the plant tables and other cases (tests/cases/) and the planted faults (tests/faults/) |
 | doc/ | datasheet, design review, design failures and the plots with their scripts |
