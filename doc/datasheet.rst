@@ -256,7 +256,7 @@ filter (CI on commit 4e872ce). The loop filter is drawn in 482.5 × 513.0 µm
 Power and area
 ~~~~~~~~~~~~~~
 
-The area figures come from the area bench in the CI run on commit 4e872ce. It
+The area figures come from the area bench in the CI run on commit e319aa4. It
 takes the loop filter from its drawn layout, the logic from the die that the
 stock flow's floorplan gives it, and the other blocks from their
 schematics' devices. For those, the device area (gate and diffusions of each
@@ -304,11 +304,11 @@ the other blocks' bench figures, not a measurement of its own.
      - estimate from devices
    * - logic
      - not simulated
-     - 0.071 mm²
-     - flow floorplan, 266 µm square die at 35 % utilisation
+     - 0.078 mm²
+     - flow floorplan, 279 µm square die at 35 % utilisation
    * - Analog core in lock at 800 MHz
      - 6.86 mW (loop bench, extracted filter)
-     - 0.911 mm² in all
+     - 0.918 mm² in all
      - area bench
 
 Logic
@@ -462,7 +462,7 @@ Self-test results
 
 The logic bench's case self_test runs one sequence from reset on the RTL around
 the model's plant at tt (plant table tests/cases/plant_tt.json). The table is
-its self_test.txt from the CI run on commit dc3c1bc. The logic
+its self_test.txt from the CI run on commit e319aa4. The logic
 locks at word 16, the reference stops high for 10 µs and returns, and word 20
 is then written with the ring at half speed, so that no band reaches 1000 MHz
 and the calibration must fail. Each time is from the step's cause. STATUS is
@@ -489,17 +489,17 @@ self_test.txt in its working folder.
      - search
      - 0x0240
    * - Release from the bottom
-     - 103.07 µs
+     - 103.05 µs
      - 0 0 0 0 0 0 00
      - release
      - 0x0440
    * - Locked
-     - 118.59 µs
+     - 118.57 µs
      - 1 0 0 0 0 0 00
      - release
      - 0x0541
    * - Trusted, output on the ring
-     - 118.63 µs
+     - 118.61 µs
      - 1 1 0 0 0 1 00
      - locked
      - 0x0549
@@ -534,17 +534,17 @@ self_test.txt in its working folder.
      - search
      - 0x0240
    * - Release from the bottom
-     - 21.97 µs
+     - 21.91 µs
      - 0 0 0 0 0 0 00
      - release
      - 0x0440
    * - Locked
-     - 37.49 µs
+     - 37.43 µs
      - 1 0 0 0 0 0 00
      - release
      - 0x0541
    * - Trusted, output on the ring
-     - 37.53 µs
+     - 37.47 µs
      - 1 1 0 0 0 1 00
      - locked
      - 0x0549
@@ -564,12 +564,12 @@ self_test.txt in its working folder.
      - search
      - 0x0240
    * - cal_fail, band 7 kept
-     - 16.71 µs
+     - 22.03 µs
      - 0 0 0 1 0 0 01
      - fail
      - 0x0674
    * - Two windows later
-     - 26.95 µs
+     - 32.27 µs
      - 0 0 0 1 0 0 01
      - fail
      - 0x0674

@@ -43,7 +43,7 @@ covers it now. A finding with no run or test yet says so.
        every corner starts at vd = 0, drives preset 10 through the filter and
        pulls in from the bottom after the release (V3). The self_test case
        writes word 20 with the ring at half speed after a lock, and cal_fail
-       comes 16.71 µs after the write with STATUS at 0x0674 and the output on
+       comes 22.03 µs after the write with STATUS at 0x0674 and the output on
        ref.
    * - R2
      - serious
@@ -151,10 +151,10 @@ covers it now. A finding with no run or test yet says so.
        about 200 CPU minutes.
      - The drift bench holds the filter alone for 10 µs. The loop bench has 90
        minutes.
-     - CI time recorded in the README: 24.8 minutes of wall time and 77.4
-       CPU-minutes on 8 cores in CI on 4e872ce (V5). The drift bench holds
+     - CI time recorded in the README: 24.9 minutes of wall time and 76.5
+       CPU-minutes on 8 cores in CI on e319aa4 (V5). The drift bench holds
        the filter for 10 µs after the 8 divided cycles and replays its outputs
-       into the ring through hold, 79 to 110 CPU-seconds a corner.
+       into the ring through hold, 81 to 111 CPU-seconds a corner.
    * - S1
      - serious
      - With resistor degeneration on a compensated ring current, kv is nearly
@@ -416,8 +416,8 @@ row's fix belongs to later work, the row names that work by its subject.
        The whole of CI aims at 100 CPU-minutes, with a share for each bench.
      - benches/bench.py runs every deck with no time limit of its own, and
        no bench holds one in seconds. Each bench's CPU stands in the README's
-       CPU table with its CI run on 8 cores. CI on 4e872ce took 24.8
-       minutes and 77.4 CPU-minutes there, within both aims. Pinned to two
+       CPU table with its CI run on 8 cores. CI on e319aa4 took 24.9
+       minutes and 76.5 CPU-minutes there, within both aims. Pinned to two
        cores, CI on 3b9e530, before the filter's shields, took 42.7 minutes
        and 82.9 CPU-minutes.
    * - W8

@@ -452,12 +452,13 @@ vd = 0 than below it, so the step lies 2.1 to 7.3 % over the band's top at
 refused: 0 words missed at each of the 27. A target that no band holds now
 sets cal_fail one window later than before: the self-test's word 20 with the
 ring at half speed failed 16.71 µs after the write (CI on dc3c1bc) and now
-fails 22.03 µs after it (logic bench outside CI on the mended search).
+fails 22.03 µs after it (CI on e319aa4).
 
-The eight centre points add about 8 CPU-seconds to each vco bench run, which
-took 38 to 48 CPU-seconds a run at the 27 crossings, and the nine cold starts
-around the hot plant table about 20 CPU-seconds to the logic bench, which took
-58 CPU-seconds for its 33 cases outside CI.
+The eight centre points add about 8 CPU-seconds to each vco bench run: its
+seven runs in CI took 308 CPU-seconds on e319aa4 against 4.2 CPU-minutes on
+4e872ce, and each of the 27 crossing runs 38 to 48. The nine cold starts around
+the hot plant table raised the logic bench and fault_logic from 1.3 to 1.6
+CPU-minutes in the same two CI runs.
 
 Logic bench: band override case on a band that misses the target
 ----------------------------------------------------------------

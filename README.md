@@ -37,7 +37,7 @@ Model figures come from the loop model in z with its parameters measured by
 ngspice on those netlists at the same corner. The Source column says which
 netlist each figure stands on. Each figure names the bench of
 `signoff/planq.toml` or `signoff/loopfilter.toml` that made it, in the CI run
-on a clean clone of commit 4e872ce on 8 cores on 2026-12-24, unless it says
+on a clean clone of commit e319aa4 on 8 cores on 2026-12-24, unless it says
 otherwise. The ring and the other blocks are schematics there,
 the loop filter is extracted. The datasheet's Performance section holds the
 same rows in a table written from that run. Random jitter and phase noise are estimates from
@@ -68,10 +68,10 @@ simulated sensitivities and device noise.
 | lock_frequency | ≤ 100 ppm | 38.0 | 19.8 | 34.2 | loop, ten lock cycles | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL around the model | met |
 | jitter_fractional (stretch) | ≤ 45 ps | 65.1 | 48.3 | 97.1 | model (estimate), extracted filter | unmet, gates nothing |
-| slack_slow: worst setup or hold, slow Liberty corner | ≥ 0 ns | +0.305 | | | flow, routed logic | met |
-| slack_fast: worst setup or hold, fast Liberty corner | ≥ 0 ns | +0.088 | | | flow, routed logic | met |
+| slack_slow: worst setup or hold, slow Liberty corner | ≥ 0 ns | +0.432 | | | flow, routed logic | met |
+| slack_fast: worst setup or hold, fast Liberty corner | ≥ 0 ns | +0.097 | | | flow, routed logic | met |
 | route_drc, route_antenna | 0 | 0, 0 | | | flow, routed logic | met |
-| area (stretch) | recorded | 0.911 mm² | | | area: drawn filter, logic floorplan, other blocks estimated | recorded, gates nothing |
+| area (stretch) | recorded | 0.918 mm² | | | area: drawn filter, logic floorplan, other blocks estimated | recorded, gates nothing |
 | transfer_settling (the filter's own row) | ≤ 0.1 % | 0.626 | 0.881 | 0.482 | loopfilter settling bench, extracted | pending |
 | transfer_left, its cold rows (the filter's own) | ≤ 1 % | 0.107; 0.112 at −40 °C, 1.71 V | 0.161; 0.175 at −40 °C, 1.71 V | 0.098 | loopfilter settling bench, extracted | met |
 | loopfilter.area_um2 | | 247 565 µm² | | | signoff/loopfilter.toml, drawn | recorded |
@@ -297,7 +297,9 @@ The seven runs took 516 CPU-s against 701 before. The divider counted no
 cycle wrong in any run, and the filter's top and the ring's frequency there
 did not move. The sweep no longer reruns points at ss, where the old floor
 frequencies lay above the ring. The divider run and the filter top are
-unchanged and now take most of the bench.
+unchanged and now take most of the bench. The bench then reads every band at vd = 0 in a
+window set by the band's two ends, for the row band_search_range, which adds
+about 8 CPU-s a run: the seven runs took 308 CPU-s in the CI run named above.
 
 ### Loop bench
 
@@ -604,13 +606,13 @@ configurations side by side) and prints signoff/pending. No limit inside a
 bench counts seconds: benches count cycles, steps and runs, and signoff's
 `minutes` is each bench's only clock.
 
-A clean clone of commit 4e872ce with an empty HOME and ../shared beside it,
-on 8 cores with nothing else on the machine, took 24.8 minutes of wall time and
-77.4 CPU-minutes (user 4550 s and system 96 s of the whole run, from
+A clean clone of commit e319aa4 with an empty HOME and ../shared beside it,
+on 8 cores with nothing else on the machine, took 24.9 minutes of wall time and
+76.5 CPU-minutes (user 4487 s and system 102 s of the whole run, from
 `/usr/bin/time`), SIGNOFF OPEN on both configurations with every failed row on
 the pending list and the four planted faults caught, exit 0. That meets the
-limits of 30 minutes on 8 cores and 100 CPU-minutes, with 5.2 minutes of wall
-time to spare: the loop bench at ff alone takes 20.2 CPU-minutes in one process
+limits of 30 minutes on 8 cores and 100 CPU-minutes, with 5.1 minutes of wall
+time to spare: the loop bench at ff alone takes 19.9 CPU-minutes in one process
 and sets the wall time. The last run pinned to two cores was of commit 3b9e530
 (`taskset -c 0,1 bash .ci/run`: 42.7 minutes and 82.9 CPU-minutes, exit 0),
 before the filter's shields; it has not been repeated since. The table gives
@@ -618,28 +620,28 @@ each bench's CPU-minutes, from the `cpu_bench_s` line that each bench prints
 (its own process and every child it waited for), against a budget that shares
 out the 100:
 
-| Bench (runs) | 8 cores, 4e872ce | Budget |
+| Bench (runs) | 8 cores, e319aa4 | Budget |
 |---|---|---|
-| loop (3) | 38.2 | 30 |
-| flow (1) | 7.8 | 12 |
-| spur (13) | 7.8 | 12 |
-| model, model_gain and fault_model_row (6) | 5.7 | 9 |
-| drift (3) | 4.7 | 5 |
-| vco (7) | 4.2 | 9 |
-| settling (loop filter) (5) | 2.0 | 7 |
-| logic and fault_logic (2) | 1.3 | 3 |
-| area (3) | 0.9 | 1 |
-| opcheck (3) | 0.3 | 1 |
-| the rest: unit tests, layout, the filter's DRC, LVS and extraction, the mux bench and fault_mux, signoff itself | 4.5 | 11 |
-| whole run (user and system time) | 77.4 | 100 |
+| loop (3) | 36.2 | 30 |
+| flow (1) | 8.1 | 12 |
+| spur (13) | 7.6 | 12 |
+| model, model_gain and fault_model_row (6) | 5.3 | 9 |
+| drift (3) | 4.6 | 5 |
+| vco (7) | 5.1 | 9 |
+| settling (loop filter) (5) | 2.2 | 7 |
+| logic and fault_logic (2) | 1.6 | 3 |
+| area (3) | 1.1 | 1 |
+| opcheck (3) | 0.4 | 1 |
+| the rest: unit tests, layout, the filter's DRC, LVS and extraction, the mux bench and fault_mux, signoff itself | 4.4 | 11 |
+| whole run (user and system time) | 76.5 | 100 |
 
-The loop bench's corners took 562, 521 and 1212 CPU-seconds at tt, ss and ff.
+The loop bench's corners took 485, 489 and 1196 CPU-seconds at tt, ss and ff.
 Its ff corner runs at 30 ps, its third probe runs ten cycles and its lock stage
 twenty, and every stage of the whole loop also spends about 27 s expanding the
-netlist before it simulates. It overruns its share of the budget by 8
-CPU-minutes, which the other benches leave free on an idle machine. The drift
-bench's two replays of the ring on the filter's recorded outputs take most of
-its 79 to 110 CPU-seconds a corner.
+netlist before it simulates. It overruns its share of the budget by 6
+CPU-minutes, and the area bench its share by 0.1, which the other benches
+leave free on an idle machine. The drift bench's two replays of the ring on
+the filter's recorded outputs take most of its 81 to 111 CPU-seconds a corner.
 
 ## Files
 
