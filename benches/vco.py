@@ -261,22 +261,14 @@ def search_misses(curves, centres, targets_hz):
     refuses or sends to a band that does not hold them, and the targets that no band holds.
 
     curves {band: [Hz at -0.5 V, Hz at +0.5 V]}, centres {band: Hz at vd = 0}, the mid preset at which the
-    search counts each band. The picked band's count at the bottom preset is read at -0.5 V.
+    search counts each band. The model's band selection runs on each band's three points, so the picked
+    band's count at the bottom preset is read at -0.5 V.
     """
-    missed, unheld = [], []
-    for target in targets_hz:
-        held = [band for band in BANDS if curves[band][0] <= target <= curves[band][1]]
-        if not held:
-            unheld.append(target)
-            continue
-        try:
-            band = pll.search([pll.WINDOW * centres[code] / target for code in BANDS],
-                              lambda code: pll.WINDOW * curves[code][0] / target)
-        except pll.CalibrationError:
-            band = None
-        if band not in held:
-            missed.append(target)
-    return missed, unheld
+    bands = {band: pll.Band([CONTROL_ENDS[0], 0.0, CONTROL_ENDS[1]], [curves[band][0], centres[band], curves[band][1]])
+             for band in BANDS}
+    unheld = [target for target in targets_hz if not any(low <= target <= high for low, high in curves.values())]
+    refused = set(unheld)
+    return [target for target in pll.cal_misses(bands, targets_hz) if target not in refused], unheld
 
 
 def search_figures(run, curves):

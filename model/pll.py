@@ -380,13 +380,12 @@ def select_band(bands, target_hz, centres=None):
 
     if len(centres) < 8:
         code = min(sorted(centres), key=lambda code: abs(centres[code] - target_hz))
-    elif sorted(centres) != list(range(8)):
+        curve(code)
+        return code
+    if sorted(centres) != list(range(8)):
         raise ModelError("the band search needs the counts of bands 0 to 7")
-    else:
-        code = search([WINDOW * centres[code] / target_hz for code in range(8)],
-                      lambda code: WINDOW * float(curve(code).frequency(PRESET_BOTTOM_V)) / target_hz)
-    curve(code)  # the kept band needs a curve of its own
-    return code
+    return search([WINDOW * centres[code] / target_hz for code in range(8)],
+                  lambda code: WINDOW * float(curve(code).frequency(PRESET_BOTTOM_V)) / target_hz)
 
 
 def picked_bands(centres, targets_hz):
