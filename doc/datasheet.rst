@@ -365,7 +365,8 @@ which the loop is released. It holds the target when that count is not above
 its distance from the bottom count is not below 256. Every band rises less
 above the mid preset than below it, so the step lies 2.1 to 7.3 % over the
 band's top at +0.5 V (vco bench at every crossing of tt, ss and ff with 1.71,
-1.8 and 1.89 V and -40, 27 and 125 °C, make vco-crossings, schematic). A band
+1.8 and 1.89 V and -40, 27 and 125 °C, make vco-crossings outside CI on
+commit e319aa4, schematic ring). A band
 that fails either test sets cal_fail with the output on ref. A target that lies
 between a band's top and that step is released, and if it never locks, a wait
 of more than four windows after the release starts a new search and a second
@@ -376,7 +377,8 @@ At those 27 crossings every word from 12 to 20, in 1/64 steps, lies inside
 some band's range from -0.5 to +0.5 V, and the search keeps a band that holds
 it (row band_search_range, 0 words missed at each). At ff, 125 °C and 1.89 V,
 where the ring runs fastest, band 0 counts 293 at the mid preset at word 12
-and 238 at -0.5 V, and holds 600 MHz near -0.34 V (ring tuning run there).
+and 238 at -0.5 V, and holds 600 MHz near -0.34 V (vco bench in those runs,
+and a ring_tuning run there outside CI on commit 1c07355, schematic ring).
 
 Registers
 ~~~~~~~~~

@@ -448,8 +448,8 @@ when that count is not above the target and when its mid count stepped up by
 its distance from the bottom count is not below it. A band rises less above
 vd = 0 than below it, so the step lies 2.1 to 7.3 % over the band's top at
 +0.5 V at every crossing of tt, ss and ff with 1.71, 1.8 and 1.89 V and -40,
-27 and 125 °C (make vco-crossings), and no target inside a band's range is
-refused: 0 words missed at each of the 27. A target that no band holds now
+27 and 125 °C (make vco-crossings on e319aa4, schematic ring), and no target
+inside a band's range is refused: 0 words missed at each of the 27. A target that no band holds now
 sets cal_fail one window later than before: the self-test's word 20 with the
 ring at half speed failed 16.71 µs after the write (CI on dc3c1bc) and now
 fails 22.03 µs after it (CI on e319aa4).

@@ -98,9 +98,13 @@ ran there 3.0 to 5.6 % above its end at +0.5 V, up to 2050 MHz at ff and
 −40 °C. In the CI run named above it miscounted no cycle at any of the seven
 conditions. The vco bench also reads every band at vd = 0 and runs the
 sequencer's search on those counts for every word from 12 to 20 in 1/64 steps,
-with the picked band's bottom count at −0.5 V (row band_search_range). Run at
-every crossing of tt, ss and ff with 1.71, 1.8 and 1.89 V and −40, 27 and
-125 °C (`make vco-crossings`, outside CI on the commit that mended the search),
+with the picked band's bottom count at −0.5 V (row band_search_range). The
+filter's bottom preset lies at −0.465 to −0.521 V at the sign-off corners
+(model bench, CI run named above, extracted filter) and at −0.505 V at ff,
+125 °C and 1.89 V (the model bench's plant run there, outside CI), where band
+0's bottom then lies 1.3 MHz above its reading at −0.5 V. Run at every
+crossing of tt, ss and ff with 1.71, 1.8 and 1.89 V and −40, 27 and 125 °C
+(`make vco-crossings`, outside CI on commit e319aa4, schematic ring),
 it keeps a band that holds every word at each of the 27, and a band's mid
 count stepped up by its distance from the bottom count lies 2.1 to 7.3 % over
 its top. Those runs also show bands 6 and 7 overlapping by less than 20 % at
