@@ -617,7 +617,12 @@ on 8 cores with nothing else on the machine, took 24.9 minutes of wall time and
 the pending list and the four planted faults caught, exit 0. That meets the
 limits of 30 minutes on 8 cores and 100 CPU-minutes, with 5.1 minutes of wall
 time to spare: the loop bench at ff alone takes 19.9 CPU-minutes in one process
-and sets the wall time. The last run pinned to two cores was of commit 3b9e530
+and sets the wall time. The same run of commit 00433c2, whose changes since
+then are the vco bench's reuse of the model's band selection and documents,
+took 26.7 minutes and 84.4 CPU-minutes (user 4955 s and system 109 s), exit 0,
+with every bench's decks slower by a like share (the loop bench at ff 1250
+CPU-seconds, the vco bench's filter-top run 4 to 12 CPU-seconds against 4 to
+8). The last run pinned to two cores was of commit 3b9e530
 (`taskset -c 0,1 bash .ci/run`: 42.7 minutes and 82.9 CPU-minutes, exit 0),
 before the filter's shields; it has not been repeated since. The table gives
 each bench's CPU-minutes, from the `cpu_bench_s` line that each bench prints
