@@ -620,7 +620,7 @@ time to spare: the loop bench at ff alone takes 19.9 CPU-minutes in one process
 and sets the wall time. The same run of commit 00433c2, whose changes since
 then are the vco bench's reuse of the model's band selection and documents,
 took 26.7 minutes and 84.4 CPU-minutes (user 4955 s and system 109 s), exit 0,
-with the benches slower by 5 to 30 % (the loop bench at ff 1250 CPU-seconds
+with the simulating benches slower by 2 to 30 % (the loop bench at ff 1250 CPU-seconds
 against 1196, the vco bench 401 against 308, the logic bench 41 against 43). The last run pinned to two cores was of commit 3b9e530
 (`taskset -c 0,1 bash .ci/run`: 42.7 minutes and 82.9 CPU-minutes, exit 0),
 before the filter's shields; it has not been repeated since. The table gives
