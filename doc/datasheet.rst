@@ -443,6 +443,17 @@ the model bench's table at tt (model). A window lasts 256 reference cycles,
    * - Loss of lock
      - A window more than 8 counts off clears locked and trusted. The output
        returns to ref on the next cycle, vd is preset and a new search runs.
+       In case loss_of_lock (a 6 % step of the ring) the loss came 5.08 µs
+       after the step and trusted 37.36 µs after the loss (CI on commit
+       00433c2). The search chooses the band at the temperature at which it
+       runs, and the band is held while locked. Cooling after lock, for
+       example from 125 °C toward -40 °C, can take the target beyond the
+       band's reach: at tt and 1.8 V band 4 runs at 839 MHz at vd = 0 and
+       125 °C, but reaches only 816 MHz at vd = +0.5 V and -40 °C (vco bench,
+       schematic ring, make vco-crossings on commit e319aa4). Lock is then
+       lost, the output returns to ref and a new search runs at the new
+       temperature. No row of the specification asks for lock through a
+       change of temperature, and no bench runs one.
    * - Loss of reference
      - ref_lost, hold, and locked and trusted low come 7 div cycles after the
        first missing edge, whether ref stops high or low. The output stays on

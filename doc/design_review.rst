@@ -9,8 +9,8 @@ first closed loop, made by reading its netlists and by runs outside the
 project. The cases W1 to W17 came from a review of the landed design with the drawn
 filter, made by reading and by runs outside the project, and T1 to T4 from a
 third reading of the plan after that review, made by reading and by arithmetic.
-X1 and X2, in the last section, came from runs of the landed loop at slow and
-cold and of the holdover bench. Each table gives every finding, its fix and what
+X1 to X4, in the last section, came from runs of the landed loop at slow and
+cold, of the holdover bench and of the ring at crossings of the ranges. Each table gives every finding, its fix and what
 covers it now. A finding with no run or test yet says so.
 
 .. list-table::
@@ -607,7 +607,7 @@ Later findings
 --------------
 
 Runs of the landed loop and of the ring at crossings of the ranges, and of the
-holdover bench read over the whole hold, gave three more cases.
+holdover bench read over the whole hold, gave four more cases.
 
 .. list-table::
    :header-rows: 1
@@ -633,3 +633,8 @@ holdover bench read over the whole hold, gave three more cases.
      - Word 12, ff, 125 °C, 1.89 V: band 0 counted 293, past the assumed span; cal_fail, though it held 600 MHz.
      - Bottom-preset count of the picked band; kept up to its mid count stepped up.
      - Row band_search_range; hot-plant cold starts.
+   * - X4
+     - minor
+     - Locked hot, then cooled: band 4 (tt, 1.8 V) runs 839 MHz at 125 °C, vd = 0; at -40 °C it tops at 816 MHz.
+     - Datasheet's Loss of lock row states it.
+     - Case loss_of_lock; no bench moves temperature.
