@@ -267,8 +267,7 @@ def search_misses(curves, centres, targets_hz):
     bands = {band: pll.Band([CONTROL_ENDS[0], 0.0, CONTROL_ENDS[1]], [curves[band][0], centres[band], curves[band][1]])
              for band in BANDS}
     unheld = [target for target in targets_hz if not any(low <= target <= high for low, high in curves.values())]
-    refused = set(unheld)
-    return [target for target in pll.cal_misses(bands, targets_hz) if target not in refused], unheld
+    return [target for target in pll.cal_misses(bands, targets_hz) if target not in unheld], unheld
 
 
 def search_figures(run, curves):
